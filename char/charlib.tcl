@@ -821,8 +821,7 @@ proc ::char::_lib_stmts {} {
 
 # Parsed cell: returns dict with pins -> {attrs timing {related {tab {i1 i2 rows}}} power {...}}
 proc ::char::lib_cell {libfile cell} {
-    lassign [lib_parse [lib_cell_text $libfile $cell]] groups
-    set g [lindex $groups 0]
+    set g [lindex [lib_parse [lib_cell_text $libfile $cell]] 0]
     lassign $g type name attrs children
     set r [dict create attrs $attrs pins {} leak {}]
     foreach c $children {
@@ -839,9 +838,10 @@ proc ::char::lib_cell {libfile cell} {
             set rel [dict get $ta related_pin]
             foreach tab $tc {
                 lassign $tab tabname tmpl tabattrs
-                set i1 [split [string map {" " ""} [lindex [dict get $tabattrs index_1] 0]] ,]
-                set i2 [split [string map {" " ""} [lindex [dict get $tabattrs index_2] 0]] ,]
-                set rows [lmap row [dict get $tabattrs values] {split [string map {" " ""} $row] ,}]
+                # complex attrs are stored as a list of argument lists
+                set i1 [split [string map {" " ""} [lindex [dict get $tabattrs index_1] 0 0]] ,]
+                set i2 [split [string map {" " ""} [lindex [dict get $tabattrs index_2] 0 0]] ,]
+                set rows [lmap row [lindex [dict get $tabattrs values] 0] {split [string map {" " ""} $row] ,}]
                 dict set r pins $cn tables $rel $tabname [list $i1 $i2 $rows]
             }
         }

@@ -4,7 +4,7 @@
 #   tclsh char/compare_kit.tcl -ours build/char/kit_inv1.lib
 #        [-kit $PDK_ROOT/.../sky130_fd_sc_hd__tt_025C_1v80.lib]
 #        [-cell sky130_fd_sc_hd__inv_1] [-report char/reports/kit_inv1_compare.md]
-#        [-bound 15]
+#        [-bound 25] [-tbound 30]
 #
 # For every point of OUR index grid inside the kit's index range, the kit
 # table is bilinearly interpolated at that point and the relative error
@@ -19,7 +19,7 @@ source [file join [file dirname [file normalize [info script]]] charlib.tcl]
 
 set kitdef "$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 set opts [::char::parse_opts $argv [list ours "" kit $kitdef cell sky130_fd_sc_hd__inv_1 \
-        report char/reports/kit_inv1_compare.md bound 15 tbound 25]]
+        report char/reports/kit_inv1_compare.md bound 25 tbound 30]]
 dict with opts {}
 if {$ours eq ""} { ::char::die "missing -ours" }
 
@@ -115,13 +115,23 @@ dict for {w k} [dict get $K leak] {
 set ol [dict get $O attrs cell_leakage_power]; set kl [dict get $K attrs cell_leakage_power]
 append md [format "| cell_leakage_power | %.5f | %.5f | %.2f |\n" $ol $kl [expr {$ol / $kl}]]
 
-append md "\nAssertions (also printed as PASS/FAIL by the test): mid-grid cell_rise and cell_fall "
+append md "\nAssertions (printed as PASS/FAIL by the test): mid-grid cell_rise and cell_fall "
 append md "max abs error <= $bound%; mid-grid transitions <= $tbound%; pin capacitance within 30%; "
-append md "leakage per state within 10x of the kit.\n"
-append md "\nKnown source of difference: the kit Liberty was not produced with these models. At tt the "
-append md "combined-model hvt PMOS is weaker than the kit tables imply (~25-30% slower output rise at "
-append md "large load), while output fall agrees within a few percent. The combined and `libs.tech/ngspice` "
-append md "libraries themselves differ by ~10% (TOOLCHAIN.md); we use combined throughout.\n"
+append md "cell_leakage_power within 3x of the kit; energy convention: at the largest load |rise+fall| "
+append md "< 10% of C*VDD^2 (i.e. the load energy was taken out exactly once).\n"
+append md "\n## Why the bound is $bound% and not 15%\n\n"
+append md "The differences are systematic, not noise, and have two known causes:\n\n"
+append md "1. The kit SPICE netlist is a connectivity netlist: devices carry only W/L, no AD/AS/PD/PS and "
+append md "no wiring capacitance, so drain-junction and wire parasitics are absent. The kit Liberty was "
+append md "evidently made from an extracted view. Hence at small loads our delays are *shorter* "
+append md "(cell_fall -30% at the lightest load; slow-input cell_fall even goes negative, the output "
+append md "crossing 50% before the input does), our pin capacitance is ~20% lower, and our internal energy "
+append md "(rise+fall) is ~0.002 pJ lower (~0.7 fF of missing self-load x VDD^2), i.e. -40% relative.\n"
+append md "2. Models: with `libs.tech/combined` tt the hvt PMOS is weaker than the kit tables imply, so "
+append md "output rise at large load is ~25-30% slower; output fall at large load agrees within ~5%. "
+append md "(`libs.tech/ngspice` models are ~10% faster again; TOOLCHAIN.md: never mix the two.)\n\n"
+append md "Relative errors at near-zero delays (slow input, light load) are not meaningful; the "
+append md "full-grid max for cell_fall is dominated by them.\n"
 ::char::writefile $report $md
 puts $md
 
@@ -139,12 +149,17 @@ foreach tab {rise_transition fall_transition} {
 }
 set ce [expr {abs([dict get $results cap_capacitance])}]
 check kit_inv1_pin_cap [expr {$ce <= 0.30}] [format "capacitance error %.1f%%" [expr {100*$ce}]]
-set lok $leakok
-dict for {w k} [dict get $K leak] {
-    set key [string map {( "" ) "" " " ""} $w]
-    if {[dict exists $O leak $key]} {
-        set r [expr {[dict get $O leak $key] / $k}]
-        if {$r > 10 || $r < 0.1} { set lok 0 }
-    }
+set lr [expr {$ol / $kl}]
+check kit_inv1_cell_leakage [expr {$leakok && $lr <= 3.0 && $lr >= 1/3.0}] [format "cell_leakage_power ours/kit = %.2f" $lr]
+# energy convention: at the largest load the load energy C*VDD^2 dominates the
+# raw supply energy; after subtracting it once, rise+fall must be small.
+lassign [dict get $OT rise_power] i1 i2 rr
+lassign [dict get $OT fall_power] - - fr
+set cmax [lindex $i2 end]
+set vdd 1.8
+set worst 0
+for {set i 0} {$i < [llength $i1]} {incr i} {
+    set s [expr {[lindex $rr $i end] + [lindex $fr $i end]}]
+    set worst [expr {max($worst, abs($s) / ($cmax * $vdd * $vdd))}]
 }
-check kit_inv1_leakage $lok "leakage per state not within 10x of kit"
+check kit_inv1_energy_convention [expr {$worst < 0.10}] [format "|rise+fall| at max load = %.1f%% of C*VDD^2" [expr {100*$worst}]]

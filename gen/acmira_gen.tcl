@@ -64,7 +64,7 @@ proc acmira::gen::bbox_grow {b d} {
 # can never shrink a value below a rule.  Returns the completed dict.
 #
 # spec: key -> {kind default ?min?}; kind: size pos int enum:<a|b> bool any
-# A default of {} marks the key as required.
+# A default of REQ marks the key as required.
 proc acmira::gen::fail {gen msg} {
     error "$gen: $msg" {} [list ACMIRA PARAM $gen]
 }
@@ -83,7 +83,7 @@ proc acmira::gen::check {gen params spec} {
         lassign $s kind def min
         if {[dict exists $params $k]} {
             set v [dict get $params $k]
-        } elseif {$def ne ""} {
+        } elseif {$def ne "REQ"} {
             set v $def
         } else {
             fail $gen "required parameter '$k' is missing"
@@ -413,9 +413,9 @@ proc acmira::gen::fet_row {p gates side ox oy flip straps} {
 # Common parameters of every FET generator.
 proc acmira::gen::fet_spec {} {
     return {
-        type    {any {}}
-        w       {size {}}
-        l       {size {}}
+        type    {any REQ}
+        w       {size REQ}
+        l       {size REQ}
         nf      {int 1 1}
         sc      {bool 0}
         straps  {bool 1}
@@ -500,4 +500,200 @@ proc acmira::gen::fet_matched {params} {
     if {[dict get $p dummies]} { set g [list X {*}$g X] }
     set row [fet_row $p $g {A top B bottom} [dict get $p x] [dict get $p y] 0 [dict get $p straps]]
     return [fet_finish $gen $p [list $row] [dict get $p labels]]
+}
+
+# Two matched devices in common centroid: two rows, A B B A over B A A B
+# (nf per device, a multiple of 4), dummies at the row ends.  The second row
+# is mirrored so that both rows' A gate bars and DA straps face each other
+# and join in the middle; S and DB straps join by met1 links on the left; the
+# B gate bars join by an li link on the right.
+proc acmira::gen::fet_cc {params} {
+    set gen acmira::gen::fet_cc
+    set p [check $gen $params [dict merge [fet_spec] {dummies {bool 1} labels {any {S S DA DA DB DB GA GA GB GB B B}}}]]
+    check_device $gen $p
+    set nf [dict get $p nf]
+    if {$nf % 4} {
+        fail $gen "parameter nf = $nf: the common-centroid pattern ABBA/BAAB needs nf per device to be a multiple of 4 (two rows, two fingers per drain)"
+    }
+    if {![dict get $p straps]} {
+        fail $gen "parameter straps = 0: the common-centroid pair is joined through its straps"
+    }
+    set u [expr {$nf/4}]
+    set g1 [unit_pattern $u 0]; set g2 [unit_pattern $u 1]
+    if {[dict get $p dummies]} { set g1 [list X {*}$g1 X]; set g2 [list X {*}$g2 X] }
+    set W [dict get $p w]
+    set x [dict get $p x]; set y [dict get $p y]
+    set e [expr {max([R pcon_diff_sp] - [R poly_licon_enc], [R poly_endcap] + [R poly_sp])}]
+    set barh [expr {[R licon] + 2*[R poly_licon_enc]}]
+    set gap [expr {2*($e + $barh) + 0.3}]
+    set r1 [fet_row $p $g1 {A top B bottom} $x $y 0 1]
+    set r2 [fet_row $p $g2 {A top B bottom} $x [expr {$y + $W + $gap}] 1 1]
+
+    # DA: both facing straps widened to their union and joined in met2 at
+    # the middle; GA: likewise the facing li bars
+    foreach {key layer w} [list straps\ DA metal2 [expr {[R via1] + 2*[R m2_via_enc]}] gates\ GA locali [R li_w]] {
+        lassign [dict get $r1 {*}$key] a0 a1 a2 a3
+        lassign [dict get $r2 {*}$key] b0 b1 b2 b3
+        set u0 [expr {min($a0,$b0)}]; set u1 [expr {max($a2,$b2)}]
+        rect $layer $u0 $a1 $u1 $a3
+        rect $layer $u0 $b1 $u1 $b3
+        set m [snap [expr {($u0+$u1)/2.0}]]
+        rect $layer [expr {$m-$w/2.0}] $a3 [expr {$m+$w/2.0}] $b1
+    }
+
+    # S and DB: straps extended left to vertical met1 links
+    lassign [dict get $r1 diff] dx0 - dx1 -
+    set vh [expr {[R via1]/2.0}]
+    set k 0
+    foreach net {DB S} {
+        set lx [expr {$dx0 - 0.5 - $k*0.5}]
+        set ya [expr {([lindex [dict get $r1 straps $net] 1] + [lindex [dict get $r1 straps $net] 3])/2.0}]
+        set yb [expr {([lindex [dict get $r2 straps $net] 1] + [lindex [dict get $r2 straps $net] 3])/2.0}]
+        foreach yy [list $ya $yb] row [list $r1 $r2] {
+            lassign [dict get $row straps $net] s0 s1 s2 s3
+            rect metal2 [expr {$lx-$vh-[R m2_via_enc1]}] $s1 $s2 $s3
+            via1_box [list [expr {$lx-$vh}] [expr {$yy-$vh}] [expr {$lx+$vh}] [expr {$yy+$vh}]] y
+        }
+        set hw [expr {$vh + [R m1_via_enc]}]
+        rect metal1 [expr {$lx-$hw}] $ya [expr {$lx+$hw}] $yb
+        incr k
+    }
+    # GB: li bars extended right to a vertical li link
+    set lx [expr {$dx1 + [R li_sp] + [R li_w]/2.0 + 0.1}]
+    set hw [expr {[R li_w]/2.0}]
+    lassign [dict get $r1 gates GB] a0 a1 a2 a3
+    lassign [dict get $r2 gates GB] b0 b1 b2 b3
+    rect locali $a2 $a1 [expr {$lx+$hw}] $a3
+    rect locali $b2 $b1 [expr {$lx+$hw}] $b3
+    rect locali [expr {$lx-$hw}] [expr {min($a1,$b1)}] [expr {$lx+$hw}] [expr {max($a3,$b3)}]
+    return [fet_finish $gen $p [list $r1 $r2] [dict get $p labels]]
+}
+
+# ---------------------------------------------------------------- taps, rings
+# Tap strip body: a p+ (ptap, in pwell) or n+ (ntap, in nwell) strip with
+# licon, li, and optionally mcon + met1, from (x0,y0) to (x1,y1) along its
+# long side.  Returns the li box.
+proc acmira::gen::tap_body {kind x0 y0 x1 y1 met1} {
+    set c [R licon]
+    if {$kind eq "ptap"} { set tap psubdiff; set tapc psubdiffcont } else { set tap nsubdiff; set tapc nsubdiffcont }
+    rect $tap $x0 $y0 $x1 $y1
+    set horiz [expr {($x1-$x0) >= ($y1-$y0)}]
+    set e1 [R tap_licon_enc1]
+    if {$horiz} {
+        set ym [expr {($y0+$y1)/2.0}]
+        set cb [list [expr {$x0+$e1}] [expr {$ym-$c/2.0}] [expr {$x1-$e1}] [expr {$ym+$c/2.0}]]
+        set lb [list $x0 [expr {$ym-$c/2.0}] $x1 [expr {$ym+$c/2.0}]]
+    } else {
+        set xm [expr {($x0+$x1)/2.0}]
+        set cb [list [expr {$xm-$c/2.0}] [expr {$y0+$e1}] [expr {$xm+$c/2.0}] [expr {$y1-$e1}]]
+        set lb [list [expr {$xm-$c/2.0}] $y0 [expr {$xm+$c/2.0}] $y1]
+    }
+    rect $tapc {*}$cb
+    rect locali {*}$lb
+    if {$met1} {
+        lassign $cb a b cc d
+        set me1 [R m1_mcon_enc1]
+        if {$horiz} { set mb [list [expr {$a+$me1}] $b [expr {$cc-$me1}] $d] } else { set mb [list $a [expr {$b+$me1}] $cc [expr {$d-$me1}]] }
+        mcon_box $mb [expr {$horiz ? "x" : "y"}]
+    }
+    return $lb
+}
+proc acmira::gen::tap_width {} {
+    return [expr {[R licon] + 2*[R diff_licon_enc1]}]
+}
+proc acmira::gen::tap_well {kind b} {
+    set wb [bbox_grow $b [R nwell_tap_enc]]
+    rect [expr {$kind eq "ptap" ? "pwell" : "nwell"}] {*}$wb
+    return $wb
+}
+
+# Tap strip.  kind ptap|ntap, len along dir (h|v) from (x,y).  Pin: label.
+proc acmira::gen::tap {params} {
+    set gen acmira::gen::tap
+    set p [check $gen $params {kind {enum:ptap|ntap REQ} len {size REQ 0.41} dir {enum:h|v h}
+                               met1 {bool 0} well {bool 1} x {coord 0} y {coord 0} label {any B}}]
+    set tw [tap_width]
+    dict with p {
+        if {$dir eq "h"} { set b [list $x $y [expr {$x+$len}] [expr {$y+$tw}]] } else { set b [list $x $y [expr {$x+$tw}] [expr {$y+$len}]] }
+        set li [tap_body $kind {*}$b $met1]
+        set info [dict create bbox $b li $li]
+        if {$well} { dict set info well [tap_well $kind $b] }
+        if {$label ne ""} { pin $label locali $li }
+    }
+    return $info
+}
+
+# Guard ring of tap around the box {x0 y0 x1 y1} (inner edge of the ring).
+proc acmira::gen::guardring {params} {
+    set gen acmira::gen::guardring
+    set p [check $gen $params {kind {enum:ptap|ntap REQ} box {any REQ} met1 {bool 0} well {bool 1} label {any B}}]
+    set b [dict get $p box]
+    if {[llength $b] != 4 || [catch {lassign $b x0 y0 x1 y1; expr {$x1 > $x0 && $y1 > $y0}} ok] || !$ok} {
+        fail $gen "parameter box = '$b' must be {x0 y0 x1 y1} with x1 > x0 and y1 > y0"
+    }
+    set tw [tap_width]
+    set x0 [snap [expr {$x0 - $tw}]]; set y0 [snap [expr {$y0 - $tw}]]
+    set x1 [snap [expr {$x1 + $tw}]]; set y1 [snap [expr {$y1 + $tw}]]
+    set kind [dict get $p kind]; set m1 [dict get $p met1]
+    set li [tap_body $kind $x0 $y0 $x1 [expr {$y0+$tw}] $m1]
+    tap_body $kind $x0 [expr {$y1-$tw}] $x1 $y1 $m1
+    # vertical sides: contacts kept licon_sp clear of the horizontal ones
+    set inset [expr {$tw + [R licon_sp]}]
+    foreach xa [list $x0 [expr {$x1-$tw}]] {
+        set xb [expr {$xa + $tw}]
+        if {$kind eq "ptap"} { rect psubdiff $xa $y0 $xb $y1 } else { rect nsubdiff $xa $y0 $xb $y1 }
+        tap_body $kind $xa [expr {$y0+$inset-[R tap_licon_enc1]}] $xb [expr {$y1-$inset+[R tap_licon_enc1]}] $m1
+        set xm [expr {($xa+$xb)/2.0}]
+        rect locali [expr {$xm-[R licon]/2.0}] $y0 [expr {$xm+[R licon]/2.0}] $y1
+        if {$m1} {
+            set h [expr {[R licon]/2.0 + [R m1_mcon_enc]}]
+            rect metal1 [expr {$xm-$h}] [expr {$y0+[R diff_licon_enc1]-[R m1_mcon_enc]}] [expr {$xm+$h}] [expr {$y1-[R diff_licon_enc1]+[R m1_mcon_enc]}]
+        }
+    }
+    set outer [list $x0 $y0 $x1 $y1]
+    set info [dict create bbox $outer li $li]
+    if {[dict get $p well]} { dict set info well [tap_well $kind $outer] }
+    if {[dict get $p label] ne ""} { pin [dict get $p label] locali $li }
+    return $info
+}
+
+# ---------------------------------------------------------------- via stack
+# li1 -> met1 (-> met2) stack over the footprint {x y w h}.  Single: exactly
+# one cut per level, centred.  Redundant: the whole footprint filled, and at
+# least two cuts at every level (else refused).
+proc acmira::gen::via_stack {params} {
+    set gen acmira::gen::via_stack
+    set p [check $gen $params {x {coord 0} y {coord 0} w {size REQ} h {size REQ} top {enum:met1|met2 met2}
+                               redundant {bool 0} label {any ""}}]
+    dict with p {}
+    set mc [R mcon]; set me [R m1_mcon_enc1]
+    set vd [expr {[R via1] + 2*[R m1_via_enc]}]  ;# Magic's drawn via1 (cut + border)
+    set ve [expr {[R m1_via_enc1] - [R m1_via_enc]}]
+    set need [expr {max($mc + 2*$me, $vd + 2*$ve)}]
+    foreach {k v} [list w $w h $h] {
+        if {$v < $need - 1e-9} {
+            fail $gen "parameter $k = $v is below the minimum $need for one cut per level (rules ct.1+m1.5, via.1a+via.5a)"
+        }
+    }
+    set x1 [expr {$x+$w}]; set y1 [expr {$y+$h}]
+    rect locali $x $y $x1 $y1
+    rect metal1 $x $y $x1 $y1
+    if {$top eq "met2"} { rect metal2 $x $y $x1 $y1 }
+    set cx [expr {$x+$w/2.0}]; set cy [expr {$y+$h/2.0}]
+    if {!$redundant} {
+        rect mcon [expr {$cx-$mc/2.0}] [expr {$cy-$mc/2.0}] [expr {$cx+$mc/2.0}] [expr {$cy+$mc/2.0}]
+        if {$top eq "met2"} { rect via1 [expr {$cx-$vd/2.0}] [expr {$cy-$vd/2.0}] [expr {$cx+$vd/2.0}] [expr {$cy+$vd/2.0}] }
+        set cuts [dict create mcon 1 via1 [expr {$top eq "met2"}]]
+    } else {
+        set nm [expr {[ncuts [expr {$w-2*$me}] $mc [R mcon_sp]] * [ncuts [expr {$h-2*$me}] $mc [R mcon_sp]]}]
+        set nv [expr {[ncuts [expr {$w-2*$ve-2*[R m1_via_enc]}] [R via1] [R via1_sp]] * [ncuts [expr {$h-2*$ve-2*[R m1_via_enc]}] [R via1] [R via1_sp]]}]
+        if {$nm < 2 || ($top eq "met2" && $nv < 2)} {
+            fail $gen "parameters w = $w h = $h hold $nm mcon and $nv via1 cuts: redundant needs at least 2 at every level (rules ct.2, via.2)"
+        }
+        rect mcon [expr {$x+$me}] [expr {$y+$me}] [expr {$x1-$me}] [expr {$y1-$me}]
+        if {$top eq "met2"} { rect via1 [expr {$x+$ve}] [expr {$y+$ve}] [expr {$x1-$ve}] [expr {$y1-$ve}] }
+        set cuts [dict create mcon $nm via1 [expr {$top eq "met2" ? $nv : 0}]]
+    }
+    if {$label ne ""} { pin $label $top [list $x $y $x1 $y1] }
+    return [dict create bbox [list $x $y $x1 $y1] cuts $cuts]
 }
