@@ -401,7 +401,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak} {
             append t "alter cl_[string tolower $to] [format %.6gp $load]\n"
             append t "tran [format %.4g $tstep]n [format %.6g $tstop]n\n"
             set ms {}
-            foreach m {d1 t1 e1 q1 d2 t2 e2 q2} { append t "let $m = -999\n" }
+            foreach m {d1 t1 e1 q1 d2 t2 e2 q2 s1 s2} { append t "let $m = -999\n" }
             # edge 1: input rises
             append t "meas tran d1 trig v($nin) val=$mid rise=1 targ v($nout) val=$mid $o1=1\n"
             append t [trans_meas t1 $nout $o1 $lo $hi]
@@ -421,7 +421,15 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak} {
             }
             append t "let e1 = -$vdd*([join $e1 +])\n"
             append t "let e2 = -$vdd*([join $e2 +])\n"
-            append t "echo \"pt [dict get $job id] $i $j \$&d1 \$&t1 \$&e1 \$&q1 \$&d2 \$&t2 \$&e2 \$&q2\" >> results.txt\n"
+            # settling check: output must be within 1% of the rail just before
+            # the next input edge and at the end (u1/u2 = residual / VDD)
+            set r1 [expr {$o1 eq "rise" ? $vdd : 0}]; set r2 [expr {$o1 eq "rise" ? 0 : $vdd}]
+            append t "meas tran s1 find v($nout) at=${t2}n\n"
+            # (just before tstop: `at=tstop` can fall outside the last point)
+            append t "meas tran s2 find v($nout) at=[expr {$tstop - 0.001}]n\n"
+            append t "let u1 = abs(s1 - $r1) / $vdd\n"
+            append t "let u2 = abs(s2 - $r2) / $vdd\n"
+            append t "echo \"pt [dict get $job id] $i $j \$&d1 \$&t1 \$&e1 \$&q1 \$&d2 \$&t2 \$&e2 \$&q2 \$&u1 \$&u2\" >> results.txt\n"
             append t "destroy all\n"
         }
     }
@@ -497,17 +505,20 @@ proc ::char::characterize {d cell spicefile corner temp vdd work} {
     set jobs [make_jobs $d $points]
     set lines [run_ngspice $work [make_tb $d $cell $corner $temp $vdd $jobs 1]]
     set res [parse_results $lines]
-    # Any failed measurement -> the output had not settled: retry just those
-    # jobs once with a 4x longer settling window.
-    set bad [failed_jobs $res]
-    if {[llength $bad]} {
-        puts "characterize: [llength $bad] job(s) with failed measurements, retrying with longer windows"
-        set jobs2 [lmap j [make_jobs $d $points 4.0] {expr {[dict get $j id] in $bad ? $j : [continue]}}]
-        set lines2 [run_ngspice $work/retry [make_tb $d $cell $corner $temp $vdd $jobs2 0]]
-        set res2 [parse_results $lines2]
+    # A failed measurement or unsettled output means the window was too
+    # short for this cell: re-run just those jobs with 4x, then 16x longer
+    # settling windows.
+    foreach mult {4.0 16.0} {
+        set bad [failed_jobs $res]
+        if {![llength $bad]} break
+        puts "characterize: [llength $bad] job(s) failed/unsettled, retrying with ${mult}x settling window"
+        set jobs2 [lmap j [make_jobs $d $points $mult] {expr {[dict get $j id] in $bad ? $j : [continue]}}]
+        set rdir $work/retry[expr {int($mult)}]
+        writefile $rdir/cell.sp $sub
+        set res2 [parse_results [run_ngspice $rdir [make_tb $d $cell $corner $temp $vdd $jobs2 0]]]
         dict for {k v} [dict get $res2 pts] { dict set res pts $k $v }
-        if {[llength [failed_jobs $res]]} { die "measurements still failing after retry (see $work/retry/ngspice.log)" }
     }
+    if {[llength [failed_jobs $res]]} { die "measurements failing/unsettled after retries (see $work/retry*/ngspice.log)" }
     return [assemble $d $jobs $res $vdd]
 }
 
@@ -517,8 +528,8 @@ proc ::char::parse_results {lines} {
         if {[lindex $l 0] eq "leak"} {
             dict set r leak [lindex $l 1] [lindex $l 2]
         } elseif {[lindex $l 0] eq "pt"} {
-            lassign $l - id i j d1 t1 e1 q1 d2 t2 e2 q2
-            dict set r pts "$id,$i,$j" [list $d1 $t1 $e1 $q1 $d2 $t2 $e2 $q2]
+            lassign $l - id i j d1 t1 e1 q1 d2 t2 e2 q2 u1 u2
+            dict set r pts "$id,$i,$j" [list $d1 $t1 $e1 $q1 $d2 $t2 $e2 $q2 $u1 $u2]
         }
     }
     return $r
@@ -527,7 +538,12 @@ proc ::char::parse_results {lines} {
 proc ::char::failed_jobs {res} {
     set bad {}
     dict for {k v} [dict get $res pts] {
-        foreach x $v { if {$x == -999} { lappend bad [lindex [split $k ,] 0]; break } }
+        # -999: a measurement failed; u1/u2 > 1%: output not settled (or
+        # s1/s2 missing, which makes u huge)
+        set u [lrange $v 8 9]
+        if {-999 in [lrange $v 0 7] || [lindex $u 0] > 0.01 || [lindex $u 1] > 0.01} {
+            lappend bad [lindex [split $k ,] 0]
+        }
     }
     return [lsort -unique -integer $bad]
 }
@@ -835,13 +851,25 @@ proc ::char::lib_cell {libfile cell} {
         foreach tg $cc {
             lassign $tg tt tn ta tc
             if {$tt ni {timing internal_power}} continue
+            # (input-pin internal_power groups have no related_pin: skip)
+            if {![dict exists $ta related_pin]} continue
             set rel [dict get $ta related_pin]
             foreach tab $tc {
                 lassign $tab tabname tmpl tabattrs
+                if {![dict exists $tabattrs values]} continue
                 # complex attrs are stored as a list of argument lists
                 set i1 [split [string map {" " ""} [lindex [dict get $tabattrs index_1] 0 0]] ,]
                 set i2 [split [string map {" " ""} [lindex [dict get $tabattrs index_2] 0 0]] ,]
                 set rows [lmap row [lindex [dict get $tabattrs values] 0] {split [string map {" " ""} $row] ,}]
+                # several groups for one related pin (e.g. per `when` on a
+                # non-unate arc): keep the element-wise max, as our own
+                # characteriser does for non_unate arcs
+                if {[dict exists $r pins $cn tables $rel $tabname]} {
+                    lassign [dict get $r pins $cn tables $rel $tabname] p1 p2 prows
+                    if {$p1 eq $i1 && $p2 eq $i2} {
+                        set rows [lmap a $prows b $rows {lmap x $a y $b {expr {max($x, $y)}}}]
+                    }
+                }
                 dict set r pins $cn tables $rel $tabname [list $i1 $i2 $rows]
             }
         }

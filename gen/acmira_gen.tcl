@@ -461,12 +461,12 @@ proc acmira::gen::fet_finish {gen p rows labels} {
     if {[llength $labels]} {
         set row [lindex $rows 0]
         dict for {net b} [dict get $row straps] {
-            pin [dict get $labels $net] metal2 $b
+            if {[dict get $labels $net] ne ""} { pin [dict get $labels $net] metal2 $b }
         }
         dict for {g b} [dict get $row gates] {
-            pin [dict get $labels $g] locali $b
+            if {[dict get $labels $g] ne ""} { pin [dict get $labels $g] locali $b }
         }
-        if {[dict get $p well]} {
+        if {[dict get $p well] && [dict get $labels B] ne ""} {
             set dev [dict get [T device magic] [dict get $p type]]
             pin [dict get $labels B] [dict get $dev well] [dict get $info well]
         }
@@ -602,7 +602,12 @@ proc acmira::gen::tap_width {} {
     return [expr {[R licon] + 2*[R diff_licon_enc1]}]
 }
 proc acmira::gen::tap_well {kind b} {
-    set wb [bbox_grow $b [R nwell_tap_enc]]
+    lassign [bbox_grow $b [R nwell_tap_enc]] x0 y0 x1 y1
+    # keep nwell.1 (minimum width) also for a narrow strip
+    set mw [R nwell_w]
+    if {$x1 - $x0 < $mw} { set d [expr {($mw - ($x1-$x0))/2.0}]; set x0 [snap [expr {$x0-$d}]]; set x1 [snap [expr {$x1+$d}]] }
+    if {$y1 - $y0 < $mw} { set d [expr {($mw - ($y1-$y0))/2.0}]; set y0 [snap [expr {$y0-$d}]]; set y1 [snap [expr {$y1+$d}]] }
+    set wb [list $x0 $y0 $x1 $y1]
     rect [expr {$kind eq "ptap" ? "pwell" : "nwell"}] {*}$wb
     return $wb
 }
@@ -676,13 +681,10 @@ proc acmira::gen::via_stack {params} {
         }
     }
     set x1 [expr {$x+$w}]; set y1 [expr {$y+$h}]
-    rect locali $x $y $x1 $y1
-    rect metal1 $x $y $x1 $y1
-    if {$top eq "met2"} { rect metal2 $x $y $x1 $y1 }
     set cx [expr {$x+$w/2.0}]; set cy [expr {$y+$h/2.0}]
     if {!$redundant} {
-        rect mcon [expr {$cx-$mc/2.0}] [expr {$cy-$mc/2.0}] [expr {$cx+$mc/2.0}] [expr {$cy+$mc/2.0}]
-        if {$top eq "met2"} { rect via1 [expr {$cx-$vd/2.0}] [expr {$cy-$vd/2.0}] [expr {$cx+$vd/2.0}] [expr {$cy+$vd/2.0}] }
+        set mb [list [expr {$cx-$mc/2.0}] [expr {$cy-$mc/2.0}] [expr {$cx+$mc/2.0}] [expr {$cy+$mc/2.0}]]
+        set vb [list [expr {$cx-$vd/2.0}] [expr {$cy-$vd/2.0}] [expr {$cx+$vd/2.0}] [expr {$cy+$vd/2.0}]]
         set cuts [dict create mcon 1 via1 [expr {$top eq "met2"}]]
     } else {
         set nm [expr {[ncuts [expr {$w-2*$me}] $mc [R mcon_sp]] * [ncuts [expr {$h-2*$me}] $mc [R mcon_sp]]}]
@@ -690,10 +692,67 @@ proc acmira::gen::via_stack {params} {
         if {$nm < 2 || ($top eq "met2" && $nv < 2)} {
             fail $gen "parameters w = $w h = $h hold $nm mcon and $nv via1 cuts: redundant needs at least 2 at every level (rules ct.2, via.2)"
         }
-        rect mcon [expr {$x+$me}] [expr {$y+$me}] [expr {$x1-$me}] [expr {$y1-$me}]
-        if {$top eq "met2"} { rect via1 [expr {$x+$ve}] [expr {$y+$ve}] [expr {$x1-$ve}] [expr {$y1-$ve}] }
+        set mb [list [expr {$x+$me}] [expr {$y+$me}] [expr {$x1-$me}] [expr {$y1-$me}]]
+        set vb [list [expr {$x+$ve}] [expr {$y+$ve}] [expr {$x1-$ve}] [expr {$y1-$ve}]]
         set cuts [dict create mcon $nm via1 [expr {$top eq "met2" ? $nv : 0}]]
     }
+    # pads first, contacts last (a contact painted over its layers keeps them)
+    rect locali $x $y $x1 $y1
+    rect metal1 $x $y $x1 $y1
+    if {$top eq "met2"} { rect metal2 $x $y $x1 $y1 }
+    rect mcon {*}$mb
+    if {$top eq "met2"} { rect via1 {*}$vb }
     if {$label ne ""} { pin $label $top [list $x $y $x1 $y1] }
     return [dict create bbox [list $x $y $x1 $y1] cuts $cuts]
+}
+
+# ---------------------------------------------------------------- netlists
+# The netlist a generator's parameter list promises, written from the
+# parameters alone (never from the layout): the LVS reference of a test
+# structure.  Returns SPICE text of subckt `cell`.
+proc acmira::gen::model {p} {
+    set t [dict get $p type]
+    if {[dict get $p sc] && [string match nfet* $t] && [dict get $p w] < [T device wmin] - 1e-9} {
+        return sky130_fd_pr__special_$t
+    }
+    return sky130_fd_pr__$t
+}
+proc acmira::gen::netlist {gen params cell} {
+    set lines {}
+    set pins {}
+    switch -- $gen {
+        fet - fet_matched - fet_cc {
+            set spec [fet_spec]
+            if {$gen eq "fet"} {
+                dict set spec labels {any {S S DA D GA G B B}}
+            } else {
+                dict set spec labels {any {S S DA DA DB DB GA GA GB GB B B}}
+            }
+            if {$gen eq "fet_cc"} { dict set spec dummies {bool 1} }
+            set p [check acmira::gen::$gen $params $spec]
+            set lab [dict get $p labels]
+            set m [model $p]
+            set wl "W=[dict get $p w] L=[dict get $p l]"
+            set devs [expr {$gen eq "fet" ? {A} : {A B}}]
+            set n 0
+            foreach d $devs {
+                for {set i 0} {$i < [dict get $p nf]} {incr i} {
+                    lappend lines "X[incr n] [dict get $lab D$d] [dict get $lab G$d] [dict get $lab S] [dict get $lab B] $m $wl"
+                }
+            }
+            set ndum [expr {[dict get $p dummies] ? ($gen eq "fet_cc" ? 4 : 2) : 0}]
+            for {set i 0} {$i < $ndum} {incr i} {
+                lappend lines "X[incr n] [dict get $lab S] [dict get $lab S] [dict get $lab S] [dict get $lab B] $m $wl"
+            }
+            set pins [lsort -unique [dict values $lab]]
+        }
+        tap - guardring {
+            set pins [list [expr {[dict exists $params label] ? [dict get $params label] : "B"}]]
+        }
+        via_stack {
+            if {[dict exists $params label]} { set pins [list [dict get $params label]] }
+        }
+        default { error "acmira::gen::netlist: unknown generator $gen" }
+    }
+    return "* expected netlist of $cell from its $gen parameter list\n.subckt $cell [join $pins]\n[join $lines \n]\n.ends\n"
 }

@@ -1,0 +1,52 @@
+# Acmira SKY130 standard-cell library.
+#   make        build every view that the library has (GDS into build/)
+#   make test   run the whole test suite, level by level; ends "N passed, N failed"
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --no-print-directory
+
+KIT := tech/acmira.tcl gen/acmira_gen.tcl
+HARNESS := scripts/check_case.sh scripts/magic_case.tcl scripts/magic.sh scripts/klayout_drc.sh scripts/lvs.sh
+
+# ---- level 1: generators (vias, FETs, taps/rings, matched structures)
+GEN_CASES := $(wildcard tests/cases/gen/*.case)
+GEN_RES   := $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.result)
+# damaged copies: every check must be able to fail
+FAULT_GEN := nfet_01v8_min_nf1 pfet_01v8_min_nf2 matched_nfet_01v8_nf4_dummies cc_nfet_01v8_nf4
+FAULT_CON := via_single_met2 via_redundant_2x2 tap_ptap_h ring_ntap_met1
+FAULT_RES := $(foreach c,$(FAULT_GEN),build/faults/$(c)_poly_space.result build/faults/$(c)_contact_removed.result) \
+             $(foreach c,$(FAULT_CON),build/faults/$(c)_contact_removed.result)
+
+.PHONY: all test gen-test clean
+all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds)
+
+build/gen/%.gds build/gen/%.result: tests/cases/gen/%.case $(KIT) $(HARNESS)
+	@echo "[gen] $*"
+	@scripts/check_case.sh $< build/gen > build/gen/$*.result.tmp; mv build/gen/$*.result.tmp build/gen/$*.result; cat build/gen/$*.result
+
+build/faults/%_poly_space.result: tests/cases/gen/%.case $(KIT) $(HARNESS)
+	@mkdir -p build/faults; echo "[fault] $* poly_space"
+	@scripts/check_case.sh $< build/faults poly_space | sed 's#^\(PASS\|FAIL\) gen/#\1 faults/#' > $@; cat $@
+
+build/faults/%_contact_removed.result: tests/cases/gen/%.case $(KIT) $(HARNESS)
+	@mkdir -p build/faults; echo "[fault] $* contact_removed"
+	@scripts/check_case.sh $< build/faults contact_removed | sed 's#^\(PASS\|FAIL\) gen/#\1 faults/#' > $@; cat $@
+
+build/bad/bad.result: $(wildcard tests/cases/bad/*.case) $(KIT) scripts/bad_cases.tcl
+	@mkdir -p build/bad; echo "[bad] refused parameter lists"
+	@tclsh scripts/bad_cases.tcl $(wildcard tests/cases/bad/*.case) > $@; cat $@
+
+build/invariants.result: $(KIT) scripts/check_invariants.sh
+	@mkdir -p build; scripts/check_invariants.sh > $@; cat $@
+
+RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES)
+
+test:
+	@mkdir -p build/gen
+	@rm -f $(RESULTS)
+	@$(MAKE) -k -j$(JOBS) $(RESULTS) || true
+	@scripts/summary.sh $(RESULTS)
+
+clean:
+	rm -rf build

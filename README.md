@@ -1,0 +1,63 @@
+# Acmira — a SKY130 standard-cell library
+
+Cells, device generators and sign-off checks for sky130A, abutting the
+`sky130_fd_sc_hs` cells of the ORFS sky130hs platform (3.33 um rows, 0.48 um
+site `unit`).
+
+## Two commands
+
+    make          # build every view the library has (GDS etc. into build/)
+    make test     # the whole test suite; ends with "N passed, N failed"
+
+CI (`.ci/run`) runs `make test` on a clean clone. Nothing has to be installed
+beyond the tools preinstalled on this kind of machine (magic, netgen, klayout,
+ngspice, openroad, sta, yosys, iverilog, tclsh, python3) and `PDK_ROOT`
+(default `/opt/pdk`, sky130A). `make test JOBS=2` limits the parallelism.
+
+Checked with: Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice-45,
+OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog 13, Tcl 8.6.16,
+Python 3.11. No tool named in the statement of work is replaced.
+
+## Layout of the tree
+
+| folder | what |
+|---|---|
+| `tech/acmira.tcl` | the one table of invariants (row, site, tracks, rails, wells, device minima, allowed devices) and the sky130A rule values the generators size from |
+| `gen/acmira_gen.tcl` | the Magic Tcl device-generator kit (namespace `acmira::gen`) |
+| `scripts/` | sign-off harness: Magic drc(full)/GDS/extraction per structure, the kit's KLayout deck, netgen LVS, summary |
+| `tests/cases/gen/` | generator parameter lists, each built, DRC'd in both engines and LVS'd |
+| `tests/cases/bad/` | parameter lists that must be refused, with the message expected |
+| `char/` | Liberty characteriser (ngspice) |
+| `analog/sqrt/` | the square-root translinear matching structure |
+
+## Generators (`source gen/acmira_gen.tcl` inside Magic)
+
+Each takes a Tcl dict, paints into the edit cell and returns a dict of what it
+drew (bbox, strips, gate bars, straps) for routing. Coordinates in um.
+
+| proc | parameters |
+|---|---|
+| `acmira::gen::fet` | `type w l nf` (+ `sc dummies straps well x y labels`); `w` is the width of one finger |
+| `acmira::gen::fet_matched` | two devices A/B interdigitated A B B A ..., `nf` per device (even); pins S DA DB GA GB B |
+| `acmira::gen::fet_cc` | common centroid ABBA/BAAB in two rows with end dummies, `nf` per device a multiple of 4 |
+| `acmira::gen::tap` | `kind ptap|ntap len dir h|v met1` |
+| `acmira::gen::guardring` | `kind box {x0 y0 x1 y1} met1` |
+| `acmira::gen::via_stack` | `w h top met1|met2 redundant` (redundant = at least two cuts at every level, else refused) |
+
+Device types: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt,
+pfet_01v8_lvt. Anything below a minimum, an unknown type or key, an hvt nfet,
+a finger count a pattern cannot use, or a size <= 0 is refused with an error
+naming the generator, parameter, value and rule. Sizes off the 0.005 um grid
+are snapped *up* (never below a rule) and the snap is printed.
+
+## What `make test` checks (by level)
+
+1. `invariants` — no generator or cell source repeats a number of the tech table.
+2. `bad` — every bad parameter list is refused with the expected message.
+3. `gen` — every structure in `tests/cases/gen` (placed in a context that
+   meets the tap rules: inside a guard ring, or with a FET whose only body or
+   gate connection runs through the tap / via stack under test): Magic
+   drc(full) 0 errors, KLayout `sky130A_mr.drc` (feol, beol, offgrid) 0 errors,
+   netgen LVS against the netlist written from the parameter list.
+4. `faults` — damaged copies: a poly spacing cut below poly.2 must be reported
+   by both DRC engines; a node's only contact removed must fail LVS.
