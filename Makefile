@@ -40,7 +40,17 @@ build/bad/bad.result: $(wildcard tests/cases/bad/*.case) $(KIT) scripts/bad_case
 build/invariants.result: $(KIT) scripts/check_invariants.sh
 	@mkdir -p build; scripts/check_invariants.sh > $@; cat $@
 
-RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES)
+# ---- matched structures: the square-root translinear loop (schematic DC test)
+build/sqrt.result: $(wildcard analog/sqrt/*) $(wildcard tests/cases/sqrt/*)
+	@mkdir -p build; echo "[sqrt] DC test"
+	@$(MAKE) -C analog/sqrt test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 sqrt/#' > $@; cat $@
+
+# ---- characteriser (kit inv_1 against the kit Liberty, lint, halved-delay catch)
+build/char.result: $(wildcard char/*.tcl) char/Makefile $(wildcard tests/cases/char/*)
+	@mkdir -p build; echo "[char] characteriser"
+	@$(MAKE) -C char test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 char/#' > $@; cat $@
+
+RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/char.result
 
 test:
 	@mkdir -p build/gen

@@ -421,7 +421,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak} {
             }
             append t "let e1 = -$vdd*([join $e1 +])\n"
             append t "let e2 = -$vdd*([join $e2 +])\n"
-            # settling check: output must be within 1% of the rail just before
+            # settling check: output must be within 0.5% of the rail just before
             # the next input edge and at the end (u1/u2 = residual / VDD)
             set r1 [expr {$o1 eq "rise" ? $vdd : 0}]; set r2 [expr {$o1 eq "rise" ? 0 : $vdd}]
             append t "meas tran s1 find v($nout) at=${t2}n\n"
@@ -429,7 +429,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak} {
             append t "meas tran s2 find v($nout) at=[expr {$tstop - 0.001}]n\n"
             append t "let u1 = abs(s1 - $r1) / $vdd\n"
             append t "let u2 = abs(s2 - $r2) / $vdd\n"
-            append t "echo \"pt [dict get $job id] $i $j \$&d1 \$&t1 \$&e1 \$&q1 \$&d2 \$&t2 \$&e2 \$&q2 \$&u1 \$&u2\" >> results.txt\n"
+            append t "echo \"pt [dict get $job id] $i $j \$&d1 \$&t1 \$&e1 \$&q1 \$&d2 \$&t2 \$&e2 \$&q2 \$&u1 \$&u2 \$&s1 \$&s2\" >> results.txt\n"
             append t "destroy all\n"
         }
     }
@@ -528,8 +528,8 @@ proc ::char::parse_results {lines} {
         if {[lindex $l 0] eq "leak"} {
             dict set r leak [lindex $l 1] [lindex $l 2]
         } elseif {[lindex $l 0] eq "pt"} {
-            lassign $l - id i j d1 t1 e1 q1 d2 t2 e2 q2 u1 u2
-            dict set r pts "$id,$i,$j" [list $d1 $t1 $e1 $q1 $d2 $t2 $e2 $q2 $u1 $u2]
+            lassign $l - id i j d1 t1 e1 q1 d2 t2 e2 q2 u1 u2 s1 s2
+            dict set r pts "$id,$i,$j" [list $d1 $t1 $e1 $q1 $d2 $t2 $e2 $q2 $u1 $u2 $s1 $s2]
         }
     }
     return $r
@@ -541,7 +541,7 @@ proc ::char::failed_jobs {res} {
         # -999: a measurement failed; u1/u2 > 1%: output not settled (or
         # s1/s2 missing, which makes u huge)
         set u [lrange $v 8 9]
-        if {-999 in [lrange $v 0 7] || [lindex $u 0] > 0.01 || [lindex $u 1] > 0.01} {
+        if {-999 in [lrange $v 0 7] || [lindex $u 0] > 0.005 || [lindex $u 1] > 0.005} {
             lappend bad [lindex [split $k ,] 0]
         }
     }
@@ -569,13 +569,20 @@ proc ::char::assemble {d jobs res vdd} {
             set o1 [dict get $job odir]
             for {set i 0} {$i < $ns} {incr i} {
                 for {set j 0} {$j < $nl} {incr j} {
-                    lassign [dict get $res pts "$id,$i,$j"] d1 t1 e1 q1 d2 t2 e2 q2
+                    lassign [dict get $res pts "$id,$i,$j"] d1 t1 e1 q1 d2 t2 e2 q2 u1 u2 s1 s2
                     set cl [lindex $loads $j]
-                    set eload [expr {$cl * $vdd * $vdd}]   ;# pF*V^2 = pJ
+                    # Load energy drawn from VPWR on an output rise =
+                    # C_load * VDD * (actual output swing within the window);
+                    # nominally C*VDD^2, using the simulated end voltages
+                    # removes the first-order error of a not-fully-settled
+                    # window (the load charge dwarfs the internal energy).
+                    # Edge 1 starts from the DC rail (output low if it rises).
+                    set sw1 $s1
+                    set sw2 [expr {$s2 - $s1}]
                     # edge1: input rise -> output o1
-                    foreach {od dl tr en} [list $o1 $d1 $t1 $e1 \
-                                            [expr {$o1 eq "rise" ? "fall" : "rise"}] $d2 $t2 $e2] {
-                        set en [expr {$en * 1e12 - ($od eq "rise" ? $eload : 0)}]
+                    foreach {od dl tr en sw} [list $o1 $d1 $t1 $e1 $sw1 \
+                                            [expr {$o1 eq "rise" ? "fall" : "rise"}] $d2 $t2 $e2 $sw2] {
+                        set en [expr {$en * 1e12 - ($od eq "rise" ? $cl * $vdd * $sw : 0)}]   ;# pJ
                         # non_unate: keep the worst (max) delay/transition over
                         # the sensitisations; energy likewise (conservative)
                         foreach {tab v} [list cell_$od [expr {$dl*1e9}] ${od}_transition [expr {$tr*1e9}] ${od}_power $en] {

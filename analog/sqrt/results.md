@@ -40,4 +40,4 @@ Per seed: max abs e and mean abs e over 10..500 nA, and the signed e at I1 = 500
 | 90 | 64 | 5.43 | 3.81 | 4.25 | 3.56 | -0.58 | 5.34 | 21.78 |
 | 150 | 64 | 5.71 | 3.70 | 4.27 | 3.52 | -1.37 | 5.22 | 22.09 |
 
-Report wall time: 38 s.
+Report wall time: 45 s.

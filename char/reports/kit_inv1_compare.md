@@ -11,7 +11,7 @@ Relative error = (ours - kit) / kit, kit table bilinearly interpolated at our in
 | cell_fall | 49 | 298.0% | 25.6% | -25.6% | 19.3% | -9.8% |
 | rise_transition | 49 | 29.9% | 16.5% | +9.6% | 26.1% | +13.5% |
 | fall_transition | 49 | 42.2% | 9.9% | -9.9% | 9.9% | -6.9% |
-| rise_power+fall_power | 49 | 64.3% | 41.9% | -38.5% | 50.6% | -42.2% |
+| rise_power+fall_power | 49 | 65.7% | 40.4% | -33.7% | 50.6% | -42.2% |
 
 | pin A capacitance (pF) | ours | kit | err |
 |---|---|---|---|
