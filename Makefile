@@ -3,6 +3,7 @@
 #   make test   run the whole test suite, level by level; ends "N passed, N failed"
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --no-print-directory
 
@@ -18,8 +19,30 @@ FAULT_CON := via_single_met2 via_redundant_2x2 tap_ptap_h ring_ntap_met1
 FAULT_RES := $(foreach c,$(FAULT_GEN),build/faults/$(c)_poly_space.result build/faults/$(c)_contact_removed.result) \
              $(foreach c,$(FAULT_CON),build/faults/$(c)_contact_removed.result)
 
-.PHONY: all test gen-test clean
-all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds)
+# ---- level 2: row cells
+CELLS    := $(notdir $(wildcard cells/acmira__*))
+CELL_GDS := $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
+CELL_RES := $(CELLS:%=build/cells/%.result)
+CELLKIT  := $(KIT) gen/acmira_cell.tcl scripts/build_cell.tcl
+
+.PHONY: all test clean
+all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS)
+
+build/kit/hs_cells.gds: scripts/kit_cell.py
+	@mkdir -p build/kit
+	@python3 scripts/kit_cell.py $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds $@ \
+	    sky130_fd_sc_hs__tapvpwrvgnd_1 sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__nand2_1
+
+build/cells/%.gds: $(CELLKIT)
+	@c=$$(basename $(@D)); echo "[cell] build $$c"; mkdir -p $(@D); \
+	 CELL=$$c OUT=$(@D) scripts/magic.sh scripts/build_cell.tcl > $(@D)/build.txt 2>&1 \
+	   || { echo "FAIL cells/$$c build: $$(grep -m1 ERROR $(@D)/build.txt)"; rm -f $@; }
+.SECONDEXPANSION:
+$(CELL_GDS): cells/$$(notdir $$(@D))/$$(notdir $$(@D)).tcl
+
+build/cells/%.result: build/cells/%/%.gds cells/%/%.cdl build/kit/hs_cells.gds scripts/check_cell.sh scripts/cell_ctx.tcl
+	@echo "[cell] check $*"
+	@scripts/check_cell.sh $* > $@.tmp; mv $@.tmp $@; cat $@
 
 build/gen/%.gds build/gen/%.result: tests/cases/gen/%.case $(KIT) $(HARNESS)
 	@echo "[gen] $*"
@@ -50,7 +73,7 @@ build/char.result: $(wildcard char/*.tcl) char/Makefile $(wildcard tests/cases/c
 	@mkdir -p build; echo "[char] characteriser"
 	@$(MAKE) -C char test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 char/#' > $@; cat $@
 
-RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/char.result
+RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -25,6 +25,7 @@ namespace eval acmira::tech {
     dict set table row nwell_y      1.66   ;# nwell and the nsdm/psdm boundary
     dict set table row nwell_ext    0.19   ;# nwell overhang past the cell edge (as hs)
     dict set table row tap_distance 14     ;# max tap-to-tap spacing for tapcell (um)
+    dict set table row wellpin_w    0.25   ;# VPB/VNB met1 squares in the LEF (as hs)
 
     # ---- Device minima and the allowed device types
     dict set table device lmin         0.15
@@ -81,6 +82,8 @@ namespace eval acmira::tech {
     dict set table rule nwell_ndiff_sp  0.34  ;# diff/tap.9
     dict set table rule nwell_tap_enc   0.18  ;# diff/tap.10
     dict set table rule nwell_ptap_sp   0.13  ;# diff/tap.11 (we keep 0.34 like ndiff)
+    dict set table rule implant_sp      0.38  ;# nsdm.2 / psdm.2
+    dict set table rule implant_enc     0.125 ;# nsdm.3 / psdm.3 (around diff and tap)
 }
 
 # Look up one value: acmira::tech::get row height

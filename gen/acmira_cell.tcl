@@ -1,0 +1,164 @@
+# Acmira row-cell kit: the cell frame and the thin procs a cell source uses
+# to paint devices on the row's standard vertical plan.
+#
+# Vertical plan of every row cell (all derived from tech/acmira.tcl):
+#   VGND rail  | n band (nfets)  | middle band (input pads, two met1 tracks)
+#              | p band (pfets, in nwell) | VPWR rail
+# Gates are vertical poly running from the n band through the middle band to
+# the p band; inputs are poly contacts in the middle band whose li pads cover
+# two met1 track crossings, so the router can reach them.
+#
+# A cell source (cells/<cell>/<cell>.tcl) calls, inside Magic:
+#   acmira::cell::begin <name> <sites>
+#   ... acmira::cell::diff / gate / pcon / li / pin ...
+#   acmira::cell::end
+
+source [file join [file dirname [file normalize [info script]]] acmira_gen.tcl]
+
+namespace eval acmira::cell {
+    variable cur ""
+    variable sites 0
+    variable portno 0
+}
+proc acmira::cell::T {args} { return [::acmira::tech::get {*}$args] }
+proc acmira::cell::R {n} { return [::acmira::tech::get rule $n] }
+proc acmira::cell::rect {args} { return [::acmira::gen::rect {*}$args] }
+
+# The plan of the row: every y (and the x of tracks and strips) a cell needs.
+proc acmira::cell::plan {} {
+    set H [T row height]
+    set lr [expr {[T row li_rail_w]/2.0}]
+    set ext [expr {[R li_licon_enc1] - [R diff_licon_enc1]}] ;# li past the diffusion edge
+    set p [dict create H $H]
+    # middle band li pads cover met1 tracks 3 and 4 (counted from the VGND rail)
+    set t3 [track_y 3]; set t4 [track_y 4]
+    dict set p mid0 [expr {$t3 - [R mcon]/2.0}]
+    dict set p mid1 [expr {$t4 + [R mcon]/2.0}]
+    # diffusion limits: li of a strip keeps li.3 to the rails and the pads
+    dict set p nbot [expr {$lr + [R li_sp] + $ext}]
+    dict set p ntop [expr {[dict get $p mid0] - [R li_sp] - $ext}]
+    dict set p pbot [expr {max([dict get $p mid1] + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc])}]
+    dict set p ptop [expr {$H - $lr - [R li_sp] - $ext}]
+    # first strip centre: diffusion keeps half the diff spacing to the edge
+    dict set p strip0 [expr {[R diff_sp]/2.0 + [R diff_licon_enc] + [R licon]/2.0}]
+    return $p
+}
+proc acmira::cell::track_x {k} { return [expr {[T row li_offset] + $k*[T row li_pitch]}] }
+proc acmira::cell::track_y {k} { return [expr {[T row m1_offset] + $k*[T row m1_pitch]}] }
+# Strip centre k for gate length L (strips and gates alternate at min pitch).
+proc acmira::cell::strip {k {L ""}} {
+    if {$L eq ""} { set L [T device lmin] }
+    set pitch [expr {$L + 2*[R licon_gate_sp] + [R licon]}]
+    return [expr {[dict get [plan] strip0] + $k*$pitch}]
+}
+
+# ---------------------------------------------------------------- frame
+proc acmira::cell::begin {name nsites} {
+    variable cur; variable sites; variable portno
+    set cur $name; set sites $nsites; set portno 0
+    drc off
+    load $name
+    # sc device types are locked by default (TOOLCHAIN.md)
+    tech unlock scnfet
+    tech unlock scpfet
+    set W [expr {$nsites * [T row site_w]}]
+    set H [T row height]
+    set rw [expr {[T row rail_w]/2.0}]
+    set lr [expr {[T row li_rail_w]/2.0}]
+    set ne [T row nwell_ext]
+    # wells: nwell over the p band (overhanging like the hs cells), pwell below
+    rect nwell [expr {-$ne}] [T row nwell_y] [expr {$W+$ne}] [expr {$H+$ne}]
+    rect pwell 0 [expr {-$ne}] $W [T row nwell_y]
+    # rails: met1 and li, mcons on the li tracks
+    foreach y [list 0 $H] net {VGND VPWR} {
+        rect metal1 0 [expr {$y-$rw}] $W [expr {$y+$rw}]
+        rect locali 0 [expr {$y-$lr}] $W [expr {$y+$lr}]
+        for {set k 0} {$k < $nsites} {incr k} {
+            set x [track_x $k]; set h [expr {[R mcon]/2.0}]
+            rect mcon [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+        }
+    }
+    return [dict create W $W H $H]
+}
+
+# Ports in the hs order: signal pins first (given by the cell), then power.
+proc acmira::cell::end {} {
+    variable cur; variable sites
+    set W [expr {$sites * [T row site_w]}]
+    set H [T row height]
+    set rw [expr {[T row rail_w]/2.0}]
+    pinbox VPWR metal1 [list 0 [expr {$H-$rw}] $W [expr {$H+$rw}]] inout power
+    pinbox VGND metal1 [list 0 [expr {-$rw}] $W $rw] inout ground
+    pinbox VPB nwell [list 0 [T row nwell_y] $W $H] inout power
+    pinbox VNB pwell [list 0 0 $W [T row nwell_y]] inout ground
+    # boundary in lambda (0.01 um): FIXED_BBOX also makes areaid.standardc
+    set lam 0.01
+    property FIXED_BBOX [format "0 0 %d %d" [expr {round($W/$lam)}] [expr {round($H/$lam)}]]
+    property LEFclass "CORE"
+    property LEFsite [T row site_name]
+    property LEFsymmetry "X Y"
+    select top cell
+}
+
+proc acmira::cell::pinbox {name layer b {dir input} {use signal}} {
+    variable portno
+    lassign $b x0 y0 x1 y1
+    box values [::acmira::gen::um $x0] [::acmira::gen::um $y0] [::acmira::gen::um $x1] [::acmira::gen::um $y1]
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    port make [incr portno]
+    port class $dir
+    port use $use
+}
+# A signal pin on li: dir input|output.
+proc acmira::cell::pin {name b dir} { pinbox $name locali $b $dir signal }
+
+# ---------------------------------------------------------------- devices
+# One diffusion band with strips at x centres xs; gates between consecutive
+# strips (L wide, centred in the gap); each strip's li runs over the contact
+# and optionally on to a rail (to = VGND|VPWR) or to a y (a number).
+#   pol n|p   y0 y1 diffusion extent   to: list per strip (- for no extension)
+proc acmira::cell::diff {pol y0 y1 xs to {L ""}} {
+    if {$L eq ""} { set L [T device lmin] }
+    set c [R licon]; set e [R diff_licon_enc]; set e1 [R diff_licon_enc1]
+    set w [expr {$y1 - $y0}]
+    set type [expr {$pol eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    ::acmira::gen::check_device acmira::cell::diff [dict create type $type w $w l $L sc 1]
+    set fet [expr {$pol eq "n" ? "scnfet" : "scpfet"}]
+    set d [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
+    set dc [expr {$pol eq "n" ? "ndiffc" : "pdiffc"}]
+    rect $d [expr {[lindex $xs 0]-$c/2.0-$e}] $y0 [expr {[lindex $xs end]+$c/2.0+$e}] $y1
+    set H [T row height]
+    set lis {}
+    foreach x $xs t $to {
+        rect $dc [expr {$x-$c/2.0}] [expr {$y0+$e1}] [expr {$x+$c/2.0}] [expr {$y1-$e1}]
+        set ly0 [expr {$y0+$e1-[R li_licon_enc1]}]; set ly1 [expr {$y1-$e1+[R li_licon_enc1]}]
+        switch -- $t {
+            VGND { set ly0 0 }
+            VPWR { set ly1 $H }
+            - {}
+            default { set ly0 [expr {min($ly0,$t)}]; set ly1 [expr {max($ly1,$t)}] }
+        }
+        lappend lis [rect locali [expr {$x-$c/2.0}] $ly0 [expr {$x+$c/2.0}] $ly1]
+    }
+    # gate regions: the sc device type over the diffusion between strips
+    for {set i 0} {$i+1 < [llength $xs]} {incr i} {
+        set m [expr {([lindex $xs $i] + [lindex $xs $i+1])/2.0}]
+        rect $fet [expr {$m-$L/2.0}] $y0 [expr {$m+$L/2.0}] $y1
+    }
+    return $lis
+}
+# Gate centre between strips i and i+1.
+proc acmira::cell::gx {xs i} { return [expr {([lindex $xs $i] + [lindex $xs $i+1])/2.0}] }
+# Vertical gate poly centred at x from y0 to y1.
+proc acmira::cell::gate {x y0 y1 {L ""}} {
+    if {$L eq ""} { set L [T device lmin] }
+    return [rect poly [expr {$x-$L/2.0}] $y0 [expr {$x+$L/2.0}] $y1]
+}
+# Poly contact centred at (x,y) with its poly pad and li pad (li box returned).
+proc acmira::cell::pcon {x y} { return [::acmira::gen::polycont_at $x $y] }
+proc acmira::cell::li {x0 y0 x1 y1} { return [rect locali $x0 $y0 $x1 $y1] }
+# li -> met1 contact centred at (x,y); returns the met1 box.
+proc acmira::cell::mcon {x y {dir y}} {
+    set h [expr {[R mcon]/2.0}]
+    return [::acmira::gen::mcon_box [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]] $dir]
+}

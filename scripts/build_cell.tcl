@@ -1,0 +1,39 @@
+# Build one row cell from its Magic Tcl source: .mag, GDS, LEF and the
+# extracted netlists (connectivity for LVS; R+C for simulation).
+# env: CELL (name), OUT (build folder of the cell)
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root gen acmira_cell.tcl]
+set cell $env(CELL)
+set out [file normalize $env(OUT)]
+file mkdir $out
+cd $out
+# start from nothing: `load` would read a stale .mag of an earlier build
+file delete -force $cell.mag
+if {[catch {source [file join $root cells $cell $cell.tcl]} msg]} {
+    puts stderr "ERROR building $cell: $msg"
+    exit 1
+}
+save $cell
+gds write $cell.gds
+lef write $cell.lef
+# connectivity extraction for LVS
+extract all
+ext2spice lvs
+ext2spice -o $cell.spice $cell
+# parasitic extraction (R and C) for simulation; see TOOLCHAIN.md.
+# Cells without devices (tap, fill) have nothing to simulate, and extresist
+# crashes on them.
+set f [open $cell.spice]; set net [read $f]; close $f
+if {![regexp -line {^X} $net]} { quit -noprompt }
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o $cell.pex.spice $cell
+quit -noprompt
