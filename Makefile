@@ -40,7 +40,7 @@ build/cells/%.gds: $(CELLKIT)
 .SECONDEXPANSION:
 $(CELL_GDS): cells/$$(notdir $$(@D))/$$(notdir $$(@D)).tcl
 
-build/cells/%.result: build/cells/%/%.gds cells/%/%.cdl build/kit/hs_cells.gds scripts/check_cell.sh scripts/cell_ctx.tcl
+build/cells/%.result: build/cells/$$*/$$*.gds cells/$$*/$$*.cdl build/kit/hs_cells.gds scripts/check_cell.sh scripts/cell_ctx.tcl
 	@echo "[cell] check $*"
 	@scripts/check_cell.sh $* > $@.tmp; mv $@.tmp $@; cat $@
 

@@ -162,3 +162,88 @@ proc acmira::cell::mcon {x y {dir y}} {
     set h [expr {[R mcon]/2.0}]
     return [::acmira::gen::mcon_box [list [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]] $dir]
 }
+
+# ---------------------------------------------------------------- shared bodies
+# Middle-band pad rows: the lower pad on met1 track 3, the upper on track 4.
+proc acmira::cell::ylo {} { return [track_y 3] }
+proc acmira::cell::yhi {} { return [track_y 4] }
+
+# Poly from a gate at gx to a pad at px, at the pad's height y.
+proc acmira::cell::poly_link {gx px y {L ""}} {
+    if {$L eq ""} { set L [T device lmin] }
+    set h [expr {[R licon]/2.0 + [R poly_licon_enc]}]
+    rect poly [expr {min($gx-$L/2.0,$px)}] [expr {$y-$h}] [expr {max($gx+$L/2.0,$px)}] [expr {$y+$h}]
+}
+
+# Tie cell body (3 sites).  The nfet (VGND source) and the pfet (VPWR source)
+# hold each other's gate: the pfet drain H is high, the nfet drain L is low.
+#   n band: strip 0 VGND, strip 1 L;   nfet gate -> upper pad on track 0 -> H
+#   p band: strip 1 H, strip 2 VPWR;   pfet gate -> lower pad on track 2 -> L
+# Returns {H li box, L li box}.  tiehi exports H, tielo exports L.
+proc acmira::cell::tie_body {name wn wp} {
+    set p [plan]
+    begin $name 3
+    set ntop [dict get $p ntop]; set pbot [dict get $p pbot]
+    set nb [diff n [expr {$ntop-$wn}] $ntop [list [strip 0] [strip 1]] {VGND -}]
+    set pb [diff p $pbot [expr {$pbot+$wp}] [list [strip 1] [strip 2]] {- VPWR}]
+    set gn [expr {([strip 0]+[strip 1])/2.0}]
+    set gp [expr {([strip 1]+[strip 2])/2.0}]
+    set ec [R poly_endcap]
+    gate $gn [expr {$ntop-$wn-$ec}] [expr {[yhi]+[R licon]/2.0+[R poly_licon_enc]}]
+    gate $gp [expr {[ylo]-[R licon]/2.0-[R poly_licon_enc]}] [expr {$pbot+$wp+$ec}]
+    # nfet gate: upper pad on track 0, li over to the H column
+    lassign [pcon [track_x 0] [yhi]] ux0 uy0 ux1 uy1
+    poly_link $gn [track_x 0] [yhi]
+    lassign [lindex $pb 0] hx0 hy0 hx1 hy1
+    set hcol [li $hx0 $uy0 $hx1 $hy1]
+    li $ux0 $uy0 $hx1 $uy1
+    # pfet gate: lower pad on track 2, li over to the L column
+    lassign [pcon [track_x 2] [ylo]] lx0 ly0 lx1 ly1
+    poly_link $gp [track_x 2] [ylo]
+    lassign [lindex $nb 1] cx0 cy0 cx1 cy1
+    set lcol [li $cx0 $cy0 $cx1 $ly1]
+    li $cx0 $ly0 $lx1 $ly1
+    return [list $hcol $lcol]
+}
+
+# Decoupling capacitor body: one long nfet (gate to VPWR, source and drain to
+# VGND) and one long pfet (gate to VGND, source and drain to VPWR), their
+# gate lengths filling the cell.  The nfet gate reaches VPWR through a pad on
+# the last track (the pfet stops short of it); the pfet gate reaches VGND
+# through a pad on track 0 (the nfet starts after it).
+proc acmira::cell::decap_body {name nsites} {
+    set p [plan]
+    set f [begin $name $nsites]
+    set W [dict get $f W]
+    set lmin [T device lmin]
+    set pitch [expr {[strip 1] - [strip 0]}]
+    set s0 [strip 0]
+    set xn [list [expr {$s0+$pitch}] [expr {$W-$s0}]]
+    set xp [list $s0 [expr {$W-$s0-$pitch}]]
+    set gap [expr {2*[R licon_gate_sp] + [R licon]}]
+    set ln [expr {[lindex $xn 1]-[lindex $xn 0]-$gap}]
+    set lp [expr {[lindex $xp 1]-[lindex $xp 0]-$gap}]
+    # pads: nfet gate pad low on the last track, pfet gate pad above it
+    set bh [expr {[R licon]/2.0 + [R poly_licon_enc]}]
+    set ynp [ylo]
+    set ypp [expr {$ynp + 2*$bh + [R poly_sp]}]
+    set ntop [dict get $p ntop]
+    set pbot [expr {$ypp + [R licon]/2.0 + [R pcon_pdiff_sp]}]
+    set ptop [dict get $p ptop]
+    diff n [dict get $p nbot] $ntop $xn {VGND VGND} $ln
+    diff p $pbot $ptop $xp {VPWR VPWR} $lp
+    set gn [expr {([lindex $xn 0]+[lindex $xn 1])/2.0}]
+    set gpx [expr {([lindex $xp 0]+[lindex $xp 1])/2.0}]
+    set ec [R poly_endcap]
+    set xr [track_x [expr {$nsites-1}]]
+    set xl [track_x 0]
+    gate $gn [expr {[dict get $p nbot]-$ec}] [expr {$ynp+$bh}] $ln
+    gate $gpx [expr {$ypp-$bh}] [expr {$ptop+$ec}] $lp
+    lassign [pcon $xr $ynp] a0 a1 a2 a3
+    poly_link $gn $xr $ynp $ln
+    li [expr {$xr-[R li_w]/2.0}] $a1 [expr {$xr+[R li_w]/2.0}] [T row height]
+    lassign [pcon $xl $ypp] b0 b1 b2 b3
+    poly_link $gpx $xl $ypp $lp
+    li [expr {$xl-[R li_w]/2.0}] 0 [expr {$xl+[R li_w]/2.0}] $b3
+    return [list $ln $lp [expr {$ntop-[dict get $p nbot]}] [expr {$ptop-$pbot}]]
+}

@@ -60,6 +60,7 @@ namespace eval acmira::tech {
     dict set table rule poly_licon_enc  0.05  ;# licon.8
     dict set table rule poly_licon_enc1 0.08  ;# licon.8a (one direction)
     dict set table rule pcon_diff_sp    0.19  ;# licon.14
+    dict set table rule pcon_pdiff_sp   0.235 ;# licon.9 + psdm.5a (poly contact to p+ diffusion)
     dict set table rule li_w            0.17  ;# li.1
     dict set table rule li_sp           0.17  ;# li.3
     dict set table rule li_licon_enc1   0.08  ;# li.5 (one direction)

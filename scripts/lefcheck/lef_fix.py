@@ -39,20 +39,55 @@ def _decimals(lines):
     return 3
 
 
+def _pins(lines, ms, me):
+    """{pin: (line of PIN, line of END pin)} inside a macro."""
+    out = {}
+    cur = None
+    for i in range(ms, me):
+        t = _strip_comment(lines[i]).split()
+        if cur is None and len(t) >= 2 and t[0] == "PIN":
+            cur = (t[1], i)
+        elif cur is not None and len(t) == 2 and t[0] == "END" and t[1] == cur[0]:
+            out[cur[0]] = (cur[1], i)
+            cur = None
+    return out
+
+
+def _well_groups(lines, p, q):
+    """Line ranges [a, b) of `LAYER nwell|pwell` groups (LAYER line and its shapes) in a pin."""
+    groups = []
+    a = None
+    for i in range(p + 1, q):
+        t = _strip_comment(lines[i]).split()
+        if not t:
+            continue
+        if a is not None and t[0] in ("LAYER", "END"):
+            groups.append((a, i))
+            a = None
+        if t[0] == "LAYER" and t[1] in ("nwell", "pwell"):
+            a = i
+    if a is not None:
+        groups.append((a, q))
+    return groups
+
+
 def fix_text(text, s, rep, tag):
     lines = text.splitlines(keepends=True)
     dec = _decimals(lines)
     fmt = "%%.%df" % dec
     out = list(lines)
-    edits = []  # (start, end_inclusive, new_lines) in original indices
+    edits = []  # (start, end_exclusive, new_lines) in original indices
     nmac = 0
     for name, ms, me in macro_spans([l.rstrip("\r\n") for l in lines]):
         nmac += 1
         size = None
+        cls = ""
         for l in lines[ms:me]:
-            t = _strip_comment(l).split()
+            t = _strip_comment(l).replace(";", " ").split()
             if t and t[0] == "SIZE":
                 size = (float(t[1]), float(t[3]))
+            elif t and t[0] == "CLASS":
+                cls = " ".join(t[1:])
         if size is None:
             rep.fail("%s/fix" % name, "MACRO %s has no SIZE" % name)
             continue
@@ -60,19 +95,37 @@ def fix_text(text, s, rep, tag):
         if s <= 0 or s > w or 2 * s > h:
             rep.fail("%s/fix" % name, "wellpin_w %g does not fit the cell %g x %g" % (s, w, h))
             continue
-        want = {"VNB": (0.0, 0.0, s, s), "VPB": (0.0, h - s, s, h)}
-        for pin, rect in want.items():
-            p = q = None
-            for i in range(ms, me):
-                t = _strip_comment(lines[i]).split()
-                if len(t) >= 2 and t[0] == "PIN" and t[1] == pin:
-                    p = i
-                elif p is not None and len(t) == 2 and t[0] == "END" and t[1] == pin:
-                    q = i
-                    break
-            if p is None or q is None:
-                rep.fail("%s/fix" % name, "MACRO %s has no PIN %s ... END %s" % (name, pin, pin))
+        pins = _pins(lines, ms, me)
+        # well shapes Magic put on other pins (a tap merges VPB into VPWR): the hs tech
+        # LEF has no such layers, so they go; the pin must keep some other shape
+        for pin, (p, q) in sorted(pins.items()):
+            if pin in ("VPB", "VNB"):
                 continue
+            groups = _well_groups(lines, p, q)
+            if not groups:
+                continue
+            kept = [i for i in range(p + 1, q)
+                    if not any(a <= i < b for a, b in groups)
+                    and _strip_comment(lines[i]).split()[:1] == ["LAYER"]]
+            if not kept:
+                rep.fail("%s/fix_%s" % (name, pin), "pin %s has shapes only on nwell/pwell" % pin)
+                continue
+            for a, b in groups:
+                edits.append((a, b, []))
+            rep.ok("%s/fix_%s" % (name, pin), "dropped %d nwell/pwell group(s) (%s)" % (len(groups), tag))
+        missing = [p for p in ("VPB", "VNB") if p not in pins]
+        if len(missing) == 2 and cls.split()[:2] == ["CORE", "WELLTAP"]:
+            rep.ok("%s/fix_body" % name, "CLASS %s without VPB/VNB: nothing to rewrite (%s)" % (cls, tag))
+            missing = []
+            want = {}
+        else:
+            want = {"VNB": (0.0, 0.0, s, s), "VPB": (0.0, h - s, s, h)}
+        for pin in missing:
+            rep.fail("%s/fix" % name, "MACRO %s (CLASS %s) has no PIN %s ... END %s" % (name, cls, pin, pin))
+        for pin, rect in sorted(want.items()):
+            if pin not in pins:
+                continue
+            p, q = pins[pin]
             first = last = None
             in_port = False
             port_line = layer_line = rect_line = None
@@ -104,12 +157,12 @@ def fix_text(text, s, rep, tag):
                 ri + "RECT " + " ".join(fmt % v for v in rect) + " ;" + eol,
                 pi + "END" + eol,
             ]
-            edits.append((first, last, new))
+            edits.append((first, last + 1, new))
             rep.ok("%s/fix_%s" % (name, pin), "met1 RECT %s (%s)" % (" ".join(fmt % v for v in rect), tag))
     if nmac == 0:
         rep.fail("fix", "%s: no MACRO found" % tag)
-    for a, b, new in sorted(edits, reverse=True):
-        out[a:b + 1] = new
+    for a, b, new in sorted(edits, key=lambda e: e[0], reverse=True):
+        out[a:b] = new
     return "".join(out)
 
 

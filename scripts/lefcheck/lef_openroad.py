@@ -20,16 +20,10 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lefcommon import Reporter, TableError, parse_macros, tech_value  # noqa: E402
+from lefcommon import Reporter, TableError, parse_macros, tech_value, tech_word  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 MSG = re.compile(r"\[(WARNING|ERROR)\b|^\s*(Error|ERROR|Warning|WARNING)\b")
-
-
-def site_name():
-    from lefcommon import TECH_TCL
-    m = re.search(r"dict\s+set\s+table\s+row\s+site_name\s+(\S+)", open(TECH_TCL).read())
-    return m.group(1) if m else None
 
 
 def main(argv):
@@ -45,7 +39,7 @@ def main(argv):
     except TableError as e:
         rep.fail("openroad/run", str(e))
         rep.exit()
-    site = site_name()
+    site = tech_word("row", "site_name")
     macros = [m.name for m in parse_macros(open(ours).read())]
     env = dict(os.environ, TLEF=os.path.abspath(tlef), OURLEF=os.path.abspath(ours))
     t0 = time.time()

@@ -8,13 +8,16 @@ Checks (one PASS/FAIL line each, name lefcheck/<cell>/<check>):
             ORIGIN 0 0, SITE = tech `row site_name`
   boundary  LEF SIZE box = bbox of the prBoundary 235/4 in the GDS (Magic's FIXED_BBOX)
   pin_<P>   every PORT RECT of pin P on li1/met1/met2 lies inside ONE merged polygon of
-            that layer's drawing (67/20, 68/20, 69/20), that polygon carries a label
-            (67|68|69 / 5 or 16) with the text P, and carries no label of another pin.
+            that layer's drawing (67/20, 68/20, 69/20); the net of that shape (KLayout
+            extraction over li1-mcon-met1-via-met2) carries a label (67|68|69 / 5, 16, 20)
+            with the text P, and no label of another pin (short).
             VPB/VNB on met1 (see lef_fix.py): the square must lie inside the met1 polygon
             labelled VPWR (VPB) / VGND (VNB).  VPB/VNB still on nwell/pwell: inside the
             nwell 64/20 / outside it.  Any other layer, POLYGON or VIA port: FAIL.
   body_VPB  the GDS carries a text VPB on a 64/* layer, placed inside nwell 64/20
   body_VNB  the GDS carries a text VNB (any layer), inside the boundary, outside nwell
+  body_pins the LEF has pins VPB and VNB; a CLASS CORE WELLTAP macro may have neither
+            (as sky130_fd_sc_hs__tapvpwrvgnd_1), but not just one
   labels    every pin label of the GDS (li1/met1/met2 label/pin purposes) is a LEF pin
 """
 import os
@@ -23,7 +26,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from lefcommon import Reporter, TableError, parse_macros, tech_value  # noqa: E402
+from lefcommon import Reporter, TableError, is_welltap, parse_macros, tech_value, tech_word  # noqa: E402
 
 ROUTING = {"li1": 67, "met1": 68, "met2": 69}
 NWELL = (64, 20)
@@ -66,6 +69,19 @@ def polygon_containing(region, box):
     return None
 
 
+def connectivity(layout, cell):
+    """KLayout net extraction over li1-mcon-met1-via-met2 with the label texts attached."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    lay = {}
+    for name, ld in (("li1", (67, 20)), ("mcon", (67, 44)), ("met1", (68, 20)), ("via", (68, 44)), ("met2", (69, 20))):
+        lay[name] = l2n.make_layer(layout.layer(*ld), name)
+        l2n.connect(lay[name])
+    for a, b in (("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")):
+        l2n.connect(lay[a], lay[b])
+    l2n.extract_netlist()
+    return l2n, lay
+
+
 def um_box(rect, dbu):
     x1, y1, x2, y2 = rect
     return db.Box(int(round(x1 / dbu)), int(round(y1 / dbu)), int(round(x2 / dbu)), int(round(y2 / dbu)))
@@ -84,13 +100,7 @@ def main(argv):
     except TableError as e:
         rep.fail("%s/size" % tag, str(e))
         rep.exit()
-    site_name = None
-    try:
-        import re
-        m = re.search(r"dict\s+set\s+table\s+row\s+site_name\s+(\S+)", open(os.environ.get("ACMIRA_TECH", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tech", "acmira.tcl"))).read())
-        site_name = m.group(1) if m else None
-    except OSError:
-        pass
+    site_name = tech_word("row", "site_name")
 
     macros = [m for m in parse_macros(open(lef).read()) if m.name == cname]
     if len(macros) != 1:
@@ -135,7 +145,13 @@ def main(argv):
     # ---- pins
     draw = {name: flat_region(layout, cell, (ln, 20)) for name, ln in ROUTING.items()}
     pin_labels = texts(layout, cell, lambda l, d: l in ROUTING.values() and d in (5, 16, 20))
-    labels_by_layer = {name: [(s, p) for s, p, (l, d) in pin_labels if l == ln] for name, ln in ROUTING.items()}
+    l2n, mlay = connectivity(layout, cell)
+    net_labels = {}  # cluster id -> set of label texts on that net
+    for s_, p, (l, d) in pin_labels:
+        lname = next(k for k, v in ROUTING.items() if v == l)
+        net = l2n.probe_net(mlay[lname], db.DPoint(p.x * dbu, p.y * dbu))
+        if net is not None:
+            net_labels.setdefault(net.cluster_id, set()).add(s_)
     nwell = flat_region(layout, cell, NWELL)
     rails = {"VPB": "VPWR", "VNB": "VGND"}
     for pin in mac.pin_order:
@@ -154,13 +170,15 @@ def main(argv):
                 if poly is None:
                     bad.append("RECT %s not inside one drawn %s polygon" % (rs, layer))
                     continue
-                names = sorted({s for s, p in labels_by_layer[layer] if poly.inside(p)})
+                c = box.center()
+                net = l2n.probe_net(mlay[layer], db.DPoint(c.x * dbu, c.y * dbu))
+                names = sorted(net_labels.get(net.cluster_id, set())) if net is not None else []
                 expect = rails[pin] if pin in rails and layer == "met1" else pin
                 if expect not in names:
-                    bad.append("RECT %s: its %s polygon carries labels %s, not %s" % (rs, layer, names or "none", expect))
+                    bad.append("RECT %s: the net of its %s shape carries labels %s, not %s" % (rs, layer, names or "none", expect))
                 others = [n for n in names if n != expect]
                 if others:
-                    bad.append("RECT %s: its %s polygon also carries %s (short?)" % (rs, layer, others))
+                    bad.append("RECT %s: its net also carries %s (short?)" % (rs, others))
             elif layer == "nwell" and pin == "VPB":
                 if not (db.Region(box) - nwell).is_empty():
                     bad.append("RECT %s not inside nwell 64/20" % rs)
@@ -169,20 +187,24 @@ def main(argv):
                     bad.append("RECT %s overlaps nwell" % rs)
             else:
                 bad.append("RECT %s: layer %s not allowed for pin %s" % (rs, layer, pin))
-        rep.check(not bad, "%s/pin_%s" % (tag, pin), "%d rect(s) on drawn, labelled shapes" % len(ports), "; ".join(bad))
+        rep.check(not bad, "%s/pin_%s" % (tag, pin), "%d rect(s) on drawn shapes of its labelled net" % len(ports), "; ".join(bad))
 
     # ---- body labels
     vpb = [(p, ld) for s, p, ld in texts(layout, cell, lambda l, d: l == 64) if s == "VPB"]
-    ok_vpb = [x for x in vpb if nwell.interacting(db.Region(db.Box(x[0], x[0]))).count() > 0 or
-              any(poly.inside(x[0]) for poly in nwell.each_merged())]
+    ok_vpb = [x for x in vpb if any(poly.inside(x[0]) for poly in nwell.each_merged())]
     rep.check(bool(ok_vpb), "%s/body_VPB" % tag, "VPB text on %d/%d inside nwell" % ok_vpb[0][1] if ok_vpb else "",
               "no VPB text on a 64/* layer inside nwell 64/20 (found %d VPB text(s) on 64/*)" % len(vpb))
     vnb = [(p, ld) for s, p, ld in texts(layout, cell, lambda l, d: True) if s == "VNB"]
     ok_vnb = [x for x in vnb if want.contains(x[0]) and not any(poly.inside(x[0]) for poly in nwell.each_merged())]
     rep.check(bool(ok_vnb), "%s/body_VNB" % tag, "VNB text on %d/%d outside nwell" % ok_vnb[0][1] if ok_vnb else "",
               "no VNB text inside the boundary and outside nwell (found %d VNB text(s))" % len(vnb))
-    if "VPB" not in mac.pins or "VNB" not in mac.pins:
-        rep.fail("%s/body_pins" % tag, "LEF lacks pin(s) %s" % [p for p in ("VPB", "VNB") if p not in mac.pins])
+    missing = [p for p in ("VPB", "VNB") if p not in mac.pins]
+    if not missing:
+        rep.ok("%s/body_pins" % tag, "VPB and VNB present")
+    elif len(missing) == 2 and is_welltap(mac.cls):
+        rep.ok("%s/body_pins" % tag, "CLASS %s without VPB/VNB (as sky130_fd_sc_hs__tapvpwrvgnd_1)" % mac.cls)
+    else:
+        rep.fail("%s/body_pins" % tag, "LEF (CLASS %s) lacks pin(s) %s" % (mac.cls, missing))
 
     # ---- every GDS pin label is a LEF pin
     extra = sorted({s for s, p, ld in pin_labels if s not in mac.pins})

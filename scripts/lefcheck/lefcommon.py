@@ -36,6 +36,15 @@ def tech_value(group, key, path=TECH_TCL):
     raise TableError("tech table %s has no `dict set table %s %s <value>`" % (path, group, key))
 
 
+def tech_word(group, key, path=TECH_TCL):
+    """The value of `dict set table <group> <key> <word>` as a string (None if absent)."""
+    for line in open(path).read().splitlines():
+        m = _DICT_RE.match(line)
+        if m and m.group(1) == group and m.group(2) == key:
+            return m.group(3)
+    return None
+
+
 def to_dbu(v, dbu=0.001):
     """um -> integer database units (rounded; coordinates are on the 5 nm grid)."""
     return int(round(v / dbu))
@@ -48,6 +57,7 @@ class Macro:
         self.size = None          # (w, h) um
         self.origin = (0.0, 0.0)
         self.site = None
+        self.cls = ""             # e.g. "CORE WELLTAP"
         self.pins = {}            # name -> list of (layer, (x1, y1, x2, y2))
         self.pin_order = []
         self.use = {}             # pin -> USE value
@@ -100,6 +110,8 @@ def parse_macros(text):
                     m.size = (float(t[1]), float(t[3]))
                 elif k == "ORIGIN":
                     m.origin = (float(t[1]), float(t[2]))
+                elif k == "CLASS":
+                    m.cls = " ".join(x for x in t[1:] if x != ";")
                 elif k == "SITE":
                     m.site = t[1]
                 elif k == "PIN":
@@ -158,3 +170,7 @@ class Reporter:
 
     def exit(self):
         sys.exit(1 if self.fails else 0)
+
+
+def is_welltap(cls):
+    return cls.split()[:2] == ["CORE", "WELLTAP"]

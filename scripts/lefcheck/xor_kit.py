@@ -18,10 +18,11 @@ boundary box so origins stay aligned) the XOR of diff 65/20, poly 66/20 and met1
 is taken, plus tap 65/44: without it every tap or fill cell (rails only on those three
 layers) is trivially "equal" to sky130_fd_sc_hs__fill_1.  XOR area <= tol (default 0: empty) means "equal" -> FAIL.  The nearest kit
 cell (smallest XOR area) is printed for every cell of ours.
+A cell of ours with no diff, poly or tap at all (a fill: rails only) cannot be told
+from the kit fill of its width and is reported PASS with that note.
 A library that cannot be read is a FAIL (the check must not pass on nothing).
 """
 import argparse
-import glob
 import os
 import sys
 import time
@@ -157,7 +158,11 @@ def main():
                     if area <= a.tol:
                         equal.append("%s (%s, %s)" % (kname, place, kit.name))
         w = box.width() * dbu
-        if equal:
+        rails_only = all(regs[i].is_empty() for i in (0, 1, 3))
+        if equal and rails_only:
+            rep.ok("%s/xor_kit" % n, "no diff/poly/tap (rails only, a fill): equal to %s by construction, "
+                   "not counted as a copy" % ", ".join(sorted({e.split()[0] for e in equal})))
+        elif equal:
             rep.fail("%s/xor_kit" % n, "equal to kit cell(s) %s (XOR of 65/20 66/20 68/20 65/44 area <= %g um^2)"
                      % (", ".join(equal), a.tol))
         elif best is None:

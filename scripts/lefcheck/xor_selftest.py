@@ -26,19 +26,14 @@ from lefcommon import REPO, Reporter  # noqa: E402
 from xor_kit import default_kits  # noqa: E402
 
 
-def copy_cell(dst, name, src_layout, src_name, trans=None, extra=None):
+def copy_cell(dst, name, src_layout, src_name, extra=None):
     src = src_layout.cell(src_name)
     c = dst.create_cell(name)
-    bbox = None
     for li in src_layout.layer_indexes():
         info = src_layout.get_info(li)
         r = db.Region(src.begin_shapes_rec(li))
-        if info.layer == 236 and info.datatype == 0:
-            bbox = r.bbox()
         if r.is_empty():
             continue
-        if trans is not None:
-            r = r.transformed(trans(bbox or r.bbox()))
         c.shapes(dst.layer(info.layer, info.datatype)).insert(r)
     b = db.Region(src.begin_shapes_rec(src_layout.layer(236, 0))).bbox()
     c.shapes(dst.layer(235, 4)).insert(b)
