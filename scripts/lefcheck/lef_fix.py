@@ -14,6 +14,7 @@ written only when every macro was fixed.
 import os
 import sys
 
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lefcommon import Reporter, TableError, _strip_comment, macro_spans, tech_value  # noqa: E402
 

@@ -14,6 +14,7 @@ pwell (run lef_fix.py first: the hs tech LEF has no well layers).
 import os
 import sys
 
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lefcommon import Reporter, _strip_comment, macro_spans, parse_macros  # noqa: E402
 

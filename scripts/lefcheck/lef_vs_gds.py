@@ -25,6 +25,7 @@ import sys
 
 import klayout.db as db
 
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lefcommon import Reporter, TableError, is_welltap, parse_macros, tech_value, tech_word  # noqa: E402
 

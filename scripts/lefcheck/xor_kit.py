@@ -29,6 +29,7 @@ import time
 
 import klayout.db as db
 
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lefcommon import Reporter  # noqa: E402
 

@@ -21,6 +21,7 @@ import sys
 import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, HERE)
 from lefcommon import REPO, Reporter  # noqa: E402
 from xor_kit import default_kits  # noqa: E402

@@ -188,7 +188,7 @@ set gbox [acmira::gen::bbox_grow [acmira::gen::bbox_union $bb1 $bb2] $gap]
 set gr [acmira::gen::guardring [list kind ptap box $gbox met1 1 label PSUB]]
 ring_links [concat $l1 $l2] $gr
 lassign [dict get $gr bbox] r0 r1 r2 r3
-lappend terms [ring_term GND $gr bottom [expr {$r2 - 0.6}]]
+lappend terms [ring_term GND $gr bottom [expr {[lindex $bb2 0] + 0.25}]]
 lassign [dict get $gr well] w0 w1 w2 w3
 set row_top [expr {max($row_top, $w3)}]; set row_bot [expr {min($row_bot, $w1)}]
 
