@@ -68,12 +68,16 @@ build/sqrt.result: $(wildcard analog/sqrt/*) $(wildcard tests/cases/sqrt/*)
 	@mkdir -p build; echo "[sqrt] DC test"
 	@$(MAKE) -C analog/sqrt test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 sqrt/#' > $@; cat $@
 
+build/sqrt_layout.result: $(wildcard analog/sqrt/layout/*) gen/acmira_dnw.tcl $(KIT) $(wildcard tests/cases/sqrt/*)
+	@mkdir -p build; echo "[sqrt] layout: DRC, LVS, DC test on the extracted netlist"
+	@$(MAKE) -C analog/sqrt/layout test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+
 # ---- characteriser (kit inv_1 against the kit Liberty, lint, halved-delay catch)
 build/char.result: $(wildcard char/*.tcl) char/Makefile $(wildcard tests/cases/char/*)
 	@mkdir -p build; echo "[char] characteriser"
 	@$(MAKE) -C char test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 char/#' > $@; cat $@
 
-RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/char.result $(CELL_RES)
+RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

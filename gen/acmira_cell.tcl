@@ -155,7 +155,9 @@ proc acmira::cell::gate {x y0 y1 {L ""}} {
     return [rect poly [expr {$x-$L/2.0}] $y0 [expr {$x+$L/2.0}] $y1]
 }
 # Poly contact centred at (x,y) with its poly pad and li pad (li box returned).
-proc acmira::cell::pcon {x y} { return [::acmira::gen::polycont_at $x $y] }
+# Pads are narrow in x (enclosures along y) so that a pad on track 0 keeps
+# half of poly.2 / li.3 to the cell edge and to any abutting neighbour.
+proc acmira::cell::pcon {x y} { return [::acmira::gen::polycont_at $x $y 0 y] }
 proc acmira::cell::li {x0 y0 x1 y1} { return [rect locali $x0 $y0 $x1 $y1] }
 # li -> met1 contact centred at (x,y); returns the met1 box.
 proc acmira::cell::mcon {x y {dir y}} {
@@ -164,14 +166,18 @@ proc acmira::cell::mcon {x y {dir y}} {
 }
 
 # ---------------------------------------------------------------- shared bodies
-# Middle-band pad rows: the lower pad on met1 track 3, the upper on track 4.
-proc acmira::cell::ylo {} { return [track_y 3] }
-proc acmira::cell::yhi {} { return [track_y 4] }
+# Middle-band pad centres: a pad (li 0.33 tall) sits in the bottom or the top
+# of the band; thin li links run along the band's bottom or top edge.
+proc acmira::cell::padh {} { return [expr {[R licon]/2.0 + [R li_licon_enc1]}] }
+proc acmira::cell::ylo {} { return [expr {[dict get [plan] mid0] + [padh]}] }
+proc acmira::cell::yhi {} { return [expr {[dict get [plan] mid1] - [padh]}] }
+proc acmira::cell::lolink {} { set m [dict get [plan] mid0]; return [list $m [expr {$m + [R li_w]}]] }
+proc acmira::cell::hilink {} { set m [dict get [plan] mid1]; return [list [expr {$m - [R li_w]}] $m] }
 
 # Poly from a gate at gx to a pad at px, at the pad's height y.
 proc acmira::cell::poly_link {gx px y {L ""}} {
     if {$L eq ""} { set L [T device lmin] }
-    set h [expr {[R licon]/2.0 + [R poly_licon_enc]}]
+    set h [expr {[R licon]/2.0 + [R poly_licon_enc1]}]
     rect poly [expr {min($gx-$L/2.0,$px)}] [expr {$y-$h}] [expr {max($gx+$L/2.0,$px)}] [expr {$y+$h}]
 }
 
@@ -189,20 +195,22 @@ proc acmira::cell::tie_body {name wn wp} {
     set gn [expr {([strip 0]+[strip 1])/2.0}]
     set gp [expr {([strip 1]+[strip 2])/2.0}]
     set ec [R poly_endcap]
-    gate $gn [expr {$ntop-$wn-$ec}] [expr {[yhi]+[R licon]/2.0+[R poly_licon_enc]}]
-    gate $gp [expr {[ylo]-[R licon]/2.0-[R poly_licon_enc]}] [expr {$pbot+$wp+$ec}]
+    gate $gn [expr {$ntop-$wn-$ec}] [expr {[yhi]+[R licon]/2.0+[R poly_licon_enc1]}]
+    gate $gp [expr {[ylo]-[R licon]/2.0-[R poly_licon_enc1]}] [expr {$pbot+$wp+$ec}]
     # nfet gate: upper pad on track 0, li over to the H column
     lassign [pcon [track_x 0] [yhi]] ux0 uy0 ux1 uy1
     poly_link $gn [track_x 0] [yhi]
     lassign [lindex $pb 0] hx0 hy0 hx1 hy1
-    set hcol [li $hx0 $uy0 $hx1 $hy1]
-    li $ux0 $uy0 $hx1 $uy1
+    lassign [hilink] k0 k1
+    set hcol [li $hx0 $k0 $hx1 $hy1]
+    li $ux0 $k0 $hx1 $k1
     # pfet gate: lower pad on track 2, li over to the L column
     lassign [pcon [track_x 2] [ylo]] lx0 ly0 lx1 ly1
     poly_link $gp [track_x 2] [ylo]
     lassign [lindex $nb 1] cx0 cy0 cx1 cy1
-    set lcol [li $cx0 $cy0 $cx1 $ly1]
-    li $cx0 $ly0 $lx1 $ly1
+    lassign [lolink] k0 k1
+    set lcol [li $cx0 $cy0 $cx1 $k1]
+    li $cx0 $k0 $lx1 $k1
     return [list $hcol $lcol]
 }
 
@@ -224,11 +232,12 @@ proc acmira::cell::decap_body {name nsites} {
     set ln [expr {[lindex $xn 1]-[lindex $xn 0]-$gap}]
     set lp [expr {[lindex $xp 1]-[lindex $xp 0]-$gap}]
     # pads: nfet gate pad low on the last track, pfet gate pad above it
-    set bh [expr {[R licon]/2.0 + [R poly_licon_enc]}]
+    set bh [expr {[R licon]/2.0 + [R poly_licon_enc1]}]
     set ynp [ylo]
     set ypp [expr {$ynp + 2*$bh + [R poly_sp]}]
-    set ntop [dict get $p ntop]
-    set pbot [expr {$ypp + [R licon]/2.0 + [R pcon_pdiff_sp]}]
+    set ntop [expr {$ynp - [padh] - [R li_sp] - ([R li_licon_enc1] - [R diff_licon_enc1])}]
+    set pbot [expr {max($ypp + [R licon]/2.0 + [R pcon_pdiff_sp],
+                        $ypp + [padh] + [R li_sp] + [R li_licon_enc1] - [R diff_licon_enc1])}]
     set ptop [dict get $p ptop]
     diff n [dict get $p nbot] $ntop $xn {VGND VGND} $ln
     diff p $pbot $ptop $xp {VPWR VPWR} $lp

@@ -23,22 +23,7 @@ if {[info commands ::acmira::gen::guardring] eq ""} {
     source [file join [file dirname [file normalize [info script]]] acmira_gen.tcl]
 }
 
-# Deep n-well rules (sky130A, as Magic drc(full) and the KLayout deck check
-# them).  They belong in tech/acmira.tcl; they are added to the table here
-# only when the table does not hold them yet, so the table stays the one
-# source once they are moved there.
-namespace eval acmira::tech {
-    foreach {k v c} {
-        dnwell_w          3.0   "dnwell.2 (Magic) / dnwell.1 (KLayout): deep n-well width"
-        dnwell_sp         6.3   "dnwell.3: deep n-well spacing"
-        dnwell_nwell_sp   4.5   "nwell.7: deep n-well to unrelated n-well"
-        nwell_dnwell_in   1.03  "nwell.5a / nwell.6: n-well over the deep n-well edge, inside"
-        nwell_dnwell_out  0.4   "nwell.5a: n-well past the deep n-well edge, outside"
-    } {
-        if {![dict exists $table rule $k]} { dict set table rule $k $v }
-    }
-    unset -nocomplain k v c
-}
+# Deep n-well rules are in tech/acmira.tcl (rule dnwell_*, nwell_dnwell_*).
 
 proc acmira::gen::dnw_pocket {params} {
     set gen acmira::gen::dnw_pocket

@@ -206,15 +206,17 @@ proc acmira::gen::via1_box {b {dir y}} {
 }
 
 # Poly contact centred at (xc,yc): poly pad, polycont, li pad.  Returns li box.
-proc acmira::gen::polycont_at {xc yc {len 0}} {
+# dir x: the one-direction enclosures (poly licon.8a, li.5) along x;
+# dir y: along y (a pad narrow in x, as row cells need between tracks).
+proc acmira::gen::polycont_at {xc yc {len 0} {dir x}} {
     set c [R licon]
     set h [expr {$c/2.0}]
     set hl [expr {max($h, $len/2.0)}]
     rect polycont [expr {$xc-$hl}] [expr {$yc-$h}] [expr {$xc+$hl}] [expr {$yc+$h}]
-    set ex [R poly_licon_enc1]; set ey [R poly_licon_enc]
+    set e1 [R poly_licon_enc1]; set e [R poly_licon_enc]; set l1 [R li_licon_enc1]
+    if {$dir eq "x"} { set ex $e1; set ey $e; set lx $l1; set ly 0 } else { set ex $e; set ey $e1; set lx 0; set ly $l1 }
     rect poly [expr {$xc-$hl-$ex}] [expr {$yc-$h-$ey}] [expr {$xc+$hl+$ex}] [expr {$yc+$h+$ey}]
-    set el [R li_licon_enc1]
-    return [rect locali [expr {$xc-$hl-$el}] [expr {$yc-$h}] [expr {$xc+$hl+$el}] [expr {$yc+$h}]]
+    return [rect locali [expr {$xc-$hl-$lx}] [expr {$yc-$h-$ly}] [expr {$xc+$hl+$lx}] [expr {$yc+$h+$ly}]]
 }
 
 # Number of cuts of size c at min spacing s that fit in length len.

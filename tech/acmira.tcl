@@ -25,7 +25,7 @@ namespace eval acmira::tech {
     dict set table row nwell_y      1.66   ;# nwell and the nsdm/psdm boundary
     dict set table row nwell_ext    0.19   ;# nwell overhang past the cell edge (as hs)
     dict set table row tap_distance 14     ;# max tap-to-tap spacing for tapcell (um)
-    dict set table row wellpin_w    0.25   ;# VPB/VNB met1 squares in the LEF (as hs)
+    dict set table row wellpin_w    0.245  ;# VPB/VNB met1 squares in the LEF, inside the rails
 
     # ---- Device minima and the allowed device types
     dict set table device lmin         0.15
@@ -83,6 +83,11 @@ namespace eval acmira::tech {
     dict set table rule nwell_ndiff_sp  0.34  ;# diff/tap.9
     dict set table rule nwell_tap_enc   0.18  ;# diff/tap.10
     dict set table rule nwell_ptap_sp   0.13  ;# diff/tap.11 (we keep 0.34 like ndiff)
+    dict set table rule dnwell_w         3.0  ;# dnwell.2 (Magic) / dnwell.1 (KLayout)
+    dict set table rule dnwell_sp        6.3  ;# dnwell.3
+    dict set table rule dnwell_nwell_sp  4.5  ;# nwell.7: deep n-well to unrelated n-well
+    dict set table rule nwell_dnwell_in  1.03 ;# nwell.5a / nwell.6: n-well over the dnwell edge, inside
+    dict set table rule nwell_dnwell_out 0.4  ;# nwell.5a: n-well past the dnwell edge, outside
     dict set table rule implant_sp      0.38  ;# nsdm.2 / psdm.2
     dict set table rule implant_enc     0.125 ;# nsdm.3 / psdm.3 (around diff and tap)
 }

@@ -2,5 +2,5 @@
 * (gate VPWR, channel VGND) and a long pfet (gate VGND, channel VPWR).
 .subckt acmira__decap_4 VPWR VGND VPB VNB
 XMN VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.745 L=0.69
-XMP VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=0.96 L=0.69
+XMP VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=0.785 L=0.69
 .ends

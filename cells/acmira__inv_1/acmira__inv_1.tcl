@@ -15,7 +15,7 @@ namespace eval acmira::cell {
     # input pad A on track 0, its poly joined to the gate
     set ym [expr {([dict get $p mid0]+[dict get $p mid1])/2.0}]
     lassign [pcon [track_x 0] $ym] ax0 - ax1 -
-    rect poly [track_x 0] [expr {$ym-[R licon]/2.0-[R poly_licon_enc]}] $g [expr {$ym+[R licon]/2.0+[R poly_licon_enc]}]
+    poly_link $g [track_x 0] $ym
     set a [li $ax0 [dict get $p mid0] $ax1 [dict get $p mid1]]
     # Y: the drain strip from the nfet to the pfet
     lassign [lindex $nb 1] yx0 yy0 yx1 -

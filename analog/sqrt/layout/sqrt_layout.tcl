@@ -251,12 +251,19 @@ foreach a $spans {
         }
     }
 }
+# LAYOUT_DAMAGE=open_e: the via2 of one terminal of net E left out (LVS must fail)
+set damage [expr {[info exists env(LAYOUT_DAMAGE)] ? $env(LAYOUT_DAMAGE) : ""}]
 set xs [dict create]
 foreach t $terms {
     lassign $t n side x y
     set key [expr {$side eq "top" ? "top" : "bot"}],$n
     set yt [dict get $ytrack $key]
-    via2_at $x $y
+    if {$damage eq "open_e" && $n eq "E"} {
+        set damage done
+        rect metal3 [expr {$x-$m3w/2.0}] [expr {$y-$m3w/2.0}] [expr {$x+$m3w/2.0}] [expr {$y+$m3w/2.0}]
+    } else {
+        via2_at $x $y
+    }
     m3_line $x [expr {min($y,$yt)}] [expr {max($y,$yt)}]
     land $x $yt
     dict lappend xs $key $x
