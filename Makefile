@@ -26,7 +26,7 @@ CELL_RES := $(CELLS:%=build/cells/%.result)
 CELLKIT  := $(KIT) gen/acmira_cell.tcl scripts/build_cell.tcl
 
 .PHONY: all test clean
-all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS)
+all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS) lef/acmira.lef
 
 build/kit/hs_cells.gds: scripts/kit_cell.py
 	@mkdir -p build/kit
@@ -77,7 +77,30 @@ build/char.result: $(wildcard char/*.tcl) char/Makefile $(wildcard tests/cases/c
 	@mkdir -p build; echo "[char] characteriser"
 	@$(MAKE) -C char test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 char/#' > $@; cat $@
 
-RESULTS := build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- level 3: arrays and views
+# abutment array: every cell beside every other, N and FS rows, hs cells mixed in
+build/array.result: $(CELL_GDS) build/kit/hs_cells.gds scripts/array.tcl
+	@mkdir -p build/array; echo "[array] abutment array"
+	@CELLS="$(filter-out acmira__tap_1,$(CELLS))" OUT=build/array KITGDS=build/kit/hs_cells.gds \
+	   scripts/magic.sh scripts/array.tcl > build/array/build.txt 2>&1; \
+	 { m=$$(head -1 build/array/acmira_array.magic_drc.txt 2>/dev/null); \
+	   [ "$$m" = "MAGIC_DRC 0" ] && echo "PASS array/magic_drc" || echo "FAIL array/magic_drc: $${m:-not built} $$(grep -m1 ERROR build/array/build.txt)"; \
+	   k=$$(scripts/klayout_drc.sh build/array/acmira_array.gds acmira_array build/array/acmira_array.lyrdb); \
+	   [ "$$(echo "$$k" | head -1)" = "KLAYOUT_DRC 0" ] && echo "PASS array/klayout_drc" || echo "FAIL array/klayout_drc: $$(echo $$k)"; } > $@; cat $@
+
+# LEF: Magic's per-cell LEFs, VPB/VNB as met1 squares, merged; checked against
+# the layout, in OpenROAD, and every cell XOR'd against the kit cells
+build/lefcheck.result: $(CELL_GDS) $(wildcard scripts/lefcheck/*) $(wildcard tests/cases/lefcheck/*)
+	@echo "[lef] LEF vs layout, OpenROAD load, XOR against kit cells"
+	@python3 scripts/lefcheck/run_lefcheck.py > $@.out 2>&1; grep -E '^(PASS|FAIL) ' $@.out > $@; \
+	 if cmp -s build/lefcheck/acmira.lef lef/acmira.lef; then echo "PASS views/lef_committed_equals_regenerated" >> $@; \
+	 else echo "FAIL views/lef_committed_equals_regenerated: lef/acmira.lef differs from build/lefcheck/acmira.lef (run make)" >> $@; fi; \
+	 grep -c PASS $@ | sed 's/^/  lefcheck passes: /'; grep FAIL $@ || true
+
+lef/acmira.lef: build/lefcheck.result
+	@mkdir -p lef; cp build/lefcheck/acmira.lef $@
+
+RESULTS := build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -35,10 +35,13 @@ proc acmira::cell::plan {} {
     dict set p mid0 [expr {$t3 - [R mcon]/2.0}]
     dict set p mid1 [expr {$t4 + [R mcon]/2.0}]
     # diffusion limits: li of a strip keeps li.3 to the rails and the pads
-    dict set p nbot [expr {$lr + [R li_sp] + $ext}]
+    # ... and the implant of a band keeps implant spacing to the same implant
+    # of the flipped row across the rail (half the spacing on each side)
+    set ie [expr {[R implant_sp]/2.0 + [R implant_enc]}]
+    dict set p nbot [expr {max($lr + [R li_sp] + $ext, $ie)}]
     dict set p ntop [expr {[dict get $p mid0] - [R li_sp] - $ext}]
     dict set p pbot [expr {max([dict get $p mid1] + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc])}]
-    dict set p ptop [expr {$H - $lr - [R li_sp] - $ext}]
+    dict set p ptop [expr {min($H - $lr - [R li_sp] - $ext, $H - $ie)}]
     # first strip centre: diffusion keeps half the diff spacing to the edge
     dict set p strip0 [expr {[R diff_sp]/2.0 + [R diff_licon_enc] + [R licon]/2.0}]
     return $p
@@ -123,6 +126,13 @@ proc acmira::cell::diff {pol y0 y1 xs to {L ""}} {
     set w [expr {$y1 - $y0}]
     set type [expr {$pol eq "n" ? "nfet_01v8" : "pfet_01v8"}]
     ::acmira::gen::check_device acmira::cell::diff [dict create type $type w $w l $L sc 1]
+    # the band limits of the row plan (rails, pads, implants, nwell)
+    set pl [plan]; variable cur
+    set lo [dict get $pl [expr {$pol eq "n" ? "nbot" : "pbot"}]]
+    set hi [dict get $pl [expr {$pol eq "n" ? "ntop" : "ptop"}]]
+    if {$y0 < $lo - 1e-9 || $y1 > $hi + 1e-9} {
+        ::acmira::gen::fail acmira::cell::diff "cell $cur: $pol diffusion $y0..$y1 leaves the $pol band $lo..$hi of the row plan (rails, pads, implant spacing)"
+    }
     set fet [expr {$pol eq "n" ? "scnfet" : "scpfet"}]
     set d [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
     set dc [expr {$pol eq "n" ? "ndiffc" : "pdiffc"}]

@@ -5,13 +5,17 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech acmira.tcl]
 set out [file normalize $env(OUT)]
+set kitgds [file normalize $env(KITGDS)]
 file mkdir $out
 cd $out
 set H [acmira::tech::get row height]
 set site [acmira::tech::get row site_w]
 set tapd [acmira::tech::get row tap_distance]
 foreach c [concat $env(CELLS) acmira__tap_1] { addpath [file join $root build cells $c] }
-gds read $env(KITGDS)
+gds read $kitgds
+foreach k {sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__nand2_1} {
+    if {[lsearch [cellname list allcells] $k] < 0} { puts stderr "ERROR: kit cell $k not read from $kitgds"; exit 1 }
+}
 
 set widths [dict create]
 proc width {c} {

@@ -2,8 +2,8 @@
 # drain strips (tracks 1 and 3) are joined by li across the middle band,
 # where the source strips stop short; all gates joined by a poly bar.
 namespace eval acmira::cell {
-    set wn 0.74 ;# per finger
-    set wp 1.10
+    set wn 0.70 ;# per finger
+    set wp 1.07
     set p [plan]
     begin acmira__inv_4 5
     set xs {}
