@@ -100,7 +100,11 @@ build/lefcheck.result: $(CELL_GDS) $(wildcard scripts/lefcheck/*) $(wildcard tes
 lef/acmira.lef: build/lefcheck.result
 	@mkdir -p lef; cp build/lefcheck/acmira.lef $@
 
-RESULTS := build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+build/badcell.result: $(wildcard tests/cases/badcell/*.tcl) $(CELLKIT) scripts/bad_cells.sh
+	@mkdir -p build; echo "[badcell] bad cell sources must fail the build"
+	@scripts/bad_cells.sh $(wildcard tests/cases/badcell/*.tcl) > $@; cat $@
+
+RESULTS := build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -123,11 +123,12 @@ proc acmira::cell::pin {name b dir} { pinbox $name locali $b $dir signal }
 proc acmira::cell::diff {pol y0 y1 xs to {L ""}} {
     if {$L eq ""} { set L [T device lmin] }
     set c [R licon]; set e [R diff_licon_enc]; set e1 [R diff_licon_enc1]
-    set w [expr {$y1 - $y0}]
+    set w [format %g [::acmira::gen::snap [expr {$y1 - $y0}]]]
     set type [expr {$pol eq "n" ? "nfet_01v8" : "pfet_01v8"}]
-    ::acmira::gen::check_device acmira::cell::diff [dict create type $type w $w l $L sc 1]
+    variable cur
+    ::acmira::gen::check_device "cell $cur: acmira::cell::diff" [dict create type $type w $w l $L sc 1]
     # the band limits of the row plan (rails, pads, implants, nwell)
-    set pl [plan]; variable cur
+    set pl [plan]
     set lo [dict get $pl [expr {$pol eq "n" ? "nbot" : "pbot"}]]
     set hi [dict get $pl [expr {$pol eq "n" ? "ntop" : "ptop"}]]
     if {$y0 < $lo - 1e-9 || $y1 > $hi + 1e-9} {

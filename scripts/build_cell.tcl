@@ -9,7 +9,9 @@ file mkdir $out
 cd $out
 # start from nothing: `load` would read a stale .mag of an earlier build
 file delete -force $cell.mag
-if {[catch {source [file join $root cells $cell $cell.tcl]} msg]} {
+# SRC overrides the source (tests of bad cell sources)
+set src [expr {[info exists env(SRC)] ? [file normalize $env(SRC)] : [file join $root cells $cell $cell.tcl]}]
+if {[catch {source $src} msg]} {
     puts stderr "ERROR building $cell: $msg"
     exit 1
 }

@@ -1,0 +1,18 @@
+#!/bin/bash
+# Bad cell sources (tests/cases/badcell/*.tcl) must fail the cell build with
+# the message on their "# expect:" line (naming cell, parameter and rule).
+here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
+for src in "$@"; do
+    name=$(basename "$src" .tcl)
+    cell=$(grep -o 'begin acmira__[a-z_]*' "$src" | head -1 | cut -d' ' -f2)
+    expect=$(sed -n 's/^# expect: //p' "$src")
+    out=$root/build/badcell/$name
+    mkdir -p "$out"
+    if CELL=$cell SRC=$(realpath "$src") OUT=$out "$here/magic.sh" "$here/build_cell.tcl" > "$out/build.txt" 2>&1; then
+        echo "FAIL badcell/$name: the build succeeded"
+    elif grep -qE -- "$expect" "$out/build.txt"; then
+        echo "PASS badcell/$name refused: $(grep -m1 ERROR "$out/build.txt")"
+    else
+        echo "FAIL badcell/$name: wrong message: $(grep -m1 -i error "$out/build.txt")"
+    fi
+done
