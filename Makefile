@@ -104,12 +104,24 @@ build/badcell.result: $(wildcard tests/cases/badcell/*.tcl) $(CELLKIT) scripts/b
 	@mkdir -p build; echo "[badcell] bad cell sources must fail the build"
 	@scripts/bad_cells.sh $(wildcard tests/cases/badcell/*.tcl) > $@; cat $@
 
-RESULTS := build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- fault suite on every cell (issue 9): damaged copies must be caught
+DAMAGES   := none space_poly space_diff space_li space_met1 contact cut swap
+FCELL_RES := $(foreach c,$(CELLS),$(foreach d,$(DAMAGES),build/faults/cells/$(c)/$(d).result))
+build/faults/cells/%.result: $(CELL_GDS) build/kit/hs_cells.gds scripts/faults/damage_gds.py scripts/faults/check_fault.sh
+	@mkdir -p $(@D); scripts/faults/check_fault.sh $(notdir $(@D)) $(basename $(@F)) > $@; cat $@
+
+reports/faults.md: $(FCELL_RES) scripts/faults/table.py
+	@mkdir -p reports; python3 scripts/faults/table.py $@ $(FCELL_RES) > /dev/null
+
+RESULTS := $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen
 	@rm -f $(RESULTS)
 	@$(MAKE) -k -j$(JOBS) $(RESULTS) || true
+	@python3 scripts/faults/table.py build/faults_table.md $(FCELL_RES) | sed -n '8,$$p'
+	@cmp -s build/faults_table.md reports/faults.md && echo "PASS views/faults_report_current" >> build/badcell.result \
+	   || echo "FAIL views/faults_report_current: reports/faults.md differs from this run (run make reports/faults.md)" >> build/badcell.result
 	@scripts/summary.sh $(RESULTS)
 
 clean:

@@ -30,15 +30,23 @@ if {[dict exists $opts merge]} {
     exit 0
 }
 
-foreach k {spice cell desc out} {
+foreach k {cell desc out} {
     if {[set $k] eq ""} { ::char::die "missing -$k" }
 }
 if {$work eq ""} { set work build/char/${cell}_[::char::corner_tag $corner $temp $vdd] }
 
 set t0 [clock milliseconds]
-lassign [::char::extract_subckt $spice $cell] - spins
-set d [::char::load_desc $desc $spins]
-set r [::char::characterize $d $cell $spice $corner $temp $vdd $work]
+if {$spice eq ""} {
+    # only a device-less physical cell (fill, tap) may come without a netlist:
+    # its pins are those of the desc, its leakage is 0
+    set d [::char::load_desc $desc {}]
+    if {[dict get $d kind] ne "physical"} { ::char::die "missing -spice (only physical cells may omit it)" }
+    set r [dict create leak {} arcs {} cap {}]
+} else {
+    lassign [::char::extract_subckt $spice $cell] - spins
+    set d [::char::load_desc $desc $spins]
+    set r [::char::characterize $d $cell $spice $corner $temp $vdd $work]
+}
 set frag [::char::fragment_text $d $cell $r $corner $temp $vdd]
 if {[file extension $out] eq ".lib"} {
     ::char::writefile $out [::char::library_text $libname $corner $temp $vdd [list $frag]]

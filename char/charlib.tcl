@@ -171,17 +171,28 @@ proc ::char::load_desc {file spice_pins} {
     # allow comments: strip lines whose first non-blank char is '#'
     set d [join [lmap l [split $d \n] {expr {[regexp {^\s*#} $l] ? "" : $l}}] \n]
     if {[catch {dict size $d}]} { die "$file is not a Tcl dict" }
+    # kind: logic (default; timing arcs), tie (constant outputs, no arcs),
+    # physical (supply pins only: decap, tap, fill; no arcs, no signal pins)
+    if {![dict exists $d kind]} { dict set d kind logic }
+    set kind [dict get $d kind]
+    if {$kind ni {logic tie physical}} { die "desc $file: kind must be logic, tie or physical" }
+    if {$kind ne "logic" && ![dict exists $d arcs]} { dict set d arcs {} }
     foreach k {pins arcs area footprint} {
         if {![dict exists $d $k]} { die "desc $file: missing key '$k'" }
     }
+    if {$kind eq "logic" && ![llength [dict get $d arcs]]} { die "desc $file: a logic cell needs arcs" }
+    if {$kind ne "logic" && [llength [dict get $d arcs]]} { die "desc $file: a $kind cell has no arcs" }
     set inputs {}; set outputs {}; set supplies {}
     dict for {p pd} [dict get $d pins] {
         set dirn [dict get $pd direction]
+        if {$kind ne "logic" && $dirn eq "input"} { die "desc $file: a $kind cell has no inputs" }
+        if {$kind eq "physical" && $dirn eq "output"} { die "desc $file: a physical cell has no outputs" }
         switch -- $dirn {
             input  { lappend inputs $p }
             output {
                 lappend outputs $p
                 if {![dict exists $pd function]} { die "output $p has no function" }
+                if {$kind eq "tie" && [dict get $pd function] ni {0 1}} { die "tie output $p: function must be \"0\" or \"1\"" }
             }
             power - ground {
                 set role [dict get $pd role]
@@ -197,11 +208,13 @@ proc ::char::load_desc {file spice_pins} {
     # pin order: from desc, cross-checked against the .subckt line
     if {[dict exists $d pin_order]} {
         set order [dict get $d pin_order]
-        if {[string toupper $order] ne [string toupper $spice_pins]} {
+        if {[llength $spice_pins] && [string toupper $order] ne [string toupper $spice_pins]} {
             die "desc pin_order {$order} != subckt pins {$spice_pins}"
         }
-    } else {
+    } elseif {[llength $spice_pins]} {
         set order $spice_pins
+    } else {
+        set order [dict keys [dict get $d pins]]
     }
     foreach p $order {
         if {![dict exists $d pins $p]} { die "subckt pin $p not described in desc" }
@@ -361,6 +374,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak} {
                 set lv [expr {$b ? $vdd : 0}]
                 append t "alter @vin_[string tolower $p]\[pulse\] \[ $lv $lv 0 1n 1n 1n 10n \]\n"
             }
+            if {$n == 0} { set st - }
             append t "op\n"
             append t "let lk = [join [lmap s $esrc {string cat "-$vdd*i($s)"}] { + }]\n"
             append t "echo \"leak [join $st {}] \$&lk\" >> results.txt\n"
@@ -557,7 +571,9 @@ proc ::char::assemble {d jobs res vdd} {
     set inputs [dict get $d inputs]
     dict for {st val} [dict get $res leak] {
         set when {}
-        foreach p $inputs b [split $st {}] { lappend when [expr {$b ? $p : "!$p"}] }
+        if {$st ne "-"} {
+            foreach p $inputs b [split $st {}] { lappend when [expr {$b ? $p : "!$p"}] }
+        }
         dict set out leak [join $when &] [expr {$val * 1e9}]
     }
     set capacc [dict create]
@@ -645,8 +661,12 @@ proc ::char::cell_text {d cell r} {
     set lk [dict get $r leak]
     set sum 0.0
     dict for {w v} $lk { set sum [expr {$sum + $v}] }
-    append t "        cell_leakage_power : [format %.6g [expr {$sum / [dict size $lk]}]];\n"
+    # (no netlist = no devices, e.g. fill/tap: leakage 0)
+    set nlk [expr {max(1, [dict size $lk])}]
+    append t "        cell_leakage_power : [format %.6g [expr {$sum / $nlk}]];\n"
     dict for {w v} $lk {
+        # a cell without inputs has one state: cell_leakage_power says it all
+        if {$w eq ""} continue
         append t "        leakage_power () \{\n            value : [format %.6g $v];\n            when : \"$w\";\n        \}\n"
     }
     set sup [dict get $d supplies]

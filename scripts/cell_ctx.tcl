@@ -6,10 +6,17 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech acmira.tcl]
 set cell $env(CELL)
 set out [file normalize $env(OUT)]
+set kitgds [file normalize $env(KITGDS)]
+set cellgds [expr {[info exists env(CELLGDS)] ? [file normalize $env(CELLGDS)] : ""}]
 cd $out
-addpath [file join $root build cells $cell]
+# CELLGDS: take the cell from a GDS (a damaged copy) instead of its .mag
+if {[info exists env(CELLGDS)]} {
+    gds read $cellgds
+} else {
+    addpath [file join $root build cells $cell]
+}
 addpath [file join $root build cells acmira__tap_1]
-gds read $env(KITGDS)
+gds read $kitgds
 set site [acmira::tech::get row site_w]
 
 proc ctx_drc {name} {
@@ -40,5 +47,12 @@ foreach {tag tap tw} [list acmira acmira__tap_1 $site hs sky130_fd_sc_hs__tapvpw
     getcell $cell child 0 0 parent ${tw}um 0
     getcell $tap child 0 0 parent [expr {$tw + $w}]um 0
     ctx_drc $name
+}
+# EXTRACT: also extract the cell itself (connectivity) for LVS
+if {[info exists env(EXTRACT)]} {
+    load $cell
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice $cell
 }
 quit -noprompt

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Merge the cells' GDS into a routed DEF (KLayout, layer map sky130A.map).
+
+usage: merge_gds.py DEF TOP OUT.gds --lef L1 [L2..] --gds G1 [G2..]
+
+The DEF is read with the tech LEF + cell LEFs through
+$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.map (the platform .lyt map
+puts routing on the wrong layers).  Cell abstracts are cleared and replaced
+by the GDS cells of the same name; only the top tree is written.
+Checks, each printed as CHECK <name> OK|BAD <why> (exit 1 on any BAD):
+  cells     every instantiated cell has GDS content (no empty abstract)
+  routing   top-level routing lands on met1 (68/20) and met2 (69/20), with
+            vias 68/44; no top-level shape on a layer outside the expected
+            sky130 metal/via/label set.
+"""
+import sys, os, argparse
+import pya
+
+ap = argparse.ArgumentParser()
+ap.add_argument('deff'); ap.add_argument('top'); ap.add_argument('out')
+ap.add_argument('--lef', nargs='+', required=True)
+ap.add_argument('--gds', nargs='+', required=True)
+a = ap.parse_args()
+
+lmap = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
+                    'sky130A/libs.tech/klayout/tech/sky130A.map')
+opt = pya.LoadLayoutOptions()
+cfg = opt.lefdef_config
+cfg.map_file = lmap
+cfg.lef_files = [os.path.abspath(l) for l in a.lef]
+cfg.read_lef_with_def = False
+cfg.dbu = 0.001
+opt.lefdef_config = cfg
+
+ly = pya.Layout()
+ly.read(a.deff, opt)
+top = ly.cell(a.top)
+for c in ly.each_cell():
+    if c.cell_index() != top.cell_index() and not c.name.startswith('VIA_'):
+        c.clear()
+for g in a.gds:
+    ly.read(g)
+
+out = pya.Layout(); out.dbu = ly.dbu
+t = out.create_cell(a.top)
+t.copy_tree(top)
+bad = 0
+empty = sorted({c.name for c in out.each_cell() if c.is_empty()})
+if empty:
+    print('CHECK cells BAD empty cells: ' + ' '.join(empty)); bad += 1
+else:
+    print('CHECK cells OK %d cells with layout' % (out.cells() - 1))
+
+# shapes of the top cell itself (routing, PDN, pins) + its DEF via cells
+counts = {}
+for li in out.layer_indexes():
+    info = out.get_info(li)
+    n = 0
+    it = t.begin_shapes_rec(li)
+    while not it.at_end():
+        if it.cell().name == a.top or it.cell().name.startswith('VIA_'):
+            n += 1
+        it.next()
+    if n:
+        counts[(info.layer, info.datatype)] = n
+allowed = {(67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44),
+           (71, 20), (71, 44), (72, 20), (67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (72, 5),
+           (67, 16), (68, 16), (69, 16), (70, 16), (71, 16), (72, 16), (235, 4)}
+print('TOPLAYERS ' + ' '.join('%d/%d:%d' % (k[0], k[1], v) for k, v in sorted(counts.items())))
+stray = sorted(set(counts) - allowed)
+if counts.get((68, 20), 0) == 0 or counts.get((69, 20), 0) == 0 or counts.get((68, 44), 0) == 0 or stray:
+    print('CHECK routing BAD met1=%d met2=%d via=%d stray=%s' % (
+        counts.get((68, 20), 0), counts.get((69, 20), 0), counts.get((68, 44), 0), stray)); bad += 1
+else:
+    print('CHECK routing OK met1=%d met2=%d via=%d' % (counts[(68, 20)], counts[(69, 20)], counts[(68, 44)]))
+out.write(a.out)
+sys.exit(1 if bad else 0)

@@ -1,0 +1,10 @@
+# acmira__tap_1: well tap (physical-only, no devices; VPB/VNB are tied to
+# VPWR/VGND inside the cell, so only VPWR/VGND are pins, as in the LEF).
+kind physical
+pins {
+    VPWR {direction power  role VPWR}
+    VGND {direction ground role VGND}
+}
+# 0.48 x 3.33 um
+area 1.5984
+footprint acmira__tap

@@ -1,0 +1,48 @@
+#!/bin/bash
+# One damaged copy of one cell, and the check that must catch it.
+#   space_*            -> Magic drc(full) and the KLayout deck (cell between taps)
+#   contact, cut, swap -> netgen LVS against the cell's hand CDL
+# Prints "PASS faults/<cell>/<damage> caught by ..." or "FAIL ... not caught",
+# or "NA faults/<cell>/<damage>: reason" (not counted).
+set -u
+here=$(cd "$(dirname "$0")/.." && pwd); root=$(dirname "$here")
+cell=$1; dmg=$2
+out=$root/build/faults/cells/$cell/$dmg
+rm -rf "$out"; mkdir -p "$out"
+src=$root/build/cells/$cell/$cell.gds
+what=$(python3 "$here/faults/damage_gds.py" "$src" "$cell" "$dmg" "$out/$cell.gds"); rc=$?
+if [ $rc = 3 ]; then echo "NA faults/$cell/$dmg: ${what#N/A: }"; exit 0; fi
+if [ $rc != 0 ]; then echo "FAIL faults/$cell/$dmg: damage script failed: $what"; exit 0; fi
+CELL=$cell OUT=$out CELLGDS=$out/$cell.gds KITGDS=$root/build/kit/hs_cells.gds EXTRACT=1 \
+    "$here/magic.sh" "$here/cell_ctx.tcl" > "$out/magic.txt" 2>&1
+case $dmg in
+  none)
+    ctx=${cell}__ctx_acmira
+    m=$(head -1 "$out/$ctx.magic_drc.txt" 2>/dev/null)
+    k=$("$here/klayout_drc.sh" "$out/$ctx.gds" "$ctx" "$out/$ctx.lyrdb" | head -1)
+    if grep -q '^\* acmira-connect:' "$root/cells/$cell/$cell.cdl"; then
+        lvs=$(python3 "$here/connect_check.py" "$out/$cell.spice" "$root/cells/$cell/$cell.cdl" "$cell" | grep -q ^PASS && echo "LVS match")
+    else
+        lvs=$("$here/lvs.sh" "$out/$cell.spice" "$root/cells/$cell/$cell.cdl" "$cell" "$out/lvs.txt")
+    fi
+    if [ "$m" = "MAGIC_DRC 0" ] && [ "$k" = "KLAYOUT_DRC 0" ] && [ "$lvs" = "LVS match" ]; then
+        echo "PASS faults/$cell/none control copy clean (DRC 0/0, LVS match)"
+    else echo "FAIL faults/$cell/none control copy not clean: $m; $k; $lvs"; fi ;;
+  space_*)
+    lay=${dmg#space_}
+    case $lay in poly) mr='poly.2'; kr='poly.2';; diff) mr='diff/tap.3'; kr='difftap.3';;
+                 li) mr='li.3'; kr='li.3';; met1) mr='met1.2'; kr='m1.2';; esac
+    ctx=${cell}__ctx_acmira
+    m=no; grep -qF "($mr)" "$out/$ctx.magic_drc.txt" 2>/dev/null && m=yes
+    k=$("$here/klayout_drc.sh" "$out/$ctx.gds" "$ctx" "$out/$ctx.lyrdb")
+    kk=no; echo "$k" | grep -qE "^  $kr:" && kk=yes
+    if [ $m = yes ] && [ $kk = yes ]; then echo "PASS faults/$cell/$dmg caught by magic_drc ($mr) and klayout_drc ($kr): $what"
+    else echo "FAIL faults/$cell/$dmg not caught (magic $mr: $m, klayout $kr: $kk): $what"; fi ;;
+  *)
+    if grep -q '^\* acmira-connect:' "$root/cells/$cell/$cell.cdl"; then
+        echo "NA faults/$cell/$dmg: no devices to compare"; exit 0
+    fi
+    lvs=$("$here/lvs.sh" "$out/$cell.spice" "$root/cells/$cell/$cell.cdl" "$cell" "$out/lvs.txt")
+    if [ "$lvs" != "LVS match" ] && [ -s "$out/$cell.spice" ]; then echo "PASS faults/$cell/$dmg caught by lvs: $what"
+    else echo "FAIL faults/$cell/$dmg not caught by lvs ($lvs): $what"; fi ;;
+esac
