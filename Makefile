@@ -26,7 +26,7 @@ CELL_RES := $(CELLS:%=build/cells/%.result)
 CELLKIT  := $(KIT) gen/acmira_cell.tcl scripts/build_cell.tcl
 
 .PHONY: all test clean
-all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS) lef/acmira.lef
+all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS) lef/acmira.lef reports/area.md reports/faults.md
 
 build/kit/hs_cells.gds: scripts/kit_cell.py
 	@mkdir -p build/kit
@@ -100,6 +100,18 @@ build/lefcheck.result: $(CELL_GDS) $(wildcard scripts/lefcheck/*) $(wildcard tes
 lef/acmira.lef: build/lefcheck.result
 	@mkdir -p lef; cp build/lefcheck/acmira.lef $@
 
+# per-cell area lines (cells/<cell>/report.md) and reports/area.md
+reports/area.md: lef/acmira.lef scripts/area_report.py
+	@python3 scripts/area_report.py lef/acmira.lef > /dev/null
+build/area.result: build/lefcheck.result scripts/area_report.py
+	@mkdir -p build/area/cells; for c in $(CELLS); do mkdir -p build/area/cells/$$c; done
+	@python3 scripts/area_report.py build/lefcheck/acmira.lef build/area > /dev/null; \
+	 { cmp -s build/area/reports/area.md reports/area.md && echo "PASS views/area_report_current" \
+	   || echo "FAIL views/area_report_current: reports/area.md is stale (run make)"; \
+	   w=$$(awk '/MACRO acmira__inv_1$$/{f=1} f&&/SIZE/{print $$2; exit}' build/lefcheck/acmira.lef); \
+	   awk -v w=$$w 'BEGIN{exit !(w+0 > 0 && w+0 <= 1.44)}' && echo "PASS views/inv_1_width $$w um <= hs inv_1 1.44 um" \
+	   || echo "FAIL views/inv_1_width: $$w um"; } > $@; cat $@
+
 build/badcell.result: $(wildcard tests/cases/badcell/*.tcl) $(CELLKIT) scripts/bad_cells.sh
 	@mkdir -p build; echo "[badcell] bad cell sources must fail the build"
 	@scripts/bad_cells.sh $(wildcard tests/cases/badcell/*.tcl) > $@; cat $@
@@ -113,7 +125,7 @@ build/faults/cells/%.result: $(CELL_GDS) build/kit/hs_cells.gds scripts/faults/d
 reports/faults.md: $(FCELL_RES) scripts/faults/table.py
 	@mkdir -p reports; python3 scripts/faults/table.py $@ $(FCELL_RES) > /dev/null
 
-RESULTS := $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+RESULTS := build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

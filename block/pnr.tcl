@@ -52,6 +52,15 @@ step pdn
 set_dont_touch [get_cells *]
 
 # ---- placement
+# PAD sites of padding right of every movable cell (default 1): the cells'
+# standalone GDS stop NSDM/PSDM 0.01 um (left) and up to 0.17 um (right) short
+# of the cell edge, and some have NPC 0.055 um from it, so two abutted cells
+# leave implant/NPC gaps below nsdm.2/psdm.2/npc.2 in the merged GDS (Magic's
+# own hierarchical GDS write patches them at the top level; a DEF merge does
+# not).  With one site between cells (filled by acmira__fill_1, which has no
+# implant) the gaps are >= 0.5 um.  Set PAD=0 once the cells reach their edges.
+set pad [expr {[info exists ::env(PAD)] ? $::env(PAD) : 1}]
+if {$pad > 0} { set_placement_padding -global -right $pad }
 global_placement -skip_initial_place -density [expr {[info exists ::env(DENSITY)] ? $::env(DENSITY) : 0.5}]
 detailed_placement
 check_placement -verbose
@@ -66,6 +75,8 @@ detailed_route -output_drc $out/$top.drt_drc.rpt -verbose 1
 step route
 
 # ---- fill with our fill cells (none of the hs fillers)
+# (the padding has done its job; the fillers go into it)
+set_placement_padding -global -right 0
 filler_placement {acmira__fill_8 acmira__fill_4 acmira__fill_2 acmira__fill_1}
 global_connect
 check_placement -verbose

@@ -115,8 +115,14 @@ def main():
             pad = pad_of(li, labels[pin], dbu)
             cuts = licon.interacting(pad)
             what = "contacts"
+        elif not poly.is_empty():
+            # no signal pin (decap): the gates' poly contacts, each the only
+            # contact of its gate node
+            pin = "(gates)"
+            cuts = licon & poly
+            what = "gate poly contacts"
         else:
-            na(f"{cellname} has no signal pin")
+            na(f"{cellname} has no signal pin and no gate")
         if cuts.is_empty():
             na(f"no licon under pin {pin}")
         remove(cell, L(LICON), cuts)

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Damaged copies of a routed block GDS; every sign-off check must catch them.
+
+usage: damage.py in.gds TOP out.gds sliver|via
+
+sliver  a 0.10 um wide met1 strip (below met1.1, 0.14) from the met1 pad of
+        the first li1-met1 pin via (signal) to the nearest met1 power rail:
+        a width error for both DRC engines and a signal-to-rail short for LVS.
+via     the first li1-met1 pin via instance removed: the pin is cut off its
+        route, an open for LVS.
+Prints what was changed; exits 1 if nothing could be damaged.
+"""
+import sys
+import pya
+
+src, top, dst, kind = sys.argv[1:5]
+ly = pya.Layout(); ly.read(src)
+t = ly.cell(top)
+dbu = ly.dbu
+vias = sorted((i for i in t.each_inst() if ly.cell(i.cell_index).name.startswith('VIA_L1M1')),
+              key=lambda i: (i.trans.disp.y, i.trans.disp.x))
+if not vias:
+    print('DAMAGE none: no li1-met1 via in', top); sys.exit(1)
+v = vias[len(vias) // 2]
+p = v.trans.disp
+if kind == 'via':
+    v.delete()
+    print('DAMAGE via removed at (%.3f, %.3f)' % (p.x * dbu, p.y * dbu))
+elif kind == 'sliver':
+    m1 = ly.layer(68, 20)
+    # power rails: top-level met1 shapes 0.48 um tall spanning > 10 um
+    rails = [s.bbox() for s in t.shapes(m1).each()
+             if abs(s.bbox().height() * dbu - 0.48) < 1e-6 and s.bbox().width() * dbu > 10
+             and s.bbox().left <= p.x <= s.bbox().right]
+    if not rails:
+        print('DAMAGE none: no met1 rail above/below the via'); sys.exit(1)
+    r = min(rails, key=lambda b: abs(b.center().y - p.y))
+    w = int(round(0.10 / dbu / 2))
+    y0, y1 = sorted((p.y, r.center().y))
+    t.shapes(m1).insert(pya.Box(p.x - w, y0, p.x + w, y1))
+    print('DAMAGE sliver met1 0.10 x %.3f um at x=%.3f from y=%.3f to rail y=%.3f' % (
+        (y1 - y0) * dbu, p.x * dbu, p.y * dbu, r.center().y * dbu))
+else:
+    print('DAMAGE unknown kind', kind); sys.exit(1)
+ly.write(dst)

@@ -1,0 +1,19 @@
+# Reference subckts for sky130_fd_sc_hs cells (no SPICE/CDL installed):
+# extract each from a GDS holding the kit cells (read in place by
+# scripts/kit_cell.py into build/).  env: GDS CELLS OUT (one .spice per run)
+drc off
+gds readonly true
+set gds [file normalize $env(GDS)]; set outf [file normalize $env(OUT)]
+cd [file dirname $outf]
+gds read $gds
+set fo [open $outf w]
+foreach c $env(CELLS) {
+    load $c
+    select top cell
+    extract all
+    ext2spice lvs
+    ext2spice -o $c.spice $c
+    set f [open $c.spice]; puts $fo [read $f]; close $f
+}
+close $fo
+quit -noprompt

@@ -1,0 +1,140 @@
+#!/bin/bash
+# Build and sign off one block: synthesis (optional), OpenROAD place & route,
+# OpenSTA (tt and ss/hot), merged GDS, Magic drc(full), KLayout deck, netgen
+# LVS, and damaged copies that every check must catch.
+# usage: block/run_block.sh NAME     (config tests/cases/block/NAME.cfg)
+# env:   LIBDIR (default lib): acmira__tt_025C_1v80.lib, acmira__ss_100C_*.lib
+# Prints "PASS block/NAME/<check>" or "FAIL block/NAME/<check>: reason".
+set -u
+cd "$(dirname "$0")/.."
+ROOT=$PWD
+NAME=$1
+. tests/cases/block/$NAME.cfg
+PAD=${PAD:-1}
+B=$ROOT/build/block/$NAME; rm -rf "$B"; mkdir -p "$B"
+HSP=$FLOW_HOME/platforms/sky130hs
+TLEF=$HSP/lef/sky130_fd_sc_hs.tlef
+HSLEF=$HSP/lef/sky130_fd_sc_hs_merged.lef
+HSGDS=$HSP/gds/sky130_fd_sc_hs.gds
+HSTT=$HSP/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+HSHOT=$HSP/lib/sky130_fd_sc_hs__tt_100C_1v80.lib
+LIBDIR=${LIBDIR:-lib}
+ACTT=$LIBDIR/acmira__tt_025C_1v80.lib
+ACSS=$(ls $LIBDIR/acmira__ss_100C_*.lib 2>/dev/null | head -1)
+T=$B/times.txt; : > "$T"
+pass() { echo "PASS block/$NAME/$1"; }
+fail() { echo "FAIL block/$NAME/$1: $2"; }
+now() { date +%s.%N; }
+tick() { printf '%s %.1f\n' "$1" "$(echo "$(now) - $2" | bc)" >> "$T"; }
+
+if [ ! -s "$ACTT" ] || [ -z "$ACSS" ]; then
+  fail liberty "missing $ACTT or $LIBDIR/acmira__ss_100C_*.lib"; exit 0
+fi
+pass liberty
+
+# ---- coverage: every row cell of the library instanced (fill/tap are added by the flow)
+if [ "$COVER" = 1 ]; then
+  miss=""
+  for m in $(grep -oE '^MACRO +acmira__\S+' lef/acmira.lef | awk '{print $2}'); do
+    case $m in acmira__fill_*|acmira__tap_1) continue;; esac
+    grep -qE "^\s*$m\s" "$SRC" || miss="$miss $m"
+  done
+  [ -z "$miss" ] && pass cover || fail cover "not instanced in $SRC:$miss"
+fi
+
+# ---- synthesis
+t0=$(now); NET=$SRC; LIBS_TT=$ACTT; EXTRA=""
+if [ "$SYNTH" = 1 ]; then
+  NET=$B/$TOP.syn.v
+  RTL=$SRC TOP=$TOP HSLIB=$HSTT ACLIB=$ACTT OUTV=$NET yosys -q -c block/synth.tcl > $B/synth.log 2>&1 \
+    && [ -s "$NET" ] && pass synth || { fail synth "yosys failed (build/block/$NAME/synth.log)"; exit 0; }
+  tick synth $t0
+fi
+[ "$HS" = 1 ] && { LIBS_TT="$HSTT $ACTT"; EXTRA=$HSLEF; }
+
+# ---- place and route
+t0=$(now)
+TOP=$TOP VERILOG=$NET OUT=$B LIB_TT="$LIBS_TT" EXTRA_LEF="$EXTRA" ACMIRA_LEF=lef/acmira.lef \
+  CORE_W=$CORE_W CORE_ROWS=$CORE_ROWS PAD=$PAD openroad -no_init -exit block/pnr.tcl > $B/pnr.log 2>&1
+rc=$?; tick pnr $t0
+v=$(grep -oE 'Number of violations = [0-9]+' $B/pnr.log | tail -1 | grep -oE '[0-9]+$')
+if [ $rc = 0 ] && [ "$v" = 0 ] && [ -s $B/$TOP.def ] && [ -s $B/$TOP.pwr.v ] && [ -s $B/$TOP.odb ] && [ -s $B/$TOP.figures ] \
+   && ! grep -q '^\[ERROR' $B/pnr.log; then
+  pass pnr
+else
+  fail pnr "openroad rc=$rc, detailed-route violations=${v:-none} (build/block/$NAME/pnr.log)"; exit 0
+fi
+[ -s $B/$TOP.spef ] && ! grep -q SPEF_ERROR $B/pnr.log && pass spef || fail spef "no SPEF from OpenRCX ($(grep -m1 SPEF_ERROR $B/pnr.log))"
+grep -oE 'Total wire length = [0-9.]+ um' $B/pnr.log | tail -1 | sed 's/Total wire length = /signal_wirelength_um /; s/ um$//' >> $B/$TOP.figures
+
+# ---- STA: tt (ours tt + hs tt), ss (ours ss; with hs: hs tt_100C, the
+# only other hs Liberty of the platform -> corner "hot")
+t0=$(now)
+for corner in tt ss; do
+  if [ $corner = tt ]; then L=$LIBS_TT; else L=$ACSS; [ "$HS" = 1 ] && L="$HSHOT $ACSS"; fi
+  TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
+  w=$(grep -ciE 'warning|error' $B/sta_$corner.txt)
+  tm=$(grep -oE 'TIMED_OUTPUTS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
+  smax=$(grep -oE 'worst slack max -?[0-9.]+' $B/sta_$corner.txt | awk '{print $4}')
+  smin=$(grep -oE 'worst slack min -?[0-9.]+' $B/sta_$corner.txt | awk '{print $4}')
+  echo "sta_${corner}_worst_slack_max_ns $smax" >> $B/$TOP.figures
+  echo "sta_${corner}_worst_slack_min_ns $smin" >> $B/$TOP.figures
+  if [ "$w" = 0 ] && [ "$tm" = "$TIMED" ] && [ -n "$smax" ] && [ -n "$smin" ] \
+     && awk -v a="$smax" -v b="$smin" 'BEGIN{exit !(a>=0 && b>=0)}'; then
+    pass sta_$corner
+  else
+    fail sta_$corner "warnings=$w timed_outputs=${tm:-?}/$TIMED slack max=${smax:-?} min=${smin:-?} (build/block/$NAME/sta_$corner.txt)"
+  fi
+done
+tick sta $t0
+
+# ---- merged GDS (KLayout, sky130A.map)
+t0=$(now)
+GDS=$(ls build/cells/acmira__*/acmira__*[0-9].gds); LEFS="$TLEF lef/acmira.lef"
+[ "$HS" = 1 ] && { GDS="$GDS $HSGDS"; LEFS="$TLEF $HSLEF lef/acmira.lef"; }
+python3 block/merge_gds.py $B/$TOP.def $TOP $B/$TOP.gds --lef $LEFS --gds $GDS > $B/merge.log 2>&1
+rc=$?; tick merge $t0
+[ $rc = 0 ] && pass gds_merge || { fail gds_merge "$(grep BAD $B/merge.log | tr '\n' ' ')"; exit 0; }
+
+# ---- LVS references: our CDLs; hs cells extracted from the kit GDS
+REFS=$B/acmira_cells.cdl; cat cells/acmira__*/acmira__*.cdl > $REFS
+if [ "$HS" = 1 ]; then
+  t0=$(now); mkdir -p $B/hsref
+  HSC=$(grep -oE '^ *sky130_fd_sc_hs__\S+' $B/$TOP.pwr.v | sort -u | tr '\n' ' ')
+  python3 scripts/kit_cell.py $HSGDS $B/hsref/hs_used.gds $HSC > $B/hsref/kit_cell.log 2>&1 && \
+  GDS=$B/hsref/hs_used.gds CELLS="$HSC" OUT=$B/hsref/hs_cells.spice scripts/magic.sh block/hs_extract.tcl > $B/hsref/magic.log 2>&1
+  REFS="$REFS $B/hsref/hs_cells.spice"; tick hs_extract $t0
+fi
+
+# ---- sign-off of a GDS in folder $1 (magic drc + extraction, klayout, lvs)
+signoff() {
+  local d=$1
+  ( cd $d && GDS=$TOP.gds TOP=$TOP OUT=. $ROOT/scripts/magic.sh $ROOT/block/magic_signoff.tcl > magic.log 2>&1 )
+  MAG=$(head -1 $d/$TOP.magic_drc.txt 2>/dev/null)
+  KLA=$(scripts/klayout_drc.sh $d/$TOP.gds $TOP $d/$TOP.lyrdb)
+  if [ -s $d/$TOP.ext.spice ]; then LVS=$(block/lvs.sh $d/$TOP.ext.spice $B/$TOP.pwr.v $TOP $d/$TOP.lvs.txt $REFS); LR=$?
+  else LVS="no extracted netlist"; LR=2; fi
+}
+t0=$(now); signoff $B; tick signoff $t0
+[ "$MAG" = "MAGIC_DRC 0" ] && pass magic_drc || fail magic_drc "${MAG:-no result} $(sed -n 2,4p $B/$TOP.magic_drc.txt 2>/dev/null | tr '\n' ' ')"
+[ "$(echo "$KLA" | head -1)" = "KLAYOUT_DRC 0" ] && pass klayout_drc || fail klayout_drc "$(echo $KLA)"
+[ $LR = 0 ] && pass lvs || fail lvs "$LVS"
+echo "magic_drc ${MAG#MAGIC_DRC }" >> $B/$TOP.figures
+echo "klayout_drc $(echo "$KLA" | head -1 | awk '{print $2}')" >> $B/$TOP.figures
+echo "lvs $(echo "$LVS" | head -1)" >> $B/$TOP.figures
+
+# ---- damaged copies: each listed check must report the damage
+t0=$(now)
+grep -vE '^\s*(#|$)' tests/cases/block/faults.txt | while read kind checks; do
+  d=$B/fault_$kind; mkdir -p $d
+  msg=$(python3 block/damage.py $B/$TOP.gds $TOP $d/$TOP.gds $kind) || { fail fault_$kind "not damaged: $msg"; continue; }
+  signoff $d
+  for c in $checks; do
+    case $c in
+      magic_drc)   [ -n "$MAG" ] && [ "$MAG" != "MAGIC_DRC 0" ] && pass fault_${kind}_$c || fail fault_${kind}_$c "not caught (${MAG:-no result}); $msg";;
+      klayout_drc) k=$(echo "$KLA" | head -1); [[ "$k" =~ ^KLAYOUT_DRC\ [1-9] ]] && pass fault_${kind}_$c || fail fault_${kind}_$c "not caught ($k); $msg";;
+      lvs)         [ $LR = 1 ] && pass fault_${kind}_$c || fail fault_${kind}_$c "not caught (LVS rc=$LR: $LVS); $msg";;
+    esac
+  done
+done
+tick faults $t0

@@ -8,8 +8,8 @@ contact/cut/swap by netgen LVS. n/a: the damage does not apply.
 | cell | none | space_poly | space_diff | space_li | space_met1 | contact | cut | swap |
 |---|---|---|---|---|---|---|---|---|
 | acmira__buf_2 | clean | caught | caught | caught | caught | caught | caught | n/a |
-| acmira__decap_4 | clean | caught | caught | caught | caught | n/a | n/a | n/a |
-| acmira__decap_8 | clean | caught | caught | caught | caught | n/a | n/a | n/a |
+| acmira__decap_4 | clean | caught | caught | caught | caught | caught | n/a | n/a |
+| acmira__decap_8 | clean | caught | caught | caught | caught | caught | n/a | n/a |
 | acmira__fill_1 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__fill_2 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__fill_4 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
