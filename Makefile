@@ -85,7 +85,8 @@ build/array.result: $(CELL_GDS) build/kit/hs_cells.gds scripts/array.tcl
 	   scripts/magic.sh scripts/array.tcl > build/array/build.txt 2>&1; \
 	 { m=$$(head -1 build/array/acmira_array.magic_drc.txt 2>/dev/null); \
 	   [ "$$m" = "MAGIC_DRC 0" ] && echo "PASS array/magic_drc" || echo "FAIL array/magic_drc: $${m:-not built} $$(grep -m1 ERROR build/array/build.txt)"; \
-	   k=$$(scripts/klayout_drc.sh build/array/acmira_array.gds acmira_array build/array/acmira_array.lyrdb); \
+	   python3 scripts/strip_top.py build/array/acmira_array.gds acmira_array build/array/acmira_array_merged.gds > /dev/null; \
+	   k=$$(scripts/klayout_drc.sh build/array/acmira_array_merged.gds acmira_array build/array/acmira_array.lyrdb); \
 	   [ "$$(echo "$$k" | head -1)" = "KLAYOUT_DRC 0" ] && echo "PASS array/klayout_drc" || echo "FAIL array/klayout_drc: $$(echo $$k)"; } > $@; cat $@
 
 # LEF: Magic's per-cell LEFs, VPB/VNB as met1 squares, merged; checked against

@@ -19,6 +19,8 @@ namespace eval acmira::cell {
     variable cur ""
     variable sites 0
     variable portno 0
+    variable hints ""   ;# implant mask hints of the cell being built
+    variable npcy {}    ;# y extent of the poly contacts' NPC in this cell
 }
 proc acmira::cell::T {args} { return [::acmira::tech::get {*}$args] }
 proc acmira::cell::R {n} { return [::acmira::tech::get rule $n] }
@@ -57,8 +59,16 @@ proc acmira::cell::strip {k {L ""}} {
 
 # ---------------------------------------------------------------- frame
 proc acmira::cell::begin {name nsites} {
-    variable cur; variable sites; variable portno
+    variable cur; variable sites; variable portno; variable hints
     set cur $name; set sites $nsites; set portno 0
+    variable npcy {}
+    # implants drawn full width, n+ below the nwell edge and p+ above (as the
+    # hs cells), so that abutting cells' implants merge in any merged GDS,
+    # not only where Magic patches a parent cell
+    set W [expr {$nsites * [T row site_w]}]
+    set ne [T row nwell_ext]
+    set hints [dict create NSDM [list [list 0 [expr {-$ne}] $W [T row nwell_y]]] \
+                           PSDM [list [list 0 [T row nwell_y] $W [expr {[T row height]+$ne}]]]]
     drc off
     load $name
     # sc device types are locked by default (TOOLCHAIN.md)
@@ -96,6 +106,23 @@ proc acmira::cell::end {} {
     pinbox VNB pwell [list 0 0 $W [T row nwell_y]] inout ground
     # boundary in lambda (0.01 um): FIXED_BBOX also makes areaid.standardc
     set lam 0.01
+    variable hints
+    # NPC as one full-width band over the cell's poly contacts (the hs cells
+    # draw it full width too), so abutting cells' NPC merge instead of
+    # facing each other closer than npc.2
+    variable npcy
+    if {[llength $npcy] && ![dict exists $hints NPC]} {
+        # every cell's band spans at least the NPC of both pad rows, so two
+        # abutting bands never meet with small offsets (npc.1 at the step)
+        set e [expr {[R licon]/2.0 + [R npc_enc]}]
+        set ys [lsort -real [concat $npcy [expr {[ylo] - $e}] [expr {[yhi] + $e}]]]
+        dict set hints NPC [list [list 0 [lindex $ys 0] $W [lindex $ys end]]]
+    }
+    dict for {layer boxes} $hints {
+        set v {}
+        foreach b $boxes { foreach x $b { lappend v [expr {round($x/$lam)}] } }
+        property MASKHINTS_$layer $v
+    }
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($W/$lam)}] [expr {round($H/$lam)}]]
     property LEFclass "CORE"
     property LEFsite [T row site_name]
@@ -168,7 +195,20 @@ proc acmira::cell::gate {x y0 y1 {L ""}} {
 # Poly contact centred at (x,y) with its poly pad and li pad (li box returned).
 # Pads are narrow in x (enclosures along y) so that a pad on track 0 keeps
 # half of poly.2 / li.3 to the cell edge and to any abutting neighbour.
-proc acmira::cell::pcon {x y} { return [::acmira::gen::polycont_at $x $y 0 y] }
+# Near a cell edge the contact moves inward so its NPC keeps half of npc.2 to
+# the edge; the li pad still covers the track at x.
+proc acmira::cell::pcon {x y} {
+    variable sites
+    set W [expr {$sites * [T row site_w]}]
+    set m [expr {[R npc_sp]/2.0 + [R npc_enc] + [R licon]/2.0}]
+    set xc [::acmira::gen::snap [expr {min(max($x, $m), $W - $m)}]]
+    lassign [::acmira::gen::polycont_at $xc $y 0 y] x0 y0 x1 y1
+    variable npcy
+    set e [expr {[R licon]/2.0 + [R npc_enc]}]
+    lappend npcy [expr {$y - $e}] [expr {$y + $e}]
+    set h [expr {[R li_w]/2.0}]
+    return [rect locali [expr {min($x0, $x-$h)}] $y0 [expr {max($x1, $x+$h)}] $y1]
+}
 proc acmira::cell::li {x0 y0 x1 y1} { return [rect locali $x0 $y0 $x1 $y1] }
 # li -> met1 contact centred at (x,y); returns the met1 box.
 proc acmira::cell::mcon {x y {dir y}} {

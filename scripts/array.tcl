@@ -11,7 +11,9 @@ cd $out
 set H [acmira::tech::get row height]
 set site [acmira::tech::get row site_w]
 set tapd [acmira::tech::get row tap_distance]
-foreach c [concat $env(CELLS) acmira__tap_1] { addpath [file join $root build cells $c] }
+# each cell's own GDS, read-only: the array's GDS holds them verbatim
+gds readonly true
+foreach c [concat $env(CELLS) acmira__tap_1] { gds read [file join $root build cells $c $c.gds] }
 gds read $kitgds
 foreach k {sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__nand2_1} {
     if {[lsearch [cellname list allcells] $k] < 0} { puts stderr "ERROR: kit cell $k not read from $kitgds"; exit 1 }
@@ -19,12 +21,11 @@ foreach k {sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__nand2_1} {
 
 set widths [dict create]
 proc width {c} {
-    global widths H
+    global widths root
     if {![dict exists $widths $c]} {
-        load $c
-        lassign [property FIXED_BBOX] - - bx by
-        if {$bx eq ""} { select top cell; lassign [box values] - - bx by; set by [expr {$by}] }
-        dict set widths $c [expr {$bx * $H / double($by)}]
+        set f [open [file join $root build cells $c $c.lef]]; set t [read $f]; close $f
+        regexp {SIZE\s+([0-9.]+)\s+BY} $t - w
+        dict set widths $c $w
     }
     return [dict get $widths $c]
 }
@@ -58,9 +59,7 @@ proc place {c x r} {
     }
 }
 
-# widths first: `load` changes the edit cell
 set cells $env(CELLS)
-foreach c [concat $cells acmira__tap_1] { width $c }
 load acmira_array
 box values 0 0 0 0
 set rev [lreverse $cells]

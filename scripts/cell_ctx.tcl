@@ -9,13 +9,12 @@ set out [file normalize $env(OUT)]
 set kitgds [file normalize $env(KITGDS)]
 set cellgds [expr {[info exists env(CELLGDS)] ? [file normalize $env(CELLGDS)] : ""}]
 cd $out
-# CELLGDS: take the cell from a GDS (a damaged copy) instead of its .mag
-if {[info exists env(CELLGDS)]} {
-    gds read $cellgds
-} else {
-    addpath [file join $root build cells $cell]
-}
-addpath [file join $root build cells acmira__tap_1]
+# Cells are read from their own GDS, read-only, so that the context's GDS
+# holds each cell's GDS verbatim (Magic does not keep MASKHINTS in .mag).
+# CELLGDS: take the cell from a damaged copy instead.
+gds readonly true
+gds read [file join $root build cells acmira__tap_1 acmira__tap_1.gds]
+gds read [expr {$cellgds ne "" ? $cellgds : [file join $root build cells $cell $cell.gds]}]
 gds read $kitgds
 set site [acmira::tech::get row site_w]
 
@@ -34,11 +33,13 @@ proc ctx_drc {name} {
     gds write $name.gds
 }
 
-load $cell
-select top cell
-# FIXED_BBOX comes back in internal units: scale it by the row height
-lassign [property FIXED_BBOX] - - bx by
-set w [expr {$bx * [acmira::tech::get row height] / double($by)}]
+# width from the cell's LEF SIZE
+proc lef_width {root c} {
+    set f [open [file join $root build cells $c $c.lef]]; set t [read $f]; close $f
+    regexp {SIZE\s+([0-9.]+)\s+BY} $t - w
+    return $w
+}
+set w [lef_width $root $cell]
 foreach {tag tap tw} [list acmira acmira__tap_1 $site hs sky130_fd_sc_hs__tapvpwrvgnd_1 $site] {
     set name ${cell}__ctx_$tag
     load $name

@@ -14,7 +14,9 @@ for tag in acmira hs; do
     m=$(head -1 "$out/$ctx.magic_drc.txt")
     [ "$m" = "MAGIC_DRC 0" ] && echo "PASS cells/$cell magic_drc between ${tag} taps" \
         || echo "FAIL cells/$cell magic_drc between ${tag} taps: $m $(tail -n +2 "$out/$ctx.magic_drc.txt" | tr -s ' \n' ' ')"
-    k=$("$here/klayout_drc.sh" "$out/$ctx.gds" "$ctx" "$out/$ctx.lyrdb")
+    # the KLayout deck sees the cells' own GDS only (no Magic parent patches)
+    python3 "$here/strip_top.py" "$out/$ctx.gds" "$ctx" "$out/$ctx.merged.gds" > /dev/null
+    k=$("$here/klayout_drc.sh" "$out/$ctx.merged.gds" "$ctx" "$out/$ctx.lyrdb")
     [ "$(echo "$k" | head -1)" = "KLAYOUT_DRC 0" ] && echo "PASS cells/$cell klayout_drc between ${tag} taps" \
         || echo "FAIL cells/$cell klayout_drc between ${tag} taps: $(echo "$k" | tr -s ' \n' ' ')"
 done

@@ -88,6 +88,8 @@ namespace eval acmira::tech {
     dict set table rule dnwell_nwell_sp  4.5  ;# nwell.7: deep n-well to unrelated n-well
     dict set table rule nwell_dnwell_in  1.03 ;# nwell.5a / nwell.6: n-well over the dnwell edge, inside
     dict set table rule nwell_dnwell_out 0.4  ;# nwell.5a: n-well past the dnwell edge, outside
+    dict set table rule npc_sp          0.27  ;# npc.2
+    dict set table rule npc_enc         0.1   ;# licon.15 (NPC enclosure of poly licon)
     dict set table rule implant_sp      0.38  ;# nsdm.2 / psdm.2
     dict set table rule implant_enc     0.125 ;# nsdm.3 / psdm.3 (around diff and tap)
 }

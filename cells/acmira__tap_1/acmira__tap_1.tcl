@@ -19,6 +19,15 @@ namespace eval acmira::cell {
     ::acmira::gen::tap_body ntap [expr {$x-$h}] $nt0 [expr {$x+$h}] $nt1 0
     li [expr {$x-$h}] 0 [expr {$x+$h}] $pt1
     li [expr {$x-$h}] $nt0 [expr {$x+$h}] [T row height]
+    # implants: p+ around the ptap, n+ around the ntap, and the neighbours'
+    # bands continued beyond the taps (n+ at the VGND rail, p+ at VPWR)
+    set ie [R implant_enc]
+    set ne [T row nwell_ext]
+    set W [T row site_w]
+    variable hints
+    set hints [dict create \
+        NSDM [list [list 0 [expr {-$ne}] $W [expr {$pt0-$ie}]] [list 0 [expr {$nt0-$ie}] $W [expr {$nt1+$ie}]]] \
+        PSDM [list [list 0 [expr {$pt0-$ie}] $W [expr {$pt1+$ie}]] [list 0 [expr {$nt1+$ie}] $W [expr {[T row height]+$ne}]]]]
     end
     property LEFclass "CORE WELLTAP"
 }

@@ -19,7 +19,8 @@ case $dmg in
   none)
     ctx=${cell}__ctx_acmira
     m=$(head -1 "$out/$ctx.magic_drc.txt" 2>/dev/null)
-    k=$("$here/klayout_drc.sh" "$out/$ctx.gds" "$ctx" "$out/$ctx.lyrdb" | head -1)
+    python3 "$here/strip_top.py" "$out/$ctx.gds" "$ctx" "$out/$ctx.merged.gds" > /dev/null
+    k=$("$here/klayout_drc.sh" "$out/$ctx.merged.gds" "$ctx" "$out/$ctx.lyrdb" | head -1)
     if grep -q '^\* acmira-connect:' "$root/cells/$cell/$cell.cdl"; then
         lvs=$(python3 "$here/connect_check.py" "$out/$cell.spice" "$root/cells/$cell/$cell.cdl" "$cell" | grep -q ^PASS && echo "LVS match")
     else
@@ -34,7 +35,8 @@ case $dmg in
                  li) mr='li.3'; kr='li.3';; met1) mr='met1.2'; kr='m1.2';; esac
     ctx=${cell}__ctx_acmira
     m=no; grep -qF "($mr)" "$out/$ctx.magic_drc.txt" 2>/dev/null && m=yes
-    k=$("$here/klayout_drc.sh" "$out/$ctx.gds" "$ctx" "$out/$ctx.lyrdb")
+    python3 "$here/strip_top.py" "$out/$ctx.gds" "$ctx" "$out/$ctx.merged.gds" > /dev/null
+    k=$("$here/klayout_drc.sh" "$out/$ctx.merged.gds" "$ctx" "$out/$ctx.lyrdb")
     kk=no; echo "$k" | grep -qE "^  $kr:" && kk=yes
     if [ $m = yes ] && [ $kk = yes ]; then echo "PASS faults/$cell/$dmg caught by magic_drc ($mr) and klayout_drc ($kr): $what"
     else echo "FAIL faults/$cell/$dmg not caught (magic $mr: $m, klayout $kr: $kk): $what"; fi ;;

@@ -1,0 +1,53 @@
+"""Shared helpers of the arbiter/PUF/header benches (scripts/arb/).
+
+Decks are written into build/arb/<name>/ with a .spiceinit, run with
+ngspice -b, and their RES lines parsed.  Models: the combined library
+(TOOLCHAIN.md), section given per bench.  Netlists: the parasitic
+extraction build/cells/<cell>/<cell>.pex.spice of `make build/cells/...`.
+"""
+import os, re, subprocess, sys, time
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+VDD = 1.8
+
+
+def pex(cell):
+    p = os.path.join(ROOT, "build", "cells", cell, cell + ".pex.spice")
+    if not os.path.isfile(p):
+        raise SystemExit(f"FAIL arb/netlist: {p} missing (make build/cells/{cell}.result)")
+    return p
+
+
+def header(section, cells):
+    t = [f".lib {MODELS} {section}"]
+    t += [f".include {pex(c)}" for c in cells]
+    t += [".option temp=25", f"VDD VPWR 0 {VDD}", "VSS VGND 0 0"]
+    return "\n".join(t) + "\n"
+
+
+def run(name, deck, timeout=3000):
+    d = os.path.join(ROOT, "build", "arb", name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(deck)
+    t0 = time.time()
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=timeout)
+    dt = time.time() - t0
+    with open(os.path.join(d, "ngspice.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    res = []
+    for line in r.stdout.splitlines():
+        m = re.match(r"\s*RES\s+(.*)", line)
+        if m:
+            res.append(m.group(1).split())
+    if not res:
+        raise RuntimeError(f"{name}: no results (see {d}/ngspice.log)")
+    return res, dt
+
+
+def fnum(s):
+    return float(s.split("=")[-1])

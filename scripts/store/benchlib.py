@@ -1,0 +1,117 @@
+"""Shared helpers of the storage-cell benches (srampuf, cspuf, trng).
+
+Benches run on the parasitic netlists build/cells/<cell>/<cell>.pex.spice.
+A bench copy of the subckt (written into the run folder, never into the
+source tree) adds the named internal nets Q/QB as ports so that an offset
+can be injected and the latch observed, and restores body ports VPB/VNB
+when the R extraction left them off the port list (the nodes are in the
+netlist under those names).
+"""
+import os
+import re
+import subprocess
+import time
+
+REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
+PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
+VDD = 1.8
+
+
+def tb_subckt(pex, cell, extra=('Q', 'QB')):
+    """Return (text of <cell>_tb subckt, its port list)."""
+    txt = open(pex).read()
+    m = re.search(r'^\.subckt\s+' + re.escape(cell) + r'\s+(.*)$', txt, re.M | re.I)
+    if not m:
+        raise SystemExit('no .subckt %s in %s' % (cell, pex))
+    ports = m.group(1).split()
+    body = txt[m.end():]
+    for p in ('VPB', 'VNB') + tuple(extra):
+        if p not in ports:
+            if not re.search(r'(^|\s)%s(\s|$)' % re.escape(p), body, re.M):
+                raise SystemExit('net %s not found in %s' % (p, pex))
+            ports.append(p)
+    new = txt[:m.start()] + '.subckt %s_tb %s' % (cell, ' '.join(ports)) + body
+    # keep only the subckt (drop the header comment lines before it)
+    return new[new.index('.subckt'):], ports
+
+
+def inst(name, cell, ports, conn):
+    """Instance line of <cell>_tb; conn maps port -> net (VPB/VNB default VPWR/VGND nets)."""
+    nets = []
+    for p in ports:
+        if p not in conn:
+            raise SystemExit('bench for %s does not connect port %s' % (cell, p))
+        nets.append(conn[p])
+    return 'X%s %s %s_tb' % (name, ' '.join(nets), cell)
+
+
+def pex_path(cell):
+    p = os.path.join(REPO, 'build', 'cells', cell, cell + '.pex.spice')
+    if not os.path.isfile(p):
+        raise SystemExit('FAIL: %s not built (make build/cells/%s/%s.gds)' % (p, cell, cell))
+    return p
+
+
+def run_ngspice(rundir, name, deck, timeout=600):
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
+        f.write('set ngbehavior=hsa\nset ng_nomodcheck\n')
+    sp = os.path.join(rundir, name + '.sp')
+    with open(sp, 'w') as f:
+        f.write(deck)
+    t0 = time.time()
+    p = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=rundir, capture_output=True,
+                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    with open(os.path.join(rundir, name + '.log'), 'w') as f:
+        f.write(p.stdout + p.stderr)
+    return p.stdout + p.stderr, time.time() - t0
+
+
+def read_wr(path):
+    """wrdata file -> list of columns (x y x y ... pairs collapsed to x + ys)."""
+    rows = []
+    for line in open(path):
+        v = line.split()
+        if v:
+            rows.append([float(a) for a in v])
+    if not rows:
+        return []
+    n = len(rows[0])
+    cols = [[r[0] for r in rows]]
+    for k in range(1, n, 2):
+        cols.append([r[k] for r in rows])
+    return cols
+
+
+def cross(t, v, level, after=0.0, rising=None):
+    """First time after `after` that v crosses level (linear interpolation)."""
+    for i in range(1, len(t)):
+        if t[i] < after:
+            continue
+        a, b = v[i - 1] - level, v[i] - level
+        if a == 0 and b == 0:
+            continue
+        if (a < 0 <= b and rising in (None, True)) or (a > 0 >= b and rising in (None, False)):
+            if b == a:
+                return t[i]
+            return t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+    return None
+
+
+def integ(t, y, t0, t1):
+    s = 0.0
+    for i in range(1, len(t)):
+        a, b = max(t[i - 1], t0), min(t[i], t1)
+        if b <= a:
+            continue
+        f = lambda x: y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+        s += 0.5 * (f(a) + f(b)) * (b - a)
+    return s
+
+
+def at(t, y, x):
+    for i in range(1, len(t)):
+        if t[i] >= x:
+            return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+    return y[-1]

@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""(b) acmira__trng_1 on its parasitic netlist: resolution time over mismatch
+seeds and supply current in the reset and evaluate phases, at tt and ss
+(mismatch sections tt_mm / ss_mm; one ngspice process per corner, each seed
+drawn with setseed + reset).
+
+Cycle: CLK=0 0-2 ns (reset: precharged), CLK=1 2-6 ns (evaluate), CLK=0
+6-8 ns (reset again).  Resolution time: CLK rising 50 % to |V(Q)-V(QB)| >
+90 % VDD.  Static currents: mean I(VPWR) over 1.5-2 ns (reset), 5.5-6 ns
+(evaluate, after resolution), 7.5-8 ns (reset after a bit).  Energy per
+bit: VDD * integral of I(VPWR) over one whole cycle (2-8 ns), which holds
+the evaluate and the precharge-restore charge.
+Bounds (stated in cells/acmira__trng_1/README.md): see BOUNDS below.
+"""
+import argparse
+import os
+import statistics as st
+import sys
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import benchlib as B  # noqa: E402
+
+CELL = 'acmira__trng_1'
+# corner: (max resolution time s, max static reset/evaluate current A,
+#          max energy per bit J, max reset current 1.5-2 ns after a bit A:
+#          the foot node of the winning side still charging through its
+#          latch nfet in subthreshold)
+BOUNDS = {'tt_mm': (1.0e-9, 1e-9, 50e-15, 50e-9), 'ss_mm': (1.5e-9, 1e-9, 50e-15, 50e-9)}
+T_REL = 2.025e-9
+
+
+def deck(corner, pex, seeds):
+    txt, ports = B.tb_subckt(pex, CELL)
+    conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
+    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', txt,
+         'Vp vp 0 %g' % B.VDD,
+         'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
+         'Cy y 0 2f', B.inst('t', CELL, ports, conn), '.control', 'set wr_singlescale', 'set wr_vecnames']
+    for s in seeds:
+        L += ['setseed %d' % s, 'reset', 'tran 5p 8n', 'wrdata s%d.txt v(q) v(qb) v(y) i(vp)' % s]
+    L += ['quit', '.endc', '.end']
+    return '\n'.join(L) + '\n'
+
+
+def read(path):
+    rows = [l.split() for l in open(path) if l.strip()]
+    return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--out', default=os.path.join(B.REPO, 'build', 'store', 'trng'))
+    ap.add_argument('--seeds', type=int, default=48)
+    ap.add_argument('--pex', default=None)
+    a = ap.parse_args()
+    pex = a.pex or B.pex_path(CELL)
+    seeds = list(range(1, a.seeds + 1))
+    fails = 0
+    for corner in ('tt_mm', 'ss_mm'):
+        rd = os.path.join(a.out, corner)
+        log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds))
+        tres, ones, ir, ie, ir2, eb, bad = [], 0, [], [], [], [], []
+        for s in seeds:
+            f = os.path.join(rd, 's%d.txt' % s)
+            if not os.path.isfile(f):
+                bad.append('seed %d: no data' % s); continue
+            d = read(f)
+            t = d['time']
+            dd = [abs(x - y) for x, y in zip(d['v(q)'], d['v(qb)'])]
+            tr = B.cross(t, dd, 0.9 * B.VDD, after=T_REL, rising=True)
+            y = B.at(t, d['v(y)'], 5.9e-9)
+            if tr is None or not (y < 0.1 * B.VDD or y > 0.9 * B.VDD):
+                bad.append('seed %d: unresolved (Y=%.2f)' % (s, y)); continue
+            tres.append(tr - T_REL)
+            ones += y > B.VDD / 2
+            i = [-x for x in d['i(vp)']]          # current out of the supply
+            ir.append(B.integ(t, i, 1.5e-9, 2e-9) / 0.5e-9)
+            ie.append(B.integ(t, i, 5.5e-9, 6e-9) / 0.5e-9)
+            ir2.append(B.integ(t, i, 7.5e-9, 8e-9) / 0.5e-9)
+            eb.append(B.VDD * B.integ(t, i, 2e-9, 8e-9))
+        tmax, imax, emax, itail = BOUNDS[corner]
+        n = len(tres)
+        if bad or n == 0:
+            print('FAIL store/trng/%s/resolve: %d of %d seeds: %s' % (corner, len(bad), len(seeds), '; '.join(bad[:4])))
+            fails += 1
+            continue
+        tq = sorted(tres)
+        summ = 'n=%d min %.0f ps median %.0f ps p90 %.0f ps max %.0f ps (mean %.0f sd %.0f ps), ones %d/%d' % (
+            n, tq[0] * 1e12, st.median(tq) * 1e12, tq[int(0.9 * (n - 1))] * 1e12, tq[-1] * 1e12,
+            st.mean(tq) * 1e12, st.pstdev(tq) * 1e12, ones, n)
+        name = 'store/trng/%s/resolution_time' % corner
+        if tq[-1] > tmax:
+            print('FAIL %s: max %.0f ps > bound %.0f ps: %s' % (name, tq[-1] * 1e12, tmax * 1e12, summ)); fails += 1
+        elif len(set(round(x * 1e14) for x in tq)) < 2:
+            print('FAIL %s: every seed gives the same time (mismatch not drawn?): %s' % (name, summ)); fails += 1
+        else:
+            print('PASS %s: %s (bound %.0f ps)' % (name, summ, tmax * 1e12))
+        for nm, v, lim in (('reset_current', ir, imax), ('evaluate_current', ie, imax),
+                           ('reset_current_after_bit', ir2, itail)):
+            name = 'store/trng/%s/%s' % (corner, nm)
+            m = max(v)
+            info = 'max %.3g A mean %.3g A over %d seeds (bound %.0e A)' % (m, st.mean(v), n, lim)
+            if m > lim:
+                print('FAIL %s: %s' % (name, info)); fails += 1
+            else:
+                print('PASS %s: %s' % (name, info))
+        name = 'store/trng/%s/energy_per_bit' % corner
+        info = 'mean %.2f fJ max %.2f fJ per cycle (bound %.0f fJ)' % (st.mean(eb) * 1e15, max(eb) * 1e15, emax * 1e15)
+        if max(eb) > emax or min(eb) <= 0:
+            print('FAIL %s: %s' % (name, info)); fails += 1
+        else:
+            print('PASS %s: %s' % (name, info))
+        print('  note: %s ngspice %.1f s for %d seeds' % (corner, dt, len(seeds)))
+    return 1 if fails else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
