@@ -126,7 +126,12 @@ build/faults/cells/%.result: $(CELL_GDS) build/kit/hs_cells.gds scripts/faults/d
 reports/faults.md: $(FCELL_RES) scripts/faults/table.py
 	@mkdir -p reports; python3 scripts/faults/table.py $@ $(FCELL_RES) > /dev/null
 
-RESULTS := build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- level 4: blocks: P&R, STA, merged-GDS DRC/LVS, damaged copies
+build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard tests/cases/block/*) $(wildcard lib/acmira__*.lib)
+	@mkdir -p build/block; echo "[block] pufbank, mixbank"
+	@$(MAKE) -C block test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+
+RESULTS := build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -4,9 +4,9 @@
 usage: damage.py in.gds TOP out.gds sliver|via
 
 sliver  a 0.10 um wide met1 strip (below met1.1, 0.14) from the met1 pad of
-        the first li1-met1 pin via (signal) to the nearest met1 power rail:
+        the middle (by position) li1-met1 pin via to the nearest met1 power rail:
         a width error for both DRC engines and a signal-to-rail short for LVS.
-via     the first li1-met1 pin via instance removed: the pin is cut off its
+via     that li1-met1 pin via instance removed: the pin is cut off its
         route, an open for LVS.
 Prints what was changed; exits 1 if nothing could be damaged.
 """

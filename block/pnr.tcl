@@ -59,7 +59,7 @@ set_dont_touch [get_cells *]
 # own hierarchical GDS write patches them at the top level; a DEF merge does
 # not).  With one site between cells (filled by acmira__fill_1, which has no
 # implant) the gaps are >= 0.5 um.  Set PAD=0 once the cells reach their edges.
-set pad [expr {[info exists ::env(PAD)] ? $::env(PAD) : 1}]
+set pad [expr {[info exists ::env(PAD)] ? $::env(PAD) : 0}]
 if {$pad > 0} { set_placement_padding -global -right $pad }
 global_placement -skip_initial_place -density [expr {[info exists ::env(DENSITY)] ? $::env(DENSITY) : 0.5}]
 detailed_placement

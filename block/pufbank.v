@@ -1,7 +1,8 @@
 // pufbank: one instance group of every Acmira row cell at every drive,
 // placed and routed by block/pnr.tcl and signed off by block/Makefile.
 //
-// Structure (one section per cell family; block/check_cover.sh fails when a
+// Structure (one section per cell family; the "cover" check of
+// block/run_block.sh fails when a
 // cell of lef/acmira.lef with a signal pin, or a decap, has no instance here):
 //   lane k (k = 0..7):  a[k] -> inv_1 -> inv_2 -> inv_4 -> buf_2 -> y[k]
 //   tie cells drive the outputs hi / lo; decaps sit on the rails.
@@ -17,8 +18,8 @@
 //     port, so every pin is on a net the router and LVS see.
 //   * hdrtg_1/2 (header switch, VSW output): see block/README.md, "switched
 //     rail": the cells powered from VSW go in a separate switched row region.
-// Add the instances below, add the ports, and add the cell to the tests'
-// expectations only through lef/acmira.lef (check_cover.sh reads it).
+// Add the instances below and the ports; the cover check reads the cell
+// list from lef/acmira.lef.
 module pufbank (a, y, hi, lo);
   input  [7:0] a;
   output [7:0] y;

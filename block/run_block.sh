@@ -10,7 +10,7 @@ cd "$(dirname "$0")/.."
 ROOT=$PWD
 NAME=$1
 . tests/cases/block/$NAME.cfg
-PAD=${PAD:-1}
+PAD=${PAD:-0}
 B=$ROOT/build/block/$NAME; rm -rf "$B"; mkdir -p "$B"
 HSP=$FLOW_HOME/platforms/sky130hs
 TLEF=$HSP/lef/sky130_fd_sc_hs.tlef
@@ -75,17 +75,25 @@ for corner in tt ss; do
   TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
   w=$(grep -ciE 'warning|error' $B/sta_$corner.txt)
   tm=$(grep -oE 'TIMED_OUTPUTS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
+  un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
   smax=$(grep -oE 'worst slack max -?[0-9.]+' $B/sta_$corner.txt | awk '{print $4}')
   smin=$(grep -oE 'worst slack min -?[0-9.]+' $B/sta_$corner.txt | awk '{print $4}')
   echo "sta_${corner}_worst_slack_max_ns $smax" >> $B/$TOP.figures
   echo "sta_${corner}_worst_slack_min_ns $smin" >> $B/$TOP.figures
-  if [ "$w" = 0 ] && [ "$tm" = "$TIMED" ] && [ -n "$smax" ] && [ -n "$smin" ] \
+  if [ "$w" = 0 ] && [ "$tm" = "$TIMED" ] && [ "$un" = 0 ] && [ -n "$smax" ] && [ -n "$smin" ] \
      && awk -v a="$smax" -v b="$smin" 'BEGIN{exit !(a>=0 && b>=0)}'; then
     pass sta_$corner
   else
-    fail sta_$corner "warnings=$w timed_outputs=${tm:-?}/$TIMED slack max=${smax:-?} min=${smin:-?} (build/block/$NAME/sta_$corner.txt)"
+    fail sta_$corner "warnings=$w timed_outputs=${tm:-?}/$TIMED untimed_pins=${un:-?} slack max=${smax:-?} min=${smin:-?} (build/block/$NAME/sta_$corner.txt)"
   fi
 done
+# negative: the same STA with the buf_2 arcs removed from our tt Liberty
+# must come out short of timed outputs (the check above can fail)
+python3 block/drop_arc.py $ACTT acmira__buf_2 $B/noarc_tt.lib > $B/noarc.log 2>&1
+L=$B/noarc_tt.lib; [ "$HS" = 1 ] && L="$HSTT $B/noarc_tt.lib"
+TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_noarc.txt 2>&1
+un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_noarc.txt | awk '{print $2}')
+[ -n "$un" ] && [ "$un" -gt 0 ] && pass fault_liberty_arc_sta || fail fault_liberty_arc_sta "buf_2 arcs removed, untimed pins ${un:-?}"
 tick sta $t0
 
 # ---- merged GDS (KLayout, sky130A.map)

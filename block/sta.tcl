@@ -27,3 +27,16 @@ foreach p [get_ports -filter "direction == output"] {
     }
 }
 puts "TIMED_OUTPUTS $timed"
+# every output pin of every cell with logic (tie cells have no arcs) must lie
+# on a timed path: a missing arc in the Liberty leaves its pin untimed
+set untimed {}
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] ne "output"} { continue }
+    set cell [get_property [get_cells -of_objects $pin] ref_name]
+    if {[regexp {tie|conb} $cell]} { continue }
+    set paths [find_timing_paths -through $pin -path_delay max]
+    set ok 0
+    foreach path $paths { if {[string is double [get_property $path slack]]} { set ok 1 } }
+    if {!$ok} { lappend untimed [get_full_name $pin] }
+}
+puts "UNTIMED_PINS [llength $untimed] [lrange $untimed 0 4]"
