@@ -23,7 +23,7 @@ FAULT_RES := $(foreach c,$(FAULT_GEN),build/faults/$(c)_poly_space.result build/
 CELLS    := $(notdir $(wildcard cells/acmira__*))
 CELL_GDS := $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
 CELL_RES := $(CELLS:%=build/cells/%.result)
-CELLKIT  := $(KIT) gen/acmira_cell.tcl scripts/build_cell.tcl
+CELLKIT  := $(KIT) $(wildcard gen/acmira_cell*.tcl) scripts/build_cell.tcl
 
 .PHONY: all test clean
 all: $(GEN_CASES:tests/cases/gen/%.case=build/gen/%.gds) $(CELL_GDS) lef/acmira.lef reports/area.md reports/faults.md
@@ -131,7 +131,13 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 	@mkdir -p build/block; echo "[block] pufbank, mixbank"
 	@$(MAKE) -C block test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
-RESULTS := build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- PUF cells: arbiter/header benches and planted faults (issue 6)
+ARB_CELLS := arbsw_1 arblatch_1 hdrtg_1 hdrtg_2 inv_1
+build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*)
+	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
+	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+
+RESULTS := build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

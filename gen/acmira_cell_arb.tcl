@@ -14,6 +14,10 @@
 #   met2 jumps  a vertical met2 wire with a via1 at each end, where two met1
 #               nets must cross the middle band past each other.
 
+# scripts/arb/build_damaged.tcl loads this file, replaces a proc to plant a
+# fault, and sets ::acmira_arb_frozen so that the cell source does not
+# reload the originals.
+if {[info exists ::acmira_arb_frozen]} { return }
 source [file join [file dirname [file normalize [info script]]] acmira_cell.tcl]
 
 namespace eval acmira::cell {}
@@ -110,7 +114,10 @@ proc acmira::cell::ctl_inverter {xa xb wn wp} {
 # bottom poly run with the inverter gate; CB gates on the top run, fed from
 # a pad on track 2 linked to the inverter output.
 #   args: cell name, sites, wp of the inverter, strip pitch of the ring
-proc acmira::cell::arbsw_body {name nsites wpi pitch} {
+#   bal: extra n diffusion (um, along x) on the outer side of YT's left end
+#   strip: YB's two end strips are p diffusion (larger junction) against
+#   YT's two n end strips, and YB's met2 jump is longer; bal evens the load.
+proc acmira::cell::arbsw_body {name nsites wpi pitch {bal 0}} {
     set p [plan]
     begin $name $nsites
     set nb0 [run_diff_limit bot]
@@ -127,6 +134,10 @@ proc acmira::cell::arbsw_body {name nsites wpi pitch} {
     set s {}
     for {set k 0} {$k < 5} {incr k} { lappend s [expr {[track_x 3] + $k*$pitch}] }
     set nb [diff n $nb0 $ntop $s {- - - - -}]
+    if {$bal > 0} {
+        set xe [expr {[lindex $s 0] - [R licon]/2.0 - [R diff_licon_enc]}]
+        rect ndiff [expr {$xe - $bal}] $nb0 $xe $ntop
+    }
     set pb [diff p $pbot [expr {$pbot+$wp}] $s {- - - - -}]
     set g {}
     for {set i 0} {$i < 4} {incr i} { lappend g [gx $s $i] }
