@@ -137,7 +137,26 @@ build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c)
 	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
 	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
-RESULTS := build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- PUF cells: storage bits and TRNG (issue 7)
+STORE_CELLS := acmira__srampuf_1 acmira__trng_1 acmira__cspuf_1
+STORE_GDS := $(foreach c,$(STORE_CELLS),build/cells/$(c)/$(c).gds)
+build/store/offset.result: $(STORE_GDS) $(wildcard scripts/store/*) tests/cases/store/store_models.v
+	@mkdir -p build/store; echo "[store] offset tests (tt, ss)"
+	@python3 scripts/store/offset.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
+build/store/trng.result: build/cells/acmira__trng_1/acmira__trng_1.gds $(wildcard scripts/store/*)
+	@mkdir -p build/store; echo "[store] trng resolution/current"
+	@python3 scripts/store/trng.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
+build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(wildcard scripts/store/*)
+	@mkdir -p build/store; echo "[store] planted fault: cut cross-coupling"
+	@python3 scripts/store/fault.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
+
+# mismatch statistics (long): make mc
+.PHONY: mc
+mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds)
+	@python3 scripts/store/mc.py --report cells/acmira__srampuf_1/mc_report.md
+	@python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md
+
+RESULTS := build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -188,14 +188,9 @@ proc acmira::store::pair {kind name wn wp} {
     rect poly $xq [expr {$ya-[padhy]}] [expr {[{*}$mx $gbuf] + $L/2.0}] [expr {$ya+[padhy]}]
     rect locali [lindex $qbcol 0] [lindex $lp1 1] [lindex $lp1 2] [lindex $lp1 3]
 
-    # internal nets named (not ports) so that benches and reports can find them
-    ::acmira::gen::pin Q locali $qcol
-    ::acmira::gen::pin QB locali $qbcol
-    ::acmira::gen::pin YD locali $ydcol
-    if {$kind ne "sram"} {
-        ::acmira::gen::pin TA locali [lindex $ln 1]
-        ::acmira::gen::pin TB locali [lindex $ln 3]
-    }
+    # internal nets, named by acmira::store::name_nets after the ports exist
+    set nets [dict create Q $qcol QB $qbcol YD $ydcol]
+    if {$kind ne "sram"} { dict set nets TA [lindex $ln 1]; dict set nets TB [lindex $ln 3] }
     set pins [dict create Y $ycol]
     if {$kind eq "sram"} {
         dict set pins VSW [dict get $out vsw]
@@ -229,5 +224,15 @@ proc acmira::store::pair {kind name wn wp} {
             dict set pins VBN [rect locali [expr {$c-$lr}] [lindex $lv 1] [expr {$c+$lr}] [lindex $lv 3]]
         }
     }
-    return [dict create pins $pins P $P c $c wn $wn wp $wp]
+    return [dict create pins $pins nets $nets P $P c $c wn $wn wp $wp]
+}
+
+# Name the internal nets (plain labels, not ports) so that benches and
+# reports find Q, QB ...  Call after acmira::cell::end: `port make` acts on
+# the labels under its box, so these must not exist while ports are made.
+proc acmira::store::name_nets {r} {
+    dict for {n b} [dict get $r nets] {
+        ::acmira::gen::pin $n locali $b
+    }
+    select top cell
 }

@@ -11,4 +11,5 @@ namespace eval acmira::cell {
     pin VBN [dict get $r pins VBN] input
     pin Y [dict get $r pins Y] output
     end
+    ::acmira::store::name_nets $r
 }

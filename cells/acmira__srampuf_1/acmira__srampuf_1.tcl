@@ -11,4 +11,5 @@ namespace eval acmira::cell {
     pin Y [dict get $r pins Y] output
     pin VSW [dict get $r pins VSW] input
     end
+    ::acmira::store::name_nets $r
 }

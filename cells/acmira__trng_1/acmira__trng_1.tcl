@@ -9,4 +9,5 @@ namespace eval acmira::cell {
     pin CLK [dict get $r pins CLK] input
     pin Y [dict get $r pins Y] output
     end
+    ::acmira::store::name_nets $r
 }
