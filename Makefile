@@ -60,8 +60,12 @@ build/bad/bad.result: $(wildcard tests/cases/bad/*.case) $(KIT) scripts/bad_case
 	@mkdir -p build/bad; echo "[bad] refused parameter lists"
 	@tclsh scripts/bad_cases.tcl $(wildcard tests/cases/bad/*.case) > $@; cat $@
 
-build/invariants.result: $(KIT) scripts/check_invariants.sh
-	@mkdir -p build; scripts/check_invariants.sh > $@; cat $@
+build/invariants.result: $(KIT) scripts/check_invariants.sh $(wildcard cells/*/*.tcl) $(wildcard gen/*.tcl)
+	@mkdir -p build; scripts/check_invariants.sh > $@
+	@printf 'set h 3.33 ;# a row height typed in a source\n' > build/invariant_probe.tcl; \
+	 SRCS=build/invariant_probe.tcl scripts/check_invariants.sh | grep -q "^FAIL invariants/row.height" \
+	   && echo "PASS faults/invariant_probe caught: a repeated row height is reported" >> $@ \
+	   || echo "FAIL faults/invariant_probe: a repeated row height was not reported" >> $@; cat $@
 
 # ---- matched structures: the square-root translinear loop (schematic DC test)
 build/sqrt.result: $(wildcard analog/sqrt/*) $(wildcard tests/cases/sqrt/*)

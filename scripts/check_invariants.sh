@@ -11,11 +11,12 @@ foreach sec {row device} {
 }
 TCL
 )
-srcs=$(ls gen/*.tcl cells/*/*.tcl 2>/dev/null)
+# comment lines may quote a number (e.g. a cell size in a desc file)
+srcs=${SRCS:-$(ls gen/*.tcl cells/*/*.tcl 2>/dev/null)}
 fail=0
 while read -r key v; do
     # the number as written, not as part of a longer number
-    hits=$(grep -nE "(^|[^0-9.])${v//./\\.}([^0-9]|$)" $srcs | grep -v '^\s*#' | head -3)
+    hits=$(grep -nE "(^|[^0-9.])${v//./\\.}([^0-9]|$)" $srcs | grep -vE '^[^:]+:[0-9]+:\s*#' | head -3)
     if [ -n "$hits" ]; then
         echo "FAIL invariants/$key: $v repeated outside tech/acmira.tcl: $(echo $hits | tr '\n' ' ')"; fail=1
     fi
