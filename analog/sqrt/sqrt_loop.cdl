@@ -16,6 +16,10 @@
 *   substrate (bulk GND): M3, M6, M7
 *   isolated p-well in deep n-well, bulk = source: M1 (I1), M2 (I2), M4 (E), M5 (I5), MC3 (D3), MC7 (D7)
 *   pfets Ma, Mb: one shared n-well tied to VDD.
+* Dummies (XD*): one finger (W=3.75 L=0.5) at each end of every matched group's
+*   diffusion, gate = drain = source = bulk, so they carry no current.  Each pocket
+*   device has its own two (bulks differ, no shared diffusion); the grounded island
+*   has two at the ends of the M3/M6 row and two at the ends of M7.
 
 .SUBCKT acmira_sqrt VDD GND I1 I2 I3 I5 IOUT
 * left branch: M3 (gate J) at the bottom, cascode MC3 (gate H) sets VDS(M3) = VGS(M3)
@@ -33,4 +37,22 @@ XMC7 B   I5 D7  D7  sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=4
 * output mirror
 XMB  B    B VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=6 nf=1
 XMA  IOUT B VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=6 nf=1
+* end dummies, pocket devices (tied to the pocket's source = bulk)
+XDMC3a D3 D3 D3 D3 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDMC3b D3 D3 D3 D3 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM2a  I2 I2 I2 I2 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM2b  I2 I2 I2 I2 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM1a  I1 I1 I1 I1 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM1b  I1 I1 I1 I1 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM5a  I5 I5 I5 I5 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM5b  I5 I5 I5 I5 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM4a  E  E  E  E  sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDM4b  E  E  E  E  sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDMC7a D7 D7 D7 D7 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDMC7b D7 D7 D7 D7 sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+* end dummies, grounded island (M3/M6 row ends, M7 row ends), tied to GND
+XDG1 GND GND GND GND sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDG2 GND GND GND GND sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDG3 GND GND GND GND sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
+XDG4 GND GND GND GND sky130_fd_pr__nfet_01v8 W=3.75 L=0.5 nf=1
 .ENDS acmira_sqrt

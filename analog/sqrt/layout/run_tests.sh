@@ -23,6 +23,16 @@ else
         || say "FAIL sqrt/layout_klayout_drc: $(echo "$kdrc" | tr -s ' \n' ' ')"
     lvs=$("$repo/scripts/lvs.sh" "$B/acmira_sqrt.lvs.spice" "$repo/analog/sqrt/sqrt_loop.cdl" acmira_sqrt "$B/acmira_sqrt.lvs.txt")
     [ "$lvs" = "LVS match" ] && say "PASS sqrt/layout_lvs (against analog/sqrt/sqrt_loop.cdl)" || say "FAIL sqrt/layout_lvs: $lvs"
+    # the end dummies are devices LVS counts: the CDL without them (or with
+    # one pocket's pair left out) must not match
+    nd=$(grep -c '^XD' "$repo/analog/sqrt/sqrt_loop.cdl")
+    for f in all:'^XD' pocket_M2:'^XDM2[ab] '; do
+        tag=${f%%:*}; pat=${f#*:}
+        grep -v "$pat" "$repo/analog/sqrt/sqrt_loop.cdl" > "$B/no_dummies_$tag.cdl"
+        lvs=$("$repo/scripts/lvs.sh" "$B/acmira_sqrt.lvs.spice" "$B/no_dummies_$tag.cdl" acmira_sqrt "$B/no_dummies_$tag.lvs.txt")
+        [ "$nd" -gt 0 ] && [ "$lvs" != "LVS match" ] && say "PASS sqrt/layout_fault_dummies_${tag}_dropped caught by lvs" \
+            || say "FAIL sqrt/layout_fault_dummies_${tag}_dropped not caught by lvs ($nd dummies in the CDL)"
+    done
     # parasitic netlist: must hold the devices and both R and C
     pex=$B/acmira_sqrt.pex.spice
     nr=$(grep -c '^R' "$pex" 2>/dev/null); nc=$(grep -c '^C' "$pex" 2>/dev/null); nx=$(grep -c '^X' "$pex" 2>/dev/null)

@@ -17,8 +17,12 @@
 # Every terminal (met2 strap, or a gate's li bar brought out to a via stack)
 # gets a via2 and a vertical met3 line to its net's track in the nearest
 # channel; nets used in both channels are bridged by a met3 line left of the
-# row.  Loop devices carry no dummies: sqrt_loop.cdl has none, and a dummy is
-# a real device in LVS.
+# row.  Every matched group carries one dummy finger at each end of its
+# diffusion (the generators' `dummies 1`): gate, drain and source of a dummy
+# tied to the group's S net, which is also the bulk (pocket p+ ring, GND ring,
+# VDD n-well), so a dummy carries no current.  Pocket devices cannot share a
+# diffusion (different bulks), so each pocket has its own two end dummies.
+# Dummies are real devices in LVS: sqrt_loop.cdl lists them (XD*).
 #
 # env: OUT (build folder).  Writes acmira_sqrt.{mag,gds}, the Magic DRC report.
 set here [file dirname [file normalize [info script]]]
@@ -143,7 +147,7 @@ proc ring_term {net ring side x} {
 
 # ---------------------------------------------------------------- the row
 set W 3.75; set L 0.5; set NF 4
-set loop [list type nfet_01v8 w $W l $L nf $NF dummies 0]
+set loop [list type nfet_01v8 w $W l $L nf $NF dummies 1]
 set gap 0.3           ;# block to the p+ ring (difftap.3, li.3, m1.2 kept)
 set m [acmira::place::pocket_margin]
 set terms {}

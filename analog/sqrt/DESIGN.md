@@ -201,3 +201,27 @@ The reported figure is max|e| over that range.
 - **Layout parasitics.** Deep n-well capacitance on E, F, H and J slows the loop; this is an AC issue, not a DC one.
   IR drop in the GND line between M3/M6/M7 turns directly into a VGS error: 1 mV is 2.6 %. Keep the grounded
   sources on one common, short strap.
+
+## Layout: dummies
+
+The layout (`layout/sqrt_layout.tcl`) draws every nfet group with the generators' `dummies 1` option, which
+puts one dummy finger (W = 3.75 µm, L = 0.5 µm, same as a loop finger) at each end of the diffusion. A
+dummy's gate, drain and source are tied to the group's S net. In every group S is also the bulk, so the
+dummy has VGS = VDS = VBS = 0 and carries no current; it does not change the circuit. It gives the outer loop
+fingers the same poly and diffusion surroundings as the inner ones.
+
+- **Pocket devices** (M1, M2, M4, M5, MC3, MC7). Each one sits alone in its own isolated p-well, because the
+  bulks differ and no two of them can share a diffusion. Each pocket therefore has its own two end dummies,
+  tied to that pocket's source = bulk net (I1, I2, E, I5, D3, D7). Room allowed this: the pockets grew by the two
+  dummy fingers plus the dummies' gate-contact level below the diffusion, and the layout went from 89.3 to 107.6 µm wide.
+- **Grounded island.** The interdigitated M3/M6 row has two end dummies, and M7's row has two. All four are
+  tied to GND, which is the S net and the p+ ring.
+- **Not dummied: Ma/Mb** (pfet 1.5/6, nf = 1). `acmira::gen::fet` refuses `dummies 1` with an odd finger
+  count: a dummy would share the drain strip. These two devices are outside the translinear loop, and the
+  error budget above charges them ≤ 0.15 %.
+
+`sqrt_loop.cdl` lists the 16 dummies one finger each (XD*). netgen merges parallel fingers, so the
+reference has 18 devices after merging, the same as the layout. `layout/run_tests.sh` checks that the
+dummies are really counted: LVS against the CDL with all dummies removed, or with only one pocket's pair
+removed, must fail. With the dummies in, tt max|e| on the extracted netlist is 1.75 / 1.11 / 1.46 % at
+I2 = 30 / 90 / 150 nA. Without them it was 1.75 / 1.11 / 1.47 %.

@@ -30,7 +30,7 @@ Metric: e = (Iout - sqrt(I1 I2 I3 / I5)) / sqrt(I1 I2 I3 / I5) for 10 nA <= I1 <
 | tt | 85 | 90 | 1.01 | -1.01 | -0.75 | 211.19 | 212.13 | 1284.3 |
 | tt | 85 | 150 | 1.40 | -1.40 | -1.18 | 270.66 | 273.86 | 1523.0 |
 
-## Mismatch Monte Carlo (tt_mm, 25 C, 64 seeds 1..64, setseed/reset in one ngspice process)
+## Mismatch Monte Carlo (tt_mm, 25 C, 64 seeds 1..64, setseed/reset in ngspice, seeds split over 2 processes)
 
 Per seed: max abs e and mean abs e over 10..500 nA, and the signed e at I1 = 500 nA; table gives mean and sample sigma over the seeds.
 
@@ -40,4 +40,4 @@ Per seed: max abs e and mean abs e over 10..500 nA, and the signed e at I1 = 500
 | 90 | 64 | 5.43 | 3.81 | 4.25 | 3.56 | -0.58 | 5.34 | 21.78 |
 | 150 | 64 | 5.71 | 3.70 | 4.27 | 3.52 | -1.37 | 5.22 | 22.09 |
 
-Report wall time: 45 s.
+Report wall time: 47 s.
