@@ -1,7 +1,19 @@
 # Acmira SKY130 standard-cell library.
 #   make        build every view that the library has (GDS into build/)
 #   make test   run the whole test suite, level by level; ends "N passed, N failed"
-SHELL := /bin/bash
+SHELL := scripts/stage_shell.sh
+# stage of each rule for the timing table (scripts/stage_shell.sh)
+export STAGE
+build/cells/%.gds: STAGE = build
+build/cells/%.result: STAGE = drc_lvs
+build/gen/%.result build/gen/%.gds: STAGE = generators
+build/faults/%.result build/badcell.result build/bad/bad.result build/invariants.result: STAGE = faults
+build/char.result: STAGE = characterisation
+build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
+build/array.result: STAGE = array
+build/lefcheck.result build/area.result: STAGE = lef_views
+build/block.result: STAGE = pnr_blocks
+build/arb.result build/store/%.result: STAGE = puf_benches
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
@@ -164,11 +176,12 @@ RESULTS := build/store/offset.result build/store/trng.result build/store/fault.r
 
 test:
 	@mkdir -p build/gen
-	@rm -f $(RESULTS)
+	@rm -f $(RESULTS) build/timing.log; date +%s > build/test.start
 	@$(MAKE) -k -j$(JOBS) $(RESULTS) || true
 	@python3 scripts/faults/table.py build/faults_table.md $(FCELL_RES) | sed -n '8,$$p'
 	@cmp -s build/faults_table.md reports/faults.md && echo "PASS views/faults_report_current" >> build/badcell.result \
 	   || echo "FAIL views/faults_report_current: reports/faults.md differs from this run (run make reports/faults.md)" >> build/badcell.result
+	@scripts/timing_table.sh
 	@scripts/summary.sh $(RESULTS)
 
 clean:

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""(a) Extracted arbsw_1 top-vs-bottom delay difference and arblatch_1 bias, tt, 25 C.
+"""(a) Extracted arbsw_1 / arbsw_2 top-vs-bottom delay difference and arblatch_1 bias, tt, 25 C.
 
 arbsw: A and B driven by identical acmira__inv_1 (extracted) from one edge,
-YT and YB each loaded by a second arbsw_1 (C=0) whose outputs carry 2 fF.
-Delay of each path = input 50 % -> output 50 %.  Skew = d(YT) - d(YB), for
+YT and YB each loaded by a second stage of the same cell (C=0) whose outputs
+carry 2 fF.  Delay of each path = input 50 % -> output 50 % (first and second
+crossing: arbsw_1 passes the edge, arbsw_2 inverts it; "fall"/"rise" below
+name the edge at the stage input).  Skew = d(YT) - d(YB), for
 C=0 (straight) and C=1 (crossed), rising and falling edges.
 Bound: |skew| <= 2 % of the mean stage delay (a matched pair).
 The check can fail: the same bench reports the skew of a deliberately
@@ -17,13 +19,13 @@ import sys, os
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
 
-def arbsw():
-    deck = header("tt", ["acmira__arbsw_1", "acmira__inv_1"]) + """
+def arbsw(cell):
+    deck = header("tt", [cell, "acmira__inv_1"]) + """
 VIN IN 0 PWL(0 0 0.5n 0 0.55n 1.8 2.5n 1.8 2.55n 0)
 XIA IN AN VPWR VGND VPWR VGND acmira__inv_1
 XIB IN BN VPWR VGND VPWR VGND acmira__inv_1
-XS AN BN C YT YB VPWR VGND VPWR VGND acmira__arbsw_1
-XL YT YB VGND LT LB VPWR VGND VPWR VGND acmira__arbsw_1
+XS AN BN C YT YB VPWR VGND VPWR VGND CELL
+XL YT YB VGND LT LB VPWR VGND VPWR VGND CELL
 CLT LT 0 2f
 CLB LB 0 2f
 CX YT 0 1f
@@ -40,19 +42,19 @@ foreach extra 0 1
     tran 0.5p 5n
     meas tran fa when v(an)=0.9 fall=1
     meas tran fb when v(bn)=0.9 fall=1
-    meas tran rt when v(yt)=0.9 fall=1
-    meas tran rb when v(yb)=0.9 fall=1
+    meas tran rt when v(yt)=0.9 cross=1
+    meas tran rb when v(yb)=0.9 cross=1
     meas tran ra2 when v(an)=0.9 rise=1
     meas tran rb2 when v(bn)=0.9 rise=1
-    meas tran ft when v(yt)=0.9 rise=1
-    meas tran fb2 when v(yb)=0.9 rise=1
+    meas tran ft when v(yt)=0.9 cross=2
+    meas tran fb2 when v(yb)=0.9 cross=2
     echo RES $extra $cv $&fa $&fb $&rt $&rb $&ra2 $&rb2 $&ft $&fb2
   end
 end
 .endc
 .end
-"""
-    res, dt = run("arbsw_delay", deck)
+""".replace("CELL", cell)
+    res, dt = run(cell.split("__")[1] + "_delay", deck)
     out = {}
     for r in res:
         extra, cv = int(r[0]), float(r[1])
@@ -90,14 +92,15 @@ end
     pts = [(float(d), float(q), float(qn)) for d, q, qn in res]
     return pts, t
 
-if __name__ == "__main__":
-    out, t1 = arbsw()
-    bound = 0.02
+
+def arbsw_report(cell, bound):
+    n = cell.split("__")[1]
+    out, t1 = arbsw(cell)
     for (extra, cv), (dT, dB, dT2, dB2) in sorted(out.items()):
         mean = (dT + dB + dT2 + dB2) / 4
         for edge, a, b in (("fall", dT, dB), ("rise", dT2, dB2)):
             sk = a - b
-            tag = f"arbsw_1_skew_C{int(cv > 0)}_{edge}"
+            tag = f"{n}_skew_C{int(cv > 0)}_{edge}"
             msg = f"d(YT)={a*1e12:.2f} ps d(YB)={b*1e12:.2f} ps skew={sk*1e12:+.3f} ps ({abs(sk)/mean*100:.2f} % of {mean*1e12:.2f} ps)"
             if extra == 0:
                 print(("PASS" if abs(sk) <= bound * mean else "FAIL") + f" arb/{tag}: {msg}" +
@@ -106,7 +109,9 @@ if __name__ == "__main__":
                 # the unbalanced copy must be caught by the same bound
                 ok = abs(sk) > bound * mean
                 print(("PASS" if ok else "FAIL") + f" arb/{tag}_unbalanced_detected: +1 fF on YT gives {msg}")
-    print(f"INFO arb/arbsw_delay runtime {t1:.1f} s")
+    print(f"INFO arb/{n}_delay runtime {t1:.1f} s")
+
+def latch_report():
     pts, t2 = latch()
     # A first (dt>0) must give Q low; find the flip
     flips = [i for i in range(1, len(pts)) if (pts[i][1] < 0.9) != (pts[i-1][1] < 0.9)]
@@ -122,3 +127,9 @@ if __name__ == "__main__":
         ok = abs(bias) <= 2e-12
         print(("PASS" if ok else "FAIL") + f" arb/arblatch_1_bias: decision flips at dt(B-A) = {bias*1e12:+.3f} ps (+-0.125 ps) bound 2 ps")
     print(f"INFO arb/latch_bias runtime {t2:.1f} s")
+
+if __name__ == "__main__":
+    bound = 0.02
+    for cell in ("acmira__arbsw_1", "acmira__arbsw_2"):
+        arbsw_report(cell, bound)
+    latch_report()

@@ -1,63 +1,164 @@
 #!/usr/bin/env python3
-"""(d) Monte-Carlo PUF bench on extracted netlists, tt_mm (per-device mismatch).
+"""(d) Monte-Carlo PUF benches on extracted netlists, tt_mm (per-device mismatch), 25 C.
 
-Arbiter: a chain of NST acmira__arbsw_1 + acmira__arblatch_1; one edge enters
-A and B of stage 0 together; response bit = 1 when Q ends low (top path, into
-latch A, first).  NINST instances = `setseed k; reset` inside ONE ngspice
-process (reproducible: the same seeds redraw the same instances); for each,
-every challenge of tests/cases/arb/challenges.txt.
-Reports ones-ratio, mean inter-instance Hamming distance (fraction), and the
-fraction of unstable bits of a repeated instance (must be 0: reproducibility).
-usage: mc.py [NINST] [report.md]
+Arbiter: a chain of NST acmira__arbsw_2 (restoring stages: TG mux pair +
+inverter on each path) into acmira__arblatch_1.  One edge enters A and B of
+stage 0 together (through two identical 1 ohm resistors); the NST stages
+invert NST times (NST even: the latch sees a rising race).  Response bit = 1
+when Q ends low (the top path, into latch input A, won).  The chain delay is
+measured first (tt, no mismatch) and the transient window sized from it.
+Instances: `setseed k; reset` inside one ngspice process per batch of
+instances (NPROC batches in parallel); every instance runs every challenge of
+tests/cases/arb/challenges.txt, then its first challenge again (a redraw
+between challenges would show as an unstable bit).  Instance 1 is drawn
+again in a different batch (process) at the end: same seed -> same bits.
+
+Ring oscillators: per instance NRING rings of 5 acmira__ropuf_1 (stage 0 of
+every ring takes the shared EN, stages 1-4 have EN tied high: with EN = 0
+the ring rests at alternating levels and starts from one defined edge);
+pair p compares rings 2p and 2p+1: bit = 1 when ring 2p reaches its NEDGE-th
+rising edge first (the faster ring; equivalent to a counter read after a
+window, with the window resolved to the simulator's time step).
+
+Reports ones-ratio, mean inter-instance Hamming distance (fraction of bits),
+unstable / non-reproducible bits (must be 0) and unresolved latch outputs.
+usage: mc.py [NINST] [report.md]      env NPROC (default 2)
 """
-import sys, os, itertools
+import sys, os, itertools, time
+from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
 
 NST = 16
+STAGE = "acmira__arbsw_2"
+NPROC = int(os.environ.get("NPROC", "2"))
+NRING, NEDGE = 16, 8
+
 def challenges():
     with open(os.path.join(ROOT, "tests", "cases", "arb", "challenges.txt")) as f:
         return [l.strip() for l in f if l.strip() and not l.startswith("#")]
 
-def arbiter(ninst):
-    ch = challenges()
-    net = [header("tt_mm", ["acmira__arbsw_1", "acmira__arblatch_1"]),
+def chain(section):
+    net = [header(section, [STAGE, "acmira__arblatch_1"]),
            "VIN IN 0 PWL(0 0 0.2n 0 0.25n 1.8)", "RA IN T0 1", "RB IN B0 1"]
     for k in range(NST):
-        net.append(f"XS{k} T{k} B{k} C{k} T{k+1} B{k+1} VPWR VGND VPWR VGND acmira__arbsw_1")
+        net.append(f"XS{k} T{k} B{k} C{k} T{k+1} B{k+1} VPWR VGND VPWR VGND {STAGE}")
         net.append(f"VC{k} C{k} 0 0")
     net.append(f"XL T{NST} B{NST} Q QN VPWR VGND VPWR VGND acmira__arblatch_1")
-    ctl = [".control"]
-    seeds = list(range(1, ninst + 1)) + [1]          # instance 1 drawn again at the end
-    for i, s in enumerate(seeds):
-        ctl += [f"setseed {s}", "reset"]
-        for j, c in enumerate(ch):
-            ctl += [f"alter VC{k} dc={1.8 if b == '1' else 0}" for k, b in enumerate(c)]
-            ctl += ["tran 2p 3n", "let qe = v(q)[length(v(q))-1]", f"echo RES {i} {j} $&qe", "destroy all"]
-    ctl += [".endc", ".end"]
-    res, t = run("mc_arbiter", "\n".join(net + ctl) + "\n", timeout=3600)
-    bits = {}
-    for i, j, q in res:
-        bits.setdefault(int(i), {})[int(j)] = 1 if float(q) < 0.9 else 0
-    return bits, len(ch), t, ninst
+    return net
 
-def stats(bits, nch, ninst):
-    rows = [[bits[i][j] for j in range(nch)] for i in range(ninst)]
-    ones = sum(map(sum, rows)) / (ninst * nch)
-    hd = [sum(a != b for a, b in zip(rows[x], rows[y])) / nch for x, y in itertools.combinations(range(ninst), 2)]
-    rep = sum(a != b for a, b in zip(rows[0], [bits[ninst][j] for j in range(nch)])) / nch
+def chain_delay():
+    """Nominal (tt) edge delay IN -> T[NST] and the latch's decision time."""
+    net = chain("tt") + [".control", "tran 5p 6n",
+        "meas tran tin when v(in)=0.9 rise=1",
+        f"meas tran tt when v(t{NST})=0.9 cross=1",
+        f"meas tran tb when v(b{NST})=0.9 cross=1",
+        "echo RES $&tin $&tt $&tb",
+        "meas tran tq when v(q)=0.9 fall=1", "echo RES Q $&tq",
+        "meas tran tqn when v(qn)=0.9 fall=1", "echo RES QN $&tqn", ".endc", ".end"]
+    res, t = run("mc_chain_delay", "\n".join(net) + "\n")
+    tin, tt, tb = map(float, res[0])
+    tq = min(float(r[1]) for r in res[1:] if len(r) > 1)
+    return tin, tt, tb, tq, t
+
+def arb_batch(name, seeds, ch, tstop):
+    ctl = [".control"]
+    for i, s in seeds:
+        ctl += [f"setseed {s}", "reset"]
+        for j, c in list(enumerate(ch)) + [(len(ch), ch[0])]:
+            ctl += [f"alter VC{k} dc={1.8 if b == '1' else 0}" for k, b in enumerate(c)]
+            ctl += [f"tran 10p {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
+                    "let qne = v(qn)[length(v(qn))-1]", f"echo RES {i} {j} $&qe $&qne", "destroy all"]
+    ctl += [".endc", ".end"]
+    return run(name, "\n".join(chain("tt_mm") + ctl) + "\n", timeout=3600)
+
+def arbiter(ninst, tstop):
+    ch = challenges()
+    jobs = [[(i, i + 1) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
+    jobs[-1].append((ninst, 1))          # instance 1 (seed 1) again, in another process
+    with ThreadPoolExecutor(NPROC) as ex:
+        out = list(ex.map(lambda pj: arb_batch(f"mc_arbiter_{pj[0]}", pj[1], ch, tstop), enumerate(jobs)))
+    bits, unres = {}, 0
+    for res, _ in out:
+        for i, j, q, qn in res:
+            q, qn = float(q), float(qn)
+            unres += abs(q - qn) < 0.8 * VDD
+            bits.setdefault(int(i), {})[int(j)] = 1 if q < qn else 0
+    return bits, len(ch), unres
+
+def ro_batch(name, seeds, tstop):
+    net = [header("tt_mm", ["acmira__ropuf_1"]), "VEN EN 0 PWL(0 0 0.1n 0 0.12n 1.8)"]
+    for r in range(NRING):
+        for k in range(5):
+            net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
+    ctl = [".control"]
+    for i, s in seeds:
+        ctl += [f"setseed {s}", "reset", f"tran 10p {tstop:.3e}"]
+        ctl += [f"meas tran e{r} when v(r{r}_0)=0.9 rise={NEDGE}" for r in range(NRING)]
+        ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+    ctl += [".endc", ".end"]
+    return run(name, "\n".join(net + ctl) + "\n", timeout=3600)
+
+def ro_period():
+    net = [header("tt", ["acmira__ropuf_1"]), "VEN EN 0 PWL(0 0 0.1n 0 0.12n 1.8)"]
+    net += [f"XR0_{k} R0_{k} {'EN' if k == 0 else 'VPWR'} R0_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1" for k in range(5)]
+    net += [".control", "tran 5p 8n", "meas tran a when v(r0_0)=0.9 rise=2",
+            "meas tran b when v(r0_0)=0.9 rise=6", "let per = (b - a) / 4", "echo RES $&per", ".endc", ".end"]
+    res, t = run("mc_ro_period", "\n".join(net) + "\n")
+    return float(res[0][0]), t
+
+def ring(ninst, tstop):
+    jobs = [[(i, 1000 + i) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
+    jobs[-1].append((ninst, 1000))
+    with ThreadPoolExecutor(NPROC) as ex:
+        out = list(ex.map(lambda pj: ro_batch(f"mc_ro_{pj[0]}", pj[1], tstop), enumerate(jobs)))
+    bits = {}
+    for res, _ in out:
+        for r in res:
+            e = list(map(float, r[1:]))
+            bits[int(r[0])] = {p: 1 if e[2 * p] < e[2 * p + 1] else 0 for p in range(NRING // 2)}
+    return bits, NRING // 2
+
+def stats(bits, nbit, ninst):
+    rows = [[bits[i][j] for j in range(nbit)] for i in range(ninst)]
+    ones = sum(map(sum, rows)) / (ninst * nbit)
+    hd = [sum(a != b for a, b in zip(rows[x], rows[y])) / nbit for x, y in itertools.combinations(range(ninst), 2)]
+    rep = sum(a != b for a, b in zip(rows[0], [bits[ninst][j] for j in range(nbit)])) / nbit
     return ones, sum(hd) / len(hd), rep, rows
 
 if __name__ == "__main__":
     ninst = int(sys.argv[1]) if len(sys.argv) > 1 else 32
-    bits, nch, t, ninst = arbiter(ninst)
+    t0 = time.time()
+    tin, tt, tb, tq, td = chain_delay()
+    dchain = (tt + tb) / 2 - tin
+    tstop = tq + (tq - (tt + tb) / 2) + 0.5e-9     # latch decision time doubled, + 0.5 ns for slow races
+    bits, nch, unres = arbiter(ninst, tstop)
     ones, hd, rep, rows = stats(bits, nch, ninst)
-    lines = [f"arbiter: {NST} x arbsw_1 + arblatch_1, extracted (pex), tt_mm, 25 C; {ninst} instances x {nch} challenges",
-             f"ones-ratio {ones:.3f}; mean inter-instance Hamming distance {hd:.3f}; repeated instance 1 differs in {rep:.3f} of bits; runtime {t:.0f} s"]
-    print("\n".join("INFO arb/mc " + l for l in lines))
-    print(("PASS" if rep == 0 else "FAIL") + f" arb/mc_arbiter_reproducible: instance 1 redrawn gives {rep:.3f} differing bits")
-    print(("PASS" if 0 < hd else "FAIL") + f" arb/mc_arbiter_instances_differ: mean HD {hd:.3f}")
+    unstable = sum(bits[i][0] != bits[i][nch] for i in range(ninst + 1))
+    ta = time.time() - t0
+    per, _ = ro_period()
+    rtstop = 0.12e-9 + (NEDGE + 3) * per * 1.1
+    rbits, npair = ring(ninst, rtstop)
+    rones, rhd, rrep, rrows = stats(rbits, npair, ninst)
+    tr = time.time() - t0 - ta
+    L = [f"arbiter: {NST} x {STAGE} + arblatch_1, extracted (pex), tt_mm, 25 C; {ninst} instances x {nch} challenges; {NPROC} ngspice processes",
+         f"nominal chain delay (IN 50 % -> stage {NST} output 50 %) {dchain*1e12:.0f} ps (top {(tt-tin)*1e12:.1f} ps, bottom {(tb-tin)*1e12:.1f} ps); latch output crosses at {(tq-tin)*1e12:.0f} ps; transient window {tstop*1e9:.2f} ns",
+         f"ones-ratio {ones:.3f}; mean inter-instance Hamming distance {hd:.3f}",
+         f"repeated instance 1 (other process) differs in {rep:.3f} of bits; unstable bits (challenge 0 re-run last) {unstable}; unresolved latch outputs {unres}",
+         f"arbiter runtime {ta:.0f} s",
+         f"ring oscillators: {NRING} rings of 5 x acmira__ropuf_1 per instance, {npair} disjoint pairs; nominal period {per*1e12:.0f} ps; bit = ring 2p reaches its {NEDGE}th rising edge first; window {rtstop*1e9:.2f} ns",
+         f"RO ones-ratio {rones:.3f}; mean inter-instance Hamming distance {rhd:.3f}; repeated instance differs in {rrep:.3f}; runtime {tr:.0f} s"]
+    print("\n".join("INFO arb/mc " + l for l in L))
+    ok = lambda c: "PASS" if c else "FAIL"
+    print(ok(rep == 0) + f" arb/mc_arbiter_reproducible: instance 1 redrawn in another process gives {rep:.3f} differing bits")
+    print(ok(unstable == 0) + f" arb/mc_arbiter_stable: {unstable} instances changed their challenge-0 bit when re-run")
+    print(ok(unres == 0) + f" arb/mc_arbiter_resolved: {unres} latch outputs not at full levels at the end of the window")
+    print(ok(0.25 <= hd <= 0.75) + f" arb/mc_arbiter_uniqueness: mean HD {hd:.3f} (bound 0.25..0.75)")
+    print(ok(rrep == 0) + f" arb/mc_ro_reproducible: repeated instance differs in {rrep:.3f}")
+    print(ok(0.25 <= rhd <= 0.75) + f" arb/mc_ro_uniqueness: mean HD {rhd:.3f} (bound 0.25..0.75)")
     if len(sys.argv) > 2:
         with open(sys.argv[2], "w") as f:
-            f.write("# Arbiter PUF Monte-Carlo (scripts/arb/mc.py)\n\n" + "\n".join("- " + l for l in lines) + "\n\nresponses (instance per row, challenge per column):\n\n```\n" +
-                    "\n".join("".join(map(str, r)) for r in rows) + "\n```\n")
+            f.write("# PUF Monte-Carlo (scripts/arb/mc.py, `make mc`)\n\n" + "\n".join("- " + l for l in L) +
+                    "\n\nArbiter responses (instance per row, challenge per column):\n\n```\n" +
+                    "\n".join("".join(map(str, r)) for r in rows) + "\n```\n\nRO responses (instance per row, pair per column):\n\n```\n" +
+                    "\n".join("".join(map(str, r)) for r in rrows) + "\n```\n")

@@ -49,6 +49,21 @@ def na(msg):
     sys.exit(3)
 
 
+def drop_net_names(ly, cell):
+    """Texts that only name an internal net (no pin shape under them) would
+    become ports when Magic reads the GDS back; the copy keeps pin labels only."""
+    for lay in (67, 68, 69):
+        txt, pin = ly.find_layer(lay, 5), ly.find_layer(lay, 16)
+        if txt is None:
+            continue
+        pins = db.Region(cell.shapes(pin)) if pin is not None else db.Region()
+        for sh in list(cell.shapes(txt).each()):
+            if sh.is_text():
+                p = sh.text.position()
+                if pins.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty():
+                    cell.shapes(txt).erase(sh)
+
+
 def main():
     src, cellname, damage, out = sys.argv[1:5]
     ly = db.Layout()
@@ -56,6 +71,7 @@ def main():
     cell = ly.cell(cellname)
     if cell is None:
         sys.exit(f"damage_gds: no cell {cellname} in {src}")
+    drop_net_names(ly, cell)
     dbu = ly.dbu
     L = lambda ld: ly.layer(ld[0], ld[1])
     bnd = db.Region(cell.begin_shapes_rec(ly.layer(235, 4))).bbox()
@@ -105,23 +121,25 @@ def main():
         licon = db.Region(cell.begin_shapes_rec(L(LICON)))
         li = db.Region(cell.begin_shapes_rec(L(LI))).merged()
         poly = db.Region(cell.begin_shapes_rec(L(POLY)))
-        if pins_in:
-            pin = pins_in[0]
-            pad = pad_of(li, labels[pin], dbu)
-            cuts = licon.interacting(pad) & poly
-            what = "poly contacts"
-        elif pins_out:
+        cuts, pin = db.Region(), None
+        for cand in pins_in:  # the first input driving a gate
+            pad = pad_of(li, labels[cand], dbu)
+            c = licon.interacting(pad) & poly
+            if not c.is_empty():
+                cuts, pin, what = c, cand, "poly contacts"
+                break
+        if pin is None and pins_out:
             pin = pins_out[0]
             pad = pad_of(li, labels[pin], dbu)
             cuts = licon.interacting(pad)
             what = "contacts"
-        elif not poly.is_empty():
+        if pin is None and not poly.is_empty():
             # no signal pin (decap): the gates' poly contacts, each the only
             # contact of its gate node
             pin = "(gates)"
             cuts = licon & poly
             what = "gate poly contacts"
-        else:
+        if pin is None:
             na(f"{cellname} has no signal pin and no gate")
         if cuts.is_empty():
             na(f"no licon under pin {pin}")

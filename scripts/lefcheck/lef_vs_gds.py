@@ -145,7 +145,14 @@ def main(argv):
 
     # ---- pins
     draw = {name: flat_region(layout, cell, (ln, 20)) for name, ln in ROUTING.items()}
-    pin_labels = texts(layout, cell, lambda l, d: l in ROUTING.values() and d in (5, 16, 20))
+    # pin labels: texts on a routing layer that sit on a pin shape (datatype
+    # 16, what Magic writes for ports); other texts only name internal nets
+    all_labels = texts(layout, cell, lambda l, d: l in ROUTING.values() and d in (5, 16, 20))
+    pinshapes = {}
+    for lname, l in ROUTING.items():
+        pinshapes[l] = flat_region(layout, cell, (l, 16))
+    pin_labels = [(s_, p, ld) for s_, p, ld in all_labels
+                  if not pinshapes[ld[0]].interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty()]
     l2n, mlay = connectivity(layout, cell)
     net_labels = {}  # cluster id -> set of label texts on that net
     for s_, p, (l, d) in pin_labels:

@@ -7,16 +7,25 @@ contact/cut/swap by netgen LVS. n/a: the damage does not apply.
 
 | cell | none | space_poly | space_diff | space_li | space_met1 | contact | cut | swap |
 |---|---|---|---|---|---|---|---|---|
+| acmira__arblatch_1 | clean | caught | caught | caught | caught | caught | n/a | caught |
+| acmira__arbsw_1 | clean | caught | caught | caught | caught | caught | caught | caught |
+| acmira__arbsw_2 | clean | caught | caught | caught | caught | caught | caught | caught |
 | acmira__buf_2 | clean | caught | caught | caught | caught | caught | caught | n/a |
+| acmira__cspuf_1 | clean | caught | caught | caught | caught | caught | caught | caught |
 | acmira__decap_4 | clean | caught | caught | caught | caught | caught | n/a | n/a |
 | acmira__decap_8 | clean | caught | caught | caught | caught | caught | n/a | n/a |
 | acmira__fill_1 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__fill_2 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__fill_4 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__fill_8 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
+| acmira__hdrtg_1 | clean | caught | caught | caught | caught | caught | caught | n/a |
+| acmira__hdrtg_2 | clean | caught | caught | caught | caught | caught | caught | n/a |
 | acmira__inv_1 | clean | caught | caught | n/a | caught | caught | n/a | n/a |
 | acmira__inv_2 | clean | caught | caught | caught | caught | caught | n/a | n/a |
 | acmira__inv_4 | clean | caught | caught | caught | caught | caught | n/a | n/a |
+| acmira__ropuf_1 | clean | caught | caught | caught | caught | caught | n/a | caught |
+| acmira__srampuf_1 | clean | caught | caught | caught | caught | caught | caught | n/a |
 | acmira__tap_1 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a |
 | acmira__tiehi_1 | clean | caught | caught | caught | caught | caught | caught | n/a |
 | acmira__tielo_1 | clean | caught | caught | caught | caught | caught | caught | n/a |
+| acmira__trng_1 | clean | caught | caught | caught | caught | caught | caught | n/a |
