@@ -27,8 +27,15 @@ Python 3.11. No tool named in the statement of work is replaced.
 | `scripts/` | sign-off harness: Magic drc(full)/GDS/extraction per structure, the kit's KLayout deck, netgen LVS, summary |
 | `tests/cases/gen/` | generator parameter lists, each built, DRC'd in both engines and LVS'd |
 | `tests/cases/bad/` | parameter lists that must be refused, with the message expected |
+| `gen/acmira_cell.tcl` | the row-cell kit: row plan, frame (rails, wells, full-width implants and NPC), device bands, pads; `acmira_cell_arb.tcl`, `acmira_cell_store.tcl`: shared bodies of the PUF cells; `acmira_dnw.tcl`: deep-nwell pocket generator |
+| `cells/<cell>/` | one folder a cell: `<cell>.tcl` (Magic source), `<cell>.cdl` (hand schematic), `report.md` (area beside the kit), desc/Verilog/datasheet as they land |
+| `lef/acmira.lef` | merged LEF (committed; `make test` checks it equals the regenerated one) |
+| `reports/` | area beside the kit, the fault table (damage class x cell) |
 | `char/` | Liberty characteriser (ngspice) |
-| `analog/sqrt/` | the square-root translinear matching structure |
+| `analog/sqrt/` | the square-root translinear matching structure (schematic, layout, DC tests, report) |
+| `block/` | P&R blocks (OpenROAD) with STA and merged-GDS sign-off |
+| `scripts/faults/` | damaged copies of every cell and the checks that must catch them |
+| `scripts/lefcheck/` | LEF fix/merge, LEF-vs-layout, OpenROAD load, XOR against every kit cell |
 
 ## Generators (`source gen/acmira_gen.tcl` inside Magic)
 
@@ -60,4 +67,26 @@ are snapped *up* (never below a rule) and the snap is printed.
    drc(full) 0 errors, KLayout `sky130A_mr.drc` (feol, beol, offgrid) 0 errors,
    netgen LVS against the netlist written from the parameter list.
 4. `faults` — damaged copies: a poly spacing cut below poly.2 must be reported
-   by both DRC engines; a node's only contact removed must fail LVS.
+   by both DRC engines; a node's only contact removed must fail LVS. For every
+   cell: spacing cuts on poly, diff, li and met1 (both DRC engines), a node's
+   only contact removed, an inner node cut, two inputs swapped (LVS), each with
+   an undamaged control copy that must pass; table in `reports/faults.md`.
+5. `cells` — every row cell between two of our taps and between two hs taps:
+   Magic drc(full) and the KLayout deck 0 errors; netgen LVS against the hand
+   CDL (device-less cells: the nodes extraction must merge or keep apart).
+   `badcell`: cell sources below a device minimum or with an unknown
+   generator parameter must fail the build naming cell, parameter and rule.
+6. `array` — every cell beside every other in N and FS rows sharing rails,
+   taps at the tap distance, and rows alternating with hs cells; the KLayout
+   deck runs on the cells' own GDS side by side (no Magic parent patches).
+7. `lefcheck`, `views` — LEF pins lie on their layout shapes, LEF loads in
+   OpenROAD without warnings, no cell XORs equal to a kit cell, committed
+   LEF/reports equal the regenerated ones.
+8. `sqrt`, `arb`, `store`, `char` — the matched square-root loop (DC test on
+   the extracted netlist with a stated bound), PUF benches and planted faults,
+   the characteriser.
+9. `block` — OpenROAD place and route of blocks using every cell, OpenSTA,
+   merged-GDS DRC and LVS, damaged routed copies.
+
+At the end `make test` prints a per-stage timing table and the closing line.
+`make mc` runs the mismatch statistics of the PUF cells (long; not in `make test`).
