@@ -148,10 +148,10 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 	@$(MAKE) -C block test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
 # ---- PUF cells: arbiter/header benches and planted faults (issue 6)
-ARB_CELLS := arbsw_1 arblatch_1 hdrtg_1 hdrtg_2 inv_1
+ARB_CELLS := arbsw_1 arbsw_2 arblatch_1 ropuf_1 hdrtg_1 hdrtg_2 inv_1
 build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*)
 	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
-	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; python3 scripts/arb/energy.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
 # ---- PUF cells: storage bits and TRNG (issue 7)
 STORE_CELLS := acmira__srampuf_1 acmira__trng_1 acmira__cspuf_1
@@ -170,7 +170,7 @@ build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(
 .PHONY: mc
 mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds)
 	@python3 scripts/store/mc.py --report cells/acmira__srampuf_1/mc_report.md
-	@python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md
+	@mkdir -p build/arb; NPROC=2 python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md 2>&1 | tee build/arb/mc.txt | grep -E '^(PASS|FAIL|INFO) '
 
 RESULTS := build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 

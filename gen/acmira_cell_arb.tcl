@@ -118,6 +118,22 @@ proc acmira::cell::ctl_inverter {xa xb wn wp} {
 #   strip: YB's two end strips are p diffusion (larger junction) against
 #   YT's two n end strips, and YB's met2 jump is longer; bal evens the load.
 proc acmira::cell::arbsw_body {name nsites wpi pitch {bal 0}} {
+    lassign [arbsw_ring $name $nsites $wpi $pitch $bal] wn wp yt yb
+    pin YT $yt output
+    pin YB $yb output
+    end
+    return [list $wn $wp]
+}
+# The ring of arbsw_body and its control inverter, pins A B C; returns
+# {wn wp, li box of a YT strip, li box of a YB strip}; the caller labels (or
+# drives from) YT/YB and calls end.  YT's met1 runs on track 1 and YB's on
+# track 7 from ring strip 0 to strip 4 (x of strip 4: [arbsw_strips] end).
+proc acmira::cell::arbsw_strips {pitch} {
+    set s {}
+    for {set k 0} {$k < 5} {incr k} { lappend s [expr {[track_x 3] + $k*$pitch}] }
+    return $s
+}
+proc acmira::cell::arbsw_ring {name nsites wpi pitch {bal 0}} {
     set p [plan]
     begin $name $nsites
     set nb0 [run_diff_limit bot]
@@ -131,8 +147,7 @@ proc acmira::cell::arbsw_body {name nsites wpi pitch {bal 0}} {
     set xb [track_x 1]
     lassign [ctl_inverter $xa $xb $wn $wpi] cpad cbcol gi
     # the ring
-    set s {}
-    for {set k 0} {$k < 5} {incr k} { lappend s [expr {[track_x 3] + $k*$pitch}] }
+    set s [arbsw_strips $pitch]
     set nb [diff n $nb0 $ntop $s {- - - - -}]
     if {$bal > 0} {
         set xe [expr {[lindex $s 0] - [R licon]/2.0 - [R diff_licon_enc]}]
@@ -174,10 +189,39 @@ proc acmira::cell::arbsw_body {name nsites wpi pitch {bal 0}} {
     pin A [lindex $cols 0] input
     pin B [lindex $cols 1] input
     pin C $cpad input
-    pin YT [lindex $nb 0] output
-    pin YB [lindex $pb 4] output
-    end
-    return [list $wn $wp]
+    return [list $wn $wp [lindex $nb 0] [lindex $pb 4]]
+}
+
+# ---------------------------------------------------------------- driver pair
+# Two inverters sharing their rail strips, mirror images of each other, on
+# li tracks a, a+1, a+2:
+#   n band: OT -IT- VGND -IB- OB        p band: OT -IT- VPWR -IB- OB
+# full n and p bands.  IT's pad sits low in the middle band on track a-1,
+# IB's on track a+3 (each poly link passes under its own output column).
+# Returns {OT column li, OB column li, IT pad li, IB pad li}.
+proc acmira::cell::drv_pair {a} {
+    set p [plan]
+    set xs [list [track_x $a] [track_x [expr {$a+1}]] [track_x [expr {$a+2}]]]
+    set nb0 [dict get $p nbot]; set ntop [dict get $p ntop]
+    set pbot [dict get $p pbot]; set ptop [dict get $p ptop]
+    set ec [R poly_endcap]
+    set nb [diff n $nb0 $ntop $xs {- VGND -}]
+    set pb [diff p $pbot $ptop $xs {- VPWR -}]
+    set cols {}
+    foreach k {0 2} {
+        lassign [lindex $nb $k] x0 y0 x1 -
+        lassign [lindex $pb $k] - - - y1
+        lappend cols [li $x0 $y0 $x1 $y1]
+    }
+    set yl [ylo]
+    set pads {}
+    foreach i {0 1} t [list [expr {$a-1}] [expr {$a+3}]] {
+        set g [gx $xs $i]
+        gate $g [expr {$nb0-$ec}] [expr {$ptop+$ec}]
+        lappend pads [pcon [track_x $t] $yl]
+        poly_link $g [track_x $t] $yl
+    }
+    return [concat $cols $pads [list [expr {$ntop-$nb0}] [expr {$ptop-$pbot}]]]
 }
 
 # ---------------------------------------------------------------- NAND2 half

@@ -12,6 +12,8 @@ instances (NPROC batches in parallel); every instance runs every challenge of
 tests/cases/arb/challenges.txt, then its first challenge again (a redraw
 between challenges would show as an unstable bit).  Instance 1 is drawn
 again in a different batch (process) at the end: same seed -> same bits.
+The transients run at a 20 ps print step (the simulator's maximum step);
+instance 1's first challenges are re-run at 5 ps and must give the same bits.
 
 Ring oscillators: per instance NRING rings of 5 acmira__ropuf_1 (stage 0 of
 every ring takes the shared EN, stages 1-4 have EN tied high: with EN = 0
@@ -32,7 +34,7 @@ from arbsim import *
 NST = 16
 STAGE = "acmira__arbsw_2"
 NPROC = int(os.environ.get("NPROC", "2"))
-NRING, NEDGE = 16, 8
+NRING, NEDGE = 16, 4
 
 def challenges():
     with open(os.path.join(ROOT, "tests", "cases", "arb", "challenges.txt")) as f:
@@ -61,21 +63,27 @@ def chain_delay():
     tq = min(float(r[1]) for r in res[1:] if len(r) > 1)
     return tin, tt, tb, tq, t
 
-def arb_batch(name, seeds, ch, tstop):
+STEP, FINE, NFINE = 20e-12, 5e-12, 6     # print step (= max step) of the MC runs; fine re-check
+
+def arb_batch(name, jobs, ch, tstop):
+    """jobs: (instance tag, seed, challenge indices, time step)."""
     ctl = [".control"]
-    for i, s in seeds:
+    for i, s, js, st in jobs:
         ctl += [f"setseed {s}", "reset"]
-        for j, c in list(enumerate(ch)) + [(len(ch), ch[0])]:
+        for j in js:
+            c = ch[j % len(ch)]
             ctl += [f"alter VC{k} dc={1.8 if b == '1' else 0}" for k, b in enumerate(c)]
-            ctl += [f"tran 10p {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
+            ctl += [f"tran {st:.1e} {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
                     "let qne = v(qn)[length(v(qn))-1]", f"echo RES {i} {j} $&qe $&qne", "destroy all"]
     ctl += [".endc", ".end"]
     return run(name, "\n".join(chain("tt_mm") + ctl) + "\n", timeout=3600)
 
 def arbiter(ninst, tstop):
     ch = challenges()
-    jobs = [[(i, i + 1) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
-    jobs[-1].append((ninst, 1))          # instance 1 (seed 1) again, in another process
+    allj = list(range(len(ch) + 1))      # every challenge, then challenge 0 again
+    jobs = [[(i, i + 1, allj, STEP) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
+    jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
+    jobs[0].append((ninst + 1, 1, range(NFINE), FINE))  # and its first challenges at a 4x finer step
     with ThreadPoolExecutor(NPROC) as ex:
         out = list(ex.map(lambda pj: arb_batch(f"mc_arbiter_{pj[0]}", pj[1], ch, tstop), enumerate(jobs)))
     bits, unres = {}, 0
@@ -93,7 +101,7 @@ def ro_batch(name, seeds, tstop):
             net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
     ctl = [".control"]
     for i, s in seeds:
-        ctl += [f"setseed {s}", "reset", f"tran 10p {tstop:.3e}"]
+        ctl += [f"setseed {s}", "reset", f"tran {STEP:.1e} {tstop:.3e}"]
         ctl += [f"meas tran e{r} when v(r{r}_0)=0.9 rise={NEDGE}" for r in range(NRING)]
         ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
     ctl += [".endc", ".end"]
@@ -135,6 +143,7 @@ if __name__ == "__main__":
     bits, nch, unres = arbiter(ninst, tstop)
     ones, hd, rep, rows = stats(bits, nch, ninst)
     unstable = sum(bits[i][0] != bits[i][nch] for i in range(ninst + 1))
+    fine = sum(bits[ninst + 1][j] != bits[0][j] for j in range(NFINE))
     ta = time.time() - t0
     per, _ = ro_period()
     rtstop = 0.12e-9 + (NEDGE + 3) * per * 1.1
@@ -145,13 +154,14 @@ if __name__ == "__main__":
          f"nominal chain delay (IN 50 % -> stage {NST} output 50 %) {dchain*1e12:.0f} ps (top {(tt-tin)*1e12:.1f} ps, bottom {(tb-tin)*1e12:.1f} ps); latch output crosses at {(tq-tin)*1e12:.0f} ps; transient window {tstop*1e9:.2f} ns",
          f"ones-ratio {ones:.3f}; mean inter-instance Hamming distance {hd:.3f}",
          f"repeated instance 1 (other process) differs in {rep:.3f} of bits; unstable bits (challenge 0 re-run last) {unstable}; unresolved latch outputs {unres}",
-         f"arbiter runtime {ta:.0f} s",
+         f"time step {STEP*1e12:.0f} ps; instance 1's first {NFINE} challenges re-run at {FINE*1e12:.0f} ps differ in {fine} bits; arbiter runtime {ta:.0f} s",
          f"ring oscillators: {NRING} rings of 5 x acmira__ropuf_1 per instance, {npair} disjoint pairs; nominal period {per*1e12:.0f} ps; bit = ring 2p reaches its {NEDGE}th rising edge first; window {rtstop*1e9:.2f} ns",
          f"RO ones-ratio {rones:.3f}; mean inter-instance Hamming distance {rhd:.3f}; repeated instance differs in {rrep:.3f}; runtime {tr:.0f} s"]
     print("\n".join("INFO arb/mc " + l for l in L))
     ok = lambda c: "PASS" if c else "FAIL"
     print(ok(rep == 0) + f" arb/mc_arbiter_reproducible: instance 1 redrawn in another process gives {rep:.3f} differing bits")
     print(ok(unstable == 0) + f" arb/mc_arbiter_stable: {unstable} instances changed their challenge-0 bit when re-run")
+    print(ok(fine == 0) + f" arb/mc_arbiter_step: {fine} of {NFINE} bits change at a {FINE*1e12:.0f} ps step")
     print(ok(unres == 0) + f" arb/mc_arbiter_resolved: {unres} latch outputs not at full levels at the end of the window")
     print(ok(0.25 <= hd <= 0.75) + f" arb/mc_arbiter_uniqueness: mean HD {hd:.3f} (bound 0.25..0.75)")
     print(ok(rrep == 0) + f" arb/mc_ro_reproducible: repeated instance differs in {rrep:.3f}")

@@ -1,0 +1,34 @@
+# acmira__arbsw_2: restoring (buffered) arbiter switch stage, 13 sites.
+# The transmission-gate mux ring of arbsw_1 (acmira::cell::arbsw_ring, the
+# same devices and symmetry) followed by a mirror-symmetric pair of
+# inverters (acmira::cell::drv_pair) that drive the outputs:
+#   C=0: YT = !A, YB = !B (straight)      C=1: YT = !B, YB = !A (crossed)
+# Every stage inverts both paths alike, so a chain of N stages races the
+# same edge polarity on both paths; each stage's output is an inverter, so
+# a chain is a gate chain and not an RC ladder of transmission gates.
+# Ring node MT (n strips 0/4 + p strip 2, met1 track 1) goes right on track 1
+# to the IT pad on li track 8; MB (met1 track 7) to the IB pad on track 12.
+# MT's run is shorter: MT's track 1 wire goes on past its pad column as a
+# dangling stub `mtbal` long, over the drivers' n band, to even the two
+# loads (tuned with scripts/arb/bench_arbsw.py).
+source [file join $::root gen acmira_cell_arb.tcl]
+namespace eval acmira::cell {
+    set pitch 0.47; set bal 0.44; set mtbal 2.0
+    set ta 9
+    lassign [arbsw_ring acmira__arbsw_2 13 0.79 $pitch $bal] wn wp
+    set s [arbsw_strips $pitch]
+    lassign [drv_pair $ta] ot ob pt pb
+    set t1 [track_y 1]; set t7 [track_y 7]
+    set h [expr {[R mcon]/2.0}]
+    # MT: track 1 -> li column on track ta-1 -> IT pad
+    set xt [track_x [expr {$ta-1}]]
+    m1h [lindex $s 4] [expr {$xt + $mtbal}] $t1; mc $xt $t1
+    li [lindex $pt 0] [expr {$t1-$h}] [lindex $pt 2] [lindex $pt 1]
+    # MB: track 7 -> li column on track ta+3 -> IB pad
+    set xb [track_x [expr {$ta+3}]]
+    m1h [lindex $s 4] $xb $t7; mc $xb $t7
+    li [lindex $pb 0] [lindex $pb 3] [lindex $pb 2] [expr {$t7+$h}]
+    pin YT $ot output
+    pin YB $ob output
+    end
+}

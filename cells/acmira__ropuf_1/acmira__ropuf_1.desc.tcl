@@ -1,0 +1,21 @@
+# acmira__ropuf_1: cell description (Tcl dict) for char/characterize.tcl.
+# Ring-oscillator PUF stage, a NAND2: Y = !(A & EN).
+kind logic
+pins {
+    A    {direction input}
+    EN   {direction input}
+    Y    {direction output function "!(A&EN)"}
+    VPWR {direction power  role VPWR}
+    VGND {direction ground role VGND}
+    VPB  {direction power  role VPB}
+    VNB  {direction ground role VNB}
+}
+pin_order {A EN Y VPWR VGND VPB VNB}
+arcs {
+    {A Y negative_unate}
+    {EN Y negative_unate}
+}
+# 2.40 x 3.33 um (5 sites)
+area 7.992
+footprint acmira__ropuf
+max_capacitance 0.1

@@ -3,3 +3,13 @@ acmira__arbsw_1: arbiter switch stage, 8 sites.  Two transmission-gate
   C=0: YT = A, YB = B (straight)      C=1: YT = B, YB = A (crossed)
 Checks: `make build/cells/acmira__arbsw_1.result` (Magic drc(full) + KLayout between both taps, netgen LVS vs the .cdl): PASS at hand-off.
 Benches: scripts/arb/bench_arbsw.py (skew, latch bias), scripts/arb/faults.sh (swap_inputs), scripts/arb/mc.py (arbiter MC, not yet working).
+
+Chains: a chain of arbsw_1 is an RC ladder of transmission gates (16 stages
+did not deliver the edge in 3 ns); the Monte-Carlo arbiter uses the
+restoring stage acmira__arbsw_2 (same mux ring + an inverter per path).
+Monte-Carlo (16 x arbsw_2 + arblatch_1, 32 mismatch instances x 32
+challenges, extracted, tt_mm): ones-ratio 0.533, mean inter-instance Hamming
+distance 0.486, reproducible (same seed -> same bits, also across
+processes); details in mc_report.md (`make mc`, scripts/arb/mc.py).
+Energy per readout bit (scripts/arb/energy.py, tt, that 16-stage arbsw_2
+chain + arblatch_1): 1.06 pJ per evaluation = per response bit.

@@ -1,4 +1,36 @@
-acmira__hdrtg_1: transmission-gate header switch, 6 sites.  VSW = VPWR
-while EN = 1 (nfets gate EN, pfets gate ENB = !EN from the cell's own
-inverter), VSW floating while EN = 0.  Two gates per device type around one
-Checks: `make build/cells/acmira__hdrtg_1.result` (Magic drc(full) + KLayout between both taps, netgen LVS vs the .cdl): PASS at hand-off.
+acmira__hdrtg_1: transmission-gate header switch, 7 sites (3.36 x 3.33 um).
+VSW = VPWR while EN = 1 (nfets gate EN, pfets gate ENB = !EN from the cell's
+own inverter), VSW floating while EN = 0.  Three gates per device type
+(strips VPWR VSW VPWR VSW; nfets 3 x 0.425 um, pfets 3 x 1.075 um, L 0.15);
+the two VSW columns join on met1 tracks 2, 5, 6.  The nfet side of the first
+VSW strip has a single contact (the planted fault of scripts/arb/faults.sh
+removes it and LVS must fail).
+
+Checks: `make build/cells/acmira__hdrtg_1.result` (Magic drc(full) + KLayout
+between both taps, netgen LVS vs the .cdl): PASS.
+
+Extracted (pex), tt, 25 C, 1.8 V, scripts/arb/bench_hdr.py (bounds unchanged):
+
+| quantity | value | bound |
+|---|---|---|
+| Ron at 10 uA | 1478 ohm | <= 2000 |
+| VSW at 100 uA | 1.6439 V | >= 1.60 |
+| off leakage (EN=0, VSW=0 V) | 0.87 nA | <= 1 nA |
+| turn-on, 1 pF to 90 % | 4.38 ns | <= 6 ns |
+
+(The previous 2-gate version failed: 2178 ohm, 1.5635 V, 6.35 ns.  Leakage
+grew with the width, from about 0.58 to 0.87 nA, now 87 % of its bound.)
+
+Cost per readout (scripts/arb/energy.py, tt): one EN on/off cycle with VSW
+unloaded takes 21.7 fJ (19.5 fJ from VPWR, 2.3 fJ from EN), the switch's own
+overhead; charging the switched domain (C_load x VPWR^2, 3.24 pJ per pF) is
+the load's.  Off: 0.87 nA x 1.8 V = 1.6 nW.  On at 100 uA: 156 mV drop,
+15.6 uW conduction loss.
+
+Liberty: no .desc.tcl.  VSW is a switched supply, not a logic output: it
+rises with EN but floats (does not fall) when EN falls, so a function "EN"
+with a timing arc would be false on the falling edge, and the desc format of
+char/ has no power-switch kind.  The honest model is a coarse-grain switch
+cell (`switch_cell_type : coarse_grain`, pg_pin VSW `pg_type : internal_power`,
+`direction : output`, `switch_function : "EN"`, `pg_function : "VPWR"`),
+which char/ would have to learn to write.
