@@ -8,7 +8,7 @@ build/cells/%.gds: STAGE = build
 build/cells/%.result: STAGE = drc_lvs
 build/gen/%.result build/gen/%.gds: STAGE = generators
 build/faults/%.result build/badcell.result build/bad/bad.result build/invariants.result: STAGE = faults
-build/char.result: STAGE = characterisation
+build/char.result build/views.result: STAGE = characterisation
 build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
 build/array.result: STAGE = array
 build/lefcheck.result build/area.result: STAGE = lef_views
@@ -170,9 +170,23 @@ build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(
 .PHONY: mc
 mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds)
 	@python3 scripts/store/mc.py --report cells/acmira__srampuf_1/mc_report.md
+	@python3 scripts/store/mc.py --cell cspuf --report cells/acmira__cspuf_1/mc_report.md
 	@mkdir -p build/arb; NPROC=2 python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md 2>&1 | tee build/arb/mc.txt | grep -E '^(PASS|FAIL|INFO) '
 
-RESULTS := build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+# ---- views: Liberty tt/ss, Verilog, post-extraction vectors, datasheets (issue 4)
+VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) \
+              $(wildcard char/*.tcl) $(wildcard lib/*.lib) $(wildcard cells/*/*.v) $(wildcard cells/*/datasheet.md) verilog/acmira.v
+build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
+	@mkdir -p build/views; echo "[views] Liberty, Verilog, vectors, datasheets"
+	@JOBS=$(JOBS) scripts/views/test_views.sh > build/views/test.log 2>&1; \
+	 grep -E '^(PASS|FAIL) ' build/views/test.log > $@; cat $@
+
+# regenerate the committed views (lib/, cells/*/*.v, verilog/acmira.v, cells/*/datasheet.md)
+.PHONY: views
+views: $(CELL_GDS)
+	@JOBS=$(JOBS) scripts/views/update_views.sh
+
+RESULTS := build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -169,7 +169,7 @@ proc ::char::load_desc {file spice_pins} {
     variable NPOINTS
     if {[catch {set d [readfile $file]} err]} { die "cannot read desc: $err" }
     # allow comments: strip lines whose first non-blank char is '#'
-    set d [join [lmap l [split $d \n] {expr {[regexp {^\s*#} $l] ? "" : $l}}] \n]
+    set d [join [lmap l [split $d \n] {if {[regexp {^\s*#} $l]} {string cat ""} else {string cat $l}}] \n]
     if {[catch {dict size $d}]} { die "$file is not a Tcl dict" }
     # kind: logic (default; timing arcs), tie (constant outputs, no arcs),
     # physical (supply pins only: decap, tap, fill; no arcs, no signal pins)
@@ -463,7 +463,12 @@ proc ::char::trans_meas {name n dir lo hi} {
 proc ::char::run_ngspice {rundir tbtext} {
     file mkdir $rundir
     # ngspice reads .spiceinit from the current directory
-    writefile $rundir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    # num_threads=1: ngspice otherwise starts one OpenMP thread per core for
+    # device evaluation; with two characterisations on two cores the spinning
+    # threads oversubscribe the CPUs and a 15 s run takes many minutes (seen
+    # with taskset -c 0,1).  One thread also keeps the summation order, hence
+    # the results, reproducible.
+    writefile $rundir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     writefile $rundir/tb.sp $tbtext
     file delete -force $rundir/results.txt
     set here [pwd]

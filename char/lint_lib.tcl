@@ -15,7 +15,7 @@ proc check {name ok reason} {
     if {$ok} { puts "PASS $name" } else { puts "FAIL $name: $reason" }
 }
 proc problems {log} {
-    lmap l [split $log \n] { expr {[regexp -nocase {warning|error} $l] ? $l : [continue]} }
+    lmap l [split $log \n] { if {[regexp -nocase {warning|error} $l]} {string cat $l} else continue }
 }
 
 # --- OpenSTA

@@ -14,11 +14,16 @@
 #    trng : gF and gP on CLK (a poly bar above the p band, pin at the centre)
 #    cspuf: gP on EN (poly bar), gF on VBN (pad in the p-band gap)
 #
-# Cross-coupling in the middle band, on two li rows (A low, B high):
-#    row A: pad on gate A (offset towards the centre) -> QB column
-#    row B: pad on gate B (offset towards the centre) -> Q column
-# The rows are the only non-mirrored part (one sits 0.34 um above the other);
-# every device, strip, gate and pad is the mirror image of its partner.
+# Cross-coupling in the middle band, two rows (A low, B high):
+#    row A (li):  pad on gate A (offset towards the centre) -> QB column
+#    row B:       pad on gate B (offset towards the centre) -> Q column
+# trng: row B is li, joining the Q column at height B.  srampuf, cspuf: row B
+# is met1 with an mcon on the Q column at height A, so both gates tap their
+# drain columns at the same height (the column's li and contact resistance
+# carries the crowbar current while the pair resolves; unequal tap heights
+# biased the PUF).  The gate pads stay at heights A and B (the crossing);
+# every device, strip, gate and pad is otherwise the mirror image of its
+# partner.
 # The read buffer on Q drives the pin Y; its mirror image on QB (output YD,
 # internal) is a dummy that loads QB exactly like Y's buffer loads Q.
 
@@ -159,6 +164,7 @@ proc acmira::store::pair {kind name wn wp} {
     }
     set qcol  [column [lindex $ln 0] [dict get $out qpL]]
     set qbcol [column [lindex $ln end] [dict get $out qpR]]
+    lassign $qcol qcol_x0 - qcol_x1 -
     set ycol  [column [dict get $out bnL] [dict get $out bpL]]
     set ydcol [column [dict get $out bnR] [dict get $out bpR]]
 
@@ -177,7 +183,19 @@ proc acmira::store::pair {kind name wn wp} {
     set lb [pc $xb $yb y x]
     rect poly $xb [expr {$yb-[padhy]}] [expr {[{*}$mx $gA] + $L/2.0}] [expr {$yb+[padhy]}]
     rect locali [lindex $la 0] [lindex $la 1] [lindex $qbcol 2] [lindex $la 3]
-    rect locali [lindex $qcol 0] [lindex $lb 1] [lindex $lb 2] [lindex $lb 3]
+    if {$kind eq "trng"} {
+        # row B on li, joining the Q column at its own height yb
+        rect locali [lindex $qcol 0] [lindex $lb 1] [lindex $lb 2] [lindex $lb 3]
+    } else {
+        # PUFs: row B on met1.  It leaves the Q column at the height where
+        # row A joins the QB column (ya), so that both gates tap their
+        # columns at the same point of the p-drain -> n-drain resistance
+        # (with li rows at ya and yb the srampuf MC ones ratio was 0.69)
+        set qm [::acmira::cell::mcon [expr {($qcol_x0 + $qcol_x1)/2.0}] $ya y]
+        set bm [::acmira::cell::mcon $xb $yb x]
+        rect metal1 [lindex $qm 0] [lindex $qm 1] [lindex $qm 2] [lindex $bm 3]
+        rect metal1 [lindex $qm 0] [lindex $bm 1] [lindex $bm 2] [lindex $bm 3]
+    }
     # ---- buffer gate pads on row A, linked to Q (left) and QB (right)
     set xp [expr {$gbuf + $db}]
     set lp0 [pc $xp $ya y x]

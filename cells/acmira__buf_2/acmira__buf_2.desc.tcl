@@ -19,3 +19,6 @@ area 7.992
 footprint acmira__buf
 # last load index (pF) = max_capacitance of X
 max_capacitance 0.33
+# nearest kit cell, extracted from the kit GDS with the same Magic recipe and
+# measured with the same bench for the datasheet
+kit_ref sky130_fd_sc_hd__buf_2

@@ -11,7 +11,11 @@ pin_order {VPWR VGND VPB VNB}
 # 1.92 x 3.33 um
 area 6.3936
 footprint acmira__decap
-# decap check: small-signal VPWR-VGND capacitance (fF) and leakage (nW) at
-# every corner must lie within these bounds (scripts/views/run_vectors.tcl)
-decap_cap_ff {DECAP_CAP}
-decap_leak_nw {0 DECAP_LEAK}
+# decap check (scripts/views/run_vectors.tcl), every corner: small-signal
+# VPWR-VGND capacitance (fF, AC at 1 MHz) within decap_cap_ff (measured value
+# +-25 %: decap_4 11.2 fF, decap_8 36.9 fF at tt); leakage (nW) within
+# decap_leak_nw.  The devices' leakage is below the DC solver's resolution
+# (gmin 1e-12 S x 1.8 V = 0.0018 nW): measured about -6e-6 nW, i.e. zero; the
+# bounds allow the resolution below 0 and 0.01 nW above.
+decap_cap_ff {8 15}
+decap_leak_nw {-0.002 0.01}

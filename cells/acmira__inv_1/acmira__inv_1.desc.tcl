@@ -19,3 +19,6 @@ area 3.1968
 footprint acmira__inv
 # last load index (pF) = max_capacitance of Y
 max_capacitance 0.18
+# nearest kit cell, extracted from the kit GDS with the same Magic recipe and
+# measured with the same bench for the datasheet
+kit_ref sky130_fd_sc_hd__inv_1

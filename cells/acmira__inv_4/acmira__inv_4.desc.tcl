@@ -19,3 +19,6 @@ area 7.992
 footprint acmira__inv
 # last load index (pF) = max_capacitance of Y
 max_capacitance 0.62
+# nearest kit cell, extracted from the kit GDS with the same Magic recipe and
+# measured with the same bench for the datasheet
+kit_ref sky130_fd_sc_hd__inv_4

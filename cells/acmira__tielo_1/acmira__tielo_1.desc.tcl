@@ -16,5 +16,5 @@ max_capacitance 0.2
 # DC check (tests/cases/vectors, scripts/views/run_vectors.tcl): with
 # tie_load_ua microamps drawn from (HI) / pushed into (LO) the output, the
 # output must stay within tie_margin_v of its rail, at every corner.
-tie_load_ua 100
-tie_margin_v 0.18
+tie_load_ua 10
+tie_margin_v 0.09

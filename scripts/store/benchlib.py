@@ -56,7 +56,8 @@ def pex_path(cell):
 def run_ngspice(rundir, name, deck, timeout=600):
     os.makedirs(rundir, exist_ok=True)
     with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
-        f.write('set ngbehavior=hsa\nset ng_nomodcheck\n')
+        # one thread: ngspice's default OpenMP threads oversubscribe 2-core runs
+        f.write('set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n')
     sp = os.path.join(rundir, name + '.sp')
     with open(sp, 'w') as f:
         f.write(deck)

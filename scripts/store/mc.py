@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""(d) `make mc`: acmira__srampuf_1 mismatch Monte Carlo on the parasitic
-netlist (tt_mm, 25 C, one ngspice process).
+"""(d) `make mc`: mismatch Monte Carlo of the PUF cells on their parasitic
+netlists (tt_mm, 25 C, one ngspice process per cell).
+
+--cell srampuf (default): acmira__srampuf_1.
 
 Each of NCHIP instances ("chips") is a bank of NBITS srampuf cells sharing
 VSW (ramped 0 -> VDD in 1 ns, as the header switch would) drawn with
@@ -13,7 +15,20 @@ valid, divided by NBITS), and the readout time.
 Bounds: ones ratio in [0.40, 0.60], mean HD in [0.40, 0.60], every bit
 valid, repeat draws identical, at least one bit differs between any two
 chips.
-usage: mc.py [--chips 32] [--bits 32] [--report file.md] [--pex file] [--tag mc]
+Energy per readout bit is given twice: as drawn from the ideal VSW ramp
+(integral of v*i) and as VDD times the charge through VSW (what a header
+switch from VPWR delivers), each plus the VPWR energy; the header's own
+overhead per EN cycle (HDR_FJ, stated in the report) is added per bit of
+the bank.
+
+--cell cspuf: acmira__cspuf_1, a bank of NBITS cells sharing EN and VBN;
+VBN from one diode-connected nfet (W 0.42, L 0.15) fed by IREF from VPWR
+(the bias scheme of cells/acmira__cspuf_1/README.md).  Cycle: EN=0
+(precharge) to T_EN, EN=1 (race) to T_OFF, EN=0 again to TSTOP.  Bit = Y
+at T_OFF.  Energy per evaluation: VPWR energy over one cycle (T_EN ..
+TSTOP: race, latch, precharge restore) per cell, plus the bias branch
+(IREF x VDD x cycle) shared by the bank.  Same bounds.
+usage: mc.py [--cell srampuf|cspuf] [--chips 32] [--bits 32] [--report file.md] [--pex file] [--tag mc]
 """
 import argparse
 import itertools
@@ -27,6 +42,12 @@ import benchlib as B  # noqa: E402
 
 CELL = 'acmira__srampuf_1'
 T0, T1, TSTOP = 1e-9, 2e-9, 5e-9
+# header switch overhead per EN on/off cycle (fJ), acmira__hdrtg_1 README
+# (scripts/arb/energy.py, tt, VSW unloaded); shared by the bank
+HDR_FJ = 21.7
+CS_CELL = 'acmira__cspuf_1'
+CS_IREF = 4e-6
+CS_T_EN, CS_T_OFF, CS_TSTOP = 2e-9, 22e-9, 26e-9
 
 
 def deck(pex, nbits, seeds):
@@ -45,31 +66,49 @@ def deck(pex, nbits, seeds):
     return '\n'.join(L) + '\n'
 
 
+def deck_cspuf(pex, nbits, seeds):
+    txt, ports = B.tb_subckt(pex, CS_CELL, extra=())
+    v = B.VDD
+    L = ['* cspuf bank MC', '.lib %s tt_mm' % B.LIB, '.option temp=25 rshunt=1e12', txt,
+         'Vp vp 0 %g' % v, 'Vpb vpb 0 %g' % v,
+         'Ven en 0 PWL(0 0 %g 0 %g %g %g %g %g 0)' % (CS_T_EN, CS_T_EN + 50e-12, v, CS_T_OFF, v, CS_T_OFF + 50e-12),
+         'Vb vpbias 0 %g' % v, 'Iref vpbias vbn %g' % CS_IREF,
+         'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15']
+    for b in range(nbits):
+        conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vpb', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y%d' % b}
+        L.append(B.inst('b%d' % b, CS_CELL, ports, conn))
+        L.append('Cy%d y%d 0 1f' % (b, b))
+    L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
+    ys = ' '.join('v(y%d)' % b for b in range(nbits))
+    for k, s in enumerate(seeds):
+        L += ['setseed %d' % s, 'reset', 'tran 20p %g' % CS_TSTOP,
+              'wrdata run%d.txt i(vp) i(vpb) i(vb) v(vbn) %s' % (k, ys)]
+    L += ['quit', '.endc', '.end']
+    return '\n'.join(L) + '\n'
+
+
 def read(path):
     rows = [l.split() for l in open(path) if l.strip()]
     return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument('--chips', type=int, default=32)
-    ap.add_argument('--bits', type=int, default=32)
-    ap.add_argument('--out', default=os.path.join(B.REPO, 'build', 'store', 'mc'))
-    ap.add_argument('--report', default=None, help='also write the summary here')
-    ap.add_argument('--pex', default=None)
-    ap.add_argument('--tag', default='mc')
-    a = ap.parse_args()
-    pex = a.pex or B.pex_path(CELL)
-    chips = list(range(1, a.chips + 1))
-    seeds = chips + [1, 2]
-    t0 = time.time()
+def settle(t, y, v, start):
+    """Time Y is last outside its final band (10 % for 0, 90 % for 1)."""
+    lvl = 0.1 * B.VDD if v == 0 else 0.9 * B.VDD
+    last = start
+    for i in range(1, len(t)):
+        if (y[i] > lvl) != (v == 1):
+            last = t[i]
+    return last
+
+
+def run_srampuf(a, pex, seeds):
     log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds))
-    bits, invalid, energy, tvalid = [], [], [], []
+    bits, invalid, e_ramp, e_hdr, tvalid = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
         if not os.path.isfile(f):
-            print('FAIL store/%s/run: ngspice wrote no data for seed %d (see %s/mc.log)' % (a.tag, s, a.out))
-            return 1
+            return None, 'ngspice wrote no data for seed %d (see %s/mc.log)' % (s, a.out)
         d = read(f)
         t = d['time']
         row, tv = [], T0
@@ -80,22 +119,71 @@ def main():
                 invalid.append((s, b, yl))
             v = 1 if yl > B.VDD / 2 else 0
             row.append(v)
-            # Y starts high (Q=0 while VSW is down); bits that end low settle
-            # when Y last crosses 10 %; ones when Y is last outside 90 %
-            lvl = 0.1 * B.VDD if v == 0 else 0.9 * B.VDD
-            last = T0
-            for i in range(1, len(t)):
-                if (y[i] > lvl) != (v == 1):
-                    last = t[i]
-            tv = max(tv, last)
+            # Y starts high (Q=0 while VSW is down)
+            tv = max(tv, settle(t, y, v, T0))
         bits.append(row)
         tvalid.append(tv - T0)
-        ptot = [-(B.VDD * ip + vs * iw) for ip, iw, vs in
-                zip(d['i(vp)'], d['i(vsw)'], [B.at([0, T0, T1, 1], [0, 0, B.VDD, B.VDD], x) for x in t])]
-        energy.append(B.integ(t, ptot, T0, tv) / a.bits)
+        vsw = [B.at([0, T0, T1, 1], [0, 0, B.VDD, B.VDD], x) for x in t]
+        pvp = [-B.VDD * ip for ip in d['i(vp)']]
+        e_vp = B.integ(t, pvp, T0, tv)
+        e_ramp.append((e_vp + B.integ(t, [-vs * iw for vs, iw in zip(vsw, d['i(vsw)'])], T0, tv)) / a.bits)
+        e_hdr.append((e_vp + B.VDD * B.integ(t, [-iw for iw in d['i(vsw)']], T0, tv)) / a.bits)
+    return dict(bits=bits, invalid=invalid, energy=e_hdr, e_ramp=e_ramp, tvalid=tvalid, dt=dt), None
+
+
+def run_cspuf(a, pex, seeds):
+    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds))
+    bits, invalid, energy, tvalid, vbn = [], [], [], [], []
+    for k, s in enumerate(seeds):
+        f = os.path.join(a.out, 'run%d.txt' % k)
+        if not os.path.isfile(f):
+            return None, 'ngspice wrote no data for seed %d (see %s/mc.log)' % (s, a.out)
+        d = read(f)
+        t = d['time']
+        row, tv = [], CS_T_EN
+        for b in range(a.bits):
+            y = d['v(y%d)' % b]
+            yl = B.at(t, y, CS_T_OFF)
+            if not (yl < 0.1 * B.VDD or yl > 0.9 * B.VDD):
+                invalid.append((s, b, yl))
+            v = 1 if yl > B.VDD / 2 else 0
+            row.append(v)
+            # Y starts low (Q precharged high); settle before EN falls
+            tv = max(tv, settle([x for x in t if x <= CS_T_OFF], y, v, CS_T_EN))
+        bits.append(row)
+        tvalid.append(tv - CS_T_EN)
+        p = [-B.VDD * (ip + ib) for ip, ib in zip(d['i(vp)'], d['i(vpb)'])]
+        ebias = B.integ(t, [-B.VDD * i for i in d['i(vb)']], CS_T_EN, CS_TSTOP)
+        energy.append((B.integ(t, p, CS_T_EN, CS_TSTOP) + ebias) / a.bits)
+        vbn.append(B.at(t, d['v(vbn)'], CS_T_EN))
+    return dict(bits=bits, invalid=invalid, energy=energy, tvalid=tvalid, dt=dt, vbn=vbn), None
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--cell', choices=['srampuf', 'cspuf'], default='srampuf')
+    ap.add_argument('--chips', type=int, default=32)
+    ap.add_argument('--bits', type=int, default=32)
+    ap.add_argument('--out', default=None)
+    ap.add_argument('--report', default=None, help='also write the summary here')
+    ap.add_argument('--pex', default=None)
+    ap.add_argument('--tag', default=None)
+    a = ap.parse_args()
+    cell = CELL if a.cell == 'srampuf' else CS_CELL
+    a.tag = a.tag or ('mc' if a.cell == 'srampuf' else 'mc_cspuf')
+    a.out = a.out or os.path.join(B.REPO, 'build', 'store', a.tag)
+    pex = a.pex or B.pex_path(cell)
+    chips = list(range(1, a.chips + 1))
+    seeds = chips + [1, 2]
+    t0 = time.time()
+    r, err = (run_srampuf if a.cell == 'srampuf' else run_cspuf)(a, pex, seeds)
+    if r is None:
+        print('FAIL store/%s/run: %s' % (a.tag, err))
+        return 1
+    bits, invalid, energy, tvalid, dt = r['bits'], r['invalid'], r['energy'], r['tvalid'], r['dt']
     n = a.chips
     main_bits = bits[:n]
-    ones = [sum(r) / a.bits for r in main_bits]
+    ones = [sum(x) / a.bits for x in main_bits]
     allones = sum(map(sum, main_bits)) / (n * a.bits)
     hd = [sum(x != y for x, y in zip(main_bits[i], main_bits[j])) / a.bits
           for i, j in itertools.combinations(range(n), 2)]
@@ -117,27 +205,50 @@ def main():
     res('same_seed_same_bits', rep_ok, 'seeds 1 and 2 drawn again in the same process: %s' % (
         'identical' if rep_ok else 'DIFFERENT'))
     emean = st.mean(energy)
-    res('energy_per_bit', 0 < emean < 100e-15,
-        'mean %.2f fJ (min %.2f max %.2f) per readout bit, VSW ramp start to last valid Y; readout %.0f ps mean, %.0f ps max' % (
-            emean * 1e15, min(energy) * 1e15, max(energy) * 1e15, st.mean(tvalid) * 1e12, max(tvalid) * 1e12))
+    if a.cell == 'srampuf':
+        etot = emean + HDR_FJ * 1e-15 / a.bits
+        res('energy_per_bit', 0 < etot < 39e-15,
+            'mean %.2f fJ per readout bit incl. header share %.2f fJ (%.1f fJ / %d bits); cell alone %.2f fJ '
+            '(min %.2f max %.2f) with VSW charge at VDD, %.2f fJ from the ideal ramp; readout %.0f ps mean, %.0f ps max '
+            '(bound 39 fJ)' % (
+                etot * 1e15, HDR_FJ / a.bits, HDR_FJ, a.bits, emean * 1e15, min(energy) * 1e15, max(energy) * 1e15,
+                st.mean(r['e_ramp']) * 1e15, st.mean(tvalid) * 1e12, max(tvalid) * 1e12))
+    else:
+        res('energy_per_eval', 0 < emean < 100e-15,
+            'mean %.2f fJ (min %.2f max %.2f) per evaluation, VPWR+VPB over one cycle + bias share; resolve %.2f ns mean, %.2f ns max '
+            '(bound 100 fJ)' % (emean * 1e15, min(energy) * 1e15, max(energy) * 1e15,
+                                st.mean(tvalid) * 1e9, max(tvalid) * 1e9))
     el = time.time() - t0
     print('  note: %d chips x %d bits, ngspice %.1f s' % (n, a.bits, dt))
-    md = ['# acmira__srampuf_1 Monte Carlo summary', '',
-          'Made by `scripts/store/mc.py` (`make mc`): tt_mm, 25 C, VDD %.2f V, parasitic netlist' % B.VDD,
-          '(build/cells/acmira__srampuf_1/acmira__srampuf_1.pex.spice), %d chips (setseed 1..%d + reset in one' % (n, n),
-          'ngspice process), each a bank of %d cells sharing VSW ramped 0 -> VDD in %.0f ns; 1 fF on every Y.' % (a.bits, (T1 - T0) * 1e9),
-          '', '| figure | value |', '|---|---|',
-          '| ones ratio (all %d bits) | %.3f |' % (n * a.bits, allones),
-          '| ones ratio per chip: mean / sd / min / max | %.3f / %.3f / %.3f / %.3f |' % (st.mean(ones), st.pstdev(ones), min(ones), max(ones)),
-          '| inter-chip Hamming distance (%d pairs): mean / sd | %.3f / %.3f |' % (len(hd), st.mean(hd), st.pstdev(hd)),
-          '| inter-chip HD min / max | %.3f / %.3f |' % (min(hd), max(hd)),
-          '| same seed -> same bits (seeds 1, 2 redrawn) | %s |' % ('yes' if rep_ok else 'NO'),
-          '| invalid readouts | %d |' % len(invalid),
-          '| energy per readout bit (VSW+VPWR, ramp start to last valid Y) | %.2f fJ |' % (emean * 1e15),
-          '| readout time (ramp start to last valid Y): mean / max | %.0f / %.0f ps |' % (st.mean(tvalid) * 1e12, max(tvalid) * 1e12),
-          '', 'Chip 1 bits (Y, bit 0 first): `%s`' % ''.join(map(str, main_bits[0])),
-          'Chip 2 bits: `%s`' % ''.join(map(str, main_bits[1])),
-          '', 'Run time: %.0f s (ngspice %.0f s) on this machine.' % (el, dt), '']
+    md = ['# %s Monte Carlo summary' % cell, '',
+          'Made by `scripts/store/mc.py --cell %s` (`make mc`): tt_mm, 25 C, VDD %.2f V, parasitic netlist' % (a.cell, B.VDD),
+          '(build/cells/%s/%s.pex.spice), %d chips (setseed 1..%d + reset in one' % (cell, cell, n, n)]
+    if a.cell == 'srampuf':
+        md += ['ngspice process), each a bank of %d cells sharing VSW ramped 0 -> VDD in %.0f ns; 1 fF on every Y.' % (a.bits, (T1 - T0) * 1e9)]
+    else:
+        md += ['ngspice process), each a bank of %d cells sharing EN and VBN (one diode nfet W 0.42 L 0.15 fed by' % a.bits,
+               '%.0f nA; VBN %.3f V); EN high %.0f..%.0f ns, bit = Y at EN fall; 1 fF on every Y.' % (
+                   CS_IREF * 1e9, st.mean(r['vbn']), CS_T_EN * 1e9, CS_T_OFF * 1e9)]
+    md += ['', '| figure | value |', '|---|---|',
+           '| ones ratio (all %d bits) | %.3f |' % (n * a.bits, allones),
+           '| ones ratio per chip: mean / sd / min / max | %.3f / %.3f / %.3f / %.3f |' % (st.mean(ones), st.pstdev(ones), min(ones), max(ones)),
+           '| inter-chip Hamming distance (%d pairs): mean / sd | %.3f / %.3f |' % (len(hd), st.mean(hd), st.pstdev(hd)),
+           '| inter-chip HD min / max | %.3f / %.3f |' % (min(hd), max(hd)),
+           '| same seed -> same bits (seeds 1, 2 redrawn) | %s |' % ('yes' if rep_ok else 'NO'),
+           '| invalid readouts | %d |' % len(invalid)]
+    if a.cell == 'srampuf':
+        md += ['| energy per readout bit, cell (VPWR + VDD x VSW charge, ramp start to last valid Y) | %.2f fJ |' % (emean * 1e15),
+               '| same, VSW energy as drawn from the ideal ramp (integral v*i) | %.2f fJ |' % (st.mean(r['e_ramp']) * 1e15),
+               '| header switch overhead per bit (%.1f fJ per EN cycle / %d bits, assumed) | %.2f fJ |' % (HDR_FJ, a.bits, HDR_FJ / a.bits),
+               '| **energy per readout bit incl. header** | **%.2f fJ** |' % (etot * 1e15),
+               '| readout time (ramp start to last valid Y): mean / max | %.0f / %.0f ps |' % (st.mean(tvalid) * 1e12, max(tvalid) * 1e12)]
+    else:
+        md += ['| energy per evaluation (VPWR+VPB one cycle, + IREF x VDD x cycle / %d) | %.2f fJ |' % (a.bits, emean * 1e15),
+               '| energy per evaluation min / max | %.2f / %.2f fJ |' % (min(energy) * 1e15, max(energy) * 1e15),
+               '| resolve time (EN rise to Y valid): mean / max | %.2f / %.2f ns |' % (st.mean(tvalid) * 1e9, max(tvalid) * 1e9)]
+    md += ['', 'Chip 1 bits (Y, bit 0 first): `%s`' % ''.join(map(str, main_bits[0])),
+           'Chip 2 bits: `%s`' % ''.join(map(str, main_bits[1])),
+           '', 'Run time: %.0f s (ngspice %.0f s) on this machine.' % (el, dt), '']
     with open(os.path.join(a.out, 'mc_report.md'), 'w') as f:
         f.write('\n'.join(md))
     if a.report:

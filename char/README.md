@@ -53,6 +53,25 @@ declared unateness is checked against it. `non_unate` arcs are simulated
 for both side-input polarities and the element-wise worst (max) is kept, for
 power too (conservative).
 
+Cell kinds (`kind`, default `logic`):
+
+* `logic` — needs `arcs`; timing/power tables as below.
+* `tie` — outputs with function `"1"`/`"0"`, no inputs, no arcs: pins,
+  `max_capacitance`, `cell_leakage_power` (one DC state).
+* `physical` — supply pins only (decap, tap, fill): area, footprint, pg_pins,
+  leakage from the netlist if there is one; `-spice ""` is allowed for a
+  device-less cell (leakage 0).
+
+Extra keys read by `scripts/views/` (ignored by the characteriser):
+`kit_ref` (kit cell for the datasheet comparison), `tie_load_ua` /
+`tie_margin_v` (tie DC check), `decap_cap_ff` / `decap_leak_nw` (decap bounds).
+The Acmira libraries are built by `scripts/views/build_libs.sh` from
+`cells/<cell>/<cell>.desc.tcl` and the `.pex.spice` netlists.
+
+ngspice runs with `set num_threads=1` (`.spiceinit`): its default OpenMP
+threads oversubscribe the CPUs when several characterisations run in
+parallel (minutes instead of seconds) and make results vary run to run.
+
 ## What is measured (conventions, also stated in the library header)
 
 * Index grid default 7x7: slew 0.01 … 1.5 ns (geometric, = kit), load
