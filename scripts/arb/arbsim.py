@@ -31,7 +31,7 @@ def run(name, deck, timeout=3000):
     d = os.path.join(ROOT, "build", "arb", name)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write(deck)
     t0 = time.time()

@@ -33,7 +33,7 @@ def characterise(tmp):
         lines += [f"alter VD dc = {vd}", "dc VG 0.2 0.65 0.0005", f"wrdata vd{k} -i(VD)"]
     lines += ["quit", ".endc", ".end", ""]
     with open(os.path.join(tmp, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
     with open(os.path.join(tmp, "ch.cir"), "w") as f:
         f.write("\n".join(lines))
     subprocess.run(["ngspice", "-b", "ch.cir"], cwd=tmp, capture_output=True, check=True)

@@ -85,7 +85,7 @@ def tb_text(netlist, corner, temp, gains, outprefix, mc_seeds=(), probe=False):
 
 def write_spiceinit(build):
     with open(os.path.join(build, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
 
 
 def clear_outputs(build, prefixes):
