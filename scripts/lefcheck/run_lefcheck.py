@@ -117,15 +117,30 @@ def main():
     cases = sorted(glob.glob(os.path.join(REPO, "tests", "cases", "lefcheck", "*.case")))
     if not cases:
         rep.fail("case", "no tests/cases/lefcheck/*.case")
-    t0 = time.time()
-    for cp in cases:
-        cname = os.path.basename(cp)[:-5]
-        tag = "case/" + cname
-        try:
-            c = read_case(cp)
-        except ValueError as e:
-            rep.fail(tag, str(e))
+    # and, for every cell with a signal pin, its first signal pin moved off
+    # its shape (0.5 um right and 0.6 um up), which lef_vs_gds must report
+    generated = []
+    for cell in sorted(names):
+        if not os.path.exists(fixed.get(cell, "")):
             continue
+        txt = open(fixed[cell]).read()
+        sig = [m.group(1) for m in re.finditer(r"^\s*PIN (\S+)\s+(?:(?!END).)*?USE SIGNAL", txt, re.S | re.M)]
+        if sig:
+            generated.append(("pin_moved_" + cell, {"cell": [cell], "check": ["lef_vs_gds"], "source": ["fixed"],
+                              "damage": ["move_pin", sig[0], "0.5", "0.6"], "expect": ["%s/pin_%s" % (cell, sig[0])]}))
+    t0 = time.time()
+    for cp in cases + generated:
+        if isinstance(cp, tuple):
+            cname, c = cp
+            tag = "case/" + cname
+        else:
+          cname = os.path.basename(cp)[:-5]
+          tag = "case/" + cname
+          try:
+              c = read_case(cp)
+          except ValueError as e:
+              rep.fail(tag, str(e))
+              continue
         cell, check, source = c["cell"][0], c["check"][0], c["source"][0]
         if cell not in names:
             rep.fail(tag, "cell %s not built under %s" % (cell, a.cells))
