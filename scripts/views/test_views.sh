@@ -66,11 +66,12 @@ E
                 -corner $corner -temp $temp -vdd $vdd -tol 10 -name views/resim_${c}_$tag -work $W/resim/${c}_$tag \
                 2>&1 | grep -E '^(PASS|FAIL|resim_check:)' | sed -n '/^resim_check/{h;d};/^PASS/{G;s/\nresim_check:/ /};p'
         done
+        # a damaged copy of the library (this arc's interior cell_rise halved)
+        # must be caught by the same re-simulation, for every logic cell
+        tclsh char/test_negative.tcl -lib lib/acmira__tt_025C_1v80.lib -cell $c -from $from -to $to \
+            -spice build/cells/$c/$c.pex.spice -desc cells/$c/$c.desc.tcl \
+            -work $W/negative/$c 2>&1 | grep -E '^(PASS|FAIL)' | sed -E "s#^(PASS|FAIL) #\\1 faults/liberty_halved_${c}_#"
     done
-    # a damaged library (one interior cell_rise halved) must be caught
-    tclsh char/test_negative.tcl -lib lib/acmira__tt_025C_1v80.lib -cell acmira__inv_1 -from A -to Y \
-        -spice build/cells/acmira__inv_1/acmira__inv_1.pex.spice -desc cells/acmira__inv_1/acmira__inv_1.desc.tcl \
-        -work $W/negative 2>&1 | grep -E '^(PASS|FAIL)' | sed -E 's#^(PASS|FAIL) #\1 views/negative_#'
 ;; esac
 
 case " $PARTS " in *" verilog "*)
