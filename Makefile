@@ -149,9 +149,9 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 
 # ---- PUF cells: arbiter/header benches and planted faults (issue 6)
 ARB_CELLS := arbsw_1 arbsw_2 arblatch_1 ropuf_1 hdrtg_1 hdrtg_2 inv_1
-build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*)
+build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v
 	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
-	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; python3 scripts/arb/energy.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; python3 scripts/arb/energy.py; python3 scripts/arb/offset_proof.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
 # ---- PUF cells: storage bits and TRNG (issue 7)
 STORE_CELLS := acmira__srampuf_1 acmira__trng_1 acmira__cspuf_1
