@@ -12,7 +12,10 @@
 #    n band:  [Y gBuf VGND]  [Q gA TA gF VGND gF TB gB QB]  [VGND gBuf' YD]
 #    p band:  [Y gBuf VPWR gP Q gA VPWR] (gap) [VPWR gB QB gP VPWR gBuf' YD]
 #    trng : gF and gP on CLK (a poly bar above the p band, pin at the centre)
-#    cspuf: gP on EN (poly bar), gF on VBN (pad in the p-band gap)
+#    cspuf (15 sites): an EN switch gE between each latch nfet and its foot,
+#      n band [Q gA TA gE SA gF VGND gF SB gE TB gB QB]; gP and gE on EN
+#      (gE runs up through the p-band gap to the bar), gF on VBN (pad in
+#      the p-band gap)
 #
 # Cross-coupling in the middle band, two rows (A low, B high):
 #    row A (li):  pad on gate A (offset towards the centre) -> QB column
@@ -97,12 +100,15 @@ proc acmira::store::pair {kind name wn wp} {
         set P [expr {ceil($P / (2*[T grid]) - 1e-6) * 2*[T grid]}]
         set qoff $P
     } else {
-        set sites 13; set kc 6
-        # P: pad A keeps li spacing to Q and poly spacing to the foot gate
+        # trng: 13 sites; cspuf: 15 sites, one more strip pitch a side for
+        # the EN switch between the latch nfet and the foot
+        if {$kind eq "cspuf"} { set sites 15; set kc 7 } else { set sites 13; set kc 6 }
+        # P: pad A keeps li spacing to Q and poly spacing to the next gate
+        # (the foot gate; cspuf: the EN switch gate)
         set hp [expr {$lr + [R poly_licon_enc]}]
         set P [expr {($pcl + $hp + [R poly_sp] + $L/2.0) / 1.5}]
         set P [expr {ceil($P / (2*[T grid]) - 1e-6) * 2*[T grid]}]
-        set qoff [expr {2*$P}]
+        set qoff [expr {($kind eq "cspuf" ? 3 : 2)*$P}]
     }
     set f [::acmira::cell::begin $name $sites]
     set c [::acmira::cell::track_x $kc]
@@ -115,7 +121,7 @@ proc acmira::store::pair {kind name wn wp} {
     if {$kind eq "sram"} {
         set sx [::acmira::cell::track_x 2]
     } else {
-        set sx [expr {$c - 3*$P}]
+        set sx [expr {$Qx - $P}]
     }
     set gbuf [expr {($yx + $sx)/2.0}]
     set db [expr {$pcl - ($gbuf - $yx)}]
@@ -140,7 +146,7 @@ proc acmira::store::pair {kind name wn wp} {
             dict set out bp$side [expr {$side eq "L" ? [lindex $bp 0] : [lindex $bp 1]}]
         } else {
             # buffer, precharge and one latch pfet share one p diffusion
-            set xs [list [{*}$X $yx] [{*}$X $sx] [{*}$X $Qx] [{*}$X [expr {$c-$P}]]]
+            set xs [list [{*}$X $yx] [{*}$X $sx] [{*}$X $Qx] [{*}$X [expr {$Qx+$P}]]]
             set to {- VPWR - VPWR}
             if {$side eq "R"} { set xs [lreverse $xs]; set to [lreverse $to] }
             set pp [::acmira::cell::diff p $pbot $pt $xs $to]
@@ -158,9 +164,13 @@ proc acmira::store::pair {kind name wn wp} {
         set lp [::acmira::cell::diff p $pbot $pt $xs {- - -}]
         dict set out qpL [lindex $lp 0]; dict set out qpR [lindex $lp 2]
         dict set out vsw [lindex $lp 1]
-    } else {
+    } elseif {$kind eq "trng"} {
         set xs [list $Qx [expr {$c-$P}] $c [expr {$c+$P}] [expr {2*$c-$Qx}]]
         set ln [::acmira::cell::diff n $nb0 $ntop $xs {- - VGND - -}]
+    } else {
+        # cspuf: Q gA TA gE SA gF VGND gF SB gE TB gB QB
+        set xs [list $Qx [expr {$c-2*$P}] [expr {$c-$P}] $c [expr {$c+$P}] [expr {$c+2*$P}] [expr {2*$c-$Qx}]]
+        set ln [::acmira::cell::diff n $nb0 $ntop $xs {- - - VGND - - -}]
     }
     set qcol  [column [lindex $ln 0] [dict get $out qpL]]
     set qbcol [column [lindex $ln end] [dict get $out qpR]]
@@ -208,7 +218,11 @@ proc acmira::store::pair {kind name wn wp} {
 
     # internal nets, named by acmira::store::name_nets after the ports exist
     set nets [dict create Q $qcol QB $qbcol YD $ydcol]
-    if {$kind ne "sram"} { dict set nets TA [lindex $ln 1]; dict set nets TB [lindex $ln 3] }
+    if {$kind eq "trng"} { dict set nets TA [lindex $ln 1]; dict set nets TB [lindex $ln 3] }
+    if {$kind eq "cspuf"} {
+        dict set nets TA [lindex $ln 1]; dict set nets SA [lindex $ln 2]
+        dict set nets SB [lindex $ln 4]; dict set nets TB [lindex $ln 5]
+    }
     set pins [dict create Y $ycol]
     if {$kind eq "sram"} {
         dict set pins VSW [dict get $out vsw]
@@ -216,7 +230,7 @@ proc acmira::store::pair {kind name wn wp} {
         # feet gates (n band only, up into the p-band gap) and precharge gates
         # (p band only) joined by a poly bar above the p band; pins at c
         set gF [expr {$c - $P/2.0}]
-        set gP [expr {$c - 2.5*$P}]
+        set gP [expr {$Qx - $P/2.0}]
         set lrail [expr {$H - [T row li_rail_w]/2.0 - [R li_sp]}]
         set yk [expr {$lrail - $lr}]       ;# bar contact centre
         set bar0 [expr {$yk - $lr - [R poly_licon_enc]}]
@@ -238,6 +252,10 @@ proc acmira::store::pair {kind name wn wp} {
             set lv [pc $c $t5 y x]
             rect poly [expr {$gF - $L/2.0}] [expr {$t5-[padhy]}] [expr {[{*}$mx $gF] + $L/2.0}] [expr {$t5+[padhy]}]
             foreach x [list $gF [{*}$mx $gF]] { ::acmira::cell::gate $x $g0 [expr {$t5+[padhy]}] }
+            # EN switches (n band, between latch nfet and foot): up through
+            # the p-band gap to the EN bar
+            set gE [expr {$c - 1.5*$P}]
+            foreach x [list $gE [{*}$mx $gE]] { ::acmira::cell::gate $x $g0 $bar1 }
             dict set pins EN $stem
             dict set pins VBN [rect locali [expr {$c-$lr}] [lindex $lv 1] [expr {$c+$lr}] [lindex $lv 3]]
         }

@@ -1,9 +1,10 @@
-# acmira__cspuf_1: current-starved race PUF bit (13 sites).  EN=0: both
-# nodes of the cross-coupled pair precharged to VPWR.  EN=1: each node
-# discharges through its own foot nfet, gate VBN biased in subthreshold
-# (exponential in the foot's threshold mismatch); the faster path wins and
-# the cross-coupled pair latches it.  Y = !Q (read buffer; mirror dummy on
-# QB).  Layout: acmira::store::pair (mirror pair).
+# acmira__cspuf_1: current-starved race PUF bit (15 sites).  EN=0: both
+# nodes of the cross-coupled pair precharged to VPWR, the EN switches in
+# the discharge paths open (no current from VPWR).  EN=1: each node
+# discharges through latch nfet, EN switch and its own foot nfet (gate VBN,
+# the bank bias of README.md); the faster path wins and the cross-coupled
+# pair latches it.  Y = !Q (read buffer; mirror dummy on QB).  Layout:
+# acmira::store::pair (mirror pair).
 source [file join [file dirname [file normalize [info script]]] .. .. gen acmira_cell_store.tcl]
 namespace eval acmira::cell {
     set r [::acmira::store::pair cspuf acmira__cspuf_1 [T device wmin] 0.55]

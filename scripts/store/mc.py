@@ -22,7 +22,7 @@ overhead per EN cycle (HDR_FJ, stated in the report) is added per bit of
 the bank.
 
 --cell cspuf: acmira__cspuf_1, a bank of NBITS cells sharing EN and VBN;
-VBN from one diode-connected nfet (W 0.42, L 0.15) fed by IREF from VPWR
+VBN from one diode-connected nfet (W 0.42, L 4) fed by IREF from VPWR
 (the bias scheme of cells/acmira__cspuf_1/README.md).  Cycle: EN=0
 (precharge) to T_EN, EN=1 (race) to T_OFF, EN=0 again to TSTOP.  Bit = Y
 at T_OFF.  Energy per evaluation: VPWR energy over one cycle (T_EN ..
@@ -46,7 +46,10 @@ T0, T1, TSTOP = 1e-9, 2e-9, 5e-9
 # (scripts/arb/energy.py, tt, VSW unloaded); shared by the bank
 HDR_FJ = 21.7
 CS_CELL = 'acmira__cspuf_1'
-CS_IREF = 4e-6
+# bank bias (cells/acmira__cspuf_1/README.md): one diode-connected nfet W 0.42
+# L CS_DIODE_L fed by CS_IREF; the feet (L 0.15) run several times IREF
+CS_IREF = 1e-6
+CS_DIODE_L = 4.0
 CS_T_EN, CS_T_OFF, CS_TSTOP = 2e-9, 22e-9, 26e-9
 
 
@@ -73,7 +76,7 @@ def deck_cspuf(pex, nbits, seeds):
          'Vp vp 0 %g' % v, 'Vpb vpb 0 %g' % v,
          'Ven en 0 PWL(0 0 %g 0 %g %g %g %g %g 0)' % (CS_T_EN, CS_T_EN + 50e-12, v, CS_T_OFF, v, CS_T_OFF + 50e-12),
          'Vb vpbias 0 %g' % v, 'Iref vpbias vbn %g' % CS_IREF,
-         'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15']
+         'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=%g' % CS_DIODE_L]
     for b in range(nbits):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vpb', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y%d' % b}
         L.append(B.inst('b%d' % b, CS_CELL, ports, conn))
@@ -132,7 +135,7 @@ def run_srampuf(a, pex, seeds):
 
 
 def run_cspuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds))
+    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds), timeout=1800)
     bits, invalid, energy, tvalid, vbn = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
@@ -226,7 +229,7 @@ def main():
     if a.cell == 'srampuf':
         md += ['ngspice process), each a bank of %d cells sharing VSW ramped 0 -> VDD in %.0f ns; 1 fF on every Y.' % (a.bits, (T1 - T0) * 1e9)]
     else:
-        md += ['ngspice process), each a bank of %d cells sharing EN and VBN (one diode nfet W 0.42 L 0.15 fed by' % a.bits,
+        md += ['ngspice process), each a bank of %d cells sharing EN and VBN (one diode nfet W 0.42 L %g fed by' % (a.bits, CS_DIODE_L),
                '%.0f nA; VBN %.3f V); EN high %.0f..%.0f ns, bit = Y at EN fall; 1 fF on every Y.' % (
                    CS_IREF * 1e9, st.mean(r['vbn']), CS_T_EN * 1e9, CS_T_OFF * 1e9)]
     md += ['', '| figure | value |', '|---|---|',

@@ -21,10 +21,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import benchlib as B  # noqa: E402
 
 # offsets: small against the cell's own currents (srampuf and trng latch
-# currents are ~100 uA; cspuf feet carry ~IREF)
-IOFF = {'acmira__srampuf_1': 1e-6, 'acmira__trng_1': 2e-6, 'acmira__cspuf_1': 10e-9}
-IREF = 100e-9
-TSTOP = {'acmira__srampuf_1': 6e-9, 'acmira__trng_1': 6e-9, 'acmira__cspuf_1': 60e-9}
+# currents are ~100 uA; cspuf feet about 6 uA at the MC bias)
+IOFF = {'acmira__srampuf_1': 1e-6, 'acmira__trng_1': 2e-6, 'acmira__cspuf_1': 300e-9}
+# cspuf bank bias, as in mc.py: diode nfet W 0.42 L DIODE_L fed by IREF
+IREF = 1e-6
+DIODE_L = 4.0
+TSTOP = {'acmira__srampuf_1': 6e-9, 'acmira__trng_1': 6e-9, 'acmira__cspuf_1': 22e-9}
 CELLS = ['acmira__srampuf_1', 'acmira__trng_1', 'acmira__cspuf_1']
 
 
@@ -53,7 +55,7 @@ def deck(corner, pexs, tstop):
             if k == 'cspuf':
                 conn['VBN'] = 'vbn'
                 L.append('Iref vp_%s vbn %g' % (k, IREF))
-                L.append('XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15')
+                L.append('XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=%g' % DIODE_L)
         L.append(B.inst(k, cell, ports, conn))
         io = IOFF[cell]
         L.append('Bip_%s %s 0 I=%g*max(v(sg),0)*%s' % (k, q, io, en))

@@ -2,22 +2,36 @@
 
 Made by `scripts/store/mc.py --cell cspuf` (`make mc`): tt_mm, 25 C, VDD 1.80 V, parasitic netlist
 (build/cells/acmira__cspuf_1/acmira__cspuf_1.pex.spice), 32 chips (setseed 1..32 + reset in one
-ngspice process), each a bank of 32 cells sharing EN and VBN (one diode nfet W 0.42 L 0.15 fed by
-4000 nA; VBN 0.782 V); EN high 2..22 ns, bit = Y at EN fall; 1 fF on every Y.
+ngspice process), each a bank of 32 cells sharing EN and VBN (one diode nfet W 0.42 L 4 fed by
+1000 nA; VBN 0.846 V); EN high 2..22 ns, bit = Y at EN fall; 1 fF on every Y.
 
 | figure | value |
 |---|---|
-| ones ratio (all 1024 bits) | 0.493 |
-| ones ratio per chip: mean / sd / min / max | 0.493 / 0.103 / 0.219 / 0.688 |
-| inter-chip Hamming distance (496 pairs): mean / sd | 0.498 / 0.088 |
-| inter-chip HD min / max | 0.250 / 0.750 |
+| ones ratio (all 1024 bits) | 0.490 |
+| ones ratio per chip: mean / sd / min / max | 0.490 / 0.098 / 0.344 / 0.719 |
+| inter-chip Hamming distance (496 pairs): mean / sd | 0.509 / 0.088 |
+| inter-chip HD min / max | 0.281 / 0.781 |
 | same seed -> same bits (seeds 1, 2 redrawn) | yes |
-| invalid readouts | 1 |
-| energy per evaluation (VPWR+VPB one cycle, + IREF x VDD x cycle / 32) | 141.99 fJ |
-| energy per evaluation min / max | 83.61 / 346.50 fJ |
-| resolve time (EN rise to Y valid): mean / max | 7.69 / 20.00 ns |
+| invalid readouts | 0 |
+| energy per evaluation (VPWR+VPB one cycle, + IREF x VDD x cycle / 32) | 36.50 fJ |
+| energy per evaluation min / max | 35.17 / 38.40 fJ |
+| resolve time (EN rise to Y valid): mean / max | 0.91 / 1.56 ns |
 
-Chip 1 bits (Y, bit 0 first): `10000101011000111111011001010100`
-Chip 2 bits: `00101101011010000000111001111001`
+Chip 1 bits (Y, bit 0 first): `11011111001000101000100000100001`
+Chip 2 bits: `10111111011000111000000110001111`
 
-Run time: 502 s (ngspice 501 s) on this machine.
+Run time: 727 s (ngspice 726 s) on this machine.
+
+## Before / after (same bench, same 32 x 32 seeds)
+
+| figure | before (13 sites, no EN switch; diode L 0.15, IREF 4 uA, VBN 0.78 V) | after (15 sites, EN switches; diode L 4, IREF 1 uA, VBN 0.85 V) |
+|---|---|---|
+| invalid readouts | 1 (FAIL) | 0 |
+| ones ratio / inter-chip HD | 0.493 / 0.498 | 0.490 / 0.509 |
+| energy per evaluation mean (min / max) | 142 (84 / 347) fJ (FAIL, bound 100) | 36.5 (35.2 / 38.4) fJ |
+| resolve time mean / max | 7.7 / > 20 ns | 0.91 / 1.56 ns |
+| run time | 502 s | 727 s (machine shared with other jobs) |
+
+Energy split (4 chips x 16 bits, same bench): race 12-13 fJ, precharge
+restore 23 fJ (Q or QB, Y and the internal nodes recharged: C V^2, no
+static current since the EN switches are open), bias share 1.4 fJ.
