@@ -8,23 +8,41 @@
 //   tie cells drive the outputs hi / lo; decaps sit on the rails.
 //   acmira__tap_1 is inserted by tapcell, acmira__fill_* by filler_placement.
 //
-// Slotting in the PUF cells (arbsw_1/2, arblatch_1, ropuf_1, srampuf_1,
-// cspuf_1, trng_1) when they land in lef/ and lib/:
-//   * arbiter PUF: a[0] is the launch edge; a chain of arbsw_1/arbsw_2
-//     stages (challenge bits from input port c[]) ends in arblatch_1, whose
-//     output goes to an output port r_arb.  One section "// arbiter".
-//   * ropuf_1 / srampuf_1 / cspuf_1 / trng_1: each instance gets its
-//     enable/challenge from an input port and its response to an output
-//     port, so every pin is on a net the router and LVS see.
-//   * hdrtg_1/2 (header switch, VSW output): see block/README.md, "switched
-//     rail": the cells powered from VSW go in a separate switched row region.
-// Add the instances below and the ports; the cover check reads the cell
-// list from lef/acmira.lef.
-module pufbank (a, y, hi, lo);
+// PUF section (below):
+//   * arbiter: a[0] launches both paths of a 4-stage chain arbsw_1 ->
+//     arbsw_2 -> arbsw_1 -> arbsw_2 (challenge c[3:0]) into arblatch_1;
+//     Q -> buf_2 -> r_arb, QN -> buf_2 -> r_arbn.
+//   * ring-oscillator pair: ring k = ropuf_1 (NAND, EN = ro_en) -> inv_1 ->
+//     inv_1 -> back to A (three inversions); last inverter -> buf_2 -> ro[k].
+//     The loop is combinational: STA breaks it explicitly at ropuf A -> Y
+//     (cfg DISABLE_ARCS), so ro_en -> ropuf -> inv -> inv -> buf -> ro[k] is
+//     timed and no pin is left untimed; the ring's period is not an STA figure.
+//   * header switches: hdrtg_1 (EN = sram_en) drives net vsw_a, hdrtg_2
+//     (EN = sram_en) drives net vsw_b.  VSW reaches the SRAM PUF bits as a
+//     SIGNAL net (the LEF pins are USE SIGNAL; routed by the detailed router,
+//     proven by LVS): vsw_a -> srampuf_1 u_sram_0, vsw_b -> u_sram_1/u_sram_2.
+//     A proper switched row / power domain (block/README.md plan) is future
+//     work.  Y of each bit -> buf_2 -> r_sram[k].
+//   * cspuf_1: EN = cs_en, VBN = vbn (analog bias from a pin), Y -> buf_2 -> r_cs.
+//   * trng_1: CLK = trng_clk, Y -> buf_2 -> r_trng.
+//   The PUF/TRNG responses have no timing arcs in the Liberty (blackbox
+//   cells): block/sta.tcl starts their read paths at the response pins.
+module pufbank (a, y, hi, lo, c, r_arb, r_arbn, ro_en, ro, sram_en, r_sram,
+                cs_en, vbn, r_cs, trng_clk, r_trng);
   input  [7:0] a;
   output [7:0] y;
   output hi;
   output lo;
+  input  [3:0] c;
+  output r_arb, r_arbn;
+  input  ro_en;
+  output [1:0] ro;
+  input  sram_en;
+  output [2:0] r_sram;
+  input  cs_en, vbn;
+  output r_cs;
+  input  trng_clk;
+  output r_trng;
 
   wire [7:0] n1, n2, n3;
 
@@ -72,5 +90,44 @@ module pufbank (a, y, hi, lo);
   acmira__decap_8 u_decap8_0 ();
   acmira__decap_8 u_decap8_1 ();
 
-  // ---- PUF cells: arbiter / ropuf / srampuf / cspuf / trng go here
+  // ---- arbiter: launch a[0] on both paths, 4 stages, latch
+  wire [3:0] at, ab;
+  wire q_arb, qn_arb;
+  acmira__arbsw_1 u_arb_0 (.A(a[0]),  .B(a[0]),  .C(c[0]), .YT(at[0]), .YB(ab[0]));
+  acmira__arbsw_2 u_arb_1 (.A(at[0]), .B(ab[0]), .C(c[1]), .YT(at[1]), .YB(ab[1]));
+  acmira__arbsw_1 u_arb_2 (.A(at[1]), .B(ab[1]), .C(c[2]), .YT(at[2]), .YB(ab[2]));
+  acmira__arbsw_2 u_arb_3 (.A(at[2]), .B(ab[2]), .C(c[3]), .YT(at[3]), .YB(ab[3]));
+  acmira__arblatch_1 u_arbl_0 (.A(at[3]), .B(ab[3]), .Q(q_arb), .QN(qn_arb));
+  acmira__buf_2 u_arbq_0 (.A(q_arb),  .X(r_arb));
+  acmira__buf_2 u_arbq_1 (.A(qn_arb), .X(r_arbn));
+
+  // ---- ring-oscillator pair (NAND + 2 inverters each, enable ro_en)
+  wire [1:0] ro0, ro1, ro2;
+  acmira__ropuf_1 u_ro_0  (.A(ro2[0]), .EN(ro_en), .Y(ro0[0]));
+  acmira__inv_1   u_roi_0 (.A(ro0[0]), .Y(ro1[0]));
+  acmira__inv_1   u_roi_1 (.A(ro1[0]), .Y(ro2[0]));
+  acmira__buf_2   u_rob_0 (.A(ro2[0]), .X(ro[0]));
+  acmira__ropuf_1 u_ro_1  (.A(ro2[1]), .EN(ro_en), .Y(ro0[1]));
+  acmira__inv_1   u_roi_2 (.A(ro0[1]), .Y(ro1[1]));
+  acmira__inv_1   u_roi_3 (.A(ro1[1]), .Y(ro2[1]));
+  acmira__buf_2   u_rob_1 (.A(ro2[1]), .X(ro[1]));
+
+  // ---- header switches and SRAM PUF bits (VSW as a signal net)
+  wire vsw_a, vsw_b;
+  wire [2:0] sy;
+  acmira__hdrtg_1   u_hdr1_0  (.EN(sram_en), .VSW(vsw_a));
+  acmira__hdrtg_2   u_hdr2_0  (.EN(sram_en), .VSW(vsw_b));
+  acmira__srampuf_1 u_sram_0  (.VSW(vsw_a), .Y(sy[0]));
+  acmira__srampuf_1 u_sram_1  (.VSW(vsw_b), .Y(sy[1]));
+  acmira__srampuf_1 u_sram_2  (.VSW(vsw_b), .Y(sy[2]));
+  acmira__buf_2     u_sramb_0 (.A(sy[0]), .X(r_sram[0]));
+  acmira__buf_2     u_sramb_1 (.A(sy[1]), .X(r_sram[1]));
+  acmira__buf_2     u_sramb_2 (.A(sy[2]), .X(r_sram[2]));
+
+  // ---- current-starved PUF bit and TRNG bit
+  wire cy, ty;
+  acmira__cspuf_1 u_cs_0   (.EN(cs_en), .VBN(vbn), .Y(cy));
+  acmira__buf_2   u_csb_0  (.A(cy), .X(r_cs));
+  acmira__trng_1  u_trng_0 (.CLK(trng_clk), .Y(ty));
+  acmira__buf_2   u_trngb_0 (.A(ty), .X(r_trng));
 endmodule

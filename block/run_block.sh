@@ -72,7 +72,7 @@ grep -oE 'Total wire length = [0-9.]+ um' $B/pnr.log | tail -1 | sed 's/Total wi
 t0=$(now)
 for corner in tt ss; do
   if [ $corner = tt ]; then L=$LIBS_TT; else L=$ACSS; [ "$HS" = 1 ] && L="$HSHOT $ACSS"; fi
-  TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
+  DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
   w=$(grep -ciE 'warning|error' $B/sta_$corner.txt)
   tm=$(grep -oE 'TIMED_OUTPUTS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
   un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
@@ -80,18 +80,20 @@ for corner in tt ss; do
   smin=$(grep -oE 'worst slack min -?[0-9.]+' $B/sta_$corner.txt | awk '{print $4}')
   echo "sta_${corner}_worst_slack_max_ns $smax" >> $B/$TOP.figures
   echo "sta_${corner}_worst_slack_min_ns $smin" >> $B/$TOP.figures
-  if [ "$w" = 0 ] && [ "$tm" = "$TIMED" ] && [ "$un" = 0 ] && [ -n "$smax" ] && [ -n "$smin" ] \
+  na=$(grep -oE 'NOARC_PINS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
+  echo "sta_${corner}_noarc_pins $na" >> $B/$TOP.figures
+  if [ "$w" = 0 ] && [ "$tm" = "$TIMED" ] && [ "$un" = 0 ] && [ "$na" = "${NOARC:-0}" ] && [ -n "$smax" ] && [ -n "$smin" ] \
      && awk -v a="$smax" -v b="$smin" 'BEGIN{exit !(a>=0 && b>=0)}'; then
     pass sta_$corner
   else
-    fail sta_$corner "warnings=$w timed_outputs=${tm:-?}/$TIMED untimed_pins=${un:-?} slack max=${smax:-?} min=${smin:-?} (build/block/$NAME/sta_$corner.txt)"
+    fail sta_$corner "warnings=$w timed_outputs=${tm:-?}/$TIMED untimed_pins=${un:-?} noarc_pins=${na:-?}/${NOARC:-0} slack max=${smax:-?} min=${smin:-?} (build/block/$NAME/sta_$corner.txt)"
   fi
 done
 # negative: the same STA with the buf_2 arcs removed from our tt Liberty
 # must come out short of timed outputs (the check above can fail)
 python3 block/drop_arc.py $ACTT acmira__buf_2 $B/noarc_tt.lib > $B/noarc.log 2>&1
 L=$B/noarc_tt.lib; [ "$HS" = 1 ] && L="$HSTT $B/noarc_tt.lib"
-TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_noarc.txt 2>&1
+DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_noarc.txt 2>&1
 un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_noarc.txt | awk '{print $2}')
 [ -n "$un" ] && [ "$un" -gt 0 ] && pass fault_liberty_arc_sta || fail fault_liberty_arc_sta "buf_2 arcs removed, untimed pins ${un:-?}"
 tick sta $t0
@@ -130,6 +132,19 @@ t0=$(now); signoff $B; tick signoff $t0
 echo "magic_drc ${MAG#MAGIC_DRC }" >> $B/$TOP.figures
 echo "klayout_drc $(echo "$KLA" | head -1 | awk '{print $2}')" >> $B/$TOP.figures
 echo "lvs $(echo "$LVS" | head -1)" >> $B/$TOP.figures
+
+# ---- header switch nets: with the reference moved so that the first srampuf
+# VSW pin sits on the other header's VSW net, LVS of the same layout must
+# fail (the VSW connections are proven, not merely present)
+if grep -qE '^\s*wire vsw_a;' $B/$TOP.pwr.v && grep -qE '^\s*wire vsw_b;' $B/$TOP.pwr.v; then
+  awk '/acmira__srampuf_1/{s=1} s && /\.VSW\(vsw_a\)/ && !d {sub(/vsw_a/,"vsw_b"); d=1} {print}' $B/$TOP.pwr.v > $B/vswref.pwr.v
+  if cmp -s $B/$TOP.pwr.v $B/vswref.pwr.v; then fail fault_vsw_lvs "could not move a VSW pin in the reference"
+  else
+    mkdir -p $B/fault_vsw
+    o=$(block/lvs.sh $B/$TOP.ext.spice $B/vswref.pwr.v $TOP $B/fault_vsw/$TOP.lvs.txt $REFS); r=$?
+    [ $r = 1 ] && pass fault_vsw_lvs || fail fault_vsw_lvs "not caught (LVS rc=$r: $o)"
+  fi
+fi
 
 # ---- damaged copies: each listed check must report the damage
 t0=$(now)

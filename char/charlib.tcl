@@ -175,24 +175,46 @@ proc ::char::load_desc {file spice_pins} {
     # physical (supply pins only: decap, tap, fill; no arcs, no signal pins)
     if {![dict exists $d kind]} { dict set d kind logic }
     set kind [dict get $d kind]
-    if {$kind ni {logic tie physical}} { die "desc $file: kind must be logic, tie or physical" }
+    #       blackbox (inputs and outputs, but the outputs are NOT functions of
+    #       the inputs -- PUF/TRNG responses: no function, no arcs; pin caps,
+    #       leakage, pg_pins only), switch (coarse-grain header: inputs and one
+    #       or more `direction switched` pins written as internal_power pg_pins
+    #       with switch_function / pg_function; no signal outputs)
+    if {$kind ni {logic tie physical blackbox switch}} { die "desc $file: kind must be logic, tie, physical, blackbox or switch" }
     if {$kind ne "logic" && ![dict exists $d arcs]} { dict set d arcs {} }
     foreach k {pins arcs area footprint} {
         if {![dict exists $d $k]} { die "desc $file: missing key '$k'" }
     }
     if {$kind eq "logic" && ![llength [dict get $d arcs]]} { die "desc $file: a logic cell needs arcs" }
     if {$kind ne "logic" && [llength [dict get $d arcs]]} { die "desc $file: a $kind cell has no arcs" }
-    set inputs {}; set outputs {}; set supplies {}
+    set inputs {}; set outputs {}; set supplies {}; set switched {}
     dict for {p pd} [dict get $d pins] {
         set dirn [dict get $pd direction]
-        if {$kind ne "logic" && $dirn eq "input"} { die "desc $file: a $kind cell has no inputs" }
-        if {$kind eq "physical" && $dirn eq "output"} { die "desc $file: a physical cell has no outputs" }
+        if {$kind in {tie physical} && $dirn eq "input"} { die "desc $file: a $kind cell has no inputs" }
+        if {$kind in {physical switch} && $dirn eq "output"} { die "desc $file: a $kind cell has no signal outputs" }
+        if {$kind ne "switch" && $dirn eq "switched"} { die "desc $file: pin $p: only a switch cell has switched pins" }
         switch -- $dirn {
             input  { lappend inputs $p }
             output {
                 lappend outputs $p
+                if {$kind eq "blackbox"} {
+                    # an honest Liberty never invents a function
+                    if {[dict exists $pd function]} { die "blackbox output $p: must not have a function" }
+                    continue
+                }
                 if {![dict exists $pd function]} { die "output $p has no function" }
                 if {$kind eq "tie" && [dict get $pd function] ni {0 1}} { die "tie output $p: function must be \"0\" or \"1\"" }
+            }
+            switched {
+                foreach k {switch_function pg_function} {
+                    if {![dict exists $pd $k]} { die "switched pin $p: missing $k" }
+                }
+                foreach v [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $pd switch_function]] {
+                    if {![dict exists $d pins $v] || [dict get $d pins $v direction] ne "input"} {
+                        die "switched pin $p: switch_function uses '$v', not an input"
+                    }
+                }
+                dict set switched $p [dict get $pd pg_function]
             }
             power - ground {
                 set role [dict get $pd role]
@@ -204,6 +226,11 @@ proc ::char::load_desc {file spice_pins} {
     }
     foreach r {VPWR VGND} {
         if {$r ni [dict values $supplies]} { die "desc: no supply pin with role $r" }
+    }
+    if {$kind eq "switch" && ![dict size $switched]} { die "desc $file: a switch cell needs a switched pin" }
+    if {$kind in {blackbox switch} && ![llength $inputs]} { die "desc $file: a $kind cell needs inputs" }
+    dict for {p f} $switched {
+        if {$f ni [dict keys $supplies]} { die "switched pin $p: pg_function '$f' is not a supply pin" }
     }
     # pin order: from desc, cross-checked against the .subckt line
     if {[dict exists $d pin_order]} {
@@ -223,7 +250,9 @@ proc ::char::load_desc {file spice_pins} {
     dict set d inputs $inputs
     dict set d outputs $outputs
     dict set d supplies $supplies
+    dict set d switched $switched
     foreach o $outputs {
+        if {$kind eq "blackbox"} continue
         dict set d texpr $o [func_to_expr [dict get $d pins $o function]]
     }
     # grid
@@ -511,6 +540,9 @@ proc ::char::make_jobs {d points {settle_mult 1.0}} {
 #   row-major lists (slew rows x load cols)
 #   cap {pin {rise c fall c}}
 proc ::char::characterize {d cell spicefile corner temp vdd work} {
+    if {[dict get $d kind] in {blackbox switch}} {
+        return [characterize_bb $d $cell $spicefile $corner $temp $vdd $work]
+    }
     lassign [extract_subckt $spicefile $cell] sub pins
     file mkdir $work
     writefile $work/cell.sp $sub
@@ -539,6 +571,125 @@ proc ::char::characterize {d cell spicefile corner temp vdd work} {
     }
     if {[llength [failed_jobs $res]]} { die "measurements failing/unsettled after retries (see $work/retry*/ngspice.log)" }
     return [assemble $d $jobs $res $vdd]
+}
+
+# Blackbox / switch cells: no arcs.  Measured:
+#   * input capacitance: each input ramps up and down at every slew index
+#     (other inputs held at 0), C = charge drawn during the ramp / VDD, rise
+#     and fall separately, median over the slews (as for logic cells);
+#   * leakage per input state: from the all-0 DC state the inputs step to
+#     the state at 1 ns; leakage = mean supply power over 9..10 us, supplies
+#     VPWR/VPB AND the input sources (an input such as srampuf VSW powers a
+#     latch).  A bistable cell resolves here from its own (extracted)
+#     asymmetry; every signal output must then sit within 10 % of a rail and
+#     move < 0.5 % of VDD over the window, else the run fails (no metastable
+#     operating point is ever reported as leakage).
+proc ::char::characterize_bb {d cell spicefile corner temp vdd work} {
+    global env
+    lassign [extract_subckt $spicefile $cell] sub pins
+    file mkdir $work
+    writefile $work/cell.sp $sub
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set models "$pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+    set inputs [dict get $d inputs]; set outputs [dict get $d outputs]
+    set t "* acmira characterisation testbench (no arcs): $cell $corner ${temp}C ${vdd}V\n"
+    append t ".lib $models $corner\n.include cell.sp\n.option temp=$temp\n"
+    set esrc {}
+    dict for {p role} [dict get $d supplies] {
+        set v [expr {$role in {VPWR VPB} ? $vdd : 0}]
+        append t "vsup_[string tolower $p] [node $p] 0 $v\n"
+        if {$role in {VPWR VPB}} { lappend esrc vsup_[string tolower $p] }
+    }
+    foreach p $inputs { append t "vin_[string tolower $p] [node $p] 0 pulse(0 0 0 1n 1n 1n 10n)\n" }
+    set load0 [lindex [dict get $d loads] 0]
+    foreach p $outputs { append t "cl_[string tolower $p] [node $p] 0 [format %.6gp $load0]\n" }
+    append t "xdut [join [lmap p [dict get $d pin_order] {node $p}] { }] $cell\n"
+    append t ".control\nset noaskquit\nset numdgt=8\necho \"# results\" > results.txt\n"
+    set zero [lmap p $inputs {string cat "alter @vin_[string tolower $p]\[pulse\] \[ 0 0 0 1n 1n 1n 10n \]\n"}]
+    # input capacitance
+    foreach p $inputs {
+        set vin vin_[string tolower $p]
+        foreach slew [dict get $d slews] {
+            set full [expr {$slew / 0.6}]
+            set td 0.02; set pw [expr {$full + 3.0}]
+            set t2 [expr {$td + $full + $pw}]; set tstop [expr {$t2 + $full + $pw}]
+            append t [join $zero ""]
+            append t "alter @$vin\[pulse\] \[ 0 $vdd ${td}n ${full}n ${full}n ${pw}n [expr {4*$tstop}]n \]\n"
+            append t "tran [format %.4g [expr {max(0.001, min($full, 0.2) / 50.0)}]]n [format %.6g $tstop]n\n"
+            append t "meas tran q1 integ i($vin) from=${td}n to=[expr {$td + $full}]n\n"
+            append t "meas tran q2 integ i($vin) from=${t2}n to=[expr {$t2 + $full}]n\n"
+            append t "echo \"cap $p $slew \$&q1 \$&q2\" >> results.txt\ndestroy all\n"
+        }
+    }
+    # leakage per input state
+    # leak_hold {PIN 0|1}: inputs held at one level for leakage (an analog
+    # bias such as cspuf VBN, at its idle level) instead of being enumerated
+    set hold [expr {[dict exists $d leak_hold] ? [dict get $d leak_hold] : {}}]
+    dict for {p v} $hold { if {$p ni $inputs || $v ni {0 1}} { die "$cell: leak_hold $p $v: not an input / not 0|1" } }
+    set n [llength $inputs]
+    set nstates 0
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set skip 0
+        for {set k 0} {$k < $n} {incr k} {
+            set p [lindex $inputs $k]
+            if {[dict exists $hold $p] && [dict get $hold $p] != (($m >> $k) & 1)} { set skip 1 }
+        }
+        if {$skip} continue
+        incr nstates
+        set st {}; set pv {}
+        for {set k 0} {$k < $n} {incr k} {
+            set p [lindex $inputs $k]
+            set b [expr {($m >> $k) & 1}]
+            lappend st $b
+            set lv [expr {$b ? $vdd : 0}]
+            append t "alter @vin_[string tolower $p]\[pulse\] \[ 0 $lv 1n 0.1n 0.1n 100000n 200000n \]\n"
+            if {$b} { lappend pv [list vin_[string tolower $p] $lv] }
+        }
+        append t "tran 1n 10001n 0 0.2n\n"
+        set terms {}
+        foreach s $esrc { append t "meas tran e_$s integ i($s) from=9001n to=10001n\n"; lappend terms "$vdd*e_$s" }
+        foreach sv $pv { lassign $sv s lv; append t "meas tran e_$s integ i($s) from=9001n to=10001n\n"; lappend terms "$lv*e_$s" }
+        append t "let lk = -([join $terms +])/1000e-9\n"
+        append t "echo \"leak [join $st {}] \$&lk\" >> results.txt\n"
+        foreach p [concat $outputs [dict keys [dict get $d switched]]] {
+            append t "meas tran a1 find v([node $p]) at=9001n\nmeas tran a2 find v([node $p]) at=10000n\n"
+            append t "echo \"chk [join $st {}] $p \$&a1 \$&a2\" >> results.txt\n"
+        }
+        append t "destroy all\n"
+    }
+    append t "quit\n.endc\n.end\n"
+    set lines [run_ngspice $work $t]
+    set out [dict create leak {} arcs {} cap {}]
+    set caps [dict create]
+    foreach l $lines {
+        switch -- [lindex $l 0] {
+            cap {
+                lassign $l - p slew q1 q2
+                if {![string is double -strict $q1] || ![string is double -strict $q2]} { die "$cell: input charge of $p not measured (see $work/ngspice.log)" }
+                dict lappend caps $p,rise [expr {-$q1 / $vdd * 1e12}]
+                dict lappend caps $p,fall [expr {$q2 / $vdd * 1e12}]
+            }
+            leak {
+                lassign $l - st val
+                if {![string is double -strict $val]} { die "$cell: leakage of state $st not measured" }
+                set when [join [lmap p $inputs b [split $st {}] {expr {$b ? $p : "!$p"}}] &]
+                dict set out leak $when [expr {$val * 1e9}]
+            }
+            chk {
+                lassign $l - st p a1 a2
+                if {![string is double -strict $a1] || ![string is double -strict $a2]} { die "$cell: $p not sampled in state $st" }
+                if {abs($a2 - $a1) > 0.005 * $vdd} { die "$cell: $p still moving in state $st ($a1 -> $a2 V): not settled" }
+                if {$p in $outputs && $a2 > 0.1 * $vdd && $a2 < 0.9 * $vdd} { die "$cell: output $p = $a2 V in state $st: not a logic level" }
+            }
+        }
+    }
+    if {[dict size [dict get $out leak]] != $nstates} { die "$cell: [dict size [dict get $out leak]] leakage states of $nstates" }
+    dict for {k vals} $caps {
+        lassign [split $k ,] p e
+        set s [lsort -real $vals]
+        dict set out cap $p $e [lindex $s [expr {[llength $s] / 2}]]
+    }
+    return $out
 }
 
 proc ::char::parse_results {lines} {
@@ -663,6 +814,7 @@ proc ::char::cell_text {d cell r} {
     set t "    cell (\"$cell\") \{\n"
     append t "        area : [dict get $d area];\n"
     append t "        cell_footprint : \"[dict get $d footprint]\";\n"
+    if {[dict get $d kind] eq "switch"} { append t "        switch_cell_type : coarse_grain;\n" }
     set lk [dict get $r leak]
     set sum 0.0
     dict for {w v} $lk { set sum [expr {$sum + $v}] }
@@ -689,9 +841,21 @@ proc ::char::cell_text {d cell r} {
         }
         append t "            voltage_name : \"$role\";\n        \}\n"
     }
+    # switched (virtual) supply of a coarse-grain header: VSW = pg_function
+    # while switch_function is true, floating (not driven) otherwise
+    set swpins {}
+    dict for {p f} [dict get $d switched] {
+        set pd [dict get $d pins $p]
+        append t "        pg_pin (\"$p\") \{\n            pg_type : \"internal_power\";\n"
+        append t "            voltage_name : \"[dict get $sup $f]\";\n            direction : \"output\";\n"
+        append t "            switch_function : \"[dict get $pd switch_function]\";\n"
+        append t "            pg_function : \"$f\";\n        \}\n"
+        lappend swpins {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $pd switch_function]]
+    }
     set pwr [dict get $byrole VPWR]; set gnd [dict get $byrole VGND]
     foreach p [dict get $d inputs] {
         append t "        pin (\"$p\") \{\n            direction : \"input\";\n"
+        if {$p in $swpins} { append t "            switch_pin : true;\n" }
         if {[dict exists $r cap $p]} {
             set cr [dict get $r cap $p rise]; set cf [dict get $r cap $p fall]
             append t "            capacitance : [fmt [expr {($cr + $cf) / 2}]];\n"
@@ -702,7 +866,8 @@ proc ::char::cell_text {d cell r} {
     }
     foreach o [dict get $d outputs] {
         append t "        pin (\"$o\") \{\n            direction : \"output\";\n"
-        append t "            function : \"[dict get $d pins $o function]\";\n"
+        # (blackbox outputs: no function -- the response is not a function of the inputs)
+        if {[dict exists $d pins $o function]} { append t "            function : \"[dict get $d pins $o function]\";\n" }
         append t "            max_capacitance : [fmt [lindex $loads end]];\n"
         append t "            max_transition : [fmt [lindex $slews end]];\n"
         append t "            related_power_pin : \"$pwr\";\n            related_ground_pin : \"$gnd\";\n"

@@ -463,17 +463,17 @@ MACRO acmira__cspuf_1
   CLASS CORE ;
   FOREIGN acmira__cspuf_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.330 ;
+  SIZE 7.200 BY 3.330 ;
   SYMMETRY X Y ;
   SITE unit ;
   PIN EN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.165000 ;
+    ANTENNAGATEAREA 0.291000 ;
     PORT
       LAYER li1 ;
-        RECT 2.955 2.905 3.285 3.075 ;
-        RECT 3.035 2.690 3.205 2.905 ;
+        RECT 3.435 2.905 3.765 3.075 ;
+        RECT 3.515 2.690 3.685 2.905 ;
     END
   END EN
   PIN VBN
@@ -482,13 +482,13 @@ MACRO acmira__cspuf_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.955 1.950 3.285 2.120 ;
+        RECT 3.435 1.950 3.765 2.120 ;
     END
   END VBN
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.397700 ;
+    ANTENNADIFFAREA 0.358900 ;
     PORT
       LAYER li1 ;
         RECT 0.635 0.565 0.805 2.510 ;
@@ -499,13 +499,13 @@ MACRO acmira__cspuf_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.245 6.240 3.415 ;
-        RECT 1.355 1.920 1.525 3.245 ;
-        RECT 2.475 1.920 2.645 3.245 ;
-        RECT 3.595 1.920 3.765 3.245 ;
-        RECT 4.715 1.920 4.885 3.245 ;
+        RECT 0.000 3.245 7.200 3.415 ;
+        RECT 1.275 1.920 1.445 3.245 ;
+        RECT 2.395 1.920 2.565 3.245 ;
+        RECT 4.635 1.920 4.805 3.245 ;
+        RECT 5.755 1.920 5.925 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.085 6.240 3.575 ;
+        RECT 0.000 3.085 7.200 3.575 ;
     END
   END VPWR
   PIN VGND
@@ -513,12 +513,12 @@ MACRO acmira__cspuf_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 1.355 0.085 1.525 1.025 ;
-        RECT 3.035 0.085 3.205 1.025 ;
-        RECT 4.715 0.085 4.885 1.025 ;
-        RECT 0.000 -0.085 6.240 0.085 ;
+        RECT 1.275 0.085 1.445 1.025 ;
+        RECT 3.515 0.085 3.685 1.025 ;
+        RECT 5.755 0.085 5.925 1.025 ;
+        RECT 0.000 -0.085 7.200 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.245 6.240 0.245 ;
+        RECT 0.000 -0.245 7.200 0.245 ;
     END
   END VGND
   PIN VPB
@@ -537,17 +537,21 @@ MACRO acmira__cspuf_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 1.915 1.705 2.085 2.510 ;
-        RECT 1.915 1.535 3.985 1.705 ;
-        RECT 1.915 1.365 2.085 1.535 ;
-        RECT 4.155 1.365 4.325 2.510 ;
-        RECT 0.975 1.195 2.085 1.365 ;
-        RECT 2.255 1.195 5.265 1.365 ;
-        RECT 1.915 0.565 2.085 1.195 ;
-        RECT 2.475 0.565 2.645 1.025 ;
-        RECT 3.595 0.565 3.765 1.025 ;
-        RECT 4.155 0.565 4.325 1.195 ;
-        RECT 5.435 0.565 5.605 2.510 ;
+        RECT 1.835 1.365 2.005 2.510 ;
+        RECT 4.695 1.535 5.025 1.705 ;
+        RECT 5.195 1.365 5.365 2.510 ;
+        RECT 0.975 1.195 2.005 1.365 ;
+        RECT 2.175 1.195 6.225 1.365 ;
+        RECT 1.835 0.565 2.005 1.195 ;
+        RECT 2.395 0.565 2.565 1.025 ;
+        RECT 2.955 0.565 3.125 1.025 ;
+        RECT 4.075 0.565 4.245 1.025 ;
+        RECT 4.635 0.565 4.805 1.025 ;
+        RECT 5.195 0.565 5.365 1.195 ;
+        RECT 6.395 0.565 6.565 2.510 ;
+      LAYER met1 ;
+        RECT 1.805 1.505 5.005 1.735 ;
+        RECT 1.805 1.135 2.035 1.505 ;
   END
 END acmira__cspuf_1
 
@@ -1370,15 +1374,17 @@ MACRO acmira__srampuf_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 1.895 1.705 2.065 2.510 ;
-        RECT 1.895 1.535 3.045 1.705 ;
-        RECT 1.895 1.365 2.065 1.535 ;
+        RECT 1.895 1.365 2.065 2.510 ;
+        RECT 2.715 1.535 3.045 1.705 ;
         RECT 3.215 1.365 3.385 2.510 ;
         RECT 0.975 1.195 2.065 1.365 ;
         RECT 2.235 1.195 4.305 1.365 ;
         RECT 1.895 0.565 2.065 1.195 ;
         RECT 3.215 0.565 3.385 1.195 ;
         RECT 4.475 0.565 4.645 2.510 ;
+      LAYER met1 ;
+        RECT 1.865 1.505 3.025 1.735 ;
+        RECT 1.865 1.135 2.095 1.505 ;
   END
 END acmira__srampuf_1
 

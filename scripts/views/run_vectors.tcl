@@ -16,6 +16,13 @@
 #                every output, at every corner; digital = above 90 % / below
 #                10 % of VDD, anything between is a failure.
 #            Every sample must agree.
+#   blackbox as logic, but the model runs with FORCE=0 and FORCE=1: where the
+#            two agree (idle/precharge) ngspice must give that value, where
+#            they differ (the cell's own decision) any clean level; the
+#            vectors must reach both kinds of state.
+#   switch   as logic on the switched pins: where the model drives (1),
+#            ngspice must agree; z (switched off, floating) is not compared;
+#            the vectors must switch on and off.
 #   tie      output level (ngspice, every corner) with desc tie_load_ua uA
 #            drawn from HI / pushed into LO must be within tie_margin_v of the
 #            rail, and equal the Verilog model's constant.
@@ -69,13 +76,13 @@ proc dut_lines {d cell vdd} {
     return $t
 }
 # iverilog: apply vectors, print one line of output bits per vector
-proc verilog_run {dir cell vfile d vecs outs} {
+proc verilog_run {dir cell vfile d vecs outs {params ""}} {
     global PERIOD
     set ins [dict get $d inputs]
     set t "`timescale 1ns / 1ps\nmodule tb;\n"
     foreach p $ins { append t "    reg $p;\n" }
     foreach p $outs { append t "    wire $p;\n" }
-    append t "    $cell dut ([join [lmap p [concat $ins $outs] {string cat .$p ($p)}] {, }]);\n"
+    append t "    $cell $params dut ([join [lmap p [concat $ins $outs] {string cat .$p ($p)}] {, }]);\n"
     append t "    initial begin\n"
     foreach v $vecs {
         foreach p $ins b $v { append t "        $p = 1'b$b;\n" }
@@ -107,10 +114,10 @@ foreach cell $cells {
     if {![file exists $spf]} { say 0 $cell "$spf missing"; continue }
     lassign [::char::extract_subckt $spf $cell] sub spins
     set d [::char::load_desc $df $spins]
-    set outs [dict get $d outputs]
-    # ---- Verilog side (logic: vectors; tie: the constant)
+    set outs [concat [dict get $d outputs] [dict keys [dict get $d switched]]]
+    # ---- Verilog side (logic, blackbox, switch: vectors; tie: the constant)
     set vecs {}
-    if {$kind eq "logic"} {
+    if {$kind in {logic blackbox switch}} {
         set vf tests/cases/vectors/$cell.vec
         if {![file exists $vf]} { say 0 $cell "no vector file $vf"; continue }
         set lines [lmap l [split [::char::readfile $vf] \n] {
@@ -126,9 +133,24 @@ foreach cell $cells {
         }
         if {[llength $vecs] < 2} { say 0 $cell "fewer than 2 vectors"; continue }
     }
-    if {$kind ne "physical"} {
+    if {$kind eq "blackbox"} {
+        # the response is the cell's own: run the model with both FORCE
+        # values; where they agree (idle/precharge states) ngspice must give
+        # that value, where they differ ("r") any clean logic level
+        if {[catch {verilog_run $work/$cell/verilog0 $cell $vfile $d $vecs $outs "#(.FORCE(1'b0))"} v0] ||
+            [catch {verilog_run $work/$cell/verilog1 $cell $vfile $d $vecs $outs "#(.FORCE(1'b1))"} v1]} {
+            say 0 ${cell}_verilog "iverilog failed"; continue
+        }
+        set vres [lmap a $v0 b $v1 {join [lmap x [split $a {}] y [split $b {}] {expr {$x eq $y ? $x : "r"}}] ""}]
+        if {![regexp {r} [join $vres ""]] || ![regexp {[01]} [join $vres ""]]} {
+            say 0 ${cell}_verilog "vectors must reach both idle and resolved states (got $vres)"; continue
+        }
+    } elseif {$kind ne "physical"} {
         if {[catch {verilog_run $work/$cell/verilog $cell $vfile $d $vecs $outs} vres]} {
             say 0 ${cell}_verilog "iverilog: [lindex [split $vres \n] 0]"; continue
+        }
+        if {$kind eq "switch" && (![regexp {z} [join $vres ""]] || ![regexp {1} [join $vres ""]])} {
+            say 0 ${cell}_verilog "vectors must switch on and off (got $vres)"; continue
         }
     }
     foreach cn $corners {
@@ -139,7 +161,7 @@ foreach cell $cells {
         file mkdir $dir; ::char::writefile $dir/cell.sp $sub
         set t "* $cell $tag\n.lib [models] $corner\n.include cell.sp\n.option temp=$temp\n"
         append t [dut_lines $d $cell $vdd]
-        if {$kind eq "logic"} {
+        if {$kind in {logic blackbox switch}} {
             set full [expr {$SLEW / 0.6}]
             foreach p [dict get $d inputs] {
                 set k [lsearch [dict get $d inputs] $p]
@@ -206,7 +228,7 @@ foreach cell $cells {
         }
         # digitise ngspice samples and compare with Verilog
         set samples [lmap l $res {if {[regexp {^\d+ } $l]} {string cat $l} else continue}]
-        set nexp [expr {$kind eq "logic" ? [llength $vecs] : 1}]
+        set nexp [expr {$kind in {logic blackbox switch} ? [llength $vecs] : 1}]
         if {[llength $samples] != $nexp || [llength $vres] != $nexp} {
             say 0 $name "[llength $samples] spice / [llength $vres] verilog samples, expected $nexp"; continue
         }
@@ -218,7 +240,10 @@ foreach cell $cells {
                 if {![string is double -strict $v]} { append bits x; continue }
                 if {$v > 0.9 * $vdd} { append bits 1 } elseif {$v < 0.1 * $vdd} { append bits 0 } else { append bits x }
             }
-            if {$bits ne $vl} { lappend bad "vector $k: spice $bits verilog $vl ([lrange $s 1 end] V)" }
+            # r: resolved by the cell (any clean level); z: not driven (a
+            # switched-off header output floats): not compared
+            set exp [join [lmap b [split $bits {}] e [split $vl {}] {expr {$e eq "r" && $b ne "x" ? $b : ($e eq "z" ? $b : $e)}}] ""]
+            if {$bits ne $exp} { lappend bad "vector $k: spice $bits verilog $vl ([lrange $s 1 end] V)" }
             if {$kind eq "tie"} {
                 set m [dict get $d tie_margin_v]
                 foreach p $outs v [lrange $s 1 end] {

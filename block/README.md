@@ -2,10 +2,10 @@
 
 | file | what |
 |---|---|
-| `pufbank.v` | structural bank: every row cell at every drive (8 lanes inv_1→inv_2→inv_4→buf_2, tiehi, tielo, decap_4/8); taps and fillers come from the flow |
+| `pufbank.v` | structural bank: every row cell at every drive (8 lanes inv_1→inv_2→inv_4→buf_2, tiehi, tielo, decap_4/8; arbiter chain arbsw_1/arbsw_2 ×2 → arblatch_1; ropuf ring pair; hdrtg_1/hdrtg_2 → srampuf_1 ×3 over VSW signal nets; cspuf_1; trng_1; responses buffered to ports); taps and fillers come from the flow |
 | `mixbank.v`, `synth.tcl` | RTL mixing our cells with logic that yosys maps to `sky130_fd_sc_hs` (hs tt Liberty); tie constant → `acmira__tiehi_1` |
 | `pnr.tcl` | plain OpenROAD: floorplan on site `unit`, platform tracks, `tapcell -distance 14` with `acmira__tap_1`, global connect, platform-like PDN (met1 followpins 0.48, met4/met5 straps), `set_dont_touch` on every cell, placement, global/detailed route (met1–met5), `filler_placement` with `acmira__fill_*`, DEF/ODB/Verilog (+ power pins), OpenRCX SPEF |
-| `sta.tcl` | OpenSTA, one corner per run, SPEF, virtual clock 2 ns; reports worst slack, the count of timed outputs and of untimed cell output pins |
+| `sta.tcl` | OpenSTA, one corner per run, SPEF, virtual clock 2 ns; reports worst slack, the count of timed outputs and of untimed cell output pins; output pins with no arc by design (blackbox PUF/TRNG responses) are listed (`NOARC_PINS`, count checked against the cfg `NOARC`) and timed as read-path startpoints; arcs cut on purpose (ring-oscillator feedback, cfg `DISABLE_ARCS`) are reported |
 | `merge_gds.py` | KLayout: DEF + tech LEF + cell LEFs through `sky130A.map` (not the platform .lyt), abstracts replaced by the cells' GDS; checks no empty cell and routing on met1/met2 (+vias), no stray layers |
 | `magic_signoff.tcl` | Magic: drc(full) on a flattened copy, `extract no all` hierarchical extraction |
 | `lvs.sh` | netgen: extracted block vs routed Verilog with power pins + cell subckts; refuses to run if a cell has no subckt (netgen would black-box it) |
@@ -37,6 +37,28 @@ leaves a 0.005 um implant step: mixbank gets 12 KLayout errors (nsdm.1 6,
 psdm.1 6). Fix in the cells: implants full width, reaching y=-0.19 / 3.52 like
 hs (then PAD=0 works as well).
 
+## PUF cells in pufbank (as built)
+
+* arbiter: `a[0]` launches both paths of arbsw_1 → arbsw_2 → arbsw_1 →
+  arbsw_2 (challenge `c[3:0]`) → arblatch_1; Q/QN → buf_2 → `r_arb`/`r_arbn`.
+* ring-oscillator pair: ropuf_1 (EN = `ro_en`) → inv_1 → inv_1 → back to A;
+  the last inverter → buf_2 → `ro[k]`.  STA cuts the loop at ropuf A→Y
+  (`DISABLE_ARCS` in the cfg): ro_en → … → ro[k] is timed, the ring period
+  is not an STA figure.
+* srampuf_1 ×3, cspuf_1, trng_1: their Liberty has no function and no arcs
+  (char kind `blackbox`); `sta.tcl` starts the read path at each response pin
+  with the ports' 0.2 ns input delay (`NOARC_PINS`, expected `NOARC=5`).
+* header switches: hdrtg_1 (EN = `sram_en`) → net `vsw_a` → srampuf `u_sram_0`;
+  hdrtg_2 → `vsw_b` → `u_sram_1`, `u_sram_2`.  VSW is a **signal net** here:
+  the LEF pins are USE SIGNAL, the router draws it with default width, LVS
+  proves the connection (hdrtg VSW and srampuf VSW pins on one net).  In the
+  Liberty VSW of hdrtg is a coarse-grain switch pg_pin (internal_power), so
+  STA sees no driver on `vsw_*` and the srampuf VSW inputs are unconstrained
+  (no arcs there anyway).  Only the srampuf latch is on VSW (its read
+  inverter is on VPWR), so the shared-row problem below does not arise.
+  Not done (future work): the switched row region below, wide/NDR routing of
+  VSW sized for the load current, an IR-drop check of the VSW net.
+
 ## Slotting in the PUF cells
 
 A new cell is picked up by `cover` as soon as it is in `lef/acmira.lef`: the
@@ -52,7 +74,7 @@ is on a routed net that STA and LVS see:
   stays at 0, or are listed as tie-like (no arc) cells in `sta.tcl` with a
   reason.
 
-## Switched rail (hdrtg_1/2, output VSW) — plan
+## Switched rail (hdrtg_1/2, output VSW) — plan for a real domain (future work)
 
 Chosen: **a switched row region**, not a wide signal net.
 * Floorplan: a `create_voltage_domain SW -area {...}` region whose rows get

@@ -62,6 +62,36 @@ Cell kinds (`kind`, default `logic`):
   leakage from the netlist if there is one; `-spice ""` is allowed for a
   device-less cell (leakage 0).
 
+* `blackbox` — inputs and outputs, but the outputs are **not functions of the
+  inputs** (PUF/TRNG responses: srampuf_1, cspuf_1, trng_1).  An output with a
+  `function` is refused.  Written: direction, measured input capacitance,
+  `max_capacitance`/`max_transition` on outputs, leakage per input state,
+  pg_pins; no `function`, no timing or power arcs.
+* `switch` — coarse-grain header switch (hdrtg_1/2): inputs plus pins of
+  `direction switched` with `switch_function` (an expression of inputs) and
+  `pg_function` (a supply pin), e.g.
+  `VSW {direction switched switch_function "EN" pg_function VPWR}`.  Written
+  as `switch_cell_type : coarse_grain`, `pg_pin (VSW) { pg_type :
+  internal_power; direction : output; switch_function; pg_function;
+  voltage_name : <role of pg_function> }`, the switch inputs with
+  `switch_pin : true`; no signal outputs, no arcs.  OpenSTA 3.1.0 and Yosys
+  0.69 read this with no warning (Yosys, like for every pg_pin, leaves VSW
+  out of its cell interface).
+
+  For both: input capacitance = charge drawn from the input source during
+  its own ramp / VDD at every slew index (other inputs at 0 V), median;
+  leakage per input state = mean supply power over 9..10 us after the inputs
+  step from the all-0 DC state at 1 ns (supplies VPWR+VPB **and** any input
+  held high, since srampuf VSW powers its latch).  A DC `op` is not used: a
+  symmetric latch has a metastable operating point (trng_1 with CLK=1 gives
+  Q=QB=0.87 V, 30 uA); the transient lets the extracted netlist resolve.  Each
+  signal output must end within 10 % of a rail and move < 0.5 % VDD over the
+  window (switched pins: the latter), else the run fails.  `leak_hold {PIN
+  0|1}` holds an input (an analog bias: cspuf VBN at its idle 0 V) instead of
+  enumerating it.  `response {Y {enable EN idle 0}}` is read by
+  `scripts/views/gen_verilog.tcl` for blackbox models (Y = idle while the
+  enable input is low, parameter FORCE while high).
+
 Extra keys read by `scripts/views/` (ignored by the characteriser):
 `kit_ref` (kit cell for the datasheet comparison), `tie_load_ua` /
 `tie_margin_v` (tie DC check), `decap_cap_ff` / `decap_leak_nw` (decap bounds).

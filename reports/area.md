@@ -8,7 +8,7 @@ Generated from lef/acmira.lef and the kit LEFs by scripts/area_report.py.
 | acmira__arbsw_1 | 3.84 x 3.33 | 12.787 | sky130_fd_sc_hs__mux2_1 | 14.386 | 0.89 | sky130_fd_sc_hd__mux2_1 | 11.261 | 1.14 |
 | acmira__arbsw_2 | 6.24 x 3.33 | 20.779 | sky130_fd_sc_hs__mux2_2 | 17.582 | 1.18 | sky130_fd_sc_hd__mux2_2 | 11.261 | 1.85 |
 | acmira__buf_2 | 2.40 x 3.33 | 7.992 | sky130_fd_sc_hs__buf_2 | 7.992 | 1.00 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.60 |
-| acmira__cspuf_1 | 6.24 x 3.33 | 20.779 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.81 | sky130_fd_sc_hd__dlxtp_1 | 15.014 | 1.38 |
+| acmira__cspuf_1 | 7.20 x 3.33 | 23.976 | sky130_fd_sc_hs__dlxtp_1 | 25.574 | 0.94 | sky130_fd_sc_hd__dlxtp_1 | 15.014 | 1.60 |
 | acmira__decap_4 | 1.92 x 3.33 | 6.394 | sky130_fd_sc_hs__decap_4 | 6.394 | 1.00 | sky130_fd_sc_hd__decap_4 | 5.005 | 1.28 |
 | acmira__decap_8 | 3.84 x 3.33 | 12.787 | sky130_fd_sc_hs__decap_8 | 12.787 | 1.00 | sky130_fd_sc_hd__decap_8 | 10.010 | 1.28 |
 | acmira__fill_1 | 0.48 x 3.33 | 1.598 | sky130_fd_sc_hs__fill_1 | 1.598 | 1.00 | sky130_fd_sc_hd__fill_1 | 1.251 | 1.28 |

@@ -9,9 +9,9 @@ parasitic-extracted netlist; do not edit._
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 6.63 fF (tt Liberty) |
-| B | input | C = 6.63 fF (tt Liberty) |
-| C | input | C = 5.47 fF (tt Liberty) |
+| A | input | C = 7.15 fF (tt Liberty) |
+| B | input | C = 7.17 fF (tt Liberty) |
+| C | input | C = 5.50 fF (tt Liberty) |
 | YT | output | function (A&!C)|(B&C); max_capacitance 0.05 pF |
 | YB | output | function (B&!C)|(A&C); max_capacitance 0.05 pF |
 | VPWR | power | VPWR |
@@ -43,6 +43,6 @@ energy of one output transition averaged over both edges.
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 70.9 | 70.2 |
-| ss 100 C 1.8 V | 85.2 | 86.5 |
+| tt 25 C 1.8 V | 71.6 | 70.3 |
+| ss 100 C 1.8 V | 85.7 | 86.6 |
 

@@ -9,9 +9,9 @@ parasitic-extracted netlist; do not edit._
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 6.44 fF (tt Liberty) |
-| B | input | C = 6.43 fF (tt Liberty) |
-| C | input | C = 5.49 fF (tt Liberty) |
+| A | input | C = 7.02 fF (tt Liberty) |
+| B | input | C = 7.04 fF (tt Liberty) |
+| C | input | C = 5.47 fF (tt Liberty) |
 | YT | output | function !((A&!C)|(B&C)); max_capacitance 0.1 pF |
 | YB | output | function !((B&!C)|(A&C)); max_capacitance 0.1 pF |
 | VPWR | power | VPWR |
@@ -43,6 +43,6 @@ energy of one output transition averaged over both edges.
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 132.0 | 109.4 |
-| ss 100 C 1.8 V | 150.7 | 132.3 |
+| tt 25 C 1.8 V | 131.8 | 108.9 |
+| ss 100 C 1.8 V | 150.4 | 131.6 |
 
