@@ -62,5 +62,6 @@ same slow tail), so:
   spread of the foot currents is no longer exponential and every bit
   resolves within 1.6 ns, while the bias branch costs 1 uA per bank.
 
-Liberty: VBN is an analog bias and Y no function of EN; the .desc.tcl is
-another helper's (pins unchanged by this rework, cell now 15 sites).
+Liberty: VBN is an analog bias and Y no function of EN, so the desc is of kind
+`blackbox`: pins, measured input capacitance and leakage (VBN held at 0 V,
+its idle level), no function and no timing arcs.

@@ -27,10 +27,9 @@ overhead; charging the switched domain (C_load x VPWR^2, 3.24 pJ per pF) is
 the load's.  Off: 0.87 nA x 1.8 V = 1.6 nW.  On at 100 uA: 156 mV drop,
 15.6 uW conduction loss.
 
-Liberty: no .desc.tcl.  VSW is a switched supply, not a logic output: it
-rises with EN but floats (does not fall) when EN falls, so a function "EN"
-with a timing arc would be false on the falling edge, and the desc format of
-char/ has no power-switch kind.  The honest model is a coarse-grain switch
-cell (`switch_cell_type : coarse_grain`, pg_pin VSW `pg_type : internal_power`,
-`direction : output`, `switch_function : "EN"`, `pg_function : "VPWR"`),
-which char/ would have to learn to write.
+Liberty: VSW is a switched supply, not a logic output: it rises with EN but
+floats (does not fall) when EN falls, so a function "EN" with a timing arc
+would be false on the falling edge.  The cell is described (desc kind
+`switch`) as a coarse-grain switch cell: `switch_cell_type : coarse_grain`,
+pg_pin VSW `pg_type : internal_power`, `direction : output`,
+`switch_function : "EN"`, `pg_function : "VPWR"`.

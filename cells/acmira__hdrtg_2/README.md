@@ -22,5 +22,5 @@ Cost per readout (scripts/arb/energy.py, tt): one EN on/off cycle with VSW
 unloaded takes 36.9 fJ (32.8 fJ from VPWR, 4.1 fJ from EN).  Off: 1.73 nA x
 1.8 V = 3.1 nW.  On at 100 uA: 79 mV drop, 7.9 uW conduction loss.
 
-Liberty: no .desc.tcl, for the reason given in ../acmira__hdrtg_1/README.md
+Liberty: a coarse-grain switch cell, as ../acmira__hdrtg_1/README.md explains
 (VSW is a switched supply: a coarse-grain switch cell, not a logic output).

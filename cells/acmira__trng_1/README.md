@@ -41,7 +41,6 @@ Offset test (scripts/store/offset.py): 2 uA pulled from Q (or QB) while
 CLK rises forces Y=1 (Y=0) at tt and ss, equal to the Verilog model
 tests/cases/store/store_models.v.
 
-Liberty: no .desc.tcl.  char/ knows kinds logic (combinational arcs), tie
-and physical; Y of this cell is no function of CLK (random after each rising
-edge), so an arc CLK -> Y with a function would be false.  A Liberty entry needs a
-kind char/ does not have (pins, area, pin capacitance, no function).
+Liberty: Y is no function of CLK (random after each rising edge), so an arc
+CLK -> Y with a function would be false; the desc is of kind `blackbox`: pins,
+measured input capacitance and leakage, no function, no arcs.
