@@ -817,14 +817,16 @@ proc ::char::cell_text {d cell r} {
     if {[dict get $d kind] eq "switch"} { append t "        switch_cell_type : coarse_grain;\n" }
     set lk [dict get $r leak]
     set sum 0.0
+    # leakage to 4 digits: the transient average varies in the 6th digit
+    # with the extraction's resistor ordering, far below what it measures
     dict for {w v} $lk { set sum [expr {$sum + $v}] }
     # (no netlist = no devices, e.g. fill/tap: leakage 0)
     set nlk [expr {max(1, [dict size $lk])}]
-    append t "        cell_leakage_power : [format %.6g [expr {$sum / $nlk}]];\n"
+    append t "        cell_leakage_power : [format %.4g [expr {$sum / $nlk}]];\n"
     dict for {w v} $lk {
         # a cell without inputs has one state: cell_leakage_power says it all
         if {$w eq ""} continue
-        append t "        leakage_power () \{\n            value : [format %.6g $v];\n            when : \"$w\";\n        \}\n"
+        append t "        leakage_power () \{\n            value : [format %.4g $v];\n            when : \"$w\";\n        \}\n"
     }
     set sup [dict get $d supplies]
     set byrole [dict create]

@@ -21,9 +21,9 @@ parasitic-extracted netlist; do not edit._
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !EN&!VBN | 0.237177 | 2.6027 |
-| EN&!VBN | 0.270839 | 2.72174 |
-| mean (cell_leakage_power) | 0.254008 | 2.66222 |
+| !EN&!VBN | 0.2372 | 2.603 |
+| EN&!VBN | 0.2708 | 2.722 |
+| mean (cell_leakage_power) | 0.254 | 2.662 |
 
 Inputs held for leakage: VBN 0 (see the desc).
 

@@ -21,4 +21,4 @@ parasitic-extracted netlist; do not edit._
 | VPWR-VGND capacitance, AC 1 MHz (fF) | 28 .. 46 |
 | leakage (nW) | -0.002 .. 0.01 |
 
-Measured at tt, 25 C, 1.8 V: capacitance 36.88 fF; leakage (tt Liberty) -1.56125e-09 nW, i.e. zero within the solver resolution.
+Measured at tt, 25 C, 1.8 V: capacitance 36.88 fF; leakage (tt Liberty) -1.561e-09 nW, i.e. zero within the solver resolution.

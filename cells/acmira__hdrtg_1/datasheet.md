@@ -20,8 +20,8 @@ parasitic-extracted netlist; do not edit._
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !EN | 0.02248 | 0.0312603 |
-| EN | 0.527081 | 4.23564 |
-| mean (cell_leakage_power) | 0.27478 | 2.13345 |
+| !EN | 0.02248 | 0.03126 |
+| EN | 0.5271 | 4.236 |
+| mean (cell_leakage_power) | 0.2748 | 2.133 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__hdrtg_1/README.md.

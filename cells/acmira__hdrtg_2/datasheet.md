@@ -20,8 +20,8 @@ parasitic-extracted netlist; do not edit._
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !EN | 0.0416563 | 0.0550568 |
-| EN | 0.54637 | 4.2586 |
-| mean (cell_leakage_power) | 0.294013 | 2.15683 |
+| !EN | 0.04166 | 0.05506 |
+| EN | 0.5464 | 4.259 |
+| mean (cell_leakage_power) | 0.294 | 2.157 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__hdrtg_2/README.md.

@@ -20,8 +20,8 @@ parasitic-extracted netlist; do not edit._
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !VSW | 0.0562877 | 0.0541445 |
-| VSW | 0.227615 | 2.58902 |
-| mean (cell_leakage_power) | 0.141951 | 1.32158 |
+| !VSW | 0.05629 | 0.05414 |
+| VSW | 0.2276 | 2.589 |
+| mean (cell_leakage_power) | 0.142 | 1.322 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__srampuf_1/README.md.

@@ -19,7 +19,7 @@ parasitic-extracted netlist; do not edit._
 
 | quantity | value |
 |---|---|
-| leakage, tt 25 C (nW) | 7.02563e-09 (below the DC solver resolution, about 0.002 nW) |
+| leakage, tt 25 C (nW) | 7.026e-09 (below the DC solver resolution, about 0.002 nW) |
 | DC load for the level check | 10 uA; output within 0.09 V of the rail at tt and ss (make test, vectors level) |
 
 Tie outputs are for gate loads; they are not meant to source DC current.

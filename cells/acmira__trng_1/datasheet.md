@@ -20,8 +20,8 @@ parasitic-extracted netlist; do not edit._
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !CLK | 0.237153 | 2.60297 |
-| CLK | 0.337516 | 3.87572 |
-| mean (cell_leakage_power) | 0.287334 | 3.23935 |
+| !CLK | 0.2372 | 2.603 |
+| CLK | 0.3375 | 3.876 |
+| mean (cell_leakage_power) | 0.2873 | 3.239 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__trng_1/README.md.
