@@ -149,7 +149,7 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 
 # ---- PUF cells: arbiter/header benches and planted faults (issue 6)
 ARB_CELLS := arbsw_1 arbsw_2 arblatch_1 ropuf_1 hdrtg_1 hdrtg_2 inv_1
-build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v
+build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v scripts/figures.py $(wildcard cells/*/figures.tsv)
 	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
 	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; python3 scripts/arb/energy.py; python3 scripts/arb/offset_proof.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
@@ -159,7 +159,7 @@ STORE_GDS := $(foreach c,$(STORE_CELLS),build/cells/$(c)/$(c).gds)
 build/store/offset.result: $(STORE_GDS) $(wildcard scripts/store/*) tests/cases/store/store_models.v
 	@mkdir -p build/store; echo "[store] offset tests (tt, ss)"
 	@python3 scripts/store/offset.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
-build/store/trng.result: build/cells/acmira__trng_1/acmira__trng_1.gds $(wildcard scripts/store/*)
+build/store/trng.result: build/cells/acmira__trng_1/acmira__trng_1.gds $(wildcard scripts/store/*) scripts/figures.py cells/acmira__trng_1/figures.tsv
 	@mkdir -p build/store; echo "[store] trng resolution/current"
 	@python3 scripts/store/trng.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
 build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(wildcard scripts/store/*)
@@ -173,9 +173,20 @@ mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).
 	@python3 scripts/store/mc.py --cell cspuf --report cells/acmira__cspuf_1/mc_report.md
 	@mkdir -p build/arb; NPROC=2 python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md 2>&1 | tee build/arb/mc.txt | grep -E '^(PASS|FAIL|INFO) '
 
+# the bench figures the datasheets quote (cells/<cell>/figures.tsv): Monte
+# Carlo, kit-inv_1 equivalents, energies (long; then `make views`)
+.PHONY: figures
+figures: mc build/views/kit_pex/sky130_fd_sc_hd__inv_1.pex.spice
+	@python3 scripts/store/kit_equiv.py --update | grep -E '^(PASS|FAIL|INFO) '
+	@python3 scripts/arb/energy.py --update | grep -E '^(PASS|FAIL|INFO) '
+	@python3 scripts/store/trng.py --update | grep -E '^(PASS|FAIL) '
+build/views/kit_pex/sky130_fd_sc_hd__inv_1.pex.spice: scripts/views/kit_pex.tcl
+	@mkdir -p build/views; KITGDS=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
+	    CELLS=sky130_fd_sc_hd__inv_1 OUT=build/views/kit_pex scripts/magic.sh scripts/views/kit_pex.tcl > build/views/kit_pex_inv1.log 2>&1
+
 # ---- views: Liberty tt/ss, Verilog, post-extraction vectors, datasheets (issue 4)
 VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) \
-              $(wildcard char/*.tcl) $(wildcard lib/*.lib) $(wildcard cells/*/*.v) $(wildcard cells/*/datasheet.md) verilog/acmira.v
+              $(wildcard char/*.tcl) $(wildcard lib/*.lib) $(wildcard cells/*/*.v) $(wildcard cells/*/datasheet.md) $(wildcard cells/*/layout.svg) $(wildcard cells/*/figures.tsv) scripts/figures.py verilog/acmira.v
 build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 	@mkdir -p build/views; echo "[views] Liberty, Verilog, vectors, datasheets"
 	@JOBS=$(JOBS) scripts/views/test_views.sh > build/views/test.log 2>&1; \

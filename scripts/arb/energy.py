@@ -15,12 +15,30 @@ header    acmira__hdrtg_1/_2: one EN 0 -> 1 -> 0 cycle, VSW unloaded: energy
           switched domain is the load's cost); off leakage power; conduction
           loss at 100 uA.
 Prints INFO lines, plus a PASS/FAIL that each energy is positive and
-finite (a sign error or failed measurement shows).
+finite (a sign error or failed measurement shows), and a PASS/FAIL that it
+equals the figure committed in cells/<cell>/figures.tsv within 3 % (the
+datasheets quote those; a stale figure fails).  --update writes them.
 """
 import sys, os, math
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
 import mc
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import figures
+
+UPDATE = "--update" in sys.argv[1:]
+TOL = 0.03
+
+def record(cell, key, e, unit_desc):
+    """Committed-figure check (or --update) of one energy, in fJ."""
+    fj = e * 1e15
+    name = cell.split("__")[1]
+    if UPDATE:
+        figures.update(cell, "scripts/arb/energy.py", [(key, f"{fj:.1f}", "fJ", unit_desc)])
+        print(f"INFO arb/figure_{name}_{key}: {fj:.1f} fJ written to cells/{cell}/figures.tsv")
+        return
+    good, msg = figures.check(cell, key, fj, TOL)
+    print(("PASS" if good else "FAIL") + f" arb/figure_{name}_{key}_current: {msg}")
 
 def arbiter():
     ch = mc.challenges()[0]
@@ -63,14 +81,20 @@ if __name__ == "__main__":
     e1, e2, qmid = map(float, r[0][1:])
     print(f"INFO arb/energy_arbiter: 16 x arbsw_2 + arblatch_1, one evaluation (edge up and down): VPWR {e1*1e15:.1f} fJ + edge source {e2*1e15:.1f} fJ = {(e1+e2)*1e15:.1f} fJ per response bit (runtime {t:.0f} s)")
     print(ok(e1 + e2) + f" arb/energy_arbiter_measured: {(e1+e2)*1e15:.1f} fJ/bit")
+    record("acmira__arbsw_2", "energy_per_bit", e1 + e2,
+           "arbiter chain of 16 arbsw_2 + arblatch_1 (energy.py, tt 25 C): energy per response bit, one evaluation (edge up and down), VPWR + edge source")
     per, _ = mc.ro_period()
     r, t = ro(per)
     e1, e2 = map(float, r[0][1:])
     print(f"INFO arb/energy_ro: two 5 x ropuf_1 rings for one MC window ({mc.NEDGE} edges, period {per*1e12:.0f} ps): VPWR {e1*1e15:.1f} fJ + EN {e2*1e15:.1f} fJ = {(e1+e2)*1e15:.1f} fJ per response bit")
     print(ok(e1 + e2) + f" arb/energy_ro_measured: {(e1+e2)*1e15:.1f} fJ/bit")
+    record("acmira__ropuf_1", "energy_per_bit", e1 + e2,
+           f"RO pair, two rings of 5 ropuf_1 for one MC window of {mc.NEDGE} edges (energy.py, tt 25 C): energy per response bit, VPWR + EN (counters not included)")
     for cell, ron in (("acmira__hdrtg_1", None), ("acmira__hdrtg_2", None)):
         r, t = hdr(cell)
         e1, e2 = map(float, r[0][1:])
         n = cell.split("__")[1]
         print(f"INFO arb/energy_{n}: one EN on/off cycle, VSW unloaded: VPWR {e1*1e15:.1f} fJ + EN {e2*1e15:.1f} fJ = {(e1+e2)*1e15:.1f} fJ per readout")
         print(ok(e1 + e2) + f" arb/energy_{n}_measured: {(e1+e2)*1e15:.1f} fJ")
+        record(cell, "energy_per_readout", e1 + e2,
+               "one EN on/off cycle, VSW unloaded (energy.py, tt 25 C): the switch's own cost per readout, VPWR + EN; charging the switched domain is the load's")

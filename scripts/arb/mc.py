@@ -30,6 +30,8 @@ import sys, os, itertools, time
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import figures
 
 NST = 16
 STAGE = "acmira__arbsw_2"
@@ -172,3 +174,13 @@ if __name__ == "__main__":
                     "\n\nArbiter responses (instance per row, challenge per column):\n\n```\n" +
                     "\n".join("".join(map(str, r)) for r in rows) + "\n```\n\nRO responses (instance per row, pair per column):\n\n```\n" +
                     "\n".join("".join(map(str, r)) for r in rrows) + "\n```\n")
+        # the figures the datasheets quote (cells/<cell>/figures.tsv)
+        src = "scripts/arb/mc.py"
+        figures.update(STAGE, src, [
+            ("ones_ratio", f"{ones:.3f}", "", f"arbiter chain of {NST} {STAGE.split('__')[1]} + arblatch_1 (mc.py, tt_mm 25 C): ones ratio, {ninst} x {nch} bits"),
+            ("hd_mean", f"{hd:.3f}", "", "same chain: mean inter-instance HD"),
+            ("chain_delay_ps", f"{dchain*1e12:.0f}", "ps", f"same chain, nominal: IN -> stage {NST} output")])
+        figures.update("acmira__ropuf_1", src, [
+            ("ones_ratio", f"{rones:.3f}", "", f"RO pairs of 5-stage ropuf_1 rings (mc.py, tt_mm 25 C): ones ratio, {ninst} x {npair} bits"),
+            ("hd_mean", f"{rhd:.3f}", "", "same pairs: mean inter-instance HD"),
+            ("period_ps", f"{per*1e12:.0f}", "ps", "5-stage ring, nominal period")])

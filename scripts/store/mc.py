@@ -38,13 +38,16 @@ import sys
 import time
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 import benchlib as B  # noqa: E402
+import figures  # noqa: E402
 
 CELL = 'acmira__srampuf_1'
 T0, T1, TSTOP = 1e-9, 2e-9, 5e-9
-# header switch overhead per EN on/off cycle (fJ), acmira__hdrtg_1 README
-# (scripts/arb/energy.py, tt, VSW unloaded); shared by the bank
-HDR_FJ = 21.7
+# header switch overhead per EN on/off cycle (fJ): acmira__hdrtg_1's committed
+# figure (scripts/arb/energy.py, tt, VSW unloaded; re-measured in make test);
+# shared by the bank
+HDR_FJ = float(figures.load('acmira__hdrtg_1')['energy_per_readout'][0])
 CS_CELL = 'acmira__cspuf_1'
 # bank bias (cells/acmira__cspuf_1/README.md): one diode-connected nfet W 0.42
 # L CS_DIODE_L fed by CS_IREF; the feet (L 0.15) run several times IREF
@@ -257,6 +260,17 @@ def main():
     if a.report:
         with open(a.report, 'w') as f:
             f.write('\n'.join(md))
+        # the figures the datasheet quotes (cells/<cell>/figures.tsv)
+        src = 'scripts/store/mc.py'
+        e_fj, e_what = (etot, 'energy per readout bit incl. header share') if a.cell == 'srampuf' else \
+            (emean, 'energy per evaluation (one response bit), incl. bias share')
+        figures.update(cell, src, [
+            ('energy_per_bit', '%.2f' % (e_fj * 1e15), 'fJ', e_what + ' (tt_mm, 25 C, 1.8 V)'),
+            ('ones_ratio', '%.3f' % allones, '', 'ones ratio, %d chips x %d bits' % (n, a.bits)),
+            ('hd_mean', '%.3f' % st.mean(hd), '', 'mean inter-instance HD'),
+            ('readout_ps', '%.0f' % (st.mean(tvalid) * 1e12), 'ps', 'readout time, mean'),
+            ('invalid', '%d' % len(invalid), '', 'invalid readouts'),
+        ])
     return 1 if fails else 0
 
 

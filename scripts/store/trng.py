@@ -18,7 +18,9 @@ import statistics as st
 import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 import benchlib as B  # noqa: E402
+import figures  # noqa: E402
 
 CELL = 'acmira__trng_1'
 # corner: (max resolution time s, max static reset/evaluate current A,
@@ -52,7 +54,10 @@ def main():
     ap.add_argument('--out', default=os.path.join(B.REPO, 'build', 'store', 'trng'))
     ap.add_argument('--seeds', type=int, default=48)
     ap.add_argument('--pex', default=None)
+    ap.add_argument('--update', action='store_true',
+                    help='write the figures to cells/acmira__trng_1/figures.tsv (else: compare with them, 3 %%)')
     a = ap.parse_args()
+    rows = []
     pex = a.pex or B.pex_path(CELL)
     seeds = list(range(1, a.seeds + 1))
     fails = 0
@@ -111,6 +116,19 @@ def main():
         else:
             print('PASS %s: %s' % (name, info))
         print('  note: %s ngspice %.1f s for %d seeds' % (corner, dt, len(seeds)))
+        c = corner.split('_')[0]
+        figs = [('res_median_ps_' + c, st.median(tq) * 1e12, 'ps', 'resolution time CLK -> |Q-QB| > 90 %% VDD, median over %d seeds (%s, 25 C)' % (n, corner)),
+                ('res_max_ps_' + c, tq[-1] * 1e12, 'ps', 'same, maximum (%s)' % corner),
+                ('energy_per_bit_' + c, st.mean(eb) * 1e15, 'fJ', 'energy per random bit, one CLK cycle, mean (%s)' % corner)]
+        for k, v, u, d in figs:
+            if a.update:
+                rows.append((k, '%.2f' % v, u, d))
+            else:
+                good, msg = figures.check(CELL, k, v, 0.03)
+                print('%s store/trng/figure_%s_current: %s' % ('PASS' if good else 'FAIL', k, msg))
+                fails += not good
+    if a.update and not fails:
+        figures.update(CELL, 'scripts/store/trng.py', rows)
     return 1 if fails else 0
 
 

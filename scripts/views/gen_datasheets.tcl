@@ -6,7 +6,8 @@
 #        [-kitpex build/views/kit_pex] [-cells "..."]
 #
 # Needs the built cells (build/cells/<cell>/) and, for cells whose desc names
-# a kit_ref, that kit cell's parasitic netlist in KITPEX (made by
+# a kit_ref (and, where the kit cell's pins differ, a kit_desc with its pins
+# and arcs), that kit cell's parasitic netlist in KITPEX (made by
 # scripts/views/kit_pex.tcl from the kit GDS, same Magic recipe as ours).
 #
 # Stated point ("the bench"): tt, 25 C, 1.8 V; input ramp 20-80 % = SLEW ns;
@@ -61,6 +62,46 @@ proc measure {d cell spice work} {
     }
     return $m
 }
+# Bench figures (cells/<cell>/figures.tsv, written by `make figures`: the PUF
+# Monte Carlo, energy and kit-equivalent benches): one table, the kit-equivalent
+# column (keys kit_<key>) beside this cell's figure where both exist.
+proc figures_section {cell} {
+    set f cells/$cell/figures.tsv
+    if {![file exists $f]} { return "" }
+    set rows {}
+    foreach line [lrange [split [string trimright [::char::readfile $f] \n] \n] 1 end] {
+        lassign [split $line \t] k v u src d
+        dict set rows $k [list $v $u $src $d]
+    }
+    set kit [expr {[llength [lsearch -all -glob [dict keys $rows] kit_*]] > 0}]
+    set t "## Figures from the cell's benches\n\n"
+    append t "Written by the benches named in the source column (`make figures`; the energy figures are\n"
+    append t "re-measured in `make test` and must agree with these within 3 %).\n\n"
+    if {$kit} {
+        append t "| figure | this cell | sky130_fd_sc_hd__inv_1-based equivalent, same bench | source |\n|---|---|---|---|\n"
+    } else {
+        append t "| figure | value | source |\n|---|---|---|\n"
+    }
+    dict for {k r} $rows {
+        if {[string match kit_* $k]} continue
+        lassign $r v u src d
+        if {$kit} {
+            set kv [expr {[dict exists $rows kit_$k] ? "[lindex [dict get $rows kit_$k] 0] $u" : "-"}]
+            append t "| $d | $v $u | $kv | $src |\n"
+        } else {
+            append t "| $d | $v $u | $src |\n"
+        }
+    }
+    dict for {k r} $rows {
+        if {![string match kit_* $k] || [dict exists $rows [string range $k 4 end]]} continue
+        lassign $r v u src d
+        append t "| $d | - | $v $u | $src |\n"
+    }
+    if {$kit} {
+        append t "\nThe equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).\n"
+    }
+    return "$t\n"
+}
 proc f3 {x} { format %.3f $x }
 proc ps {x} { format %.1f [expr {$x * 1000.0}] }
 proc fj {x} { format %.2f [expr {$x * 1000.0}] }
@@ -85,6 +126,10 @@ foreach cell $cells {
         switch   { append t "**Function:** coarse-grain header switch (Liberty switch_cell_type coarse_grain): [join [lmap {p f} [dict get $d switched] {string cat "$p = $f while " [dict get $d pins $p switch_function] ", not driven otherwise"}] {; }].  No timing arcs.\n\n" }
     }
     append t "**Size:** [format %.2f $w] x [format %.2f $h] um = [format %.2f [expr {$w / 0.48}]] sites; area [format %.4f [expr {$w * $ROW}]] um^2 (width x 3.33).\n\n"
+    # layout picture: SVG from the built GDS (scripts/views/layout_svg.py), beside the datasheet
+    exec python3 scripts/views/layout_svg.py build/cells/$cell/$cell.gds $cell $out/$cell.svg
+    append t "!\[layout of $cell\](layout.svg)\n\n"
+    append t "_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._\n\n"
     # pins
     set L [expr {$kind ne "physical" ? [::char::lib_cell $lib $cell] : ""}]
     append t "| pin | direction | notes |\n|---|---|---|\n"
@@ -113,7 +158,10 @@ foreach cell $cells {
             if {![file exists $ks]} { error "$ks missing: run scripts/views/kit_pex.tcl" }
             lassign [::char::extract_subckt $ks $k] - kpins
             set raw [join [lmap l [split [::char::readfile $df] \n] {if {[regexp {^\s*#} $l]} continue else {string cat $l}}] \n]
-            set kd [dict remove $raw pin_order kit_ref]
+            # kit_desc: the kit cell's own pins and arcs where its pins differ
+            # from ours (e.g. mux2_1 A0/A1/S/X beside an arbiter stage)
+            set kd [dict remove $raw pin_order kit_ref kit_desc]
+            if {[dict exists $raw kit_desc]} { set kd [dict merge $kd [dict get $raw kit_desc]] }
             set kdf $work/$k.desc.tcl; ::char::writefile $kdf $kd
             set kdd [::char::load_desc $kdf $kpins]
             lappend ms [measure $kdd $k $ks $work/$k]
@@ -134,6 +182,11 @@ foreach cell $cells {
         append t "| cell area (um^2) | [join [lmap s $sizes {format %.3f [expr {[lindex $s 0] * [lindex $s 1]}]}] { | }] |\n\n"
         append t "Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the supply\n"
         append t "energy of one output transition averaged over both edges.\n\n"
+        if {[dict get $m eop] < 0.2 * $LOAD * $VDD * $VDD / 2.0} {
+            append t "This cell's output is a transmission-gate output: the load is charged from the driving\n"
+            append t "input through the cell, so its own supply energy per operation is near zero and the\n"
+            append t "driver pays C_load*VDD^2/2 = [fj [expr {$LOAD * $VDD * $VDD / 2.0}]] fJ.\n\n"
+        }
         # ss from the Liberty at the same point
         set S [::char::lib_cell $ss $cell]
         set T [::char::lib_cell $lib $cell]
@@ -183,6 +236,7 @@ foreach cell $cells {
             append t "No devices: nothing to measure (leakage 0).\n"
         }
     }
+    append t [figures_section $cell]
     ::char::writefile $out/$cell.md $t
     puts "datasheet: $out/$cell.md"
 }

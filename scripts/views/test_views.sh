@@ -128,8 +128,9 @@ case " $PARTS " in *" datasheets "*)
         bad=""; n=0
         for c in $(descs); do
             n=$((n+1)); cmp -s cells/$c/datasheet.md $W/datasheets/$c.md || bad="$bad $c"
+            cmp -s cells/$c/layout.svg $W/datasheets/$c.svg || bad="$bad $c/layout.svg"
         done
-        [ -z "$bad" ] && pass datasheets_committed_equal_regenerated "$n cells" \
+        [ -z "$bad" ] && pass datasheets_committed_equal_regenerated "$n cells (datasheet.md, layout.svg)" \
                       || fail datasheets_committed_equal_regenerated "differ:$bad"
     else
         fail datasheets_generate "$(grep -m1 -iE 'error|missing' $W/datasheets.log)"

@@ -14,5 +14,7 @@ kits=$(awk '/^ *kit_ref / {print $2}' cells/acmira__*/acmira__*.desc.tcl | sort 
 KITGDS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds CELLS="$kits" OUT=build/views/kit_pex \
     scripts/magic.sh scripts/views/kit_pex.tcl > build/views/kit_pex.log 2>&1
 tclsh scripts/views/gen_datasheets.tcl -out build/datasheets -kitpex build/views/kit_pex
-for f in build/datasheets/acmira__*.md; do c=$(basename "$f" .md); cp "$f" "cells/$c/datasheet.md"; done
+for f in build/datasheets/acmira__*.md; do
+    c=$(basename "$f" .md); cp "$f" "cells/$c/datasheet.md"; cp "build/datasheets/$c.svg" "cells/$c/layout.svg"
+done
 echo "update_views: lib/, cells/*/{*.v,datasheet.md}, verilog/acmira.v updated"
