@@ -7,7 +7,7 @@ export STAGE
 build/cells/%.gds: STAGE = build
 build/cells/%.result: STAGE = drc_lvs
 build/gen/%.result build/gen/%.gds: STAGE = generators
-build/faults/%.result build/badcell.result build/bad/bad.result build/invariants.result: STAGE = faults
+build/faults/%.result build/figures.result build/badcell.result build/bad/bad.result build/invariants.result: STAGE = faults
 build/char.result build/views.result: STAGE = characterisation
 build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
 build/array.result: STAGE = array
@@ -166,6 +166,10 @@ build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(
 	@mkdir -p build/store; echo "[store] planted fault: cut cross-coupling"
 	@python3 scripts/store/fault.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
+# the committed-figure check must be able to fail
+build/figures.result: scripts/figures.py scripts/test_figures.py
+	@mkdir -p build; python3 scripts/test_figures.py > $@; cat $@
+
 # mismatch statistics (long): make mc
 .PHONY: mc
 mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds)
@@ -197,7 +201,7 @@ build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 views: $(CELL_GDS)
 	@JOBS=$(JOBS) scripts/views/update_views.sh
 
-RESULTS := build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+RESULTS := build/figures.result build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -15,10 +15,13 @@ sky130_fd_sc_hd__inv_1, extracted from the kit GDS with our own Magic recipe
                inv_1 whose VGND pins are the race tails TA/TB; precharge
                pfets, EN switches and VBN feet as in cells/acmira__cspuf_1
                (schematic devices, W/L of our CDL), read inv_1 + dummy.
+  kit_trngbit  the trng_1 cell likewise: two cross-coupled hd inv_1 with
+               VGND pins on the CLK feet, CLK precharge pfets, read inv_1 +
+               dummy; the bench of scripts/store/trng.py (48 seeds, tt_mm).
 
 Writes the figures to cells/<our cell>/figures.tsv (source kit_equiv) with
 --update, and prints the comparison with our cell's committed figures.
-usage: kit_equiv.py [--cell srampuf|cspuf|all] [--chips 32] [--bits 32] [--update]
+usage: kit_equiv.py [--cell srampuf|cspuf|trng|all] [--chips 32] [--bits 32] [--update]
 """
 import argparse
 import itertools
@@ -32,6 +35,7 @@ sys.path.insert(0, here)
 sys.path.insert(0, os.path.join(here, '..'))
 import benchlib as B  # noqa: E402
 import mc  # noqa: E402
+import trng  # noqa: E402
 import figures  # noqa: E402
 
 KIT = 'sky130_fd_sc_hd__inv_1'
@@ -59,6 +63,13 @@ def wrapper(kind, out):
         L = ['.subckt kit_srambit Y VSW VPWR VGND VPB VNB',
              kinv('a', 'QB', 'Q', 'VSW', 'VGND'), kinv('b', 'Q', 'QB', 'VSW', 'VGND'),
              kinv('y', 'Q', 'Y', 'VPWR', 'VGND'), kinv('d', 'QB', 'YD', 'VPWR', 'VGND'), '.ends']
+    elif kind == 'trng':
+        f = 'sky130_fd_pr__%s W=%s L=0.15'
+        L = ['.subckt kit_trngbit CLK Y VPWR VGND VPB VNB',
+             'XPPA Q CLK VPWR VPB ' + f % ('pfet_01v8', 0.55), 'XPPB QB CLK VPWR VPB ' + f % ('pfet_01v8', 0.55),
+             kinv('a', 'QB', 'Q', 'VPWR', 'TA'), kinv('b', 'Q', 'QB', 'VPWR', 'TB'),
+             'XMFA TA CLK VGND VNB ' + f % ('nfet_01v8', 0.42), 'XMFB TB CLK VGND VNB ' + f % ('nfet_01v8', 0.42),
+             kinv('y', 'Q', 'Y', 'VPWR', 'VGND'), kinv('d', 'QB', 'YD', 'VPWR', 'VGND'), '.ends']
     else:
         f = 'sky130_fd_pr__%s W=%s L=0.15'
         L = ['.subckt kit_csbit EN VBN Y VPWR VGND VPB VNB',
@@ -74,7 +85,32 @@ def wrapper(kind, out):
     return p
 
 
+def run_trng(update):
+    out = os.path.join(B.REPO, 'build', 'store', 'kit_trng')
+    pex = wrapper('trng', out)
+    seeds = list(range(1, 49))   # trng.py's default
+    tres, ones, ir, ie, ir2, eb, bad, dt = trng.measure('tt_mm', pex, seeds, out, cell='kit_trngbit')
+    ok = not bad and tres
+    if not ok:
+        print('FAIL store/kit_equiv_trng/measured: %d unresolved: %s' % (len(bad), bad[:3]))
+        return 1
+    tq = sorted(tres)
+    med, mx, e = st.median(tq) * 1e12, tq[-1] * 1e12, st.mean(eb) * 1e15
+    print('INFO store/kit_equiv_trng: %d seeds tt_mm: resolution median %.0f ps, max %.0f ps; energy per bit %.2f fJ; '
+          'ones %d/%d; ngspice %.0f s' % (len(seeds), med, mx, e, ones, len(tres), dt))
+    print('PASS store/kit_equiv_trng/measured: every seed resolved')
+    if update:
+        d = 'hd inv_1-based equivalent: '
+        figures.update('acmira__trng_1', SRC, [
+            ('kit_res_median_ps_tt', '%.2f' % med, 'ps', d + 'resolution time, median (tt_mm)'),
+            ('kit_res_max_ps_tt', '%.2f' % mx, 'ps', d + 'resolution time, maximum (tt_mm)'),
+            ('kit_energy_per_bit_tt', '%.2f' % e, 'fJ', d + 'energy per random bit (tt_mm)')])
+    return 0
+
+
 def run(kind, chips, nbits, update):
+    if kind == 'trng':
+        return run_trng(update)
     out = os.path.join(B.REPO, 'build', 'store', 'kit_' + kind)
     pex = wrapper(kind, out)
     a = types.SimpleNamespace(out=out, bits=nbits)
@@ -117,13 +153,13 @@ def run(kind, chips, nbits, update):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('--cell', choices=['srampuf', 'cspuf', 'all'], default='all')
+    ap.add_argument('--cell', choices=['srampuf', 'cspuf', 'trng', 'all'], default='all')
     ap.add_argument('--chips', type=int, default=32)
     ap.add_argument('--bits', type=int, default=32)
     ap.add_argument('--update', action='store_true', help='write cells/<cell>/figures.tsv')
     a = ap.parse_args()
     rc = 0
-    for k in (['srampuf', 'cspuf'] if a.cell == 'all' else [a.cell]):
+    for k in (['srampuf', 'cspuf', 'trng'] if a.cell == 'all' else [a.cell]):
         rc |= run(k, a.chips, a.bits, a.update)
     return rc
 

@@ -31,13 +31,13 @@ BOUNDS = {'tt_mm': (1.0e-9, 1e-9, 50e-15, 50e-9), 'ss_mm': (1.5e-9, 1e-9, 50e-15
 T_REL = 2.025e-9
 
 
-def deck(corner, pex, seeds):
-    txt, ports = B.tb_subckt(pex, CELL)
+def deck(corner, pex, seeds, cell=CELL):
+    txt, ports = B.tb_subckt(pex, cell)
     conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
     L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', txt,
          'Vp vp 0 %g' % B.VDD,
          'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
-         'Cy y 0 2f', B.inst('t', CELL, ports, conn), '.control', 'set wr_singlescale', 'set wr_vecnames']
+         'Cy y 0 2f', B.inst('t', cell, ports, conn), '.control', 'set wr_singlescale', 'set wr_vecnames']
     for s in seeds:
         L += ['setseed %d' % s, 'reset', 'tran 5p 8n', 'wrdata s%d.txt v(q) v(qb) v(y) i(vp)' % s]
     L += ['quit', '.endc', '.end']
@@ -47,6 +47,32 @@ def deck(corner, pex, seeds):
 def read(path):
     rows = [l.split() for l in open(path) if l.strip()]
     return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
+
+
+def measure(corner, pex, seeds, rd, cell=CELL):
+    """One ngspice process, every seed: (resolution times, ones, reset/evaluate/
+    after-bit currents, energies per bit, unresolved seeds, ngspice time)."""
+    log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds, cell))
+    tres, ones, ir, ie, ir2, eb, bad = [], 0, [], [], [], [], []
+    for s in seeds:
+        f = os.path.join(rd, 's%d.txt' % s)
+        if not os.path.isfile(f):
+            bad.append('seed %d: no data' % s); continue
+        d = read(f)
+        t = d['time']
+        dd = [abs(x - y) for x, y in zip(d['v(q)'], d['v(qb)'])]
+        tr = B.cross(t, dd, 0.9 * B.VDD, after=T_REL, rising=True)
+        y = B.at(t, d['v(y)'], 5.9e-9)
+        if tr is None or not (y < 0.1 * B.VDD or y > 0.9 * B.VDD):
+            bad.append('seed %d: unresolved (Y=%.2f)' % (s, y)); continue
+        tres.append(tr - T_REL)
+        ones += y > B.VDD / 2
+        i = [-x for x in d['i(vp)']]          # current out of the supply
+        ir.append(B.integ(t, i, 1.5e-9, 2e-9) / 0.5e-9)
+        ie.append(B.integ(t, i, 5.5e-9, 6e-9) / 0.5e-9)
+        ir2.append(B.integ(t, i, 7.5e-9, 8e-9) / 0.5e-9)
+        eb.append(B.VDD * B.integ(t, i, 2e-9, 8e-9))
+    return tres, ones, ir, ie, ir2, eb, bad, dt
 
 
 def main():
@@ -62,27 +88,7 @@ def main():
     seeds = list(range(1, a.seeds + 1))
     fails = 0
     for corner in ('tt_mm', 'ss_mm'):
-        rd = os.path.join(a.out, corner)
-        log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds))
-        tres, ones, ir, ie, ir2, eb, bad = [], 0, [], [], [], [], []
-        for s in seeds:
-            f = os.path.join(rd, 's%d.txt' % s)
-            if not os.path.isfile(f):
-                bad.append('seed %d: no data' % s); continue
-            d = read(f)
-            t = d['time']
-            dd = [abs(x - y) for x, y in zip(d['v(q)'], d['v(qb)'])]
-            tr = B.cross(t, dd, 0.9 * B.VDD, after=T_REL, rising=True)
-            y = B.at(t, d['v(y)'], 5.9e-9)
-            if tr is None or not (y < 0.1 * B.VDD or y > 0.9 * B.VDD):
-                bad.append('seed %d: unresolved (Y=%.2f)' % (s, y)); continue
-            tres.append(tr - T_REL)
-            ones += y > B.VDD / 2
-            i = [-x for x in d['i(vp)']]          # current out of the supply
-            ir.append(B.integ(t, i, 1.5e-9, 2e-9) / 0.5e-9)
-            ie.append(B.integ(t, i, 5.5e-9, 6e-9) / 0.5e-9)
-            ir2.append(B.integ(t, i, 7.5e-9, 8e-9) / 0.5e-9)
-            eb.append(B.VDD * B.integ(t, i, 2e-9, 8e-9))
+        tres, ones, ir, ie, ir2, eb, bad, dt = measure(corner, pex, seeds, os.path.join(a.out, corner))
         tmax, imax, emax, itail = BOUNDS[corner]
         n = len(tres)
         if bad or n == 0:

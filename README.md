@@ -90,3 +90,12 @@ are snapped *up* (never below a rule) and the snap is printed.
 
 At the end `make test` prints a per-stage timing table and the closing line.
 `make mc` runs the mismatch statistics of the PUF cells (long; not in `make test`).
+`make figures` runs `make mc` plus the energy benches and the kit-equivalent
+benches (scripts/store/kit_equiv.py: the storage bits and the TRNG rebuilt
+from the kit's hd inv_1, extracted from the kit GDS, on the same benches) and
+writes each cell's `cells/<cell>/figures.tsv`; `make views` then regenerates
+the datasheets (`cells/<cell>/datasheet.md` with `layout.svg`, drawn from the
+built GDS by scripts/views/layout_svg.py), which quote those figures.  The
+energy and TRNG figures are re-measured in `make test` and must agree with
+the committed ones within 3 %; the datasheets and SVGs must equal the
+regenerated ones.
