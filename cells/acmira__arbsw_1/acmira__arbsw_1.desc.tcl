@@ -36,18 +36,5 @@ slews {0.01 0.05 0.2 0.6 1.5}
 loads {0.0005 0.0015811 0.005 0.015811 0.05}
 
 # nearest kit cell for the datasheet's side-by-side bench (same extraction,
-# same testbench): the kit 2:1 mux, data input A0 -> X with S = 0
+# same testbench; its pins and arcs in scripts/views/kit_desc/)
 kit_ref sky130_fd_sc_hd__mux2_1
-kit_desc {
-    pins {
-        A0   {direction input}
-        A1   {direction input}
-        S    {direction input}
-        X    {direction output function "(A0&!S)|(A1&S)"}
-        VPWR {direction power  role VPWR}
-        VGND {direction ground role VGND}
-        VPB  {direction power  role VPB}
-        VNB  {direction ground role VNB}
-    }
-    arcs {{A0 X positive_unate}}
-}

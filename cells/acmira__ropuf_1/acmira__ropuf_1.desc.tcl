@@ -21,16 +21,5 @@ footprint acmira__ropuf
 max_capacitance 0.1
 
 # nearest kit cell for the datasheet's side-by-side bench (same extraction,
-# same testbench): the kit inverter, A -> Y
+# same testbench; its pins and arcs in scripts/views/kit_desc/)
 kit_ref sky130_fd_sc_hd__inv_1
-kit_desc {
-    pins {
-        A    {direction input}
-        Y    {direction output function "!A"}
-        VPWR {direction power  role VPWR}
-        VGND {direction ground role VGND}
-        VPB  {direction power  role VPB}
-        VNB  {direction ground role VNB}
-    }
-    arcs {{A Y negative_unate}}
-}

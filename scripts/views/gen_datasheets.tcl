@@ -6,8 +6,8 @@
 #        [-kitpex build/views/kit_pex] [-cells "..."]
 #
 # Needs the built cells (build/cells/<cell>/) and, for cells whose desc names
-# a kit_ref (and, where the kit cell's pins differ, a kit_desc with its pins
-# and arcs), that kit cell's parasitic netlist in KITPEX (made by
+# a kit_ref, that kit cell's parasitic netlist in KITPEX (and, where the kit
+# cell's pins differ from the cell's, scripts/views/kit_desc/<kit>.tcl) (made by
 # scripts/views/kit_pex.tcl from the kit GDS, same Magic recipe as ours).
 #
 # Stated point ("the bench"): tt, 25 C, 1.8 V; input ramp 20-80 % = SLEW ns;
@@ -158,10 +158,14 @@ foreach cell $cells {
             if {![file exists $ks]} { error "$ks missing: run scripts/views/kit_pex.tcl" }
             lassign [::char::extract_subckt $ks $k] - kpins
             set raw [join [lmap l [split [::char::readfile $df] \n] {if {[regexp {^\s*#} $l]} continue else {string cat $l}}] \n]
-            # kit_desc: the kit cell's own pins and arcs where its pins differ
-            # from ours (e.g. mux2_1 A0/A1/S/X beside an arbiter stage)
-            set kd [dict remove $raw pin_order kit_ref kit_desc]
-            if {[dict exists $raw kit_desc]} { set kd [dict merge $kd [dict get $raw kit_desc]] }
+            # the kit cell's own pins and arcs (scripts/views/kit_desc/<kit>.tcl)
+            # where its pins differ from ours (mux2_1 beside an arbiter stage)
+            set kd [dict remove $raw pin_order kit_ref]
+            set kdesc scripts/views/kit_desc/$k.tcl
+            if {[lsort [lmap p $kpins {string toupper $p}]] ne [lsort [lmap p [dict get $d pin_order] {string toupper $p}]]} {
+                if {![file exists $kdesc]} { error "$cell: kit_ref $k has other pins ($kpins) and there is no $kdesc" }
+                set kd [dict merge $kd [join [lmap l [split [::char::readfile $kdesc] \n] {if {[regexp {^\s*#} $l]} continue else {string cat $l}}] \n]]
+            }
             set kdf $work/$k.desc.tcl; ::char::writefile $kdf $kd
             set kdd [::char::load_desc $kdf $kpins]
             lappend ms [measure $kdd $k $ks $work/$k]
