@@ -138,7 +138,7 @@ def run_srampuf(a, pex, seeds):
 
 
 def run_cspuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds), timeout=1800)
+    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds), timeout=7200)
     bits, invalid, energy, tvalid, vbn = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)

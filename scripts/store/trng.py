@@ -123,7 +123,7 @@ def main():
             print('PASS %s: %s' % (name, info))
         print('  note: %s ngspice %.1f s for %d seeds' % (corner, dt, len(seeds)))
         c = corner.split('_')[0]
-        figs = [('res_median_ps_' + c, st.median(tq) * 1e12, 'ps', 'resolution time CLK -> |Q-QB| > 90 %% VDD, median over %d seeds (%s, 25 C)' % (n, corner)),
+        figs = [('res_median_ps_' + c, st.median(tq) * 1e12, 'ps', 'resolution time CLK -> abs(Q-QB) > 90 %% VDD, median over %d seeds (%s, 25 C)' % (n, corner)),
                 ('res_max_ps_' + c, tq[-1] * 1e12, 'ps', 'same, maximum (%s)' % corner),
                 ('energy_per_bit_' + c, st.mean(eb) * 1e15, 'fJ', 'energy per random bit, one CLK cycle, mean (%s)' % corner)]
         for k, v, u, d in figs:

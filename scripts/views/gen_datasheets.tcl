@@ -74,9 +74,16 @@ proc figures_section {cell} {
         dict set rows $k [list $v $u $src $d]
     }
     set kit [expr {[llength [lsearch -all -glob [dict keys $rows] kit_*]] > 0}]
+    # benches that also run in make test and compare with these figures
+    set rechecked {scripts/arb/energy.py scripts/store/trng.py}
+    set srcs [lsort -unique [lmap r [dict values $rows] {lindex $r 2}]]
     set t "## Figures from the cell's benches\n\n"
-    append t "Written by the benches named in the source column (`make figures`; the energy figures are\n"
-    append t "re-measured in `make test` and must agree with these within 3 %).\n\n"
+    append t "Written by the benches named in the source column (`make figures`)."
+    set re [lmap x $srcs {expr {$x in $rechecked ? $x : [continue]}}]
+    if {[llength $re]} {
+        append t " The figures of [join $re { and }] are re-measured in `make test` and must agree within 3 %."
+    }
+    append t "\n\n"
     if {$kit} {
         append t "| figure | this cell | sky130_fd_sc_hd__inv_1-based equivalent, same bench | source |\n|---|---|---|---|\n"
     } else {
@@ -86,16 +93,16 @@ proc figures_section {cell} {
         if {[string match kit_* $k]} continue
         lassign $r v u src d
         if {$kit} {
-            set kv [expr {[dict exists $rows kit_$k] ? "[lindex [dict get $rows kit_$k] 0] $u" : "-"}]
-            append t "| $d | $v $u | $kv | $src |\n"
+            set kv [expr {[dict exists $rows kit_$k] ? [string trim "[lindex [dict get $rows kit_$k] 0] $u"] : "-"}]
+            append t "| $d | [string trim "$v $u"] | $kv | $src |\n"
         } else {
-            append t "| $d | $v $u | $src |\n"
+            append t "| $d | [string trim "$v $u"] | $src |\n"
         }
     }
     dict for {k r} $rows {
         if {![string match kit_* $k] || [dict exists $rows [string range $k 4 end]]} continue
         lassign $r v u src d
-        append t "| $d | - | $v $u | $src |\n"
+        append t "| $d | - | [string trim "$v $u"] | $src |\n"
     }
     if {$kit} {
         append t "\nThe equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).\n"
@@ -240,7 +247,9 @@ foreach cell $cells {
             append t "No devices: nothing to measure (leakage 0).\n"
         }
     }
-    append t [figures_section $cell]
+    set fs [figures_section $cell]
+    if {$fs ne "" && ![string match "*\n\n" $t]} { append t "\n" }
+    append t $fs
     ::char::writefile $out/$cell.md $t
     puts "datasheet: $out/$cell.md"
 }
