@@ -149,7 +149,7 @@ foreach cell $cells {
             switched { set note "switched supply (pg_pin internal_power): [dict get $pd pg_function] while [dict get $pd switch_function]" }
             default { set note "[dict get $pd role]" }
         }
-        append t "| $p | [dict get $pd direction] | $note |\n"
+        append t "| $p | [dict get $pd direction] | [string map {| \\|} $note] |\n"
     }
     append t "\n"
     if {$kind eq "logic"} {

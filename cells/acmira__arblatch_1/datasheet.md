@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 4.80 x 3.33 um = 10.00 sites; area 15.9840 um^2 (width x 3.33).
 
+![layout of acmira__arblatch_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | A | input | C = 2.69 fF (tt Liberty) |
@@ -22,18 +26,18 @@ parasitic-extracted netlist; do not edit._
 
 Same testbench and same extraction recipe for both columns.
 
-| quantity | acmira__arblatch_1 |
-|---|---|
-| delay, output rise (ps) | 119.5 |
-| delay, output fall (ps) | 109.3 |
-| transition, rise 20-80 (ps) | 138.2 |
-| transition, fall 20-80 (ps) | 116.2 |
-| internal energy, rise (fJ) | 15.88 |
-| internal energy, fall (fJ) | 6.84 |
-| energy per operation (fJ) | 27.56 |
-| input capacitance (fF) | 2.63 |
-| leakage, mean over states (nW) | 0.7842 |
-| cell area (um^2) | 15.984 |
+| quantity | acmira__arblatch_1 | sky130_fd_sc_hd__inv_1 (kit, extracted) |
+|---|---|---|
+| delay, output rise (ps) | 119.5 | 123.2 |
+| delay, output fall (ps) | 109.3 | 64.2 |
+| transition, rise 20-80 (ps) | 138.2 | 131.7 |
+| transition, fall 20-80 (ps) | 116.2 | 54.0 |
+| internal energy, rise (fJ) | 15.88 | 7.93 |
+| internal energy, fall (fJ) | 6.84 | -0.47 |
+| energy per operation (fJ) | 27.56 | 19.93 |
+| input capacitance (fF) | 2.63 | 2.24 |
+| leakage, mean over states (nW) | 0.7842 | 0.0047 |
+| cell area (um^2) | 15.984 | 3.754 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the supply
 energy of one output transition averaged over both edges.

@@ -7,13 +7,17 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 3.84 x 3.33 um = 8.00 sites; area 12.7872 um^2 (width x 3.33).
 
+![layout of acmira__arbsw_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | A | input | C = 7.15 fF (tt Liberty) |
 | B | input | C = 7.17 fF (tt Liberty) |
 | C | input | C = 5.50 fF (tt Liberty) |
-| YT | output | function (A&!C)|(B&C); max_capacitance 0.05 pF |
-| YB | output | function (B&!C)|(A&C); max_capacitance 0.05 pF |
+| YT | output | function (A&!C)\|(B&C); max_capacitance 0.05 pF |
+| YB | output | function (B&!C)\|(A&C); max_capacitance 0.05 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
 | VPB | power | VPB |
@@ -23,21 +27,25 @@ parasitic-extracted netlist; do not edit._
 
 Same testbench and same extraction recipe for both columns.
 
-| quantity | acmira__arbsw_1 |
-|---|---|
-| delay, output rise (ps) | 70.5 |
-| delay, output fall (ps) | 70.0 |
-| transition, rise 20-80 (ps) | 147.3 |
-| transition, fall 20-80 (ps) | 98.1 |
-| internal energy, rise (fJ) | -37.93 |
-| internal energy, fall (fJ) | 5.54 |
-| energy per operation (fJ) | 0.00 |
-| input capacitance (fF) | 6.55 |
-| leakage, mean over states (nW) | 0.1893 |
-| cell area (um^2) | 12.787 |
+| quantity | acmira__arbsw_1 | sky130_fd_sc_hd__mux2_1 (kit, extracted) |
+|---|---|---|
+| delay, output rise (ps) | 70.5 | 197.0 |
+| delay, output fall (ps) | 70.0 | 314.7 |
+| transition, rise 20-80 (ps) | 147.3 | 135.0 |
+| transition, fall 20-80 (ps) | 98.1 | 105.2 |
+| internal energy, rise (fJ) | -37.93 | 8.52 |
+| internal energy, fall (fJ) | 5.54 | 14.05 |
+| energy per operation (fJ) | 0.00 | 27.48 |
+| input capacitance (fF) | 6.55 | 1.97 |
+| leakage, mean over states (nW) | 0.1893 | 0.0220 |
+| cell area (um^2) | 12.787 | 11.261 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the supply
 energy of one output transition averaged over both edges.
+
+This cell's output is a transmission-gate output: the load is charged from the driving
+input through the cell, so its own supply energy per operation is near zero and the
+driver pays C_load*VDD^2/2 = 16.20 fJ.
 
 ## Liberty at the same point (bilinear interpolation)
 

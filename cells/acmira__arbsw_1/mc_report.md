@@ -1,12 +1,12 @@
 # PUF Monte-Carlo (scripts/arb/mc.py, `make mc`)
 
-- arbiter: 16 x acmira__arbsw_2 + arblatch_1, extracted (pex), tt_mm, 25 C; 32 instances x 32 challenges; 2 ngspice processes
+- arbiter: 16 x acmira__arbsw_2 + arblatch_1, extracted (pex), tt_mm, 25 C; 32 instances x 32 challenges; 4 ngspice processes
 - nominal chain delay (IN 50 % -> stage 16 output 50 %) 1809 ps (top 1798.4 ps, bottom 1820.1 ps); latch output crosses at 1860 ps; transient window 2.64 ns
 - ones-ratio 0.533; mean inter-instance Hamming distance 0.486
 - repeated instance 1 (other process) differs in 0.000 of bits; unstable bits (challenge 0 re-run last) 0; unresolved latch outputs 0
-- time step 20 ps; instance 1's first 6 challenges re-run at 5 ps differ in 0 bits; arbiter runtime 984 s
+- time step 20 ps; instance 1's first 6 challenges re-run at 5 ps differ in 0 bits; arbiter runtime 1747 s
 - ring oscillators: 16 rings of 5 x acmira__ropuf_1 per instance, 8 disjoint pairs; nominal period 592 ps; bit = ring 2p reaches its 4th rising edge first; window 4.68 ns
-- RO ones-ratio 0.551; mean inter-instance Hamming distance 0.507; repeated instance differs in 0.000; runtime 76 s
+- RO ones-ratio 0.551; mean inter-instance Hamming distance 0.507; repeated instance differs in 0.000; runtime 140 s
 
 Arbiter responses (instance per row, challenge per column):
 
@@ -81,5 +81,3 @@ RO responses (instance per row, pair per column):
 01110110
 10011000
 ```
-
-Wall time of this run: 17 min 41 s (`NPROC=2`, on a shared 8-core machine at load average 8-15 from other jobs); one 2.64 ns transient of the chain takes about 1.3 s at the 20 ps step.

@@ -7,13 +7,17 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 6.24 x 3.33 um = 13.00 sites; area 20.7792 um^2 (width x 3.33).
 
+![layout of acmira__arbsw_2](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | A | input | C = 7.02 fF (tt Liberty) |
 | B | input | C = 7.04 fF (tt Liberty) |
 | C | input | C = 5.47 fF (tt Liberty) |
-| YT | output | function !((A&!C)|(B&C)); max_capacitance 0.1 pF |
-| YB | output | function !((B&!C)|(A&C)); max_capacitance 0.1 pF |
+| YT | output | function !((A&!C)\|(B&C)); max_capacitance 0.1 pF |
+| YB | output | function !((B&!C)\|(A&C)); max_capacitance 0.1 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
 | VPB | power | VPB |
@@ -23,18 +27,18 @@ parasitic-extracted netlist; do not edit._
 
 Same testbench and same extraction recipe for both columns.
 
-| quantity | acmira__arbsw_2 |
-|---|---|
-| delay, output rise (ps) | 132.0 |
-| delay, output fall (ps) | 109.9 |
-| transition, rise 20-80 (ps) | 102.5 |
-| transition, fall 20-80 (ps) | 60.1 |
-| internal energy, rise (fJ) | 13.45 |
-| internal energy, fall (fJ) | -6.07 |
-| energy per operation (fJ) | 19.89 |
-| input capacitance (fF) | 4.93 |
-| leakage, mean over states (nW) | 0.7127 |
-| cell area (um^2) | 20.779 |
+| quantity | acmira__arbsw_2 | sky130_fd_sc_hd__mux2_1 (kit, extracted) |
+|---|---|---|
+| delay, output rise (ps) | 132.0 | 197.0 |
+| delay, output fall (ps) | 109.9 | 314.7 |
+| transition, rise 20-80 (ps) | 102.5 | 135.0 |
+| transition, fall 20-80 (ps) | 60.1 | 105.2 |
+| internal energy, rise (fJ) | 13.45 | 8.52 |
+| internal energy, fall (fJ) | -6.07 | 14.05 |
+| energy per operation (fJ) | 19.89 | 27.48 |
+| input capacitance (fF) | 4.93 | 1.97 |
+| leakage, mean over states (nW) | 0.7127 | 0.0220 |
+| cell area (um^2) | 20.779 | 11.261 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the supply
 energy of one output transition averaged over both edges.
@@ -45,4 +49,15 @@ energy of one output transition averaged over both edges.
 |---|---|---|
 | tt 25 C 1.8 V | 131.8 | 108.9 |
 | ss 100 C 1.8 V | 150.4 | 131.6 |
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`). The figures of scripts/arb/energy.py are re-measured in `make test` and must agree within 3 %.
+
+| figure | value | source |
+|---|---|---|
+| arbiter chain of 16 arbsw_2 + arblatch_1 (energy.py, tt 25 C): energy per response bit, one evaluation (edge up and down), VPWR + edge source | 1063.6 fJ | scripts/arb/energy.py |
+| arbiter chain of 16 arbsw_2 + arblatch_1 (mc.py, tt_mm 25 C): ones ratio, 32 x 32 bits | 0.533 | scripts/arb/mc.py |
+| same chain: mean inter-instance HD | 0.486 | scripts/arb/mc.py |
+| same chain, nominal: IN -> stage 16 output | 1809 ps | scripts/arb/mc.py |
 

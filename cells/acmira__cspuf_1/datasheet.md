@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 7.20 x 3.33 um = 15.00 sites; area 23.9760 um^2 (width x 3.33).
 
+![layout of acmira__cspuf_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | EN | input | C = 4.95 fF (tt Liberty) |
@@ -28,3 +32,18 @@ parasitic-extracted netlist; do not edit._
 Inputs held for leakage: VBN 0 (see the desc).
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__cspuf_1/README.md.
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`).
+
+| figure | this cell | sky130_fd_sc_hd__inv_1-based equivalent, same bench | source |
+|---|---|---|---|
+| energy per evaluation (one response bit), incl. bias share (tt_mm, 25 C, 1.8 V) | 36.50 fJ | 43.58 fJ | scripts/store/mc.py |
+| ones ratio, 32 chips x 32 bits | 0.490 | 0.496 | scripts/store/mc.py |
+| mean inter-instance HD | 0.509 | 0.505 | scripts/store/mc.py |
+| readout time, mean | 911 ps | 1629 ps | scripts/store/mc.py |
+| invalid readouts | 0 | 0 | scripts/store/mc.py |
+
+The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).
+

@@ -20,18 +20,4 @@ ngspice process), each a bank of 32 cells sharing EN and VBN (one diode nfet W 0
 Chip 1 bits (Y, bit 0 first): `11011111001000101000100000100001`
 Chip 2 bits: `10111111011000111000000110001111`
 
-Run time: 727 s (ngspice 726 s) on this machine.
-
-## Before / after (same bench, same 32 x 32 seeds)
-
-| figure | before (13 sites, no EN switch; diode L 0.15, IREF 4 uA, VBN 0.78 V) | after (15 sites, EN switches; diode L 4, IREF 1 uA, VBN 0.85 V) |
-|---|---|---|
-| invalid readouts | 1 (FAIL) | 0 |
-| ones ratio / inter-chip HD | 0.493 / 0.498 | 0.490 / 0.509 |
-| energy per evaluation mean (min / max) | 142 (84 / 347) fJ (FAIL, bound 100) | 36.5 (35.2 / 38.4) fJ |
-| resolve time mean / max | 7.7 / > 20 ns | 0.91 / 1.56 ns |
-| run time | 502 s | 727 s (machine shared with other jobs) |
-
-Energy split (4 chips x 16 bits, same bench): race 12-13 fJ, precharge
-restore 23 fJ (Q or QB, Y and the internal nodes recharged: C V^2, no
-static current since the EN switches are open), bias share 1.4 fJ.
+Run time: 4259 s (ngspice 4258 s) on this machine.

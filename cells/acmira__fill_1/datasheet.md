@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 0.48 x 3.33 um = 1.00 sites; area 1.5984 um^2 (width x 3.33).
 
+![layout of acmira__fill_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | VPWR | power | VPWR |

@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 3.84 x 3.33 um = 8.00 sites; area 12.7872 um^2 (width x 3.33).
 
+![layout of acmira__fill_8](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | VPWR | power | VPWR |

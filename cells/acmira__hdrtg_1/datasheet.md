@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 3.36 x 3.33 um = 7.00 sites; area 11.1888 um^2 (width x 3.33).
 
+![layout of acmira__hdrtg_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | EN | input | C = 4.01 fF (tt Liberty) |
@@ -25,3 +29,12 @@ parasitic-extracted netlist; do not edit._
 | mean (cell_leakage_power) | 0.2748 | 2.133 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__hdrtg_1/README.md.
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`). The figures of scripts/arb/energy.py are re-measured in `make test` and must agree within 3 %.
+
+| figure | value | source |
+|---|---|---|
+| one EN on/off cycle, VSW unloaded (energy.py, tt 25 C): the switch's own cost per readout, VPWR + EN; charging the switched domain is the load's | 21.7 fJ | scripts/arb/energy.py |
+

@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 1.44 x 3.33 um = 3.00 sites; area 4.7952 um^2 (width x 3.33).
 
+![layout of acmira__inv_2](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | A | input | C = 5.08 fF (tt Liberty) |

@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 2.40 x 3.33 um = 5.00 sites; area 7.9920 um^2 (width x 3.33).
 
+![layout of acmira__ropuf_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | A | input | C = 2.70 fF (tt Liberty) |
@@ -21,18 +25,18 @@ parasitic-extracted netlist; do not edit._
 
 Same testbench and same extraction recipe for both columns.
 
-| quantity | acmira__ropuf_1 |
-|---|---|
-| delay, output rise (ps) | 99.3 |
-| delay, output fall (ps) | 92.0 |
-| transition, rise 20-80 (ps) | 108.2 |
-| transition, fall 20-80 (ps) | 91.2 |
-| internal energy, rise (fJ) | 10.30 |
-| internal energy, fall (fJ) | 1.17 |
-| energy per operation (fJ) | 21.94 |
-| input capacitance (fF) | 2.63 |
-| leakage, mean over states (nW) | 0.2634 |
-| cell area (um^2) | 7.992 |
+| quantity | acmira__ropuf_1 | sky130_fd_sc_hd__inv_1 (kit, extracted) |
+|---|---|---|
+| delay, output rise (ps) | 99.3 | 123.2 |
+| delay, output fall (ps) | 92.0 | 64.2 |
+| transition, rise 20-80 (ps) | 108.2 | 131.7 |
+| transition, fall 20-80 (ps) | 91.2 | 54.0 |
+| internal energy, rise (fJ) | 10.30 | 7.93 |
+| internal energy, fall (fJ) | 1.17 | -0.47 |
+| energy per operation (fJ) | 21.94 | 19.93 |
+| input capacitance (fF) | 2.63 | 2.24 |
+| leakage, mean over states (nW) | 0.2634 | 0.0047 |
+| cell area (um^2) | 7.992 | 3.754 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the supply
 energy of one output transition averaged over both edges.
@@ -43,4 +47,15 @@ energy of one output transition averaged over both edges.
 |---|---|---|
 | tt 25 C 1.8 V | 99.2 | 92.0 |
 | ss 100 C 1.8 V | 104.4 | 118.4 |
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`). The figures of scripts/arb/energy.py are re-measured in `make test` and must agree within 3 %.
+
+| figure | value | source |
+|---|---|---|
+| RO pair, two rings of 5 ropuf_1 for one MC window of 4 edges (energy.py, tt 25 C): energy per response bit, VPWR + EN (counters not included) | 1674.7 fJ | scripts/arb/energy.py |
+| RO pairs of 5-stage ropuf_1 rings (mc.py, tt_mm 25 C): ones ratio, 32 x 8 bits | 0.551 | scripts/arb/mc.py |
+| same pairs: mean inter-instance HD | 0.507 | scripts/arb/mc.py |
+| 5-stage ring, nominal period | 592 ps | scripts/arb/mc.py |
 

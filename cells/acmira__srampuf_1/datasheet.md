@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 5.28 x 3.33 um = 11.00 sites; area 17.5824 um^2 (width x 3.33).
 
+![layout of acmira__srampuf_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | Y | output | no function (response); max_capacitance 0.1 pF |
@@ -25,3 +29,18 @@ parasitic-extracted netlist; do not edit._
 | mean (cell_leakage_power) | 0.142 | 1.322 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__srampuf_1/README.md.
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`).
+
+| figure | this cell | sky130_fd_sc_hd__inv_1-based equivalent, same bench | source |
+|---|---|---|---|
+| energy per readout bit incl. header share (tt_mm, 25 C, 1.8 V) | 16.75 fJ | 23.99 fJ | scripts/store/mc.py |
+| ones ratio, 32 chips x 32 bits | 0.523 | 0.496 | scripts/store/mc.py |
+| mean inter-instance HD | 0.503 | 0.504 | scripts/store/mc.py |
+| readout time, mean | 1199 ps | 1239 ps | scripts/store/mc.py |
+| invalid readouts | 0 | 0 | scripts/store/mc.py |
+
+The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).
+

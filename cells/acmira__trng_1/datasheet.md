@@ -7,6 +7,10 @@ parasitic-extracted netlist; do not edit._
 
 **Size:** 6.24 x 3.33 um = 13.00 sites; area 20.7792 um^2 (width x 3.33).
 
+![layout of acmira__trng_1](layout.svg)
+
+_Layout (from the built GDS): nwell light green, diff green, tap teal, poly red, li1 light blue, met1 violet, met2 orange; contacts as squares; cell boundary dashed._
+
 | pin | direction | notes |
 |---|---|---|
 | CLK | input | C = 5.02 fF (tt Liberty) |
@@ -25,3 +29,19 @@ parasitic-extracted netlist; do not edit._
 | mean (cell_leakage_power) | 0.2873 | 3.239 |
 
 Behaviour (resolution, bias, statistics, switch Ron) is characterised by the cell's own benches: see cells/acmira__trng_1/README.md.
+
+## Figures from the cell's benches
+
+Written by the benches named in the source column (`make figures`). The figures of scripts/store/trng.py are re-measured in `make test` and must agree within 3 %.
+
+| figure | this cell | sky130_fd_sc_hd__inv_1-based equivalent, same bench | source |
+|---|---|---|---|
+| resolution time CLK -> abs(Q-QB) > 90 % VDD, median over 48 seeds (tt_mm, 25 C) | 284.59 ps | 278.98 ps | scripts/store/trng.py |
+| same, maximum (tt_mm) | 527.71 ps | 506.16 ps | scripts/store/trng.py |
+| energy per random bit, one CLK cycle, mean (tt_mm) | 36.07 fJ | 44.94 fJ | scripts/store/trng.py |
+| resolution time CLK -> abs(Q-QB) > 90 % VDD, median over 48 seeds (ss_mm, 25 C) | 367.50 ps | - | scripts/store/trng.py |
+| same, maximum (ss_mm) | 795.55 ps | - | scripts/store/trng.py |
+| energy per random bit, one CLK cycle, mean (ss_mm) | 35.31 fJ | - | scripts/store/trng.py |
+
+The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).
+
