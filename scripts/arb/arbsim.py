@@ -20,10 +20,10 @@ def pex(cell):
     return p
 
 
-def header(section, cells):
+def header(section, cells, temp=25, vdd=VDD):
     t = [f".lib {MODELS} {section}"]
     t += [f".include {pex(c)}" for c in cells]
-    t += [".option temp=25", f"VDD VPWR 0 {VDD}", "VSS VGND 0 0"]
+    t += [f".option temp={temp:g}", f"VDD VPWR 0 {vdd:g}", "VSS VGND 0 0"]
     return "\n".join(t) + "\n"
 
 

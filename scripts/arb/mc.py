@@ -24,9 +24,17 @@ window, with the window resolved to the simulator's time step).
 
 Reports ones-ratio, mean inter-instance Hamming distance (fraction of bits),
 unstable / non-reproducible bits (must be 0) and unresolved latch outputs.
-usage: mc.py [NINST] [report.md]      env NPROC (default 2)
+Operating point and options for scripts/stability (defaults = `make mc`):
+--temp C (25), --vdd V (1.8), --corner tt|ss|ff (the _mm section for the
+instances, the plain one for the nominal delay/period), --noise G (S; 0 =
+off: a trnoise current of density 4kT gamma G on every chain node T/B of
+stages 1..NST, on Q/QN, and on every ring node), --nt (trnoise sample time,
+default the 20 ps step), --reps R (every challenge R times, then challenge 0
+once more), --challenges K (the first K challenges only), --only arb|ro,
+--tag (run folder prefix, default mc), --bits-json file (every response).
+usage: mc.py [NINST] [report.md] [options]      env NPROC (default 2)
 """
-import sys, os, itertools, time
+import sys, os, itertools, time, argparse, json
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
@@ -35,30 +43,49 @@ NST = 16
 STAGE = "acmira__arbsw_2"
 NPROC = int(os.environ.get("NPROC", "2"))
 NRING, NEDGE = 16, 4
+# operating point (set from the command line; these are the `make mc` values)
+OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise=0.0, nt=20e-12, reps=1, challenges=0, tag="mc")
+
+def hdr(section, cells):
+    return header(section, cells, OP.temp, OP.vdd)
+
+def noise(nodes):
+    """trnoise current sources (see scripts/store/benchlib.py noise_src)."""
+    if not OP.noise:
+        return []
+    amp = (4 * 1.380649e-23 * (OP.temp + 273.15) * (2.0 / 3.0) * OP.noise / (2 * OP.nt)) ** 0.5
+    return [f"IN_{n} 0 {n} dc 0 trnoise({amp:.4g} {OP.nt:.4g} 0 0)" for n in nodes]
+
+def mm(section):
+    return OP.corner + "_mm" if section == "tt_mm" else (OP.corner if section == "tt" else section)
 
 def challenges():
     with open(os.path.join(ROOT, "tests", "cases", "arb", "challenges.txt")) as f:
-        return [l.strip() for l in f if l.strip() and not l.startswith("#")]
+        ch = [l.strip() for l in f if l.strip() and not l.startswith("#")]
+    return ch[:OP.challenges] if OP.challenges else ch
 
 def chain(section):
-    net = [header(section, [STAGE, "acmira__arblatch_1"]),
-           "VIN IN 0 PWL(0 0 0.2n 0 0.25n 1.8)", "RA IN T0 1", "RB IN B0 1"]
+    net = [hdr(mm(section), [STAGE, "acmira__arblatch_1"]),
+           f"VIN IN 0 PWL(0 0 0.2n 0 0.25n {OP.vdd:g})", "RA IN T0 1", "RB IN B0 1"]
     for k in range(NST):
         net.append(f"XS{k} T{k} B{k} C{k} T{k+1} B{k+1} VPWR VGND VPWR VGND {STAGE}")
         net.append(f"VC{k} C{k} 0 0")
     net.append(f"XL T{NST} B{NST} Q QN VPWR VGND VPWR VGND acmira__arblatch_1")
+    if section != "tt":
+        net += noise([f"{x}{k}" for k in range(1, NST + 1) for x in "TB"] + ["Q", "QN"])
     return net
 
 def chain_delay():
     """Nominal (tt) edge delay IN -> T[NST] and the latch's decision time."""
-    net = chain("tt") + [".control", "tran 5p 6n",
-        "meas tran tin when v(in)=0.9 rise=1",
-        f"meas tran tt when v(t{NST})=0.9 cross=1",
-        f"meas tran tb when v(b{NST})=0.9 cross=1",
+    h = OP.vdd / 2
+    net = chain("tt") + [".control", "tran 5p %s" % ("6n" if OP.vdd == VDD and OP.temp == 25 and OP.corner == "tt" else "20n"),
+        f"meas tran tin when v(in)={h:g} rise=1",
+        f"meas tran tt when v(t{NST})={h:g} cross=1",
+        f"meas tran tb when v(b{NST})={h:g} cross=1",
         "echo RES $&tin $&tt $&tb",
-        "meas tran tq when v(q)=0.9 fall=1", "echo RES Q $&tq",
-        "meas tran tqn when v(qn)=0.9 fall=1", "echo RES QN $&tqn", ".endc", ".end"]
-    res, t = run("mc_chain_delay", "\n".join(net) + "\n")
+        f"meas tran tq when v(q)={h:g} fall=1", "echo RES Q $&tq",
+        f"meas tran tqn when v(qn)={h:g} fall=1", "echo RES QN $&tqn", ".endc", ".end"]
+    res, t = run(f"{OP.tag}_chain_delay", "\n".join(net) + "\n")
     tin, tt, tb = map(float, res[0])
     tq = min(float(r[1]) for r in res[1:] if len(r) > 1)
     return tin, tt, tb, tq, t
@@ -72,7 +99,7 @@ def arb_batch(name, jobs, ch, tstop):
         ctl += [f"setseed {s}", "reset"]
         for j in js:
             c = ch[j % len(ch)]
-            ctl += [f"alter VC{k} dc={1.8 if b == '1' else 0}" for k, b in enumerate(c)]
+            ctl += [f"alter VC{k} dc={OP.vdd if b == '1' else 0}" for k, b in enumerate(c)]
             ctl += [f"tran {st:.1e} {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
                     "let qne = v(qn)[length(v(qn))-1]", f"echo RES {i} {j} $&qe $&qne", "destroy all"]
     ctl += [".endc", ".end"]
@@ -80,51 +107,68 @@ def arb_batch(name, jobs, ch, tstop):
 
 def arbiter(ninst, tstop):
     ch = challenges()
-    allj = list(range(len(ch) + 1))      # every challenge, then challenge 0 again
+    allj = list(range(len(ch) * OP.reps + 1))      # every challenge (reps times), then challenge 0 again
     jobs = [[(i, i + 1, allj, STEP) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
     jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
-    jobs[0].append((ninst + 1, 1, range(NFINE), FINE))  # and its first challenges at a 4x finer step
+    if not OP.noise:
+        jobs[0].append((ninst + 1, 1, range(NFINE), FINE))  # and its first challenges at a 4x finer step
     with ThreadPoolExecutor(NPROC) as ex:
-        out = list(ex.map(lambda pj: arb_batch(f"mc_arbiter_{pj[0]}", pj[1], ch, tstop), enumerate(jobs)))
+        out = list(ex.map(lambda pj: arb_batch(f"{OP.tag}_arbiter_{pj[0]}", pj[1], ch, tstop), enumerate(jobs)))
     bits, unres = {}, 0
     for res, _ in out:
         for i, j, q, qn in res:
             q, qn = float(q), float(qn)
-            unres += abs(q - qn) < 0.8 * VDD
+            unres += abs(q - qn) < 0.8 * OP.vdd
             bits.setdefault(int(i), {})[int(j)] = 1 if q < qn else 0
     return bits, len(ch), unres
 
 def ro_batch(name, seeds, tstop):
-    net = [header("tt_mm", ["acmira__ropuf_1"]), "VEN EN 0 PWL(0 0 0.1n 0 0.12n 1.8)"]
+    net = [hdr(mm("tt_mm"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
     for r in range(NRING):
         for k in range(5):
             net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
+    net += noise([f"R{r}_{k}" for r in range(NRING) for k in range(5)])
     ctl = [".control"]
     for i, s in seeds:
         ctl += [f"setseed {s}", "reset", f"tran {STEP:.1e} {tstop:.3e}"]
-        ctl += [f"meas tran e{r} when v(r{r}_0)=0.9 rise={NEDGE}" for r in range(NRING)]
+        if OP.reps > 1:   # further noisy runs of the same draw
+            ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
+            ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+            for _ in range(OP.reps - 2):
+                ctl += [f"tran {STEP:.1e} {tstop:.3e}"]
+                ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
+                ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+            ctl += [f"tran {STEP:.1e} {tstop:.3e}"]
+        ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
         ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
     ctl += [".endc", ".end"]
     return run(name, "\n".join(net + ctl) + "\n", timeout=3600)
 
 def ro_period():
-    net = [header("tt", ["acmira__ropuf_1"]), "VEN EN 0 PWL(0 0 0.1n 0 0.12n 1.8)"]
+    net = [hdr(mm("tt"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
     net += [f"XR0_{k} R0_{k} {'EN' if k == 0 else 'VPWR'} R0_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1" for k in range(5)]
-    net += [".control", "tran 5p 8n", "meas tran a when v(r0_0)=0.9 rise=2",
-            "meas tran b when v(r0_0)=0.9 rise=6", "let per = (b - a) / 4", "echo RES $&per", ".endc", ".end"]
-    res, t = run("mc_ro_period", "\n".join(net) + "\n")
+    h = OP.vdd / 2
+    net += [".control", "tran 5p %s" % ("8n" if OP.vdd == VDD and OP.temp == 25 and OP.corner == "tt" else "20n"),
+            f"meas tran a when v(r0_0)={h:g} rise=2",
+            f"meas tran b when v(r0_0)={h:g} rise=6", "let per = (b - a) / 4", "echo RES $&per", ".endc", ".end"]
+    res, t = run(f"{OP.tag}_ro_period", "\n".join(net) + "\n")
     return float(res[0][0]), t
 
 def ring(ninst, tstop):
     jobs = [[(i, 1000 + i) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
     jobs[-1].append((ninst, 1000))
     with ThreadPoolExecutor(NPROC) as ex:
-        out = list(ex.map(lambda pj: ro_batch(f"mc_ro_{pj[0]}", pj[1], tstop), enumerate(jobs)))
+        out = list(ex.map(lambda pj: ro_batch(f"{OP.tag}_ro_{pj[0]}", pj[1], tstop), enumerate(jobs)))
     bits = {}
     for res, _ in out:
         for r in res:
             e = list(map(float, r[1:]))
-            bits[int(r[0])] = {p: 1 if e[2 * p] < e[2 * p + 1] else 0 for p in range(NRING // 2)}
+            b = {p: 1 if e[2 * p] < e[2 * p + 1] else 0 for p in range(NRING // 2)}
+            bits.setdefault(int(r[0]), []).append(b)
+    # every run of an instance (OP.reps) in order; bits[i] = first run
+    runs = {i: v for i, v in bits.items()}
+    bits = {i: v[0] for i, v in runs.items()}
+    ring.runs = runs
     return bits, NRING // 2
 
 def stats(bits, nbit, ninst):
@@ -134,8 +178,55 @@ def stats(bits, nbit, ninst):
     rep = sum(a != b for a, b in zip(rows[0], [bits[ninst][j] for j in range(nbit)])) / nbit
     return ones, sum(hd) / len(hd), rep, rows
 
+def parse():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("ninst", nargs="?", type=int, default=32)
+    ap.add_argument("report", nargs="?", default=None)
+    ap.add_argument("--temp", type=float, default=25.0)
+    ap.add_argument("--vdd", type=float, default=VDD)
+    ap.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
+    ap.add_argument("--noise", type=float, default=0.0)
+    ap.add_argument("--nt", type=float, default=STEP)
+    ap.add_argument("--reps", type=int, default=1)
+    ap.add_argument("--challenges", type=int, default=0)
+    ap.add_argument("--only", choices=["arb", "ro"], default=None)
+    ap.add_argument("--tag", default="mc")
+    ap.add_argument("--bits-json", default=None)
+    a = ap.parse_args()
+    for k in ("temp", "vdd", "corner", "noise", "nt", "reps", "challenges", "tag"):
+        setattr(OP, k, getattr(a, k))
+    return a
+
+def main_stability(a):
+    """--only arb|ro: responses at one operating point into --bits-json."""
+    ninst, out, t0 = a.ninst, dict(temp=OP.temp, vdd=OP.vdd, corner=OP.corner, noise=OP.noise, nt=OP.nt,
+                                   reps=OP.reps, ninst=a.ninst), time.time()
+    if a.only == "arb":
+        tin, tt, tb, tq, td = chain_delay()
+        tstop = tq + (tq - (tt + tb) / 2) + 0.5e-9
+        bits, nch, unres = arbiter(ninst, tstop)
+        # runs[r][i] = instance i's responses in rep r; repeat = instance ninst (seed 1, other process)
+        out.update(kind="arb", nbits=nch, tstop=tstop, unresolved=unres,
+                   runs=[[[bits[i][r * nch + j] for j in range(nch)] for i in range(ninst)] for r in range(OP.reps)],
+                   repeat=[bits[ninst][j] for j in range(nch)])
+    else:
+        per, _ = ro_period()
+        rtstop = 0.12e-9 + (NEDGE + 3) * per * 1.1
+        rbits, npair = ring(ninst, rtstop)
+        runs = ring.runs
+        out.update(kind="ro", nbits=npair, period=per, tstop=rtstop, unresolved=0,
+                   runs=[[[runs[i][r][p] for p in range(npair)] for i in range(ninst)] for r in range(OP.reps)],
+                   repeat=[runs[ninst][0][p] for p in range(npair)])
+    out["seconds"] = time.time() - t0
+    with open(a.bits_json, "w") as f:
+        json.dump(out, f)
+
 if __name__ == "__main__":
-    ninst = int(sys.argv[1]) if len(sys.argv) > 1 else 32
+    A = parse()
+    if A.only:
+        main_stability(A)
+        sys.exit(0)
+    ninst = A.ninst
     t0 = time.time()
     tin, tt, tb, tq, td = chain_delay()
     dchain = (tt + tb) / 2 - tin
@@ -166,8 +257,8 @@ if __name__ == "__main__":
     print(ok(0.25 <= hd <= 0.75) + f" arb/mc_arbiter_uniqueness: mean HD {hd:.3f} (bound 0.25..0.75)")
     print(ok(rrep == 0) + f" arb/mc_ro_reproducible: repeated instance differs in {rrep:.3f}")
     print(ok(0.25 <= rhd <= 0.75) + f" arb/mc_ro_uniqueness: mean HD {rhd:.3f} (bound 0.25..0.75)")
-    if len(sys.argv) > 2:
-        with open(sys.argv[2], "w") as f:
+    if A.report:
+        with open(A.report, "w") as f:
             f.write("# PUF Monte-Carlo (scripts/arb/mc.py, `make mc`)\n\n" + "\n".join("- " + l for l in L) +
                     "\n\nArbiter responses (instance per row, challenge per column):\n\n```\n" +
                     "\n".join("".join(map(str, r)) for r in rows) + "\n```\n\nRO responses (instance per row, pair per column):\n\n```\n" +

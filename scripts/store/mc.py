@@ -28,6 +28,15 @@ VBN from one diode-connected nfet (W 0.42, L 4) fed by IREF from VPWR
 at T_OFF.  Energy per evaluation: VPWR energy over one cycle (T_EN ..
 TSTOP: race, latch, precharge restore) per cell, plus the bias branch
 (IREF x VDD x cycle) shared by the bank.  Same bounds.
+Operating point (scripts/stability): --temp (C, default 25), --vdd (V, default
+1.8), --corner (model section tt|ss|ff, the _mm mismatch section is used;
+default tt), --noise G (S; default 0 = no noise sources: benchlib.noise_src
+on Q and QB of every cell, density 4kT gamma G), --reps R (each chip is
+evaluated R times, all reps of chips 1..N, then the repeat draws), --t-en,
+--t-off (cspuf: EN rise, EN fall = bit time; ns; default 2, 22), --t-stop
+(end of the transient, ns; srampuf 5, cspuf 26: the cspuf energy figure
+needs the 4 ns after EN fall), --bits-json (write every
+readout).  The defaults give the `make mc` deck unchanged.
 usage: mc.py [--cell srampuf|cspuf] [--chips 32] [--bits 32] [--report file.md] [--pex file] [--tag mc]
 """
 import argparse
@@ -53,14 +62,31 @@ CS_DIODE_L = 4.0
 CS_T_EN, CS_T_OFF, CS_TSTOP = 2e-9, 22e-9, 26e-9
 
 
-def deck(pex, nbits, seeds):
-    txt, ports = B.tb_subckt(pex, CELL, extra=())
-    L = ['* srampuf bank MC', '.lib %s tt_mm' % B.LIB, '.option temp=25 rshunt=1e12', txt,
+def noise_lines(op, nbits):
+    if not op.noise:
+        return []
+    return [B.noise_src('%s%d' % (n, b), '%s%d' % (n, b), op.noise, op.temp, op.nt)
+            for b in range(nbits) for n in ('q', 'qb')]
+
+
+def qconn(op, b):
+    return {'Q': 'q%d' % b, 'QB': 'qb%d' % b} if op.noise else {}
+
+
+def header_lines(op):
+    return ['.lib %s %s_mm' % (B.LIB, op.corner), '.option temp=%g rshunt=1e12' % op.temp]
+
+
+def deck(pex, nbits, seeds, op):
+    txt, ports = B.tb_subckt(pex, CELL, extra=('Q', 'QB') if op.noise else ())
+    L = ['* srampuf bank MC'] + header_lines(op) + [txt,
          'Vp vp 0 %g' % B.VDD, 'Vsw vsw 0 PWL(0 0 %g 0 %g %g)' % (T0, T1, B.VDD)]
     for b in range(nbits):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y%d' % b}
+        conn.update(qconn(op, b))
         L.append(B.inst('b%d' % b, CELL, ports, conn))
         L.append('Cy%d y%d 0 1f' % (b, b))
+    L += noise_lines(op, nbits)
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
     for k, s in enumerate(seeds):
@@ -69,18 +95,20 @@ def deck(pex, nbits, seeds):
     return '\n'.join(L) + '\n'
 
 
-def deck_cspuf(pex, nbits, seeds):
-    txt, ports = B.tb_subckt(pex, CS_CELL, extra=())
+def deck_cspuf(pex, nbits, seeds, op):
+    txt, ports = B.tb_subckt(pex, CS_CELL, extra=('Q', 'QB') if op.noise else ())
     v = B.VDD
-    L = ['* cspuf bank MC', '.lib %s tt_mm' % B.LIB, '.option temp=25 rshunt=1e12', txt,
+    L = ['* cspuf bank MC'] + header_lines(op) + [txt,
          'Vp vp 0 %g' % v, 'Vpb vpb 0 %g' % v,
          'Ven en 0 PWL(0 0 %g 0 %g %g %g %g %g 0)' % (CS_T_EN, CS_T_EN + 50e-12, v, CS_T_OFF, v, CS_T_OFF + 50e-12),
          'Vb vpbias 0 %g' % v, 'Iref vpbias vbn %g' % CS_IREF,
          'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=%g' % CS_DIODE_L]
     for b in range(nbits):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vpb', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y%d' % b}
+        conn.update(qconn(op, b))
         L.append(B.inst('b%d' % b, CS_CELL, ports, conn))
         L.append('Cy%d y%d 0 1f' % (b, b))
+    L += noise_lines(op, nbits)
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
     for k, s in enumerate(seeds):
@@ -106,7 +134,7 @@ def settle(t, y, v, start):
 
 
 def run_srampuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds))
+    log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds, a))
     bits, invalid, e_ramp, e_hdr, tvalid = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
@@ -135,7 +163,7 @@ def run_srampuf(a, pex, seeds):
 
 
 def run_cspuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds), timeout=1800)
+    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds, a), timeout=1800)
     bits, invalid, energy, tvalid, vbn = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
@@ -171,13 +199,34 @@ def main():
     ap.add_argument('--report', default=None, help='also write the summary here')
     ap.add_argument('--pex', default=None)
     ap.add_argument('--tag', default=None)
+    ap.add_argument('--temp', type=float, default=25.0)
+    ap.add_argument('--vdd', type=float, default=B.VDD)
+    ap.add_argument('--corner', choices=['tt', 'ss', 'ff'], default='tt')
+    ap.add_argument('--noise', type=float, default=0.0, help='g_n (S) of the noise current on Q and QB; 0 = off')
+    ap.add_argument('--nt', type=float, default=10e-12, help='trnoise sample time (s)')
+    ap.add_argument('--reps', type=int, default=1)
+    ap.add_argument('--t-en', type=float, default=None, help='cspuf: EN rise (ns; default 2)')
+    ap.add_argument('--t-off', type=float, default=None, help='cspuf: EN fall / bit time (ns; default 22)')
+    ap.add_argument('--t-stop', type=float, default=None, help='end of the transient (ns; srampuf default 5, cspuf EN fall + 4)')
+    ap.add_argument('--bits-json', default=None)
     a = ap.parse_args()
+    global CS_T_EN, CS_T_OFF, CS_TSTOP
+    B.VDD = a.vdd
+    if a.t_en is not None:
+        CS_T_EN = a.t_en * 1e-9
+    if a.t_off is not None:
+        CS_TSTOP = a.t_off * 1e-9 + (CS_TSTOP - CS_T_OFF)
+        CS_T_OFF = a.t_off * 1e-9
+    global TSTOP
+    if a.t_stop is not None:
+        CS_TSTOP = a.t_stop * 1e-9
+        TSTOP = a.t_stop * 1e-9
     cell = CELL if a.cell == 'srampuf' else CS_CELL
     a.tag = a.tag or ('mc' if a.cell == 'srampuf' else 'mc_cspuf')
     a.out = a.out or os.path.join(B.REPO, 'build', 'store', a.tag)
     pex = a.pex or B.pex_path(cell)
     chips = list(range(1, a.chips + 1))
-    seeds = chips + [1, 2]
+    seeds = chips * a.reps + [1, 2]
     t0 = time.time()
     r, err = (run_srampuf if a.cell == 'srampuf' else run_cspuf)(a, pex, seeds)
     if r is None:
@@ -190,7 +239,14 @@ def main():
     allones = sum(map(sum, main_bits)) / (n * a.bits)
     hd = [sum(x != y for x, y in zip(main_bits[i], main_bits[j])) / a.bits
           for i, j in itertools.combinations(range(n), 2)]
-    rep_ok = bits[n] == bits[0] and bits[n + 1] == bits[1]
+    nr = n * a.reps
+    rep_ok = bits[nr] == bits[0] and bits[nr + 1] == bits[1]
+    if a.bits_json:
+        import json
+        with open(a.bits_json, 'w') as f:
+            json.dump(dict(cell=cell, temp=a.temp, vdd=a.vdd, corner=a.corner, noise=a.noise, nt=a.nt,
+                           reps=a.reps, chips=n, nbits=a.bits, seeds=seeds, bits=bits,
+                           invalid=[list(x) for x in invalid], tvalid_max=max(tvalid), ngspice_s=dt), f)
     fails = 0
 
     def res(name, ok, info):
@@ -224,7 +280,7 @@ def main():
     el = time.time() - t0
     print('  note: %d chips x %d bits, ngspice %.1f s' % (n, a.bits, dt))
     md = ['# %s Monte Carlo summary' % cell, '',
-          'Made by `scripts/store/mc.py --cell %s` (`make mc`): tt_mm, 25 C, VDD %.2f V, parasitic netlist' % (a.cell, B.VDD),
+          'Made by `scripts/store/mc.py --cell %s` (`make mc`): %s_mm, %g C, VDD %.2f V, parasitic netlist' % (a.cell, a.corner, a.temp, B.VDD),
           '(build/cells/%s/%s.pex.spice), %d chips (setseed 1..%d + reset in one' % (cell, cell, n, n)]
     if a.cell == 'srampuf':
         md += ['ngspice process), each a bank of %d cells sharing VSW ramped 0 -> VDD in %.0f ns; 1 fF on every Y.' % (a.bits, (T1 - T0) * 1e9)]
