@@ -31,7 +31,8 @@ off: a trnoise current of density 4kT gamma G on every chain node T/B of
 stages 1..NST, on Q/QN, and on every ring node), --nt (trnoise sample time,
 default the 20 ps step), --reps R (every challenge R times, then challenge 0
 once more), --challenges K (the first K challenges only), --only arb|ro,
---tag (run folder prefix, default mc), --bits-json file (every response).
+--tag (run folder prefix, default mc), --bits-json file (every response),
+--no-repeat (no second draw of instance 1).
 usage: mc.py [NINST] [report.md] [options]      env NPROC (default 2)
 """
 import sys, os, itertools, time, argparse, json
@@ -44,7 +45,8 @@ STAGE = "acmira__arbsw_2"
 NPROC = int(os.environ.get("NPROC", "2"))
 NRING, NEDGE = 16, 4
 # operating point (set from the command line; these are the `make mc` values)
-OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise=0.0, nt=20e-12, reps=1, challenges=0, tag="mc")
+OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise=0.0, nt=20e-12, reps=1, challenges=0, tag="mc",
+                        no_repeat=False)
 
 def hdr(section, cells):
     return header(section, cells, OP.temp, OP.vdd)
@@ -78,7 +80,7 @@ def chain(section):
 def chain_delay():
     """Nominal (tt) edge delay IN -> T[NST] and the latch's decision time."""
     h = OP.vdd / 2
-    net = chain("tt") + [".control", "tran 5p %s" % ("6n" if OP.vdd == VDD and OP.temp == 25 and OP.corner == "tt" else "20n"),
+    net = chain("tt") + [".control", "tran 5p %s" % ("6n" if OP.vdd == VDD and OP.temp == 25 and OP.corner == "tt" else "12n"),
         f"meas tran tin when v(in)={h:g} rise=1",
         f"meas tran tt when v(t{NST})={h:g} cross=1",
         f"meas tran tb when v(b{NST})={h:g} cross=1",
@@ -109,7 +111,8 @@ def arbiter(ninst, tstop):
     ch = challenges()
     allj = list(range(len(ch) * OP.reps + 1))      # every challenge (reps times), then challenge 0 again
     jobs = [[(i, i + 1, allj, STEP) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
-    jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
+    if not OP.no_repeat:
+        jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
     if not OP.noise:
         jobs[0].append((ninst + 1, 1, range(NFINE), FINE))  # and its first challenges at a 4x finer step
     with ThreadPoolExecutor(NPROC) as ex:
@@ -156,7 +159,8 @@ def ro_period():
 
 def ring(ninst, tstop):
     jobs = [[(i, 1000 + i) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
-    jobs[-1].append((ninst, 1000))
+    if not OP.no_repeat:
+        jobs[-1].append((ninst, 1000))
     with ThreadPoolExecutor(NPROC) as ex:
         out = list(ex.map(lambda pj: ro_batch(f"{OP.tag}_ro_{pj[0]}", pj[1], tstop), enumerate(jobs)))
     bits = {}
@@ -192,8 +196,9 @@ def parse():
     ap.add_argument("--only", choices=["arb", "ro"], default=None)
     ap.add_argument("--tag", default="mc")
     ap.add_argument("--bits-json", default=None)
+    ap.add_argument("--no-repeat", action="store_true")
     a = ap.parse_args()
-    for k in ("temp", "vdd", "corner", "noise", "nt", "reps", "challenges", "tag"):
+    for k in ("temp", "vdd", "corner", "noise", "nt", "reps", "challenges", "tag", "no_repeat"):
         setattr(OP, k, getattr(a, k))
     return a
 
@@ -208,7 +213,7 @@ def main_stability(a):
         # runs[r][i] = instance i's responses in rep r; repeat = instance ninst (seed 1, other process)
         out.update(kind="arb", nbits=nch, tstop=tstop, unresolved=unres,
                    runs=[[[bits[i][r * nch + j] for j in range(nch)] for i in range(ninst)] for r in range(OP.reps)],
-                   repeat=[bits[ninst][j] for j in range(nch)])
+                   repeat=None if OP.no_repeat else [bits[ninst][j] for j in range(nch)])
     else:
         per, _ = ro_period()
         rtstop = 0.12e-9 + (NEDGE + 3) * per * 1.1
@@ -216,7 +221,7 @@ def main_stability(a):
         runs = ring.runs
         out.update(kind="ro", nbits=npair, period=per, tstop=rtstop, unresolved=0,
                    runs=[[[runs[i][r][p] for p in range(npair)] for i in range(ninst)] for r in range(OP.reps)],
-                   repeat=[runs[ninst][0][p] for p in range(npair)])
+                   repeat=None if OP.no_repeat else [runs[ninst][0][p] for p in range(npair)])
     out["seconds"] = time.time() - t0
     with open(a.bits_json, "w") as f:
         json.dump(out, f)

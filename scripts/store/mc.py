@@ -36,7 +36,7 @@ evaluated R times, all reps of chips 1..N, then the repeat draws), --t-en,
 --t-off (cspuf: EN rise, EN fall = bit time; ns; default 2, 22), --t-stop
 (end of the transient, ns; srampuf 5, cspuf 26: the cspuf energy figure
 needs the 4 ns after EN fall), --bits-json (write every
-readout).  The defaults give the `make mc` deck unchanged.
+readout), --no-repeat (no repeat draws).  The defaults give the `make mc` deck unchanged.
 usage: mc.py [--cell srampuf|cspuf] [--chips 32] [--bits 32] [--report file.md] [--pex file] [--tag mc]
 """
 import argparse
@@ -134,7 +134,8 @@ def settle(t, y, v, start):
 
 
 def run_srampuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds, a))
+    # timeout: a hung simulator, not a budget (the stability runs share a loaded machine)
+    log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds, a), timeout=7200)
     bits, invalid, e_ramp, e_hdr, tvalid = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
@@ -163,7 +164,7 @@ def run_srampuf(a, pex, seeds):
 
 
 def run_cspuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds, a), timeout=1800)
+    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds, a), timeout=7200)
     bits, invalid, energy, tvalid, vbn = [], [], [], [], []
     for k, s in enumerate(seeds):
         f = os.path.join(a.out, 'run%d.txt' % k)
@@ -209,6 +210,7 @@ def main():
     ap.add_argument('--t-off', type=float, default=None, help='cspuf: EN fall / bit time (ns; default 22)')
     ap.add_argument('--t-stop', type=float, default=None, help='end of the transient (ns; srampuf default 5, cspuf EN fall + 4)')
     ap.add_argument('--bits-json', default=None)
+    ap.add_argument('--no-repeat', action='store_true', help='skip the repeat draws of chips 1 and 2')
     a = ap.parse_args()
     global CS_T_EN, CS_T_OFF, CS_TSTOP
     B.VDD = a.vdd
@@ -226,7 +228,7 @@ def main():
     a.out = a.out or os.path.join(B.REPO, 'build', 'store', a.tag)
     pex = a.pex or B.pex_path(cell)
     chips = list(range(1, a.chips + 1))
-    seeds = chips * a.reps + [1, 2]
+    seeds = chips * a.reps + ([] if a.no_repeat else [1, 2])
     t0 = time.time()
     r, err = (run_srampuf if a.cell == 'srampuf' else run_cspuf)(a, pex, seeds)
     if r is None:
@@ -240,7 +242,7 @@ def main():
     hd = [sum(x != y for x, y in zip(main_bits[i], main_bits[j])) / a.bits
           for i, j in itertools.combinations(range(n), 2)]
     nr = n * a.reps
-    rep_ok = bits[nr] == bits[0] and bits[nr + 1] == bits[1]
+    rep_ok = a.no_repeat or (bits[nr] == bits[0] and bits[nr + 1] == bits[1])
     if a.bits_json:
         import json
         with open(a.bits_json, 'w') as f:

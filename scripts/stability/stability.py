@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+"""Stability of the PUF responses over temperature, supply, corner and
+transient noise (issue 10, part 1).
+
+The responses come from the `make mc` benches themselves, run at another
+operating point through their options (--temp --vdd --corner --noise --reps):
+  srampuf_1  scripts/store/mc.py --cell srampuf      (32 chips x 32 bits)
+  cspuf_1    scripts/store/mc.py --cell cspuf        (32 chips x 32 bits)
+  arbiter    scripts/arb/mc.py --only arb            (32 instances x challenges)
+  ropuf_1    scripts/arb/mc.py --only ro             (32 instances x 8 ring pairs)
+same seeds (setseed k + reset) and mismatch sections (<corner>_mm) as
+`make mc`, parasitic netlists.  The reference is the noise-free evaluation at
+tt, 25 C, 1.80 V (the `make mc` deck).  At every point the responses are
+evaluated with transient noise (trnoise currents on the decision nodes,
+scripts/store/benchlib.py noise_src) REPS times.
+
+Per cell and point:
+  BER       mean over evaluations of the fraction of bits unequal to the reference
+  unstable  fraction of bits unequal to the reference in at least one evaluation
+  HD        mean inter-instance fractional Hamming distance (first evaluation)
+  ones      ones ratio (first evaluation)
+and over all points: the fraction of bits that flip anywhere.
+
+usage: stability.py full  [--jobs N]      -> reports/stability.md, reports/stability.json
+       stability.py test  [--jobs N]      -> PASS/FAIL stability/... lines (make test)
+       stability.py report                (re-write the reports from build/stability/full)
+       stability.py bounds                (print the test bounds derived from the full run)
+"""
+import argparse
+import itertools
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
+PY = sys.executable
+# noise: g_n of the injected channel-noise current on every decision node (S)
+GN = 1e-4
+
+# cell -> how its bench is called; nt = trnoise sample time (bandwidth 1/(2 nt))
+CELLS = {
+    # bits read at the end of the transient: 3.5 ns = 1.5 ns after the VSW ramp
+    # (make mc: 5 ns; slowest readout there 1.33 ns after the ramp start)
+    'srampuf_1': dict(cmd=['scripts/store/mc.py', '--cell', 'srampuf', '--t-stop', '3.5'], kind='store', nt=50e-12),
+    # EN rises at 0.5 ns (the DC operating point with EN=0 is the precharged
+    # state), bit at EN fall 4.5 ns: a 4 ns race (make mc: 2..22 ns; slowest
+    # resolve there 1.56 ns); an unresolved bit counts as invalid
+    'cspuf_1': dict(cmd=['scripts/store/mc.py', '--cell', 'cspuf', '--t-en', '0.5', '--t-off', '4.5', '--t-stop', '4.6'],
+                    kind='store', nt=50e-12),
+    'arbiter': dict(cmd=['scripts/arb/mc.py', '--only', 'arb'], kind='arb', nt=50e-12),
+    'ropuf_1': dict(cmd=['scripts/arb/mc.py', '--only', 'ro'], kind='arb', nt=50e-12),
+}
+
+PUBLISHED = ('65 nm static monostable PUF (issue 10): native unstable bits 1.9-5.8 %')
+
+
+def pname(p):
+    c, t, v = p
+    return '%s_%sC_%.2fV' % (c, ('m%d' % -t) if t < 0 else '%d' % t, v)
+
+
+def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
+    """Run one bench at one point; returns (json path, seconds)."""
+    c = CELLS[cell]
+    corner, temp, vdd = point
+    tag = 'stab_%s_%s_%s_%s' % (os.path.basename(os.path.dirname(os.path.dirname(out))), cell, pname(point),
+                                'n' if noise else 'q')
+    js = out
+    args = [PY] + [os.path.join(ROOT, c['cmd'][0])] + c['cmd'][1:]
+    if c['kind'] == 'store':
+        args += ['--chips', str(ninst), '--bits', str(nbits_or_ch), '--tag', tag]
+    else:
+        args += [str(ninst), '--tag', tag]
+        if cell == 'arbiter' and nbits_or_ch:
+            args += ['--challenges', str(nbits_or_ch)]
+    args += ['--temp', '%g' % temp, '--vdd', '%g' % vdd, '--corner', corner, '--reps', str(reps),
+             '--bits-json', js]
+    if noise:   # the repeat draw is checked on the noise-free reference
+        args += ['--noise', '%g' % GN, '--nt', '%g' % c['nt'], '--no-repeat']
+    env = dict(os.environ, NPROC='1')
+    t0 = time.time()
+    if os.path.exists(js):
+        os.remove(js)
+    p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
+    with open(js + '.log', 'w') as f:
+        f.write(' '.join(args) + '\n' + p.stdout + p.stderr)
+    return js, time.time() - t0
+
+
+def load(js):
+    """-> dict(runs=[rep][inst][bit], repeat=(inst index, bits) or None, invalid=n)."""
+    d = json.load(open(js))
+    if 'runs' in d:      # arb/ro
+        return dict(runs=d['runs'], repeat=(0, d['repeat']) if d['repeat'] else None,
+                    invalid=d.get('unresolved', 0), raw=d)
+    n, r = d['chips'], d['reps']
+    b = d['bits']
+    runs = [[b[k * n + i] for i in range(n)] for k in range(r)]
+    return dict(runs=runs, repeat=(0, b[n * r]) if len(b) > n * r else None, invalid=len(d['invalid']), raw=d)
+
+
+def hd(a, b):
+    return sum(x != y for x, y in zip(a, b)) / len(a)
+
+
+def metrics(ref, run):
+    """ref: [inst][bit]; run: load() dict."""
+    R = run['runs']
+    n, nb = len(ref), len(ref[0])
+    ber = sum(hd(R[k][i], ref[i]) for k in range(len(R)) for i in range(n)) / (len(R) * n)
+    flip = [[any(R[k][i][b] != ref[i][b] for k in range(len(R))) for b in range(nb)] for i in range(n)]
+    unstable = sum(map(sum, flip)) / (n * nb)
+    pairs = list(itertools.combinations(range(n), 2))
+    ihd = sum(hd(R[0][x], R[0][y]) for x, y in pairs) / len(pairs)
+    ones = sum(map(sum, R[0])) / (n * nb)
+    return dict(ber=ber, unstable=unstable, hd=ihd, ones=ones, invalid=run['invalid'], evals=len(R), flip=flip)
+
+
+def run_all(jobs, workers):
+    t0 = time.time()
+    with ThreadPoolExecutor(workers) as ex:
+        res = list(ex.map(lambda j: job(*j), jobs))
+    return res, time.time() - t0
+
+
+def plan(mode):
+    tt = [('tt', t, v) for t in (-40, 25, 85, 125) for v in (1.62, 1.80, 1.98)]
+    if mode == 'full':
+        pts = tt + [('ss', -40, 1.62), ('ss', 125, 1.62), ('ff', -40, 1.98), ('ff', 125, 1.98)]
+        size = {'srampuf_1': (32, 32), 'cspuf_1': (32, 32), 'arbiter': (32, 4), 'ropuf_1': (32, 0)}
+        reps_ref = 2
+    else:
+        pts = [('tt', -40, 1.62), ('tt', 125, 1.98)]
+        size = {'srampuf_1': (8, 32), 'cspuf_1': (8, 32), 'arbiter': (8, 4), 'ropuf_1': (4, 0)}
+        reps_ref = 1
+    return pts, size, reps_ref
+
+
+def running(js):
+    """True when a bench writing js is running (a resumed run leaves it alone)."""
+    p = subprocess.run(['pgrep', '-f', '--', '--bits-json ' + js], capture_output=True, text=True)
+    return bool(p.stdout.strip())
+
+
+def collect(mode, workers, cells, only=None, resume=False):
+    pts, size, reps_ref = plan(mode)
+    out = os.path.join(ROOT, 'build', 'stability', mode)
+    jobs = []
+    for cell in cells:
+        os.makedirs(os.path.join(out, cell), exist_ok=True)
+        n, m = size[cell]
+        ref = ('tt', 25, 1.80)
+        # noise-free reference (the make mc evaluation)
+        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json')))
+        for p in pts:
+            jobs.append((cell, p, n, m, True, reps_ref if p == ref else 1,
+                         os.path.join(out, cell, pname(p) + '.json')))
+    # references first, then the extremes, the reference with noise, the rest
+    # of the grid; within a rank the longest first
+    cost = {'arbiter': 4, 'cspuf_1': 2, 'srampuf_1': 1.5, 'ropuf_1': 1}
+    first = [('tt', -40, 1.62), ('tt', 125, 1.98), ('ss', -40, 1.62), ('ff', 125, 1.98), ('tt', 25, 1.80)]
+
+    def rank(j):
+        if j[6].endswith('ref.json'):
+            return 0
+        return 1 + (first.index(j[1]) if j[1] in first else len(first))
+    jobs.sort(key=lambda j: (rank(j), -cost[j[0]]))
+    if only:      # these points only, in this order (the reference always)
+        jobs = [j for j in jobs if j[6].endswith('ref.json') or pname(j[1]) in only]
+        jobs.sort(key=lambda j: (-1 if j[6].endswith('ref.json') else only.index(pname(j[1])), -cost[j[0]]))
+    if resume:    # keep what an earlier run wrote or is still writing
+        jobs = [j for j in jobs if not os.path.isfile(j[6]) and not running(j[6])]
+    res, wall = run_all(jobs, workers)
+    return pts, size, out, dict((j[6], s) for j, (_, s) in zip(jobs, res)), wall
+
+
+def analyse(cells, pts, out):
+    data = {}
+    for cell in cells:
+        refj = os.path.join(out, cell, 'ref.json')
+        if not os.path.isfile(refj):
+            data[cell] = dict(error='reference not evaluated (see %s.log)' % refj)
+            continue
+        r = load(refj)
+        ref = r['runs'][0]
+        rep_ok = r['repeat'][1] == ref[r['repeat'][0]]
+        cd = dict(ref_invalid=r['invalid'], ref_repeat_identical=rep_ok, ninst=len(ref), nbits=len(ref[0]),
+                  ref_bits=[''.join(map(str, x)) for x in ref], points={})
+        anyflip = [[False] * len(ref[0]) for _ in ref]
+        for p in pts:
+            js = os.path.join(out, cell, pname(p) + '.json')
+            if not os.path.isfile(js):
+                cd['points'][pname(p)] = dict(error='not evaluated (see %s.log)' % js)
+                continue
+            m = metrics(ref, load(js))
+            for i, row in enumerate(m.pop('flip')):
+                for b, f in enumerate(row):
+                    anyflip[i][b] |= f
+            cd['points'][pname(p)] = m
+        cd['unstable_any_point'] = sum(map(sum, anyflip)) / (len(ref) * len(ref[0]))
+        data[cell] = cd
+    return data
+
+
+def fmt_pct(x):
+    return '%.2f %%' % (100 * x)
+
+
+def summary(cd, pts):
+    """Short per-cell figures (for a datasheet)."""
+    ms = [(pname(p), cd['points'][pname(p)]) for p in pts if 'ber' in cd['points'].get(pname(p), {})]
+    if not ms:
+        return {}
+    worst = max(ms, key=lambda x: x[1]['ber'])
+    ref = cd['points'].get(pname(('tt', 25, 1.80)), {})
+    return dict(points_evaluated=len(ms), points_planned=len(pts), worst_ber=round(worst[1]['ber'], 4),
+                worst_point=worst[0], native_unstable_25C_1V80=round(ref['unstable'], 4) if 'unstable' in ref else None,
+                unstable_any_point=round(cd['unstable_any_point'], 4),
+                hd_min=round(min(m['hd'] for _, m in ms), 3), hd_max=round(max(m['hd'] for _, m in ms), 3),
+                invalid=sum(m['invalid'] for _, m in ms))
+
+
+def report(data, pts, size, times):
+    full = plan('full')
+    L = ['# PUF response stability (issue 10, part 1)', '',
+         'Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json '
+         '(per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is '
+         'build/stability.result (8 instances, tt -40 C 1.62 V and 125 C 1.98 V, bounds in tests/cases/stability/bounds.txt).', '',
+         '## How measured', '',
+         '- Benches: the `make mc` benches with their operating-point options, on the parasitic netlists '
+         '(build/cells/<cell>/<cell>.pex.spice): scripts/store/mc.py (srampuf_1: bank of 32 sharing VSW, 1 ns ramp, bits '
+         'read at 3.5 ns; cspuf_1: bank of 32 sharing EN/VBN, EN high 0.5..4.5 ns, bit at EN fall) and scripts/arb/mc.py '
+         '(arbiter: 16 x arbsw_2 + arblatch_1, window from the nominal chain delay at the point; ropuf_1: 16 rings of 5, '
+         '8 pairs, bit = first ring to its 4th rising edge).  `make mc` reads srampuf at 5 ns and keeps cspuf EN high '
+         '2..22 ns; the shorter windows here give the same reference bits (chips 1 and 2 against the mc_report.md '
+         'lines, checked in `make test`), and a bit not at a full level at its read time counts as invalid.',
+         '- Instances: the same mismatch draws as `make mc` (setseed 1..32 + reset; rings 1000..1031), '
+         'section <corner>_mm of libs.tech/combined/sky130.lib.spice (tt_mm, ss_mm and ff_mm all exist there; ss/ff '
+         'are run at the slow and fast extremes).',
+         '- Arbiter: the first %d of the 32 challenges of tests/cases/arb/challenges.txt per instance (run time: '
+         'the whole 32 x 32 arbiter takes about 1000 s per point).' % size['arbiter'][1],
+         '- Reference: the noise-free evaluation at tt, 25 C, 1.80 V (the `make mc` evaluation).',
+         '- Transient noise: ngspice computes no device noise in a transient, so every decision node gets a '
+         'trnoise current source of white density 4 k T gamma g_n (gamma 2/3, g_n %g uS, T the point\'s '
+         'temperature), sampled every 50 ps (band 10 GHz).  On a node whose own conductance is g_n that is '
+         'gamma k T / C of voltage noise; g_n is an order-of-magnitude estimate of the devices on a node while it '
+         'decides, not extracted, and the BER and unstable figures scale with it.  Nodes: Q and QB of every '
+         'srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  '
+         'ngspice trnoise is not reproducible by seed: each evaluation sees new noise, the mismatch draw stays the same '
+         '(checked: the noise-free repeat draw is identical).' % (GN * 1e6),
+         '- Every point is evaluated once with noise per instance; the reference point %d times.' % full[2],
+         '- BER = mean fraction of bits unequal to the reference (intra-instance HD); unstable = fraction of bits '
+         'unequal to the reference in at least one evaluation at that point; HD = mean inter-instance fractional '
+         'Hamming distance at that point (first evaluation); "any point" = bits that flipped at any point or evaluation.',
+         '- trng_1 is not evaluated: it is a random-bit source whose output is meant to change at every clock, not a PUF.',
+         '']
+    for cell, cd in data.items():
+        L += ['## %s' % cell, '']
+        if 'error' in cd:
+            L += ['Not evaluated: %s' % cd['error'], '']
+            continue
+        L += ['%d instances x %d bits; reference: invalid/unresolved %d, repeat draw identical: %s.' % (
+            cd['ninst'], cd['nbits'], cd['ref_invalid'], 'yes' if cd['ref_repeat_identical'] else 'NO'), '',
+            '| corner | T (C) | VDD (V) | evals | BER | unstable | inter-instance HD | ones | invalid |',
+            '|---|---|---|---|---|---|---|---|---|']
+        for p in pts:
+            m = cd['points'].get(pname(p), {})
+            if 'ber' not in m:
+                L.append('| %s | %g | %.2f | not evaluated | | | | | |' % p)
+                continue
+            L.append('| %s | %g | %.2f | %d | %s | %s | %.3f | %.3f | %d |' % (
+                p[0], p[1], p[2], m['evals'], fmt_pct(m['ber']), fmt_pct(m['unstable']), m['hd'], m['ones'], m['invalid']))
+        L += ['', 'Bits that flipped at any evaluated point or evaluation: %s.' % fmt_pct(cd['unstable_any_point']), '']
+    L += ['## Beside the published figure', '',
+          '| design | unstable bits at nominal (repeated evaluations) | unstable over all points |', '|---|---|---|',
+          '| 65 nm static monostable PUF (published figure quoted in issue 10) | 1.9-5.8 % (native) | - |']
+    for cell, cd in data.items():
+        m = cd.get('points', {}).get(pname(('tt', 25, 1.80)), {})
+        if 'unstable' in m:
+            L.append('| acmira %s, simulated (%d noisy evaluations, tt 25 C 1.80 V) | %s | %s |' % (
+                cell, m['evals'], fmt_pct(m['unstable']), fmt_pct(cd['unstable_any_point'])))
+    L += ['', 'Our figures are simulations (mismatch draw, model corner, injected channel-noise currents; no aging, '
+          'no supply noise, no package); the published one is a silicon measurement.', '',
+          '## Run time', '',
+          'Wall time %.0f s with %d parallel ngspice processes on a shared 8-core machine (load 9-14 from other '
+          'jobs).  Summed job time per cell:' % (times['wall'], times['workers']), '']
+    for cell in data:
+        v = [t for k, t in times['secs'].items() if os.sep + cell + os.sep in k]
+        L.append('- %s: %d jobs, %.0f s' % (cell, len(v), sum(v)))
+    return '\n'.join(L) + '\n'
+
+
+def mc_bits(cell):
+    """Responses that `make mc` committed: {instance index: bit string}."""
+    if cell in ('srampuf_1', 'cspuf_1'):
+        txt = open(os.path.join(ROOT, 'cells', 'acmira__' + cell, 'mc_report.md')).read()
+        out = {}
+        for i, tag in ((0, 'Chip 1 bits'), (1, 'Chip 2 bits')):
+            line = [l for l in txt.splitlines() if l.startswith(tag)][0]
+            out[i] = line.split('`')[1]
+        return out
+    txt = open(os.path.join(ROOT, 'cells', 'acmira__arbsw_1', 'mc_report.md')).read()
+    blocks = txt.split('```')
+    rows = blocks[1 if cell == 'arbiter' else 3].split()
+    return dict(enumerate(rows))
+
+
+def load_bounds():
+    """tests/cases/stability/bounds.txt: cell point ber_max hd_margin."""
+    b = {}
+    for line in open(os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds.txt')):
+        v = line.split('#')[0].split()
+        if v:
+            b[(v[0], v[1])] = (float(v[2]), float(v[3]))
+    return b
+
+
+def check_ber(m, bound):
+    return m['ber'] <= bound, 'BER %.4f (bound %.3f), unstable %.4f' % (m['ber'], bound, m['unstable'])
+
+
+def check_hd(m, margin):
+    return abs(m['hd'] - 0.5) <= margin, 'inter-instance HD %.3f (bound 0.5 +- %.2f)' % (m['hd'], margin)
+
+
+def check_prefix(got, want):
+    """got: list of bit strings (instances 0..); want: {index: string}; compare common prefixes."""
+    bad = [i for i, w in want.items() if i < len(got) and not w.startswith(got[i][:len(w)]) and
+           not got[i].startswith(w[:len(got[i])])]
+    n = sum(1 for i in want if i < len(got))
+    return (n > 0 and not bad), '%d instances compared, %d differ %s' % (n, len(bad), bad[:4])
+
+
+def test(workers, cells):
+    t0 = time.time()
+    pts, size, out, secs, wall = collect('test', workers, cells)
+    bounds = load_bounds()
+    sj = os.path.join(ROOT, 'reports', 'stability.json')
+    summ = json.load(open(sj)) if os.path.isfile(sj) else {}
+    lines = []
+
+    def res(name, ok, msg):
+        lines.append('%s stability/%s: %s' % ('PASS' if ok else 'FAIL', name, msg))
+    for cell in cells:
+        refj = os.path.join(out, cell, 'ref.json')
+        if not os.path.isfile(refj):
+            res('%s/run' % cell, False, 'reference not evaluated (see %s.log)' % refj)
+            continue
+        r = load(refj)
+        ref = r['runs'][0]
+        refs = [''.join(map(str, x)) for x in ref]
+        # the same instances as make mc and as the committed full run
+        res('%s/reference_equals_make_mc' % cell, *check_prefix(refs, mc_bits(cell)))
+        res('%s/reference_equals_full_run' % cell,
+            *check_prefix(refs, dict(enumerate(summ.get(cell, {}).get('ref_bits', [])))))
+        res('%s/repeat_draw_identical' % cell, r['repeat'][1] == ref[r['repeat'][0]] and r['invalid'] == 0,
+            'instance %d drawn again: %s; invalid/unresolved %d' % (
+                r['repeat'][0] + 1, 'identical' if r['repeat'][1] == ref[r['repeat'][0]] else 'DIFFERENT', r['invalid']))
+        for p in pts:
+            js = os.path.join(out, cell, pname(p) + '.json')
+            if not os.path.isfile(js):
+                res('%s/%s' % (cell, pname(p)), False, 'not evaluated (see %s.log)' % js)
+                continue
+            run = load(js)
+            m = metrics(ref, run)
+            bmax, hmar = bounds[(cell, pname(p))]
+            res('%s/%s_ber' % (cell, pname(p)), *check_ber(m, bmax))
+            res('%s/%s_hd' % (cell, pname(p)), *check_hd(m, hmar))
+            res('%s/%s_valid' % (cell, pname(p)), m['invalid'] == 0, '%d invalid/unresolved' % m['invalid'])
+            if p == pts[0]:
+                # negative: the same check against a wrong reference (instance i
+                # against instance i+1's reference) must fail
+                wrong = ref[1:] + ref[:1]
+                ok, msg = check_ber(metrics(wrong, run), bmax)
+                res('%s/negative_wrong_reference_caught' % cell, not ok, 'shifted reference: ' + msg)
+                bad = list(refs)
+                bad[0] = ('1' if bad[0][0] == '0' else '0') + bad[0][1:]
+                ok, msg = check_prefix(bad, mc_bits(cell))
+                res('%s/negative_flipped_bit_caught' % cell, not ok, 'one reference bit flipped: ' + msg)
+    lines.append('INFO stability/test: %.0f s wall (%d workers)' % (time.time() - t0, workers))
+    print('\n'.join(lines))
+    return 0
+
+
+def bounds():
+    """Bounds of the reduced test, derived from the full run (build/stability/full)
+    restricted to the test's instances and bits:
+      BER bound  = 2 x that BER + 3 bits of the test sample, rounded up to 0.005
+      HD margin  = |that HD - 0.5| + 0.05, at least 0.10, rounded up to 0.01
+    (with noise the test's own evaluation differs from the full run's)."""
+    import math
+    out = os.path.join(ROOT, 'build', 'stability', 'full')
+    tpts, tsize, _ = plan('test')
+    L = ['# cell point ber_max hd_margin   (scripts/stability/stability.py bounds; derived from the full run',
+         '# restricted to the test instances/bits: BER bound 2 x BER + 3 bits, HD margin |HD - 0.5| + 0.05 >= 0.10)']
+    for cell in CELLS:
+        r = load(os.path.join(out, cell, 'ref.json'))
+        n = tsize[cell][0]
+        ref = [x[:len(x) if tsize[cell][1] == 0 or CELLS[cell]['kind'] == 'store' else tsize[cell][1]] for x in r['runs'][0][:n]]
+        for p in tpts:
+            run = load(os.path.join(out, cell, pname(p) + '.json'))
+            run['runs'] = [[x[:len(ref[0])] for x in rr[:n]] for rr in run['runs']]
+            m = metrics(ref, run)
+            nbits = n * len(ref[0])
+            ber = math.ceil((2 * m['ber'] + 3.0 / nbits) / 0.005) * 0.005
+            hdm = max(0.10, math.ceil((abs(m['hd'] - 0.5) + 0.05) / 0.01) * 0.01)
+            L.append('%s %s %.3f %.2f   # full run, these %d x %d bits: BER %.4f HD %.3f' % (
+                cell, pname(p), ber, hdm, n, len(ref[0]), m['ber'], m['hd']))
+    print('\n'.join(L))
+    return 0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('mode', choices=['full', 'test', 'report', 'bounds'])
+    ap.add_argument('--jobs', type=int, default=int(os.environ.get('JOBS', '2')))
+    ap.add_argument('--cells', default=','.join(CELLS))
+    ap.add_argument('--points', default=None, help='full: only these points (names as in the json), in this order')
+    ap.add_argument('--resume', action='store_true', help='full: skip jobs done or running')
+    a = ap.parse_args()
+    cells = a.cells.split(',')
+    if a.mode == 'bounds':
+        return bounds()
+    if a.mode in ('full', 'report'):
+        pts, size, _ = plan('full')
+        out = os.path.join(ROOT, 'build', 'stability', 'full')
+        tj = os.path.join(out, 'times.json')
+        if a.mode == 'full':
+            pts, size, out, secs, wall = collect('full', a.jobs, cells, a.points and a.points.split(','), a.resume)
+            if not a.resume and not a.points:
+                json.dump(dict(secs=secs, wall=wall, workers=a.jobs), open(tj, 'w'))
+            elif os.path.isfile(tj):
+                os.remove(tj)
+        if os.path.isfile(tj):
+            times = json.load(open(tj))
+        else:   # a run stopped early: job times from the files each job wrote
+            secs, spans = {}, []
+            for cell in CELLS:
+                d = os.path.join(out, cell)
+                for f in (os.listdir(d) if os.path.isdir(d) else []):
+                    if f.endswith('.json'):
+                        js = json.load(open(os.path.join(d, f)))
+                        t = js.get('seconds', js.get('ngspice_s', 0))
+                        secs[os.path.join(d, f)] = t
+                        m = os.path.getmtime(os.path.join(d, f))
+                        spans.append((m - t, m))
+            times = dict(secs=secs, wall=max(e for _, e in spans) - min(b for b, _ in spans) if spans else 0,
+                         workers=a.jobs)
+        data = analyse(list(CELLS), pts, out)
+        for cd in data.values():
+            if 'points' in cd:
+                cd['summary'] = summary(cd, pts)
+        os.makedirs(os.path.join(ROOT, 'reports'), exist_ok=True)
+        with open(os.path.join(ROOT, 'reports', 'stability.md'), 'w') as f:
+            f.write(report(data, pts, size, times))
+        summ = dict(data)
+        summ['_how'] = dict(reference='tt 25 C 1.80 V, noise-free', noise='trnoise current 4kT gamma g_n on decision nodes',
+                            noise_gn_S=GN, bits='ref_bits: reference responses, instance per string',
+                            published=PUBLISHED, wall_s=round(times['wall']))
+        with open(os.path.join(ROOT, 'reports', 'stability.json'), 'w') as f:
+            json.dump(summ, f, indent=1, sort_keys=True)
+            f.write('\n')
+        return 0
+    return test(a.jobs, cells)
+
+
+if __name__ == '__main__':
+    sys.exit(main())
