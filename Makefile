@@ -13,7 +13,7 @@ build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
 build/array.result: STAGE = array
 build/lefcheck.result build/area.result: STAGE = lef_views
 build/block.result: STAGE = pnr_blocks
-build/arb.result build/store/%.result: STAGE = puf_benches
+build/arb.result build/store/%.result build/stability.result: STAGE = puf_benches
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 JOBS ?= $(shell nproc)
@@ -173,6 +173,21 @@ mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).
 	@python3 scripts/store/mc.py --cell cspuf --report cells/acmira__cspuf_1/mc_report.md
 	@mkdir -p build/arb; NPROC=2 python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md 2>&1 | tee build/arb/mc.txt | grep -E '^(PASS|FAIL|INFO) '
 
+# ---- PUF response stability over temperature, supply, corner, noise (issue 10)
+# make stability: full run (long) -> reports/stability.md, reports/stability.json
+# build/stability.result: the reduced run of make test (8 instances, 3 points)
+STAB_GDS := $(STORE_GDS) $(foreach c,arbsw_2 arblatch_1 ropuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
+.PHONY: stability
+stability: $(STAB_GDS)
+	@python3 scripts/stability/stability.py full --jobs $(JOBS)
+build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py \
+                        $(wildcard tests/cases/stability/*) reports/stability.json $(wildcard cells/*/mc_report.md)
+	@mkdir -p build/stability; echo "[stability] PUF responses at -40 C/1.62 V and 125 C/1.98 V against 25 C/1.80 V"
+	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 \
+	   || echo "FAIL stability/run: stability.py exited with an error (build/stability/test.log)" >> build/stability/test.log; \
+	 grep -E '^(PASS|FAIL) ' build/stability/test.log > $@ \
+	   || echo "FAIL stability/run: no results (build/stability/test.log)" > $@; cat $@
+
 # ---- views: Liberty tt/ss, Verilog, post-extraction vectors, datasheets (issue 4)
 VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) \
               $(wildcard char/*.tcl) $(wildcard lib/*.lib) $(wildcard cells/*/*.v) $(wildcard cells/*/datasheet.md) verilog/acmira.v
@@ -186,7 +201,7 @@ build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 views: $(CELL_GDS)
 	@JOBS=$(JOBS) scripts/views/update_views.sh
 
-RESULTS := build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+RESULTS := build/views.result build/stability.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

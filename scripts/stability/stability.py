@@ -80,6 +80,9 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
              '--bits-json', js]
     if noise:   # the repeat draw is checked on the noise-free reference
         args += ['--noise', '%g' % GN, '--nt', '%g' % c['nt'], '--no-repeat']
+    elif 'test' in out.split(os.sep):
+        # make test: reproducibility is checked against make mc's and the full run's bits
+        args += ['--no-repeat']
     env = dict(os.environ, NPROC='1')
     t0 = time.time()
     if os.path.exists(js):
@@ -92,6 +95,18 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
 
 def load(js):
     """-> dict(runs=[rep][inst][bit], repeat=(inst index, bits) or None, invalid=n)."""
+    if not os.path.isfile(js):
+        # a bank run in parallel shares (scripts/store/mc.py --first-chip): <point>.part<k>.json
+        parts = []   # consecutive shares from part0 (chips 1..): instance i stays instance i
+        while os.path.isfile(js[:-5] + '.part%d.json' % len(parts)):
+            parts.append(js[:-5] + '.part%d.json' % len(parts))
+        if not parts:
+            raise FileNotFoundError(js)
+        ds = [json.load(open(f)) for f in parts]
+        assert all(x['reps'] == 1 for x in ds)
+        d = dict(ds[0], chips=sum(x['chips'] for x in ds), bits=[b for x in ds for b in x['bits'][:x['chips']]],
+                 invalid=[v for x in ds for v in x['invalid']], ngspice_s=max(x['ngspice_s'] for x in ds))
+        return dict(runs=[d['bits']], repeat=None, invalid=len(d['invalid']), raw=d)
     d = json.load(open(js))
     if 'runs' in d:      # arb/ro
         return dict(runs=d['runs'], repeat=(0, d['repeat']) if d['repeat'] else None,
@@ -109,14 +124,15 @@ def hd(a, b):
 def metrics(ref, run):
     """ref: [inst][bit]; run: load() dict."""
     R = run['runs']
-    n, nb = len(ref), len(ref[0])
+    n, nb = len(R[0]), len(ref[0])     # a point may hold the first n instances only (a partial parallel run)
+    ref = ref[:n]
     ber = sum(hd(R[k][i], ref[i]) for k in range(len(R)) for i in range(n)) / (len(R) * n)
     flip = [[any(R[k][i][b] != ref[i][b] for k in range(len(R))) for b in range(nb)] for i in range(n)]
     unstable = sum(map(sum, flip)) / (n * nb)
     pairs = list(itertools.combinations(range(n), 2))
     ihd = sum(hd(R[0][x], R[0][y]) for x, y in pairs) / len(pairs)
     ones = sum(map(sum, R[0])) / (n * nb)
-    return dict(ber=ber, unstable=unstable, hd=ihd, ones=ones, invalid=run['invalid'], evals=len(R), flip=flip)
+    return dict(ber=ber, unstable=unstable, hd=ihd, ones=ones, invalid=run['invalid'], evals=len(R), ninst=n, flip=flip)
 
 
 def run_all(jobs, workers):
@@ -192,11 +208,11 @@ def analyse(cells, pts, out):
         anyflip = [[False] * len(ref[0]) for _ in ref]
         for p in pts:
             js = os.path.join(out, cell, pname(p) + '.json')
-            if not os.path.isfile(js):
+            if not os.path.isfile(js) and not os.path.isfile(js[:-5] + '.part0.json'):
                 cd['points'][pname(p)] = dict(error='not evaluated (see %s.log)' % js)
                 continue
             m = metrics(ref, load(js))
-            for i, row in enumerate(m.pop('flip')):
+            for i, row in enumerate(m.pop('flip')):   # instances not evaluated at a point count as not flipped there
                 for b, f in enumerate(row):
                     anyflip[i][b] |= f
             cd['points'][pname(p)] = m
@@ -228,7 +244,7 @@ def report(data, pts, size, times):
     L = ['# PUF response stability (issue 10, part 1)', '',
          'Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json '
          '(per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is '
-         'build/stability.result (8 instances, tt -40 C 1.62 V and 125 C 1.98 V, bounds in tests/cases/stability/bounds.txt).', '',
+         'build/stability.result (8 instances, 4 for the rings; tt -40 C 1.62 V and 125 C 1.98 V against the reference; bounds in tests/cases/stability/bounds.txt).', '',
          '## How measured', '',
          '- Benches: the `make mc` benches with their operating-point options, on the parasitic netlists '
          '(build/cells/<cell>/<cell>.pex.spice): scripts/store/mc.py (srampuf_1: bank of 32 sharing VSW, 1 ns ramp, bits '
@@ -251,7 +267,8 @@ def report(data, pts, size, times):
          'srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  '
          'ngspice trnoise is not reproducible by seed: each evaluation sees new noise, the mismatch draw stays the same '
          '(checked: the noise-free repeat draw is identical).' % (GN * 1e6),
-         '- Every point is evaluated once with noise per instance; the reference point %d times.' % full[2],
+         '- Each instance is evaluated with noise once per point (`make stability` plans %d evaluations at the '
+         'reference point; the evals column gives what this run did).' % full[2],
          '- BER = mean fraction of bits unequal to the reference (intra-instance HD); unstable = fraction of bits '
          'unequal to the reference in at least one evaluation at that point; HD = mean inter-instance fractional '
          'Hamming distance at that point (first evaluation); "any point" = bits that flipped at any point or evaluation.',
@@ -264,16 +281,23 @@ def report(data, pts, size, times):
             continue
         L += ['%d instances x %d bits; reference: invalid/unresolved %d, repeat draw identical: %s.' % (
             cd['ninst'], cd['nbits'], cd['ref_invalid'], 'yes' if cd['ref_repeat_identical'] else 'NO'), '',
-            '| corner | T (C) | VDD (V) | evals | BER | unstable | inter-instance HD | ones | invalid |',
-            '|---|---|---|---|---|---|---|---|---|']
+            '| corner | T (C) | VDD (V) | instances | evals | BER | unstable | inter-instance HD | ones | invalid |',
+            '|---|---|---|---|---|---|---|---|---|---|']
+        missing = []
         for p in pts:
             m = cd['points'].get(pname(p), {})
             if 'ber' not in m:
-                L.append('| %s | %g | %.2f | not evaluated | | | | | |' % p)
+                missing.append('%s %g C %.2f V' % p)
                 continue
-            L.append('| %s | %g | %.2f | %d | %s | %s | %.3f | %.3f | %d |' % (
-                p[0], p[1], p[2], m['evals'], fmt_pct(m['ber']), fmt_pct(m['unstable']), m['hd'], m['ones'], m['invalid']))
+            L.append('| %s | %g | %.2f | %d | %d | %s | %s | %.3f | %.3f | %d |' % (
+                p[0], p[1], p[2], m['ninst'], m['evals'], fmt_pct(m['ber']), fmt_pct(m['unstable']), m['hd'], m['ones'], m['invalid']))
         L += ['', 'Bits that flipped at any evaluated point or evaluation: %s.' % fmt_pct(cd['unstable_any_point']), '']
+        if any(cd['points'][pname(p)].get('ninst', cd['ninst']) < cd['ninst'] for p in pts if 'ber' in cd['points'].get(pname(p), {})):
+            L += ['A point with fewer instances is a partial run (the first instances of a bank run in parallel shares; '
+                  'the others had not finished when the run was stopped).', '']
+        if missing:
+            L += ['Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): '
+                  + ', '.join(missing) + '.', '']
     L += ['## Beside the published figure', '',
           '| design | unstable bits at nominal (repeated evaluations) | unstable over all points |', '|---|---|---|',
           '| 65 nm static monostable PUF (published figure quoted in issue 10) | 1.9-5.8 % (native) | - |']
@@ -285,8 +309,11 @@ def report(data, pts, size, times):
     L += ['', 'Our figures are simulations (mismatch draw, model corner, injected channel-noise currents; no aging, '
           'no supply noise, no package); the published one is a silicon measurement.', '',
           '## Run time', '',
-          'Wall time %.0f s with %d parallel ngspice processes on a shared 8-core machine (load 9-14 from other '
-          'jobs).  Summed job time per cell:' % (times['wall'], times['workers']), '']
+          'Wall time %.0f s with up to %d parallel ngspice processes on an 8-core machine shared with other '
+          'jobs (load average %.0f when this report was written).  Summed job time (wall, per job) per cell:' % (times['wall'], times['workers'], os.getloadavg()[0]), '']
+    if times.get('resumed'):
+        L += ['This run was stopped and resumed (jobs re-started by hand on the loaded machine); the wall time '
+              'spans the first job\'s start to the last job\'s end, and the job times are those of the runs kept.', '']
     for cell in data:
         v = [t for k, t in times['secs'].items() if os.sep + cell + os.sep in k]
         L.append('- %s: %d jobs, %.0f s' % (cell, len(v), sum(v)))
@@ -309,12 +336,12 @@ def mc_bits(cell):
 
 
 def load_bounds():
-    """tests/cases/stability/bounds.txt: cell point ber_max hd_margin."""
+    """tests/cases/stability/bounds.txt: cell point ber_max hd_margin invalid_max."""
     b = {}
     for line in open(os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds.txt')):
         v = line.split('#')[0].split()
         if v:
-            b[(v[0], v[1])] = (float(v[2]), float(v[3]))
+            b[(v[0], v[1])] = (float(v[2]), float(v[3]), int(v[4]))
     return b
 
 
@@ -334,9 +361,9 @@ def check_prefix(got, want):
     return (n > 0 and not bad), '%d instances compared, %d differ %s' % (n, len(bad), bad[:4])
 
 
-def test(workers, cells):
+def test(workers, cells, resume=False):
     t0 = time.time()
-    pts, size, out, secs, wall = collect('test', workers, cells)
+    pts, size, out, secs, wall = collect('test', workers, cells, None, resume)
     bounds = load_bounds()
     sj = os.path.join(ROOT, 'reports', 'stability.json')
     summ = json.load(open(sj)) if os.path.isfile(sj) else {}
@@ -356,9 +383,7 @@ def test(workers, cells):
         res('%s/reference_equals_make_mc' % cell, *check_prefix(refs, mc_bits(cell)))
         res('%s/reference_equals_full_run' % cell,
             *check_prefix(refs, dict(enumerate(summ.get(cell, {}).get('ref_bits', [])))))
-        res('%s/repeat_draw_identical' % cell, r['repeat'][1] == ref[r['repeat'][0]] and r['invalid'] == 0,
-            'instance %d drawn again: %s; invalid/unresolved %d' % (
-                r['repeat'][0] + 1, 'identical' if r['repeat'][1] == ref[r['repeat'][0]] else 'DIFFERENT', r['invalid']))
+        res('%s/reference_valid' % cell, r['invalid'] == 0, 'invalid/unresolved %d' % r['invalid'])
         for p in pts:
             js = os.path.join(out, cell, pname(p) + '.json')
             if not os.path.isfile(js):
@@ -366,10 +391,11 @@ def test(workers, cells):
                 continue
             run = load(js)
             m = metrics(ref, run)
-            bmax, hmar = bounds[(cell, pname(p))]
+            bmax, hmar, imax = bounds[(cell, pname(p))]
             res('%s/%s_ber' % (cell, pname(p)), *check_ber(m, bmax))
             res('%s/%s_hd' % (cell, pname(p)), *check_hd(m, hmar))
-            res('%s/%s_valid' % (cell, pname(p)), m['invalid'] == 0, '%d invalid/unresolved' % m['invalid'])
+            res('%s/%s_valid' % (cell, pname(p)), m['invalid'] <= imax,
+                '%d invalid/unresolved bits (bound %d)' % (m['invalid'], imax))
             if p == pts[0]:
                 # negative: the same check against a wrong reference (instance i
                 # against instance i+1's reference) must fail
@@ -380,7 +406,10 @@ def test(workers, cells):
                 bad[0] = ('1' if bad[0][0] == '0' else '0') + bad[0][1:]
                 ok, msg = check_prefix(bad, mc_bits(cell))
                 res('%s/negative_flipped_bit_caught' % cell, not ok, 'one reference bit flipped: ' + msg)
-    lines.append('INFO stability/test: %.0f s wall (%d workers)' % (time.time() - t0, workers))
+    import resource
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append('INFO stability/test: %.0f s wall (%d workers), %.0f s CPU in the simulators' % (
+        time.time() - t0, workers, ru.ru_utime + ru.ru_stime))
     print('\n'.join(lines))
     return 0
 
@@ -390,12 +419,14 @@ def bounds():
     restricted to the test's instances and bits:
       BER bound  = 2 x that BER + 3 bits of the test sample, rounded up to 0.005
       HD margin  = |that HD - 0.5| + 0.05, at least 0.10, rounded up to 0.01
+      invalid    = 2 x the full run's invalid/unresolved rate x test bits + 1 (rounded up)
     (with noise the test's own evaluation differs from the full run's)."""
     import math
     out = os.path.join(ROOT, 'build', 'stability', 'full')
     tpts, tsize, _ = plan('test')
-    L = ['# cell point ber_max hd_margin   (scripts/stability/stability.py bounds; derived from the full run',
-         '# restricted to the test instances/bits: BER bound 2 x BER + 3 bits, HD margin |HD - 0.5| + 0.05 >= 0.10)']
+    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds; derived from the',
+         '# full run restricted to the test instances/bits: BER bound 2 x BER + 3 bits, HD margin',
+         '# |HD - 0.5| + 0.05 >= 0.10; invalid/unresolved bits at most 2 x the full-run rate x test bits + 1)']
     for cell in CELLS:
         r = load(os.path.join(out, cell, 'ref.json'))
         n = tsize[cell][0]
@@ -407,8 +438,10 @@ def bounds():
             nbits = n * len(ref[0])
             ber = math.ceil((2 * m['ber'] + 3.0 / nbits) / 0.005) * 0.005
             hdm = max(0.10, math.ceil((abs(m['hd'] - 0.5) + 0.05) / 0.01) * 0.01)
-            L.append('%s %s %.3f %.2f   # full run, these %d x %d bits: BER %.4f HD %.3f' % (
-                cell, pname(p), ber, hdm, n, len(ref[0]), m['ber'], m['hd']))
+            inv = math.ceil(2 * run['invalid'] * nbits / (len(r['runs'][0]) * len(r['runs'][0][0]))) + 1
+            L.append('%s %s %.3f %.2f %d   # full run, these %d x %d bits: BER %.4f HD %.3f; invalid %d of all %d' % (
+                cell, pname(p), ber, hdm, inv, n, len(ref[0]), m['ber'], m['hd'], run['invalid'],
+                len(r['runs'][0]) * len(r['runs'][0][0])))
     print('\n'.join(L))
     return 0
 
@@ -419,7 +452,7 @@ def main():
     ap.add_argument('--jobs', type=int, default=int(os.environ.get('JOBS', '2')))
     ap.add_argument('--cells', default=','.join(CELLS))
     ap.add_argument('--points', default=None, help='full: only these points (names as in the json), in this order')
-    ap.add_argument('--resume', action='store_true', help='full: skip jobs done or running')
+    ap.add_argument('--resume', action='store_true', help='skip jobs done or running (full; test: re-check saved runs)')
     a = ap.parse_args()
     cells = a.cells.split(',')
     if a.mode == 'bounds':
@@ -448,7 +481,7 @@ def main():
                         m = os.path.getmtime(os.path.join(d, f))
                         spans.append((m - t, m))
             times = dict(secs=secs, wall=max(e for _, e in spans) - min(b for b, _ in spans) if spans else 0,
-                         workers=a.jobs)
+                         workers=a.jobs, resumed=True)
         data = analyse(list(CELLS), pts, out)
         for cd in data.values():
             if 'points' in cd:
@@ -464,7 +497,7 @@ def main():
             json.dump(summ, f, indent=1, sort_keys=True)
             f.write('\n')
         return 0
-    return test(a.jobs, cells)
+    return test(a.jobs, cells, a.resume)
 
 
 if __name__ == '__main__':

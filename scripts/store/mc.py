@@ -36,7 +36,7 @@ evaluated R times, all reps of chips 1..N, then the repeat draws), --t-en,
 --t-off (cspuf: EN rise, EN fall = bit time; ns; default 2, 22), --t-stop
 (end of the transient, ns; srampuf 5, cspuf 26: the cspuf energy figure
 needs the 4 ns after EN fall), --bits-json (write every
-readout), --no-repeat (no repeat draws).  The defaults give the `make mc` deck unchanged.
+readout), --no-repeat (no repeat draws), --first-chip (seeds from here).  The defaults give the `make mc` deck unchanged.
 usage: mc.py [--cell srampuf|cspuf] [--chips 32] [--bits 32] [--report file.md] [--pex file] [--tag mc]
 """
 import argparse
@@ -211,6 +211,7 @@ def main():
     ap.add_argument('--t-stop', type=float, default=None, help='end of the transient (ns; srampuf default 5, cspuf EN fall + 4)')
     ap.add_argument('--bits-json', default=None)
     ap.add_argument('--no-repeat', action='store_true', help='skip the repeat draws of chips 1 and 2')
+    ap.add_argument('--first-chip', type=int, default=1, help='seed of the first chip (a share of a bank run in parallel)')
     a = ap.parse_args()
     global CS_T_EN, CS_T_OFF, CS_TSTOP
     B.VDD = a.vdd
@@ -227,7 +228,7 @@ def main():
     a.tag = a.tag or ('mc' if a.cell == 'srampuf' else 'mc_cspuf')
     a.out = a.out or os.path.join(B.REPO, 'build', 'store', a.tag)
     pex = a.pex or B.pex_path(cell)
-    chips = list(range(1, a.chips + 1))
+    chips = list(range(a.first_chip, a.first_chip + a.chips))
     seeds = chips * a.reps + ([] if a.no_repeat else [1, 2])
     t0 = time.time()
     r, err = (run_srampuf if a.cell == 'srampuf' else run_cspuf)(a, pex, seeds)

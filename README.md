@@ -82,11 +82,17 @@ are snapped *up* (never below a rule) and the snap is printed.
 7. `lefcheck`, `views` — LEF pins lie on their layout shapes, LEF loads in
    OpenROAD without warnings, no cell XORs equal to a kit cell, committed
    LEF/reports equal the regenerated ones.
-8. `sqrt`, `arb`, `store`, `char` — the matched square-root loop (DC test on
-   the extracted netlist with a stated bound), PUF benches and planted faults,
-   the characteriser.
+8. `sqrt`, `arb`, `store`, `stability`, `char` — the matched square-root loop
+   (DC test on the extracted netlist with a stated bound), PUF benches and
+   planted faults, PUF response stability (BER and inter-instance HD bounds,
+   the reference equal to `make mc`'s, a wrong reference must fail), the
+   characteriser.
 9. `block` — OpenROAD place and route of blocks using every cell, OpenSTA,
    merged-GDS DRC and LVS, damaged routed copies.
 
 At the end `make test` prints a per-stage timing table and the closing line.
 `make mc` runs the mismatch statistics of the PUF cells (long; not in `make test`).
+`make stability` re-evaluates the same mismatch instances at -40..125 C, 1.62..1.98 V, tt/ss/ff
+with transient noise (scripts/stability/stability.py; reports/stability.md and .json); `make test`
+runs a reduced version (8 instances, 25 C/1.80 V against -40 C/1.62 V and 125 C/1.98 V; bounds in
+tests/cases/stability/bounds.txt) into build/stability.result.

@@ -1,0 +1,93 @@
+# PUF response stability (issue 10, part 1)
+
+Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json (per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is build/stability.result (8 instances, 4 for the rings; tt -40 C 1.62 V and 125 C 1.98 V against the reference; bounds in tests/cases/stability/bounds.txt).
+
+## How measured
+
+- Benches: the `make mc` benches with their operating-point options, on the parasitic netlists (build/cells/<cell>/<cell>.pex.spice): scripts/store/mc.py (srampuf_1: bank of 32 sharing VSW, 1 ns ramp, bits read at 3.5 ns; cspuf_1: bank of 32 sharing EN/VBN, EN high 0.5..4.5 ns, bit at EN fall) and scripts/arb/mc.py (arbiter: 16 x arbsw_2 + arblatch_1, window from the nominal chain delay at the point; ropuf_1: 16 rings of 5, 8 pairs, bit = first ring to its 4th rising edge).  `make mc` reads srampuf at 5 ns and keeps cspuf EN high 2..22 ns; the shorter windows here give the same reference bits (chips 1 and 2 against the mc_report.md lines, checked in `make test`), and a bit not at a full level at its read time counts as invalid.
+- Instances: the same mismatch draws as `make mc` (setseed 1..32 + reset; rings 1000..1031), section <corner>_mm of libs.tech/combined/sky130.lib.spice (tt_mm, ss_mm and ff_mm all exist there; ss/ff are run at the slow and fast extremes).
+- Arbiter: the first 4 of the 32 challenges of tests/cases/arb/challenges.txt per instance (run time: the whole 32 x 32 arbiter takes about 1000 s per point).
+- Reference: the noise-free evaluation at tt, 25 C, 1.80 V (the `make mc` evaluation).
+- Transient noise: ngspice computes no device noise in a transient, so every decision node gets a trnoise current source of white density 4 k T gamma g_n (gamma 2/3, g_n 100 uS, T the point's temperature), sampled every 50 ps (band 10 GHz).  On a node whose own conductance is g_n that is gamma k T / C of voltage noise; g_n is an order-of-magnitude estimate of the devices on a node while it decides, not extracted, and the BER and unstable figures scale with it.  Nodes: Q and QB of every srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  ngspice trnoise is not reproducible by seed: each evaluation sees new noise, the mismatch draw stays the same (checked: the noise-free repeat draw is identical).
+- Each instance is evaluated with noise once per point (`make stability` plans 2 evaluations at the reference point; the evals column gives what this run did).
+- BER = mean fraction of bits unequal to the reference (intra-instance HD); unstable = fraction of bits unequal to the reference in at least one evaluation at that point; HD = mean inter-instance fractional Hamming distance at that point (first evaluation); "any point" = bits that flipped at any point or evaluation.
+- trng_1 is not evaluated: it is a random-bit source whose output is meant to change at every clock, not a PUF.
+
+## srampuf_1
+
+32 instances x 32 bits; reference: invalid/unresolved 0, repeat draw identical: yes.
+
+| corner | T (C) | VDD (V) | instances | evals | BER | unstable | inter-instance HD | ones | invalid |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | 32 | 1 | 19.24 % | 19.24 % | 0.501 | 0.534 | 1 |
+| tt | 25 | 1.80 | 32 | 1 | 7.91 % | 7.91 % | 0.504 | 0.528 | 0 |
+| tt | 125 | 1.98 | 32 | 1 | 15.62 % | 15.62 % | 0.497 | 0.547 | 0 |
+
+Bits that flipped at any evaluated point or evaluation: 35.74 %.
+
+Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): tt -40 C 1.80 V, tt -40 C 1.98 V, tt 25 C 1.62 V, tt 25 C 1.98 V, tt 85 C 1.62 V, tt 85 C 1.80 V, tt 85 C 1.98 V, tt 125 C 1.62 V, tt 125 C 1.80 V, ss -40 C 1.62 V, ss 125 C 1.62 V, ff -40 C 1.98 V, ff 125 C 1.98 V.
+
+## cspuf_1
+
+32 instances x 32 bits; reference: invalid/unresolved 0, repeat draw identical: yes.
+
+| corner | T (C) | VDD (V) | instances | evals | BER | unstable | inter-instance HD | ones | invalid |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | 32 | 1 | 0.78 % | 0.78 % | 0.510 | 0.494 | 0 |
+| tt | 25 | 1.80 | 32 | 1 | 0.29 % | 0.29 % | 0.510 | 0.489 | 0 |
+| tt | 125 | 1.98 | 32 | 1 | 0.59 % | 0.59 % | 0.509 | 0.486 | 0 |
+
+Bits that flipped at any evaluated point or evaluation: 1.46 %.
+
+Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): tt -40 C 1.80 V, tt -40 C 1.98 V, tt 25 C 1.62 V, tt 25 C 1.98 V, tt 85 C 1.62 V, tt 85 C 1.80 V, tt 85 C 1.98 V, tt 125 C 1.62 V, tt 125 C 1.80 V, ss -40 C 1.62 V, ss 125 C 1.62 V, ff -40 C 1.98 V, ff 125 C 1.98 V.
+
+## arbiter
+
+32 instances x 4 bits; reference: invalid/unresolved 0, repeat draw identical: yes.
+
+| corner | T (C) | VDD (V) | instances | evals | BER | unstable | inter-instance HD | ones | invalid |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | 32 | 1 | 4.69 % | 4.69 % | 0.498 | 0.422 | 2 |
+| tt | 25 | 1.80 | 32 | 1 | 0.78 % | 0.78 % | 0.497 | 0.414 | 0 |
+| tt | 125 | 1.98 | 32 | 1 | 4.69 % | 4.69 % | 0.504 | 0.438 | 0 |
+
+Bits that flipped at any evaluated point or evaluation: 9.38 %.
+
+Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): tt -40 C 1.80 V, tt -40 C 1.98 V, tt 25 C 1.62 V, tt 25 C 1.98 V, tt 85 C 1.62 V, tt 85 C 1.80 V, tt 85 C 1.98 V, tt 125 C 1.62 V, tt 125 C 1.80 V, ss -40 C 1.62 V, ss 125 C 1.62 V, ff -40 C 1.98 V, ff 125 C 1.98 V.
+
+## ropuf_1
+
+32 instances x 8 bits; reference: invalid/unresolved 0, repeat draw identical: yes.
+
+| corner | T (C) | VDD (V) | instances | evals | BER | unstable | inter-instance HD | ones | invalid |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | 32 | 1 | 3.52 % | 3.52 % | 0.511 | 0.531 | 0 |
+| tt | 25 | 1.80 | 32 | 1 | 0.39 % | 0.39 % | 0.508 | 0.555 | 0 |
+| tt | 125 | 1.98 | 32 | 1 | 2.34 % | 2.34 % | 0.509 | 0.535 | 0 |
+
+Bits that flipped at any evaluated point or evaluation: 5.86 %.
+
+Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): tt -40 C 1.80 V, tt -40 C 1.98 V, tt 25 C 1.62 V, tt 25 C 1.98 V, tt 85 C 1.62 V, tt 85 C 1.80 V, tt 85 C 1.98 V, tt 125 C 1.62 V, tt 125 C 1.80 V, ss -40 C 1.62 V, ss 125 C 1.62 V, ff -40 C 1.98 V, ff 125 C 1.98 V.
+
+## Beside the published figure
+
+| design | unstable bits at nominal (repeated evaluations) | unstable over all points |
+|---|---|---|
+| 65 nm static monostable PUF (published figure quoted in issue 10) | 1.9-5.8 % (native) | - |
+| acmira srampuf_1, simulated (1 noisy evaluations, tt 25 C 1.80 V) | 7.91 % | 35.74 % |
+| acmira cspuf_1, simulated (1 noisy evaluations, tt 25 C 1.80 V) | 0.29 % | 1.46 % |
+| acmira arbiter, simulated (1 noisy evaluations, tt 25 C 1.80 V) | 0.78 % | 9.38 % |
+| acmira ropuf_1, simulated (1 noisy evaluations, tt 25 C 1.80 V) | 0.39 % | 5.86 % |
+
+Our figures are simulations (mismatch draw, model corner, injected channel-noise currents; no aging, no supply noise, no package); the published one is a silicon measurement.
+
+## Run time
+
+Wall time 5303 s with up to 22 parallel ngspice processes on an 8-core machine shared with other jobs (load average 13 when this report was written).  Summed job time (wall, per job) per cell:
+
+This run was stopped and resumed (jobs re-started by hand on the loaded machine); the wall time spans the first job's start to the last job's end, and the job times are those of the runs kept.
+
+- srampuf_1: 10 jobs, 11246 s
+- cspuf_1: 10 jobs, 10966 s
+- arbiter: 4 jobs, 8589 s
+- ropuf_1: 4 jobs, 3738 s
