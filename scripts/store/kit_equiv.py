@@ -113,7 +113,8 @@ def run(kind, chips, nbits, update):
         return run_trng(update)
     out = os.path.join(B.REPO, 'build', 'store', 'kit_' + kind)
     pex = wrapper(kind, out)
-    a = types.SimpleNamespace(out=out, bits=nbits)
+    # the operating point of make mc (mc.py's defaults): tt_mm, 25 C, no noise
+    a = types.SimpleNamespace(out=out, bits=nbits, corner='tt', temp=25.0, noise=0.0, nt=10e-12)
     seeds = list(range(1, chips + 1))
     if kind == 'srampuf':
         mc.CELL, ours, fn = 'kit_srambit', 'acmira__srampuf_1', mc.run_srampuf
