@@ -9,7 +9,7 @@ set -u
 cd "$(dirname "$0")/.."
 ROOT=$PWD
 NAME=$1
-. tests/cases/block/$NAME.cfg
+. ${CFG:-tests/cases/block/$NAME.cfg}
 PAD=${PAD:-0}
 B=$ROOT/build/block/$NAME; rm -rf "$B"; mkdir -p "$B"
 HSP=$FLOW_HOME/platforms/sky130hs
@@ -55,7 +55,7 @@ fi
 # ---- place and route
 t0=$(now)
 TOP=$TOP VERILOG=$NET OUT=$B LIB_TT="$LIBS_TT" EXTRA_LEF="$EXTRA" ACMIRA_LEF=lef/acmira.lef \
-  CORE_W=$CORE_W CORE_ROWS=$CORE_ROWS PAD=$PAD openroad -no_init -exit block/pnr.tcl > $B/pnr.log 2>&1
+  CORE_W=$CORE_W CORE_ROWS=$CORE_ROWS PAD=$PAD openroad -no_init -exit ${PNR:-block/pnr.tcl} > $B/pnr.log 2>&1
 rc=$?; tick pnr $t0
 v=$(grep -oE 'Number of violations = [0-9]+' $B/pnr.log | tail -1 | grep -oE '[0-9]+$')
 if [ $rc = 0 ] && [ "$v" = 0 ] && [ -s $B/$TOP.def ] && [ -s $B/$TOP.pwr.v ] && [ -s $B/$TOP.odb ] && [ -s $B/$TOP.figures ] \
@@ -72,7 +72,7 @@ grep -oE 'Total wire length = [0-9.]+ um' $B/pnr.log | tail -1 | sed 's/Total wi
 t0=$(now)
 for corner in tt ss; do
   if [ $corner = tt ]; then L=$LIBS_TT; else L=$ACSS; [ "$HS" = 1 ] && L="$HSHOT $ACSS"; fi
-  DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
+  CLK_PERIOD="${CLK_PERIOD:-}" DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_$corner.txt 2>&1
   w=$(grep -ciE 'warning|error' $B/sta_$corner.txt)
   tm=$(grep -oE 'TIMED_OUTPUTS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
   un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_$corner.txt | awk '{print $2}')
@@ -91,11 +91,11 @@ for corner in tt ss; do
 done
 # negative: the same STA with the buf_2 arcs removed from our tt Liberty
 # must come out short of timed outputs (the check above can fail)
-python3 block/drop_arc.py $ACTT acmira__buf_2 $B/noarc_tt.lib > $B/noarc.log 2>&1
+python3 block/drop_arc.py $ACTT ${ARC_CELL:-acmira__buf_2} $B/noarc_tt.lib > $B/noarc.log 2>&1
 L=$B/noarc_tt.lib; [ "$HS" = 1 ] && L="$HSTT $B/noarc_tt.lib"
-DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_noarc.txt 2>&1
+CLK_PERIOD="${CLK_PERIOD:-}" DISABLE_ARCS="${DISABLE_ARCS:-}" TOP=$TOP NETLIST=$B/$TOP.v SPEF=$B/$TOP.spef LIBS="$L" sta -no_init -exit block/sta.tcl > $B/sta_noarc.txt 2>&1
 un=$(grep -oE 'UNTIMED_PINS [0-9]+' $B/sta_noarc.txt | awk '{print $2}')
-[ -n "$un" ] && [ "$un" -gt 0 ] && pass fault_liberty_arc_sta || fail fault_liberty_arc_sta "buf_2 arcs removed, untimed pins ${un:-?}"
+[ -n "$un" ] && [ "$un" -gt 0 ] && pass fault_liberty_arc_sta || fail fault_liberty_arc_sta "${ARC_CELL:-acmira__buf_2} arcs removed, untimed pins ${un:-?}"
 tick sta $t0
 
 # ---- merged GDS (KLayout, sky130A.map)
@@ -143,6 +143,48 @@ if grep -qE '^\s*wire vsw_a;' $B/$TOP.pwr.v && grep -qE '^\s*wire vsw_b;' $B/$TO
     mkdir -p $B/fault_vsw
     o=$(block/lvs.sh $B/$TOP.ext.spice $B/vswref.pwr.v $TOP $B/fault_vsw/$TOP.lvs.txt $REFS); r=$?
     [ $r = 1 ] && pass fault_vsw_lvs || fail fault_vsw_lvs "not caught (LVS rc=$r: $o)"
+  fi
+fi
+
+# ---- macro: abstract LEF (internal supplies moved to OBS), committed copy
+# must equal the regenerated one, loads in OpenROAD without warnings, and
+# has exactly the Verilog ports + VPWR/VGND as pins
+if [ -n "${LEF_COMMITTED:-}" ]; then
+  if python3 macro/lef_abstract.py $B/$TOP.lef $B/$TOP.abstract.lef ${LEF_INTERNAL:-} > $B/lef_abstract.log 2>&1; then
+    printf 'read_lef %s\nread_lef %s\n' $TLEF $B/$TOP.abstract.lef > $B/lefload.tcl
+    openroad -no_init -exit $B/lefload.tcl > $B/lefload.log 2>&1
+    lw=$(grep -ciE 'warning|error' $B/lefload.log)
+    lp=$(grep -oE '^  PIN \S+' $B/$TOP.abstract.lef | awk '{print $2}' | sort | tr '\n' ' ')
+    vp=$( { echo VGND; echo VPWR; python3 - "$SRC" "$TOP" <<'PY'
+import re, sys
+t = open(sys.argv[1]).read()
+m = re.search(r"module\s+%s\s*\((.*?)\);(.*?)endmodule" % re.escape(sys.argv[2]), t, re.S)
+for d, rng, names in re.findall(r"^\s*(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", m.group(2), re.M):
+    for n in [x.strip() for x in names.split(",")]:
+        if rng:
+            a, b = map(int, rng[1:-1].split(":"))
+            for k in range(min(a, b), max(a, b) + 1): print("%s[%d]" % (n, k))
+        else:
+            print(n)
+PY
+} | sort | tr '\n' ' ')
+    [ "$lw" = 0 ] && [ "$lp" = "$vp" ] && pass lef_abstract || fail lef_abstract "OpenROAD load warnings=$lw; pins differ from the ports: $(diff <(echo $lp | tr ' ' '\n') <(echo $vp | tr ' ' '\n') | grep '^[<>]' | head -5 | tr '\n' ' ')"
+    cmp -s $B/$TOP.abstract.lef $LEF_COMMITTED && pass lef_committed_equals_regenerated \
+      || fail lef_committed_equals_regenerated "$LEF_COMMITTED differs from build/block/$NAME/$TOP.abstract.lef"
+  else
+    fail lef_abstract "$(cat $B/lef_abstract.log)"
+  fi
+fi
+
+# ---- switched supply: with one stage's VPWR moved from VSW to VPWR in the
+# reference, LVS of the same layout must fail (the VSW domain is proven)
+if [ -n "${VSW_FAULT_INST:-}" ]; then
+  awk -v i="$VSW_FAULT_INST" '$0 ~ "^ *[a-z_0-9]+ +"i" +\\(" {s=1} s && /\.VPWR\(VSW\)/ && !d {sub(/\.VPWR\(VSW\)/, ".VPWR(VPWR)"); d=1} {print}' $B/$TOP.pwr.v > $B/vswdom.pwr.v
+  if cmp -s $B/$TOP.pwr.v $B/vswdom.pwr.v; then fail fault_vsw_domain_lvs "could not move $VSW_FAULT_INST VPWR in the reference"
+  else
+    mkdir -p $B/fault_vswdom
+    o=$(block/lvs.sh $B/$TOP.ext.spice $B/vswdom.pwr.v $TOP $B/fault_vswdom/$TOP.lvs.txt $REFS); r=$?
+    [ $r = 1 ] && pass fault_vsw_domain_lvs || fail fault_vsw_domain_lvs "not caught (LVS rc=$r: $o)"
   fi
 fi
 

@@ -17,7 +17,8 @@ if {[info exists ::env(DISABLE_ARCS)]} {
 }
 puts "DISABLED_ARCS $ndis"
 # virtual clock: the bank is combinational between ports
-create_clock -name vclk -period 2.0
+# virtual clock period: env CLK_PERIOD (block cfg), default 2 ns
+create_clock -name vclk -period [expr {[info exists ::env(CLK_PERIOD)] && $::env(CLK_PERIOD) ne "" ? $::env(CLK_PERIOD) : 2.0}]
 set_input_delay  0.2 -clock vclk [all_inputs]
 set_output_delay 0.2 -clock vclk [all_outputs]
 set_input_transition 0.05 [all_inputs]

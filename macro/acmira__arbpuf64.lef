@@ -1,0 +1,670 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+
+MACRO acmira__arbpuf64
+  FOREIGN acmira__arbpuf64 0 0 ;
+  CLASS BLOCK ;
+  SIZE 61.44 BY 39.96 ;
+  PIN C[0]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  58.73 39.475 58.87 39.96 ;
+    END
+  END C[0]
+  PIN C[10]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  57.77 39.475 57.91 39.96 ;
+    END
+  END C[10]
+  PIN C[11]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  56.81 39.475 56.95 39.96 ;
+    END
+  END C[11]
+  PIN C[12]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  55.85 39.475 55.99 39.96 ;
+    END
+  END C[12]
+  PIN C[13]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  54.89 39.475 55.03 39.96 ;
+    END
+  END C[13]
+  PIN C[14]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  53.93 39.475 54.07 39.96 ;
+    END
+  END C[14]
+  PIN C[15]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  52.97 39.475 53.11 39.96 ;
+    END
+  END C[15]
+  PIN C[16]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  52.01 39.475 52.15 39.96 ;
+    END
+  END C[16]
+  PIN C[17]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  51.05 39.475 51.19 39.96 ;
+    END
+  END C[17]
+  PIN C[18]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  50.09 39.475 50.23 39.96 ;
+    END
+  END C[18]
+  PIN C[19]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  49.13 39.475 49.27 39.96 ;
+    END
+  END C[19]
+  PIN C[1]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  48.17 39.475 48.31 39.96 ;
+    END
+  END C[1]
+  PIN C[20]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  47.21 39.475 47.35 39.96 ;
+    END
+  END C[20]
+  PIN C[21]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  46.25 39.475 46.39 39.96 ;
+    END
+  END C[21]
+  PIN C[22]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  45.29 39.475 45.43 39.96 ;
+    END
+  END C[22]
+  PIN C[23]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  44.33 39.475 44.47 39.96 ;
+    END
+  END C[23]
+  PIN C[24]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  43.37 39.475 43.51 39.96 ;
+    END
+  END C[24]
+  PIN C[25]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  42.41 39.475 42.55 39.96 ;
+    END
+  END C[25]
+  PIN C[26]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  41.45 39.475 41.59 39.96 ;
+    END
+  END C[26]
+  PIN C[27]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  40.49 39.475 40.63 39.96 ;
+    END
+  END C[27]
+  PIN C[28]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  39.53 39.475 39.67 39.96 ;
+    END
+  END C[28]
+  PIN C[29]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  38.57 39.475 38.71 39.96 ;
+    END
+  END C[29]
+  PIN C[2]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  37.61 39.475 37.75 39.96 ;
+    END
+  END C[2]
+  PIN C[30]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  36.65 39.475 36.79 39.96 ;
+    END
+  END C[30]
+  PIN C[31]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  35.69 39.475 35.83 39.96 ;
+    END
+  END C[31]
+  PIN C[32]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  34.73 39.475 34.87 39.96 ;
+    END
+  END C[32]
+  PIN C[33]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  33.77 39.475 33.91 39.96 ;
+    END
+  END C[33]
+  PIN C[34]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  32.81 39.475 32.95 39.96 ;
+    END
+  END C[34]
+  PIN C[35]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  31.85 39.475 31.99 39.96 ;
+    END
+  END C[35]
+  PIN C[36]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  30.89 39.475 31.03 39.96 ;
+    END
+  END C[36]
+  PIN C[37]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  29.93 39.475 30.07 39.96 ;
+    END
+  END C[37]
+  PIN C[38]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  28.97 39.475 29.11 39.96 ;
+    END
+  END C[38]
+  PIN C[39]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  28.01 39.475 28.15 39.96 ;
+    END
+  END C[39]
+  PIN C[3]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  27.05 39.475 27.19 39.96 ;
+    END
+  END C[3]
+  PIN C[40]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  26.09 39.475 26.23 39.96 ;
+    END
+  END C[40]
+  PIN C[41]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  25.13 39.475 25.27 39.96 ;
+    END
+  END C[41]
+  PIN C[42]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  24.17 39.475 24.31 39.96 ;
+    END
+  END C[42]
+  PIN C[43]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  23.21 39.475 23.35 39.96 ;
+    END
+  END C[43]
+  PIN C[44]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  22.25 39.475 22.39 39.96 ;
+    END
+  END C[44]
+  PIN C[45]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  21.29 39.475 21.43 39.96 ;
+    END
+  END C[45]
+  PIN C[46]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  20.33 39.475 20.47 39.96 ;
+    END
+  END C[46]
+  PIN C[47]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  19.37 39.475 19.51 39.96 ;
+    END
+  END C[47]
+  PIN C[48]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  18.41 39.475 18.55 39.96 ;
+    END
+  END C[48]
+  PIN C[49]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  17.45 39.475 17.59 39.96 ;
+    END
+  END C[49]
+  PIN C[4]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  16.49 39.475 16.63 39.96 ;
+    END
+  END C[4]
+  PIN C[50]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  15.53 39.475 15.67 39.96 ;
+    END
+  END C[50]
+  PIN C[51]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  14.57 39.475 14.71 39.96 ;
+    END
+  END C[51]
+  PIN C[52]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  13.61 39.475 13.75 39.96 ;
+    END
+  END C[52]
+  PIN C[53]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  12.65 39.475 12.79 39.96 ;
+    END
+  END C[53]
+  PIN C[54]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  11.69 39.475 11.83 39.96 ;
+    END
+  END C[54]
+  PIN C[55]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  10.73 39.475 10.87 39.96 ;
+    END
+  END C[55]
+  PIN C[56]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  9.77 39.475 9.91 39.96 ;
+    END
+  END C[56]
+  PIN C[57]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  8.81 39.475 8.95 39.96 ;
+    END
+  END C[57]
+  PIN C[58]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  7.85 39.475 7.99 39.96 ;
+    END
+  END C[58]
+  PIN C[59]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  6.89 39.475 7.03 39.96 ;
+    END
+  END C[59]
+  PIN C[5]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  5.93 39.475 6.07 39.96 ;
+    END
+  END C[5]
+  PIN C[60]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  4.97 39.475 5.11 39.96 ;
+    END
+  END C[60]
+  PIN C[61]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  4.01 39.475 4.15 39.96 ;
+    END
+  END C[61]
+  PIN C[62]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  3.05 39.475 3.19 39.96 ;
+    END
+  END C[62]
+  PIN C[63]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  2.09 39.475 2.23 39.96 ;
+    END
+  END C[63]
+  PIN C[6]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  27.05 0 27.19 0.485 ;
+    END
+  END C[6]
+  PIN C[7]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  30.89 0 31.03 0.485 ;
+    END
+  END C[7]
+  PIN C[8]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  32.81 0 32.95 0.485 ;
+    END
+  END C[8]
+  PIN C[9]
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  28.97 0 29.11 0.485 ;
+    END
+  END C[9]
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  28.01 0 28.15 0.485 ;
+    END
+  END EN
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  31.85 0 31.99 0.485 ;
+    END
+  END Q
+  PIN QN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  33.77 0 33.91 0.485 ;
+    END
+  END QN
+  PIN TRIG
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT  29.93 0 30.07 0.485 ;
+    END
+  END TRIG
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met2 ;
+        RECT  57.68 3.09 58.16 36.87 ;
+    END
+    PORT
+      LAYER met2 ;
+        RECT  32.68 3.09 33.16 36.87 ;
+    END
+    PORT
+      LAYER met2 ;
+        RECT  7.68 3.09 8.16 36.87 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT  46.68 3.09 47.16 36.87 ;
+    END
+    PORT
+      LAYER met2 ;
+        RECT  9.48 3.09 9.96 36.87 ;
+    END
+  END VPWR
+  OBS
+    LAYER met2 ;
+     RECT  40.3 7.38 40.7 13.48 ;
+     RECT  39.38 7.38 39.78 13.48 ;
+     RECT  27.82 7.38 28.22 13.48 ;
+     RECT  26.9 7.38 27.3 13.48 ;
+     RECT  41.68 13.08 42.16 33.54 ;
+     RECT  13.68 13.08 14.16 33.54 ;
+    LAYER met1 ;
+     RECT  1.92 33.06 59.52 33.54 ;
+     RECT  1.92 26.4 59.52 26.88 ;
+     RECT  1.92 19.74 59.52 20.22 ;
+     RECT  1.92 13.08 59.52 13.56 ;
+    LAYER li1 ;
+     RECT  1.92 3.245 59.52 36.715 ;
+    LAYER met1 ;
+     RECT  1.92 3.085 2.48 36.875 ;
+     RECT  2.48 3.085 2.8 39.905 ;
+     RECT  2.8 3.085 2.96 39.845 ;
+     RECT  2.96 0.425 3.28 39.845 ;
+     RECT  3.28 0.485 17.84 39.845 ;
+     RECT  17.84 0.485 18.16 39.905 ;
+     RECT  18.16 0.485 20.08 39.535 ;
+     RECT  20.08 0.485 28.88 39.105 ;
+     RECT  28.88 0.485 29.36 39.535 ;
+     RECT  29.36 0.485 30.64 39.905 ;
+     RECT  30.64 0.485 33.68 39.535 ;
+     RECT  33.68 0.425 34 39.535 ;
+     RECT  34 0.855 51.44 39.535 ;
+     RECT  51.44 0.795 51.76 39.535 ;
+     RECT  51.76 3.085 54.64 39.535 ;
+     RECT  54.64 3.085 59.44 38.795 ;
+     RECT  59.44 3.085 59.52 36.875 ;
+     RECT  59.52 16.025 59.83 18.755 ;
+    LAYER met2 ;
+     RECT  27.05 0.37 33.91 0.395 ;
+     RECT  2.99 0.395 3.25 0.715 ;
+     RECT  3.05 0.715 3.25 3.09 ;
+     RECT  51.47 0.765 51.73 3.09 ;
+     RECT  27.05 0.395 33.97 6.845 ;
+     RECT  26.98 6.845 33.97 7.38 ;
+     RECT  46.68 3.09 58.16 7.38 ;
+     RECT  3.05 3.09 9.96 8.535 ;
+     RECT  26.9 7.38 58.16 8.905 ;
+     RECT  3.05 8.535 15.73 10.415 ;
+     RECT  26.03 8.905 58.16 10.415 ;
+     RECT  3.05 10.415 58.16 11.285 ;
+     RECT  2.5 11.285 59.42 14.615 ;
+     RECT  2.51 14.615 59.42 18.105 ;
+     RECT  3.05 18.105 59.42 19.795 ;
+     RECT  3.05 19.795 59.35 31.475 ;
+     RECT  2.51 31.475 59.35 34.805 ;
+     RECT  2.03 34.805 59.35 35.125 ;
+     RECT  2.09 35.125 59.35 38.505 ;
+     RECT  2.09 38.505 59.41 38.825 ;
+     RECT  2.09 38.825 58.87 39.59 ;
+     RECT  29.39 39.59 33.5 39.775 ;
+     RECT  2.51 39.59 2.77 39.935 ;
+     RECT  17.87 39.59 18.13 39.935 ;
+     RECT  29.39 39.775 30.61 39.935 ;
+    LAYER met3 ;
+     RECT  6.795 34.245 7.05 34.575 ;
+     RECT  2.475 11.305 8.715 14.595 ;
+     RECT  7.05 34.245 8.715 39.74 ;
+     RECT  8.715 11.305 13.035 39.74 ;
+     RECT  13.035 10.565 26.955 39.74 ;
+     RECT  26.955 6.865 27.285 39.74 ;
+     RECT  27.285 6.88 27.51 39.74 ;
+     RECT  27.51 7.605 33.195 39.74 ;
+     RECT  33.195 7.605 33.525 39.755 ;
+     RECT  33.525 7.605 35.445 39.015 ;
+     RECT  35.445 10.58 48.405 39.015 ;
+     RECT  48.405 10.58 54.315 36.795 ;
+     RECT  54.315 10.565 54.645 36.795 ;
+     RECT  54.645 11.305 56.085 36.795 ;
+     RECT  56.085 11.305 56.31 36.78 ;
+     RECT  56.31 11.305 59.445 19.775 ;
+    LAYER met4 ;
+     RECT  47.355 12.045 47.685 12.375 ;
+     RECT  47.355 12.375 47.67 18.705 ;
+     RECT  43.515 18.705 47.67 24.625 ;
+     RECT  41.595 24.625 47.67 26.105 ;
+     RECT  33.915 26.105 47.67 38.685 ;
+     RECT  33.915 38.685 47.685 39.015 ;
+  END
+END acmira__arbpuf64
+END LIBRARY
