@@ -12,7 +12,7 @@ build/char.result build/views.result: STAGE = characterisation
 build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
 build/array.result: STAGE = array
 build/lefcheck.result build/area.result: STAGE = lef_views
-build/block.result: STAGE = pnr_blocks
+build/block.result build/macro.result: STAGE = pnr_blocks
 build/arb.result build/store/%.result: STAGE = puf_benches
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -147,6 +147,30 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 	@mkdir -p build/block; echo "[block] pufbank, mixbank"
 	@$(MAKE) -C block test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
+# ---- macro acmira__arbpuf64 (issue 10): P&R with the block flow, merged-GDS
+# DRC/LVS, STA, abstract LEF (committed = regenerated), Liberty tt/ss
+# (committed = regenerated; leakage taken from the committed files, simulated
+# by `make macro-lib`), model vs ngspice offset proof (tt)
+MACRO_DEPS := $(CELL_GDS) lef/acmira.lef $(wildcard macro/*) $(wildcard block/*) $(wildcard tests/cases/macro/*) \
+              tests/cases/block/faults.txt tests/cases/arb/challenges64.txt tests/cases/arb/arbpuf64_tb.v \
+              scripts/arb/arbsim.py scripts/arb/mc_macro.py scripts/arb/offset_macro.py $(wildcard lib/acmira__*.lib) \
+              cells/acmira__arbsw_2/acmira__arbsw_2.v
+build/macro.result: $(MACRO_DEPS)
+	@mkdir -p build/macro; echo "[macro] acmira__arbpuf64: P&R, sign-off, LEF, Liberty, model offset proof"
+	@{ CFG=tests/cases/macro/arbpuf64.cfg block/run_block.sh arbpuf64 & \
+	   python3 scripts/arb/offset_macro.py > build/macro/offset.txt 2>&1; wait; cat build/macro/offset.txt; \
+	   rm -rf build/macro/lib; python3 macro/liberty.py build/macro/lib --leak-from macro > build/macro/liberty.log 2>&1; \
+	   for f in acmira__arbpuf64__tt_025C_1v80.lib acmira__arbpuf64__ss_100C_1v80.lib; do \
+	     cmp -s macro/$$f build/macro/lib/$$f && echo "PASS macro/lib_committed_equals_regenerated $$f" \
+	       || echo "FAIL macro/lib_committed_equals_regenerated: macro/$$f differs from build/macro/lib/$$f ($$(tail -1 build/macro/liberty.log))"; \
+	     tclsh char/lint_lib.tcl macro/$$f build/macro/lint | sed -E 's#^(PASS|FAIL) #\1 macro/#'; \
+	   done; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
+
+# the macro's Liberty with leakage simulated (ngspice, about a minute a corner)
+.PHONY: macro-lib
+macro-lib: $(foreach c,arbsw_2 arblatch_1 hdrtg_2,build/cells/acmira__$(c)/acmira__$(c).gds)
+	@python3 macro/liberty.py macro
+
 # ---- PUF cells: arbiter/header benches and planted faults (issue 6)
 ARB_CELLS := arbsw_1 arbsw_2 arblatch_1 ropuf_1 hdrtg_1 hdrtg_2 inv_1
 build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v
@@ -168,10 +192,12 @@ build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(
 
 # mismatch statistics (long): make mc
 .PHONY: mc
-mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds)
+mc: $(STORE_GDS) $(foreach c,$(ARB_CELLS) arbsw_2 hdrtg_2,build/cells/acmira__$(c)/acmira__$(c).gds)
 	@python3 scripts/store/mc.py --report cells/acmira__srampuf_1/mc_report.md
 	@python3 scripts/store/mc.py --cell cspuf --report cells/acmira__cspuf_1/mc_report.md
 	@mkdir -p build/arb; NPROC=2 python3 scripts/arb/mc.py 32 cells/acmira__arbsw_1/mc_report.md 2>&1 | tee build/arb/mc.txt | grep -E '^(PASS|FAIL|INFO) '
+	@NPROC=$${NPROC:-2} python3 scripts/arb/mc_macro.py 32 macro/mc_report.md 2>&1 | tee build/arb/mc_macro.txt | grep -E '^(PASS|FAIL|INFO) '
+	@CORNERS="tt ss" NCH=8 python3 scripts/arb/offset_macro.py 2>&1 | tee build/arb/offset_macro_long.txt | grep -E '^(PASS|FAIL|INFO) '
 
 # ---- views: Liberty tt/ss, Verilog, post-extraction vectors, datasheets (issue 4)
 VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) \
@@ -186,7 +212,7 @@ build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 views: $(CELL_GDS)
 	@JOBS=$(JOBS) scripts/views/update_views.sh
 
-RESULTS := build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
+RESULTS := build/macro.result build/views.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 
 test:
 	@mkdir -p build/gen

@@ -34,6 +34,7 @@ Python 3.11. No tool named in the statement of work is replaced.
 | `char/` | Liberty characteriser (ngspice) |
 | `analog/sqrt/` | the square-root translinear matching structure (schematic, layout, DC tests, report) |
 | `block/` | P&R blocks (OpenROAD) with STA and merged-GDS sign-off |
+| `macro/` | the 64-stage arbiter-PUF macro `acmira__arbpuf64` (netlist, P&R script, abstract LEF, Liberty tt/ss, simulation model, Monte-Carlo report) |
 | `scripts/faults/` | damaged copies of every cell and the checks that must catch them |
 | `scripts/lefcheck/` | LEF fix/merge, LEF-vs-layout, OpenROAD load, XOR against every kit cell |
 
@@ -86,7 +87,10 @@ are snapped *up* (never below a rule) and the snap is printed.
    the extracted netlist with a stated bound), PUF benches and planted faults,
    the characteriser.
 9. `block` — OpenROAD place and route of blocks using every cell, OpenSTA,
-   merged-GDS DRC and LVS, damaged routed copies.
+   merged-GDS DRC and LVS, damaged routed copies.  `macro` — the arbiter-PUF
+   macro through the same flow (header-switched VSW domain proven by LVS),
+   its LEF and Liberty (committed = regenerated) and the model-vs-ngspice
+   offset proof.
 
 At the end `make test` prints a per-stage timing table and the closing line.
-`make mc` runs the mismatch statistics of the PUF cells (long; not in `make test`).
+`make mc` runs the mismatch statistics of the PUF cells and of the macro (long; not in `make test`).

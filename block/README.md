@@ -12,7 +12,7 @@
 | `hs_extract.tcl` | reference subckts of the used hs cells, extracted by Magic from the kit GDS (no hs SPICE installed) |
 | `damage.py` | damaged GDS copies: met1 sliver to a rail (DRC + short), li1–met1 pin via removed (open) |
 | `drop_arc.py` | Liberty copy without buf_2's arcs: the STA check must see untimed pins |
-| `run_block.sh` | one block end to end, PASS/FAIL lines; config `tests/cases/block/<name>.cfg`, faults `tests/cases/block/faults.txt` |
+| `run_block.sh` | one block end to end, PASS/FAIL lines; config `tests/cases/block/<name>.cfg` (or `CFG=<path>`), faults `tests/cases/block/faults.txt`; cfg keys beyond the blocks': `PNR` (P&R script, default `block/pnr.tcl`), `CLK_PERIOD` (STA virtual clock, default 2 ns), `ARC_CELL` (cell whose arcs the negative STA check drops, default buf_2), `LEF_COMMITTED`/`LEF_INTERNAL` (macro abstract LEF check), `VSW_FAULT_INST` (switched-supply LVS fault); used by `tests/cases/macro/arbpuf64.cfg` (macro/README.md) |
 | `tmplib.sh` | stand-in Liberty in build/ for development only (`make -C block tmplib`, then `LIBDIR=build/block/tmplib`) |
 
 `make -C block test` (LIBDIR=lib by default). Outputs in `build/block/<name>/` (never committed).
