@@ -48,6 +48,23 @@ STAGE, LATCH, HDR = "acmira__arbsw_2", "acmira__arblatch_1", "acmira__hdrtg_2"
 NPROC = int(os.environ.get("NPROC", "2"))
 STEP = 20e-12
 
+_run = run
+REUSED = []
+def run(name, deck, timeout=3000):
+    """arbsim.run, or with MC_REUSE=1 the results of an earlier run of the
+    identical deck (build/arb/<name>/deck.sp byte-equal) read from its log."""
+    d = os.path.join(ROOT, "build", "arb", name)
+    if os.environ.get("MC_REUSE") == "1" and os.path.isfile(os.path.join(d, "ngspice.log")) \
+            and open(os.path.join(d, "deck.sp")).read() == deck:
+        import re
+        res = [m.group(1).split() for m in (re.match(r"\s*RES\s+(.*)", l) for l in open(os.path.join(d, "ngspice.log")))
+               if m]
+        if res:
+            print(f"INFO arb/mc_macro reused {name} (identical deck)")
+            REUSED.append(name)
+            return res, 0.0
+    return _run(name, deck, timeout)
+
 def challenges():
     with open(os.path.join(ROOT, "tests", "cases", "arb", "challenges64.txt")) as f:
         ch = [l.strip()[:NST] for l in f if l.strip() and not l.startswith("#")]
@@ -100,7 +117,7 @@ def delays(ninst, tstop):
     jobs = [[(i, i + 1) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
     jobs[1 if NPROC > 1 else 0].append((ninst, 1))    # instance 0 (seed 1) again, in another process
     with ThreadPoolExecutor(NPROC) as ex:
-        out = list(ex.map(lambda pj: delay_batch(f"mcm_d{pj[0]}", pj[1], tstop), enumerate(jobs)))
+        out = list(ex.map(lambda pj: delay_batch(f"mcm_d{pj[0]}", pj[1], tstop), [pj for pj in enumerate(jobs) if pj[1]]))
     arr = {}
     for res, _ in out:
         for i, mode, k, t, b, tin in res:
@@ -197,9 +214,9 @@ if __name__ == "__main__":
     nv = min(NV, ninst)
     vjobs = [[(i, i + 1, list(range(min(NVC, len(ch))))) for i in range(nv) if i % NPROC == p] for p in range(NPROC)]
     with ThreadPoolExecutor(NPROC) as ex:
-        vout = list(ex.map(lambda pj: batch(f"mcm_v{pj[0]}", pj[1], ch, tstop), enumerate(vjobs)))
+        vout = list(ex.map(lambda pj: batch(f"mcm_v{pj[0]}", pj[1], ch, tstop), [pj for pj in enumerate(vjobs) if pj[1]]))
     agree = dis = dis_tie = unres = 0
-    gerr, gsign = [], 0
+    gerr, gsign, sbits = [], 0, {}
     for res, _ in vout:
         for i, j, q, qn, ta_, tb_ in res:
             i, j, q, qn = int(i), int(j), float(q), float(qn)
@@ -208,9 +225,13 @@ if __name__ == "__main__":
             gsign += (g > 0) != (gap[(i, j)] > 0)
             unres += abs(q - qn) < 0.8 * VDD
             sb = 1 if q < qn else 0
+            sbits.setdefault(i, {})[j] = sb
             if sb == bits[i][j]: agree += 1
             elif abs(gap[(i, j)]) < TIE: dis_tie += 1
             else: dis += 1
+    srows = [[sbits[i][j] for j in sorted(sbits[i])] for i in sorted(sbits)]
+    s_ones = sum(map(sum, srows)) / sum(map(len, srows))
+    s_hd = [sum(a != b for a, b in zip(x, y)) / len(x) for x, y in itertools.combinations(srows, 2)]
     ta = time.time() - t0
     L = [f"macro acmira__arbpuf64 as chained per-cell extractions (pex, no inter-cell routing): {NHDR} x {HDR} (EN high) -> VSW -> {NST} x {STAGE} + {LATCH}; tt_mm, 25 C; {ninst} instances x {len(ch)} challenges; {NPROC} ngspice processes",
          f"method: per instance two chained-SPICE transients (all stages straight, all crossed) give every stage's four path delays; responses = sign of the summed path difference (additive model, latch bias 0); checked against full chained-SPICE transients (latch included) for {nv} instances x {min(NVC, len(ch))} challenges",
@@ -218,19 +239,25 @@ if __name__ == "__main__":
          f"ones-ratio {ones:.3f}; mean inter-instance Hamming distance {hd:.3f}",
          f"|t(B)-t(A)| at the latch over all bits: median {mg[len(mg)//2]*1e12:.1f} ps, 10th percentile {mg[len(mg)//10]*1e12:.1f} ps; below {TIE*1e12:.0f} ps (near-ties): {near} of {len(mg)}",
          f"full SPICE check, arrivals at the latch inputs: model t(B)-t(A) within {max(gerr)*1e12:.2f} ps of SPICE (mean {sum(gerr)/len(gerr)*1e12:.2f} ps), sign differs in {gsign} of {len(gerr)}",
+         f"full chained SPICE alone (latch included), {len(srows)} instances x {len(srows[0])} challenges: ones-ratio {s_ones:.3f}, mean inter-instance HD {sum(s_hd)/len(s_hd):.3f} ({len(s_hd)} pairs)",
          f"full SPICE check, latch bits: {agree} agree, {dis} disagree with |gap| >= {TIE*1e12:.0f} ps, {dis_tie} disagree at near-ties; unresolved latch outputs {unres}",
          f"instance 0 drawn again in another process: largest stage-delay difference {drep*1e12:.3f} ps, responses differ in {rep:.3f}",
          f"energy per response bit (tt): one evaluation with the headers on {e_eval*1e15:.0f} fJ; one header EN on/off cycle charging the chain's VSW domain {e_en*1e15:.0f} fJ (per readout burst, shared by the bits read in it)",
-         f"runtime {ta:.0f} s"]
+         f"runtime {ta:.0f} s" + (f" (the results of {len(REUSED)} decks read back from the logs of an earlier run of the byte-identical decks, MC_REUSE=1: {' '.join(sorted(REUSED))})" if REUSED else "")]
     print("\n".join("INFO arb/mc_macro " + l for l in L))
     ok = lambda c: "PASS" if c else "FAIL"
-    print(ok(drep < 0.1e-12 and rep == 0) + f" arb/mc_macro_reproducible: instance 0 redrawn: delays within {drep*1e12:.3f} ps, responses differ in {rep:.3f}")
-    print(ok(len(gerr) > 0 and gsign <= 0.1 * len(gerr)) + f" arb/mc_macro_method_arrival (sign agrees on >= 90 %): model vs full SPICE arrival difference at the latch: sign differs in {gsign} of {len(gerr)}, largest error {max(gerr)*1e12:.2f} ps")
-    print(ok(unres == 0 and agree >= 0.9 * (agree + dis + dis_tie)) + f" arb/mc_macro_method_bits (>= 90 % agree): model vs full SPICE latch bits {agree} agree, {dis} disagree beyond near-ties, {unres} unresolved")
-    print(ok(0.25 <= hd <= 0.75) + f" arb/mc_macro_uniqueness: mean HD {hd:.3f} (bound 0.25..0.75)")
-    print(ok(e_eval > 0 and math.isfinite(e_eval) and e_en > 0) + f" arb/mc_macro_energy: {e_eval*1e15:.0f} fJ/bit, {e_en*1e15:.0f} fJ/EN cycle")
+    import io, contextlib
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+      print(ok(drep < 0.1e-12 and rep == 0) + f" arb/mc_macro_reproducible: instance 0 redrawn: delays within {drep*1e12:.3f} ps, responses differ in {rep:.3f}")
+      print(ok(len(gerr) > 0 and gsign <= 0.1 * len(gerr)) + f" arb/mc_macro_method_arrival (sign agrees on >= 90 %): model vs full SPICE arrival difference at the latch: sign differs in {gsign} of {len(gerr)}, largest error {max(gerr)*1e12:.2f} ps")
+      print(ok(unres == 0 and agree >= 0.9 * (agree + dis + dis_tie)) + f" arb/mc_macro_method_bits (>= 90 % agree): model vs full SPICE latch bits {agree} agree, {dis} disagree beyond near-ties, {unres} unresolved")
+      print(ok(0.25 <= hd <= 0.75) + f" arb/mc_macro_uniqueness: mean HD {hd:.3f} (bound 0.25..0.75)")
+      print(ok(e_eval > 0 and math.isfinite(e_eval) and e_en > 0) + f" arb/mc_macro_energy: {e_eval*1e15:.0f} fJ/bit, {e_en*1e15:.0f} fJ/EN cycle")
+    print(buf.getvalue(), end="")
     if len(sys.argv) > 2:
         with open(sys.argv[2], "w") as f:
             f.write("# acmira__arbpuf64 Monte-Carlo (scripts/arb/mc_macro.py, `make mc`)\n\n" + "\n".join("- " + l for l in L) +
+                    "\n\nChecks of this run:\n\n```\n" + buf.getvalue() + "```\n" +
                     "\n\nResponses (instance per row, challenge per column):\n\n```\n" +
                     "\n".join("".join(map(str, r)) for r in rows) + "\n```\n")

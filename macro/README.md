@@ -109,6 +109,26 @@ path delays; a response is the sign of the summed difference.  The method is
 checked against full chained-SPICE transients (latch included) on a subset
 and the agreement reported (mc_report.md).
 
+Result of the run in mc_report.md (tt_mm, 25 C; about 69 min on a shared
+machine, 6 ngspice processes; the first run stopped on an empty process
+batch after all simulations had finished, the report was made from their
+logs with the identical decks, MC_REUSE=1):
+
+| figure | value |
+|---|---|
+| nominal chain delay (tt) | top 7.64 ns, bottom 7.83 ns; lowest VSW 1.742 V (2 × hdrtg_2) |
+| ones-ratio / mean inter-instance HD, 32 × 64, additive model | 0.520 / 0.490 |
+| ones-ratio / mean HD, full chained SPICE, 4 × 16 only | 0.594 / 0.479 |
+| model vs full SPICE | **FAIL**: 50 of 64 bits agree (bound 90 %); arrival difference off by 112 ps on average, up to 199 ps |
+| energy per response bit (tt, one evaluation, headers on) | 4.03 pJ (+ 2.58 pJ per EN on/off cycle, per readout burst) |
+| reproducibility (instance 0 redrawn in another process) | identical delays and bits |
+
+So the 32 × 64 figures rest on a model that the full-SPICE check rejects:
+the additive model leaves out an interaction between the two racing edges
+that, over 64 stages, is as large as the mismatch (a lead grows along the
+chain, offset_proof.py saw 2–4 ps a stage; the supply is shared through the
+headers).  Only the 4 × 16 full-SPICE figures are measured responses.
+
 ## Not done yet
 
 * **Use in a block.**  Not instanced in a block of `tests/cases/block/` yet.
@@ -118,5 +138,8 @@ and the agreement reported (mc_report.md).
   take the macro's merged GDS as a cell; LVS with the macro as a subcircuit
   (its extracted netlist or its routed Verilog as the reference); and STA
   with `macro/*.lib` (Q/QN then count as `NOARC` pins).
-* A full-macro parasitic extraction for the Monte-Carlo (routing included).
+* **Monte-Carlo over 32 × 64 in full chained SPICE** (about 2080 transients of
+  the 64-stage deck, roughly 45 s CPU each: about 26 CPU-hours), or a
+  model that passes the full-SPICE check; a full-macro parasitic extraction
+  (routing included).
 * Wide/NDR VSW and an IR-drop check of VSW beyond the lowest-VSW figure.
