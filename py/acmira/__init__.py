@@ -1,0 +1,1 @@
+"""Acmira Python package (one concern a module)."""
