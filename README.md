@@ -21,14 +21,18 @@ regenerated ones in `make test`, and written only on request: `make views`,
 `make lef/acmira.lef` (copies `build/lef/acmira.lef` only when it differs),
 `make reports/area.md`, `make reports/faults.md`.
 
-CI (`.ci/run`) runs `make test` on a clean clone. Nothing has to be installed
-beyond the tools preinstalled on this kind of machine (magic, netgen, klayout,
-ngspice, openroad, sta, yosys, iverilog, tclsh, python3), `PDK_ROOT` (the
-open_pdks install holding sky130A) and `FLOW_HOME` (ORFS's `flow/`): their
-defaults for this kind of machine are written once, in `env.mk`; set them in
-the environment to override.  Scripts read the environment only and stop with
-a message naming the variable when it is unset.  `make test JOBS=2` limits the
-parallelism.
+CI (`.ci/run`) first installs what the suite uses beyond the tools
+preinstalled on this kind of machine (magic, netgen, klayout, ngspice,
+openroad, sta, yosys, iverilog, python3): the Debian packages named in
+`.ci/apt-packages.txt` that are missing (`apt-get`), and the Python packages of
+`requirements.txt` (`python3 -m pip install -r requirements.txt`: klayout,
+numpy, matplotlib); then it runs `make test` on the clean clone and ends with
+the suite's closing line.  It needs nothing from `$HOME` (it passes with
+`HOME=$(mktemp -d)`).  `PDK_ROOT` (the open_pdks install holding sky130A) and
+`FLOW_HOME` (ORFS's `flow/`) have their defaults for this kind of machine
+written once, in `env.mk`; set them in the environment to override.  Scripts
+read the environment only and stop with a message naming the variable when it
+is unset.  `make test JOBS=2` limits the parallelism.
 
 Checked with: Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, ngspice-45,
 OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog 13, Tcl 8.6.16,
@@ -287,6 +291,9 @@ a file count), and met/unmet.  `build/targets.result` (make test,
 scripts/targets.py) checks the file is well formed, that every quoted figure
 equals its report now and that every status follows its bound; damaged copies
 (a quoted figure changed by 10 %, a status flipped, a field missing) must
-fail.  A figure nothing measures yet is `-` and unmet.  `make test` ends by
+fail.  A figure nothing measures yet is `-` and unmet.  The list also holds
+a row for every cell, view, corner, figure and damaged copy that an open issue
+asks for and that is not built yet (a cell's row counts its datasheet, a
+report's row the file), each unmet until it is built and measured.  `make test` ends by
 printing the unmet rows under one heading.  **No release is tagged while the
 list has an unmet row.**
