@@ -43,6 +43,7 @@ Python 3.11. No tool named in the statement of work is replaced.
 | folder | what |
 |---|---|
 | `tech/acmira.tcl` | the one table of invariants (row, site, tracks, rails, wells, device minima, allowed devices) and the sky130A rule values the generators size from |
+| `py/acmira/` | the project's Python package: `sim.py`, the one ngspice runner of every bench and of the characteriser (fails naming the deck when ngspice exits non-zero, aborts or stops short of a transient's stop time) |
 | `env.mk` | where PDK_ROOT and FLOW_HOME default to on this kind of machine (the one place) |
 | `gen/acmira_gen.tcl` | the Magic Tcl device-generator kit (namespace `acmira::gen`) |
 | `scripts/` | sign-off harness: Magic drc(full)/GDS/extraction per structure, the kit's KLayout deck, netgen LVS, summary |
