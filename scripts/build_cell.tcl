@@ -16,8 +16,9 @@ if {[catch {source $src} msg]} {
     puts stderr "ERROR building $cell: $msg"
     exit 1
 }
-save $cell
-gds write $cell.gds
+# fixed time stamps in .mag and GDS (scripts/signoff/recipe.tcl)
+acmira::signoff::save_mag $cell
+acmira::signoff::gds_write $cell.gds
 lef write $cell.lef
 # connectivity extraction for LVS
 acmira::signoff::lvs $cell $cell.spice

@@ -14,9 +14,11 @@ network, subckt header).  Writes instead:
     extresist defect, count as 0).
 So every net carries exactly its C-only total (scripts/signoff/capcheck.py
 checks it) and the resistor network sees it where the layout has it.
+The recipe then writes the result in canonical form (pex_canon.py).
 See scripts/signoff/recipe.tcl for why.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -29,20 +31,23 @@ def assemble(rc_path, c_path):
     _cl, c_caps = S.read(c_path)
     sub = S.substrate(rc_caps)
     # C-only: coupling caps between nets and each net's substrate cap
-    cg = {}
+    # (sums by math.fsum: exactly rounded, whatever order Magic wrote them in)
+    cgl = {}
     couple = []
     for _, a, b, c in c_caps:
         if sub is not None and (a == sub or b == sub):
             n = b if a == sub else a
-            cg[n] = cg.get(n, 0.0) + c
+            cgl.setdefault(n, []).append(c)
         else:
             couple.append((a, b, c))
+    cg = {n: math.fsum(v) for n, v in cgl.items()}
     # extresist's distribution: R+C substrate caps per node
-    share = {}
+    sharel = {}
     for _, a, b, c in rc_caps:
         if sub is not None and (a == sub or b == sub):
             n = b if a == sub else a
-            share[n] = share.get(n, 0.0) + c
+            sharel.setdefault(n, []).append(c)
+    share = {n: math.fsum(v) for n, v in sharel.items()}
     nodes_of = {}
     for n in share:
         nodes_of.setdefault(S.net_of(n), []).append(n)
@@ -55,7 +60,7 @@ def assemble(rc_path, c_path):
             if n == net:       # the lumped C-only value sits on the net node
                 v -= total
             w[n] = max(v, 0.0)
-        s = sum(w.values())
+        s = math.fsum(w.values())
         if s <= 0:
             w = {net: 1.0}
             s = 1.0

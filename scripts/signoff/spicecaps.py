@@ -6,12 +6,13 @@ net of its own.
 """
 import re
 
-_SUB = re.compile(r'^(.*)\.[tn]\d+$')
+# a subnode: (net, kind t or n, index)
+SUBNODE = re.compile(r'^(.*)\.([tn])(\d+)$')
 _UNIT = {'a': 1e-3, 'f': 1.0, 'p': 1e3, 'n': 1e6, '': 1e15}
 
 
 def net_of(node):
-    m = _SUB.match(node)
+    m = SUBNODE.match(node)
     return m.group(1) if m else node
 
 

@@ -22,8 +22,11 @@ one() {  # name netlist-folder
         echo "FAIL pex/cap_$c: $d/$c.pex.spice or .c.spice missing"; return
     fi
     python3 scripts/signoff/capcheck.py --name $c $d/$c.pex.spice $d/$c.c.spice
-    # the resistor network and the devices are Magic's, untouched
-    if diff <(grep -E '^[RX]' $d/$c.rc_raw.spice) <(grep -E '^[RX]' $d/$c.pex.spice) > /dev/null; then
+    # the resistor network and the devices are Magic's, untouched (both
+    # without capacitors in canonical form: the recipe renames subnodes and
+    # reorders elements, scripts/signoff/pex_canon.py)
+    if diff <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.rc_raw.spice -o /dev/stdout) \
+            <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.pex.spice -o /dev/stdout) > /dev/null; then
         echo "PASS pex/network_$c $(grep -c '^R' $d/$c.pex.spice) R, $(grep -c '^X' $d/$c.pex.spice) devices as Magic's R+C netlist"
     else
         echo "FAIL pex/network_$c: resistors or devices differ from $d/$c.rc_raw.spice"
