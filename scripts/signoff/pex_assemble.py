@@ -11,7 +11,8 @@ network, subckt header).  Writes instead:
     nodes (the net node and its extresist subnodes) in the proportion
     extresist gave the subnodes.  The net node's own share is its R+C value
     less the C-only value that ext2spice lumped onto it (negative shares, an
-    extresist defect, count as 0).
+    extresist defect, count as 0).  The R+C values are read to 3 significant
+    digits (below).
 So every net carries exactly its C-only total (scripts/signoff/capcheck.py
 checks it) and the resistor network sees it where the layout has it.
 The recipe then writes the result in canonical form (pex_canon.py).
@@ -24,6 +25,22 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicecaps as S  # noqa: E402
+
+
+# Magic's extresist capacitances carry floating-point noise: between two runs
+# on one layout a value's last printed digit can differ (acmira__arbsw_1, 1
+# build in 30: A.n2 0.12205f / 0.12204f, rnode 122.046 / 122.045 aF in its
+# .res.ext).  The distribution therefore reads each node's R+C value to
+# DIGITS significant digits: a last-digit change reaches the netlist only
+# when the value lies on a rounding edge (about 1 in 100 of such changes).
+# A node moves by at most half a unit of the 3rd digit of its R+C value
+# (at most 6 aF in our cells, on the rails' net nodes); every net keeps its
+# C-only total exactly.
+DIGITS = 3
+
+
+def _coarse(x):
+    return float('%.*g' % (DIGITS, x))
 
 
 def assemble(rc_path, c_path):
@@ -47,7 +64,7 @@ def assemble(rc_path, c_path):
         if sub is not None and (a == sub or b == sub):
             n = b if a == sub else a
             sharel.setdefault(n, []).append(c)
-    share = {n: math.fsum(v) for n, v in sharel.items()}
+    share = {n: _coarse(math.fsum(v)) for n, v in sharel.items()}
     nodes_of = {}
     for n in share:
         nodes_of.setdefault(S.net_of(n), []).append(n)
