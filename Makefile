@@ -5,7 +5,7 @@ SHELL := scripts/stage_shell.sh
 # stage of each rule for the timing table (scripts/stage_shell.sh)
 export STAGE
 build/cells/%.gds: STAGE = build
-build/cells/%.result build/pex.result: STAGE = drc_lvs
+build/cells/%.result build/pex.result build/determinism.result: STAGE = drc_lvs
 build/gen/%.result build/gen/%.gds: STAGE = generators
 build/faults/%.result build/figures.result build/badcell.result build/bad/bad.result build/invariants.result: STAGE = faults
 build/char.result build/views.result: STAGE = characterisation
@@ -37,7 +37,7 @@ FAULT_RES := $(foreach c,$(FAULT_GEN),build/faults/$(c)_poly_space.result build/
 CELLS    := $(notdir $(wildcard cells/acmira__*))
 CELL_GDS := $(foreach c,$(CELLS),build/cells/$(c)/$(c).gds)
 CELL_RES := $(CELLS:%=build/cells/%.result)
-CELLKIT  := $(KIT) $(wildcard gen/acmira_cell*.tcl) scripts/build_cell.tcl scripts/signoff/recipe.tcl scripts/signoff/pex_assemble.py scripts/signoff/spicecaps.py
+CELLKIT  := $(KIT) $(wildcard gen/acmira_cell*.tcl) scripts/build_cell.tcl scripts/signoff/recipe.tcl scripts/signoff/pex_assemble.py scripts/signoff/spicecaps.py scripts/signoff/pex_canon.py
 
 # ---- `make` (the default): every view of the library, built into build/ only
 # (cell GDS and LEF, merged GDS, merged LEF, Liberty, Verilog, datasheets,
@@ -130,6 +130,15 @@ build/invariants.result: $(KIT) scripts/check_invariants.sh $(wildcard cells/*/*
 build/pex.result: $(CELL_GDS) $(wildcard scripts/signoff/*) scripts/views/kit_pex.tcl
 	@mkdir -p build/pex; echo "[pex] per-net capacitance against C-only extraction"
 	@scripts/signoff/test_pex.sh $(CELLS) > $@.tmp 2>&1; grep -E '^(PASS|FAIL) ' $@.tmp > $@; cat $@
+
+# ---- determinism (issue 22): three cells built twice in folders of different
+# path length, every output byte for byte; the canonical form of the extraction
+# (scripts/signoff/pex_canon.py) on seeded rewrites and damaged copies
+DET_CELLS := acmira__srampuf_1 acmira__arblatch_1 acmira__trng_1
+build/determinism.result: $(CELLKIT) scripts/signoff/pex_canon.py scripts/signoff/canon_check.py scripts/signoff/test_determinism.sh \
+                          $(wildcard tests/cases/determinism/*) $(foreach c,$(DET_CELLS),cells/$(c)/$(c).tcl)
+	@mkdir -p build; echo "[determinism] $(DET_CELLS) built twice, compared byte for byte; canonical form"
+	@scripts/signoff/test_determinism.sh $(DET_CELLS) > $@.tmp 2>&1; grep -E '^(PASS|FAIL) ' $@.tmp > $@ || echo "FAIL determinism/run: no results ($@.tmp)" > $@; cat $@
 
 # cross-check of the extraction against KLayout-PEX 2.5D (not in make test:
 # needs Python 3.12 and a venv from PyPI, scripts/signoff/requirements-kpex.txt)
@@ -440,6 +449,7 @@ noise-fit:
 RESULTS := build/macro.result build/figures.result build/views.result build/stability.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 # one line a concern added since (keeps merges apart)
 RESULTS += build/pex.result
+RESULTS += build/determinism.result
 RESULTS += build/dontuse.result
 RESULTS += build/store/fresh.result
 RESULTS += build/entropy.result build/keys.result build/attack.result
