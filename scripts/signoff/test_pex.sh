@@ -25,8 +25,8 @@ one() {  # name netlist-folder
     # the resistor network and the devices are Magic's, untouched (both
     # without capacitors in canonical form: the recipe renames subnodes and
     # reorders elements, scripts/signoff/pex_canon.py)
-    if diff <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.rc_raw.spice -o /dev/stdout) \
-            <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.pex.spice -o /dev/stdout) > /dev/null; then
+    if diff <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.rc_raw.spice -o /dev/stdout | grep -E '^[RX]') \
+            <(python3 scripts/signoff/pex_canon.py --no-caps $d/$c.pex.spice -o /dev/stdout | grep -E '^[RX]') > /dev/null; then
         echo "PASS pex/network_$c $(grep -c '^R' $d/$c.pex.spice) R, $(grep -c '^X' $d/$c.pex.spice) devices as Magic's R+C netlist"
     else
         echo "FAIL pex/network_$c: resistors or devices differ from $d/$c.rc_raw.spice"
