@@ -15,7 +15,7 @@ network, subckt header).  Writes instead:
     digits (below).
 So every net carries exactly its C-only total (scripts/signoff/capcheck.py
 checks it) and the resistor network sees it where the layout has it.
-The recipe then writes the result in canonical form (pex_canon.py).
+The result is written in canonical form (pex_canon.py).
 See scripts/signoff/recipe.tcl for why.
 """
 import argparse
@@ -24,6 +24,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pex_canon  # noqa: E402
 import spicecaps as S  # noqa: E402
 
 
@@ -100,7 +101,7 @@ def main():
     ap.add_argument('c')
     ap.add_argument('-o', required=True)
     a = ap.parse_args()
-    out = assemble(a.rc, a.c)
+    out = pex_canon.canon(assemble(a.rc, a.c))
     with open(a.o, 'w') as f:
         f.write('\n'.join(out) + '\n')
 

@@ -178,10 +178,9 @@ proc acmira::signoff::pex {cell {dir .}} {
     ext2spice extresist on
     ext2spice -p $dir -o [file join $dir $cell.rc_raw.spice] $cell
     extract no resistance
-    # 3. one capacitance set: Magic's R network + the C-only capacitances
+    # 3. one capacitance set: Magic's R network + the C-only capacitances,
+    #    in canonical form (one text for one layout)
     set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     exec $py [file join $here pex_assemble.py] [file join $dir $cell.rc_raw.spice] \
         [file join $dir $cell.c.spice] -o [file join $dir $cell.pex.spice]
-    # 4. one text for one layout
-    canon [file join $dir $cell.pex.spice]
 }
