@@ -100,6 +100,15 @@ are snapped *up* (never below a rule) and the snap is printed.
    CDL (device-less cells: the nodes extraction must merge or keep apart).
    `badcell`: cell sources below a device minimum or with an unknown
    generator parameter must fail the build naming cell, parameter and rule.
+   `pex`: every net of the simulation netlist (`<cell>.pex.spice`) carries
+   its C-only capacitance, Magic's raw R+C netlist must fail that.
+   `determinism`: acmira__srampuf_1, acmira__arblatch_1 and acmira__trng_1
+   built twice in folders of different path length give byte-identical
+   .pex.spice, .c.spice, .spice, .gds, .mag and .lef; the canonical form on
+   tests/cases/determinism and on the built netlists, 20 seeded rewrites
+   each (element order, terminal order, numbers, subnode names), one text;
+   a resistor value changed in its last digit and a capacitor moved to
+   another node of its net must each change the text.
 6. `array` — every cell beside every other in N and FS rows sharing rails,
    taps at the tap distance, and rows alternating with hs cells; the KLayout
    deck and `blind_drc` run on the cells' own GDS side by side (no Magic
@@ -194,6 +203,25 @@ tests/cases/stability/bounds.txt) into build/stability.result.  The committed
 report holds 4 of its 16 points on the present cells and extraction (the earlier
 full run was made on the R+C extraction whose capacitance was double-counted, and
 is withdrawn); `stability.py full --resume` adds the rest.
+
+## Extraction
+
+scripts/signoff/recipe.tcl is the one recipe (`acmira::signoff::pex`): Magic's
+resistor network and devices (extresist), every capacitance of the C-only
+extraction once (scripts/signoff/pex_assemble.py, see the recipe for why).
+One layout gives one netlist on every run and machine: Magic orders
+elements, capacitor terminals and extresist's subnode numbers (N.t3, N.n0) by
+memory address, so the recipe writes the C-only and the simulation netlists
+in canonical form (scripts/signoff/pex_canon.py: subnodes named by colour
+refinement of the network with device terminal roles, remaining ties by the
+smallest text; R/C terminals sorted; devices, resistors, capacitors each
+sorted and renumbered).  Magic's extresist capacitances also differ in their
+last digit now and then (1 build in 30 of acmira__arbsw_1); the distribution
+over subnodes reads them to 3 significant digits.  .mag and GDS carry a fixed
+time stamp (SOURCE_DATE_EPOCH, or 1) instead of the build time: Magic's `gds
+datestamp` fixes only the creation date, so `acmira::signoff::gds_write`
+rewrites both dates of every structure.  No `setarch`: the form does not
+depend on the address layout.
 
 ## Fill cells
 
