@@ -58,7 +58,7 @@ build/lef/acmira.lef: $(CELL_GDS) scripts/lefcheck/lef_fix.py scripts/lefcheck/l
 	@for c in $(CELLS); do python3 scripts/lefcheck/lef_fix.py build/cells/$$c/$$c.lef build/lef/$$c.lef | grep '^FAIL' >&2; done; \
 	 python3 scripts/lefcheck/lef_merge.py $@ $(CELLS:%=build/lef/%.lef) | grep '^FAIL' >&2; test -s $@
 # Liberty at the library's corners (ngspice on the extracted cells; minutes)
-build/lib/built.stamp: $(CELL_GDS) $(wildcard cells/*/*.desc.tcl) $(wildcard char/*.tcl) scripts/views/build_libs.sh
+build/lib/built.stamp: $(CELL_GDS) $(wildcard cells/*/*.desc.tcl) $(wildcard char/*.tcl) scripts/views/build_libs.sh py/acmira/sim.py
 	@mkdir -p build/lib; echo "[views] Liberty (build/lib, log build/lib/build_libs.log)"
 	@JOBS=$(JOBS) scripts/views/build_libs.sh build/lib > build/lib/build_libs.log 2>&1 \
 	   || { grep -m3 ERROR build/lib/build_libs.log; exit 1; }; tail -1 build/lib/build_libs.log; touch $@
@@ -150,7 +150,7 @@ build/sqrt_layout.result: $(wildcard analog/sqrt/layout/*) $(wildcard scripts/si
 	@$(MAKE) -C analog/sqrt/layout test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
 # ---- characteriser (kit inv_1 against the kit Liberty, lint, halved-delay catch)
-build/char.result: $(wildcard char/*.tcl) char/Makefile $(wildcard tests/cases/char/*) $(wildcard tests/cases/char/passgate/*)
+build/char.result: $(wildcard char/*.tcl) char/Makefile py/acmira/sim.py $(wildcard tests/cases/char/*) $(wildcard tests/cases/char/passgate/*)
 	@mkdir -p build; echo "[char] characteriser"
 	@$(MAKE) -C char test 2>&1 | grep -E '^(PASS|FAIL) ' | sed -E 's#^(PASS|FAIL) #\1 char/#' > $@; cat $@
 
@@ -407,7 +407,7 @@ arb-models: $(foreach c,arbsw_2 arblatch_1 hdrtg_2,build/cells/acmira__$(c)/acmi
 	@NPROC=2 python3 scripts/arb/calib_models.py 0 8 macro/arbpuf64_models.json
 
 # ---- views: Liberty tt/ss, Verilog, post-extraction vectors, datasheets (issue 4)
-VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) \
+VIEWS_DEPS := $(wildcard cells/*/*.desc.tcl) $(wildcard tests/cases/vectors/*) $(wildcard scripts/views/*) py/acmira/sim.py \
               $(wildcard char/*.tcl) $(wildcard lib/*.lib) $(wildcard cells/*/*.v) $(wildcard cells/*/datasheet.md) $(wildcard cells/*/layout.svg) $(wildcard cells/*/figures.tsv) $(wildcard cells/*/stability.tsv) scripts/figures.py verilog/acmira.v
 build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 	@mkdir -p build/views; echo "[views] Liberty, Verilog, vectors, datasheets"

@@ -2,6 +2,8 @@
 #   make -C char test      characterise kit inv_1 (+ nand2_1, merged), compare
 #                          with the kit Liberty, lint with OpenSTA + Yosys and
 #                          the cycle-energy check, resim negative test; the
+#                          same inv_1 run with every transient aborted
+#                          (ACMIRA_NGSPICE_DAMAGE=abort) must fail, no Liberty; the
 #                          pass-gate mux tests/cases/char/passgate/tgmux2
 #                          (groups per sense/case, a negative-energy copy caught);
 #                          model subset = whole section.  Prints PASS/FAIL lines; exits
@@ -41,6 +43,8 @@ test:
 	  $(CHAR) -spice $(KITSPICE) -cell $(INV) -desc $(CASES)/$(INV).desc.tcl \
 	     -corner tt -temp 25 -vdd 1.8 -out $(BUILD)/kit_inv1.lib -work $(BUILD)/$(INV)_tt \
 	     && echo "PASS char_characterize_inv_1" || echo "FAIL char_characterize_inv_1: characterize.tcl failed"; \
+	  tclsh char/test_abort.tcl -spice $(KITSPICE) -cell $(INV) -desc $(CASES)/$(INV).desc.tcl \
+	     -out $(BUILD)/abort/kit_inv1.lib -work $(BUILD)/abort/$(INV)_tt; \
 	  tclsh char/compare_kit.tcl -ours $(BUILD)/kit_inv1.lib -kit $(KITLIB) -cell $(INV) \
 	     -report char/reports/kit_inv1_compare.md | grep -E '^(PASS|FAIL)'; \
 	  tclsh char/lint_lib.tcl $(BUILD)/kit_inv1.lib $(BUILD)/lint; \

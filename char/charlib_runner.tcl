@@ -1,35 +1,86 @@
 # charlib_runner.tcl -- ngspice runner, jobs, characterisation drivers.
 # Part of the Acmira characteriser: sourced by char/charlib.tcl (namespace ::char).
 
-# Run ngspice in rundir; returns list of result lines.
-proc ::char::run_ngspice {rundir tbtext} {
+# ngspice runs go through the project's one runner, py/acmira/sim.py: it
+# writes .spiceinit (hsa, no model check, num_threads=1: ngspice otherwise
+# starts one OpenMP thread per core and oversubscribes parallel
+# characterisations; one thread also keeps the summation order, hence the
+# results, reproducible), runs `ngspice -b`, writes tb.log and accepts the run
+# only if ngspice exited 0, printed no "Timestep too small" / "simulation(s)
+# aborted" and every `tran` reached its stop time (an aborted run still
+# writes its data up to the abort and may exit 0 in batch mode).  It reports
+# each tran's end in the log as "ACMIRA_TRAN_END k <end s> <stop>".
+# ACMIRA_NGSPICE_DAMAGE=abort in the environment makes every transient abort
+# half-way (the damaged copies in make test).
+#
+# Run deck text tbtext in rundir (as tb.sp).  Returns a dict:
+#   ok     1 if the runner accepted the run
+#   msg    the runner's one-line reason ("ngspice: deck ...: why") if not
+#   short  indexes of the deck's trans (0 = first `tran` line) that did not
+#          reach their stop (ended early or never reported)
+#   lines  the lines of results.txt ({} if none)
+proc ::char::sim {rundir tbtext} {
+    variable dir
     file mkdir $rundir
-    # ngspice reads .spiceinit from the current directory
-    # num_threads=1: ngspice otherwise starts one OpenMP thread per core for
-    # device evaluation; with two characterisations on two cores the spinning
-    # threads oversubscribe the CPUs and a 15 s run takes many minutes (seen
-    # with taskset -c 0,1).  One thread also keeps the summation order, hence
-    # the results, reproducible.
-    writefile $rundir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     writefile $rundir/tb.sp $tbtext
-    file delete -force $rundir/results.txt
-    set here [pwd]
-    cd $rundir
-    set rc [catch {exec ngspice -b tb.sp -o ngspice.log 2>@1} out]
-    cd $here
-    if {![file exists $rundir/results.txt]} {
-        die "ngspice produced no results (see $rundir/ngspice.log): $out"
+    foreach f {results.txt tb.log tb.sp.orig} { file delete -force $rundir/$f }
+    set rc [catch {exec python3 [file join $dir .. py acmira sim.py] $rundir tb.sp 2>@1} out]
+    set r [dict create ok [expr {$rc == 0}] msg "" short {} lines {}]
+    if {$rc} {
+        set why [lindex [lmap l [split $out \n] {expr {[string match "ngspice: *" $l] ? $l : [continue]}}] end]
+        dict set r msg [expr {$why ne "" ? $why : "ngspice runner failed on deck $rundir/tb.sp: $out"}]
+        dict set r short [short_trans $tbtext [expr {[file exists $rundir/tb.log] ? [readfile $rundir/tb.log] : ""}]]
     }
-    # fatal errors (meas failures are handled by the -999 sentinel)
-    set log [readfile $rundir/ngspice.log]
-    foreach l [split $log \n] {
+    if {[file exists $rundir/results.txt]} { dict set r lines [split [readfile $rundir/results.txt] \n] }
+    return $r
+}
+
+# Indexes of the `tran` lines of deck text tb (in its .control block, in
+# order) whose end the runner's log does not report at the stop time.
+proc ::char::short_trans {tb log} {
+    set ntran 0; set in 0
+    foreach l [split $tb \n] {
+        set s [string tolower [string trim $l]]
+        if {[string match .control* $s]} { set in 1 } elseif {[string match .endc* $s]} { set in 0 }
+        if {$in && [lindex $s 0] eq "tran"} { incr ntran }
+    }
+    set end [dict create]
+    foreach {- k a b} [regexp -all -inline -line {^ACMIRA_TRAN_END (\d+) (\S+) (\S+)\s*$} $log] {
+        set a [spice_number $a]; set b [spice_number $b]
+        if {$a ne "" && $b ne "" && $a >= $b * (1 - 1e-6)} { dict set end $k 1 }
+    }
+    set short {}
+    for {set k 0} {$k < $ntran} {incr k} { if {![dict exists $end $k]} { lappend short $k } }
+    return $short
+}
+
+# Float of a SPICE number ("20p", "1e-9", "3.5n", "1meg"); "" if not one.
+proc ::char::spice_number {tok} {
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$} $tok -> v suf]} { return "" }
+    set suf [string tolower $suf]
+    foreach {s m} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
+        if {[string match $s* $suf]} { return [expr {$v * $m}] }
+    }
+    return [expr {double($v)}]
+}
+
+# Run a deck (::char::sim) that must succeed; returns the lines of
+# results.txt.  A run the runner rejects stops the characterisation with
+# its reason, which names the deck.
+proc ::char::run_ngspice {rundir tbtext} {
+    set r [sim $rundir $tbtext]
+    if {![dict get $r ok]} { die [dict get $r msg] }
+    if {![file exists $rundir/results.txt]} { die "ngspice produced no results (deck $rundir/tb.sp, log $rundir/tb.log)" }
+    # fatal errors the runner does not judge (meas failures are handled by
+    # the -999 sentinel)
+    foreach l [split [readfile $rundir/tb.log] \n] {
         if {[regexp -nocase {error} $l] && ![regexp -nocase {measure|meas |no such vector|out of interval} $l]} {
             if {[regexp -nocase {fatal|unknown|could not|can't find|not found|singular|timestep too small} $l]} {
-                die "ngspice: $l (see $rundir/ngspice.log)"
+                die "ngspice: $l (deck $rundir/tb.sp, log $rundir/tb.log)"
             }
         }
     }
-    return [split [readfile $rundir/results.txt] \n]
+    return [dict get $r lines]
 }
 
 # Expand arcs into simulation jobs over a list of points.
@@ -67,8 +118,31 @@ proc ::char::characterize {d cell spicefile corner temp vdd work} {
         }
     }
     set jobs [make_jobs $d $points]
-    set lines [run_ngspice $work [make_tb $d $cell $corner $temp $vdd $jobs 1 $sub]]
-    set res [parse_results $lines]
+    set tb [make_tb $d $cell $corner $temp $vdd $jobs 1 $sub]
+    set r [sim $work $tb]
+    set res [parse_results [dict get $r lines]]
+    if {![dict get $r ok]} {
+        # Transients that aborted (or stopped short) in the grid deck: their
+        # data end early and never count.  Re-run those points once alone
+        # (same windows, a deck of their own: retry_abort/); a failure there
+        # stops the characterisation naming that deck.  Any other failure
+        # (no transient short, a leakage operating point not solved, ngspice
+        # exit code alone) stops it at once with the runner's reason.
+        set short [dict get $r short]
+        set keys {}
+        foreach job $jobs {
+            foreach pt [dict get $job points] { lappend keys "[dict get $job id],[lindex $pt 0],[lindex $pt 1]" }
+        }
+        set leakbad [lmap v [dict values [dict get $res leak]] {expr {[string is double -strict $v] ? [continue] : $v}}]
+        if {![llength $short] || [llength $leakbad] || [lindex $short end] >= [llength $keys]} { die [dict get $r msg] }
+        set ab [lmap k $short {lindex $keys $k}]
+        puts "characterize: [llength $ab] point(s) aborted ([join [lrange $ab 0 5] { }][expr {[llength $ab] > 6 ? " ..." : ""}]; [dict get $r msg]), re-running them alone"
+        foreach k $ab { dict unset res pts $k }
+        set rdir $work/retry_abort
+        writefile $rdir/cell.sp $sub
+        set res2 [parse_results [run_ngspice $rdir [make_tb $d $cell $corner $temp $vdd [retry_jobs $d $points 1.0 $ab] 0 $sub]]]
+        dict for {k v} [dict get $res2 pts] { dict set res pts $k $v }
+    }
     # A failed measurement or unsettled output means the window was too
     # short for this cell at that point: re-run just those (job, point)
     # pairs with 4x, then 16x longer settling windows.
@@ -83,7 +157,7 @@ proc ::char::characterize {d cell spicefile corner temp vdd work} {
         dict for {k v} [dict get $res2 pts] { dict set res pts $k $v }
     }
     set bad [failed_points $jobs $res]
-    if {[llength $bad]} { die "$cell: [llength $bad] point(s) failing/unsettled after retries ([lrange $bad 0 5]; see $work/retry*/ngspice.log)" }
+    if {[llength $bad]} { die "$cell: [llength $bad] point(s) failing/unsettled after retries ([lrange $bad 0 5]; see $work/retry*/tb.log)" }
     return [assemble $d $jobs $res $vdd]
 }
 
@@ -178,7 +252,7 @@ proc ::char::characterize_bb {d cell spicefile corner temp vdd work} {
         switch -- [lindex $l 0] {
             cap {
                 lassign $l - p slew q1 q2
-                if {![string is double -strict $q1] || ![string is double -strict $q2]} { die "$cell: input charge of $p not measured (see $work/ngspice.log)" }
+                if {![string is double -strict $q1] || ![string is double -strict $q2]} { die "$cell: input charge of $p not measured (see $work/tb.log)" }
                 dict lappend caps $p,rise [expr {-$q1 / $vdd * 1e12}]
                 dict lappend caps $p,fall [expr {$q2 / $vdd * 1e12}]
             }

@@ -39,7 +39,7 @@ proc ::char::resim_check {lib cell from to table slew load spice desc
     writefile $work/cell.sp $sub
     set jobs [make_jobs $d [list [list 0 0 $slew $load]]]
     set res [parse_results [run_ngspice $work [make_tb $d $cell $corner $temp $vdd $jobs 0 $sub]]]
-    if {[llength [failed_points $jobs $res]]} { error "resim: measurement failed (see $work/ngspice.log)" }
+    if {[llength [failed_points $jobs $res]]} { error "resim: measurement failed (see $work/tb.log)" }
     set r [assemble $d $jobs $res $vdd]
     set simval [lindex [dict get [lindex [dict get $r arcs] 0] tables $table] 0 0]
     return [list [expr {100.0 * ($libval - $simval) / $simval}] $libval $simval]

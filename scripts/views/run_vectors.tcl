@@ -56,15 +56,15 @@ proc models {} {
     set pdk $env(PDK_ROOT)
     return "$pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 }
-# run an ngspice deck in dir; returns the lines of results.txt
+# run an ngspice deck in dir through the project's runner (::char::sim,
+# py/acmira/sim.py); returns the lines of results.txt.  A run the runner
+# rejects (ngspice exit, abort, a tran short of its stop) is an error naming
+# the deck.
 proc spice {dir deck} {
-    file mkdir $dir
-    ::char::writefile $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    ::char::writefile $dir/tb.sp $deck
-    file delete -force $dir/results.txt
-    catch {exec sh -c "cd $dir && ngspice -b tb.sp -o ngspice.log" 2>@1}
-    if {![file exists $dir/results.txt]} { error "ngspice gave no results (see $dir/ngspice.log)" }
-    return [lmap l [split [::char::readfile $dir/results.txt] \n] {expr {$l eq "" ? [continue] : $l}}]
+    set r [::char::sim $dir $deck]
+    if {![dict get $r ok]} { error [dict get $r msg] }
+    if {![file exists $dir/results.txt]} { error "ngspice gave no results (deck $dir/tb.sp, log $dir/tb.log)" }
+    return [lmap l [dict get $r lines] {expr {$l eq "" ? [continue] : $l}}]
 }
 # supplies + DUT instance lines for a desc
 proc dut_lines {d cell vdd} {

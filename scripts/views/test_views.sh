@@ -14,7 +14,8 @@
 #              clean, with and without USE_POWER_PINS.
 #   vectors    scripts/views/run_vectors.tcl (Verilog vs ngspice on the
 #              extracted netlists, tie levels, decap C/leakage) and a wrong
-#              model (inverted output) must be caught.
+#              model (inverted output) must be caught; so must an aborted
+#              ngspice run (ACMIRA_NGSPICE_DAMAGE=abort).
 #   datasheets regenerate and compare with cells/*/datasheet.md.
 set -u
 cd "$(dirname "$0")/../.."
@@ -117,6 +118,19 @@ case " $PARTS " in *" vectors "*)
         [ "$nf" = 2 ] && [ "$np" = 0 ] && pass vectors_catch_wrong_model "both corners FAIL on Y = A" \
             || fail vectors_catch_wrong_model "$nf FAIL / $np PASS with an inverted model"
     fi
+    # a damaged ngspice run (ACMIRA_NGSPICE_DAMAGE=abort: the runner makes
+    # every transient abort half-way) must FAIL at every corner naming the
+    # aborted deck; control: vectors_acmira__inv_1_* above, the same run undamaged
+    rm -rf $W/abort_vectors
+    o=$(ACMIRA_NGSPICE_DAMAGE=abort tclsh scripts/views/run_vectors.tcl -cells acmira__inv_1 -work $W/abort_vectors 2>&1)
+    nf=$(echo "$o" | grep -c '^FAIL'); np=$(echo "$o" | grep -c '^PASS')
+    nd=0
+    for tag in tt_025C_1v80 ss_100C_1v80; do
+        echo "$o" | grep "^FAIL vectors/acmira__inv_1_$tag: " | grep -F "deck $PWD/$W/abort_vectors/acmira__inv_1/$tag/tb.sp " \
+            | grep -q 'aborted' && nd=$((nd+1))
+    done
+    [ "$nf" = 2 ] && [ "$np" = 0 ] && [ "$nd" = 2 ] && pass vectors_catch_aborted_run "both corners FAIL naming the aborted deck" \
+        || fail vectors_catch_aborted_run "$nf FAIL / $np PASS / $nd naming the aborted deck with every transient aborted: $(echo "$o" | head -1)"
 ;; esac
 
 case " $PARTS " in *" datasheets "*)

@@ -13,7 +13,7 @@ Characterise one cell at one corner:
 * `-corner` is a section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
   (tt, ss, ff, sf, fs, ...). The subckt is extracted from `-spice` into the
   run folder at run time (kit files are read in place, never copied).
-* Run folders (testbench, `.spiceinit`, `ngspice.log`, `results.txt`) go to
+* Run folders (testbench `tb.sp`, `.spiceinit`, `tb.log`, `results.txt`) go to
   `-work`, default `build/char/<cell>_<corner>_<temp>C_<vdd>` — not committed.
 
 Merge fragments of one corner into a library:
@@ -110,9 +110,19 @@ Extra keys read by `scripts/views/` (ignored by the characteriser):
 The Acmira libraries are built by `scripts/views/build_libs.sh` from
 `cells/<cell>/<cell>.desc.tcl` and the `.pex.spice` netlists.
 
-ngspice runs with `set num_threads=1` (`.spiceinit`): its default OpenMP
-threads oversubscribe the CPUs when several characterisations run in
-parallel (minutes instead of seconds) and make results vary run to run.
+Every ngspice run (characteriser, `scripts/views/run_vectors.tcl`, the
+datasheets) goes through the project's runner `py/acmira/sim.py`
+(`::char::sim` / `::char::run_ngspice`): it writes the `.spiceinit` (hsa, no
+model check, `set num_threads=1`: ngspice's default OpenMP threads
+oversubscribe the CPUs when several characterisations run in parallel and
+make results vary run to run) and accepts a run only if ngspice exited 0,
+printed no "Timestep too small" / "simulation(s) aborted" and every `tran`
+reached its stop time (an aborted run still writes its data up to the abort
+and may exit 0).  A rejected run stops the characterisation with the
+runner's reason, which names the deck; no Liberty is written.  Every `tran`
+stop the benches write is a number (the runner compares each tran's end with
+it).  `ACMIRA_NGSPICE_DAMAGE=abort` makes every transient abort half-way
+(the damaged copies in `make test`).
 
 ## What is measured (conventions, also stated in the library header)
 
@@ -147,7 +157,11 @@ parallel (minutes instead of seconds) and make results vary run to run.
   reference (the forced print step: 0.012 fJ).
 * Each window must settle (output within 0.5 % of the rail before the next
   edge and at the end); the failing **points** (not their whole arc) are
-  re-run with 4x, then 16x longer windows, else the run fails.
+  re-run with 4x, then 16x longer windows, else the run fails.  Points whose
+  transient aborted in the grid run (the runner rejects the run; its log
+  tells which transients ended before their stop) are first re-run once
+  alone with the same windows (`retry_abort/`); their aborted data never
+  count, and a second failure stops the characterisation naming that deck.
 * Internal energy (pJ, per output transition), over the window of one input
   edge:
   `E = E_supply + E_drivers − E_load − E_pin` where
@@ -207,7 +221,12 @@ non-unate arc gives one timing group per sense with `when`/`sdf_cond` and one
 internal_power group per case, each a real cycle; a pass-gate energy account
 gives the small internal energy, not −C·VDD²; only failed points are re-run;
 `failed_points` finds missing/-999/unsettled points; no output but the arc's
-is off the smallest load in any transient); `test_models.tcl` (FET subset =
+is off the smallest load in any transient; the transients short of their
+stop found from the runner's log, every tran stop a number);
+`test_abort.tcl` (the kit inv_1 run below with every transient aborted,
+`ACMIRA_NGSPICE_DAMAGE=abort`: must exit non-zero naming
+`retry_abort/tb.sp`, no Liberty; control: the same run undamaged);
+`test_models.tcl` (FET subset =
 whole section, the ss subset must differ); kit inv_1 characterisation +
 comparison with the kit Liberty (`compare_kit.tcl`, report
 `reports/kit_inv1_compare.md`); OpenSTA and Yosys read the generated libs with
