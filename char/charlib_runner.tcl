@@ -14,44 +14,58 @@
 # half-way (the damaged copies in make test).
 #
 # Run deck text tbtext in rundir (as tb.sp).  Returns a dict:
-#   ok     1 if the runner accepted the run
-#   msg    the runner's one-line reason ("ngspice: deck ...: why") if not
-#   short  indexes of the deck's trans (0 = first `tran` line) that did not
-#          reach their stop (ended early or never reported)
-#   lines  the lines of results.txt ({} if none)
+#   ok       1 if the runner accepted the run
+#   msg      the runner's one-line reason ("ngspice: deck ...: why") if not
+#   aborted  indexes of the deck's trans (0 = first `tran` line of the
+#            .control block) that aborted or ended before their stop, or -1
+#            if the log shows an abort that no tran accounts for
+#   lines    the lines of results.txt ({} if none)
 proc ::char::sim {rundir tbtext} {
     variable dir
     file mkdir $rundir
     writefile $rundir/tb.sp $tbtext
     foreach f {results.txt tb.log tb.sp.orig} { file delete -force $rundir/$f }
     set rc [catch {exec python3 [file join $dir .. py acmira sim.py] $rundir tb.sp 2>@1} out]
-    set r [dict create ok [expr {$rc == 0}] msg "" short {} lines {}]
+    set r [dict create ok [expr {$rc == 0}] msg "" aborted {} lines {}]
     if {$rc} {
         set why [lindex [lmap l [split $out \n] {expr {[string match "ngspice: *" $l] ? $l : [continue]}}] end]
         dict set r msg [expr {$why ne "" ? $why : "ngspice runner failed on deck $rundir/tb.sp: $out"}]
-        dict set r short [short_trans $tbtext [expr {[file exists $rundir/tb.log] ? [readfile $rundir/tb.log] : ""}]]
+        dict set r aborted [aborted_trans $tbtext [expr {[file exists $rundir/tb.log] ? [readfile $rundir/tb.log] : ""}]]
     }
     if {[file exists $rundir/results.txt]} { dict set r lines [split [readfile $rundir/results.txt] \n] }
     return $r
 }
 
 # Indexes of the `tran` lines of deck text tb (in its .control block, in
-# order) whose end the runner's log does not report at the stop time.
-proc ::char::short_trans {tb log} {
+# order) that aborted, from the runner's log: a tran whose end the log does
+# not report at its stop time, and a tran whose data end where an abort line
+# ("Timestep too small; time = T") says ngspice gave up (ngspice can give up
+# within a few ulps of the stop, with its data at the stop; its stdout and
+# stderr reach the log apart, so the time is what ties an abort to its tran).
+# -1 is added if an abort line's time is no tran's end.
+proc ::char::aborted_trans {tb log} {
     set ntran 0; set in 0
     foreach l [split $tb \n] {
         set s [string tolower [string trim $l]]
         if {[string match .control* $s]} { set in 1 } elseif {[string match .endc* $s]} { set in 0 }
         if {$in && [lindex $s 0] eq "tran"} { incr ntran }
     }
-    set end [dict create]
+    set end [dict create]; set full [dict create]
     foreach {- k a b} [regexp -all -inline -line {^ACMIRA_TRAN_END (\d+) (\S+) (\S+)\s*$} $log] {
         set a [spice_number $a]; set b [spice_number $b]
-        if {$a ne "" && $b ne "" && $a >= $b * (1 - 1e-6)} { dict set end $k 1 }
+        if {$a eq "" || $b eq ""} continue
+        dict set end $k $a
+        if {$a >= $b * (1 - 1e-6)} { dict set full $k 1 }
     }
-    set short {}
-    for {set k 0} {$k < $ntran} {incr k} { if {![dict exists $end $k]} { lappend short $k } }
-    return $short
+    set ab {}
+    for {set k 0} {$k < $ntran} {incr k} { if {![dict exists $full $k]} { dict set ab $k 1 } }
+    foreach {- t} [regexp -all -inline -line -nocase {timestep too small; time = (\S+),} $log] {
+        set t [spice_number $t]
+        set hit 0
+        dict for {k a} $end { if {$t ne "" && abs($a - $t) <= 1e-5 * abs($t)} { dict set ab $k 1; set hit 1 } }
+        if {!$hit} { dict set ab -1 1 }
+    }
+    return [lsort -integer [dict keys $ab]]
 }
 
 # Float of a SPICE number ("20p", "1e-9", "3.5n", "1meg"); "" if not one.
@@ -123,25 +137,24 @@ proc ::char::characterize {d cell spicefile corner temp vdd work} {
     set res [parse_results [dict get $r lines]]
     if {![dict get $r ok]} {
         # Transients that aborted (or stopped short) in the grid deck: their
-        # data end early and never count.  Re-run those points once alone
-        # (same windows, a deck of their own: retry_abort/); a failure there
-        # stops the characterisation naming that deck.  Any other failure
-        # (no transient short, a leakage operating point not solved, ngspice
-        # exit code alone) stops it at once with the runner's reason.
-        set short [dict get $r short]
+        # data never count; they go to the failed points below, re-run alone
+        # with a longer window (an abort is deterministic: the same window
+        # alone aborts again), once: a failure of that deck stops the
+        # characterisation naming it.  Any other failure (an abort no
+        # transient accounts for, a leakage operating point not solved,
+        # ngspice's exit code alone) stops it at once with the runner's reason.
+        set ab [dict get $r aborted]
         set keys {}
         foreach job $jobs {
             foreach pt [dict get $job points] { lappend keys "[dict get $job id],[lindex $pt 0],[lindex $pt 1]" }
         }
         set leakbad [lmap v [dict values [dict get $res leak]] {expr {[string is double -strict $v] ? [continue] : $v}}]
-        if {![llength $short] || [llength $leakbad] || [lindex $short end] >= [llength $keys]} { die [dict get $r msg] }
-        set ab [lmap k $short {lindex $keys $k}]
-        puts "characterize: [llength $ab] point(s) aborted ([join [lrange $ab 0 5] { }][expr {[llength $ab] > 6 ? " ..." : ""}]; [dict get $r msg]), re-running them alone"
+        if {![llength $ab] || [lindex $ab 0] < 0 || [lindex $ab end] >= [llength $keys] || [llength $leakbad]} {
+            die [dict get $r msg]
+        }
+        set ab [lmap k $ab {lindex $keys $k}]
+        puts "characterize: [llength $ab] point(s) aborted ([join [lrange $ab 0 5] { }][expr {[llength $ab] > 6 ? " ..." : ""}]; [dict get $r msg])"
         foreach k $ab { dict unset res pts $k }
-        set rdir $work/retry_abort
-        writefile $rdir/cell.sp $sub
-        set res2 [parse_results [run_ngspice $rdir [make_tb $d $cell $corner $temp $vdd [retry_jobs $d $points 1.0 $ab] 0 $sub]]]
-        dict for {k v} [dict get $res2 pts] { dict set res pts $k $v }
     }
     # A failed measurement or unsettled output means the window was too
     # short for this cell at that point: re-run just those (job, point)

@@ -153,15 +153,21 @@ foreach l [split $tb \n] {
 }
 check char_tb_other_outputs_min_load [expr {$ntran == 50 && $worst <= 1}] "$ntran transients, up to $worst outputs off the smallest load"
 
-# runner: which transients of a deck did not reach their stop, from the end
-# reports py/acmira/sim.py writes ("ACMIRA_TRAN_END k <end s> <stop>"): tran
-# 1 ended early, tran 3 never reported (ngspice stopped); a `tran` outside
-# .control is not counted.  Control: every end reported at its stop.
+# runner: which transients of a deck aborted, from the end reports
+# py/acmira/sim.py writes ("ACMIRA_TRAN_END k <end s> <stop>") and ngspice's
+# abort lines: tran 1 ended early, tran 3 never reported (ngspice stopped),
+# tran 2 gave up at its stop (its data end there); a `tran` outside .control
+# is not counted; an abort at a time that is no tran's end gives -1.
+# Control: every end reported at its stop and no abort line.
 set tb "* t\n.tran 1n 9n\n.control\ntran 1p 2n\nmeas tran x find v(a) at=1n\nTRAN 1p 3.5n 0 1p\ntran 1p 20n\ntran 1p 1u\n.endc\n.end\n"
 set good "ACMIRA_TRAN_END 0 2E-09 2n\nACMIRA_TRAN_END 1 3.5E-09 3.5n\nACMIRA_TRAN_END 2 2.00000001E-08 20n\nACMIRA_TRAN_END 3 1E-06 1u\n"
-set bad "ACMIRA_TRAN_END 0 2E-09 2n\nACMIRA_TRAN_END 1 1.75E-09 3.5n\nACMIRA_TRAN_END 2 2E-08 20n\ndoAnalyses: TRAN:  Timestep too small\n"
-check char_runner_short_trans [expr {[::char::short_trans $tb $bad] eq {1 3}}] "got {[::char::short_trans $tb $bad]}, want {1 3}"
-check char_runner_short_trans_control [expr {[::char::short_trans $tb $good] eq {}}] "got {[::char::short_trans $tb $good]}, want none"
+set bad "ACMIRA_TRAN_END 0 2E-09 2n\nACMIRA_TRAN_END 1 1.75E-09 3.5n\nACMIRA_TRAN_END 2 2E-08 20n\n"
+append bad "doAnalyses: TRAN:  Timestep too small; time = 1.75e-09, timestep = 1e-24: trouble with node \"a\"\n"
+append bad "doAnalyses: TRAN:  Timestep too small; time = 2e-08, timestep = 5e-24: trouble with node \"a\"\n"
+check char_runner_aborted_trans [expr {[::char::aborted_trans $tb $bad] eq {1 2 3}}] "got {[::char::aborted_trans $tb $bad]}, want {1 2 3}"
+set stray "[string range $good 0 end]doAnalyses: TRAN:  Timestep too small; time = 7e-09, timestep = 1e-24: trouble\n"
+check char_runner_aborted_unexplained [expr {[::char::aborted_trans $tb $stray] eq {-1}}] "got {[::char::aborted_trans $tb $stray]}, want {-1}"
+check char_runner_aborted_trans_control [expr {[::char::aborted_trans $tb $good] eq {}}] "got {[::char::aborted_trans $tb $good]}, want none"
 set snbad {}
 foreach {tok want} {3.5n 3.5e-9 1.5e+02n 1.5e-7 1meg 1e6 2E-09 2e-9 20p 2e-11 10001n 1.0001e-5} {
     set v [::char::spice_number $tok]

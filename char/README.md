@@ -159,9 +159,14 @@ it).  `ACMIRA_NGSPICE_DAMAGE=abort` makes every transient abort half-way
   edge and at the end); the failing **points** (not their whole arc) are
   re-run with 4x, then 16x longer windows, else the run fails.  Points whose
   transient aborted in the grid run (the runner rejects the run; its log
-  tells which transients ended before their stop) are first re-run once
-  alone with the same windows (`retry_abort/`); their aborted data never
-  count, and a second failure stops the characterisation naming that deck.
+  tells which transients ended before their stop or gave up where their data
+  end) join them: their data never count, they are re-run once alone with
+  the 4x window (the same window aborts again: ngspice is deterministic),
+  and a failure of that deck stops the characterisation naming it.  Seen on
+  the pass-gate test case tgmux2: 3 points give up within ulps of their stop
+  ("Timestep too small; time = 1.092e-08, timestep = 5e-24"); re-run at 4x
+  they pass, and the Liberty is unchanged.  An abort that no transient
+  accounts for (a leakage `op`) stops the run at once.
 * Internal energy (pJ, per output transition), over the window of one input
   edge:
   `E = E_supply + E_drivers − E_load − E_pin` where
@@ -221,11 +226,11 @@ non-unate arc gives one timing group per sense with `when`/`sdf_cond` and one
 internal_power group per case, each a real cycle; a pass-gate energy account
 gives the small internal energy, not −C·VDD²; only failed points are re-run;
 `failed_points` finds missing/-999/unsettled points; no output but the arc's
-is off the smallest load in any transient; the transients short of their
-stop found from the runner's log, every tran stop a number);
+is off the smallest load in any transient; the aborted transients found
+from the runner's log, every tran stop a number);
 `test_abort.tcl` (the kit inv_1 run below with every transient aborted,
-`ACMIRA_NGSPICE_DAMAGE=abort`: must exit non-zero naming
-`retry_abort/tb.sp`, no Liberty; control: the same run undamaged);
+`ACMIRA_NGSPICE_DAMAGE=abort`: its points re-run once, then it must exit
+non-zero naming `retry4/tb.sp`, no Liberty; control: the same run undamaged);
 `test_models.tcl` (FET subset =
 whole section, the ss subset must differ); kit inv_1 characterisation +
 comparison with the kit Liberty (`compare_kit.tcl`, report
