@@ -126,7 +126,7 @@ case " $PARTS " in *" vectors "*)
     nf=$(echo "$o" | grep -c '^FAIL'); np=$(echo "$o" | grep -c '^PASS')
     nd=0
     for tag in tt_025C_1v80 ss_100C_1v80; do
-        echo "$o" | grep "^FAIL vectors/acmira__inv_1_$tag: " | grep -F "deck $PWD/$W/abort_vectors/acmira__inv_1/$tag/tb.sp " \
+        echo "$o" | grep "^FAIL vectors/acmira__inv_1_$tag: " | grep -F "deck $(pwd -P)/$W/abort_vectors/acmira__inv_1/$tag/tb.sp " \
             | grep -q 'aborted' && nd=$((nd+1))
     done
     [ "$nf" = 2 ] && [ "$np" = 0 ] && [ "$nd" = 2 ] && pass vectors_catch_aborted_run "both corners FAIL naming the aborted deck" \
