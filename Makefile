@@ -366,7 +366,7 @@ stability: $(STAB_GDS)
 build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py \
                         $(wildcard tests/cases/stability/*) reports/stability.json $(wildcard cells/*/mc_report.md) $(wildcard cells/*/stability.tsv)
 	@mkdir -p build/stability; echo "[stability] PUF responses at -40 C/1.62 V against 25 C/1.80 V"
-	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 \
+	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 || grep -q '^FAIL ' build/stability/test.log \
 	   || echo "FAIL stability/run: stability.py exited with an error (build/stability/test.log)" >> build/stability/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/stability/test.log > $@ \
 	   || echo "FAIL stability/run: no results (build/stability/test.log)" > $@; cat $@

@@ -42,7 +42,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "py"))
 import libparse as L  # noqa: E402
+from acmira import sim  # noqa: E402
+from acmira.wave import read_wrdata  # noqa: E402
 
 if not os.environ.get("PDK_ROOT"):
     sys.exit("run_peers.py: PDK_ROOT is not set (export it; `make` exports it from env.mk)")
@@ -680,7 +683,6 @@ def capbench(cell, s):
     ground, C = least-squares slope of |Y(f)|/2pi over 10 Hz..10 GHz."""
     rundir = s["dir"] / "capbench"
     rundir.mkdir(exist_ok=True)
-    (rundir / ".spiceinit").write_text(SPICEINIT)
     res = {}
     for pin in s["inputs"]:
         st = next((x for x in s["states"] if x["pin"] == pin), None)
@@ -699,14 +701,9 @@ def capbench(cell, s):
             deck = rundir / f"{pin}_{mode}.sp"
             deck.write_text("\n".join(t) + "\n")
             (rundir / "cap.txt").unlink(missing_ok=True)
-            subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, capture_output=True)
-            f, y = [], []
-            if (rundir / "cap.txt").is_file():
-                for ln in (rundir / "cap.txt").read_text().split("\n"):
-                    v = ln.split()
-                    if len(v) >= 2:
-                        f.append(float(v[0]))
-                        y.append(float(v[1]))
+            sim.run_file(str(rundir), deck.name)     # raises sim.NgspiceError naming the deck
+            c = read_wrdata(str(rundir / "cap.txt"), stop=10e9)     # the sweep reaches 10 GHz
+            f, y = c[0], c[1]
             if len(f) < 10:
                 log(f"{cell} capbench {pin} {mode}: ngspice gave no AC result")
                 continue

@@ -186,6 +186,22 @@ def run(rundir, name, deck):
     return run_file(rundir, name + '.sp')
 
 
+def guard(label, main, *args):
+    """main(*args)'s exit status; when an ngspice run in it failed (NgspiceError)
+    or its data were asked for a point they do not reach (wave.WaveError), one
+    line 'FAIL <label>: ...' naming the deck or the data file, and status 1.
+    For a program whose checks read the data of its runs: none of them is
+    printed as PASS after a run failed."""
+    from acmira.wave import WaveError
+    try:
+        return main(*args)
+    except NgspiceError as e:
+        print('FAIL %s: ngspice: %s' % (label, e), flush=True)
+    except WaveError as e:
+        print('FAIL %s: %s' % (label, e), flush=True)
+    return 1
+
+
 def main(argv):
     if len(argv) != 3:
         sys.stderr.write('usage: sim.py RUNDIR DECK.sp\n')

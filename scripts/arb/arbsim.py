@@ -1,11 +1,12 @@
 """Shared helpers of the arbiter/PUF/header benches (scripts/arb/).
 
-Decks are written into build/arb/<name>/ with a .spiceinit, run with
-ngspice -b, and their RES lines parsed.  Models: the combined library
+Decks are written into build/arb/<name>/deck.sp and run by the project's
+ngspice runner (py/acmira/sim.py: a failed, aborted or short run raises
+NgspiceError naming the deck), and their RES lines parsed.  Models: the combined library
 (TOOLCHAIN.md), section given per bench.  Netlists: the parasitic
 extraction build/cells/<cell>/<cell>.pex.spice of `make build/cells/...`.
 """
-import os, re, subprocess, sys, time
+import os, re, sys, time
 
 
 def env_dir(name):
@@ -16,6 +17,9 @@ def env_dir(name):
     return v
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+from acmira import sim
+from acmira.sim import NgspiceError, guard
 PDK = env_dir("PDK_ROOT")
 MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 VDD = 1.8
@@ -35,25 +39,17 @@ def header(section, cells, temp=25, vdd=VDD):
     return "\n".join(t) + "\n"
 
 
-def run(name, deck, timeout=3000):
+def results(log):
+    """The RES lines of a run's output, each split into fields."""
+    return [m.group(1).split() for m in (re.match(r"\s*RES\s+(.*)", l) for l in log.splitlines()) if m]
+
+
+def run(name, deck):
+    """Run deck in build/arb/<name>/ (deck.sp, deck.log): (RES lines, seconds)."""
     d = os.path.join(ROOT, "build", "arb", name)
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
-    with open(os.path.join(d, "deck.sp"), "w") as f:
-        f.write(deck)
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=timeout)
-    dt = time.time() - t0
-    with open(os.path.join(d, "ngspice.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
-    res = []
-    for line in r.stdout.splitlines():
-        m = re.match(r"\s*RES\s+(.*)", line)
-        if m:
-            res.append(m.group(1).split())
+    log = sim.run(d, "deck", deck)
+    res = results(log)
     if not res:
-        raise RuntimeError(f"{name}: no results (see {d}/ngspice.log)")
-    return res, dt
-
-
+        raise NgspiceError(f"deck {d}/deck.sp: no RES lines in its output (log {d}/deck.log)")
+    return res, time.time() - t0

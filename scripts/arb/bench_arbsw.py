@@ -128,8 +128,13 @@ def latch_report():
         print(("PASS" if ok else "FAIL") + f" arb/arblatch_1_bias: decision flips at dt(B-A) = {bias*1e12:+.3f} ps (+-0.125 ps) bound 2 ps")
     print(f"INFO arb/latch_bias runtime {t2:.1f} s")
 
-if __name__ == "__main__":
+def main():
     bound = 0.02
     for cell in ("acmira__arbsw_1", "acmira__arbsw_2"):
         arbsw_report(cell, bound)
     latch_report()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(guard("arb/bench_arbsw/run", main))

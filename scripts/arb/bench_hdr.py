@@ -64,7 +64,7 @@ echo RES ton $&ton
     v = {r[0]: float(r[1]) for r in r1 + r2 + r3}
     return v, t1 + t2 + t3
 
-if __name__ == "__main__":
+def main():
     for cell, (rmax, vmin, lmax, tmax) in BOUNDS.items():
         v, t = bench(cell)
         n = cell.split("__")[1]
@@ -76,3 +76,8 @@ if __name__ == "__main__":
         ):
             print(("PASS" if ok else "FAIL") + f" arb/{n}_{key}: {msg}")
         print(f"INFO arb/{n} bench runtime {t:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(guard("arb/bench_hdr/run", main))

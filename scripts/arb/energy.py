@@ -76,7 +76,7 @@ def hdr(cell):
 def ok(e):
     return "PASS" if (e > 0 and math.isfinite(e)) else "FAIL"
 
-if __name__ == "__main__":
+def main():
     r, t = arbiter()
     e1, e2, qmid = map(float, r[0][1:])
     print(f"INFO arb/energy_arbiter: 16 x arbsw_2 + arblatch_1, one evaluation (edge up and down): VPWR {e1*1e15:.1f} fJ + edge source {e2*1e15:.1f} fJ = {(e1+e2)*1e15:.1f} fJ per response bit (runtime {t:.0f} s)")
@@ -98,3 +98,8 @@ if __name__ == "__main__":
         print(ok(e1 + e2) + f" arb/energy_{n}_measured: {(e1+e2)*1e15:.1f} fJ")
         record(cell, "energy_per_readout", e1 + e2,
                "one EN on/off cycle, VSW unloaded (energy.py, tt 25 C): the switch's own cost per readout, VPWR + EN; charging the switched domain is the load's")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(guard("arb/energy/run", main))

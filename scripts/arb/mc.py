@@ -107,7 +107,7 @@ def arb_batch(name, jobs, ch, tstop):
             ctl += [f"tran {st:.1e} {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
                     "let qne = v(qn)[length(v(qn))-1]", f"echo RES {i} {j} $&qe $&qne", "destroy all"]
     ctl += [".endc", ".end"]
-    return run(name, "\n".join(chain("tt_mm") + ctl) + "\n", timeout=3600)
+    return run(name, "\n".join(chain("tt_mm") + ctl) + "\n")
 
 def arbiter(ninst, tstop):
     ch = challenges()
@@ -147,7 +147,7 @@ def ro_batch(name, seeds, tstop):
         ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
         ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
     ctl += [".endc", ".end"]
-    return run(name, "\n".join(net + ctl) + "\n", timeout=3600)
+    return run(name, "\n".join(net + ctl) + "\n")
 
 def ro_period():
     net = [hdr(mm("tt"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
@@ -228,11 +228,11 @@ def main_stability(a):
     with open(a.bits_json, "w") as f:
         json.dump(out, f)
 
-if __name__ == "__main__":
+def main():
     A = parse()
     if A.only:
         main_stability(A)
-        sys.exit(0)
+        return 0
     ninst = A.ninst
     t0 = time.time()
     tin, tt, tb, tq, td = chain_delay()
@@ -280,3 +280,8 @@ if __name__ == "__main__":
             ("ones_ratio", f"{rones:.3f}", "", f"RO pairs of 5-stage ropuf_1 rings (mc.py, tt_mm 25 C): ones ratio, {ninst} x {npair} bits"),
             ("hd_mean", f"{rhd:.3f}", "", "same pairs: mean inter-instance HD"),
             ("period_ps", f"{per*1e12:.0f}", "ps", "5-stage ring, nominal period")])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(guard("arb/mc/run", main))

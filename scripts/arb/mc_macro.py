@@ -73,15 +73,18 @@ STEP = 20e-12
 
 _run = run
 REUSED, NOTRUN = [], []
-def run(name, deck, timeout=3000):
+def run(name, deck):
     """arbsim.run, or with MC_REUSE=1 the results of an earlier run of the
-    identical deck (build/arb/<name>/deck.sp byte-equal) read from its log."""
+    identical deck (build/arb/<name>/deck.sp.orig byte-equal: the deck as
+    given to the runner) read from its log, which must pass the runner's
+    checks again (every transient reached its stop)."""
     d = os.path.join(ROOT, "build", "arb", name)
-    if os.environ.get("MC_REUSE") == "1" and os.path.isfile(os.path.join(d, "ngspice.log")) \
-            and open(os.path.join(d, "deck.sp")).read() == deck:
-        import re
-        res = [m.group(1).split() for m in (re.match(r"\s*RES\s+(.*)", l) for l in open(os.path.join(d, "ngspice.log")))
-               if m]
+    orig, logf = os.path.join(d, "deck.sp.orig"), os.path.join(d, "deck.log")
+    if os.environ.get("MC_REUSE") == "1" and os.path.isfile(logf) and os.path.isfile(orig) \
+            and open(orig).read() == deck:
+        log = open(logf).read()
+        sim.check_log(log, sim.instrument(deck)[1], f"deck {d}/deck.sp (log {logf})")
+        res = results(log)
         if res:
             print(f"INFO arb/mc_macro reused {name} (identical deck)")
             REUSED.append(name)
@@ -90,7 +93,7 @@ def run(name, deck, timeout=3000):
         print(f"INFO arb/mc_macro not run {name} (MC_NORUN=1)")
         NOTRUN.append(name)
         return None
-    return _run(name, deck, timeout)
+    return _run(name, deck)
 
 def challenges():
     with open(os.path.join(ROOT, "tests", "cases", "arb", "challenges64.txt")) as f:
@@ -257,7 +260,7 @@ def simulate(decks, ch, cal, tstop):
         for i, s, cp, val in d:
             ctl += inst_block(i, s, cal, val, ch, tstop, cp)
         ctl += [".endc", ".end"]
-        return run(name, "\n".join(macro("tt_mm") + ctl) + "\n", timeout=6 * 3600)
+        return run(name, "\n".join(macro("tt_mm") + ctl) + "\n")
     with ThreadPoolExecutor(NPROC) as ex:
         out = [o for o in ex.map(one, decks) if o is not None]
     arr, val, bad = {}, {}, []

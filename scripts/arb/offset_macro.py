@@ -31,7 +31,7 @@ usage: offset_macro.py        env NCH (default 2: make test; make mc runs 8 at t
 import os, re, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from arbsim import ROOT, VDD, run
+from arbsim import ROOT, VDD, run, guard
 import mc_macro
 
 NST = 64
@@ -70,7 +70,7 @@ def spice(corner, chs):
                     f"echo RES {r} $&qe $&qne $&ti $&bi $&to $&bo",
                     f"echo RES {r} dec $&tq", f"echo RES {r} dec $&tqn", "destroy all"]
     net += [".endc", ".end"]
-    res, dt = run(f"offset_macro_{corner}", "\n".join(net) + "\n", timeout=3600)
+    res, dt = run(f"offset_macro_{corner}", "\n".join(net) + "\n")
     out = {}
     for r in res:
         key = (r[0], int(r[1]))
@@ -185,4 +185,4 @@ def main():
     return 1 if fails else 0
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(guard("arb/offset_macro_run", main))

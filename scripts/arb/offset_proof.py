@@ -41,7 +41,7 @@ Prints PASS/FAIL arb/offset_... lines and INFO lines.
 import os, re, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from arbsim import ROOT, MODELS, VDD, pex, run
+from arbsim import ROOT, MODELS, VDD, pex, run, guard
 
 NST = 16
 NCH = 8
@@ -105,7 +105,7 @@ def spice_deck(corner, chs):
 
 def spice(corner, chs):
     """{(off, j): dict(bit, skew_ps, tdec, ok, why)} and runtime."""
-    res, dt = run(f"offset_{corner}", spice_deck(corner, chs), timeout=600)
+    res, dt = run(f"offset_{corner}", spice_deck(corner, chs))
     raw = {}
     for r in res:
         key = (r[0], int(r[1]))
@@ -275,4 +275,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(guard("arb/offset_proof/run", main))

@@ -57,7 +57,7 @@ def main():
 
     def one(mode):
         d, ndev = deck(a.n, mode, a.nt)
-        log, wall = B.run_ngspice(os.path.join(a.rundir, mode), 'cost', d, timeout=7200)
+        log, wall = B.run_ngspice(os.path.join(a.rundir, mode), 'cost', d)
         g = lambda k: float(re.search(r'%s\s*=\s*(\S+)' % k, log).group(1)) if re.search(r'%s\s*=\s*(\S+)' % k, log) else float('nan')
         return mode, dict(analysis=g(r'Total analysis time \(seconds\)'), points=g('Transient timepoints'),
                           iters=g('Transient iterations'), wall=wall, devices=ndev)
@@ -74,4 +74,4 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    sys.exit(B.guard('noise/cost', main))

@@ -37,7 +37,6 @@ Usage: python3 scripts/noise/devnoise_fit.py [--out FILE]
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 
@@ -46,7 +45,9 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.normpath(os.path.join(HERE, '..', '..'))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(REPO, 'py'))
 import devnoise as DN  # noqa: E402
+from acmira import sim  # noqa: E402
 
 # the widths our cells draw (0.42/0.425/0.7 nfet, 0.55/1.0/1.07/1.075 pfet): one fit per width
 # (the kit's noise per width does not scale with W: a pfet fit at 0.55 is 0.82x the kit at 1.07)
@@ -78,14 +79,8 @@ def sweep(typ, w, l, rundir):
                 L += ['print onoise_spectrum[%d]' % j for j in FIDX]
                 L += ['setplot previous', 'destroy all']
     L += ['quit', '.endc', '.end']
-    os.makedirs(rundir, exist_ok=True)
-    with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
-        f.write('set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n')
     name = '%s_w%g' % (typ.split('__')[1], w)
-    with open(os.path.join(rundir, name + '.sp'), 'w') as f:
-        f.write('\n'.join(L) + '\n')
-    out = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=rundir, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL).stdout
+    out = sim.run(rundir, name, '\n'.join(L) + '\n')
     rows, cur = {}, None
     for line in out.splitlines():
         v = line.split()
@@ -207,4 +202,4 @@ def main():
 
 
 if __name__ == '__main__':
-    main()
+    sys.exit(sim.guard('noise/fit', main))

@@ -134,9 +134,11 @@ def vtrip(rd):
     return float(m.group(1))
 
 
-def read_cols(path):
-    d = np.loadtxt(path)
-    return d[:, 0], d[:, 1]
+def read_arr(path, stop):
+    """wrdata columns (scale first) as one array; the scale must reach stop
+    (benchlib.read_wrdata: a run that stopped short is not read)."""
+    c = B.read_wrdata(path, stop=stop)
+    return np.column_stack([np.array(c[k]) for k in sorted(c)])
 
 
 def welch_ratio(t, v, t0, seg, band, fref, sref):
@@ -305,10 +307,8 @@ def node_point(rd, scale, cache, tstop=None):
                                          'set wr_singlescale', 'wrdata noise_inv.txt onoise_spectrum',
                                          'quit', '.endc', '.end']
         B.run_ngspice(rd, 'noise_inv', '\n'.join(L) + '\n')
-        fn = os.path.join(rd, 'noise_inv.txt')
-        if not os.path.isfile(fn):
-            raise SystemExit('FAIL noise/node_inv_trip: .noise gave no data (%s)' % os.path.join(rd, 'noise_inv.log'))
-        f, v = read_cols(fn)
+        d = read_arr(os.path.join(rd, 'noise_inv.txt'), 1e11)
+        f, v = d[:, 0], d[:, 1]
         cache['noise_ref'] = (f, v ** 2)
     fref, sref = cache['noise_ref']
     txt, n = DN.instrument('\n'.join(body), TEMP, nt=NODE['nt'], scale=scale)
@@ -319,11 +319,8 @@ def node_point(rd, scale, cache, tstop=None):
                                               'linearize ' + ' '.join('v(%s)' % x for x in nodes),
                                               'wrdata tran_%s.txt %s' % (tag, ' '.join('v(%s)' % x for x in nodes)),
                                               'rusage all', 'quit', '.endc', '.end']
-    log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n', timeout=3600)
-    fn = os.path.join(rd, 'tran_%s.txt' % tag)
-    if not os.path.isfile(fn):
-        raise SystemExit('FAIL noise/node_inv_trip: transient gave no data (%s)' % fn.replace('.txt', '.log'))
-    d = np.loadtxt(fn)
+    log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n')
+    d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
     t = d[:, 0]
     rs = []
     for j in range(nc):
@@ -368,11 +365,8 @@ def ktc_point(k, rd, scale, cache, tstop=None):
                                                     'tran %g %g 0 %g' % (KTC_NT, tstop, KTC_NT),
                                                     'linearize ' + nodes, 'wrdata tran_%s.txt %s' % (tag, nodes),
                                                     'quit', '.endc', '.end']
-    log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n', timeout=3600)
-    fn = os.path.join(rd, 'tran_%s.txt' % tag)
-    if not os.path.isfile(fn):
-        raise SystemExit('FAIL noise/%s: transient gave no data (%s)' % (k['name'], fn.replace('.txt', '.log')))
-    d = np.loadtxt(fn)
+    log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n')
+    d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
     t = d[:, 0]
     tau = c['C'] / c['G']
     m = t >= 20 * tau
@@ -574,4 +568,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('noise/run', main))

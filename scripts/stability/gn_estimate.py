@@ -15,8 +15,13 @@ usage: gn_estimate.py            -> markdown table on stdout
 import os
 import sys
 import re
-import subprocess
-import tempfile
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'py'))
+from acmira import sim  # noqa: E402
+from acmira.wave import read_wrdata  # noqa: E402
+
+# run folder (decks and logs stay for a look after a failed run)
+RUNDIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'build', 'stability', 'gn_estimate')
 
 
 def env_dir(name):
@@ -46,10 +51,7 @@ def gm(wn, wp, vdd):
         '.control', 'op',
         'print v(q) @m.xmn.m%s[gm] @m.xmp.m%s[gm]' % (NF, PF),
         '.endc', '.end', ''])
-    with tempfile.TemporaryDirectory() as d:
-        f = os.path.join(d, 'gm.sp')
-        open(f, 'w').write(deck)
-        out = subprocess.run(['ngspice', '-b', f], capture_output=True, text=True, cwd=d).stdout
+    out = sim.run(RUNDIR, 'gm', deck)
     v = [float(x) for x in re.findall(r'^(?:v\(q\)|@m\.\S+\[gm\])\s*=\s*([-+0-9.eE]+)\s*$', out, re.M)]
     if len(v) != 3:
         raise SystemExit('gn_estimate: ngspice gave no operating point for W %g/%g at %g V:\n%s' % (wn, wp, vdd, out))
@@ -69,18 +71,14 @@ def decision_vsw(nbits=32):
     txt = '\n'.join(l for l in txt.splitlines() if not l.startswith('In')) + '\n'
     vec = ' '.join('v(q%d) v(qb%d)' % (b, b) for b in range(nbits))
     txt += '.control\nset wr_singlescale\nset wr_vecnames\nsetseed 1\nreset\ntran 5p %g\nwrdata dec.txt v(vsw) %s\nquit\n.endc\n.end\n' % (mc.TSTOP, vec)
-    with tempfile.TemporaryDirectory() as d:
-        open(os.path.join(d, 'dec.sp'), 'w').write(txt)
-        subprocess.run(['ngspice', '-b', 'dec.sp'], capture_output=True, text=True, cwd=d)
-        if not os.path.isfile(os.path.join(d, 'dec.txt')):
-            raise SystemExit('gn_estimate: the srampuf decision transient wrote no data')
-        rows = [l.split() for l in open(os.path.join(d, 'dec.txt'))]
-    h, data = rows[0], [list(map(float, r)) for r in rows[1:]]
+    sim.run(RUNDIR, 'dec', txt)
+    c = read_wrdata(os.path.join(RUNDIR, 'dec.txt'), stop=mc.TSTOP)
+    vsw = c['v(vsw)']
     out = []
     for b in range(nbits):
-        iq, ib = h.index('v(q%d)' % b), h.index('v(qb%d)' % b)
+        q, qb = c['v(q%d)' % b], c['v(qb%d)' % b]
         # VSW above 0.2 V: below it the nodes sit at the leakage-set levels
-        v = [r[1] for r in data if r[1] > 0.2 and abs(r[iq] - r[ib]) > 0.1 * r[1]]
+        v = [x for x, a, b_ in zip(vsw, q, qb) if x > 0.2 and abs(a - b_) > 0.1 * x]
         out.append(v[0] if v else float('nan'))
     return out
 

@@ -100,8 +100,26 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
         os.remove(js)
     p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
     with open(js + '.log', 'w') as f:
-        f.write(' '.join(args) + '\n' + p.stdout + p.stderr)
+        f.write(' '.join(args) + '\n' + p.stdout + p.stderr + '%s %d\n' % (EXIT_TAG, p.returncode))
     return js, time.time() - t0
+
+
+EXIT_TAG = 'stability.py: bench exit'
+
+
+def bench_failure(js):
+    """Why the bench that writes js failed (its FAIL line: the deck and why), or None."""
+    if os.path.isfile(js):
+        return None
+    log = js + '.log'
+    if not os.path.isfile(log):
+        return 'not run (no %s)' % os.path.relpath(log, ROOT)
+    txt = open(log).read().splitlines()
+    fails = [l for l in txt if l.startswith('FAIL ')]
+    code = [l for l in txt if l.startswith(EXIT_TAG)]
+    return '%s (%s; log %s)' % (fails[0] if fails else 'no responses written',
+                                code[-1][len('stability.py: '):] if code else 'no exit status',
+                                os.path.relpath(log, ROOT))
 
 
 def load(js):
@@ -447,6 +465,18 @@ def check_prefix(got, want):
 def test(workers, cells, resume=False):
     t0 = time.time()
     pts, size, out, secs, wall = collect('test', workers, cells, None, resume)
+    # a bench that failed (its ngspice run aborted, ...) ends the test: one FAIL
+    # line a failed bench, naming its deck, and none of the checks
+    failed = []
+    for cell in cells:
+        for p in [('ref',)] + pts:
+            js = os.path.join(out, cell, ('ref' if p == ('ref',) else pname(p)) + '.json')
+            why = bench_failure(js)
+            if why:
+                failed.append('FAIL stability/%s/%s_run: %s' % (cell, os.path.basename(js)[:-5], why))
+    if failed:
+        print('\n'.join(failed))
+        return 1
     bounds = load_bounds()
     sj = os.path.join(ROOT, 'reports', 'stability.json')
     summ = json.load(open(sj)) if os.path.isfile(sj) else {}
@@ -502,7 +532,7 @@ def test(workers, cells, resume=False):
     lines.append('INFO stability/test: %.0f s wall (%d workers), %.0f s CPU in the simulators' % (
         time.time() - t0, workers, ru.ru_utime + ru.ru_stime))
     print('\n'.join(lines))
-    return 0
+    return 1 if any(l.startswith('FAIL ') for l in lines) else 0
 
 
 def bounds():

@@ -10,8 +10,13 @@ netlist under those names).
 import os
 import sys
 import re
-import subprocess
 import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..', 'py'))
+from acmira import sim  # noqa: E402
+# waveform look-ups that refuse to extrapolate (a run that stopped short is not read)
+from acmira.wave import WaveError, at, cross, integ, read_wrdata, window_max  # noqa: E402,F401
+from acmira.sim import NgspiceError  # noqa: E402,F401
 
 
 def env_dir(name):
@@ -62,53 +67,16 @@ def pex_path(cell):
     return p
 
 
-def run_ngspice(rundir, name, deck, timeout=600):
-    os.makedirs(rundir, exist_ok=True)
-    with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
-        # one thread: ngspice's default OpenMP threads oversubscribe 2-core runs
-        f.write('set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n')
-    sp = os.path.join(rundir, name + '.sp')
-    with open(sp, 'w') as f:
-        f.write(deck)
+def run_ngspice(rundir, name, deck):
+    """Write RUNDIR/NAME.sp and run it with the project's runner (py/acmira/sim.py):
+    returns (ngspice's output, seconds).  A run that failed, aborted or stopped
+    short raises NgspiceError naming the deck: nothing of it is read."""
     t0 = time.time()
-    p = subprocess.run(['ngspice', '-b', name + '.sp'], cwd=rundir, capture_output=True,
-                       text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    with open(os.path.join(rundir, name + '.log'), 'w') as f:
-        f.write(p.stdout + p.stderr)
-    return p.stdout + p.stderr, time.time() - t0
+    log = sim.run(rundir, name, deck)
+    return log, time.time() - t0
 
 
-def cross(t, v, level, after=0.0, rising=None):
-    """First time after `after` that v crosses level (linear interpolation)."""
-    for i in range(1, len(t)):
-        if t[i] < after:
-            continue
-        a, b = v[i - 1] - level, v[i] - level
-        if a == 0 and b == 0:
-            continue
-        if (a < 0 <= b and rising in (None, True)) or (a > 0 >= b and rising in (None, False)):
-            if b == a:
-                return t[i]
-            return t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
-    return None
-
-
-def integ(t, y, t0, t1):
-    s = 0.0
-    for i in range(1, len(t)):
-        a, b = max(t[i - 1], t0), min(t[i], t1)
-        if b <= a:
-            continue
-        f = lambda x: y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
-        s += 0.5 * (f(a) + f(b)) * (b - a)
-    return s
-
-
-def at(t, y, x):
-    for i in range(1, len(t)):
-        if t[i] >= x:
-            return y[i - 1] + (y[i] - y[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
-    return y[-1]
+guard = sim.guard
 
 
 # ---- transient noise (scripts/stability): ngspice has no device noise in a

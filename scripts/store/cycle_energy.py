@@ -95,7 +95,7 @@ def measure(tag, L, srcs, per, ncyc=3, cyc=1):
         ctl.append('echo RES %s $&d_%s' % (n, n))
     ctl += ['.endc', '.end']
     out = os.path.join(B.REPO, 'build', 'store', 'cycle_' + tag)
-    log, dt = B.run_ngspice(out, 'deck', '\n'.join(L + ctl) + '\n', timeout=3600)
+    log, dt = B.run_ngspice(out, 'deck', '\n'.join(L + ctl) + '\n')
     res = {}
     for line in log.splitlines():
         t = line.split()
@@ -214,24 +214,33 @@ def main():
     ap.add_argument('--cells', default=','.join(BENCH))
     ap.add_argument('--update', action='store_true')
     a = ap.parse_args()
+    fails = 0
     for k in a.cells.split(','):
         t0 = time.time()
-        for cell, e, what, parts, dt in BENCH[k]():
+        try:
+            runs = BENCH[k]()
+        except B.NgspiceError as e:
+            print('FAIL store/cycle_energy_%s/run: ngspice: %s' % (k, e))
+            fails += 1
+            continue
+        for cell, e, what, parts, dt in runs:
             n = cell.split('__')[1]
             key = 'energy_cycle_per_bit' if not n.startswith('hdrtg') else 'energy_cycle_per_readout'
             brk = ', '.join('%s %.2f' % (p, v * 1e15) for p, v in sorted(parts.items()))
             print('INFO store/cycle_energy_%s: %.2f fJ (%s) [fJ: %s] ngspice %.0f s' % (n, e * 1e15, what, brk, dt))
             ok = 0 < e < 1e-11
             print('%s store/cycle_energy_%s_measured: %.2f fJ' % ('PASS' if ok else 'FAIL', n, e * 1e15))
+            fails += not ok
             if a.update:
                 sec = 'tt' if n.startswith('hdrtg') else 'tt_mm seed 1'
                 figures.update(cell, SRC, [(key, '%.2f' % (e * 1e15), 'fJ', WHAT % (what, sec))])
             else:
                 good, msg = figures.check(cell, key, e * 1e15, TOL)
                 print('%s store/cycle_energy_%s_current: %s' % ('PASS' if good else 'FAIL', n, msg))
+                fails += not good
         print('INFO store/cycle_energy_%s: %.0f s' % (k, time.time() - t0))
-    return 0
+    return 1 if fails else 0
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/cycle_energy/run', main))

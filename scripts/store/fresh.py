@@ -121,20 +121,7 @@ def deck(a, seeds, tstop_long):
     return '\n'.join(L) + '\n'
 
 
-def read(path):
-    rows = [l.split() for l in open(path) if l.strip()]
-    return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
-
-
-def window_max(t, ys, t0, t1):
-    m = -1e9
-    for i, x in enumerate(t):
-        if t0 <= x <= t1:
-            m = max(m, max(y[i] for y in ys))
-    # the end points by interpolation
-    for x in (t0, t1):
-        m = max(m, max(B.at(t, y, x) for y in ys))
-    return m
+window_max = B.window_max
 
 
 def bits_at(d, nbits, x):
@@ -170,7 +157,6 @@ def main():
     t0 = time.time()
     print('INFO store/%s: %d instance(s) x %d bits x %d readouts, cycle %.1f ns (EN high %.1f, low %.1f), header %s, damage %s'
           % (tag, len(seeds), a.bits, a.cycles, per * 1e9, a.ton * 1e9, a.toff * 1e9, a.hdr, a.damage), flush=True)
-    log, dt = B.run_ngspice(out, 'fresh', deck(a, seeds, tstop), timeout=7200)
     fails = 0
 
     def res(name, ok, info):
@@ -178,14 +164,17 @@ def main():
         print('%s store/%s/%s: %s' % ('PASS' if ok else 'FAIL', tag, name, info))
         fails += (not ok)
 
+    try:
+        log, dt = B.run_ngspice(out, 'fresh', deck(a, seeds, tstop))
+    except B.NgspiceError as e:
+        res('run', False, 'ngspice: %s' % e)
+        return 1
+
     worst_v, worst_vsw, nbad, emean_all, ebrk = -1, -1, 0, [], None
     tclear, tsettle = [], []
     for k, s in enumerate(seeds):
-        fl, fs = os.path.join(out, 'long%d.txt' % k), os.path.join(out, 'single%d.txt' % k)
-        if not (os.path.isfile(fl) and os.path.isfile(fs)):
-            res('run', False, 'ngspice wrote no data for chip %d (see %s/fresh.log)' % (s, out))
-            return 1
-        d, d1 = read(fl), read(fs)
+        d = B.read_wrdata(os.path.join(out, 'long%d.txt' % k), stop=tstop)
+        d1 = B.read_wrdata(os.path.join(out, 'single%d.txt' % k), stop=T0 + a.ton + 0.1e-9)
         t = d['time']
         ref, bad1 = bits_at(d1, a.bits, T0 + a.ton - 0.05e-9)
         nodes = [d['v(q%d)' % b] for b in range(a.bits)] + [d['v(qb%d)' % b] for b in range(a.bits)]
@@ -279,4 +268,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/fresh/run', main))

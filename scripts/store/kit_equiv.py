@@ -166,4 +166,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/kit_equiv/run', main))

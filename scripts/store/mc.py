@@ -126,11 +126,6 @@ def deck_cspuf(pex, nbits, seeds, op):
     return '\n'.join(L) + '\n'
 
 
-def read(path):
-    rows = [l.split() for l in open(path) if l.strip()]
-    return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
-
-
 def settle(t, y, v, start):
     """Time Y is last outside its final band (10 % for 0, 90 % for 1)."""
     lvl = 0.1 * B.VDD if v == 0 else 0.9 * B.VDD
@@ -142,19 +137,18 @@ def settle(t, y, v, start):
 
 
 def run_srampuf(a, pex, seeds):
-    # timeout: a hung simulator, not a budget (the stability runs share a loaded machine)
-    log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds, a), timeout=7200)
+    try:
+        log, dt = B.run_ngspice(a.out, 'mc', deck(pex, a.bits, seeds, a))
+    except B.NgspiceError as e:
+        return None, 'ngspice: %s' % e
     bits, invalid, e_ramp, e_hdr, tvalid = [], [], [], [], []
     for k, s in enumerate(seeds):
-        f = os.path.join(a.out, 'run%d.txt' % k)
-        if not os.path.isfile(f):
-            return None, 'ngspice wrote no data for seed %d (see %s/mc.log)' % (s, a.out)
-        d = read(f)
+        d = B.read_wrdata(os.path.join(a.out, 'run%d.txt' % k), stop=TSTOP)
         t = d['time']
         row, tv = [], T0
         for b in range(a.bits):
             y = d['v(y%d)' % b]
-            yl = y[-1]
+            yl = B.at(t, y, TSTOP)
             if not (yl < 0.1 * B.VDD or yl > 0.9 * B.VDD):
                 invalid.append((s, b, yl))
             v = 1 if yl > B.VDD / 2 else 0
@@ -172,13 +166,13 @@ def run_srampuf(a, pex, seeds):
 
 
 def run_cspuf(a, pex, seeds):
-    log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds, a), timeout=7200)
+    try:
+        log, dt = B.run_ngspice(a.out, 'mc', deck_cspuf(pex, a.bits, seeds, a))
+    except B.NgspiceError as e:
+        return None, 'ngspice: %s' % e
     bits, invalid, energy, tvalid, vbn = [], [], [], [], []
     for k, s in enumerate(seeds):
-        f = os.path.join(a.out, 'run%d.txt' % k)
-        if not os.path.isfile(f):
-            return None, 'ngspice wrote no data for seed %d (see %s/mc.log)' % (s, a.out)
-        d = read(f)
+        d = B.read_wrdata(os.path.join(a.out, 'run%d.txt' % k), stop=CS_TSTOP)
         t = d['time']
         row, tv = [], CS_T_EN
         for b in range(a.bits):
@@ -344,4 +338,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/mc/run', main))

@@ -75,11 +75,9 @@ def deck(corner, pexs, tstop):
     return '\n'.join(L) + '\n'
 
 
-def read(path):
-    rows = [l.split() for l in open(path) if l.strip()]
-    head = rows[0]
-    cols = {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(head)}
-    return cols
+def read(path, tstop):
+    """wrdata columns; the transient must reach tstop (benchlib.read_wrdata)."""
+    return B.read_wrdata(path, stop=tstop)
 
 
 def verilog_y(cell, force, rundir):
@@ -126,14 +124,14 @@ def main():
     fails = 0
     for corner in a.corners:
         rd = os.path.join(a.out, corner)
-        log, dt = B.run_ngspice(rd, 'offset', deck(corner, pexs, tstop))
+        try:
+            log, dt = B.run_ngspice(rd, 'offset', deck(corner, pexs, tstop))
+        except B.NgspiceError as e:
+            print('FAIL store/%s/%s/run: ngspice: %s' % (a.tag, corner, e))
+            fails += 1
+            continue
         for sgn, force, want in (('p', 1, 1), ('m', 0, 0)):
-            f = os.path.join(rd, 'off_%s.txt' % sgn)
-            if not os.path.isfile(f):
-                print('FAIL store/%s/%s/%s: ngspice wrote no data (%s)' % (a.tag, corner, sgn, rd))
-                fails += 1
-                continue
-            d = read(f)
+            d = read(os.path.join(rd, 'off_%s.txt' % sgn), tstop)
             for c in pexs:
                 k = c.split('__')[1]
                 name = 'store/%s/%s/%s/%s' % (a.tag, c, corner, 'plus' if sgn == 'p' else 'minus')
@@ -152,11 +150,11 @@ def main():
                 else:
                     print('PASS %s: %s' % (name, info))
         if 'acmira__cspuf_1' in pexs and os.path.isfile(os.path.join(rd, 'off_p.txt')):
-            print('  note: %s VBN = %.3f V at IREF %g A; ngspice %.1f s' % (corner, read(os.path.join(rd, 'off_p.txt'))['v(vbn)'][-1], IREF, dt))
+            print('  note: %s VBN = %.3f V at IREF %g A; ngspice %.1f s' % (corner, read(os.path.join(rd, 'off_p.txt'), tstop)['v(vbn)'][-1], IREF, dt))
         else:
             print('  note: %s ngspice %.1f s' % (corner, dt))
     return 1 if fails else 0
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/offset/run', main))

@@ -164,7 +164,7 @@ def parse_chips(s):
 
 def run_point(a, sub, ports, corner, temp, vdd, seeds, rundir):
     t0 = time.time()
-    log, dt = B.run_ngspice(rundir, 'study', deck(sub, a.cell, ports, a, corner, temp, vdd, seeds), timeout=20000)
+    log, dt = B.run_ngspice(rundir, 'study', deck(sub, a.cell, ports, a, corner, temp, vdd, seeds))
     bits, margin, vdec = [], [], []
     T1 = T0 + a.ramp * 1e-9
     for k, s in enumerate(seeds):
@@ -246,4 +246,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/srampuf_study/run', main))

@@ -44,21 +44,13 @@ def deck(corner, pex, seeds, cell=CELL):
     return '\n'.join(L) + '\n'
 
 
-def read(path):
-    rows = [l.split() for l in open(path) if l.strip()]
-    return {h: [float(r[i]) for r in rows[1:]] for i, h in enumerate(rows[0])}
-
-
 def measure(corner, pex, seeds, rd, cell=CELL):
     """One ngspice process, every seed: (resolution times, ones, reset/evaluate/
     after-bit currents, energies per bit, unresolved seeds, ngspice time)."""
     log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds, cell))
     tres, ones, ir, ie, ir2, eb, bad = [], 0, [], [], [], [], []
     for s in seeds:
-        f = os.path.join(rd, 's%d.txt' % s)
-        if not os.path.isfile(f):
-            bad.append('seed %d: no data' % s); continue
-        d = read(f)
+        d = B.read_wrdata(os.path.join(rd, 's%d.txt' % s), stop=8e-9)
         t = d['time']
         dd = [abs(x - y) for x, y in zip(d['v(q)'], d['v(qb)'])]
         tr = B.cross(t, dd, 0.9 * B.VDD, after=T_REL, rising=True)
@@ -88,7 +80,12 @@ def main():
     seeds = list(range(1, a.seeds + 1))
     fails = 0
     for corner in ('tt_mm', 'ss_mm'):
-        tres, ones, ir, ie, ir2, eb, bad, dt = measure(corner, pex, seeds, os.path.join(a.out, corner))
+        try:
+            tres, ones, ir, ie, ir2, eb, bad, dt = measure(corner, pex, seeds, os.path.join(a.out, corner))
+        except B.NgspiceError as e:
+            print('FAIL store/trng/%s/run: ngspice: %s' % (corner, e))
+            fails += 1
+            continue
         tmax, imax, emax, itail = BOUNDS[corner]
         n = len(tres)
         if bad or n == 0:
@@ -139,4 +136,4 @@ def main():
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/trng/run', main))

@@ -11,11 +11,16 @@ VDS of each loop device written from the topology (not from the circuit simulati
 Prints the predicted error at the ends of the I1 range for I2 = 30, 90, 150 nA.
 """
 import os
-import subprocess
 import sys
-import tempfile
 
 import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "..", "py"))
+from acmira import sim  # noqa: E402
+from acmira.wave import read_wrdata  # noqa: E402
+# run folder (deck and log stay for a look after a failed run)
+RUNDIR = os.path.join(HERE, "..", "..", "..", "build", "sqrt", "bound")
 
 
 def env_dir(name):
@@ -33,28 +38,23 @@ IGRID = np.exp(np.linspace(np.log(5e-9), np.log(700e-9), 60))
 VDSGRID = [0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4]
 
 
-def characterise(tmp):
+def characterise(rundir):
     lines = ["* nfet characterisation", f".lib {LIB} tt", ".option temp=25",
              "XN D G 0 0 sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=4",
              "VD D 0 0.4", "VG G 0 0.4", ".control", "set wr_singlescale"]
     for k, vd in enumerate(VDSGRID):
         lines += [f"alter VD dc = {vd}", "dc VG 0.2 0.65 0.0005", f"wrdata vd{k} -i(VD)"]
     lines += ["quit", ".endc", ".end", ""]
-    with open(os.path.join(tmp, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
-    with open(os.path.join(tmp, "ch.cir"), "w") as f:
-        f.write("\n".join(lines))
-    subprocess.run(["ngspice", "-b", "ch.cir"], cwd=tmp, capture_output=True, check=True)
+    sim.run(rundir, "ch", "\n".join(lines))
     vgs = []  # vgs[k][i]: VGS at VDSGRID[k], IGRID[i]
     for k in range(len(VDSGRID)):
-        d = np.loadtxt(os.path.join(tmp, f"vd{k}"))
-        vgs.append(np.interp(np.log(IGRID), np.log(d[:, 1]), d[:, 0]))
+        d = read_wrdata(os.path.join(rundir, f"vd{k}"), stop=0.65)   # the VG sweep's end
+        vgs.append(np.interp(np.log(IGRID), np.log(d[1]), d[0]))
     return np.array(vgs)
 
 
 def main():
-    with tempfile.TemporaryDirectory() as tmp:
-        V = characterise(tmp)
+    V = characterise(RUNDIR)
     lnI = np.log(IGRID)
 
     def vgs(i, vds):

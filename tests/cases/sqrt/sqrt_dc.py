@@ -17,7 +17,6 @@ I1 in [10 nA, 500 nA] (sweep 0..500 nA, 5 nA steps); E = max |e| over that range
 """
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,6 +33,9 @@ def env_dir(name):
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
+sys.path.insert(0, os.path.join(REPO, "py"))
+from acmira import sim  # noqa: E402
+from acmira.wave import read_wrdata  # noqa: E402
 PDK_ROOT = env_dir("PDK_ROOT")
 LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
@@ -91,11 +93,6 @@ def tb_text(netlist, corner, temp, gains, outprefix, mc_seeds=(), probe=False):
     return "\n".join(lines)
 
 
-def write_spiceinit(build):
-    with open(os.path.join(build, ".spiceinit"), "w") as f:
-        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")  # one thread: jobs run in parallel
-
-
 def clear_outputs(build, prefixes):
     """Remove data files of an earlier run so that a missing output is seen as missing."""
     for f in os.listdir(build):
@@ -104,19 +101,27 @@ def clear_outputs(build, prefixes):
 
 
 def run_deck(build, name, text):
+    """Run build/<name>.cir with the project's runner: (None or why it failed, seconds)."""
     deck = os.path.join(build, name + ".cir")
     with open(deck, "w") as f:
         f.write(text)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=build,
-                       capture_output=True, text=True)
-    with open(os.path.join(build, name + ".log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    return p.returncode, time.time() - t0
+    try:
+        sim.run_file(build, name + ".cir")
+    except sim.NgspiceError as e:
+        return "ngspice: %s" % e, time.time() - t0
+    return None, time.time() - t0
+
+
+def sweep(path):
+    """A wrdata file of the I1 sweep as an array (I1, then the vectors); the
+    sweep must reach I1_MAX (a run that stopped short is not read)."""
+    c = read_wrdata(path, stop=I1_MAX)
+    return np.column_stack([np.array(c[k]) for k in sorted(c)])
 
 
 def load(path, i2):
-    d = np.loadtxt(path)
+    d = sweep(path)
     i1, iout, ivdd = d[:, 0], d[:, 1], d[:, 2]
     ideal = np.sqrt(i1 * i2 * I0 / I0)
     m = (i1 >= E_LO - 1e-12) & (i1 <= E_HI + 1e-12)
@@ -145,12 +150,12 @@ NFAIL = 0
 def do_test(args):
     gains = [30e-9, 90e-9, 150e-9]
     clear_outputs(args.build, ["tt25"])
-    rc, dt = run_deck(args.build, "tt25", tb_text(args.netlist, "tt", 25, gains, "tt25"))
+    err, dt = run_deck(args.build, "tt25", tb_text(args.netlist, "tt", 25, gains, "tt25"))
     res = {}
     for k, g in enumerate(gains):
         f = os.path.join(args.build, f"tt25_g{k}")
-        if rc != 0 or not os.path.exists(f):
-            check(False, f"sqrt_dc_tt25_I2_{int(g*1e9)}n", f"ngspice failed (rc={rc}), see {args.build}/tt25.log")
+        if err:
+            check(False, f"sqrt_dc_tt25_I2_{int(g*1e9)}n", err)
             continue
         r = load(f, g)
         res[g] = r
@@ -201,24 +206,31 @@ def do_report(args):
         rcs = dict(zip(decks, pool.map(lambda n: run_deck(args.build, n, decks[n]), decks)))
     for corner, temp in runs:
         name = f"{corner}_{'m' if temp < 0 else ''}{abs(temp)}"
-        rc, dt = rcs[name]
+        err, dt = rcs[name]
         for k, g in enumerate(gains):
             f = os.path.join(args.build, f"{name}_g{k}")
-            if rc != 0 or not os.path.exists(f):
-                check(False, f"sqrt_report_{name}_I2_{int(g*1e9)}n", "ngspice failed")
+            if err:
+                check(False, f"sqrt_report_{name}_I2_{int(g*1e9)}n", err)
                 continue
             r = load(f, g)
             curves[(corner, temp, g)] = r
             rows.append((corner, temp, g, r))
             check(r["emax"] <= SANITY, f"sqrt_report_{name}_I2_{int(round(g*1e9))}n",
                   f"max|e| {100*r['emax']:.2f} % > sanity {100*SANITY:.0f} %")
-    # Monte Carlo: tt_mm, setseed/reset per seed, seeds split over the pool's decks
+    # Monte Carlo: tt_mm, setseed/reset per seed, seeds split over the pool's decks;
+    # a chunk whose run failed gives none of its seeds
+    failed = set()
+    for c in range(nchunk):
+        err, _ = rcs[f"mc{c}"]
+        if err:
+            check(False, f"sqrt_mc_chunk{c}_run", err)
+            failed |= set(range(edges[c], edges[c + 1]))
     mc = {}
     for k, g in enumerate(gains):
         em, ea, e5 = [], [], []
         for s in range(1, nseed + 1):
             f = os.path.join(args.build, f"mc_g{k}_{s}")
-            if not os.path.exists(f):
+            if s in failed or not os.path.exists(f):
                 continue
             r = load(f, g)
             em.append(r["emax"])
@@ -228,11 +240,11 @@ def do_report(args):
         check(len(em) == nseed, f"sqrt_mc_I2_{int(round(g*1e9))}n_complete",
               f"{len(em)}/{nseed} seeds produced data")
     f1, fr = os.path.join(args.build, "mc_g0_1"), os.path.join(args.build, "mc_repeat")
-    if os.path.exists(f1) and os.path.exists(fr):
-        a, b = np.loadtxt(f1)[:, 1], np.loadtxt(fr)[:, 1]
+    if 1 not in failed and os.path.exists(f1) and os.path.exists(fr):
+        a, b = sweep(f1)[:, 1], sweep(fr)[:, 1]
         check(np.allclose(a, b, rtol=1e-9, atol=1e-15), "sqrt_mc_reproducible",
               "seed 1 redrawn later gives a different Iout curve")
-        check(not np.allclose(a, np.loadtxt(os.path.join(args.build, "mc_g0_2"))[:, 1], rtol=1e-6),
+        check(not np.allclose(a, sweep(os.path.join(args.build, "mc_g0_2"))[:, 1], rtol=1e-6),
               "sqrt_mc_seeds_differ", "seeds 1 and 2 give the same curve (no mismatch drawn)")
     else:
         check(False, "sqrt_mc_reproducible", "missing MC output")
@@ -319,7 +331,6 @@ def main():
     ap.add_argument("--title", default="acmira_sqrt DC results (generated by `make -C analog/sqrt report`)")
     args = ap.parse_args()
     os.makedirs(args.build, exist_ok=True)
-    write_spiceinit(args.build)
     if not os.path.exists(args.netlist):
         print(f"FAIL sqrt_netlist: {args.netlist} not found")
         return 1
@@ -331,4 +342,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sim.guard("sqrt_run", main))
