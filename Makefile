@@ -454,6 +454,16 @@ build/store/stability_nf.result: build/cells/acmira__srampuf_1/acmira__srampuf_1
 	@python3 scripts/store/stability_nf.py test --jobs $(JOBS) | grep -E '^(PASS|FAIL) ' > $@; cat $@
 RESULTS += build/store/stability_nf.result
 RESULTS += build/noise.result
+# the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
+# refuse to extrapolate (unit test); every consumer run on aborted transients
+# (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
+build/abort.result: STAGE = puf_benches
+build/abort.result: $(STAB_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard py/acmira/*.py) \
+                    $(wildcard tests/cases/runner/*) $(wildcard scripts/store/*) $(wildcard scripts/arb/*) $(wildcard scripts/stability/*)
+	@mkdir -p build/abort; echo "[runner] waveform look-ups; every bench on aborted ngspice runs"
+	@{ python3 tests/cases/runner/test_wave.py; python3 tests/cases/runner/test_sim.py; python3 tests/cases/runner/abort.py; } > build/abort/test.log 2>&1; \
+	 grep -E '^(PASS|FAIL) ' build/abort/test.log > $@ || echo "FAIL runner/run: no results (build/abort/test.log)" > $@; cat $@
+RESULTS += build/abort.result
 
 test:
 	@mkdir -p build/gen

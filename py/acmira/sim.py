@@ -13,7 +13,9 @@ What a run must show before anyone reads its data (TOOLCHAIN.md: an aborted
 ngspice run still writes its data up to the abort and may exit 0 in batch
 mode):
   - ngspice exits 0;
-  - its output has no "Timestep too small" and no "simulation(s) aborted";
+  - its output has no "Timestep too small" and no "simulation(s) aborted"
+    (but for a give-up on the very last step of a transient, at its stop
+    time: see check_log);
   - every `tran` of the deck's .control block reached its stop time: the
     runner writes after each `tran` line an `echo` of the last time point and
     of the requested stop (ngspice evaluates both), and a run whose data end
@@ -122,24 +124,56 @@ def instrument(deck, damage=None):
 
 
 def check_log(log, ntran, where):
-    """Raise NgspiceError unless every tran of the deck reached its stop."""
-    m = ABORT_PAT.search(log)
-    if m:
-        line = log[log.rfind('\n', 0, m.start()) + 1:log.find('\n', m.end())]
-        raise NgspiceError('%s: ngspice aborted: %s' % (where, line.strip()))
+    """Raise NgspiceError unless every tran of the deck reached its stop.
+
+    One abort is not a failure: ngspice-45 may give up on the last step of a
+    transient that has reached its stop time ("Timestep too small; time =
+    <the stop time>, timestep = 1e-24"; seen on scripts/arb/bench_arbsw.py's
+    latch races: the remaining interval is below the minimum step).  Such a
+    line is let through when its time equals the stop of a tran of the deck
+    (REL_END) and that tran's data end reached its stop (the end check below);
+    its own "tran simulation(s) aborted" line with it.  Any other abort line
+    (earlier in a transient, any other analysis) fails the run."""
     ends = re.findall(r'^%s (\d+)(.*)$' % TAG, log, re.M)
     if ntran and not ends:
+        m = ABORT_PAT.search(log)
+        if m:
+            raise NgspiceError('%s: ngspice aborted: %s' % (where, _line(log, m)))
         raise NgspiceError('%s: %d tran line(s) in the deck and no transient reported its end'
                            % (where, ntran))
+    stops = []
     for k, rest in ends:
         f = rest.split()
         a, b = (spice_number(f[0]), spice_number(f[1])) if len(f) == 2 else (None, None)
         if a is None or b is None:
+            m = ABORT_PAT.search(log)
+            if m:
+                raise NgspiceError('%s: ngspice aborted: %s' % (where, _line(log, m)))
             raise NgspiceError('%s: tran %s: end and stop not reported as two numbers (%r); '
                                'give the stop time as a number' % (where, k, rest.strip()))
+        stops.append((k, a, b))
+    at_stop = 0
+    for m in ABORT_PAT.finditer(log):
+        line = _line(log, m)
+        t = re.search(r'timestep too small; time = ([-+0-9.eE]+)', line, re.I)
+        t = spice_number(t.group(1)) if t else None
+        if t is not None and any(abs(t - b) <= REL_END * b and a >= b * (1 - REL_END) for _, a, b in stops):
+            at_stop += 1
+            continue
+        if re.match(r'\s*tran simulation\(s\) aborted', line, re.I) and at_stop:
+            at_stop -= 1
+            continue
+        raise NgspiceError('%s: ngspice aborted: %s' % (where, line))
+    for k, a, b in stops:
         if a < b * (1 - REL_END):
             raise NgspiceError('%s: tran %s: data end at %.6g s before the stop time %.6g s'
                                % (where, k, a, b))
+
+
+def _line(log, m):
+    """The whole line of log around match m."""
+    e = log.find('\n', m.end())
+    return log[log.rfind('\n', 0, m.start()) + 1:e if e >= 0 else len(log)].strip()
 
 
 def run_file(rundir, deckfile):
@@ -160,9 +194,10 @@ def run_file(rundir, deckfile):
         f.write(text)
     with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
         f.write(SPICEINIT)
-    p = subprocess.run(['ngspice', '-b', deckfile], cwd=rundir, capture_output=True,
-                       text=True, stdin=subprocess.DEVNULL)
-    log = p.stdout + p.stderr
+    # stderr into the same stream: an error message stays beside the analysis it belongs to
+    p = subprocess.run(['ngspice', '-b', deckfile], cwd=rundir, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout
     logpath = os.path.join(rundir, os.path.splitext(deckfile)[0] + '.log')
     with open(logpath, 'w') as f:
         f.write(log)

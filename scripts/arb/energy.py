@@ -27,6 +27,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import figures
 
 UPDATE = "--update" in sys.argv[1:]
+# run folders build/arb/<TAG>_<bench> (--tag TAG; default energy)
+TAG = sys.argv[sys.argv.index("--tag") + 1] if "--tag" in sys.argv[1:] else "energy"
 TOL = 0.03
 
 def record(cell, key, e, unit_desc):
@@ -50,7 +52,7 @@ def arbiter():
             "let e1 = ed[length(ed)-1]", "let e2 = ei[length(ei)-1]",
             "let qmid = v(q)[length(v(q))/2]",
             "echo RES arb $&e1 $&e2 $&qmid", ".endc", ".end"]
-    return run("energy_arbiter", "\n".join(net) + "\n")
+    return run(f"{TAG}_arbiter", "\n".join(net) + "\n")
 
 def ro(per):
     t = 0.12e-9 + (mc.NEDGE + 3) * per * 1.1
@@ -62,7 +64,7 @@ def ro(per):
             "let ed = -integ(v(vpwr)*i(vdd))", "let ei = -integ(v(en)*i(ven))",
             "let e1 = ed[length(ed)-1]", "let e2 = ei[length(ei)-1]",
             "echo RES ro $&e1 $&e2", ".endc", ".end"]
-    return run("energy_ro", "\n".join(net) + "\n")
+    return run(f"{TAG}_ro", "\n".join(net) + "\n")
 
 def hdr(cell):
     net = [header("tt", [cell]), "VEN EN 0 PWL(0 0 0.5n 0 0.52n 1.8 10n 1.8 10.02n 0)",
@@ -71,7 +73,7 @@ def hdr(cell):
            "let ed = -integ(v(vpwr)*i(vdd))", "let ei = -integ(v(en)*i(ven))",
            "let e1 = ed[length(ed)-1]", "let e2 = ei[length(ei)-1]",
            "echo RES hdr $&e1 $&e2", ".endc", ".end"]
-    return run("energy_" + cell.split("__")[1], "\n".join(net) + "\n")
+    return run(f"{TAG}_" + cell.split("__")[1], "\n".join(net) + "\n")
 
 def ok(e):
     return "PASS" if (e > 0 and math.isfinite(e)) else "FAIL"

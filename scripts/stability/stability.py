@@ -72,7 +72,7 @@ def pname(p):
     return '%s_%sC_%.2fV' % (c, ('m%d' % -t) if t < 0 else '%d' % t, v)
 
 
-def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
+def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
     """Run one bench at one point; returns (json path, seconds)."""
     c = CELLS[cell]
     corner, temp, vdd = point
@@ -91,7 +91,7 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
              '--bits-json', js]
     if noise:   # the repeat draw is checked on the noise-free reference
         args += ['--noise', '%g' % (GN if noise is True else noise), '--nt', '%g' % c['nt'], '--no-repeat']
-    elif 'test' in out.split(os.sep):
+    elif mode == 'test':
         # make test: reproducibility is checked against make mc's and the full run's bits
         args += ['--no-repeat']
     env = dict(os.environ, NPROC='1')
@@ -192,22 +192,22 @@ def running(js):
     return bool(p.stdout.strip())
 
 
-def collect(mode, workers, cells, only=None, resume=False):
+def collect(mode, workers, cells, only=None, resume=False, name=None):
     pts, size, reps_ref = plan(mode)
-    out = os.path.join(ROOT, 'build', 'stability', mode)
+    out = os.path.join(ROOT, 'build', 'stability', name or mode)
     jobs = []
     for cell in cells:
         os.makedirs(os.path.join(out, cell), exist_ok=True)
         n, m = size[cell]
         ref = ('tt', 25, 1.80)
         # noise-free reference (the make mc evaluation)
-        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json')))
+        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json'), mode))
         for p in pts:
             jobs.append((cell, p, n, m, True, reps_ref if p == ref else 1,
-                         os.path.join(out, cell, pname(p) + '.json')))
+                         os.path.join(out, cell, pname(p) + '.json'), mode))
         if mode == 'full':   # the noise level's share in the nominal BER: g_n scaled down
             for gn in SENS_GN.get(cell, ()):
-                jobs.append((cell, ref, n, m, gn, 1, os.path.join(out, cell, sens_name(gn) + '.json')))
+                jobs.append((cell, ref, n, m, gn, 1, os.path.join(out, cell, sens_name(gn) + '.json'), mode))
     # references first, then the extremes, the reference with noise, the rest
     # of the grid; within a rank the longest first
     cost = {'arbiter': 4, 'cspuf_1': 2, 'srampuf_1': 1.5, 'ropuf_1': 1}
@@ -462,9 +462,9 @@ def check_prefix(got, want):
     return (n > 0 and not bad), '%d instances compared, %d differ %s' % (n, len(bad), bad[:4])
 
 
-def test(workers, cells, resume=False):
+def test(workers, cells, resume=False, name=None):
     t0 = time.time()
-    pts, size, out, secs, wall = collect('test', workers, cells, None, resume)
+    pts, size, out, secs, wall = collect('test', workers, cells, None, resume, name)
     # a bench that failed (its ngspice run aborted, ...) ends the test: one FAIL
     # line a failed bench, naming its deck, and none of the checks
     failed = []
@@ -574,6 +574,8 @@ def main():
     ap.add_argument('--cells', default=','.join(CELLS))
     ap.add_argument('--points', default=None, help='full: only these points (names as in the json), in this order')
     ap.add_argument('--resume', action='store_true', help='skip jobs done or running (full; test: re-check saved runs)')
+    ap.add_argument('--name', default=None, help='test: the run folder build/stability/NAME (default test; the '
+                    'benches\' run folders are named after it)')
     a = ap.parse_args()
     cells = a.cells.split(',')
     if a.mode == 'bounds':
@@ -622,7 +624,7 @@ def main():
         # the datasheet tables, from the json as written (the test compares the same way)
         write_tsvs(json.load(open(os.path.join(ROOT, 'reports', 'stability.json'))))
         return 0
-    return test(a.jobs, cells, a.resume)
+    return test(a.jobs, cells, a.resume, a.name)
 
 
 if __name__ == '__main__':

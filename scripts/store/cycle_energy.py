@@ -35,7 +35,7 @@ on the nominal models).
 The srampuf_1 figure (bank on the header, discharge and CLR) is made by
 scripts/store/fresh.py.
 
-usage: cycle_energy.py [--cells cspuf,trng,arbiter,ropuf,hdrtg_1,hdrtg_2] [--update]
+usage: cycle_energy.py [--cells cspuf,trng,arbiter,ropuf,hdrtg_1,hdrtg_2] [--update] [--tag cycle]
 Without --update: PASS/FAIL of each figure against cells/<cell>/figures.tsv (3 %).
 """
 import argparse
@@ -52,6 +52,8 @@ import fresh  # noqa: E402
 TOL = 0.03
 V = B.VDD
 SRC = 'scripts/store/cycle_energy.py'
+# run folders build/store/<tag>_<bench> (--tag; default cycle)
+RUN = {'tag': 'cycle'}
 WHAT = ('whole cycle (%s), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, '
         'hs inv_1 input on each output (cycle_energy.py, %s 25 C)')
 
@@ -94,7 +96,7 @@ def measure(tag, L, srcs, per, ncyc=3, cyc=1):
         ctl.append('let d_%s = b_%s - a_%s' % (n, n, n))
         ctl.append('echo RES %s $&d_%s' % (n, n))
     ctl += ['.endc', '.end']
-    out = os.path.join(B.REPO, 'build', 'store', 'cycle_' + tag)
+    out = os.path.join(B.REPO, 'build', 'store', '%s_%s' % (RUN['tag'], tag))
     log, dt = B.run_ngspice(out, 'deck', '\n'.join(L + ctl) + '\n')
     res = {}
     for line in log.splitlines():
@@ -213,7 +215,9 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--cells', default=','.join(BENCH))
     ap.add_argument('--update', action='store_true')
+    ap.add_argument('--tag', default=RUN['tag'], help='run folders build/store/TAG_<bench>')
     a = ap.parse_args()
+    RUN['tag'] = a.tag
     fails = 0
     for k in a.cells.split(','):
         t0 = time.time()

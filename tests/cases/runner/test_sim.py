@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Unit test of the ngspice runner's verdict (py/acmira/sim.py check_log) on
+ngspice outputs as written here, and of one real run of a small RC deck:
+undamaged it passes, with ACMIRA_NGSPICE_DAMAGE=abort it fails naming the
+deck.  The one abort let through (the last step of a transient, at its stop
+time) is checked at its limit: at the stop it passes, 1e-5 of the stop
+earlier it fails.  Prints PASS/FAIL runner/... lines; exit 1 on any FAIL."""
+import os
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, '..', '..', '..', 'py'))
+from acmira import sim  # noqa: E402
+
+FAILS = 0
+
+
+def res(name, ok, info):
+    global FAILS
+    print('%s runner/%s: %s' % ('PASS' if ok else 'FAIL', name, info))
+    FAILS += not ok
+
+
+def verdict(log, ntran=1):
+    try:
+        sim.check_log(log, ntran, 'deck t.sp')
+    except sim.NgspiceError as e:
+        return str(e)
+    return None
+
+
+END = '%s 0 %%s 3n\n' % sim.TAG
+ABORT = ('doAnalyses: TRAN:  Timestep too small; time = %s, timestep = 1.25e-24: trouble with node "vss#branch"\n'
+         '\n\ntran simulation(s) aborted\n')
+CASES = [
+    # name, log, must pass
+    ('log_clean', 'No. of Data Rows : 3020\n' + END % '3E-09', True),
+    ('log_last_step_at_stop', ABORT % '3e-09' + 'No. of Data Rows : 3018\n' + END % '3E-09', True),
+    ('log_abort_before_stop', ABORT % '2.99997e-09' + END % '3E-09', False),
+    ('log_abort_half_way', ABORT % '1.5e-09' + END % '1.5E-09', False),
+    ('log_end_before_stop', END % '2.99997E-09', False),
+    ('log_no_end_reported', 'No. of Data Rows : 3020\n', False),
+    ('log_dc_aborted', END % '3E-09' + 'dc simulation(s) aborted\n', False),
+    ('log_unpaired_tran_aborted', ABORT % '3e-09' + 'tran simulation(s) aborted\n' + END % '3E-09', False),
+]
+for name, log, good in CASES:
+    why = verdict(log)
+    res(name, (why is None) == good, ('passes' if why is None else 'fails: ' + why) +
+        (' (must pass)' if good else ' (must fail)'))
+
+# a real run: RC low-pass, 10 ns
+DECK = '''* runner test: RC low-pass
+V1 a 0 PULSE(0 1 1n 10p 10p 3n 8n)
+R1 a b 1k
+C1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 10n
+wrdata rc.txt v(b)
+quit
+.endc
+.end
+'''
+env0 = os.environ.pop('ACMIRA_NGSPICE_DAMAGE', None)
+with tempfile.TemporaryDirectory() as d:
+    try:
+        sim.run(d, 'rc', DECK)
+        why = None
+    except sim.NgspiceError as e:
+        why = str(e)
+    res('rc_control_runs', why is None, 'undamaged RC deck: %s' % (why or 'passes'))
+    os.environ['ACMIRA_NGSPICE_DAMAGE'] = 'abort'
+    try:
+        sim.run(d, 'rc', DECK)
+        why = None
+    except sim.NgspiceError as e:
+        why = str(e)
+    del os.environ['ACMIRA_NGSPICE_DAMAGE']
+    res('rc_damaged_fails', why is not None and 'rc.sp' in why and 'aborted' in why,
+        'ACMIRA_NGSPICE_DAMAGE=abort: %s' % (why or 'passed'))
+if env0 is not None:
+    os.environ['ACMIRA_NGSPICE_DAMAGE'] = env0
+sys.exit(1 if FAILS else 0)
