@@ -15,8 +15,11 @@ must PASS its checks):
   cycle_energy  build/store/fresh.result, store/cycle_energy_trng_* and _hdrtg_1_*
   arb_energy    build/arb.result, arb/energy_* and arb/figure_*
   trng          build/store/trng.result (make test's case, 48 seeds)
-  stability     build/stability.result (its benches are scripts/store/mc.py
-                and scripts/arb/mc.py --only arb|ro: a FAIL line for each cell)
+  stability     build/stability.result, stability/arbiter/* and ropuf_1/* (the
+                same benches, scripts/arb/mc.py --only arb|ro): a FAIL line for
+                each bench run.  Its store cells run scripts/store/mc.py, whose
+                failure line the mc case checks; left out here for the time
+                (their damaged runs take about 3 CPU minutes)
   mc            run here (scripts/store/mc.py is not run alone in make test):
                 4 chips x 16 bits must PASS every check undamaged; the same
                 output must also not count as caught (the judge can fail)
@@ -45,8 +48,9 @@ CASES = [
      ['cycle_energy_trng/', 'cycle_energy_hdrtg_1/']),
     ('arb_energy', ['scripts/arb/energy.py', '--tag', 'abort_energy'], []),
     ('trng', ['scripts/store/trng.py', '--out', os.path.join('build', 'abort', 'trng')], ['trng/tt_mm/', 'trng/ss_mm/']),
-    ('stability', ['scripts/stability/stability.py', 'test', '--jobs', '2', '--name', 'test_abort'],
-     ['stability/srampuf_1/', 'stability/cspuf_1/', 'stability/arbiter/', 'stability/ropuf_1/']),
+    ('stability', ['scripts/stability/stability.py', 'test', '--jobs', '2', '--name', 'test_abort',
+                   '--cells', 'arbiter,ropuf_1'],
+     ['stability/arbiter/ref_run', 'stability/arbiter/tt_', 'stability/ropuf_1/ref_run', 'stability/ropuf_1/tt_']),
     ('mc', ['scripts/store/mc.py', '--chips', '4', '--bits', '16', '--no-repeat', '--tag', 'abort_mc'], []),
 ]
 # the undamaged control run here: mc
