@@ -194,10 +194,11 @@ def run_file(rundir, deckfile):
         f.write(text)
     with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
         f.write(SPICEINIT)
-    # stderr into the same stream: an error message stays beside the analysis it belongs to
-    p = subprocess.run(['ngspice', '-b', deckfile], cwd=rundir, stdout=subprocess.PIPE,
-                       stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
-    log = p.stdout
+    # stdout, then stderr (one pipe each: an error message never lands inside
+    # a line of results; check_log reads the abort lines in their own order)
+    p = subprocess.run(['ngspice', '-b', deckfile], cwd=rundir, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    log = p.stdout + p.stderr
     logpath = os.path.join(rundir, os.path.splitext(deckfile)[0] + '.log')
     with open(logpath, 'w') as f:
         f.write(log)
