@@ -173,6 +173,16 @@ are snapped *up* (never below a rule) and the snap is printed.
    (cells/acmira__srampuf_2/stability_nf.json, scripts/store/stability_nf.py),
    and its layout offset within 1 mV (srampuf_1, 4.4 mV, must fail).
 
+14. `abort` — every Python bench runs ngspice through py/acmira/sim.py (a run
+   that exits non-zero, aborts or whose transient ends before its stop time
+   raises, naming the deck) and reads its data through py/acmira/wave.py
+   (look-ups and wrdata reads refuse a time outside the data: an aborted run
+   leaves data up to the abort).  build/abort.result: their unit tests, and
+   each consumer (fresh, fresh --energy, cycle_energy, arb energy, trng, store
+   mc, stability) re-run with ACMIRA_NGSPICE_DAMAGE=abort (every transient
+   really aborts half-way) must print a FAIL line naming the deck, no PASS
+   and exit non-zero (tests/cases/runner/).  About 3 min.
+
 At the end `make test` prints a per-stage timing table and the closing line.
 `make mc` runs the mismatch statistics of the PUF cells and of the macro (long; not in `make test`).
 `make figures` runs `make mc` plus the energy benches and the kit-equivalent
