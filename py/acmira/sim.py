@@ -225,9 +225,8 @@ def run(rundir, name, deck):
 def guard(label, main, *args):
     """main(*args)'s exit status; when an ngspice run in it failed (NgspiceError)
     or its data were asked for a point they do not reach (wave.WaveError), one
-    line 'FAIL <label>: ...' naming the deck or the data file, and status 1.
-    For a program whose checks read the data of its runs: none of them is
-    printed as PASS after a run failed."""
+    line 'FAIL <label>: ...' naming the deck or the data file, and status 1
+    (the program ends there: no check after the failed run is printed)."""
     from acmira.wave import WaveError
     try:
         return main(*args)
