@@ -375,7 +375,7 @@ stability: $(STAB_GDS)
 build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py \
                         $(wildcard tests/cases/stability/*) reports/stability.json $(wildcard cells/*/mc_report.md) $(wildcard cells/*/stability.tsv)
 	@mkdir -p build/stability; echo "[stability] PUF responses at -40 C/1.62 V against 25 C/1.80 V"
-	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 \
+	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 || grep -q '^FAIL ' build/stability/test.log \
 	   || echo "FAIL stability/run: stability.py exited with an error (build/stability/test.log)" >> build/stability/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/stability/test.log > $@ \
 	   || echo "FAIL stability/run: no results (build/stability/test.log)" > $@; cat $@
@@ -464,6 +464,16 @@ build/store/stability_nf.result: build/cells/acmira__srampuf_1/acmira__srampuf_1
 	@python3 scripts/store/stability_nf.py test --jobs $(JOBS) | grep -E '^(PASS|FAIL) ' > $@; cat $@
 RESULTS += build/store/stability_nf.result
 RESULTS += build/noise.result
+# the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
+# refuse to extrapolate (unit test); every consumer run on aborted transients
+# (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
+build/abort.result: STAGE = puf_benches
+build/abort.result: $(STAB_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard py/acmira/*.py) \
+                    $(wildcard tests/cases/runner/*) $(wildcard scripts/store/*) $(wildcard scripts/arb/*) $(wildcard scripts/stability/*)
+	@mkdir -p build/abort; echo "[runner] waveform look-ups; every bench on aborted ngspice runs"
+	@{ python3 tests/cases/runner/test_wave.py; python3 tests/cases/runner/test_sim.py; python3 tests/cases/runner/abort.py; } > build/abort/test.log 2>&1; \
+	 grep -E '^(PASS|FAIL) ' build/abort/test.log > $@ || echo "FAIL runner/run: no results (build/abort/test.log)" > $@; cat $@
+RESULTS += build/abort.result
 
 test:
 	@mkdir -p build/gen

@@ -72,7 +72,7 @@ def pname(p):
     return '%s_%sC_%.2fV' % (c, ('m%d' % -t) if t < 0 else '%d' % t, v)
 
 
-def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
+def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
     """Run one bench at one point; returns (json path, seconds)."""
     c = CELLS[cell]
     corner, temp, vdd = point
@@ -91,7 +91,7 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
              '--bits-json', js]
     if noise:   # the repeat draw is checked on the noise-free reference
         args += ['--noise', '%g' % (GN if noise is True else noise), '--nt', '%g' % c['nt'], '--no-repeat']
-    elif 'test' in out.split(os.sep):
+    elif mode == 'test':
         # make test: reproducibility is checked against make mc's and the full run's bits
         args += ['--no-repeat']
     env = dict(os.environ, NPROC='1')
@@ -100,8 +100,26 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out):
         os.remove(js)
     p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
     with open(js + '.log', 'w') as f:
-        f.write(' '.join(args) + '\n' + p.stdout + p.stderr)
+        f.write(' '.join(args) + '\n' + p.stdout + p.stderr + '%s %d\n' % (EXIT_TAG, p.returncode))
     return js, time.time() - t0
+
+
+EXIT_TAG = 'stability.py: bench exit'
+
+
+def bench_failure(js):
+    """Why the bench that writes js failed (its FAIL line: the deck and why), or None."""
+    if os.path.isfile(js):
+        return None
+    log = js + '.log'
+    if not os.path.isfile(log):
+        return 'not run (no %s)' % os.path.relpath(log, ROOT)
+    txt = open(log).read().splitlines()
+    fails = [l for l in txt if l.startswith('FAIL ')]
+    code = [l for l in txt if l.startswith(EXIT_TAG)]
+    return '%s (%s; log %s)' % (fails[0] if fails else 'no responses written',
+                                code[-1][len('stability.py: '):] if code else 'no exit status',
+                                os.path.relpath(log, ROOT))
 
 
 def load(js):
@@ -174,22 +192,22 @@ def running(js):
     return bool(p.stdout.strip())
 
 
-def collect(mode, workers, cells, only=None, resume=False):
+def collect(mode, workers, cells, only=None, resume=False, name=None):
     pts, size, reps_ref = plan(mode)
-    out = os.path.join(ROOT, 'build', 'stability', mode)
+    out = os.path.join(ROOT, 'build', 'stability', name or mode)
     jobs = []
     for cell in cells:
         os.makedirs(os.path.join(out, cell), exist_ok=True)
         n, m = size[cell]
         ref = ('tt', 25, 1.80)
         # noise-free reference (the make mc evaluation)
-        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json')))
+        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json'), mode))
         for p in pts:
             jobs.append((cell, p, n, m, True, reps_ref if p == ref else 1,
-                         os.path.join(out, cell, pname(p) + '.json')))
+                         os.path.join(out, cell, pname(p) + '.json'), mode))
         if mode == 'full':   # the noise level's share in the nominal BER: g_n scaled down
             for gn in SENS_GN.get(cell, ()):
-                jobs.append((cell, ref, n, m, gn, 1, os.path.join(out, cell, sens_name(gn) + '.json')))
+                jobs.append((cell, ref, n, m, gn, 1, os.path.join(out, cell, sens_name(gn) + '.json'), mode))
     # references first, then the extremes, the reference with noise, the rest
     # of the grid; within a rank the longest first
     cost = {'arbiter': 4, 'cspuf_1': 2, 'srampuf_1': 1.5, 'ropuf_1': 1}
@@ -444,9 +462,21 @@ def check_prefix(got, want):
     return (n > 0 and not bad), '%d instances compared, %d differ %s' % (n, len(bad), bad[:4])
 
 
-def test(workers, cells, resume=False):
+def test(workers, cells, resume=False, name=None):
     t0 = time.time()
-    pts, size, out, secs, wall = collect('test', workers, cells, None, resume)
+    pts, size, out, secs, wall = collect('test', workers, cells, None, resume, name)
+    # a bench that failed (its ngspice run aborted, ...) ends the test: one FAIL
+    # line a failed bench, naming its deck, and none of the checks
+    failed = []
+    for cell in cells:
+        for p in [('ref',)] + pts:
+            js = os.path.join(out, cell, ('ref' if p == ('ref',) else pname(p)) + '.json')
+            why = bench_failure(js)
+            if why:
+                failed.append('FAIL stability/%s/%s_run: %s' % (cell, os.path.basename(js)[:-5], why))
+    if failed:
+        print('\n'.join(failed))
+        return 1
     bounds = load_bounds()
     sj = os.path.join(ROOT, 'reports', 'stability.json')
     summ = json.load(open(sj)) if os.path.isfile(sj) else {}
@@ -502,7 +532,7 @@ def test(workers, cells, resume=False):
     lines.append('INFO stability/test: %.0f s wall (%d workers), %.0f s CPU in the simulators' % (
         time.time() - t0, workers, ru.ru_utime + ru.ru_stime))
     print('\n'.join(lines))
-    return 0
+    return 1 if any(l.startswith('FAIL ') for l in lines) else 0
 
 
 def bounds():
@@ -544,6 +574,8 @@ def main():
     ap.add_argument('--cells', default=','.join(CELLS))
     ap.add_argument('--points', default=None, help='full: only these points (names as in the json), in this order')
     ap.add_argument('--resume', action='store_true', help='skip jobs done or running (full; test: re-check saved runs)')
+    ap.add_argument('--name', default=None, help='test: the run folder build/stability/NAME (default test; the '
+                    'benches\' run folders are named after it)')
     a = ap.parse_args()
     cells = a.cells.split(',')
     if a.mode == 'bounds':
@@ -592,7 +624,7 @@ def main():
         # the datasheet tables, from the json as written (the test compares the same way)
         write_tsvs(json.load(open(os.path.join(ROOT, 'reports', 'stability.json'))))
         return 0
-    return test(a.jobs, cells, a.resume)
+    return test(a.jobs, cells, a.resume, a.name)
 
 
 if __name__ == '__main__':

@@ -35,7 +35,7 @@ on the nominal models).
 The srampuf_1 figure (bank on the header, discharge and CLR) is made by
 scripts/store/fresh.py.
 
-usage: cycle_energy.py [--cells cspuf,trng,arbiter,ropuf,hdrtg_1,hdrtg_2] [--update]
+usage: cycle_energy.py [--cells cspuf,trng,arbiter,ropuf,hdrtg_1,hdrtg_2] [--update] [--tag cycle]
 Without --update: PASS/FAIL of each figure against cells/<cell>/figures.tsv (3 %).
 """
 import argparse
@@ -52,6 +52,8 @@ import fresh  # noqa: E402
 TOL = 0.03
 V = B.VDD
 SRC = 'scripts/store/cycle_energy.py'
+# run folders build/store/<tag>_<bench> (--tag; default cycle)
+RUN = {'tag': 'cycle'}
 WHAT = ('whole cycle (%s), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, '
         'hs inv_1 input on each output (cycle_energy.py, %s 25 C)')
 
@@ -94,8 +96,8 @@ def measure(tag, L, srcs, per, ncyc=3, cyc=1):
         ctl.append('let d_%s = b_%s - a_%s' % (n, n, n))
         ctl.append('echo RES %s $&d_%s' % (n, n))
     ctl += ['.endc', '.end']
-    out = os.path.join(B.REPO, 'build', 'store', 'cycle_' + tag)
-    log, dt = B.run_ngspice(out, 'deck', '\n'.join(L + ctl) + '\n', timeout=3600)
+    out = os.path.join(B.REPO, 'build', 'store', '%s_%s' % (RUN['tag'], tag))
+    log, dt = B.run_ngspice(out, 'deck', '\n'.join(L + ctl) + '\n')
     res = {}
     for line in log.splitlines():
         t = line.split()
@@ -213,25 +215,36 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--cells', default=','.join(BENCH))
     ap.add_argument('--update', action='store_true')
+    ap.add_argument('--tag', default=RUN['tag'], help='run folders build/store/TAG_<bench>')
     a = ap.parse_args()
+    RUN['tag'] = a.tag
+    fails = 0
     for k in a.cells.split(','):
         t0 = time.time()
-        for cell, e, what, parts, dt in BENCH[k]():
+        try:
+            runs = BENCH[k]()
+        except B.NgspiceError as e:
+            print('FAIL store/cycle_energy_%s/run: ngspice: %s' % (k, e))
+            fails += 1
+            continue
+        for cell, e, what, parts, dt in runs:
             n = cell.split('__')[1]
             key = 'energy_cycle_per_bit' if not n.startswith('hdrtg') else 'energy_cycle_per_readout'
             brk = ', '.join('%s %.2f' % (p, v * 1e15) for p, v in sorted(parts.items()))
             print('INFO store/cycle_energy_%s: %.2f fJ (%s) [fJ: %s] ngspice %.0f s' % (n, e * 1e15, what, brk, dt))
             ok = 0 < e < 1e-11
             print('%s store/cycle_energy_%s_measured: %.2f fJ' % ('PASS' if ok else 'FAIL', n, e * 1e15))
+            fails += not ok
             if a.update:
                 sec = 'tt' if n.startswith('hdrtg') else 'tt_mm seed 1'
                 figures.update(cell, SRC, [(key, '%.2f' % (e * 1e15), 'fJ', WHAT % (what, sec))])
             else:
                 good, msg = figures.check(cell, key, e * 1e15, TOL)
                 print('%s store/cycle_energy_%s_current: %s' % ('PASS' if good else 'FAIL', n, msg))
+                fails += not good
         print('INFO store/cycle_energy_%s: %.0f s' % (k, time.time() - t0))
-    return 0
+    return 1 if fails else 0
 
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(B.guard('store/cycle_energy/run', main))
