@@ -13,9 +13,7 @@ What a run must show before anyone reads its data (TOOLCHAIN.md: an aborted
 ngspice run still writes its data up to the abort and may exit 0 in batch
 mode):
   - ngspice exits 0;
-  - its output has no "Timestep too small" and no "simulation(s) aborted"
-    (but for a give-up on the very last step of a transient, at its stop
-    time: see check_log);
+  - its output has no "Timestep too small" and no "simulation(s) aborted";
   - every `tran` of the deck's .control block reached its stop time: the
     runner writes after each `tran` line an `echo` of the last time point and
     of the requested stop (ngspice evaluates both), and a run whose data end
@@ -123,17 +121,23 @@ def instrument(deck, damage=None):
     return '\n'.join(out), ntran
 
 
-def check_log(log, ntran, where):
-    """Raise NgspiceError unless every tran of the deck reached its stop.
+class GaveUpAtStop(NgspiceError):
+    """ngspice gave up on the last step of a transient whose data had reached
+    its stop time ("Timestep too small; time = <the stop>, timestep = 1e-24";
+    seen on scripts/arb/bench_arbsw.py's latch races).  Still a failed run:
+    its data are not read.  A consumer may run its deck again with a longer
+    window (as the characteriser does for a grid point) and say so."""
 
-    One abort is not a failure: ngspice-45 may give up on the last step of a
-    transient that has reached its stop time ("Timestep too small; time =
-    <the stop time>, timestep = 1e-24"; seen on scripts/arb/bench_arbsw.py's
-    latch races: the remaining interval is below the minimum step).  Such a
-    line is let through when its time equals the stop of a tran of the deck
-    (REL_END) and that tran's data end reached its stop (the end check below);
-    its own "tran simulation(s) aborted" line with it.  Any other abort line
-    (earlier in a transient, any other analysis) fails the run."""
+
+def check_log(log, ntran, where):
+    """Raise NgspiceError unless every tran of the deck reached its stop and
+    ngspice printed no abort line at all.
+
+    Every abort line fails the run.  When every one of them is a give-up at
+    the stop time of a transient whose data reached that stop, paired with
+    its own "tran simulation(s) aborted", the error is GaveUpAtStop (a
+    subclass), so that a consumer can tell it from an abort inside the
+    window."""
     ends = re.findall(r'^%s (\d+)(.*)$' % TAG, log, re.M)
     if ntran and not ends:
         m = ABORT_PAT.search(log)
@@ -152,9 +156,10 @@ def check_log(log, ntran, where):
             raise NgspiceError('%s: tran %s: end and stop not reported as two numbers (%r); '
                                'give the stop time as a number' % (where, k, rest.strip()))
         stops.append((k, a, b))
-    at_stop = 0
+    at_stop, first = 0, None
     for m in ABORT_PAT.finditer(log):
         line = _line(log, m)
+        first = first or line
         t = re.search(r'timestep too small; time = ([-+0-9.eE]+)', line, re.I)
         t = spice_number(t.group(1)) if t else None
         if t is not None and any(abs(t - b) <= REL_END * b and a >= b * (1 - REL_END) for _, a, b in stops):
@@ -168,6 +173,9 @@ def check_log(log, ntran, where):
         if a < b * (1 - REL_END):
             raise NgspiceError('%s: tran %s: data end at %.6g s before the stop time %.6g s'
                                % (where, k, a, b))
+    if first:
+        raise GaveUpAtStop('%s: ngspice gave up on the last step of a transient at its stop '
+                           'time: %s' % (where, first))
 
 
 def _line(log, m):
@@ -208,7 +216,7 @@ def run_file(rundir, deckfile):
         try:
             check_log(log, ntran, where)
         except NgspiceError as e:
-            raise NgspiceError('%s; exit %d' % (e, p.returncode))
+            raise type(e)('%s; exit %d' % (e, p.returncode))
         raise NgspiceError('%s: ngspice exit %d' % (where, p.returncode))
     check_log(log, ntran, where)
     return log

@@ -19,7 +19,7 @@ def env_dir(name):
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 from acmira import sim
-from acmira.sim import NgspiceError, guard
+from acmira.sim import NgspiceError, GaveUpAtStop, guard
 PDK = env_dir("PDK_ROOT")
 MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 VDD = 1.8

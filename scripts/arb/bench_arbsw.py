@@ -67,7 +67,7 @@ end
         out[(extra, cv)] = (dT, dB, dT2, dB2)
     return out, dt
 
-def latch():
+def latch(stop="3n", name="latch_bias"):
     steps = [i * 0.25e-12 for i in range(-40, 41)]
     deck = header("tt", ["acmira__arblatch_1"]) + """
 .param dt=0
@@ -80,15 +80,24 @@ CQN QN 0 2f
 foreach d %s
   alterparam dt=$d
   reset
-  tran 1p 3n
+  tran 1p %s
   let qe = v(q)[length(v(q))-1]
   let qne = v(qn)[length(v(qn))-1]
   echo RES $d $&qe $&qne
 end
 .endc
 .end
-""" % " ".join(f"{s:.4e}" for s in steps)
-    res, t = run("latch_bias", deck)
+""" % (" ".join(f"{s:.4e}" for s in steps), stop)
+    try:
+        res, t = run(name, deck)
+    except GaveUpAtStop as e:
+        # ngspice gave up on the last step of a race at its stop time (data
+        # complete, but the run is not read): the races once more with a
+        # longer window, read the same way (the outputs at the end)
+        if stop != "3n":
+            raise
+        print(f"INFO arb/arblatch_1 races: {e}; run again with the window to 4 ns")
+        return latch("4n", "latch_bias_4n")
     pts = [(float(d), float(q), float(qn)) for d, q, qn in res]
     return pts, t
 

@@ -2,9 +2,9 @@
 """Unit test of the ngspice runner's verdict (py/acmira/sim.py check_log) on
 ngspice outputs as written here, and of one real run of a small RC deck:
 undamaged it passes, with ACMIRA_NGSPICE_DAMAGE=abort it fails naming the
-deck.  The one abort let through (the last step of a transient, at its stop
-time) is checked at its limit: at the stop it passes, 1e-5 of the stop
-earlier it fails.  Prints PASS/FAIL runner/... lines; exit 1 on any FAIL."""
+deck.  Every abort line fails; a give-up on the last step of a transient at
+its stop time fails as sim.GaveUpAtStop (which a consumer may answer with a
+longer window), 1e-5 of the stop earlier as a plain abort.  Prints PASS/FAIL runner/... lines; exit 1 on any FAIL."""
 import os
 import sys
 import tempfile
@@ -26,7 +26,7 @@ def verdict(log, ntran=1):
     try:
         sim.check_log(log, ntran, 'deck t.sp')
     except sim.NgspiceError as e:
-        return str(e)
+        return '%s: %s' % (type(e).__name__, e)
     return None
 
 
@@ -36,7 +36,7 @@ ABORT = ('doAnalyses: TRAN:  Timestep too small; time = %s, timestep = 1.25e-24:
 CASES = [
     # name, log, must pass
     ('log_clean', 'No. of Data Rows : 3020\n' + END % '3E-09', True),
-    ('log_last_step_at_stop', ABORT % '3e-09' + 'No. of Data Rows : 3018\n' + END % '3E-09', True),
+    ('log_last_step_at_stop', ABORT % '3e-09' + 'No. of Data Rows : 3018\n' + END % '3E-09', 'GaveUpAtStop'),
     ('log_abort_before_stop', ABORT % '2.99997e-09' + END % '3E-09', False),
     ('log_abort_half_way', ABORT % '1.5e-09' + END % '1.5E-09', False),
     ('log_end_before_stop', END % '2.99997E-09', False),
@@ -46,8 +46,13 @@ CASES = [
 ]
 for name, log, good in CASES:
     why = verdict(log)
-    res(name, (why is None) == good, ('passes' if why is None else 'fails: ' + why) +
-        (' (must pass)' if good else ' (must fail)'))
+    if good is True:
+        ok, want = why is None, 'must pass'
+    elif good is False:
+        ok, want = why is not None and not why.startswith('GaveUpAtStop'), 'must fail as an abort'
+    else:
+        ok, want = why is not None and why.startswith(good + ':'), 'must fail as ' + good
+    res(name, ok, ('passes' if why is None else 'fails: ' + why) + ' (%s)' % want)
 
 # a real run: RC low-pass, 10 ns
 DECK = '''* runner test: RC low-pass
