@@ -188,8 +188,11 @@ are snapped *up* (never below a rule) and the snap is printed.
    and its layout offset within 1 mV (srampuf_1, 4.4 mV, must fail).
 
 14. `abort` — every Python bench runs ngspice through py/acmira/sim.py (a run
-   that exits non-zero, aborts or whose transient ends before its stop time
-   raises, naming the deck) and reads its data through py/acmira/wave.py
+   that exits non-zero, prints any abort line ("Timestep too small",
+   "simulation(s) aborted") or whose transient ends before its stop time
+   raises, naming the deck; a give-up on the last step exactly at the stop
+   time raises too, as sim.GaveUpAtStop, which the arbiter latch races and the
+   characteriser answer with one run on a longer window) and reads its data through py/acmira/wave.py
    (look-ups and wrdata reads refuse a time outside the data: an aborted run
    leaves data up to the abort).  build/abort.result: their unit tests, and
    each consumer (fresh, fresh --energy, cycle_energy, arb energy, trng, store
