@@ -16,6 +16,8 @@ def env_dir(name):
     return v
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "py"))
+from acmira import pexorder  # noqa: E402  (ACMIRA_PEX_PERMUTE: benches on permuted netlists)
 PDK = env_dir("PDK_ROOT")
 MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 VDD = 1.8
@@ -25,7 +27,7 @@ def pex(cell):
     p = os.path.join(ROOT, "build", "cells", cell, cell + ".pex.spice")
     if not os.path.isfile(p):
         raise SystemExit(f"FAIL arb/netlist: {p} missing (make build/cells/{cell}.result)")
-    return p
+    return pexorder.permuted(p, ROOT)
 
 
 def header(section, cells, temp=25, vdd=VDD):

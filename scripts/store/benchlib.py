@@ -22,9 +22,15 @@ def env_dir(name):
     return v
 
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
+sys.path.insert(0, os.path.join(REPO, 'py'))
+from acmira import pexorder  # noqa: E402
 PDK = env_dir('PDK_ROOT')
 LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
 VDD = 1.8
+# simulator options of every bench deck (issue 22): see reports/convergence.md.
+# ACMIRA_BENCH_OPTIONS in the environment replaces them (experiments, and the
+# permutation test's damaged case: the options before).
+BENCH_OPTIONS = os.environ.get('ACMIRA_BENCH_OPTIONS', '')
 
 
 def tb_subckt(pex, cell, extra=('Q', 'QB')):
@@ -59,7 +65,12 @@ def pex_path(cell):
     p = os.path.join(REPO, 'build', 'cells', cell, cell + '.pex.spice')
     if not os.path.isfile(p):
         raise SystemExit('FAIL: %s not built (make build/cells/%s/%s.gds)' % (p, cell, cell))
-    return p
+    return permuted(p)
+
+
+def permuted(path):
+    """PATH, or its permuted copy under ACMIRA_PEX_PERMUTE (py/acmira/pexorder.py)."""
+    return pexorder.permuted(path, REPO)
 
 
 def run_ngspice(rundir, name, deck, timeout=600):

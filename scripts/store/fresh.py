@@ -59,7 +59,7 @@ def hs_pex():
     p = os.path.join(B.REPO, 'build', 'views', 'kit_pex_hs', HS_INV + '.pex.spice')
     if not os.path.isfile(p):
         raise SystemExit('FAIL store/fresh: %s not built (make %s)' % (p, os.path.relpath(p, B.REPO)))
-    return p
+    return B.permuted(p)
 
 
 def sub(cell):
@@ -92,7 +92,7 @@ def deck(a, seeds, tstop_long):
     txt, ports = B.tb_subckt(B.pex_path(CELL), CELL, extra=('Q', 'QB'))
     hs = open(hs_pex()).read()
     per = a.ton + a.toff
-    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=25', txt,
+    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=25', B.BENCH_OPTIONS, txt,
          hs[hs.index('.subckt'):], sub('acmira__inv_1'), sub('acmira__inv_2'), header_sub(a.hdr, a.damage),
          'Vdrv vdrv 0 %g' % B.VDD, 'Vhdr vhdr 0 %g' % B.VDD, 'Vbank vbank 0 %g' % B.VDD, 'Vload vload 0 %g' % B.VDD,
          # VIN -> enb -> EN: EN follows VIN (two inversions)
