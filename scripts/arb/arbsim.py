@@ -18,6 +18,7 @@ def env_dir(name):
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "py"))
 from acmira import pexorder  # noqa: E402  (ACMIRA_PEX_PERMUTE: benches on permuted netlists)
+from acmira.benchopts import BENCH_OPTIONS  # noqa: E402  (every arb deck, through header())
 PDK = env_dir("PDK_ROOT")
 MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 VDD = 1.8
@@ -33,7 +34,7 @@ def pex(cell):
 def header(section, cells, temp=25, vdd=VDD):
     t = [f".lib {MODELS} {section}"]
     t += [f".include {pex(c)}" for c in cells]
-    t += [f".option temp={temp:g}", f"VDD VPWR 0 {vdd:g}", "VSS VGND 0 0"]
+    t += [f".option temp={temp:g}", BENCH_OPTIONS, f"VDD VPWR 0 {vdd:g}", "VSS VGND 0 0"]
     return "\n".join(t) + "\n"
 
 

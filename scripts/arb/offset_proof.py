@@ -41,7 +41,7 @@ Prints PASS/FAIL arb/offset_... lines and INFO lines.
 import os, re, subprocess, sys, time
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from arbsim import ROOT, MODELS, VDD, pex, run
+from arbsim import ROOT, MODELS, VDD, BENCH_OPTIONS, pex, run
 
 NST = 16
 NCH = 8
@@ -78,7 +78,7 @@ def spice_deck(corner, chs):
     c = CORNERS[corner]
     net = [f"* offset proof, {corner}", f".lib {MODELS} {corner}",
            f".include {pex('acmira__arbsw_2')}", f".include {pex('acmira__arblatch_1')}",
-           f".option temp={c['temp']}", f"VDD VPWR 0 {VDD}", "VSS VGND 0 0", ".param off=0",
+           f".option temp={c['temp']}", BENCH_OPTIONS, f"VDD VPWR 0 {VDD}", "VSS VGND 0 0", ".param off=0",
            f"VT T0 0 PWL(0 0 {T0:.3e} 0 {T0 + 50e-12:.3e} {VDD})",
            f"VB B0 0 PWL(0 0 '{T0:.3e}+off' 0 '{T0 + 50e-12:.3e}+off' {VDD})"]
     for k in range(NST):

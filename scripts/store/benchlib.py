@@ -24,13 +24,12 @@ def env_dir(name):
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
 sys.path.insert(0, os.path.join(REPO, 'py'))
 from acmira import pexorder  # noqa: E402
+# the simulator options every bench deck carries (issue 22: converges on any
+# node order of the parasitic netlists); why each: py/acmira/benchopts.py
+from acmira.benchopts import BENCH_OPTIONS  # noqa: E402,F401
 PDK = env_dir('PDK_ROOT')
 LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
 VDD = 1.8
-# simulator options of every bench deck (issue 22): see reports/convergence.md.
-# ACMIRA_BENCH_OPTIONS in the environment replaces them (experiments, and the
-# permutation test's damaged case: the options before).
-BENCH_OPTIONS = os.environ.get('ACMIRA_BENCH_OPTIONS', '')
 
 
 def tb_subckt(pex, cell, extra=('Q', 'QB')):

@@ -58,7 +58,7 @@ WHAT = ('whole cycle (%s), drivers acmira__inv_1/_2 (extracted) included, leakag
 
 def common(section, cells):
     hs = open(fresh.hs_pex()).read()
-    L = ['* cycle energy', '.lib %s %s' % (B.LIB, section), '.option temp=25',
+    L = ['* cycle energy', '.lib %s %s' % (B.LIB, section), '.option temp=25', B.BENCH_OPTIONS,
          hs[hs.index('.subckt'):], fresh.sub('acmira__inv_1'), fresh.sub('acmira__inv_2')]
     L += [fresh.sub(c) for c in cells]
     L += ['Vdrv vdrv 0 %g' % V, 'Vcell vcell 0 %g' % V, 'Vload vload 0 %g' % V]

@@ -80,7 +80,7 @@ def qconn(op, b):
 
 
 def header_lines(op):
-    return ['.lib %s %s_mm' % (B.LIB, op.corner), '.option temp=%g rshunt=1e12' % op.temp]
+    return ['.lib %s %s_mm' % (B.LIB, op.corner), '.option temp=%g rshunt=1e12' % op.temp, B.BENCH_OPTIONS]
 
 
 def deck(pex, nbits, seeds, op):

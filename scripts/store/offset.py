@@ -31,7 +31,7 @@ CELLS = ['acmira__srampuf_1', 'acmira__srampuf_2', 'acmira__trng_1', 'acmira__cs
 
 
 def deck(corner, pexs, tstop):
-    L = ['* store offset bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25 rshunt=1e12',
+    L = ['* store offset bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25 rshunt=1e12', B.BENCH_OPTIONS,
          'VP vpwr 0 %g' % B.VDD, 'Vsg sg 0 1']
     subs = {}
     for cell, pex in pexs.items():

@@ -34,7 +34,7 @@ T_REL = 2.025e-9
 def deck(corner, pex, seeds, cell=CELL):
     txt, ports = B.tb_subckt(pex, cell)
     conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
-    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', txt,
+    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', B.BENCH_OPTIONS, txt,
          'Vp vp 0 %g' % B.VDD,
          'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
          'Cy y 0 2f', B.inst('t', cell, ports, conn), '.control', 'set wr_singlescale', 'set wr_vecnames']
