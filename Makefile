@@ -13,7 +13,7 @@ build/sqrt.result build/sqrt_layout.result: STAGE = sqrt_loop
 build/array.result: STAGE = array
 build/lefcheck.result build/area.result build/dontuse.result: STAGE = lef_views
 build/block.result build/macro.result build/macro/pnr.result build/macro/offset.txt build/orfs.result: STAGE = pnr_blocks
-build/arb.result build/store/%.result build/stability.result: STAGE = puf_benches
+build/arb.result build/store/%.result build/stability.result build/permute.result: STAGE = puf_benches
 build/entropy.result build/keys.result build/attack.result: STAGE = security
 build/targets.result: STAGE = faults
 build/noise.result: STAGE = puf_benches
@@ -453,6 +453,19 @@ build/store/stability_nf.result: build/cells/acmira__srampuf_1/acmira__srampuf_1
 	@mkdir -p build/store; echo "[store] noise-free stability of acmira__srampuf_2"
 	@python3 scripts/store/stability_nf.py test --jobs $(JOBS) | grep -E '^(PASS|FAIL) ' > $@; cat $@
 RESULTS += build/store/stability_nf.result
+# ---- the PUF benches on permuted parasitic netlists (issue 22): the fresh,
+# mc and stability decks on the canonical and three seeded node orders must
+# complete and agree; damaged cases: the options before, device lines
+# shuffled, figures past the bound (about 3 CPU-minutes)
+PERMUTE_GDS := $(foreach c,srampuf_1 cspuf_1 hdrtg_1 inv_1 inv_2,build/cells/acmira__$(c)/acmira__$(c).gds)
+build/permute.result: $(PERMUTE_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard scripts/store/*) \
+                      scripts/stability/stability.py py/acmira/pexorder.py py/acmira/benchopts.py
+	@mkdir -p build/permute; echo "[permute] fresh, mc and stability decks on permuted netlists"
+	@python3 scripts/store/permute_test.py --jobs 2 > build/permute/test.log 2>&1 \
+	   || echo "FAIL permute/run: permute_test.py exited with an error (build/permute/test.log)" >> build/permute/test.log; \
+	 grep -E '^(PASS|FAIL) ' build/permute/test.log > $@ \
+	   || echo "FAIL permute/run: no results (build/permute/test.log)" > $@; cat $@
+RESULTS += build/permute.result
 RESULTS += build/noise.result
 
 test:

@@ -7,22 +7,28 @@ hence scripts/stability) through benchlib, and of scripts/arb through
 arbsim.header.
 
 .option abstol=1e-10   (ngspice default 1e-12 A)
-    The parasitic netlists hold sub-ohm resistors (0.06 ohm in acmira__hdrtg_1,
-    0.12 ohm in acmira__srampuf_1: 8-16 S) on the supply nets fed by the ideal
-    sources.  The Newton test of a source's branch current asks |delta i| <
-    reltol |i| + abstol; the round-off of that current (about eps x 16 S x
-    1.8 V x the pivot growth, which depends on the node order) reached the
-    default 1e-12 A, so with 14 of 25 node orders of the fresh power-up deck
-    the step was cut down to 2.5e-23 s and the run aborted ("Timestep too
-    small ... vbank#branch / vclr#branch / vload#branch") at an EN fall
-    (134-224 ns).  With 1e-10 A every order tried completed (3e-11: 2 of 10
-    failing orders still abort, 1e-11: 4 of 10).  The figures did not move:
-    the completed runs give the same bits and energies to 4 digits with
-    either value (100 pA is 1e-5 of the bank's mean supply current and
-    0.9 aJ over a 5 ns cycle at 1.8 V).  Not chosen: method=gear (every
-    order aborted), itl4=100, pivrel=0.1, rshunt=1e12, klu (some orders
-    still abort), reltol=1e-4 (completes, but 2.3 % lower energy and 1.2x
-    run time: a change of the figures, not of the convergence).
+    With the default, 13 of 25 node orders of the fresh power-up deck
+    (scripts/store/fresh.py, 100 readouts) aborted at an EN fall (134-224
+    ns): the step was cut to 2.5e-23 s, "Timestep too small ... trouble with
+    node vbank#branch" (or vclr#, vload#: the ideal sources' branch
+    currents).  More Newton iterations (itl4=100) change nothing; a larger
+    abstol does: 1e-11 A still aborts 4 of 10 of those orders, 3e-11 A 1 of
+    10, 1e-10 A none of 42 orders.  This fits a round-off floor on those
+    currents: the extracted supply nets hold sub-ohm resistors (0.06 ohm in
+    acmira__hdrtg_1, 0.12 ohm in acmira__srampuf_1: 8-16 S), so the Newton
+    test |delta i| < reltol |i| + abstol of a source's branch current meets
+    eps x 16 S x 1.8 V (6e-15 A) times the pivot growth, which depends on
+    the node order.  abstol is also the floor of the truncation-error
+    tolerance on capacitor currents.  100 pA is 1e-5 of the bank's mean
+    supply current (7 uA) and 0.9 aJ over a 5 ns cycle at 1.8 V: every
+    completed run gives the same bits and the same energies to 4 digits
+    with either value, and the run time is the same.
+    Not chosen: method=gear (7 of 7 orders abort, one that completes with
+    trap among them); itl4=100, pivrel=0.1, klu: 10, 7 and 3 of 12 orders
+    abort (10 that abort with the default, 2 that complete); rshunt=1e12
+    (2 of 7);
+    reltol=1e-4 (completes, but moves the energy by -2.3 %: a change of the
+    figures, not of the convergence).
 
 ACMIRA_BENCH_OPTIONS in the environment replaces the line (experiments, and
 the permutation test's damaged case: '' = the options before issue 22).

@@ -33,6 +33,8 @@ Damaged cases, each must make the check FAIL:
                    in the fresh deck: the run aborts
   devices_shuffled order 5d of the mc deck: the device lines shuffled too,
                    so every device draws another mismatch: other bits
+  figures_past_bound  the canonical fresh figures against themselves x 1.031
+                   (FAIL) and x 1.029 (the control: PASS)
 
 usage: permute_test.py [--jobs 2]
 """
@@ -192,6 +194,15 @@ def main():
     caught = not (comp[0] and bits[0] and figs[0])
     out('faults/permute_devices_shuffled', caught, ('caught: ' if caught else 'NOT caught: ') +
         'order 5d (device lines shuffled too: other mismatch draws), mc deck: ' + bits[1])
+    # the figures bound itself: the canonical fresh run against a copy of it
+    # with every figure 0.1 % past the bound (must FAIL) and inside it (PASS)
+    ref = got[('fresh', '0', None)]
+    for name, f, want in (('past', 1 + TOL + 0.001, False), ('inside', 1 + TOL - 0.001, True)):
+        moved = dict(ref, spec='0x%.3f' % f, figs={k: v * f for k, v in ref['figs'].items()})
+        ok, msg = compare(ref, [moved])[2]
+        out('faults/permute_figures_%s_bound' % name, ok == want and bool(ref['figs']),
+            '%s: fresh figures x %.3f: check %s (%s)' % ('caught' if not want else 'control', f,
+                                                         'passes' if ok else 'fails', msg))
     print('\n'.join(lines))
     print('INFO permute: %d bench runs, %.0f s wall (%d jobs), %.0f s in the benches' % (
         len(jobs), time.time() - t0, a.jobs, sum(r['secs'] for r in res)))

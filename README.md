@@ -173,6 +173,14 @@ are snapped *up* (never below a rule) and the snap is printed.
    (cells/acmira__srampuf_2/stability_nf.json, scripts/store/stability_nf.py),
    and its layout offset within 1 mV (srampuf_1, 4.4 mV, must fail).
 
+14. `permute` — the fresh, mc and stability decks on the canonical and three
+   seeded node orders of every parasitic netlist they read
+   (py/acmira/pexorder.py, `ACMIRA_PEX_PERMUTE`) must complete and agree
+   (bits, figures within 3 %); the decks carry one `.option abstol=1e-10`
+   (py/acmira/benchopts.py) without which about half of the orders aborted
+   (reports/convergence.md).  The default options on a failing order and a
+   copy with the device lines shuffled (other mismatch draws) must fail.
+
 At the end `make test` prints a per-stage timing table and the closing line.
 `make mc` runs the mismatch statistics of the PUF cells and of the macro (long; not in `make test`).
 `make figures` runs `make mc` plus the energy benches and the kit-equivalent
