@@ -141,9 +141,9 @@ def run(bench, spec, opts=None):
 def compare(ref, rs):
     """(complete ok, msg), (bits ok, msg), (figures ok, msg) of runs RS against REF."""
     bad = [(x['spec'], x['why']) for x in [ref] + rs if x['why']]
-    comp = (not bad, '%d orders (%s) ran to the end%s' % (
-        len(rs) + 1, ' '.join(x['spec'] for x in [ref] + rs),
-        '' if not bad else '; FAILED: ' + '; '.join('%s %s' % b for b in bad)))
+    comp = (not bad, '%d of %d orders (%s) ran to the end%s' % (
+        len(rs) + 1 - len(bad), len(rs) + 1, ' '.join(x['spec'] for x in [ref] + rs),
+        '' if not bad else '; order ' + '; order '.join('%s %s' % b for b in bad)))
     diff = [x['spec'] for x in rs if x['bits'] is None or x['bits'] != ref['bits']]
     nb = len((ref['bits'] or '').replace(' ', ''))
     bits = (ref['bits'] is not None and not diff, '%d bits of the canonical order %s%s' % (
