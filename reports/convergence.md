@@ -54,6 +54,6 @@ deck with the default): all complete, the same bits, figures within 3 %.  Noise 
 ngspice-45's trnoise cannot be seeded (TOOLCHAIN.md), so noisy runs differ on any order.
 Damaged cases, each caught: order 7 with the default options (aborts at 134 ns); order 5d
 (devices shuffled: 64 bits differ); the fresh figures x 1.031 (FAIL) and x 1.029 (PASS).
-Cost: 18 bench runs, 170 CPU-s (86 s wall on 2 cores).
-
-Not in the test (CPU budget): the arbiter/ropuf decks (arbsim.pex reads permuted copies too).
+With BENCH_OPTIONS emptied, permute/fresh_* FAIL (all four orders abort); the short mc and
+stability decks completed and agreed on these orders with the default as well.  Cost: 18
+bench runs, 170 CPU-s (86 s wall on 2 cores).  Not in the test: the arbiter/ropuf decks.
