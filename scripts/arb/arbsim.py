@@ -20,6 +20,8 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 sys.path.insert(0, os.path.join(ROOT, "py"))
 from acmira import sim
 from acmira.sim import NgspiceError, GaveUpAtStop, guard
+from acmira import pexorder  # noqa: E402  (ACMIRA_PEX_PERMUTE: benches on permuted netlists)
+from acmira.benchopts import BENCH_OPTIONS  # noqa: E402  (every arb deck, through header())
 PDK = env_dir("PDK_ROOT")
 MODELS = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 VDD = 1.8
@@ -29,13 +31,13 @@ def pex(cell):
     p = os.path.join(ROOT, "build", "cells", cell, cell + ".pex.spice")
     if not os.path.isfile(p):
         raise SystemExit(f"FAIL arb/netlist: {p} missing (make build/cells/{cell}.result)")
-    return p
+    return pexorder.permuted(p, ROOT)
 
 
 def header(section, cells, temp=25, vdd=VDD):
     t = [f".lib {MODELS} {section}"]
     t += [f".include {pex(c)}" for c in cells]
-    t += [f".option temp={temp:g}", f"VDD VPWR 0 {vdd:g}", "VSS VGND 0 0"]
+    t += [f".option temp={temp:g}", BENCH_OPTIONS, f"VDD VPWR 0 {vdd:g}", "VSS VGND 0 0"]
     return "\n".join(t) + "\n"
 
 

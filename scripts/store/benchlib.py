@@ -27,6 +27,11 @@ def env_dir(name):
     return v
 
 REPO = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
+sys.path.insert(0, os.path.join(REPO, 'py'))
+from acmira import pexorder  # noqa: E402
+# the simulator options every bench deck carries (issue 22: converges on any
+# node order of the parasitic netlists); why each: py/acmira/benchopts.py
+from acmira.benchopts import BENCH_OPTIONS  # noqa: E402,F401
 PDK = env_dir('PDK_ROOT')
 LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
 VDD = 1.8
@@ -64,7 +69,12 @@ def pex_path(cell):
     p = os.path.join(REPO, 'build', 'cells', cell, cell + '.pex.spice')
     if not os.path.isfile(p):
         raise SystemExit('FAIL: %s not built (make build/cells/%s/%s.gds)' % (p, cell, cell))
-    return p
+    return permuted(p)
+
+
+def permuted(path):
+    """PATH, or its permuted copy under ACMIRA_PEX_PERMUTE (py/acmira/pexorder.py)."""
+    return pexorder.permuted(path, REPO)
 
 
 def run_ngspice(rundir, name, deck):
