@@ -5,15 +5,21 @@ way, and two circuits two ways.
 usage: canon_check.py [--n 20] NETLIST...
 
 For each netlist (a flat R+C extraction):
-  determinism/canon_<name>         N seeded random rewrites of it (element
-                                   order, R/C terminal order, element numbers,
-                                   subnode numbers within each net and kind)
+  determinism/canon_<name>         N seeded random rewrites of it (order of
+                                   the resistors and capacitors among the
+                                   devices, R/C terminal order, element
+                                   numbers, subnode numbers within each net
+                                   and kind; the devices keep their order)
                                    all give the canonical text of the original
   faults/canon_<name>_rvalue       one resistor's value changed in its last
                                    digit must give a different text
   faults/canon_<name>_capmove      one capacitor moved from a subnode to
                                    another node of the same net (net totals
                                    unchanged) must give a different text
+  faults/canon_<name>_devswap      the first two devices swapped (another
+                                   chip under the mismatch models, which
+                                   draw per device in order) must give a
+                                   different text
 Prints PASS/FAIL lines; a damaged copy that gives the same text is a FAIL.
 """
 import argparse
@@ -56,7 +62,13 @@ def rewrite(head, elems, tail, seed):
         if k in 'RC' and rnd.random() < 0.5:
             ns = ns[::-1]
         new.append([k, ns, rest])
-    rnd.shuffle(new)
+    # passives shuffled among the devices, the devices in their order
+    dev = [e for e in new if e[0] == 'X']
+    pas = [e for e in new if e[0] != 'X']
+    rnd.shuffle(pas)
+    slots = sorted(rnd.sample(range(len(new)), len(dev)))
+    it_d, it_p = iter(dev), iter(pas)
+    new = [next(it_d) if i in slots else next(it_p) for i in range(len(new))]
     names = rnd.sample(range(3 * len(new)), len(new))
     return write(head, new, tail, names)
 
@@ -94,6 +106,18 @@ def damage_capmove(elems):
     return None, 'no capacitor on a subnode'
 
 
+def damage_devswap(elems):
+    """Copy with the first two devices of different text swapped in order."""
+    out = [list(e) for e in elems]
+    xs = [i for i, e in enumerate(out) if e[0] == 'X']
+    for j in xs[1:]:
+        a, b = out[xs[0]], out[j]
+        if (a[1], a[2]) != (b[1], b[2]):
+            out[xs[0]], out[j] = b, a
+            return out, 'devices %s and %s swapped' % (' '.join(a[1]), ' '.join(b[1]))
+    return None, 'fewer than two distinct devices'
+
+
 def check(path, n):
     name = os.path.basename(path).split('.')[0]
     lines = open(path).read().splitlines()
@@ -108,7 +132,7 @@ def check(path, n):
     else:
         print('FAIL determinism/canon_%s: %d seeded rewrites give %d texts other than the canonical one'
               % (name, n, len(texts) - (1 if tuple(ref) in texts else 0)))
-    for tag, fn in (('rvalue', damage_rvalue), ('capmove', damage_capmove)):
+    for tag, fn in (('rvalue', damage_rvalue), ('capmove', damage_capmove), ('devswap', damage_devswap)):
         bad, what = fn(elems)
         if bad is None:
             print('FAIL faults/canon_%s_%s: no damage possible (%s)' % (name, tag, what))

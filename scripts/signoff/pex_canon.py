@@ -18,8 +18,15 @@ circuit, whatever the input order and subnode names:
     text is kept;
   - resistor and capacitor terminals sorted (symmetric elements); device
     terminals kept in their order (they mean drain, gate, source, body);
-  - elements: devices, then resistors, then capacitors, each sorted on its
-    text after the name, then renamed X0.., R0.., C0.. in that order.
+  - devices kept in the order Magic writes them (the order of its .ext
+    file, the same on every build: checked on all 18 cells of two builds),
+    and their position is part of their colour: the mismatch sections
+    (tt_mm ...) draw each device's offset in instantiation order, so
+    another device order is another chip (scripts/signoff/canon_check.py
+    checks that a swap of two devices gives another text);
+  - elements: devices (in that order), then resistors, then capacitors
+    (each sorted on its text after the name), renamed X0.., R0.., C0.. in
+    that order.
 Values are written as read: the circuit is unchanged (same nets, devices,
 resistor network and capacitances; scripts/signoff/test_pex.sh and
 tests/cases/determinism check it).  --no-caps drops the capacitors first
@@ -104,7 +111,13 @@ class Graph:
             self.sub.append((m.group(1), m.group(2)) if m else None)
             init.append(('1', m.group(1), m.group(2)) if m else ('0', n, ''))
         self.ncol0 = _rank(init)
-        self.ecol = _rank([(k, r) for k, _n, r in elems])
+        # a device's colour holds its position among the devices (their
+        # order is kept: see above); resistors and capacitors their value
+        xpos, n = [], 0
+        for k, _n, _r in elems:
+            xpos.append(n if k == 'X' else -1)
+            n += k == 'X'
+        self.ecol = _rank([(k, r, x) for (k, _n, r), x in zip(elems, xpos)])
 
     def refine(self, ncol):
         """Stable colour refinement from node colours ncol (lists of ranks)."""
@@ -142,7 +155,8 @@ class Graph:
             rows[k].append(t + [rest])
         out = []
         for k in 'XRC':
-            for i, t in enumerate(sorted(rows[k], key=lambda t: tuple(map(natkey, t)))):
+            ts = rows[k] if k == 'X' else sorted(rows[k], key=lambda t: tuple(map(natkey, t)))
+            for i, t in enumerate(ts):
                 out.append('%s%d %s' % (k, i, ' '.join(t)))
         return out
 
