@@ -25,7 +25,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !EN&!VBN | 0.2372 | 2.603 |
+| !EN&!VBN | 0.2371 | 2.603 |
 | EN&!VBN | 0.2234 | 2.713 |
 | mean (cell_leakage_power) | 0.2303 | 2.658 |
 

@@ -25,4 +25,4 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 | VPWR-VGND capacitance, AC 1 MHz (fF) | 8 .. 15 |
 | leakage (nW) | -0.002 .. 0.01 |
 
-Measured at tt, 25 C, 1.8 V: capacitance 10.65 fF; leakage (tt Liberty) -6.354e-06 nW, i.e. zero within the solver resolution.
+Measured at tt, 25 C, 1.8 V: capacitance 10.65 fF; leakage (tt Liberty) -6.353e-06 nW, i.e. zero within the solver resolution.

@@ -25,7 +25,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | state | tt 25 C 1.8 V | ss 100 C 1.8 V |
 |---|---|---|
-| !CLR&!VSW | 0.05383 | 0.04991 |
+| !CLR&!VSW | 0.05383 | 0.0499 |
 | CLR&!VSW | 0.01961 | 0.03016 |
 | !CLR&VSW | 0.2439 | 2.582 |
 | CLR&VSW | 2.255e+05 | 1.896e+05 |

@@ -23,7 +23,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | quantity | value |
 |---|---|
-| leakage, tt 25 C (nW) | 3.981e-08 (below the DC solver resolution, about 0.002 nW) |
+| leakage, tt 25 C (nW) | 4.137e-08 (below the DC solver resolution, about 0.002 nW) |
 | DC load for the level check | 10 uA; output within 0.09 V of the rail at tt and ss (make test, vectors level) |
 
 Tie outputs are for gate loads; they are not meant to source DC current.
