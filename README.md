@@ -111,9 +111,10 @@ are snapped *up* (never below a rule) and the snap is printed.
    built twice in folders of different path length give byte-identical
    .pex.spice, .c.spice, .spice, .gds, .mag and .lef; the canonical form on
    tests/cases/determinism and on the built netlists, 20 seeded rewrites
-   each (element order, terminal order, numbers, subnode names), one text;
-   a resistor value changed in its last digit and a capacitor moved to
-   another node of its net must each change the text.
+   each (passives' order among the devices, terminal order, numbers,
+   subnode names), one text; a resistor value changed in its last digit, a
+   capacitor moved to another node of its net and two devices swapped must
+   each change the text.
 6. `array` — every cell beside every other in N and FS rows sharing rails,
    taps at the tap distance, and rows alternating with hs cells; the KLayout
    deck and `blind_drc` run on the cells' own GDS side by side (no Magic
@@ -240,14 +241,22 @@ elements, capacitor terminals and extresist's subnode numbers (N.t3, N.n0) by
 memory address, so the recipe writes the C-only and the simulation netlists
 in canonical form (scripts/signoff/pex_canon.py: subnodes named by colour
 refinement of the network with device terminal roles, remaining ties by the
-smallest text; R/C terminals sorted; devices, resistors, capacitors each
-sorted and renumbered).  Magic's extresist capacitances also differ in their
+smallest text; R/C terminals sorted; resistors and capacitors sorted,
+everything renumbered).  The devices keep the order Magic writes them (that of
+its .ext file, the same on every build): the mismatch sections draw each
+device's offset in instantiation order, so sorting the devices would make
+every mismatch instance another chip (it did, until fixed: the stability,
+TRNG and srampuf_2 references no longer held).  Magic's extresist capacitances also differ in their
 last digit now and then (1 build in 30 of acmira__arbsw_1); the distribution
 over subnodes reads them to 3 significant digits.  .mag and GDS carry a fixed
 time stamp (SOURCE_DATE_EPOCH, or 1) instead of the build time: Magic's `gds
 datestamp` fixes only the creation date, so `acmira::signoff::gds_write`
 rewrites both dates of every structure.  No `setarch`: the form does not
-depend on the address layout.
+depend on the address layout.  Three clean clones on 2 cores each gave
+byte-identical cell GDS, .mag, LEF, LVS, C-only and simulation netlists; what
+still differs is test scaffolding only: the context and merged GDS of the
+cell checks (build dates) and Magic's raw R+C netlist `<cell>.rc_raw.spice`
+(kept as written, as the capacitance check's negative control).
 
 ## Fill cells
 
