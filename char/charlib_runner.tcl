@@ -18,64 +18,24 @@
 #   msg      the runner's one-line reason ("ngspice: deck ...: why") if not
 #   aborted  indexes of the deck's trans (0 = first `tran` line of the
 #            .control block) that aborted or ended before their stop, or -1
-#            if the log shows an abort that no tran accounts for
+#            if the log shows an abort that no tran accounts for: the runner
+#            writes them to tb.aborted on a failed run (sim.aborted_trans)
 #   lines    the lines of results.txt ({} if none)
 proc ::char::sim {rundir tbtext} {
     variable dir
     file mkdir $rundir
     writefile $rundir/tb.sp $tbtext
-    foreach f {results.txt tb.log tb.sp.orig} { file delete -force $rundir/$f }
+    foreach f {results.txt tb.log tb.sp.orig tb.aborted} { file delete -force $rundir/$f }
     set rc [catch {exec python3 [file join $dir .. py acmira sim.py] $rundir tb.sp 2>@1} out]
     set r [dict create ok [expr {$rc == 0}] msg "" aborted {} lines {}]
     if {$rc} {
         set why [lindex [lmap l [split $out \n] {expr {[string match "ngspice: *" $l] ? $l : [continue]}}] end]
         dict set r msg [expr {$why ne "" ? $why : "ngspice runner failed on deck $rundir/tb.sp: $out"}]
-        dict set r aborted [aborted_trans $tbtext [expr {[file exists $rundir/tb.log] ? [readfile $rundir/tb.log] : ""}]]
+        # no tb.aborted: the runner itself failed (usage, an unreadable deck)
+        dict set r aborted [expr {[file exists $rundir/tb.aborted] ? [string trim [readfile $rundir/tb.aborted]] : -1}]
     }
     if {[file exists $rundir/results.txt]} { dict set r lines [split [readfile $rundir/results.txt] \n] }
     return $r
-}
-
-# Indexes of the `tran` lines of deck text tb (in its .control block, in
-# order) that aborted, from the runner's log: a tran whose end the log does
-# not report at its stop time, and a tran whose data end where an abort line
-# ("Timestep too small; time = T") says ngspice gave up (ngspice can give up
-# within a few ulps of the stop, with its data at the stop; its stdout and
-# stderr reach the log apart, so the time is what ties an abort to its tran).
-# -1 is added if an abort line's time is no tran's end.
-proc ::char::aborted_trans {tb log} {
-    set ntran 0; set in 0
-    foreach l [split $tb \n] {
-        set s [string tolower [string trim $l]]
-        if {[string match .control* $s]} { set in 1 } elseif {[string match .endc* $s]} { set in 0 }
-        if {$in && [lindex $s 0] eq "tran"} { incr ntran }
-    }
-    set end [dict create]; set full [dict create]
-    foreach {- k a b} [regexp -all -inline -line {^ACMIRA_TRAN_END (\d+) (\S+) (\S+)\s*$} $log] {
-        set a [spice_number $a]; set b [spice_number $b]
-        if {$a eq "" || $b eq ""} continue
-        dict set end $k $a
-        if {$a >= $b * (1 - 1e-6)} { dict set full $k 1 }
-    }
-    set ab {}
-    for {set k 0} {$k < $ntran} {incr k} { if {![dict exists $full $k]} { dict set ab $k 1 } }
-    foreach {- t} [regexp -all -inline -line -nocase {timestep too small; time = (\S+),} $log] {
-        set t [spice_number $t]
-        set hit 0
-        dict for {k a} $end { if {$t ne "" && abs($a - $t) <= 1e-5 * abs($t)} { dict set ab $k 1; set hit 1 } }
-        if {!$hit} { dict set ab -1 1 }
-    }
-    return [lsort -integer [dict keys $ab]]
-}
-
-# Float of a SPICE number ("20p", "1e-9", "3.5n", "1meg"); "" if not one.
-proc ::char::spice_number {tok} {
-    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$} $tok -> v suf]} { return "" }
-    set suf [string tolower $suf]
-    foreach {s m} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
-        if {[string match $s* $suf]} { return [expr {$v * $m}] }
-    }
-    return [expr {double($v)}]
 }
 
 # Run a deck (::char::sim) that must succeed; returns the lines of

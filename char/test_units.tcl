@@ -153,32 +153,12 @@ foreach l [split $tb \n] {
 }
 check char_tb_other_outputs_min_load [expr {$ntran == 50 && $worst <= 1}] "$ntran transients, up to $worst outputs off the smallest load"
 
-# runner: which transients of a deck aborted, from the end reports
-# py/acmira/sim.py writes ("ACMIRA_TRAN_END k <end s> <stop>") and ngspice's
-# abort lines: tran 1 ended early, tran 3 never reported (ngspice stopped),
-# tran 2 gave up at its stop (its data end there); a `tran` outside .control
-# is not counted; an abort at a time that is no tran's end gives -1.
-# Control: every end reported at its stop and no abort line.
-set tb "* t\n.tran 1n 9n\n.control\ntran 1p 2n\nmeas tran x find v(a) at=1n\nTRAN 1p 3.5n 0 1p\ntran 1p 20n\ntran 1p 1u\n.endc\n.end\n"
-set good "ACMIRA_TRAN_END 0 2E-09 2n\nACMIRA_TRAN_END 1 3.5E-09 3.5n\nACMIRA_TRAN_END 2 2.00000001E-08 20n\nACMIRA_TRAN_END 3 1E-06 1u\n"
-set bad "ACMIRA_TRAN_END 0 2E-09 2n\nACMIRA_TRAN_END 1 1.75E-09 3.5n\nACMIRA_TRAN_END 2 2E-08 20n\n"
-append bad "doAnalyses: TRAN:  Timestep too small; time = 1.75e-09, timestep = 1e-24: trouble with node \"a\"\n"
-append bad "doAnalyses: TRAN:  Timestep too small; time = 2e-08, timestep = 5e-24: trouble with node \"a\"\n"
-check char_runner_aborted_trans [expr {[::char::aborted_trans $tb $bad] eq {1 2 3}}] "got {[::char::aborted_trans $tb $bad]}, want {1 2 3}"
-set stray "[string range $good 0 end]doAnalyses: TRAN:  Timestep too small; time = 7e-09, timestep = 1e-24: trouble\n"
-check char_runner_aborted_unexplained [expr {[::char::aborted_trans $tb $stray] eq {-1}}] "got {[::char::aborted_trans $tb $stray]}, want {-1}"
-check char_runner_aborted_trans_control [expr {[::char::aborted_trans $tb $good] eq {}}] "got {[::char::aborted_trans $tb $good]}, want none"
-set snbad {}
-foreach {tok want} {3.5n 3.5e-9 1.5e+02n 1.5e-7 1meg 1e6 2E-09 2e-9 20p 2e-11 10001n 1.0001e-5} {
-    set v [::char::spice_number $tok]
-    if {$v eq "" || abs($v - $want) > 1e-9 * $want} { lappend snbad "$tok -> $v" }
-}
-if {[::char::spice_number {$&x}] ne ""} { lappend snbad {$&x read as a number} }
-check char_runner_spice_number [expr {![llength $snbad]}] [join $snbad {, }]
 # every tran the characteriser writes has a numeric stop (the runner checks
 # each tran's end against it and fails a deck whose stop is not a number)
 set nonnum {}
 foreach t [list [::char::make_tb $md two tt 25 1.8 [::char::make_jobs $md $pts] 0 ".subckt two A P Q VPWR VGND\n.ends\n"]] {
-    foreach l [split $t \n] { if {[lindex $l 0] eq "tran" && [::char::spice_number [lindex $l 2]] eq ""} { lappend nonnum $l } }
+    foreach l [split $t \n] {
+        if {[lindex $l 0] eq "tran" && ![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$} [lindex $l 2]]} { lappend nonnum $l }
+    }
 }
 check char_tb_tran_stop_numeric [expr {![llength $nonnum]}] "tran stop not a number: [lindex $nonnum 0]"

@@ -178,6 +178,34 @@ def check_log(log, ntran, where):
                            'time: %s' % (where, first))
 
 
+def aborted_trans(log, ntran):
+    """Indexes (0 = the deck's first control-block `tran`) of the transients
+    that aborted: ended before their stop, never reported their end (ngspice
+    stopped), or ended where an abort line ("Timestep too small; time = T")
+    says ngspice gave up (also within ulps of the stop: its stdout and stderr
+    reach the log apart, so the time is what ties an abort to its tran); -1
+    when an abort line's time is no transient's end.  Written by run_file to
+    <deck stem>.aborted on a failed run (the characteriser re-runs those grid
+    points alone)."""
+    end, full, ab = {}, set(), set()
+    for k, rest in re.findall(r'^%s (\d+)(.*)$' % TAG, log, re.M):
+        f = rest.split()
+        a, b = (spice_number(f[0]), spice_number(f[1])) if len(f) == 2 else (None, None)
+        if a is None or b is None:
+            continue
+        end[int(k)] = a
+        if a >= b * (1 - REL_END):
+            full.add(int(k))
+    ab.update(k for k in range(ntran) if k not in full)
+    for t in re.findall(r'timestep too small; time = ([-+0-9.eE]+),', log, re.I):
+        t = spice_number(t)
+        hit = [k for k, a in end.items() if t is not None and abs(a - t) <= 1e-5 * abs(t)]
+        ab.update(hit)
+        if not hit:
+            ab.add(-1)
+    return sorted(ab)
+
+
 def _line(log, m):
     """The whole line of log around match m."""
     e = log.find('\n', m.end())
@@ -211,15 +239,28 @@ def run_file(rundir, deckfile):
     with open(logpath, 'w') as f:
         f.write(log)
     where = 'deck %s (log %s)' % (path, logpath)
-    if p.returncode != 0:
+    abpath = os.path.join(rundir, os.path.splitext(deckfile)[0] + '.aborted')
+    if os.path.exists(abpath):
+        os.remove(abpath)
+    try:
+        _verdict(p.returncode, log, ntran, where)
+    except NgspiceError:
+        with open(abpath, 'w') as f:
+            f.write(' '.join(str(k) for k in aborted_trans(log, ntran)) + '\n')
+        raise
+    return log
+
+
+def _verdict(returncode, log, ntran, where):
+    """Raise NgspiceError unless the run is accepted (exit status, check_log)."""
+    if returncode != 0:
         # say why when the log does
         try:
             check_log(log, ntran, where)
         except NgspiceError as e:
-            raise type(e)('%s; exit %d' % (e, p.returncode))
-        raise NgspiceError('%s: ngspice exit %d' % (where, p.returncode))
+            raise type(e)('%s; exit %d' % (e, returncode))
+        raise NgspiceError('%s: ngspice exit %d' % (where, returncode))
     check_log(log, ntran, where)
-    return log
 
 
 def run(rundir, name, deck):

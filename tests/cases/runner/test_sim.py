@@ -54,6 +54,30 @@ for name, log, good in CASES:
         ok, want = why is not None and why.startswith(good + ':'), 'must fail as ' + good
     res(name, ok, ('passes' if why is None else 'fails: ' + why) + ' (%s)' % want)
 
+# which transients aborted (sim.aborted_trans, written to <stem>.aborted for the
+# characteriser's retry): tran 1 ended early, tran 3 never reported (ngspice
+# stopped), tran 2 gave up at its stop (its data end there); an abort at a
+# time that is no tran's end gives -1.  Control: every end at its stop, no
+# abort line.
+GOOD = ('%s 0 2E-09 2n\n%s 1 3.5E-09 3.5n\n%s 2 2.00000001E-08 20n\n%s 3 1E-06 1u\n'
+        % ((sim.TAG,) * 4))
+BAD = ('%s 0 2E-09 2n\n%s 1 1.75E-09 3.5n\n%s 2 2E-08 20n\n' % ((sim.TAG,) * 3)
+       + 'doAnalyses: TRAN:  Timestep too small; time = 1.75e-09, timestep = 1e-24: trouble with node "a"\n'
+       + 'doAnalyses: TRAN:  Timestep too small; time = 2e-08, timestep = 5e-24: trouble with node "a"\n')
+STRAY = GOOD + 'doAnalyses: TRAN:  Timestep too small; time = 7e-09, timestep = 1e-24: trouble\n'
+for name, log, want in (('aborted_trans', BAD, [1, 2, 3]), ('aborted_unexplained', STRAY, [-1]),
+                        ('aborted_trans_control', GOOD, [])):
+    got = sim.aborted_trans(log, 4)
+    res(name, got == want, 'got %s, want %s' % (got, want))
+bad_num = [(t, v) for t, v, w in (('3.5n', sim.spice_number('3.5n'), 3.5e-9), ('1.5e+02n', sim.spice_number('1.5e+02n'), 1.5e-7),
+                                  ('1meg', sim.spice_number('1meg'), 1e6), ('20p', sim.spice_number('20p'), 2e-11),
+                                  ('10001n', sim.spice_number('10001n'), 1.0001e-5))
+           if v is None or abs(v - w) > 1e-9 * w]
+if sim.spice_number('$&x') is not None:
+    bad_num.append(('$&x', 'read as a number'))
+res('spice_number', not bad_num, 'SPICE numbers with suffixes read, a vector reference refused%s'
+    % ('' if not bad_num else ': %s' % bad_num))
+
 # a real run: RC low-pass, 10 ns
 DECK = '''* runner test: RC low-pass
 V1 a 0 PULSE(0 1 1n 10p 10p 3n 8n)
@@ -85,6 +109,8 @@ with tempfile.TemporaryDirectory() as d:
     del os.environ['ACMIRA_NGSPICE_DAMAGE']
     res('rc_damaged_fails', why is not None and 'rc.sp' in why and 'aborted' in why,
         'ACMIRA_NGSPICE_DAMAGE=abort: %s' % (why or 'passed'))
+    ab = open(os.path.join(d, 'rc.aborted')).read().split() if os.path.exists(os.path.join(d, 'rc.aborted')) else None
+    res('rc_damaged_aborted_file', ab == ['0'], 'rc.aborted of the damaged run names its one transient: %s' % ab)
 if env0 is not None:
     os.environ['ACMIRA_NGSPICE_DAMAGE'] = env0
 sys.exit(1 if FAILS else 0)
