@@ -21,6 +21,7 @@ namespace eval acmira::cell {
     variable portno 0
     variable hints ""   ;# implant mask hints of the cell being built
     variable npcy {}    ;# y extent of the poly contacts' NPC in this cell
+    variable lowpad 0   ;# 1 while a cell with a single low pad is painted (acmira::cell::chain)
 }
 proc acmira::cell::T {args} { return [::acmira::tech::get {*}$args] }
 proc acmira::cell::R {n} { return [::acmira::tech::get rule $n] }
@@ -42,7 +43,12 @@ proc acmira::cell::plan {} {
     set ie [expr {[R implant_sp]/2.0 + [R implant_enc]}]
     dict set p nbot [expr {max($lr + [R li_sp] + $ext, $ie)}]
     dict set p ntop [expr {[dict get $p mid0] - [R li_sp] - $ext}]
-    dict set p pbot [expr {max([dict get $p mid1] + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc])}]
+    # a cell whose only pad is low (lowpad: one pad at ylo, nothing else in the
+    # middle band but drain columns) lets the p band start below mid1
+    variable lowpad
+    set ptop_pad [expr {$lowpad ? [dict get $p mid0] + 2*([R licon]/2.0 + [R li_licon_enc1]) : [dict get $p mid1]}]
+    set pcon_lo [expr {$lowpad ? [dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1] + [R licon]/2.0 + [R pcon_pdiff_sp] : 0}]
+    dict set p pbot [expr {max($ptop_pad + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc], $pcon_lo)}]
     dict set p ptop [expr {min($H - $lr - [R li_sp] - $ext, $H - $ie)}]
     # first strip centre: diffusion keeps half the diff spacing to the edge
     dict set p strip0 [expr {[R diff_sp]/2.0 + [R diff_licon_enc] + [R licon]/2.0}]
@@ -74,6 +80,7 @@ proc acmira::cell::begin {name nsites} {
     # sc device types are locked by default (TOOLCHAIN.md)
     tech unlock scnfet
     tech unlock scpfet
+    tech unlock scpfethvt
     set W [expr {$nsites * [T row site_w]}]
     set H [T row height]
     set rw [expr {[T row rail_w]/2.0}]
@@ -147,21 +154,48 @@ proc acmira::cell::pin {name b dir} { pinbox $name locali $b $dir signal }
 # strips (L wide, centred in the gap); each strip's li runs over the contact
 # and optionally on to a rail (to = VGND|VPWR) or to a y (a number).
 #   pol n|p   y0 y1 diffusion extent   to: list per strip (- for no extension)
-proc acmira::cell::diff {pol y0 y1 xs to {L ""}} {
+#   type: the device (default nfet_01v8 / pfet_01v8); nfet_01v8_lvt,
+#   pfet_01v8_hvt and pfet_01v8_lvt get their LVTN/HVTP from Magic (the fet
+#   grown by vt_gate_enc), so the band keeps half of vt_sp plus vt_gate_enc
+#   to the rail beside it and to the cell edges (abutting and flipped rows).
+proc acmira::cell::diff {pol y0 y1 xs to {L ""} {type ""}} {
     if {$L eq ""} { set L [T device lmin] }
     set c [R licon]; set e [R diff_licon_enc]; set e1 [R diff_licon_enc1]
     set w [format %g [::acmira::gen::snap [expr {$y1 - $y0}]]]
-    set type [expr {$pol eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    if {$type eq ""} { set type [expr {$pol eq "n" ? "nfet_01v8" : "pfet_01v8"}] }
     variable cur
-    ::acmira::gen::check_device "cell $cur: acmira::cell::diff" [dict create type $type w $w l $L sc 1]
+    if {[string index $type 0] ne $pol} {
+        ::acmira::gen::fail acmira::cell::diff "cell $cur: parameter type = $type in the $pol band (rule: nfets in the n band, pfets in the p band)"
+    }
+    # Magic paint type: the standard-cell types where the kit's Magic tech has
+    # them (nfet W down to wmin_sc_nfet), the plain lvt types otherwise
+    set magic {nfet_01v8 scnfet pfet_01v8 scpfet pfet_01v8_hvt scpfethvt nfet_01v8_lvt nfetlvt pfet_01v8_lvt pfetlvt}
+    set sc [expr {[string match sc* [expr {[dict exists $magic $type] ? [dict get $magic $type] : ""}]]}]
+    ::acmira::gen::check_device "cell $cur: acmira::cell::diff" [dict create type $type w $w l $L sc $sc]
     # the band limits of the row plan (rails, pads, implants, nwell)
     set pl [plan]
     set lo [dict get $pl [expr {$pol eq "n" ? "nbot" : "pbot"}]]
     set hi [dict get $pl [expr {$pol eq "n" ? "ntop" : "ptop"}]]
-    if {$y0 < $lo - 1e-9 || $y1 > $hi + 1e-9} {
-        ::acmira::gen::fail acmira::cell::diff "cell $cur: $pol diffusion $y0..$y1 leaves the $pol band $lo..$hi of the row plan (rails, pads, implant spacing)"
+    set vt [expr {$type in {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt}}]
+    set ve [expr {[R vt_sp]/2.0 + [R vt_gate_enc]}]
+    set why "rails, pads, implant spacing"
+    if {$vt} {
+        if {$pol eq "n"} { set lo [expr {max($lo, $ve)}] } else { set hi [expr {min($hi, [T row height] - $ve)}] }
+        set why "rails, pads, implant spacing; [string range $type 10 end] implant: vt_sp/2 + vt_gate_enc to the rail"
     }
-    set fet [expr {$pol eq "n" ? "scnfet" : "scpfet"}]
+    if {$y0 < $lo - 1e-9 || $y1 > $hi + 1e-9} {
+        ::acmira::gen::fail acmira::cell::diff "cell $cur: $pol diffusion [format %g $y0]..[format %g $y1] leaves the $pol band [format %g $lo]..[format %g $hi] of the row plan ($why)"
+    }
+    if {$vt} {
+        variable sites
+        set W [expr {$sites * [T row site_w]}]
+        set g0 [expr {([lindex $xs 0] + [lindex $xs 1] - $L)/2.0}]
+        set g1 [expr {([lindex $xs end-1] + [lindex $xs end] + $L)/2.0}]
+        if {$g0 < $ve - 1e-9 || $g1 > $W - $ve + 1e-9} {
+            ::acmira::gen::fail acmira::cell::diff "cell $cur: $type gates $g0..$g1 closer than vt_sp/2 + vt_gate_enc = $ve to a cell edge (0..$W) (rule: lvtn.2/hvtp.2 with abutting cells)"
+        }
+    }
+    set fet [dict get $magic $type]
     set d [expr {$pol eq "n" ? "ndiff" : "pdiff"}]
     set dc [expr {$pol eq "n" ? "ndiffc" : "pdiffc"}]
     rect $d [expr {[lindex $xs 0]-$c/2.0-$e}] $y0 [expr {[lindex $xs end]+$c/2.0+$e}] $y1
@@ -326,3 +360,4 @@ proc acmira::cell::decap_body {name nsites} {
     li [expr {$xl-[R li_w]/2.0}] 0 [expr {$xl+[R li_w]/2.0}] $b3
     return [list $ln $lp [expr {$ntop-[dict get $p nbot]}] [expr {$ptop-$pbot}]]
 }
+source [file join [file dirname [file normalize [info script]]] acmira_cell_pinv.tcl]

@@ -4,7 +4,7 @@
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 for src in "$@"; do
     name=$(basename "$src" .tcl)
-    cell=$(grep -o 'begin acmira__[a-z_]*' "$src" | head -1 | cut -d' ' -f2)
+    cell=$(grep -oE '(begin|pinv|pbuf) acmira__[a-z_0-9]*' "$src" | head -1 | cut -d' ' -f2)
     expect=$(sed -n 's/^# expect: //p' "$src")
     out=$root/build/badcell/$name
     mkdir -p "$out"

@@ -96,6 +96,8 @@ namespace eval acmira::tech {
     dict set table rule npc_enc         0.1   ;# licon.15 (NPC enclosure of poly licon)
     dict set table rule implant_sp      0.38  ;# nsdm.2 / psdm.2
     dict set table rule implant_enc     0.125 ;# nsdm.3 / psdm.3 (around diff and tap)
+    dict set table rule vt_sp           0.38  ;# lvtn.2 / hvtp.2 (LVTN, HVTP spacing; half of it to a cell edge)
+    dict set table rule vt_gate_enc     0.18  ;# lvtn.4b / hvtp.4 (LVTN, HVTP around the gate; Magic grows the fet by it)
 }
 
 # Look up one value: acmira::tech::get row height

@@ -1,0 +1,24 @@
+# acmira__buflp_2: cell description (Tcl dict) for char/characterize.tcl, the
+# Liberty/Verilog view scripts (scripts/views/) and the datasheet.
+# Characterised from the parasitic netlist build/cells/acmira__buflp_2/acmira__buflp_2.pex.spice.
+kind logic
+pins {
+    A    {direction input}
+    X    {direction output function "A"}
+    VPWR {direction power  role VPWR}
+    VGND {direction ground role VGND}
+    VPB  {direction power  role VPB}
+    VNB  {direction ground role VNB}
+}
+pin_order {A X VPWR VGND VPB VNB}
+arcs {
+    {A X positive_unate}
+}
+# 2.400 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
+area 7.992
+footprint acmira__buflp
+# last load index (pF) = max_capacitance of X
+max_capacitance 0.25
+# nearest kit cell, extracted from the kit GDS with the same Magic recipe and
+# measured with the same bench for the datasheet
+kit_ref sky130_fd_sc_hd__buf_2
