@@ -488,6 +488,36 @@ build/abort.result: $(STAB_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc
 	 grep -E '^(PASS|FAIL) ' build/abort/test.log > $@ || echo "FAIL runner/run: no results (build/abort/test.log)" > $@; cat $@
 RESULTS += build/abort.result
 
+# ---- FO4 beside the kit (issue 16 item 5): our inverters, buffers, clock
+# buffers, delay and low-leakage cells beside their hs and hd counterparts on
+# one bench (scripts/views/kit_fo4.tcl); reports/kit_fo4.md committed, the
+# targets checked (fast: FO4 rise/fall <= hs and energy <= hs; lowleak:
+# leakage <= hd inv_1); damaged netlists (lvt pull-down made standard-Vt,
+# hvt pull-up made standard-Vt) must fail them
+KIT_FO4_CELLS := $(shell awk '/^set ROWS/{f=1;next} f&&/^}/{f=0} f{print $$1}' scripts/views/kit_fo4.tcl)
+KIT_FO4_GDS := $(foreach c,$(filter $(CELLS),$(KIT_FO4_CELLS)),build/cells/$(c)/$(c).gds)
+build/kit_fo4.result: STAGE = characterisation
+reports/kit_fo4.md: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl
+	@mkdir -p reports; tclsh scripts/views/kit_fo4.tcl -out $@ -work build/views/fo4 -jobs $(JOBS)
+all: reports/kit_fo4.md
+build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md)
+	@mkdir -p build/kit_fo4; echo "[kit_fo4] FO4 beside the hs and hd cells"
+	@{ tclsh scripts/views/kit_fo4.tcl -out build/kit_fo4/kit_fo4.md -work build/kit_fo4/run -check 1 -jobs 2 > build/kit_fo4/run.log 2>&1 \
+	     || echo "FAIL kit_fo4/run: kit_fo4.tcl exited with an error ($$(grep -m1 -v '^kit_fo4:' build/kit_fo4/run.log))"; \
+	   grep -E '^(PASS|FAIL) ' build/kit_fo4/run.log; \
+	   cmp -s build/kit_fo4/kit_fo4.md reports/kit_fo4.md && echo "PASS views/kit_fo4_committed_equals_regenerated" \
+	     || echo "FAIL views/kit_fo4_committed_equals_regenerated: reports/kit_fo4.md differs from build/kit_fo4/kit_fo4.md (make reports/kit_fo4.md)"; \
+	   tclsh scripts/views/kit_fo4.tcl -cells "acmira__inv_1 acmira__invlp_1" -check 1 -jobs 2 -out build/kit_fo4/damaged.md -work build/kit_fo4/damaged \
+	     -damage "acmira__inv_1:nfet_01v8_lvt=nfet_01v8 acmira__invlp_1:pfet_01v8_hvt=pfet_01v8" > build/kit_fo4/damaged.log 2>&1; \
+	   grep -q '^FAIL kit_fo4/acmira__inv_1 fast' build/kit_fo4/damaged.log \
+	     && echo "PASS faults/kit_fo4_std_vt_pulldown caught: $$(grep -m1 '^FAIL kit_fo4/acmira__inv_1 fast' build/kit_fo4/damaged.log | cut -d: -f2-)" \
+	     || echo "FAIL faults/kit_fo4_std_vt_pulldown: inv_1 with a standard-Vt pull-down not caught ($$(grep -m1 'kit_fo4/acmira__inv_1' build/kit_fo4/damaged.log))"; \
+	   grep -q '^FAIL kit_fo4/acmira__invlp_1 lowleak' build/kit_fo4/damaged.log \
+	     && echo "PASS faults/kit_fo4_std_vt_pullup caught: $$(grep -m1 '^FAIL kit_fo4/acmira__invlp_1 lowleak' build/kit_fo4/damaged.log | cut -d: -f2-)" \
+	     || echo "FAIL faults/kit_fo4_std_vt_pullup: invlp_1 with a standard-Vt pull-up not caught ($$(grep -m1 'kit_fo4/acmira__invlp_1' build/kit_fo4/damaged.log))"; \
+	 } > $@; cat $@
+RESULTS += build/kit_fo4.result
+
 test:
 	@mkdir -p build/gen
 	@rm -f $(RESULTS) build/macro/pnr.result build/macro/offset.txt build/timing.log; date +%s > build/test.start

@@ -49,6 +49,11 @@ proc acmira::cell::plan {} {
     set ptop_pad [expr {$lowpad ? [dict get $p mid0] + 2*([R licon]/2.0 + [R li_licon_enc1]) : [dict get $p mid1]}]
     set pcon_lo [expr {$lowpad ? [dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1] + [R licon]/2.0 + [R pcon_pdiff_sp] : 0}]
     dict set p pbot [expr {max($ptop_pad + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc], $pcon_lo)}]
+    # ... and the n diffusion may rise up to the low pad (licon.14 to its
+    # contact, poly.4 to its poly) where the source contacts stop at ntop
+    # (their li keeps li.3 to the pad)
+    set yl [expr {[dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1]}]
+    dict set p ntop_lp [expr {$lowpad ? min($yl - [R licon]/2.0 - [R pcon_diff_sp], $yl - [R licon]/2.0 - [R poly_licon_enc1] - [R poly_diff_sp]) : [dict get $p ntop]}]
     dict set p ptop [expr {min($H - $lr - [R li_sp] - $ext, $H - $ie)}]
     # first strip centre: diffusion keeps half the diff spacing to the edge
     dict set p strip0 [expr {[R diff_sp]/2.0 + [R diff_licon_enc] + [R licon]/2.0}]
@@ -175,7 +180,9 @@ proc acmira::cell::diff {pol y0 y1 xs to {L ""} {type ""}} {
     # the band limits of the row plan (rails, pads, implants, nwell)
     set pl [plan]
     set lo [dict get $pl [expr {$pol eq "n" ? "nbot" : "pbot"}]]
-    set hi [dict get $pl [expr {$pol eq "n" ? "ntop" : "ptop"}]]
+    set hi [dict get $pl [expr {$pol eq "n" ? "ntop_lp" : "ptop"}]]
+    # contacts of source strips (to a rail) stay below the plan's ntop
+    set ctop [expr {$pol eq "n" ? [dict get $pl ntop] - $e1 : $y1}]
     set vt [expr {$type in {nfet_01v8_lvt pfet_01v8_lvt pfet_01v8_hvt}}]
     set ve [expr {[R vt_sp]/2.0 + [R vt_gate_enc]}]
     set why "rails, pads, implant spacing"
@@ -202,8 +209,9 @@ proc acmira::cell::diff {pol y0 y1 xs to {L ""} {type ""}} {
     set H [T row height]
     set lis {}
     foreach x $xs t $to {
-        rect $dc [expr {$x-$c/2.0}] [expr {$y0+$e1}] [expr {$x+$c/2.0}] [expr {$y1-$e1}]
-        set ly0 [expr {$y0+$e1-[R li_licon_enc1]}]; set ly1 [expr {$y1-$e1+[R li_licon_enc1]}]
+        set cy1 [expr {$t in {VGND VPWR} ? min($y1-$e1, $ctop) : $y1-$e1}]
+        rect $dc [expr {$x-$c/2.0}] [expr {$y0+$e1}] [expr {$x+$c/2.0}] $cy1
+        set ly0 [expr {$y0+$e1-[R li_licon_enc1]}]; set ly1 [expr {$cy1+[R li_licon_enc1]}]
         switch -- $t {
             VGND { set ly0 0 }
             VPWR { set ly1 $H }

@@ -79,7 +79,7 @@ proc acmira::cell::chain {name stages out} {
     # band, met1 track 3) and no drain join: its p band may start lower
     variable lowpad [expr {[llength $stages] == 1 && [dict get [lindex $stages 0] nf] <= 2}]
     set p [plan]
-    set ntop [dict get $p ntop]; set pbot [dict get $p pbot]
+    set ntop [dict get $p ntop_lp]; set pbot [dict get $p pbot]
     set ec [R poly_endcap]
     set ym [expr {([dict get $p mid0]+[dict get $p mid1])/2.0}]
     set h [expr {[R li_w]/2.0}]

@@ -14,8 +14,8 @@ pin_order {A X VPWR VGND VPB VNB}
 arcs {
     {A X positive_unate}
 }
-# 3.360 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
-area 11.1888
+# 3.840 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
+area 12.7872
 footprint acmira__buf
 # last load index (pF) = max_capacitance of X
 max_capacitance 0.62

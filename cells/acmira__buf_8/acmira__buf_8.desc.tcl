@@ -14,8 +14,8 @@ pin_order {A X VPWR VGND VPB VNB}
 arcs {
     {A X positive_unate}
 }
-# 5.760 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
-area 19.1808
+# 6.240 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
+area 20.7792
 footprint acmira__buf
 # last load index (pF) = max_capacitance of X
 max_capacitance 1.2

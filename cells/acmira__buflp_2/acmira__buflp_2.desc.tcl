@@ -14,8 +14,8 @@ pin_order {A X VPWR VGND VPB VNB}
 arcs {
     {A X positive_unate}
 }
-# 2.400 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
-area 7.992
+# 3.360 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
+area 11.1888
 footprint acmira__buflp
 # last load index (pF) = max_capacitance of X
 max_capacitance 0.25

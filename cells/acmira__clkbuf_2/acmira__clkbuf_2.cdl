@@ -1,9 +1,9 @@
 * acmira__clkbuf_2: X = A (hand-written schematic); XB inner node
 .subckt acmira__clkbuf_2 A X VPWR VGND VPB VNB
 XMN1 XB A VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.45 L=0.15
-XMP1 XB A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
-XMN20 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.55 L=0.15
-XMN21 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.55 L=0.15
+XMP1 XB A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.92 L=0.15
+XMN20 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
+XMN21 X XB VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15
 XMP20 X XB VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
 XMP21 X XB VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
 .ends

@@ -3,7 +3,7 @@
 # rise and fall delay (balanced clock edges).
 namespace eval acmira::cell {
     pbuf acmira__clkbuf_2 {stages {
-        {nf 1 wn 0.45 wp 1.0 ntype nfet_01v8_lvt}
-        {nf 2 wn 0.55 wp 1.0 ntype nfet_01v8_lvt}
+        {nf 1 wn 0.45 wp 0.92 ntype nfet_01v8_lvt}
+        {nf 2 wn 0.5 wp 1.0 ntype nfet_01v8_lvt}
     }}
 }

@@ -1,7 +1,8 @@
 # acmira__inv_1: Y = !A, two sites (0.96 um), from the parametric inverter
 # (acmira::cell::pinv, gen/acmira_cell_pinv.tcl): one finger each, an lvt
 # pull-down (as the hs inv_1) and a standard-Vt pull-up.  The lvt nfet keeps
-# vt_sp/2 + vt_gate_enc to the VGND rail, which limits its width to 0.65.
+# vt_sp/2 + vt_gate_enc to the VGND rail and rises to the low A pad, which
+# limits its width to 0.73.
 namespace eval acmira::cell {
-    pinv acmira__inv_1 {nf 1 wn 0.65 wp 1.0 ntype nfet_01v8_lvt}
+    pinv acmira__inv_1 {nf 1 wn 0.73 wp 1.1 ntype nfet_01v8_lvt}
 }

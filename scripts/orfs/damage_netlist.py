@@ -3,8 +3,8 @@
 
 usage: damage_netlist.py in.v out.v swap|open
 
-swap  the input nets (.A) of the first two input buffers (acmira__buf_2
-      instances named input*) exchanged: two primary inputs cross over.
+swap  the input nets (.A) of the first two input buffers (acmira__buf_<n>,
+      clkbuf, buflp instances named input*) exchanged: two primary inputs cross over.
 open  the first input buffer's .A connection removed: its input is open.
 Prints what was changed; exits 1 if nothing could be damaged.
 """
@@ -14,7 +14,7 @@ import sys
 src, dst, kind = sys.argv[1:4]
 txt = open(src).read()
 # "acmira__buf_2 input1 (.A(d[0]),"
-pat = re.compile(r'(^\s*acmira__buf_2\s+(input\d+)\s*\(\s*)\.A\(([^()]*)\)(,?)', re.M)
+pat = re.compile(r'(^\s*acmira__(?:clk)?buf(?:lp)?_\d+\s+(input\d+)\s*\(\s*)\.A\(([^()]*)\)(,?)', re.M)
 hits = list(pat.finditer(txt))
 if kind == 'swap':
     if len(hits) < 2:

@@ -64,8 +64,8 @@ DU=$(orfs $CFG $W/flow print-DONT_USE_CELLS 2>/dev/null | sed -n 's/^DONT_USE_CE
 python3 scripts/orfs/cells_check.py cells $R/6_final.v "$DU" > $W/cells.txt
 grep -E '^(PASS|FAIL) ' $W/cells.txt
 grep -oE 'acmira__[a-z0-9_]+=[0-9]+' $W/cells.txt | head -100 | sort -u | sed 's/^/cells /; s/=/ /' >> $FIG
-# negative: a dont_use cell of ours put in place of one acmira__buf_2
-sed '0,/^ *acmira__buf_2 /s//  acmira__hdrtg_1 /' $R/6_final.v > $W/dontuse_bad.v
+# negative: a dont_use cell of ours put in place of one of our buffers
+sed -E '0,/^ *acmira__(clk)?buf(lp)?_[0-9]+ /s//  acmira__hdrtg_1 /' $R/6_final.v > $W/dontuse_bad.v
 o=$(python3 scripts/orfs/cells_check.py fault_dontuse $W/dontuse_bad.v "$DU" | grep -E '^(PASS|FAIL) ')
 [[ "$o" == "FAIL orfs/fault_dontuse: "*acmira__hdrtg_1=1* ]] && pass fault_dontuse_cells "caught: $(echo ${o#*: } | cut -c1-80)" \
   || fail fault_dontuse_cells "acmira__hdrtg_1 in the netlist not caught ($o)"

@@ -49,7 +49,7 @@ Python 3.11. No tool named in the statement of work is replaced.
 | `scripts/` | sign-off harness: Magic drc(full)/GDS/extraction per structure, the kit's KLayout deck, netgen LVS, summary |
 | `tests/cases/gen/` | generator parameter lists, each built, DRC'd in both engines and LVS'd |
 | `tests/cases/bad/` | parameter lists that must be refused, with the message expected |
-| `gen/acmira_cell.tcl` | the row-cell kit: row plan, frame (rails, wells, full-width implants and NPC), device bands, pads; `acmira_cell_arb.tcl`, `acmira_cell_store.tcl`: shared bodies of the PUF cells; `acmira_dnw.tcl`: deep-nwell pocket generator |
+| `gen/acmira_cell.tcl` | the row-cell kit: row plan, frame (rails, wells, full-width implants and NPC), device bands, pads; `acmira_cell_pinv.tcl`: the parametric inverter/buffer (`pinv`, `pbuf`) every inverter, buffer, clock buffer, delay and low-leakage cell is one call of; `acmira_cell_arb.tcl`, `acmira_cell_store.tcl`: shared bodies of the PUF cells; `acmira_dnw.tcl`: deep-nwell pocket generator |
 | `cells/<cell>/` | one folder a cell: `<cell>.tcl` (Magic source), `<cell>.cdl` (hand schematic), `report.md` (area beside the kit), desc/Verilog/datasheet as they land |
 | `lef/acmira.lef` | merged LEF (committed; `make test` checks it equals the regenerated one) |
 | `reports/` | area beside the kit, the fault table (damage class x cell), the target figures (`targets.tsv`) |
@@ -79,6 +79,40 @@ pfet_01v8_lvt. Anything below a minimum, an unknown type or key, an hvt nfet,
 a finger count a pattern cannot use, or a size <= 0 is refused with an error
 naming the generator, parameter, value and rule. Sizes off the 0.005 um grid
 are snapped *up* (never below a rule) and the snap is printed.
+
+## Inverters and buffers (`gen/acmira_cell_pinv.tcl`)
+
+Every inverter and buffer is one call of a parametric body, in the manner of
+OpenRAM's pinv: `acmira::cell::pinv <cell> {nf wn wp l ntype ptype}` (one
+inverting stage, output Y) and `acmira::cell::pbuf <cell> {stages {{...} {...}}}`
+(an even number of stages, output X).  Each stage is a strip row S D S ...
+with `nf` fingers of `wn`/`wp` um; `ntype` nfet_01v8 or nfet_01v8_lvt,
+`ptype` pfet_01v8, pfet_01v8_hvt or pfet_01v8_lvt; `l` the gate length.  The
+lvt/hvt devices get their LVTN/HVTP from Magic (the gate grown by
+`vt_gate_enc`) and keep `vt_sp/2 + vt_gate_enc` to the rail and the cell
+edges, so abutting and flipped rows (ours or hs) keep lvtn.2/hvtp.2; a
+one- or two-finger inverter has a single low pad (met1 track 3), which lets
+both diffusions grow into the middle band.  Unknown keys, an hvt nfet, an odd
+stage count or a device leaving its band are refused naming cell, parameter
+and rule (tests/cases/badcell).
+
+| cells | stages (W per finger, um) | for |
+|---|---|---|
+| inv_1, inv_2, inv_4 | 1, 2, 4 fingers, lvt pull-down | logic; no slower than the hs inverters in FO4 at less energy |
+| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering, ORFS min buffer / ABC driver (buf_1) |
+| clkbuf_2, clkbuf_8 | 1+2, 2+8, ratios for equal rise and fall | clock trees |
+| dlygate_1 | 4 stages, the middle two L 0.5 at minimum width | hold fixing (about 0.5 ns in FO4) |
+| invlp_1, invlp_2, buflp_2 | pfet_01v8_hvt pull-ups, L 0.16-0.2 | always-on glue: leakage at or below the hd inv_1 |
+
+`reports/kit_fo4.md` (`tclsh scripts/views/kit_fo4.tcl`, also `make
+reports/kit_fo4.md`) sets each beside its sky130_fd_sc_hs and sky130_fd_sc_hd
+counterpart on one FO4 bench and one extraction recipe: area, FO4 rise/fall,
+energy, leakage (GMIN 1e-15 S and ngspice's default 1e-12 S), input
+capacitance; `make test` regenerates it (build/kit_fo4.result), checks that it
+equals the committed table and the targets (inv_1/2/4 and buf_2 no slower
+than hs at no more energy; invlp_1/2, buflp_2 leakage <= hd inv_1), and that
+an inv_1 netlist with a standard-Vt pull-down and an invlp_1 netlist with a
+standard-Vt pull-up fail them.
 
 ## What `make test` checks (by level)
 
