@@ -22,7 +22,9 @@ NEAREST = {"inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_2": "buf_2
            "tap_1": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
            "fill_8": "fill_8", "arbsw_1": "mux2_1", "arbsw_2": "mux2_2", "arblatch_1": "nand2_1",
            "ropuf_1": "nand2_1", "hdrtg_1": "ebufn_1", "hdrtg_2": "ebufn_2", "srampuf_1": "dlxtp_1", "srampuf_2": "dlxtp_1",
-           "cspuf_1": "dlxtp_1", "trng_1": "dlxtp_1"}
+           "cspuf_1": "dlxtp_1", "trng_1": "dlxtp_1",
+           "buf_1": "buf_1", "buf_4": "buf_4", "buf_8": "buf_8", "clkbuf_2": "clkbuf_2", "clkbuf_8": "clkbuf_8",
+           "dlygate_1": "dlygate4sd1_1", "invlp_1": "inv_1", "invlp_2": "inv_2", "buflp_2": "buf_2"}
 
 
 def sizes(path):
