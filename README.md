@@ -99,7 +99,7 @@ and rule (tests/cases/badcell).
 | cells | stages (W per finger, um) | for |
 |---|---|---|
 | inv_1, inv_2, inv_4 | 1, 2, 4 fingers, lvt pull-down | logic; no slower than the hs inverters in FO4 at less energy |
-| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering, ORFS min buffer / ABC driver (buf_1) |
+| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering (buf_2: ORFS min buffer / ABC driver) |
 | clkbuf_2, clkbuf_8 | 1+2, 2+8, ratios for equal rise and fall | clock trees |
 | dlygate_1 | 4 stages, the middle two L 0.5 at minimum width | hold fixing (about 0.5 ns in FO4) |
 | invlp_1, invlp_2, buflp_2 | pfet_01v8_hvt pull-ups, L 0.16-0.2 | always-on glue: leakage at or below the hd inv_1 |
