@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# FO4 comparison of our inverters, buffers and delay cells with their
-# sky130_fd_sc_hs and sky130_fd_sc_hd counterparts: same extraction, same bench.
+# Our inverters, buffers, clock buffers, delay and low-leakage cells beside
+# their sky130_fd_sc_hs and sky130_fd_sc_hd counterparts AT EQUAL LOAD: same
+# extraction, same driver, same load, at three corners.
 #
 #   tclsh scripts/views/kit_fo4.tcl [-out reports/kit_fo4.md] [-work build/views/fo4]
 #        [-cells "acmira__inv_1 ..."] [-damage "<cell>:<from>=<to>"] [-check 1] [-jobs 2]
@@ -8,23 +9,37 @@
 # Every netlist is Magic's parasitic extraction with the project's one recipe
 # (scripts/signoff/recipe.tcl): ours from `make build/cells/<cell>/<cell>.gds`,
 # the kit cells from the kit GDS by scripts/views/kit_pex.tcl (run here when
-# its output is missing).  Bench (tt, 25 C, 1.80 V, combined models), one
-# ngspice run per row with the three cells side by side, each in its own chain:
-#   ideal ramp (60 ps 0-100 %, period 2 ns, delay cells 8 ns) -> S1 (the same cell; 3 more copies on its
-#   output) -> DUT -> 4 copies (outputs open).
-#   FO4 delay: DUT input 50 % to output 50 %, output rising and falling.
-#   Transient step 5 ps (1 ps changes no figure by more than 0.1 %).
+# its output is missing).
+#
+# A row is one of our cells, its hs counterpart K (sky130_fd_sc_hs__K) and hd
+# counterpart (sky130_fd_sc_hd__K).  Each of the three DUTs sits in a chain of
+# its own, and the chains differ only in the DUT:
+#   ideal ramp (60 ps 0-100 %) -> driver = hs K (3 more hs K on its output
+#   besides the DUT) -> DUT -> 4 x hs K (outputs open).
+# So ours, hs and hd see the same input edge and the same load: the ratios
+# ours / hs are at equal load (a cell loaded by copies of itself would gain
+# from a small input capacitance and lose from a large one).
+# Corners (models of the kit's combined library, 1.80 V, the library's
+# voltage at every corner): tt 25 C, ss 100 C, ff -40 C.
+#   Delay: DUT input 50 % to output 50 %, output rising and falling.
+#   Transient step 5 ps.
 #   Energy: DUT supply (VPWR+VPB) energy over one full cycle / 2, i.e. per
-#   output transition, the FO4 load's charge included.
-#   Leakage: DC, VDD x (I(VPWR)+I(VPB)), mean of input low and high, with
-#   GMIN 1e-15 S; also with ngspice's default GMIN 1e-12 S, which puts
-#   1e-12 S across every junction: 3.24 pW (1.8 V x 1.8 pA) for each device
-#   whose drain sits 1.8 V from its body, the size of an hvt cell's whole leakage.
-#   Input capacitance: charge into A from an ideal ramp / VDD, mean of both edges.
+#   output transition, the load's charge included.
+#   Input capacitance: charge into A of a copy driven by an ideal ramp / VDD,
+#   mean of both edges.
+#   Leakage: DC, VDD x (I(VPWR)+I(VPB)) of a copy with A held low, and with A
+#   held high, at tt 25 C, tt 100 C, ss 100 C and ff -40 C, with GMIN 1e-15 S
+#   (the devices' own leakage: ngspice's default 1e-12 S would add 3.24 pW for
+#   each device whose drain sits 1.8 V from its body, the size of an hvt
+#   cell's whole leakage).
 #   Area: LEF SIZE (ours: build/cells/<cell>/<cell>.lef; kit: the kit's LEF).
-# -check 1 prints PASS/FAIL lines for the library's stated targets (issue 16):
-#   rows with target "fast": FO4 rise and fall <= hs, energy <= hs;
-#   rows with target "lowleak": leakage <= hd inv_1's.
+# Every run goes through the project's ngspice runner (py/acmira/sim.py).
+# -check 1 prints PASS/FAIL lines for the library's targets (issue 23):
+#   rows "fast" (every inverter, buffer and clock buffer): at each of the three
+#     corners, rise <= hs, fall <= hs and energy <= hs;
+#   rows "lowleak": in each input state, at tt 25 C, tt 100 C and ss 100 C,
+#     leakage <= that of the row's reference (hd inv_1 for the inverters, hd
+#     buf_2 for the buffer) in the same state.
 # -damage cell:a=b replaces text a by b in that cell's netlist first (negative
 #   controls: an lvt nfet made standard-Vt must fail "fast").
 
@@ -36,43 +51,60 @@ global env
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set flow [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 
-# row: our cell, hs counterpart, hd counterpart, target
+# row: our cell, kit counterpart K, target, leakage reference (lowleak rows)
 set ROWS {
-    acmira__inv_1    inv_1         fast
-    acmira__inv_2    inv_2         fast
-    acmira__inv_4    inv_4         fast
-    acmira__buf_1    buf_1         -
-    acmira__buf_2    buf_2         fast
-    acmira__buf_4    buf_4         -
-    acmira__buf_8    buf_8         -
-    acmira__clkbuf_2 clkbuf_2      -
-    acmira__clkbuf_8 clkbuf_8      -
-    acmira__dlygate_1 dlygate4sd1_1 -
-    acmira__invlp_1  inv_1         lowleak
-    acmira__invlp_2  inv_2         lowleak
-    acmira__buflp_2  buf_2         lowleak
+    acmira__inv_1     inv_1         fast    -
+    acmira__inv_2     inv_2         fast    -
+    acmira__inv_4     inv_4         fast    -
+    acmira__buf_1     buf_1         fast    -
+    acmira__buf_2     buf_2         fast    -
+    acmira__buf_4     buf_4         fast    -
+    acmira__buf_8     buf_8         fast    -
+    acmira__clkbuf_2  clkbuf_2      fast    -
+    acmira__clkbuf_8  clkbuf_8      fast    -
+    acmira__dlygate_1 dlygate4sd1_1 delay   -
+    acmira__invlp_1   inv_1         lowleak sky130_fd_sc_hd__inv_1
+    acmira__invlp_2   inv_2         lowleak sky130_fd_sc_hd__inv_1
+    acmira__buflp_2   buf_2         lowleak sky130_fd_sc_hd__buf_2
 }
+# corner: tag, model section, temperature, transient (FO4) or leakage only
+set CORNERS {
+    tt25   tt 25  1 "tt 25 C"
+    ss100  ss 100 1 "ss 100 C"
+    ffm40  ff -40 1 "ff -40 C"
+    tt100  tt 100 0 "tt 100 C"
+}
+set FAST_CORNERS {tt25 ss100 ffm40}
+set LEAK_CORNERS {tt25 tt100 ss100}
 set VDD 1.8
 set o [::char::parse_opts $argv [list out reports/kit_fo4.md work build/views/fo4 cells "" damage "" check 0 jobs 2]]
 dict with o {}
 set rows {}
-foreach {c k t} $ROWS {
+foreach {c k t ref} $ROWS {
     if {$cells ne "" && $c ni $cells} continue
-    if {![file isdirectory cells/$c]} continue
-    lappend rows $c $k $t
+    if {![file isdirectory cells/$c]} { ::char::die "row $c: no cells/$c" }
+    lappend rows $c $k $t $ref
 }
+set ours [lmap {c k t ref} $rows {set c}]
+foreach c $cells { if {$c ni $ours} { ::char::die "-cells: $c is not a row of the table" } }
 
 # kit parasitic netlists, extracted once into build/views/kit_fo4_<lib>
+proc kitnet {n} {
+    regexp {^sky130_fd_sc_(hs|hd)__} $n -> lib
+    return build/views/kit_fo4_$lib/$n.pex.spice
+}
 foreach lib {hs hd} {
     set need {}
-    foreach {c k t} $rows {
-        set n sky130_fd_sc_${lib}__$k
-        if {![file exists build/views/kit_fo4_$lib/$n.pex.spice] && $n ni $need} { lappend need $n }
+    foreach {c k t ref} $rows {
+        foreach n [list sky130_fd_sc_${lib}__$k $ref] {
+            if {[string match sky130_fd_sc_${lib}__* $n] && ![file exists [kitnet $n]] && $n ni $need} { lappend need $n }
+        }
     }
     if {![llength $need]} continue
     set gds [expr {$lib eq "hs" ? "$flow/platforms/sky130hs/gds/sky130_fd_sc_hs.gds" : "$pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"}]
     puts "kit_fo4: extracting [llength $need] $lib cells"
     set env(KITGDS) $gds; set env(CELLS) $need; set env(OUT) build/views/kit_fo4_$lib
+    file mkdir build/views
     exec scripts/magic.sh scripts/views/kit_pex.tcl > build/views/kit_fo4_$lib.log 2>@1
 }
 
@@ -84,36 +116,47 @@ proc lef_size {lef cell} {
 set leffile(hs) $flow/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 set leffile(hd) $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-# one bench for cell `name` (subckt pins `pins`), node prefix b
-proc bench {b name pins P} {
+# instance line of cell `name` (subckt pins `pins`) on named nets
+# m = {A in Y|X out VPWR v VGND 0 VPB v VNB 0}
+proc inst {iname name pins m} {
+    set n {}
+    foreach p $pins {
+        set p [string toupper $p]
+        if {![dict exists $m $p]} { ::char::die "$name: pin $p is not one of A, Y/X, VPWR, VGND, VPB, VNB" }
+        lappend n [dict get $m $p]
+    }
+    return "$iname [join $n] $name\n"
+}
+proc outpin {pins} { expr {"Y" in [lmap p $pins {string toupper $p}] ? "Y" : "X"} }
+proc nets {a o v} { dict create A $a Y $o X $o VPWR $v VGND 0 VPB $v VNB 0 }
+
+# the chain of DUT `name` (node prefix b): driver and loads are the hs cell
+# `drv` (pins dpins); P = period (ns)
+proc chain {b name pins drv dpins P} {
     global VDD
-    set out [expr {"Y" in [lmap p $pins {string toupper $p}] ? "Y" : "X"}]
-    # instance line with named nets: map {A in Y out VPWR v VGND 0 VPB v VNB 0}
-    set inst [list apply {{name pins m} {
-        set n {}
-        foreach p $pins { lappend n [dict get $m [string toupper $p]] }
-        return "[join $n] $name"
-    }} $name $pins]
-    set t "* bench $b: $name\n"
+    set t "* chain $b: $drv -> $name -> 4 x $drv\n"
     append t "vdd_$b vdd_$b 0 $VDD\nvdut_$b vdut_$b 0 $VDD\n"
     append t "vin_$b in_$b 0 pulse(0 $VDD 0.2n 60p 60p [expr {$P/2.0-0.06}]n ${P}n)\n"
-    append t "xs1_$b [{*}$inst [dict create A in_$b $out a_$b VPWR vdd_$b VGND 0 VPB vdd_$b VNB 0]]\n"
-    foreach i {1 2 3} { append t "xsl${i}_$b [{*}$inst [dict create A a_$b $out sl${i}_$b VPWR vdd_$b VGND 0 VPB vdd_$b VNB 0]]\n" }
-    append t "xdut_$b [{*}$inst [dict create A a_$b $out y_$b VPWR vdut_$b VGND 0 VPB vdut_$b VNB 0]]\n"
-    foreach i {1 2 3 4} {
-        append t "xl${i}_$b [{*}$inst [dict create A y_$b $out l${i}_$b VPWR vdd_$b VGND 0 VPB vdd_$b VNB 0]]\n"
-    }
+    append t [inst xs1_$b $drv $dpins [nets in_$b a_$b vdd_$b]]
+    foreach i {1 2 3} { append t [inst xsl${i}_$b $drv $dpins [nets a_$b sl${i}_$b vdd_$b]] }
+    append t [inst xdut_$b $name $pins [nets a_$b y_$b vdut_$b]]
+    foreach i {1 2 3 4} { append t [inst xl${i}_$b $drv $dpins [nets y_$b l${i}_$b vdd_$b]] }
     # input capacitance: ideal ramp through an ammeter
     append t "vc_$b c_$b 0 pulse(0 $VDD 0.2n 60p 60p [expr {$P/2.0-0.06}]n ${P}n)\n"
-    append t "xc_$b [{*}$inst [dict create A c_$b $out co_$b VPWR vdd_$b VGND 0 VPB vdd_$b VNB 0]]\n"
-    # leakage: input low and high, own supplies
+    append t [inst xc_$b $name $pins [nets c_$b co_$b vdd_$b]]
+    return $t
+}
+# leakage copies of `name`: input low and high, own supplies
+proc leakcopies {b name pins} {
+    global VDD
+    set t ""
     foreach v {0 1} {
         append t "vk${v}_$b k${v}_$b 0 $VDD\nvki${v}_$b ki${v}_$b 0 [expr {$v*$VDD}]\n"
-        append t "xk${v}_$b [{*}$inst [dict create A ki${v}_$b $out ko${v}_$b VPWR k${v}_$b VGND 0 VPB k${v}_$b VNB 0]]\n"
+        append t [inst xk${v}_$b $name $pins [nets ki${v}_$b ko${v}_$b k${v}_$b]]
     }
     return $t
 }
-# measurements of bench b (inverting or not) into results.txt
+# measurements of chain b (DUT inverting or not) into results.txt
 proc meas {b inv P} {
     global VDD
     set h [expr {$VDD/2.0}]
@@ -121,130 +164,198 @@ proc meas {b inv P} {
     set ef [expr {$inv ? "rise" : "fall"}]
     set t ""
     set t1 [expr {$P/2.0 + 0.1}]n; set t2 [expr {$P + 0.1}]n
-    append t "meas tran tr_$b trig v(a_$b) val=$h $er=1 targ v(y_$b) val=$h rise=1\n"
-    append t "meas tran tf_$b trig v(a_$b) val=$h $ef=1 targ v(y_$b) val=$h fall=1\n"
-    append t "meas tran q_$b integ i(vdut_$b) from=0.1n to=$t2\n"
-    append t "meas tran qcr_$b integ i(vc_$b) from=0.1n to=$t1\n"
-    append t "meas tran qcf_$b integ i(vc_$b) from=$t1 to=$t2\n"
+    # the second cycle (the first one starts from the DC point)
+    set w0 [expr {$P + 0.1}]n; set w1 [expr {2*$P + 0.1}]n; set w2 [expr {1.5*$P + 0.1}]n
+    append t "meas tran tr_$b trig v(a_$b) val=$h $er=2 targ v(y_$b) val=$h rise=2\n"
+    append t "meas tran tf_$b trig v(a_$b) val=$h $ef=2 targ v(y_$b) val=$h fall=2\n"
+    append t "meas tran q_$b integ i(vdut_$b) from=$w0 to=$w1\n"
+    append t "meas tran qcr_$b integ i(vc_$b) from=$w0 to=$w2\n"
+    append t "meas tran qcf_$b integ i(vc_$b) from=$w2 to=$w1\n"
     append t "echo \"$b tr \$&tr_$b tf \$&tf_$b e \$&q_$b cr \$&qcr_$b cf \$&qcf_$b\" >> results.txt\n"
     return $t
 }
 
-set M [dict create]
-set rundirs {}; set rowof [dict create]
+# netlist text and pins of a cell (ours from build/cells, kit from kit_fo4_*),
+# damaged if asked
 set damages [dict create]
 foreach d $damage { lassign [split $d :] dc ds; dict lappend damages $dc $ds }
-foreach {c k t} $rows {
+proc netlist {n} {
+    global damages
+    set f [expr {[string match acmira__* $n] ? "build/cells/$n/$n.pex.spice" : [kitnet $n]}]
+    if {![file exists $f]} { ::char::die "$f missing (make build/cells/$n/$n.gds)" }
+    lassign [::char::extract_subckt $f $n] sub pins
+    if {[dict exists $damages $n]} {
+        foreach ds [dict get $damages $n] {
+            lassign [split $ds =] from to
+            set sub2 [string map [list $from $to] $sub]
+            if {$sub2 eq $sub} { ::char::die "damage $n:$ds changes nothing" }
+            set sub $sub2
+        }
+    }
+    return [list $sub $pins]
+}
+foreach n [dict keys $damages] {
+    if {$n ni $ours} { ::char::die "-damage: $n is not one of the rows' cells" }
+}
+
+set M [dict create]
+set rundirs {}; set runof [dict create]
+foreach {c k tg ref} $rows {
     set hs sky130_fd_sc_hs__$k; set hd sky130_fd_sc_hd__$k
-    set cellsp ""; set tb ""
     # period (ns): every edge settles within half of it (the delay cell is slow)
     set P [expr {[string match *dly* $c] ? 8.0 : 2.0}]
     set names [list $c $hs $hd]
-    set files [list build/cells/$c/$c.pex.spice build/views/kit_fo4_hs/$hs.pex.spice build/views/kit_fo4_hd/$hd.pex.spice]
-    foreach n $names f $files b {a s d} {
-        if {![file exists $f]} { ::char::die "$f missing (make build/cells/$c/$c.gds)" }
-        lassign [::char::extract_subckt $f $n] sub pins
-        if {[dict exists $damages $n]} {
-            foreach ds [dict get $damages $n] {
-                lassign [split $ds =] from to
-                set sub2 [string map [list $from $to] $sub]
-                if {$sub2 eq $sub} { ::char::die "damage $n:$ds changes nothing" }
-                set sub $sub2
-            }
-        }
+    # the row's members and their node prefixes: ours a, hs s, hd d, and the
+    # leakage reference r when it is not the row's hd cell
+    set members [list $c a $hs s $hd d]
+    if {$ref ne "-" && $ref ni $names} { lappend members $ref r }
+    set cellsp ""; set tb ""; set lk ""
+    lassign [netlist $hs] - dpins
+    foreach {n b} $members {
+        lassign [netlist $n] sub pins
         append cellsp $sub
-        append tb [bench $b $n $pins $P]
-        dict set M $n inv [expr {"Y" in [lmap p $pins {string toupper $p}]}]
+        if {$b ne "r"} { append tb [chain $b $n $pins $hs $dpins $P] }
+        append lk [leakcopies $b $n $pins]
+        dict set M $n inv [expr {[outpin $pins] eq "Y"}]
         dict set M $n b $b
-        dict set M $n area [lef_size [expr {$b eq "a" ? "build/cells/$c/$c.lef" : $leffile([expr {$b eq "s" ? "hs" : "hd"}])}] $n]
+        set lef [expr {[string match acmira__* $n] ? "build/cells/$n/$n.lef" : $leffile([string range $n 13 14])}]
+        dict set M $n area [lef_size $lef $n]
     }
-    set deck "* kit_fo4 row $c\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include cells.sp\n.option temp=25\n$tb"
-    # leakage twice: with the default GMIN (1e-12 S across every junction, as
-    # the characteriser) and with GMIN 1e-15 S (the devices' own leakage)
-    append deck ".control\n"
-    foreach {g key} {1e-12 leakg 1e-15 leak} {
-        append deck "option gmin=$g\nop\n"
-        foreach n $names {
-            set b [dict get $M $n b]
-            append deck "let lk_$b = -$VDD*(i(vk0_$b)+i(vk1_$b))/2\necho \"$b $key \$&lk_$b\" >> results.txt\n"
+    foreach {tag sec temp fo4 label} $CORNERS {
+        set deck "* kit_fo4 row $c, $label, equal load\n[::char::model_text $sec $cellsp].include cells.sp\n.option temp=$temp\n"
+        append deck [expr {$fo4 ? $tb : ""}]$lk
+        append deck ".control\noption gmin=1e-15\nop\n"
+        foreach {n b} $members {
+            append deck "let lk0_$b = -$VDD*i(vk0_$b)\nlet lk1_$b = -$VDD*i(vk1_$b)\n"
+            append deck "echo \"$b lk0 \$&lk0_$b lk1 \$&lk1_$b\" >> results.txt\n"
         }
+        if {$fo4} {
+            append deck "option gmin=1e-12\ntran 5p [expr {2*$P + 0.2}]n\n"
+            foreach n $names { append deck [meas [dict get $M $n b] [dict get $M $n inv] $P] }
+        }
+        append deck "quit\n.endc\n.end\n"
+        set dir $work/$c/$tag
+        file delete -force $dir
+        ::char::writefile $dir/cells.sp $cellsp
+        ::char::writefile $dir/tb.sp $deck
+        lappend rundirs $dir
+        dict set runof $dir [list $c $tag $members]
     }
-    append deck "option gmin=1e-12\ntran 5p [expr {$P + 0.2}]n\n"
-    foreach n $names { append deck [meas [dict get $M $n b] [dict get $M $n inv] $P] }
-    append deck "quit\n.endc\n.end\n"
-    set dir $work/$c
-    file delete -force $dir
-    ::char::writefile $dir/cells.sp $cellsp
-    # as char::run_ngspice: one thread, reproducible summation order
-    ::char::writefile $dir/.spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    ::char::writefile $dir/tb.sp $deck
-    lappend rundirs $dir
-    dict set rowof $dir [list $c $names]
 }
-# the rows' ngspice runs, JOBS at a time
-puts "kit_fo4: [llength $rundirs] rows, $jobs at a time"
-exec sh -c {printf '%s\n' "$@" | xargs -P "$0" -I{} sh -c 'cd "{}" && ngspice -b tb.sp -o ngspice.log > /dev/null 2>&1; echo "kit_fo4: done {}"'} $jobs {*}$rundirs >@ stdout 2>@ stderr
+# every run through the project's runner, JOBS at a time
+puts "kit_fo4: [llength $rundirs] runs ([expr {[llength $rows]/4}] rows x [expr {[llength $CORNERS]/5}] corners), $jobs at a time"
+set rc [catch {exec sh -c {printf '%s\n' "$@" | xargs -P "$0" -I{} sh -c 'python3 py/acmira/sim.py "{}" tb.sp > "{}/runner.out" 2>&1; echo "kit_fo4: done {} (runner exit $?)"'} $jobs {*}$rundirs >@ stdout 2>@ stderr} err]
 foreach dir $rundirs {
-    lassign [dict get $rowof $dir] c names
-    if {![file exists $dir/results.txt]} { ::char::die "$c: ngspice gave no results (see $dir/ngspice.log)" }
+    lassign [dict get $runof $dir] c tag members
+    set rout [::char::readfile $dir/runner.out]
+    if {[string trim $rout] ne ""} { ::char::die "$c $tag: [string trim $rout]" }
+    if {![file exists $dir/results.txt]} { ::char::die "$c $tag: ngspice gave no results (see $dir/tb.log)" }
     foreach line [split [::char::readfile $dir/results.txt] \n] {
         if {[llength $line] < 3} continue
         set b [lindex $line 0]
-        set n [lindex $names [lsearch {a s d} $b]]
+        set n [lindex $members [expr {[lsearch -exact $members $b] - 1}]]
         foreach {key v} [lrange $line 1 end] {
-            if {![string is double -strict $v]} { ::char::die "$n: measurement $key failed ($v), see $dir/ngspice.log" }
-            dict set M $n $key $v
+            if {![string is double -strict $v]} { ::char::die "$n $tag: measurement $key failed ($v), see $dir/tb.log" }
+            dict set M $n $tag $key $v
         }
     }
 }
+
+# derived figures
+foreach n [dict keys $M] {
+    foreach tag $FAST_CORNERS {
+        if {![dict exists $M $n $tag e]} continue
+        set m [dict get $M $n $tag]
+        dict set M $n $tag E [expr {-[dict get $m e] * $VDD / 2.0}]
+        dict set M $n $tag C [expr {(abs([dict get $m cr]) + abs([dict get $m cf])) / 2.0 / $VDD}]
+    }
+}
+proc g {n tag key} { dict get $::M $n $tag $key }
 
 # table
 proc f1 {x} { format %.1f $x }
 proc f2 {x} { format %.2f $x }
 proc f3 {x} { format %.3f $x }
-set t "# Our inverters and buffers beside the kit (FO4, same extraction and bench)\n\n"
+set t "# Our inverters and buffers beside the kit at equal load\n\n"
 append t "_Generated by `tclsh scripts/views/kit_fo4.tcl` (needs the built cells: `make build/cells/<cell>/<cell>.gds`); do not edit.\n"
-append t "`make test` regenerates it (build/kit_fo4.result) and checks the targets._\n\n"
-append t "Bench: tt, 25 C, 1.80 V, combined models; every netlist is Magic's parasitic extraction with the project's recipe "
-append t "(scripts/signoff/recipe.tcl; kit cells extracted from the kit GDS by scripts/views/kit_pex.tcl). Each cell in its own chain: "
-append t "ideal ramp -> the same cell with FO4 -> DUT -> 4 copies (outputs open). "
-append t "FO4 delay 50 % to 50 %; energy = DUT supply energy (VPWR+VPB) per output transition, FO4 load included (one cycle / 2); "
-append t "leakage = VDD x (I(VPWR)+I(VPB)) at DC, mean of input low and high, with GMIN 1e-15 S (the devices' own leakage; the column 'leakage, GMIN 1e-12' is ngspice's default, which puts 1e-12 S across every junction, i.e. 3.24 pW for each device whose drain sits 1.8 V from its body: most of an hvt cell's figure there is that floor); input capacitance = charge into A from an ideal ramp / VDD, mean of both edges; area = LEF SIZE.\n\n"
-append t "Targets (issue 16): rows marked **fast**: FO4 rise and fall no slower than hs, energy no more than hs; rows marked **lowleak**: leakage no more than sky130_fd_sc_hd__inv_1's.\n\n"
-append t "| cell | target | area (um^2) | FO4 rise (ps) | FO4 fall (ps) | energy (fJ) | leakage (pW) | leakage, GMIN 1e-12 (pW) | input cap (fF) | rise / hs | fall / hs | energy / hs |\n"
-append t "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+append t "`make test` regenerates it (build/kit_fo4.result), compares it with this file and checks the targets._\n\n"
+append t "Bench: the kit's combined models, 1.80 V; every netlist is Magic's parasitic extraction with the project's recipe "
+append t "(scripts/signoff/recipe.tcl; kit cells extracted from the kit GDS by scripts/views/kit_pex.tcl). "
+append t "**Equal load:** each DUT (ours, hs, hd) sits in a chain of its own, ideal ramp (60 ps) -> the hs cell of the row as driver "
+append t "(3 more hs copies on its output) -> DUT -> 4 hs copies (outputs open), so all three see the same input edge and the same load. "
+append t "Delay 50 % to 50 %, second cycle; energy = DUT supply energy (VPWR+VPB) per output transition, the load's charge included; "
+append t "input capacitance = charge into A from an ideal ramp / VDD, mean of both edges; area = LEF SIZE. "
+append t "Leakage = VDD x (I(VPWR)+I(VPB)) at DC per input state, GMIN 1e-15 S (the devices' own leakage).\n\n"
+append t "Targets (issue 23): rows marked **fast** (every inverter, buffer and clock buffer): rise, fall and energy no more than hs "
+append t "at each of tt 25 C, ss 100 C and ff -40 C; rows marked **lowleak**: leakage no more than the reference's "
+append t "(hd inv_1 for the inverters, hd buf_2 for the buffer) in each input state at tt 25 C, tt 100 C and ss 100 C. "
+append t "The delay cell (**delay**) is compared, not targeted.\n"
 set checks {}
-foreach {c k tg} $rows {
-    set hs sky130_fd_sc_hs__$k; set hd sky130_fd_sc_hd__$k
-    foreach n [list $c $hs $hd] {
-        set m [dict get $M $n]
-        dict set M $n E [expr {-[dict get $m e] * $::VDD / 2.0}]
-        dict set M $n C [expr {(abs([dict get $m cr]) + abs([dict get $m cf])) / 2.0 / $::VDD}]
-    }
-    set S [dict get $M $hs]
-    foreach n [list $c $hs $hd] {
-        set m [dict get $M $n]
-        set r [expr {$n eq $c ? [format "%.3f | %.3f | %.3f" [expr {[dict get $m tr]/[dict get $S tr]}] [expr {[dict get $m tf]/[dict get $S tf]}] [expr {[dict get $m E]/[dict get $S E]}]] : "| |"}]
-        set nm [expr {$n eq $c ? "**$n**" : $n}]
-        append t "| $nm | [expr {$n eq $c ? $tg : ""}] | [format %.3f [dict get $m area]] | [f1 [expr {[dict get $m tr]*1e12}]] | [f1 [expr {[dict get $m tf]*1e12}]] | [f2 [expr {[dict get $m E]*1e15}]] | [f3 [expr {[dict get $m leak]*1e12}]] | [f2 [expr {[dict get $m leakg]*1e12}]] | [f2 [expr {[dict get $m C]*1e15}]] | $r |\n"
-    }
-    set m [dict get $M $c]
-    switch $tg {
-        fast {
-            set ok [expr {[dict get $m tr] <= [dict get $S tr] && [dict get $m tf] <= [dict get $S tf] && [dict get $m E] <= [dict get $S E]}]
-            lappend checks [list $ok "kit_fo4/$c fast" [format "FO4 rise %.1f / %.1f ps, fall %.1f / %.1f ps, energy %.2f / %.2f fJ (ours / hs)" \
-                [expr {[dict get $m tr]*1e12}] [expr {[dict get $S tr]*1e12}] [expr {[dict get $m tf]*1e12}] [expr {[dict get $S tf]*1e12}] \
-                [expr {[dict get $m E]*1e15}] [expr {[dict get $S E]*1e15}]]]
+set worst [dict create]
+foreach {tag sec temp fo4 label} $CORNERS {
+    if {!$fo4} continue
+    append t "\n## Equal load, $label\n\n"
+    append t "| cell | target | area (um^2) | rise (ps) | fall (ps) | energy (fJ) | input cap (fF) | rise / hs | fall / hs | energy / hs |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach {c k tg ref} $rows {
+        set hs sky130_fd_sc_hs__$k; set hd sky130_fd_sc_hd__$k
+        set rr [expr {[g $c $tag tr]/[g $hs $tag tr]}]
+        set rf [expr {[g $c $tag tf]/[g $hs $tag tf]}]
+        set re [expr {[g $c $tag E]/[g $hs $tag E]}]
+        foreach n [list $c $hs $hd] {
+            set r [expr {$n eq $c ? [format "%.3f | %.3f | %.3f" $rr $rf $re] : "| |"}]
+            set nm [expr {$n eq $c ? "**$n**" : $n}]
+            append t "| $nm | [expr {$n eq $c ? $tg : ""}] | [f3 [dict get $M $n area]] | [f1 [expr {[g $n $tag tr]*1e12}]] | [f1 [expr {[g $n $tag tf]*1e12}]] | [f2 [expr {[g $n $tag E]*1e15}]] | [f2 [expr {[g $n $tag C]*1e15}]] | $r |\n"
         }
-        lowleak {
-            set ref sky130_fd_sc_hd__inv_1
-            if {![dict exists $M $ref]} { ::char::die "lowleak rows need the sky130_fd_sc_hd__inv_1 row (acmira__inv_1)" }
-            set ok [expr {[dict get $m leak] <= [dict get $M $ref leak]}]
-            lappend checks [list $ok "kit_fo4/$c lowleak" [format "leakage %.3f pW, hd inv_1 %.3f pW (GMIN 1e-15; default GMIN: %.2f and %.2f pW)" [expr {[dict get $m leak]*1e12}] [expr {[dict get $M $ref leak]*1e12}] [expr {[dict get $m leakg]*1e12}] [expr {[dict get $M $ref leakg]*1e12}]]]
+        if {$tg eq "fast"} {
+            set ok [expr {$rr <= 1.0 && $rf <= 1.0 && $re <= 1.0}]
+            lappend checks [list $ok "kit_fo4/$c fast $tag" [format "%s, equal load: rise %.1f / %.1f ps, fall %.1f / %.1f ps, energy %.2f / %.2f fJ (ours / hs)" $label \
+                [expr {[g $c $tag tr]*1e12}] [expr {[g $hs $tag tr]*1e12}] [expr {[g $c $tag tf]*1e12}] [expr {[g $hs $tag tf]*1e12}] \
+                [expr {[g $c $tag E]*1e15}] [expr {[g $hs $tag E]*1e15}]]]
+            foreach {key v what} [list delay $rr "$c rise" delay $rf "$c fall" energy $re $c] {
+                if {![dict exists $worst $tag $key] || $v > [lindex [dict get $worst $tag $key] 0]} { dict set worst $tag $key [list $v $what] }
+            }
         }
     }
 }
-append t "\nRatios are ours / hs on the same bench.  The hs and hd rows are the kit cells extracted from the kit GDS.\n"
+# leakage per input state
+append t "\n## Leakage per input state (pW, GMIN 1e-15 S)\n\n"
+set hdr "| cell | target |"; set sep "|---|---|"
+foreach {tag sec temp fo4 label} $CORNERS { append hdr " $label A=0 | $label A=1 |"; append sep "---|---|" }
+append t "$hdr\n$sep\n"
+set shown {}
+foreach {c k tg ref} $rows {
+    foreach n [list $c sky130_fd_sc_hs__$k sky130_fd_sc_hd__$k [expr {$ref ne "-" ? $ref : ""}]] {
+        if {$n eq "" || ($n ne $c && $n in $shown)} continue
+        lappend shown $n
+        set nm [expr {$n eq $c ? "**$n**" : $n}]
+        append t "| $nm | [expr {$n eq $c ? $tg : ""}] |"
+        foreach {tag sec temp fo4 label} $CORNERS {
+            foreach s {0 1} { append t " [f3 [expr {[g $n $tag lk$s]*1e12}]] |" }
+        }
+        append t "\n"
+    }
+    if {$tg eq "lowleak"} {
+        foreach tag $LEAK_CORNERS {
+            set label [lindex $CORNERS [expr {[lsearch $CORNERS $tag] + 4}]]
+            foreach s {0 1} {
+                set r [expr {[g $c $tag lk$s] / [g $ref $tag lk$s]}]
+                lappend checks [list [expr {$r <= 1.0}] "kit_fo4/$c lowleak $tag A=$s" [format "%s, A=%d: leakage %.3f pW, %s %.3f pW (ratio %.3f)" \
+                    $label $s [expr {[g $c $tag lk$s]*1e12}] $ref [expr {[g $ref $tag lk$s]*1e12}] $r]]
+                if {![dict exists $worst $tag leak] || $r > [lindex [dict get $worst $tag leak] 0]} { dict set worst $tag leak [list $r "$c A=$s"] }
+            }
+        }
+    }
+}
+append t "\n## Worst ratios\n\n"
+foreach {tag sec temp fo4 label} $CORNERS {
+    foreach {key what} {delay "delay ours / hs (fast rows, rise and fall)" energy "energy ours / hs (fast rows)" leak "leakage ours / reference (lowleak rows, each input state)"} {
+        if {![dict exists $worst $tag $key]} continue
+        lassign [dict get $worst $tag $key] v who
+        append t "- $label, $what: [f3 $v] ($who)\n"
+    }
+}
+append t "\nThe hs and hd rows are the kit cells extracted from the kit GDS.\n"
 ::char::writefile $out $t
 puts "kit_fo4: wrote $out"
 if {$check} {
