@@ -44,15 +44,31 @@ proc acmira::cell::plan {} {
     dict set p nbot [expr {max($lr + [R li_sp] + $ext, $ie)}]
     dict set p ntop [expr {[dict get $p mid0] - [R li_sp] - $ext}]
     # a cell whose only pad is low (lowpad: one pad at ylo, nothing else in the
-    # middle band but drain columns) lets the p band start below mid1
+    # middle band but drain columns and a join beside the pad) lets the p band
+    # start below mid1, down to the nwell limit; the pad's contact then rises
+    # by `lift` until its li (li.3) or its poly contact (licon.9 + psdm.5a)
+    # meets that limit too: the pad li still covers met1 track 3, and the n
+    # diffusion may rise with the contact
     variable lowpad
-    set ptop_pad [expr {$lowpad ? [dict get $p mid0] + 2*([R licon]/2.0 + [R li_licon_enc1]) : [dict get $p mid1]}]
-    set pcon_lo [expr {$lowpad ? [dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1] + [R licon]/2.0 + [R pcon_pdiff_sp] : 0}]
-    dict set p pbot [expr {max($ptop_pad + [R li_sp] + $ext, [T row nwell_y] + [R nwell_pdiff_enc], $pcon_lo)}]
+    set pnw [expr {[T row nwell_y] + [R nwell_pdiff_enc]}]
+    set lift 0.0
+    if {$lowpad} {
+        set ptop_pad [expr {[dict get $p mid0] + 2*([R licon]/2.0 + [R li_licon_enc1])}]
+        set pcon_lo [expr {[dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1] + [R licon]/2.0 + [R pcon_pdiff_sp]}]
+        set lift [expr {max(0.0, min($pnw - ($ptop_pad + [R li_sp] + $ext), $pnw - $pcon_lo))}]
+        set lift [expr {floor($lift / [T grid] + 1e-9) * [T grid]}]
+        set ptop_pad [expr {$ptop_pad + $lift}]
+        set pcon_lo [expr {$pcon_lo + $lift}]
+    } else {
+        set ptop_pad [dict get $p mid1]
+        set pcon_lo 0
+    }
+    dict set p lift $lift
+    dict set p pbot [expr {max($ptop_pad + [R li_sp] + $ext, $pnw, $pcon_lo)}]
     # ... and the n diffusion may rise up to the low pad (licon.14 to its
     # contact, poly.4 to its poly) where the source contacts stop at ntop
     # (their li keeps li.3 to the pad)
-    set yl [expr {[dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1]}]
+    set yl [expr {[dict get $p mid0] + [R licon]/2.0 + [R li_licon_enc1] + $lift}]
     dict set p ntop_lp [expr {$lowpad ? min($yl - [R licon]/2.0 - [R pcon_diff_sp], $yl - [R licon]/2.0 - [R poly_licon_enc1] - [R poly_diff_sp]) : [dict get $p ntop]}]
     dict set p ptop [expr {min($H - $lr - [R li_sp] - $ext, $H - $ie)}]
     # first strip centre: diffusion keeps half the diff spacing to the edge

@@ -17,10 +17,13 @@
 #
 # Input of a stage: a poly contact in the middle band.  The first stage's pad
 # (the pin A) lies on li track 0; a later stage's pad on its own first (source)
-# strip, linked in li from the previous stage's drain column.  A stage of one
-# or two fingers takes its input at the middle of the band; with three or
-# more, its pad sits low (ylo) and its drain columns are joined high (yhi),
-# where the next stage's pad then sits.
+# strip, linked in li from the previous stage's drain column.  An inverter
+# (one stage) has its pad low (ylo) and, with three or more fingers, its drain
+# columns joined at the same height right of the pad: one li row in the
+# middle band, so its diffusions reach further into it.  In a buffer, a
+# stage of one or two fingers takes its input at the middle of the band;
+# with three or more, its pad sits low (ylo) and its drain columns are
+# joined high (yhi), where the next stage's pad then sits.
 # Stages are separate diffusions, diff_sp apart.  The output pin is the
 # last stage's drain column nearest an li track, widened for a whole mcon at
 # met1 track 4 (pin access, acmira::cell::reach).
@@ -75,9 +78,11 @@ proc acmira::cell::chain {name stages out} {
         incr k
     }
     set stages $chk
-    # an inverter of one or two fingers has one pad (A, low in the middle
-    # band, met1 track 3) and no drain join: its p band may start lower
-    variable lowpad [expr {[llength $stages] == 1 && [dict get [lindex $stages 0] nf] <= 2}]
+    # an inverter has one pad (A, low in the middle band, met1 track 3) and,
+    # with three or more fingers, its drain join at the pad's height (right
+    # of the pad, over the poly bar): one li row in the middle band, so its
+    # bands may reach further into it (plan: lowpad)
+    variable lowpad [expr {[llength $stages] == 1}]
     set p [plan]
     set ntop [dict get $p ntop_lp]; set pbot [dict get $p pbot]
     set ec [R poly_endcap]
@@ -105,7 +110,7 @@ proc acmira::cell::chain {name stages out} {
         # first strip at the height of the previous stage's output join
         if {$k == 0} {
             set px [track_x 0]
-            set py [expr {$nf >= 3 || $lowpad ? [ylo] : $ym}]
+            set py [expr {$lowpad ? [ylo] + [dict get $p lift] : $nf >= 3 ? [ylo] : $ym}]
         } else {
             set px [lindex $xs 0]
             set py [dict get $prev y]
@@ -129,7 +134,12 @@ proc acmira::cell::chain {name stages out} {
             lappend cols [li $cx0 $cy0 $cx1 $cy1]
         }
         set jy $ym
-        if {[llength $cols] > 1} {
+        if {[llength $cols] > 1 && $lowpad} {
+            # an inverter's join: as tall as the pin A beside it (li.3 to the
+            # source strips above and below, as the pin)
+            set jy $py
+            li [lindex $cols 0 0] [dict get $p mid0] [lindex $cols end 2] [expr {$jy+[padh]}]
+        } elseif {[llength $cols] > 1} {
             set jy [yhi]
             li [lindex $cols 0 0] [expr {$jy-$h}] [lindex $cols end 2] [expr {$jy+$h}]
         }
@@ -138,7 +148,7 @@ proc acmira::cell::chain {name stages out} {
         lappend drawn $s
         incr k
     }
-    # output: the drain column nearest an li track, widened at met1 track 4
+    # output: the drain column nearest an li track, widened for a whole mcon
     set best ""; set bd 1e9
     foreach c [dict get $prev cols] {
         set xc [expr {([lindex $c 0]+[lindex $c 2])/2.0}]
@@ -146,7 +156,9 @@ proc acmira::cell::chain {name stages out} {
         set d [expr {abs([track_x $kk] - $xc)}]
         if {$d < $bd - 1e-9} { set bd $d; set best $c }
     }
-    reach $best 4
+    # (an inverter's join fills the middle band's low row: its mcon at met1
+    # track 3, inside the join, leaves no notch; elsewhere track 4)
+    reach $best [expr {$lowpad && [llength [dict get $prev cols]] > 1 ? 3 : 4}]
     pin A $a input
     pin $out $best output
     end

@@ -4,5 +4,5 @@
 # vt_sp/2 + vt_gate_enc to the VGND rail and rises to the low A pad, which
 # limits its width to 0.73.
 namespace eval acmira::cell {
-    pinv acmira__inv_1 {nf 1 wn 0.73 wp 1.1 ntype nfet_01v8_lvt}
+    pinv acmira__inv_1 {nf 1 wn 0.78 wp 1.17 ntype nfet_01v8_lvt}
 }

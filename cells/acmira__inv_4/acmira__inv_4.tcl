@@ -2,5 +2,5 @@
 # four fingers each (S Y S Y S, drains joined high in the middle band), lvt
 # pull-down, standard-Vt pull-up.
 namespace eval acmira::cell {
-    pinv acmira__inv_4 {nf 4 wn 0.65 wp 1.0 ntype nfet_01v8_lvt}
+    pinv acmira__inv_4 {nf 4 wn 0.80 wp 1.17 ntype nfet_01v8_lvt}
 }
