@@ -1,6 +1,8 @@
 #!/bin/bash
 # Bad cell sources (tests/cases/badcell/*.tcl) must fail the cell build with
-# the message on their "# expect:" line (naming cell, parameter and rule).
+# the message on their "# expect:" line (naming cell, parameter and rule);
+# a source whose line reads "# expect: builds" is a limit case (the other side
+# of a bad one) and must build.
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 for src in "$@"; do
     name=$(basename "$src" .tcl)
@@ -9,7 +11,10 @@ for src in "$@"; do
     out=$root/build/badcell/$name
     mkdir -p "$out"
     if CELL=$cell SRC=$(realpath "$src") OUT=$out "$here/magic.sh" "$here/build_cell.tcl" > "$out/build.txt" 2>&1; then
-        echo "FAIL badcell/$name: the build succeeded"
+        if [ "$expect" = builds ]; then echo "PASS badcell/$name builds (limit case)"
+        else echo "FAIL badcell/$name: the build succeeded"; fi
+    elif [ "$expect" = builds ]; then
+        echo "FAIL badcell/$name: a limit case that must build was refused: $(grep -m1 ERROR "$out/build.txt")"
     elif grep -qE -- "$expect" "$out/build.txt"; then
         echo "PASS badcell/$name refused: $(grep -m1 ERROR "$out/build.txt")"
     else
