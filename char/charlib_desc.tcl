@@ -116,6 +116,13 @@ proc ::char::load_desc {file spice_pins} {
         die "index grid must be at least 5x5"
     }
     if {![dict exists $d settle_ns_per_pf]} { dict set d settle_ns_per_pf 30.0 }
+    # settling window at zero load (ns): the cell's own delay must fit in it
+    # (a delay cell needs more than the default); the retries scale only the
+    # per-pF part
+    if {![dict exists $d settle_ns]} { dict set d settle_ns 0.3 }
+    foreach k {settle_ns settle_ns_per_pf} {
+        if {![string is double -strict [dict get $d $k]] || [dict get $d $k] <= 0} { die "desc $file: $k must be a positive number (ns), not '[dict get $d $k]'" }
+    }
     if {![dict exists $d tstep_points]} { dict set d tstep_points 50 }
     # arcs
     set arcs {}

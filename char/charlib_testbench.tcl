@@ -135,6 +135,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak cellsp} {
     set lo [expr {$::char::SLEW_LO * $vdd}]
     set hi [expr {$::char::SLEW_HI * $vdd}]
     set kset [dict get $d settle_ns_per_pf]
+    set s0 [dict get $d settle_ns]
     set npts [dict get $d tstep_points]
     foreach job $jobs {
         set arc [dict get $job arc]
@@ -157,7 +158,7 @@ proc ::char::make_tb {d cell corner temp vdd jobs doleak cellsp} {
         foreach pt [dict get $job points] {
             lassign $pt i j slew load
             set full [expr {$slew / 0.6}]          ;# 0-100% ramp time, ns
-            set settle [expr {0.3 + $kset * $load * [dict get $job settle_mult]}]
+            set settle [expr {$s0 + $kset * $load * [dict get $job settle_mult]}]
             set td 0.02
             set pw [expr {$full + $settle}]        ;# time held high after ramp
             set t2 [expr {$td + $full + $pw}]      ;# start of falling input edge

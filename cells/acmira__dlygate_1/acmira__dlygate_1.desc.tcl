@@ -22,3 +22,6 @@ max_capacitance 0.18
 # nearest kit cell, extracted from the kit GDS with the same Magic recipe and
 # measured with the same bench for the datasheet
 kit_ref sky130_fd_sc_hd__dlygate4sd1_1
+# settling window at zero load (ns): the cell's own delay (0.5 ns at tt, more
+# at ss 100 C) and the slow internal node must settle before the next edge
+settle_ns 1.5

@@ -22,7 +22,7 @@ switch -- [dict get $d kind] {
         foreach slew [dict get $d slews] {
             foreach load [dict get $d loads] {
                 set full [expr {$slew / 0.6}]
-                set settle [expr {0.3 + [dict get $d settle_ns_per_pf] * $load}]
+                set settle [expr {[dict get $d settle_ns] + [dict get $d settle_ns_per_pf] * $load}]
                 set tstop [expr {0.02 + 2 * (2 * $full + $settle)}]
                 set tstep [expr {max(0.001, min($full, 0.2) / double([dict get $d tstep_points]))}]
                 set steps [expr {$steps + $tstop / max($tstep, $settle / 1600.0) + 100}]

@@ -45,6 +45,7 @@ comment; merging fragments of another corner/temp/vdd is an error.
     footprint sky130_fd_sc_hd__inv
     max_capacitance 0.18                ;# optional (0.2): last load index
     slews {...} loads {...}             ;# optional explicit indexes (>= 5 each)
+    settle_ns 0.3                       ;# optional settling window at zero load (a delay cell needs its delay)
     settle_ns_per_pf 30                 ;# optional settling window per pF of load
     tstep_points 50                     ;# optional print-step resolution
 
