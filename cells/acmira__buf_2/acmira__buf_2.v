@@ -29,7 +29,7 @@ module acmira__buf_2 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.108:0.108:0.127, 0.123:0.123:0.140);
+        (A +=> X) = (0.094:0.094:0.110, 0.105:0.105:0.121);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 1.91 fF (tt Liberty) |
+| A | input | C = 2.07 fF (tt Liberty) |
 | X | output | function A; max_capacitance 0.33 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__buf_2 | sky130_fd_sc_hd__buf_2 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 108.2 | 129.1 |
-| delay, output fall (ps) | 123.6 | 157.8 |
-| transition, rise 20-80 (ps) | 56.1 | 73.1 |
-| transition, fall 20-80 (ps) | 39.6 | 46.8 |
-| internal energy, rise (fJ) | 13.64 | 12.44 |
-| internal energy, fall (fJ) | 18.95 | 17.66 |
-| energy per operation (fJ) | 32.49 | 31.25 |
-| input capacitance (fF) | 1.80 | 1.60 |
-| leakage, mean over states (nW) | 0.6762 | 0.0139 |
+| delay, output rise (ps) | 94.4 | 129.1 |
+| delay, output fall (ps) | 106.1 | 157.8 |
+| transition, rise 20-80 (ps) | 57.5 | 73.1 |
+| transition, fall 20-80 (ps) | 34.7 | 46.8 |
+| internal energy, rise (fJ) | 12.21 | 12.44 |
+| internal energy, fall (fJ) | 18.18 | 17.66 |
+| energy per operation (fJ) | 31.39 | 31.25 |
+| input capacitance (fF) | 1.94 | 1.60 |
+| leakage, mean over states (nW) | 0.7083 | 0.0139 |
 | cell area (um^2) | 7.992 | 5.005 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 107.9 | 123.0 |
-| ss 100 C 1.8 V | 126.7 | 140.2 |
+| tt 25 C 1.8 V | 94.2 | 105.5 |
+| ss 100 C 1.8 V | 110.4 | 121.2 |
 
