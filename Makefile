@@ -431,7 +431,7 @@ views: $(CELL_GDS)
 # ---- device noise for transients (issue 18 part 1): every transistor a drain-current
 # noise source that follows its own bias (scripts/noise/devnoise.py), validated
 # against the kit's .noise at three operating points and against kT/C
-NOISE_GDS := $(foreach c,inv_1 trng_1 srampuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
+NOISE_GDS := $(foreach c,ropuf_1 trng_1 srampuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
 build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/benchlib.py reports/noise_model.md
 	@mkdir -p build/noise; echo "[noise] device-noise model against .noise and kT/C"
 	@python3 scripts/noise/validate.py --rundir build/noise/test > build/noise/test.log 2>&1; \

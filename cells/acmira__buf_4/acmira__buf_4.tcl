@@ -2,7 +2,7 @@
 # acmira::cell::pbuf (gen/acmira_cell_pinv.tcl); lvt pull-downs.
 namespace eval acmira::cell {
     pbuf acmira__buf_4 {stages {
-        {nf 2 wn 0.45 wp 0.75 ntype nfet_01v8_lvt}
-        {nf 4 wn 0.65 wp 1.0 ntype nfet_01v8_lvt}
+        {nf 2 wn 0.55 wp 0.84 ntype nfet_01v8_lvt}
+        {nf 4 wn 0.65 wp 1.07 ntype nfet_01v8_lvt}
     }}
 }

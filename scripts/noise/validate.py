@@ -5,8 +5,11 @@ ngspice's `.noise` of the same devices at the same bias, and against kT/C
 
 Operating points (extracted netlists build/cells/<cell>/<cell>.pex.spice, tt,
 25 C, every source held constant):
-  inv_trip   acmira__inv_1, A held at the trip point (V(Y) = V(A), found by .op
-             of the inverter with A tied to Y).
+  inv_trip   the ring-oscillator stage acmira__ropuf_1 with EN held high (an
+             inverter of standard-Vt devices, a series nfet below it), A held
+             at the trip point (V(Y) = V(A), found by .op with A tied to Y).
+             (Until issue 23 this was acmira__inv_1; its pull-down is now an
+             nfet_01v8_lvt, a type the model has no fit for.)
   trng_meta  acmira__trng_1 evaluating (CLK = 1.8 V), Q and QB at the
              metastable point (held there by a noiseless 2 kOhm Q-QB resistor).
   sram_ramp  acmira__srampuf_1 with VSW held at 0.9 V (half way up its power-up
@@ -74,7 +77,9 @@ VDD = 1.8
 FREQ = np.array([1e7, 1e8, 3.16227766e8, 1e9, 3.16227766e9, 1e10])
 FIDX = (0, 2, 3, 4, 5, 6)   # in `noise ... dec 2 1e7 1e10`
 INST = {'inv_trip': 'xi', 'trng_meta': 'xt', 'sram_ramp': 'xs'}
-POINTS = [dict(name='inv_trip', cell='acmira__inv_1', node='y'),
+INV_CELL = 'acmira__ropuf_1'
+INV_CONN = {'A': 'a', 'EN': 'vp', 'Y': 'y', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
+POINTS = [dict(name='inv_trip', cell=INV_CELL, node='y'),
           dict(name='trng_meta', cell='acmira__trng_1', node='q'),
           dict(name='sram_ramp', cell='acmira__srampuf_1', node='q')]
 NODE = dict(copies=4, nt=5e-12, band=(1e9, 10e9), seg=2e-9, skip=4e-9, tstop=36e-9)
@@ -103,8 +108,7 @@ def bench(p):
     pex = B.pex_path(p['cell'])
     if p['name'] == 'inv_trip':
         txt, ports = B.tb_subckt(pex, p['cell'], extra=())
-        conn = {'A': 'a', 'Y': 'y', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
-        return [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc {vtrip} ac 1', B.inst('i', p['cell'], ports, conn)], 'Va'
+        return [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc {vtrip} ac 1', B.inst('i', p['cell'], ports, INV_CONN)], 'Va'
     if p['name'] == 'trng_meta':
         txt, ports = B.tb_subckt(pex, p['cell'])
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
@@ -122,10 +126,10 @@ def header(title):
 
 
 def vtrip(rd):
-    pex = B.pex_path('acmira__inv_1')
-    txt, ports = B.tb_subckt(pex, 'acmira__inv_1', extra=())
-    conn = {'A': 'y', 'Y': 'y', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
-    L = header('inverter trip point') + [txt, 'Vp vp 0 %g' % VDD, B.inst('i', 'acmira__inv_1', ports, conn),
+    pex = B.pex_path(INV_CELL)
+    txt, ports = B.tb_subckt(pex, INV_CELL, extra=())
+    conn = dict(INV_CONN, A='y')
+    L = header('inverter trip point') + [txt, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, ports, conn),
                                          '.control', 'op', 'echo VTRIP $&v(y)', 'quit', '.endc', '.end']
     log, _ = B.run_ngspice(rd, 'vtrip', '\n'.join(L) + '\n')
     m = re.search(r'^VTRIP\s+(\S+)', log, re.M)
@@ -297,10 +301,10 @@ def node_point(rd, scale, cache, tstop=None):
     c = body_of(p, rd, cache)
     nc = NODE['copies']
     body = list(c['body'])
-    inst = body[-1]                       # Xi a y vp 0 vp 0 acmira__inv_1_tb
-    assert inst.startswith('Xi ')
+    ports = B.tb_subckt(B.pex_path(p['cell']), p['cell'], extra=())[1]
+    assert body[-1] == B.inst('i', p['cell'], ports, INV_CONN)
     for j in range(1, nc):
-        body.append(inst.replace('Xi a y ', 'Xi%d a y%d ' % (j, j)))
+        body.append(B.inst('i%d' % j, p['cell'], ports, dict(INV_CONN, Y='y%d' % j)))
     if 'noise_ref' not in cache:
         L = header('.noise inv_trip') + [quiet_r('\n'.join(body)), '.control', 'op',
                                          'noise v(y) Va dec 40 1e8 1e11', 'setplot previous',
@@ -398,9 +402,9 @@ def fmt_dev(r):
 
 
 def fmt_node(r):
-    return ('acmira__inv_1 Y at the trip point: band %.2g-%.2g GHz, .noise %.3g V^2/Hz at %.2g GHz, injected/.noise '
+    return ('%s Y at the trip point: band %.2g-%.2g GHz, .noise %.3g V^2/Hz at %.2g GHz, injected/.noise '
             '%.3f (95 %% %.3f-%.3f, %d segments), transient %.0f s' % (
-                NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, r['noise_mid'], r['fmid'] / 1e9, r['ratio'], r['lo'],
+                INV_CELL, NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, r['noise_mid'], r['fmid'] / 1e9, r['ratio'], r['lo'],
                 r['hi'], r['segments'], r['tran_s']))
 
 
@@ -444,7 +448,7 @@ def report(path, devs, node, ktcs, negs, params, cmd, secs, cost=None):
     L += ['', '## 2. Node density: transient periodogram against `.noise` of the circuit', '',
           '| node | band | `.noise` at band centre (V^2/Hz) | injected (V^2/Hz) | injected/.noise (95 % interval) | '
           'within 25 % |', '|---|---|---|---|---|---|',
-          '| acmira__inv_1 Y at the trip point | %.2g-%.2g GHz | %.3g | %.3g | %.3f (%.3f-%.3f) | %s |' % (
+          '| %s Y at the trip point | %.2g-%.2g GHz | %.3g | %.3g | %.3f (%.3f-%.3f) | %s |' % (INV_CELL,
               NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, node['noise_mid'], node['inj_mid'], node['ratio'],
               node['lo'], node['hi'], 'yes' if node['ok'] else '**no**'), '',
           '%d copies of the inverter in one transient (NT %g ps, %g ns), Welch with Hann window and %g ns '

@@ -218,7 +218,7 @@ foreach {c k tg ref} $rows {
         append lk [leakcopies $b $n $pins]
         dict set M $n inv [expr {[outpin $pins] eq "Y"}]
         dict set M $n b $b
-        set lef [expr {[string match acmira__* $n] ? "build/cells/$n/$n.lef" : $leffile([string range $n 13 14])}]
+        if {[regexp {^sky130_fd_sc_(hs|hd)__} $n -> lib]} { set lef $leffile($lib) } else { set lef build/cells/$n/$n.lef }
         dict set M $n area [lef_size $lef $n]
     }
     foreach {tag sec temp fo4 label} $CORNERS {
