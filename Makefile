@@ -488,12 +488,14 @@ build/abort.result: $(STAB_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc
 	 grep -E '^(PASS|FAIL) ' build/abort/test.log > $@ || echo "FAIL runner/run: no results (build/abort/test.log)" > $@; cat $@
 RESULTS += build/abort.result
 
-# ---- FO4 beside the kit (issue 16 item 5): our inverters, buffers, clock
-# buffers, delay and low-leakage cells beside their hs and hd counterparts on
-# one bench (scripts/views/kit_fo4.tcl); reports/kit_fo4.md committed, the
-# targets checked (fast: FO4 rise/fall <= hs and energy <= hs; lowleak:
-# leakage <= hd inv_1); damaged netlists (lvt pull-down made standard-Vt,
-# hvt pull-up made standard-Vt) must fail them
+# ---- beside the kit at equal load (issues 16, 23): our inverters, buffers,
+# clock buffers, delay and low-leakage cells beside their hs and hd
+# counterparts, each driven by the same hs cell and loaded by the same 4 hs
+# cells, at tt 25 C, ss 100 C and ff -40 C (scripts/views/kit_fo4.tcl);
+# reports/kit_fo4.md committed and compared, the targets checked (fast: rise,
+# fall and energy <= hs at each corner; lowleak: leakage <= hd inv_1 / hd
+# buf_2 in each input state at tt 25 C, tt 100 C, ss 100 C); damaged netlists
+# (lvt pull-down made standard-Vt, hvt pull-up made standard-Vt) must fail them
 KIT_FO4_CELLS := $(shell awk '/^set ROWS/{f=1;next} f&&/^}/{f=0} f{print $$1}' scripts/views/kit_fo4.tcl)
 KIT_FO4_GDS := $(foreach c,$(filter $(CELLS),$(KIT_FO4_CELLS)),build/cells/$(c)/$(c).gds)
 build/kit_fo4.result: STAGE = characterisation
@@ -501,7 +503,7 @@ reports/kit_fo4.md: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_p
 	@mkdir -p reports; tclsh scripts/views/kit_fo4.tcl -out $@ -work build/views/fo4 -jobs $(JOBS)
 all: reports/kit_fo4.md
 build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md)
-	@mkdir -p build/kit_fo4; echo "[kit_fo4] FO4 beside the hs and hd cells"
+	@mkdir -p build/kit_fo4; echo "[kit_fo4] equal load beside the hs and hd cells, three corners"
 	@{ tclsh scripts/views/kit_fo4.tcl -out build/kit_fo4/kit_fo4.md -work build/kit_fo4/run -check 1 -jobs 2 > build/kit_fo4/run.log 2>&1 \
 	     || echo "FAIL kit_fo4/run: kit_fo4.tcl exited with an error ($$(grep -m1 -v '^kit_fo4:' build/kit_fo4/run.log))"; \
 	   grep -E '^(PASS|FAIL) ' build/kit_fo4/run.log; \
