@@ -8,11 +8,17 @@ benches must complete and agree on any order.  Every netlist a bench reads
 is permuted (py/acmira/pexorder.py through ACMIRA_PEX_PERMUTE: passives
 shuffled among the devices, spec 's': terminals swapped too) and the bench
 is run on the canonical order (the netlists as built) and on three seeded
-orders, each of which aborted the fresh power-up deck with the options
-before issue 22 (7 and 12s at the EN fall at 134 ns, 3s at 179 ns):
+orders, each of which aborts the fresh power-up deck below with the options
+before issue 22 ("Timestep too small ... trouble with node vclr#branch"):
+4 and 18 at the EN fall at 149 ns, 24s at the EN fall at 194 ns.  They were
+re-found after issue 23 redrew acmira__inv_1 and acmira__inv_2 (the deck's
+EN and CLR drivers), on which the orders of issue 22 (7, 12s, 3s) run to the
+end: of orders 1..30 and 1s..30s, in that order (scripts/store/permute_scan.py),
+5 of 60 aborted (4, 18, 24, 4s, 24s), the canonical order does not
+(reports/convergence.md).
 
   fresh  scripts/store/fresh.py --chips 1 --bits 4 --cycles 40 (the make
-         test deck, 40 of its 100 readouts: past every abort seen)
+         test deck, 40 of its 100 readouts: past the aborts of these orders)
   mc     scripts/store/mc.py --cell srampuf --chips 8 --bits 8 (make mc's
          deck, reduced)
   stab   the noise-free evaluations of scripts/stability/stability.py's test
@@ -29,8 +35,9 @@ Per bench, every order against the canonical one:
   figures   energies and times within 3 % (the benches' tolerance against
             cells/*/figures.tsv)
 Damaged cases, each must make the check FAIL:
-  old_options      order 7 with the options before (ACMIRA_BENCH_OPTIONS='')
-                   in the fresh deck: the run aborts
+  old_options      order 4 with the options before (ACMIRA_BENCH_OPTIONS='')
+                   in the fresh deck: the run aborts (at 149 ns); caught
+                   only as an abort, not by any other failure
   devices_shuffled order 5d of the mc deck: the device lines shuffled too,
                    so every device draws another mismatch: other bits
   figures_past_bound  the canonical fresh figures against themselves x 1.031
@@ -54,7 +61,9 @@ import stability  # noqa: E402
 from acmira import sim  # noqa: E402
 
 PY = sys.executable
-ORDERS = ['0', '7', '12s', '3s']
+ORDERS = ['0', '4', '18', '24s']
+# the damaged case's order: with the options before issue 22 it aborts
+OLD_OPT_ORDER = '4'
 TOL = 0.03
 FRESH_CYCLES = 40
 NCH, NBITS = 8, 8
@@ -171,7 +180,7 @@ def main():
     benches = ['fresh', 'mc', 'stab_srampuf_1', 'stab_cspuf_1']
     jobs = [(b, s, None) for b in benches for s in ORDERS]
     # damaged cases
-    jobs += [('fresh', '7', ''), ('mc', '5d', None)]
+    jobs += [('fresh', OLD_OPT_ORDER, ''), ('mc', '5d', None)]
     with ThreadPoolExecutor(a.jobs) as ex:
         res = list(ex.map(lambda j: run(*j), jobs))
     got = {(j[0], j[1], j[2]): r for j, r in zip(jobs, res)}
@@ -186,10 +195,13 @@ def main():
         out('permute/%s_same_bits' % b, *bits)
         out('permute/%s_figures' % b, *figs)
     # damaged: the same checks must fail
-    comp, bits, figs = compare(got[('fresh', '0', None)], [got[('fresh', '7', '')]])
-    caught = not (comp[0] and bits[0] and figs[0])
+    # caught only by the failure the case is about: the run aborts (another
+    # failure, e.g. a missing netlist, would be no evidence for the option)
+    old = got[('fresh', OLD_OPT_ORDER, '')]
+    comp, bits, figs = compare(got[('fresh', '0', None)], [old])
+    caught = not comp[0] and (old['why'] or '').startswith('aborted')
     out('faults/permute_old_options', caught, ('caught: ' if caught else 'NOT caught: ') +
-        'order 7, fresh deck with the options before issue 22: ' + comp[1])
+        'order %s, fresh deck with the options before issue 22: ' % OLD_OPT_ORDER + comp[1])
     comp, bits, figs = compare(got[('mc', '0', None)], [got[('mc', '5d', None)]])
     caught = not (comp[0] and bits[0] and figs[0])
     out('faults/permute_devices_shuffled', caught, ('caught: ' if caught else 'NOT caught: ') +

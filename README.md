@@ -240,7 +240,8 @@ standard-Vt pull-up fail them.
    (py/acmira/pexorder.py, `ACMIRA_PEX_PERMUTE`) must complete and agree
    (bits, figures within 3 %); the decks carry one `.option abstol=1e-10`
    (py/acmira/benchopts.py) without which about half of the orders aborted
-   (reports/convergence.md).  The default options on a failing order and a
+   with the drivers of issue 22, 5 of 60 with the inverters redrawn in issue
+   23 (reports/convergence.md).  The default options on a failing order and a
    copy with the device lines shuffled (other mismatch draws) must fail.
 
 At the end `make test` prints a per-stage timing table and the closing line.

@@ -49,11 +49,32 @@ Run time: fresh 100-readout deck 29 s median over 42 orders, as the default's (2
 
 scripts/store/permute_test.py runs the fresh deck (4 bits, 40 readouts), the mc deck
 (srampuf_1, 8 chips x 8 bits) and stability.py's test point (tt, -40 C, 1.62 V; srampuf_1
-and cspuf_1, 8 x 8) on the canonical order and orders 7, 12s, 3s (each aborted the fresh
-deck with the default): all complete, the same bits, figures within 3 %.  Noise is off:
-ngspice-45's trnoise cannot be seeded (TOOLCHAIN.md), so noisy runs differ on any order.
-Damaged cases, each caught: order 7 with the default options (aborts at 134 ns); order 5d
-(devices shuffled: 64 bits differ); the fresh figures x 1.031 (FAIL) and x 1.029 (PASS).
-With BENCH_OPTIONS emptied, permute/fresh_* FAIL (all four orders abort); the short mc and
-stability decks completed and agreed on these orders with the default as well.  Cost: 18
-bench runs, 170 CPU-s (86 s wall on 2 cores).  Not in the test: the arbiter/ropuf decks.
+and cspuf_1, 8 x 8) on the canonical order and orders 4, 18, 24s (each aborts the fresh
+deck with the default; see the re-scan below): all complete, the same bits, figures within
+3 %.  Noise is off: ngspice-45's trnoise cannot be seeded (TOOLCHAIN.md), so noisy runs
+differ on any order.  Damaged cases, each caught: order 4 with the default options (aborts
+at 149 ns; caught only as an abort, not by any other failure); order 5d (devices shuffled:
+64 bits differ); the fresh figures x 1.031 (FAIL) and x 1.029 (PASS).  The short mc and
+stability decks complete and agree on orders 0, 4, 18, 24s with the default as well.  Cost:
+18 bench runs, 166-168 CPU-s (84-88 s wall on 2 cores).  Not in the test: the arbiter/ropuf decks.
+
+## Orders re-found after issue 23 (inv_1, inv_2 redrawn)
+
+The fresh deck's EN and CLR drivers are acmira__inv_1 and acmira__inv_2; their redraw
+changed the parasitic netlists, and the orders chosen in issue 22 (7, 12s, 3s) ran to the
+end with the default, so the damaged case was no longer caught.  Scan with the default
+(`ACMIRA_BENCH_OPTIONS=''`), permute_test's fresh deck (`--chips 1 --bits 4 --cycles 40`),
+orders 1..30 then 1s..30s, 2 at a time (`scripts/store/permute_scan.py`):
+
+| orders | aborted ("Timestep too small", step 2.5e-23 s, trouble with node vclr#branch) |
+|---|---|
+| 0 (canonical) | none |
+| 1..30 | 4 and 18 at 149 ns, 24 at 194 ns (EN falls of readouts 30 and 39) |
+| 1s..30s | 4s at 149 ns, 24s at 194 ns |
+
+5 of 60 seeded orders abort (issue 22, on the earlier drivers: 13 of 25, 100 readouts).
+The 55 that complete all give bits 1010, 69.48 fJ, clear 0.32 ns, settle 0.64 ns.  An `s`
+order has the line order of its plain seed (the swaps draw after the shuffles), and the
+swaps changed no outcome here except at 18 (18s completes).  With `abstol=1e-10` orders 0,
+4, 18, 24, 4s, 24s complete with those same bits and figures.  Chosen: 4, 18 (149 ns) and
+24s (194 ns, terminals swapped); the damaged case runs 4.
