@@ -502,13 +502,15 @@ build/kit_fo4.result: STAGE = characterisation
 reports/kit_fo4.md: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl
 	@mkdir -p reports; tclsh scripts/views/kit_fo4.tcl -out $@ -work build/views/fo4 -jobs $(JOBS)
 all: reports/kit_fo4.md
-build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md)
+build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md) $(wildcard tests/cases/kit_fo4/*)
 	@mkdir -p build/kit_fo4; echo "[kit_fo4] equal load beside the hs and hd cells, three corners"
 	@{ tclsh scripts/views/kit_fo4.tcl -out build/kit_fo4/kit_fo4.md -work build/kit_fo4/run -check 1 -jobs 2 > build/kit_fo4/run.log 2>&1 \
 	     || echo "FAIL kit_fo4/run: kit_fo4.tcl exited with an error ($$(grep -m1 -v '^kit_fo4:' build/kit_fo4/run.log))"; \
 	   grep -E '^(PASS|FAIL) ' build/kit_fo4/run.log; \
 	   cmp -s build/kit_fo4/kit_fo4.md reports/kit_fo4.md && echo "PASS views/kit_fo4_committed_equals_regenerated" \
 	     || echo "FAIL views/kit_fo4_committed_equals_regenerated: reports/kit_fo4.md differs from build/kit_fo4/kit_fo4.md (make reports/kit_fo4.md)"; \
+	   python3 tests/cases/kit_fo4/indep.py --rundir build/kit_fo4/indep > build/kit_fo4/indep.log 2>&1; \
+	   grep -E '^(PASS|FAIL) ' build/kit_fo4/indep.log || echo "FAIL kit_fo4/indep: no results (build/kit_fo4/indep.log)"; \
 	   tclsh scripts/views/kit_fo4.tcl -cells "acmira__inv_1 acmira__invlp_1" -check 1 -jobs 2 -out build/kit_fo4/damaged.md -work build/kit_fo4/damaged \
 	     -damage "acmira__inv_1:nfet_01v8_lvt=nfet_01v8 acmira__invlp_1:pfet_01v8_hvt=pfet_01v8" > build/kit_fo4/damaged.log 2>&1; \
 	   grep -q '^FAIL kit_fo4/acmira__inv_1 fast' build/kit_fo4/damaged.log \
