@@ -5,6 +5,9 @@
 // block/run_block.sh fails when a
 // cell of lef/acmira.lef with a signal pin, or a decap, has no instance here):
 //   lane k (k = 0..7):  a[k] -> inv_1 -> inv_2 -> inv_4 -> buf_2 -> y[k]
+//   and the rest of the family (issue 23), four short lanes out to x[3:0]:
+//   a[0] -> invlp_1 -> invlp_2 -> buflp_2 -> x[0];  a[1] -> buf_1 -> buf_4 ->
+//   buf_8 -> x[1];  a[2] -> clkbuf_2 -> clkbuf_8 -> x[2];  a[3] -> dlygate_1 -> x[3]
 //   tie cells drive the outputs hi / lo; decaps sit on the rails.
 //   acmira__tap_1 is inserted by tapcell, acmira__fill_* by filler_placement.
 //
@@ -34,11 +37,12 @@
 //     with a halo, its met2 VPWR/VGND pins tied to the block grid.
 //   The PUF/TRNG responses have no timing arcs in the Liberty (blackbox
 //   cells): block/sta.tcl starts their read paths at the response pins.
-module pufbank (a, y, hi, lo, c, r_arb, r_arbn, ro_en, ro, sram_en, r_sram, r_clr,
+module pufbank (a, y, x, hi, lo, c, r_arb, r_arbn, ro_en, ro, sram_en, r_sram, r_clr,
                 cs_en, vbn, r_cs, trng_clk, r_trng,
                 pc, puf_trig, puf_en, r_puf, r_pufn);
   input  [7:0] a;
   output [7:0] y;
+  output [3:0] x;
   output hi;
   output lo;
   input  [3:0] c;
@@ -91,6 +95,20 @@ module pufbank (a, y, hi, lo, c, r_arb, r_arbn, ro_en, ro, sram_en, r_sram, r_cl
   acmira__inv_2 u_inv2_7 (.A(n1[7]), .Y(n2[7]));
   acmira__inv_4 u_inv4_7 (.A(n2[7]), .Y(n3[7]));
   acmira__buf_2 u_buf2_7 (.A(n3[7]), .X(y[7]));
+
+  // ---- low-leakage, buffer, clock-buffer and delay cells: every drive once
+  wire [1:0] lp;
+  wire [1:0] bf;
+  wire ck;
+  acmira__invlp_1   u_invlp1_0  (.A(a[0]),  .Y(lp[0]));
+  acmira__invlp_2   u_invlp2_0  (.A(lp[0]), .Y(lp[1]));
+  acmira__buflp_2   u_buflp2_0  (.A(lp[1]), .X(x[0]));
+  acmira__buf_1     u_buf1_0    (.A(a[1]),  .X(bf[0]));
+  acmira__buf_4     u_buf4_0    (.A(bf[0]), .X(bf[1]));
+  acmira__buf_8     u_buf8_0    (.A(bf[1]), .X(x[1]));
+  acmira__clkbuf_2  u_clkbuf2_0 (.A(a[2]),  .X(ck));
+  acmira__clkbuf_8  u_clkbuf8_0 (.A(ck),    .X(x[2]));
+  acmira__dlygate_1 u_dly1_0    (.A(a[3]),  .X(x[3]));
 
   // ---- tie cells
   acmira__tiehi_1 u_tiehi_0 (.HI(hi));
