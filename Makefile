@@ -501,7 +501,6 @@ KIT_FO4_GDS := $(foreach c,$(filter $(CELLS),$(KIT_FO4_CELLS)),build/cells/$(c)/
 build/kit_fo4.result: STAGE = characterisation
 reports/kit_fo4.md: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl
 	@mkdir -p reports; tclsh scripts/views/kit_fo4.tcl -out $@ -work build/views/fo4 -jobs $(JOBS)
-all: reports/kit_fo4.md
 build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md) $(wildcard tests/cases/kit_fo4/*)
 	@mkdir -p build/kit_fo4; echo "[kit_fo4] equal load beside the hs and hd cells, three corners"
 	@{ tclsh scripts/views/kit_fo4.tcl -out build/kit_fo4/kit_fo4.md -work build/kit_fo4/run -check 1 -jobs 2 > build/kit_fo4/run.log 2>&1 \

@@ -165,7 +165,7 @@ module acmira__buf_1 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.118:0.118:0.135, 0.111:0.111:0.132);
+        (A +=> X) = (0.111:0.111:0.126, 0.104:0.104:0.123);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -239,7 +239,7 @@ module acmira__buf_4 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.082:0.082:0.099, 0.095:0.095:0.108);
+        (A +=> X) = (0.075:0.075:0.089, 0.093:0.093:0.105);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -276,7 +276,7 @@ module acmira__buf_8 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.071:0.071:0.084, 0.092:0.092:0.103);
+        (A +=> X) = (0.069:0.069:0.081, 0.089:0.089:0.100);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -387,7 +387,7 @@ module acmira__clkbuf_8 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.099:0.099:0.123, 0.109:0.109:0.121);
+        (A +=> X) = (0.094:0.094:0.117, 0.106:0.106:0.120);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -713,7 +713,7 @@ module acmira__inv_1 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.089:0.089:0.093, 0.051:0.051:0.062);
+        (A -=> Y) = (0.086:0.086:0.090, 0.050:0.050:0.061);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -750,7 +750,7 @@ module acmira__inv_2 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.058:0.058:0.060, 0.035:0.035:0.043);
+        (A -=> Y) = (0.058:0.058:0.060, 0.035:0.035:0.042);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -787,7 +787,7 @@ module acmira__inv_4 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.048:0.048:0.049, 0.029:0.029:0.036);
+        (A -=> Y) = (0.046:0.046:0.047, 0.028:0.028:0.034);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -824,7 +824,7 @@ module acmira__invlp_1 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.125:0.125:0.137, 0.074:0.074:0.090);
+        (A -=> Y) = (0.116:0.116:0.126, 0.080:0.080:0.101);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule
@@ -861,7 +861,7 @@ module acmira__invlp_2 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.085:0.085:0.093, 0.060:0.060:0.074);
+        (A -=> Y) = (0.084:0.084:0.093, 0.060:0.060:0.074);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module acmira__buf_1 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.118:0.118:0.135, 0.111:0.111:0.132);
+        (A +=> X) = (0.111:0.111:0.126, 0.104:0.104:0.123);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

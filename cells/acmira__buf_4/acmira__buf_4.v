@@ -29,7 +29,7 @@ module acmira__buf_4 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.082:0.082:0.099, 0.095:0.095:0.108);
+        (A +=> X) = (0.075:0.075:0.089, 0.093:0.093:0.105);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

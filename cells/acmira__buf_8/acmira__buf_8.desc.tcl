@@ -14,8 +14,8 @@ pin_order {A X VPWR VGND VPB VNB}
 arcs {
     {A X positive_unate}
 }
-# 6.240 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
-area 20.7792
+# 6.720 x 3.33 um (width = LEF SIZE; checked by scripts/views/build_libs.sh)
+area 22.3776
 footprint acmira__buf
 # last load index (pF) = max_capacitance of X
 max_capacitance 1.2

@@ -29,7 +29,7 @@ module acmira__buf_8 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.071:0.071:0.084, 0.092:0.092:0.103);
+        (A +=> X) = (0.069:0.069:0.081, 0.089:0.089:0.100);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module acmira__clkbuf_8 (
     assign X = A;
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A +=> X) = (0.099:0.099:0.123, 0.109:0.109:0.121);
+        (A +=> X) = (0.094:0.094:0.117, 0.106:0.106:0.120);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module acmira__inv_1 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.089:0.089:0.093, 0.051:0.051:0.062);
+        (A -=> Y) = (0.086:0.086:0.090, 0.050:0.050:0.061);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module acmira__inv_2 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.058:0.058:0.060, 0.035:0.035:0.043);
+        (A -=> Y) = (0.058:0.058:0.060, 0.035:0.035:0.042);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

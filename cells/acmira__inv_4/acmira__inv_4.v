@@ -29,7 +29,7 @@ module acmira__inv_4 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.048:0.048:0.049, 0.029:0.029:0.036);
+        (A -=> Y) = (0.046:0.046:0.047, 0.028:0.028:0.034);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -29,7 +29,7 @@ module acmira__invlp_1 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.125:0.125:0.137, 0.074:0.074:0.090);
+        (A -=> Y) = (0.116:0.116:0.126, 0.080:0.080:0.101);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

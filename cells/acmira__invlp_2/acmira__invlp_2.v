@@ -29,7 +29,7 @@ module acmira__invlp_2 (
     assign Y = (~A);
     /* verilator lint_off SPECIFYIGN */
     specify
-        (A -=> Y) = (0.085:0.085:0.093, 0.060:0.060:0.074);
+        (A -=> Y) = (0.084:0.084:0.093, 0.060:0.060:0.074);
     endspecify
     /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -90,29 +90,42 @@ with `nf` fingers of `wn`/`wp` um; `ntype` nfet_01v8 or nfet_01v8_lvt,
 `ptype` pfet_01v8, pfet_01v8_hvt or pfet_01v8_lvt; `l` the gate length.  The
 lvt/hvt devices get their LVTN/HVTP from Magic (the gate grown by
 `vt_gate_enc`) and keep `vt_sp/2 + vt_gate_enc` to the rail and the cell
-edges, so abutting and flipped rows (ours or hs) keep lvtn.2/hvtp.2; a
-one- or two-finger inverter has a single low pad (met1 track 3), which lets
-both diffusions grow into the middle band.  Unknown keys, an hvt nfet, an odd
+edges, so abutting and flipped rows (ours or hs) keep lvtn.2/hvtp.2.  An
+inverter keeps one li row in the middle band: its pad low (the pin on met1
+track 3) and, with three or more fingers, its drain join beside the pad, as
+tall as the pin; the pad's contact is lifted until its li and its poly contact
+meet the nwell limit of the p band (plan key `lift`, 0.11 um), so the n band
+reaches 1.21 um (an lvt nfet up to 0.84 um) and the p band runs 1.84-3.015 um
+(a standard-Vt pfet up to 1.175 um, hvt 1.12).  Unknown keys, an hvt nfet, an odd
 stage count or a device leaving its band are refused naming cell, parameter
 and rule (tests/cases/badcell).
 
-| cells | stages (W per finger, um) | for |
+| cells | stages (fingers x W n/p, um) | for |
 |---|---|---|
-| inv_1, inv_2, inv_4 | 1, 2, 4 fingers, lvt pull-down | logic; no slower than the hs inverters in FO4 at less energy |
-| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering (buf_2: ORFS min buffer / ABC driver) |
-| clkbuf_2, clkbuf_8 | 1+2, 2+8, ratios for equal rise and fall | clock trees |
-| dlygate_1 | 4 stages, the middle two L 0.5 at minimum width | hold fixing (about 0.5 ns in FO4) |
-| invlp_1, invlp_2, buflp_2 | pfet_01v8_hvt pull-ups, L 0.16-0.2 | always-on glue: leakage at or below the hd inv_1 |
+| inv_1, inv_2, inv_4 | 1 x 0.78/1.17, 2 x 0.78/1.15, 4 x 0.80/1.17, lvt pull-downs | logic: rise, fall and energy no more than the hs inverter at equal load |
+| buf_1, buf_2, buf_4, buf_8 | 0.55/0.84 + 0.65/1.07; 0.55/0.84 + 2 x 0.65/1.0; 2 x 0.55/0.84 + 4 x 0.65/1.07; 4 x 0.55/0.84 + 8 x 0.65/1.07; lvt pull-downs | buffering (buf_1: ORFS min buffer / ABC driver); no slower than hs |
+| clkbuf_2, clkbuf_8 | 0.45/0.92 + 2 x 0.5/1.0; 2 x 0.45/1.07 + 8 x 0.5/1.05 | clock trees; no slower than hs at less energy |
+| dlygate_1 | 4 stages, the middle two L 0.5 at minimum width, standard Vt | hold fixing (about 0.5 ns) |
+| invlp_1, invlp_2, buflp_2 | pfet_01v8_hvt pull-ups, L 0.16-0.2 | always-on glue: leakage below hd inv_1 / hd buf_2 in each input state |
 
 `reports/kit_fo4.md` (`tclsh scripts/views/kit_fo4.tcl`, also `make
 reports/kit_fo4.md`) sets each beside its sky130_fd_sc_hs and sky130_fd_sc_hd
-counterpart on one FO4 bench and one extraction recipe: area, FO4 rise/fall,
-energy, leakage (GMIN 1e-15 S and ngspice's default 1e-12 S), input
-capacitance; `make test` regenerates it (build/kit_fo4.result), checks that it
-equals the committed table and the targets (inv_1/2/4 and buf_2 no slower
-than hs at no more energy; invlp_1/2, buflp_2 leakage <= hd inv_1), and that
-an inv_1 netlist with a standard-Vt pull-down and an invlp_1 netlist with a
-standard-Vt pull-up fail them.
+counterpart **at equal load**: every DUT (ours, hs, hd) driven by the same hs
+cell (the row's, with 3 more hs copies on the driver) and loaded by the same 4
+hs cells, at tt 25 C, ss 100 C and ff -40 C (1.80 V), one extraction recipe:
+area, rise/fall, energy per transition, input capacitance, and leakage per
+input state (GMIN 1e-15 S) at those corners and tt 100 C.  `make test`
+regenerates it (build/kit_fo4.result), checks that it equals the committed
+table and the targets (every inverter, buffer and clock buffer: rise, fall and
+energy <= hs at each of the three corners; invlp_1/2 <= hd inv_1 and buflp_2 <=
+hd buf_2 in each input state at tt 25 C, tt 100 C, ss 100 C), that an inv_1
+netlist with a standard-Vt pull-down and an invlp_1 netlist with a standard-Vt
+pull-up fail them, and re-simulates the inv_2 and buf_4 rows and their hs
+counterparts at tt and ss with independent code (tests/cases/kit_fo4/indep.py:
+delay and energy within 2 %, leakage within 5 %; swapped edges, doubled
+energy and swapped input states must fail).  Measured: worst ours/hs delay
+0.995 (tt), 0.994 (ss 100 C), 0.998 (ff -40 C); worst energy 0.999, 1.000,
+0.999 (inv_2 in each); worst low-leakage ratio 0.86 (invlp_1, A=1, ss 100 C).
 
 ## What `make test` checks (by level)
 

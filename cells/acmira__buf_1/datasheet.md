@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 1.73 fF (tt Liberty) |
+| A | input | C = 2.11 fF (tt Liberty) |
 | X | output | function A; max_capacitance 0.18 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__buf_1 | sky130_fd_sc_hd__buf_1 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 118.3 | 167.8 |
-| delay, output fall (ps) | 111.0 | 139.6 |
-| transition, rise 20-80 (ps) | 103.5 | 160.3 |
-| transition, fall 20-80 (ps) | 50.9 | 72.3 |
-| internal energy, rise (fJ) | 6.90 | 5.85 |
-| internal energy, fall (fJ) | 11.99 | 12.20 |
-| energy per operation (fJ) | 25.64 | 25.22 |
-| input capacitance (fF) | 1.63 | 1.93 |
-| leakage, mean over states (nW) | 0.3632 | 0.0092 |
+| delay, output rise (ps) | 111.1 | 167.8 |
+| delay, output fall (ps) | 104.5 | 139.6 |
+| transition, rise 20-80 (ps) | 97.4 | 160.3 |
+| transition, fall 20-80 (ps) | 49.6 | 72.3 |
+| internal energy, rise (fJ) | 6.96 | 5.85 |
+| internal energy, fall (fJ) | 13.27 | 12.20 |
+| energy per operation (fJ) | 26.31 | 25.22 |
+| input capacitance (fF) | 2.00 | 1.93 |
+| leakage, mean over states (nW) | 0.4571 | 0.0092 |
 | cell area (um^2) | 7.992 | 3.754 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 118.2 | 110.9 |
-| ss 100 C 1.8 V | 135.4 | 131.5 |
+| tt 25 C 1.8 V | 110.9 | 104.5 |
+| ss 100 C 1.8 V | 126.0 | 123.0 |
 

@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 3.41 fF (tt Liberty) |
+| A | input | C = 3.93 fF (tt Liberty) |
 | X | output | function A; max_capacitance 0.62 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__buf_4 | sky130_fd_sc_hd__buf_4 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 82.3 | 116.3 |
-| delay, output fall (ps) | 95.6 | 161.1 |
-| transition, rise 20-80 (ps) | 36.4 | 48.1 |
-| transition, fall 20-80 (ps) | 25.7 | 40.0 |
-| internal energy, rise (fJ) | 22.55 | 23.74 |
-| internal energy, fall (fJ) | 33.22 | 30.66 |
-| energy per operation (fJ) | 44.08 | 43.40 |
-| input capacitance (fF) | 3.21 | 2.12 |
-| leakage, mean over states (nW) | 1.3366 | 0.0235 |
+| delay, output rise (ps) | 75.7 | 116.3 |
+| delay, output fall (ps) | 93.6 | 161.1 |
+| transition, rise 20-80 (ps) | 34.0 | 48.1 |
+| transition, fall 20-80 (ps) | 25.1 | 40.0 |
+| internal energy, rise (fJ) | 23.37 | 23.74 |
+| internal energy, fall (fJ) | 35.01 | 30.66 |
+| energy per operation (fJ) | 45.39 | 43.40 |
+| input capacitance (fF) | 3.69 | 2.12 |
+| leakage, mean over states (nW) | 1.4394 | 0.0235 |
 | cell area (um^2) | 12.787 | 7.507 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 82.0 | 94.9 |
-| ss 100 C 1.8 V | 99.0 | 108.2 |
+| tt 25 C 1.8 V | 75.4 | 93.0 |
+| ss 100 C 1.8 V | 89.3 | 105.4 |
 

@@ -5,7 +5,7 @@ parasitic-extracted netlist; do not edit._
 
 **Function:** X = A (Liberty syntax).
 
-**Size:** 6.24 x 3.33 um = 13.00 sites; area 20.7792 um^2 (width x 3.33).
+**Size:** 6.72 x 3.33 um = 14.00 sites; area 22.3776 um^2 (width x 3.33).
 
 ![layout of acmira__buf_8](layout.svg)
 
@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 6.68 fF (tt Liberty) |
+| A | input | C = 7.56 fF (tt Liberty) |
 | X | output | function A; max_capacitance 1.2 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,16 +26,16 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__buf_8 | sky130_fd_sc_hd__buf_8 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 71.1 | 90.9 |
-| delay, output fall (ps) | 92.6 | 124.4 |
-| transition, rise 20-80 (ps) | 25.3 | 33.5 |
-| transition, fall 20-80 (ps) | 21.5 | 29.3 |
-| internal energy, rise (fJ) | 45.15 | 46.56 |
-| internal energy, fall (fJ) | 65.64 | 66.97 |
-| energy per operation (fJ) | 71.60 | 72.96 |
-| input capacitance (fF) | 6.28 | 6.15 |
-| leakage, mean over states (nW) | 2.8261 | 0.0517 |
-| cell area (um^2) | 20.779 | 15.014 |
+| delay, output rise (ps) | 68.8 | 90.9 |
+| delay, output fall (ps) | 89.0 | 124.4 |
+| transition, rise 20-80 (ps) | 24.1 | 33.5 |
+| transition, fall 20-80 (ps) | 20.6 | 29.3 |
+| internal energy, rise (fJ) | 46.05 | 46.56 |
+| internal energy, fall (fJ) | 68.61 | 66.97 |
+| energy per operation (fJ) | 73.53 | 72.96 |
+| input capacitance (fF) | 7.08 | 6.15 |
+| leakage, mean over states (nW) | 2.8789 | 0.0517 |
+| cell area (um^2) | 22.378 | 15.014 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
 of one output transition averaged over both edges, drawn from the supplies and from the
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 70.9 | 92.3 |
-| ss 100 C 1.8 V | 83.7 | 102.8 |
+| tt 25 C 1.8 V | 68.5 | 88.6 |
+| ss 100 C 1.8 V | 81.3 | 99.5 |
 

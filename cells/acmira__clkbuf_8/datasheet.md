@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 3.86 fF (tt Liberty) |
+| A | input | C = 4.02 fF (tt Liberty) |
 | X | output | function A; max_capacitance 1.2 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__clkbuf_8 | sky130_fd_sc_hd__clkbuf_8 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 99.7 | 120.1 |
-| delay, output fall (ps) | 109.0 | 146.4 |
-| transition, rise 20-80 (ps) | 32.0 | 39.9 |
-| transition, fall 20-80 (ps) | 26.2 | 36.0 |
-| internal energy, rise (fJ) | 45.17 | 41.87 |
-| internal energy, fall (fJ) | 57.46 | 50.96 |
-| energy per operation (fJ) | 67.52 | 62.62 |
-| input capacitance (fF) | 3.70 | 3.57 |
-| leakage, mean over states (nW) | 2.5671 | 0.0462 |
+| delay, output rise (ps) | 94.9 | 120.1 |
+| delay, output fall (ps) | 107.0 | 146.4 |
+| transition, rise 20-80 (ps) | 30.2 | 39.9 |
+| transition, fall 20-80 (ps) | 26.3 | 36.0 |
+| internal energy, rise (fJ) | 43.71 | 41.87 |
+| internal energy, fall (fJ) | 53.36 | 50.96 |
+| energy per operation (fJ) | 64.73 | 62.62 |
+| input capacitance (fF) | 3.85 | 3.57 |
+| leakage, mean over states (nW) | 2.6086 | 0.0462 |
 | cell area (um^2) | 19.181 | 13.763 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 99.3 | 108.5 |
-| ss 100 C 1.8 V | 123.2 | 121.4 |
+| tt 25 C 1.8 V | 94.5 | 106.5 |
+| ss 100 C 1.8 V | 116.9 | 120.1 |
 

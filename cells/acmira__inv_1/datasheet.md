@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 2.67 fF (tt Liberty) |
+| A | input | C = 2.84 fF (tt Liberty) |
 | Y | output | function !A; max_capacitance 0.18 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__inv_1 | sky130_fd_sc_hd__inv_1 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 88.6 | 120.9 |
-| delay, output fall (ps) | 50.5 | 63.2 |
-| transition, rise 20-80 (ps) | 94.3 | 128.5 |
-| transition, fall 20-80 (ps) | 41.8 | 52.7 |
-| internal energy, rise (fJ) | 7.51 | 6.98 |
-| internal energy, fall (fJ) | -0.85 | -0.46 |
-| energy per operation (fJ) | 19.53 | 19.46 |
-| input capacitance (fF) | 2.58 | 2.28 |
-| leakage, mean over states (nW) | 0.2652 | 0.0047 |
+| delay, output rise (ps) | 85.5 | 120.9 |
+| delay, output fall (ps) | 50.1 | 63.2 |
+| transition, rise 20-80 (ps) | 89.5 | 128.5 |
+| transition, fall 20-80 (ps) | 41.4 | 52.7 |
+| internal energy, rise (fJ) | 7.96 | 6.98 |
+| internal energy, fall (fJ) | -0.92 | -0.46 |
+| energy per operation (fJ) | 19.72 | 19.46 |
+| input capacitance (fF) | 2.74 | 2.28 |
+| leakage, mean over states (nW) | 0.2707 | 0.0047 |
 | cell area (um^2) | 3.197 | 3.754 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 88.6 | 50.5 |
-| ss 100 C 1.8 V | 92.9 | 61.9 |
+| tt 25 C 1.8 V | 85.6 | 50.1 |
+| ss 100 C 1.8 V | 89.6 | 60.8 |
 

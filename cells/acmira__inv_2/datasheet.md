@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 5.25 fF (tt Liberty) |
+| A | input | C = 5.45 fF (tt Liberty) |
 | Y | output | function !A; max_capacitance 0.33 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__inv_2 | sky130_fd_sc_hd__inv_2 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 58.3 | 78.2 |
-| delay, output fall (ps) | 36.0 | 44.7 |
-| transition, rise 20-80 (ps) | 50.8 | 68.6 |
-| transition, fall 20-80 (ps) | 26.5 | 30.4 |
-| internal energy, rise (fJ) | 13.29 | 12.00 |
-| internal energy, fall (fJ) | -3.41 | -2.34 |
-| energy per operation (fJ) | 21.14 | 21.03 |
-| input capacitance (fF) | 5.13 | 4.44 |
-| leakage, mean over states (nW) | 0.5350 | 0.0094 |
+| delay, output rise (ps) | 58.1 | 78.2 |
+| delay, output fall (ps) | 35.7 | 44.7 |
+| transition, rise 20-80 (ps) | 50.2 | 68.6 |
+| transition, fall 20-80 (ps) | 26.4 | 30.4 |
+| internal energy, rise (fJ) | 13.71 | 12.00 |
+| internal energy, fall (fJ) | -3.49 | -2.34 |
+| energy per operation (fJ) | 21.31 | 21.03 |
+| input capacitance (fF) | 5.32 | 4.44 |
+| leakage, mean over states (nW) | 0.5384 | 0.0094 |
 | cell area (um^2) | 4.795 | 3.754 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 58.3 | 35.2 |
-| ss 100 C 1.8 V | 60.4 | 42.8 |
+| tt 25 C 1.8 V | 58.1 | 34.9 |
+| ss 100 C 1.8 V | 60.2 | 42.1 |
 

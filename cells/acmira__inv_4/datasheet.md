@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 9.38 fF (tt Liberty) |
+| A | input | C = 10.93 fF (tt Liberty) |
 | Y | output | function !A; max_capacitance 0.62 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,15 +26,15 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__inv_4 | sky130_fd_sc_hd__inv_4 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 48.2 | 60.4 |
-| delay, output fall (ps) | 30.0 | 36.3 |
-| transition, rise 20-80 (ps) | 36.1 | 43.6 |
-| transition, fall 20-80 (ps) | 21.1 | 22.8 |
-| internal energy, rise (fJ) | 23.70 | 24.17 |
-| internal energy, fall (fJ) | -6.26 | -5.41 |
-| energy per operation (fJ) | 24.92 | 25.58 |
-| input capacitance (fF) | 9.08 | 9.03 |
-| leakage, mean over states (nW) | 1.0277 | 0.0187 |
+| delay, output rise (ps) | 46.5 | 60.4 |
+| delay, output fall (ps) | 28.7 | 36.3 |
+| transition, rise 20-80 (ps) | 33.2 | 43.6 |
+| transition, fall 20-80 (ps) | 20.1 | 22.8 |
+| internal energy, rise (fJ) | 27.46 | 24.17 |
+| internal energy, fall (fJ) | -7.19 | -5.41 |
+| energy per operation (fJ) | 26.34 | 25.58 |
+| input capacitance (fF) | 10.53 | 9.03 |
+| leakage, mean over states (nW) | 1.0831 | 0.0187 |
 | cell area (um^2) | 7.992 | 6.256 |
 
 Energy per operation = (E_int,rise + E_int,fall + C_load*VDD^2) / 2, i.e. the energy
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 47.8 | 29.1 |
-| ss 100 C 1.8 V | 49.2 | 35.9 |
+| tt 25 C 1.8 V | 46.0 | 27.9 |
+| ss 100 C 1.8 V | 47.2 | 33.8 |
 

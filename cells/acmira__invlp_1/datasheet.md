@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 2.34 fF (tt Liberty) |
+| A | input | C = 2.38 fF (tt Liberty) |
 | Y | output | function !A; max_capacitance 0.16 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -26,14 +26,14 @@ Same testbench and same extraction recipe for both columns.
 
 | quantity | acmira__invlp_1 | sky130_fd_sc_hd__inv_1 (kit, extracted) |
 |---|---|---|
-| delay, output rise (ps) | 124.5 | 120.9 |
-| delay, output fall (ps) | 73.9 | 63.2 |
-| transition, rise 20-80 (ps) | 130.7 | 128.5 |
-| transition, fall 20-80 (ps) | 65.9 | 52.7 |
-| internal energy, rise (fJ) | 6.75 | 6.98 |
-| internal energy, fall (fJ) | -0.63 | -0.46 |
-| energy per operation (fJ) | 19.26 | 19.46 |
-| input capacitance (fF) | 2.21 | 2.28 |
+| delay, output rise (ps) | 115.9 | 120.9 |
+| delay, output fall (ps) | 79.8 | 63.2 |
+| transition, rise 20-80 (ps) | 119.2 | 128.5 |
+| transition, fall 20-80 (ps) | 72.4 | 52.7 |
+| internal energy, rise (fJ) | 6.94 | 6.98 |
+| internal energy, fall (fJ) | -0.69 | -0.46 |
+| energy per operation (fJ) | 19.32 | 19.46 |
+| input capacitance (fF) | 2.25 | 2.28 |
 | leakage, mean over states (nW) | 0.0043 | 0.0047 |
 | cell area (um^2) | 3.197 | 3.754 |
 
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 124.5 | 73.9 |
-| ss 100 C 1.8 V | 137.1 | 89.6 |
+| tt 25 C 1.8 V | 115.8 | 79.8 |
+| ss 100 C 1.8 V | 126.3 | 101.5 |
 
