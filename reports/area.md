@@ -10,7 +10,7 @@ Generated from lef/acmira.lef and the kit LEFs by scripts/area_report.py.
 | acmira__buf_1 | 2.40 x 3.33 | 7.992 | sky130_fd_sc_hs__buf_1 | 6.394 | 1.25 | sky130_fd_sc_hd__buf_1 | 3.754 | 2.13 |
 | acmira__buf_2 | 2.40 x 3.33 | 7.992 | sky130_fd_sc_hs__buf_2 | 7.992 | 1.00 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.60 |
 | acmira__buf_4 | 3.84 x 3.33 | 12.787 | sky130_fd_sc_hs__buf_4 | 11.189 | 1.14 | sky130_fd_sc_hd__buf_4 | 7.507 | 1.70 |
-| acmira__buf_8 | 6.24 x 3.33 | 20.779 | sky130_fd_sc_hs__buf_8 | 19.181 | 1.08 | sky130_fd_sc_hd__buf_8 | 15.014 | 1.38 |
+| acmira__buf_8 | 6.72 x 3.33 | 22.378 | sky130_fd_sc_hs__buf_8 | 19.181 | 1.17 | sky130_fd_sc_hd__buf_8 | 15.014 | 1.49 |
 | acmira__buflp_2 | 3.36 x 3.33 | 11.189 | sky130_fd_sc_hs__buf_2 | 7.992 | 1.40 | sky130_fd_sc_hd__buf_2 | 5.005 | 2.24 |
 | acmira__clkbuf_2 | 2.40 x 3.33 | 7.992 | sky130_fd_sc_hs__clkbuf_2 | 6.394 | 1.25 | sky130_fd_sc_hd__clkbuf_2 | 5.005 | 1.60 |
 | acmira__clkbuf_8 | 5.76 x 3.33 | 19.181 | sky130_fd_sc_hs__clkbuf_8 | 17.582 | 1.09 | sky130_fd_sc_hd__clkbuf_8 | 13.763 | 1.39 |
