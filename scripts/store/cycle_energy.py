@@ -110,9 +110,10 @@ def measure(tag, L, srcs, per, ncyc=3, cyc=1):
 
 def cspuf():
     per, tpre = 24e-9, 4e-9
-    L = common('tt_mm', ['acmira__cspuf_1'])
+    # the cell through its test-bench wrapper (B.tb_subckt), not as plain text
+    # (a fixed index into the list here once replaced inv_2's subckt instead)
     txt, ports = B.tb_subckt(B.pex_path('acmira__cspuf_1'), 'acmira__cspuf_1', extra=())
-    L[6] = txt
+    L = common('tt_mm', []) + [txt]
     L += driver('en', pulse(tpre, per - tpre, per), 'en')
     L += ['Iref vcell vbn 1u', 'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4']
     for b in range(32):
