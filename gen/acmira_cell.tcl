@@ -226,6 +226,11 @@ proc acmira::cell::diff {pol y0 y1 xs to {L ""} {type ""}} {
     set lis {}
     foreach x $xs t $to {
         set cy1 [expr {$t in {VGND VPWR} ? min($y1-$e1, $ctop) : $y1-$e1}]
+        # a contact area lower than one cut gets no cut in the GDS (Magic
+        # paints the contact type but writes no licon): the strip would float
+        if {$cy1 - ($y0+$e1) < $c - 1e-9} {
+            ::acmira::gen::fail acmira::cell::diff "cell $cur: $pol diffusion [format %g $y0]..[format %g $y1]: the contact of the strip at x [format %g $x] spans [format %g [expr {$cy1-$y0-$e1}]] um below the plan's ntop, less than one licon ([format %g $c]) with diff_licon_enc1 ([format %g $e1]) (rule licon.1/licon.5c: no cut, the strip floats)"
+        }
         rect $dc [expr {$x-$c/2.0}] [expr {$y0+$e1}] [expr {$x+$c/2.0}] $cy1
         set ly0 [expr {$y0+$e1-[R li_licon_enc1]}]; set ly1 [expr {$cy1+[R li_licon_enc1]}]
         switch -- $t {

@@ -101,10 +101,14 @@ proc acmira::cell::chain {name stages out} {
             lappend ton [expr {$i % 2 ? "-" : "VGND"}]
             lappend top [expr {$i % 2 ? "-" : "VPWR"}]
         }
-        set nb [diff n [expr {$ntop-$wn}] $ntop $xs $ton $l $ntype]
+        # the n diffusion sits at the top of its band, but no higher than keeps
+        # one whole source contact below the plan's ntop (a narrow device under
+        # the lifted pad would otherwise have no room for one)
+        set nt [expr {min($ntop, [dict get $p ntop] + $wn - [R licon] - 2*[R diff_licon_enc1])}]
+        set nb [diff n [expr {$nt-$wn}] $nt $xs $ton $l $ntype]
         set pb [diff p $pbot [expr {$pbot+$wp}] $xs $top $l $ptype]
         for {set i 0} {$i < $nf} {incr i} {
-            gate [gx $xs $i] [expr {$ntop-$wn-$ec}] [expr {$pbot+$wp+$ec}] $l
+            gate [gx $xs $i] [expr {$nt-$wn-$ec}] [expr {$pbot+$wp+$ec}] $l
         }
         # input pad: the pin on track 0 (first stage), else on this stage's
         # first strip at the height of the previous stage's output join
