@@ -59,7 +59,7 @@
 * **STA.** The macro's Liberty (`macro/acmira__arbpuf64__{tt_025C,ss_100C}_1v80.lib`)
   is read at tt and ss; Q/QN have no arcs (as the other PUF responses), so
   they are `NOARC` pins (7 now) and the read paths Q → buf_2 → `r_puf`,
-  QN → buf_2 → `r_pufn` are timed (`TIMED` 19).  The challenge, TRIG and EN
+  QN → buf_2 → `r_pufn` are timed (`TIMED` 24 with the lanes y[7:0] and x[3:0]).  The challenge, TRIG and EN
   inputs end at the macro pins (no setup/hold in its Liberty: the race is
   the macro's own figure, macro/README.md).
 
