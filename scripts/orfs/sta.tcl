@@ -1,11 +1,21 @@
-# OpenSTA of an ORFS result at one corner: the routed netlist (6_final.v),
-# ORFS's OpenRCX SPEF (6_final.spef) and the final SDC (propagated clock).
+# OpenSTA of an ORFS result at one corner: the routed netlist (written from
+# 6_final.odb by scripts/orfs/sta_netlist.tcl: 6_final.v lacks the antenna
+# diodes the SPEF names), ORFS's OpenRCX SPEF (6_final.spef) and the final SDC
+# (propagated clock).
 # env: LIBS (list: the hs Liberty paired with the corner, then ours) NETLIST
-#      SPEF SDC TOP [UNCERTAINTY_HOLD: negative control, ns added to hold]
+#      SPEF (empty: no parasitics, for the unit cases in tests/cases/orfs/sta)
+#      SDC TOP [UNCERTAINTY: negative control, a clock uncertainty in ns]
+# Prints the reports, then PARASITICS, REGISTER_PINS, ENDPOINTS_CHECKED and
+# UNCONSTRAINED_ENDPOINTS lines that scripts/orfs/test_orfs.sh reads.
 foreach l $::env(LIBS) { read_liberty $l }
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
-read_spef $::env(SPEF)
+if {$::env(SPEF) ne ""} {
+    read_spef $::env(SPEF)
+    puts "PARASITICS spef $::env(SPEF)"
+} else {
+    puts "PARASITICS none"
+}
 read_sdc $::env(SDC)
 if {[info exists ::env(UNCERTAINTY)] && $::env(UNCERTAINTY) ne ""} {
     # negative control only: a clock uncertainty larger than the slack
@@ -17,25 +27,43 @@ report_check_types -max_slew -max_capacitance -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
-# endpoints: every flop data pin and output port must be constrained (an
-# output driven by a tie cell is a constant, with no arc, and is left out)
-set unc {}
-foreach p [get_pins -hierarchical */D] {
-    set paths [find_timing_paths -to $p -path_delay max]
-    set ok 0
-    foreach path $paths { if {[string is double [get_property $path slack]]} { set ok 1 } }
-    if {!$ok} { lappend unc [get_full_name $p] }
+# endpoints: every register's data pin, every register's asynchronous
+# set/reset pin and every output port must be constrained, for setup (max)
+# and for hold (min).  The register pins are the ones OpenSTA holds timing
+# checks on (all_registers), not pins named D: a pin name says nothing about
+# a cell being a flop (the 4-input gates nand4/nor4/and4/or4 have a D input,
+# and the enable flop edfxtp has a second data pin DE).  An output driven by a
+# tie cell is a constant, with no arc, and is left out.
+proc constrained {p} {
+    foreach delay {max min} {
+        set ok 0
+        foreach path [find_timing_paths -to $p -path_delay $delay] {
+            if {[string is double -strict [get_property $path slack]]} { set ok 1 }
+        }
+        if {!$ok} { return 0 }
+    }
+    return 1
 }
+set unc {}
+# (a reset pin holds recovery and removal checks: it can be listed twice)
+set regpins {}; set seen [dict create]
+foreach p [concat [all_registers -data_pins] [all_registers -async_pins]] {
+    if {![dict exists $seen [get_full_name $p]]} { dict set seen [get_full_name $p] 1; lappend regpins $p }
+}
+foreach p $regpins {
+    if {![constrained $p]} { lappend unc [get_full_name $p] }
+}
+set outs {}
 foreach p [get_ports -filter "direction == output"] {
     set tie 0
     foreach d [get_pins -quiet -of_objects [get_nets -quiet [get_full_name $p]] -filter "direction == output"] {
         if {[regexp {tie|conb} [get_property [get_cells -of_objects $d] ref_name]]} { set tie 1 }
     }
     if {$tie} { continue }
-    set paths [find_timing_paths -to $p -path_delay max]
-    set ok 0
-    foreach path $paths { if {[string is double [get_property $path slack]]} { set ok 1 } }
-    if {!$ok} { lappend unc [get_full_name $p] }
+    lappend outs $p
+    if {![constrained $p]} { lappend unc [get_full_name $p] }
 }
-puts "ENDPOINTS_CHECKED [expr {[llength [get_pins -hierarchical */D]] + [llength [get_ports -filter {direction == output}]]}]"
+puts "REGISTER_PINS [llength $regpins] OUTPUTS [llength $outs] REGISTERS [llength [all_registers -cells]]"
+puts "ENDPOINTS_CHECKED [expr {[llength $regpins] + [llength $outs]}]"
+puts "ENDPOINT_LIST [lsort [concat [lmap p $regpins {get_full_name $p}] [lmap p $outs {get_full_name $p}]]]"
 puts "UNCONSTRAINED_ENDPOINTS [llength $unc] $unc"
