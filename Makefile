@@ -211,13 +211,30 @@ orfs: build/acmira.gds lef/acmira.lef
 
 # ORFS trial in make test (issue 16): acc8 synth..finish on 2 cores, then
 # route violations, our cells used, Magic/KLayout DRC and LVS of 6_final.gds,
-# STA at every lib/ corner, damaged copies (scripts/orfs/test_orfs.sh; ~90 s)
-build/orfs.result: build/acmira.gds build/acmira.cdl lef/acmira.lef $(wildcard lib/acmira__*.lib) $(wildcard scripts/orfs/*) \
-                   $(wildcard tests/cases/orfs/*) flow/orfs/acmira.mk block/lvs.sh block/magic_signoff.tcl block/hs_extract.tcl \
-                   block/damage.py scripts/klayout_drc.sh scripts/kit_cell.py scripts/signoff/recipe.tcl
+# STA at every lib/ corner, damaged copies (scripts/orfs/test_orfs.sh; ~95 s);
+# the STA netlist's antenna-diode case; the unit cases of sta.tcl's endpoints
+ORFS_DEPS := build/acmira.gds build/acmira.cdl lef/acmira.lef $(wildcard lib/acmira__*.lib) $(wildcard scripts/orfs/*) \
+             flow/orfs/acmira.mk block/lvs.sh block/magic_signoff.tcl block/hs_extract.tcl \
+             block/damage.py scripts/klayout_drc.sh scripts/kit_cell.py scripts/signoff/recipe.tcl
+build/orfs.result: $(ORFS_DEPS) $(wildcard tests/cases/orfs/*.*) $(wildcard tests/cases/orfs/sta/*)
 	@mkdir -p build/orfs; echo "[orfs] acc8 through ORFS, sign-off of 6_final (build/orfs/test)"
-	@NUM_CORES=2 scripts/orfs/test_orfs.sh > build/orfs/test.log 2>&1 || echo "FAIL orfs/run: test_orfs.sh exited with an error (build/orfs/test.log)" >> build/orfs/test.log; \
+	@{ NUM_CORES=2 scripts/orfs/test_orfs.sh --unbanned tests/cases/orfs/unbanned.mk --diode-case orfs tests/cases/orfs/config.mk build/orfs/test \
+	     || echo "FAIL orfs/run: test_orfs.sh exited with an error (build/orfs/test.log)"; \
+	   scripts/orfs/sta_cases.sh || echo "FAIL orfs/sta_cases: sta_cases.sh exited with an error (build/orfs/test.log)"; } > build/orfs/test.log 2>&1; \
 	 grep -E '^(PASS|FAIL) ' build/orfs/test.log > $@ || echo "FAIL orfs/run: no results (build/orfs/test.log)" > $@; cat $@
+
+# ORFS's own platform design gcd (issue 23 item 4; tests/cases/orfs/gcd/config.mk:
+# ORFS's source and SDC, the hs inverters, buffers, clock buffers, ties and
+# delay cells dont_use), the same sign-off; its setup requirement is the kit
+# flow's worst slack (ORFS's unmodified designs/sky130hs/gcd, run alongside):
+# the kit itself does not meet gcd's 1.4 ns clock here (~5 min on 2 cores)
+build/orfs_gcd.result: STAGE = pnr_blocks
+build/orfs_gcd.result: $(ORFS_DEPS) $(wildcard tests/cases/orfs/gcd/*)
+	@mkdir -p build/orfs; echo "[orfs] ORFS gcd with our cells, sign-off of 6_final (build/orfs/gcd)"
+	@NUM_CORES=2 scripts/orfs/test_orfs.sh --unbanned tests/cases/orfs/gcd/unbanned.mk --setup-ref $(FLOW_HOME)/designs/sky130hs/gcd/config.mk \
+	   orfs_gcd tests/cases/orfs/gcd/config.mk build/orfs/gcd > build/orfs/gcd.log 2>&1 \
+	   || echo "FAIL orfs_gcd/run: test_orfs.sh exited with an error (build/orfs/gcd.log)" >> build/orfs/gcd.log; \
+	 grep -E '^(PASS|FAIL) ' build/orfs/gcd.log > $@ || echo "FAIL orfs_gcd/run: no results (build/orfs/gcd.log)" > $@; cat $@
 
 # dont_use: Liberty and ORFS fragment list = the descriptions'; Yosys/ABC maps a
 # small design without any of them (negative controls: attribute stripped, a hand netlist)
@@ -454,6 +471,7 @@ RESULTS += build/dontuse.result
 RESULTS += build/store/fresh.result
 RESULTS += build/entropy.result build/keys.result build/attack.result
 RESULTS += build/orfs.result
+RESULTS += build/orfs_gcd.result
 RESULTS += build/targets.result
 # noise-free stability of the SRAM PUF bit (issue 19 part 4): acmira__srampuf_2 against its committed
 # full run (scripts/store/stability_nf.py test), its layout offset; acmira__srampuf_1 as the negative control

@@ -24,10 +24,9 @@ export DONT_USE_CELLS  += $(ACMIRA_DONT_USE)
 
 override export TIEHI_CELL_AND_PORT = acmira__tiehi_1 HI
 override export TIELO_CELL_AND_PORT = acmira__tielo_1 LO
-# buf_2 (in every committed Liberty); acmira__buf_1 is the natural minimum
-# buffer and ABC driver once lib/ holds it and the ORFS trial has run with it
-override export MIN_BUF_CELL_AND_PORTS = acmira__buf_2 A X
-override export ABC_DRIVER_CELL = acmira__buf_2
+# the smallest buffer: synthesis's minimum buffer and ABC's input driver
+override export MIN_BUF_CELL_AND_PORTS = acmira__buf_1 A X
+override export ABC_DRIVER_CELL = acmira__buf_1
 
 # the kit's layer map: without it ORFS's GDS puts the routing on wrong layers
 export GDS_LAYER_MAP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.map

@@ -4,7 +4,8 @@
 # (propagated clock).
 # env: LIBS (list: the hs Liberty paired with the corner, then ours) NETLIST
 #      SPEF (empty: no parasitics, for the unit cases in tests/cases/orfs/sta)
-#      SDC TOP [UNCERTAINTY: negative control, a clock uncertainty in ns]
+#      SDC TOP [UNCERTAINTY_SETUP, UNCERTAINTY_HOLD: negative controls only,
+#      a setup / hold clock uncertainty in ns that eats that much slack]
 # Prints the reports, then PARASITICS, REGISTER_PINS, ENDPOINTS_CHECKED and
 # UNCONSTRAINED_ENDPOINTS lines that scripts/orfs/test_orfs.sh reads.
 foreach l $::env(LIBS) { read_liberty $l }
@@ -17,13 +18,19 @@ if {$::env(SPEF) ne ""} {
     puts "PARASITICS none"
 }
 read_sdc $::env(SDC)
-if {[info exists ::env(UNCERTAINTY)] && $::env(UNCERTAINTY) ne ""} {
-    # negative control only: a clock uncertainty larger than the slack
-    set_clock_uncertainty $::env(UNCERTAINTY) [all_clocks]
+foreach {v opt} {UNCERTAINTY_SETUP -setup UNCERTAINTY_HOLD -hold} {
+    if {[info exists ::env($v)] && $::env($v) ne ""} {
+        set_clock_uncertainty $opt $::env($v) [all_clocks]
+        puts "UNCERTAINTY $opt $::env($v)"
+    }
 }
 report_checks -path_delay max -fields {slew cap} -digits 4
 report_checks -path_delay min -fields {slew cap} -digits 4
+# slew and capacitance limits (Liberty max_transition/max_capacitance):
+# violators between the two markers, counted by test_orfs.sh
+puts "LIMIT_VIOLATORS_BEGIN"
 report_check_types -max_slew -max_capacitance -violators
+puts "LIMIT_VIOLATORS_END"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
