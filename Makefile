@@ -236,6 +236,12 @@ build/orfs_gcd.result: $(ORFS_DEPS) $(wildcard tests/cases/orfs/gcd/*)
 	   || echo "FAIL orfs_gcd/run: test_orfs.sh exited with an error (build/orfs/gcd.log)" >> build/orfs/gcd.log; \
 	 grep -E '^(PASS|FAIL) ' build/orfs/gcd.log > $@ || echo "FAIL orfs_gcd/run: no results (build/orfs/gcd.log)" > $@; cat $@
 
+# which kit hs cells carry DRC errors of their own (README "Use in ORFS"):
+# reports/hs_magic_drc.md (scripts/orfs/hs_drc_scan.sh, ~30 s; not in make test)
+.PHONY: hs-drc-scan
+hs-drc-scan:
+	@scripts/orfs/hs_drc_scan.sh reports/hs_magic_drc.md > /dev/null && echo "  reports/hs_magic_drc.md written"
+
 # dont_use: Liberty and ORFS fragment list = the descriptions'; Yosys/ABC maps a
 # small design without any of them (negative controls: attribute stripped, a hand netlist)
 build/dontuse.result: $(wildcard lib/acmira__*.lib) $(wildcard cells/*/*.desc.tcl) $(wildcard scripts/dontuse/*) \

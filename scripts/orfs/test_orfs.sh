@@ -282,6 +282,7 @@ if [ -n "$SETUPREF" ]; then
     fail setup_ref_flow "ORFS rc=$rc on $(rel $SETUPREF) ($(rel $W)/ref.log)"; SETUPREF=none
   fi
   tick setup_ref_flow $t0
+  t0=$(now)
 fi
 setup_req() { # setup_req CORNER HS: sets SREQ and SWHAT
   if [ -z "$SETUPREF" ]; then SREQ=0; SWHAT="0"; return; fi
