@@ -99,7 +99,7 @@ and rule (tests/cases/badcell).
 | cells | stages (W per finger, um) | for |
 |---|---|---|
 | inv_1, inv_2, inv_4 | 1, 2, 4 fingers, lvt pull-down | logic; no slower than the hs inverters in FO4 at less energy |
-| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering (buf_2: ORFS min buffer / ABC driver) |
+| buf_1, buf_2, buf_4, buf_8 | 1+1, 1+2, 2+4, 3+8 fingers, lvt pull-downs | buffering (buf_1: ORFS min buffer / ABC driver) |
 | clkbuf_2, clkbuf_8 | 1+2, 2+8, ratios for equal rise and fall | clock trees |
 | dlygate_1 | 4 stages, the middle two L 0.5 at minimum width | hold fixing (about 0.5 ns in FO4) |
 | invlp_1, invlp_2, buflp_2 | pfet_01v8_hvt pull-ups, L 0.16-0.2 | always-on glue: leakage at or below the hd inv_1 |
@@ -186,7 +186,8 @@ standard-Vt pull-up fail them.
    merged-GDS DRC and LVS, damaged routed copies.  `macro` — the arbiter-PUF
    macro through the same flow (header-switched VSW domain proven by LVS),
    its LEF and Liberty (committed = regenerated) and the model-vs-ngspice
-   offset proof.
+   offset proof.  `orfs`, `orfs_gcd` — acc8 and ORFS's gcd through ORFS
+   with our cells, signed off (see "Use in ORFS").
 
 10. `security` — the project's SP 800-90B non-IID min-entropy estimators
    (scripts/entropy/sp80090b.py: all ten of section 6.3: most common value, collision, Markov,
@@ -322,58 +323,121 @@ The fragment adds our LEF, tt Liberty and merged GDS (`ADDITIONAL_LEFS/LIBS/GDS`
 appends `ACMIRA_DONT_USE` (PUF and TRNG bits, arbiter cells, headers, tap, fill,
 decap; also `dont_use : true` in the Liberty) to `DONT_USE_CELLS`, sets the kit's
 `GDS_LAYER_MAP`, and uses `override export` for `TIEHI_CELL_AND_PORT`,
-`TIELO_CELL_AND_PORT`, `MIN_BUF_CELL_AND_PORTS` and `ABC_DRIVER_CELL` (the
-platform's config.mk is read after the design's and would set hs cells).
+`TIELO_CELL_AND_PORT` (acmira__tiehi_1 / tielo_1), `MIN_BUF_CELL_AND_PORTS` and
+`ABC_DRIVER_CELL` (acmira__buf_1: the platform's config.mk is read after the
+design's and would set hs cells).
+
+**Which hs cells to ban.**  The fragment alone leaves the hs cells usable, and
+ORFS then mixes them with ours (gcd with only the fragment,
+`tests/cases/orfs/gcd/unbanned.mk` to finish: 14 hs buf_4/8/16, clkbuf_8/16
+(the clock tree), clkinv_2, inv_4 beside 217 of ours; Magic 0).  To have ours in place of
+the hs ones, ban every drive of the hs inverters, buffers, clock buffers,
+delay cells and the tie cell, as `tests/cases/orfs/config.mk` and
+`tests/cases/orfs/gcd/config.mk` do:
+
+    export DONT_USE_CELLS += sky130_fd_sc_hs__inv_* sky130_fd_sc_hs__clkinv_* \
+        sky130_fd_sc_hs__buf_* sky130_fd_sc_hs__bufbuf_* sky130_fd_sc_hs__bufinv_* sky130_fd_sc_hs__clkbuf_* \
+        sky130_fd_sc_hs__dlygate* sky130_fd_sc_hs__dlymetal* sky130_fd_sc_hs__clkdlyinv* sky130_fd_sc_hs__conb_*
+
+(`sky130_fd_sc_hs__buf_*` alone does not ban dlygate/dlymetal/bufbuf, which
+the resizer then takes.)  Whatever else a design allows, ban
+`sky130_fd_sc_hs__dlygate4sd3_1`: its own layout has licon.11 errors in
+Magic drc(full), and it is what ORFS's hold repair picks when the hs delay
+cells are allowed and hold needs repair (issue 23 measured 80 errors on gcd
+with the earlier library; with this one gcd needs no hold repair and the
+fragment-only run picks no hs delay cell).  Of the
+376 hs core cells, each between two taps, only dlygate4sd3_1 (licon.11, 3
+boxes) and decap_8 (licon.11, 2; ORFS does not place it on sky130hs) have
+Magic errors of their own, and the KLayout deck finds 0 on all
+(`reports/hs_magic_drc.md`, `make hs-drc-scan`).  With the banned list above
+and our dlygate_1/buf_1 in their place, gcd and acc8 are Magic-clean; the
+sign-off checks it on a copy with one fill_8 replaced by dlygate4sd3_1.
+
+**Corners.**  The fragment gives ORFS our tt Liberty (the platform has only hs
+tt_025C/tt_100C; ORFS repairs hold at that one corner).  Our sign-off times
+every `lib/` corner; on gcd and acc8 hold is met at ss_100C too with no extra
+set-up.  A design that needs repair at ss can give ORFS both corners through
+its `CORNERS` mechanism (`CORNERS = tt ss`, `TT_LIB_FILES`, `SS_LIB_FILES`:
+scripts/read_liberty.tcl); not needed here.
 
 `make orfs` runs `tests/cases/orfs` (acc8: 8-bit accumulator, parity, a
-constant output; 5 ns clock) through ORFS's own Makefile to `finish`, with
-the hs inverters, buffers, ties and delay cells dont_use; `make test` does the
-same and signs the result off (`build/orfs.result`, stage pnr_blocks,
-`scripts/orfs/test_orfs.sh`, log `build/orfs/test.log`):
+constant output; 5 ns clock) through ORFS's own Makefile to `finish`.
+`make test` runs two designs through ORFS and signs each result off with the
+same script (`scripts/orfs/test_orfs.sh GROUP CONFIG WORK`, stage
+pnr_blocks): acc8 (`build/orfs.result`, log `build/orfs/test.log`) and ORFS's
+own platform design gcd (`tests/cases/orfs/gcd/config.mk`: ORFS's
+`designs/src/gcd/gcd.v` and `designs/sky130hs/gcd/constraint.sdc` read from
+`$FLOW_HOME`, ORFS's settings of the design, the hs cells above banned;
+`build/orfs_gcd.result`, log `build/orfs/gcd.log`).  Checks:
 
-- `orfs/cells`: at least one acmira cell in 6_final.v and no master matching
-  ORFS's resolved `DONT_USE_CELLS` (our PUF/TRNG/header/physical cells, the
-  banned hs cells);
-- `orfs/drt`: the router's last violation count and `5_route_drc.rpt`;
-- `orfs/magic_drc`, `orfs/klayout_drc`: Magic drc(full) (block/magic_signoff.tcl)
+- `cells`: at least one acmira cell in 6_final.v and no master matching
+  ORFS's resolved `DONT_USE_CELLS`;
+- `drt`: the router's last violation count and `5_route_drc.rpt`;
+- `magic_drc`, `klayout_drc`: Magic drc(full) (block/magic_signoff.tcl)
   and the kit's KLayout deck (feol, beol, offgrid) on 6_final.gds;
-- `orfs/lvs`: netgen (block/lvs.sh) of Magic's extraction of 6_final.gds
+- `lvs`: netgen (block/lvs.sh) of Magic's extraction of 6_final.gds
   against a powered netlist written from 6_final.odb
   (`write_verilog -include_pwr_gnd`, scripts/orfs/pwr_netlist.tcl; 6_final.v
   has none), `build/acmira.cdl` and the hs cells extracted from the kit GDS;
-- `orfs/sta_<corner>`: OpenSTA on 6_final.v + ORFS's SPEF + 6_final.sdc for
-  every `lib/acmira__<corner>.lib`, setup and hold both checked at every
-  corner.  The platform has only hs tt_025C_1v80 and tt_100C_1v80 Liberty
-  (no ss/ff; sky130A here installs no hs libs): each corner of ours is paired
-  with the same process letter if there is one, else the nearest temperature
-  (ss_100C -> hs tt_100C; ss_n40C, ff_n40C -> hs tt_025C).  So the ss/ff
-  corners time *our* cells at ss/ff and the hs logic at tt: they are not a
-  full-chip ss/ff sign-off.
+- `sta_<corner>`: OpenSTA (scripts/orfs/sta.tcl) with ORFS's SPEF and
+  6_final.sdc for every `lib/acmira__<corner>.lib`, each paired with the
+  nearest hs Liberty (same process letter if there is one, else the nearest
+  temperature: ss_100C -> hs tt_100C; so ss times *our* cells at ss and the
+  hs logic at tt: no full-chip ss sign-off).  At every corner: hold >= 0,
+  setup >= 0, every register data and asynchronous pin (OpenSTA's
+  `all_registers`) and every output constrained for setup and hold, no
+  warning, no slew or capacitance violator.  The endpoints were once the pins
+  named `*/D`, which took the D input of 4-input gates (nand4/nor4 on gcd) for
+  flop endpoints and missed the enable flop's DE and reset pins; unit cases
+  in tests/cases/orfs/sta (`scripts/orfs/sta_cases.sh`).  STA reads a netlist
+  written from 6_final.odb with every instance that has a Liberty cell
+  (scripts/orfs/sta_netlist.tcl): ORFS's 6_final.v drops the antenna diodes
+  (physical-only masters) that the SPEF names, and OpenSTA then warns and
+  times those nets without the diode pins; tested on acc8 with diodes forced
+  in (scripts/orfs/diode_case.tcl: 3 diodes; the 6_final.v-style netlist
+  gives 12 warnings, ours 0).
+  gcd's SDC asks for a 1.4 ns clock, which ORFS's own gcd with the kit's
+  cells does not meet here either (-1.04 ns at tt): for gcd the setup
+  requirement is the worst setup slack of that kit flow (ORFS's unmodified
+  `designs/sky130hs/gcd/config.mk`, run beside it, same STA, same corners;
+  `--setup-ref`), for acc8 it is 0.
 - damaged copies, each must fail its check: a 0.10 um met1 sliver from a pin
-  via to a rail (Magic, KLayout and LVS), the powered netlist with two input
-  nets swapped and with one input left open (LVS), a dont_use cell of ours put
-  in the netlist, the same design with the hs buffers *not* banned
-  (tests/cases/orfs/unbanned.mk, through ORFS synthesis: hs buf_8 and
-  clkbuf_1 are picked and reported), a route log/report with a short, a 3 ns
-  clock uncertainty (setup and hold).
+  via to a rail (Magic, KLayout and LVS), a fill_8 replaced by the kit's
+  dlygate4sd3_1 (Magic licon.11), the powered netlist with two input nets
+  swapped and with one input left open (LVS), a dont_use cell of ours put
+  in the netlist, the same design with the hs cells *not* banned
+  (`unbanned.mk`, through ORFS synthesis: the hs buffers it picks are
+  reported), a route log/report with a short, a setup and a hold clock
+  uncertainty each 0.001 ns larger than the margin at every corner;
+- `fragment_min_buf` (ORFS resolved acmira__buf_1 as minimum buffer and ABC
+  driver) and `all_checks` (every check of the design passed).
 
-Measured (ORFS sky130hs, CORE_UTILIZATION 20, NUM_CORES 2):
+Measured (ORFS sky130hs, NUM_CORES 2, lib/ of bfac65f):
 
-| figure | value |
-|---|---|
-| our cells in 6_final.v | 22 acmira__buf_2 (3 in the clock tree), 1 acmira__inv_2, 1 acmira__tiehi_1, beside 40 hs logic cells and flops |
-| detailed-route violations | 0 |
-| 6_final.gds Magic drc(full) / KLayout deck | 0 / 0 |
-| LVS (netgen) | match (64 instances, 84 nets) |
-| tt_025C_1v80 (hs tt_025C) | setup WNS +2.264 ns, hold +0.358 ns |
-| ss_100C_1v80 (hs tt_100C) | setup WNS +2.376 ns, hold +0.371 ns |
-| cost in `make test` | 90-125 s on a shared 8-core machine (ORFS flow 64-86 s, unbanned synthesis 6-9 s, sign-off + damaged copies 17-21 s, STA 4-5 s) |
+| figure | gcd (ORFS's design, 1.4 ns clock) | acc8 (5 ns clock) |
+|---|---|---|
+| our cells in 6_final.v | 223: buf_1 158 (35 input, 18 output, 105 resizer), invlp_1 42, clkbuf_8 6 (5 clock tree), buf_4 4, inv_2 3, invlp_2 3, buf_2 2, buf_8 2, inv_1 2, inv_4 1 | 24: buf_1 19, clkbuf_8 3 (clock tree), inv_4 1, tiehi_1 1 |
+| hs cells in 6_final.v | 258 logic cells and flops (0 inverters, buffers, delay cells) | 40 |
+| the kit flow (ORFS's gcd unmodified) | 482 instances, 223 of them hs inverters/buffers/delay cells | - |
+| tt_025C_1v80 (hs tt_025C): setup WNS / hold worst | -0.782 / +0.147 ns (kit flow -1.044 / +0.189) | +2.252 / +0.354 ns |
+| ss_100C_1v80 (hs tt_100C): setup WNS / hold worst | -0.844 / +0.136 ns (kit flow -1.070 / +0.185) | +2.371 / +0.369 ns |
+| hold repair by ORFS | none needed (no violation at CTS or after global route) | none needed |
+| detailed-route violations | 0 | 0 |
+| 6_final.gds Magic drc(full) / KLayout deck | 0 / 0 | 0 / 0 |
+| LVS (netgen) | match (481 instances, 519 nets) | match (64 instances, 84 nets) |
+| design area / utilisation (ORFS) | 4824 um2, 79 % of a 6103 um2 core (kit flow 5351 um2, 86 % of 6213 um2) | 930 um2, 28 % |
+| ORFS flow, synth to finish | 93-119 s | 61-67 s |
+| whole check in `make test` | 4.5 min (flow 93 s, kit reference flow 117 s, unbanned synthesis 7 s, sign-off and damaged copies 35 s, STA 10 s) | 2.1 min (flow 67 s, unbanned synthesis 9 s, sign-off and damaged copies 17 s, STA 10 s, diode case 10 s) |
 
-The ss_100C setup slack is larger than tt_025C because the hs logic on the
-path is timed with hs tt_100C, which is faster than hs tt_025C here; our
-buf_2 itself is slower at ss (0.109 against 0.093 ns on the same path).
-At CORE_UTILIZATION 40 the router left 3 met3 shorts between an output route
-and a VSS via stack of the platform PDN (not at our cells); the trial stays at 20.
+Notes: with the library of 305406b (inverters and buf_2 only) gcd's hold
+could not be repaired (-0.088 ns at tt: the enable flop's DE hold time was
+0.53 ns behind a buf_2 clock tree with 0.20 ns slew); clkbuf_8 gives a sharp
+clock and no hold repair is needed.  Synthesis takes invlp_1 for most
+inverters (same area as inv_1; ABC_AREA is set for gcd); with invlp/buflp
+banned setup is -0.770 (tt) / -0.902 (ss) ns, no better.  At
+CORE_UTILIZATION 40 acc8's router left 3 met3 shorts between an output
+route and a VSS via stack of the platform PDN (not at our cells); acc8
+stays at 20.
 
 ## Targets
 
