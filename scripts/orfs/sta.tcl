@@ -3,14 +3,41 @@
 # diodes the SPEF names), ORFS's OpenRCX SPEF (6_final.spef) and the final SDC
 # (propagated clock).
 # env: LIBS (list: the hs Liberty paired with the corner, then ours) NETLIST
-#      SPEF (empty: no parasitics, for the unit cases in tests/cases/orfs/sta)
+#      [FALLBACK_LIBS] SPEF (empty: no parasitics, for the unit cases in
+#      tests/cases/orfs/sta)
 #      SDC TOP [UNCERTAINTY_SETUP, UNCERTAINTY_HOLD: negative controls only,
 #      a setup / hold clock uncertainty in ns that eats that much slack]
 # Prints the reports, then PARASITICS, REGISTER_PINS, ENDPOINTS_CHECKED and
 # UNCONSTRAINED_ENDPOINTS lines that scripts/orfs/test_orfs.sh reads.
 foreach l $::env(LIBS) { read_liberty $l }
+# FALLBACK_LIBS: read last, so that a cell links to them only when no
+# Liberty of LIBS has it (OpenSTA links in read order).  The platform's hs
+# tt_100C Liberty has no sky130_fd_sc_hs__diode_2: at that corner the antenna
+# diodes take their pin capacitance from the Liberty ORFS ran with.  Only
+# cells without an output pin (no arc, a load only) may come from there.
+set fallback {}
+if {[info exists ::env(FALLBACK_LIBS)]} {
+    foreach l $::env(FALLBACK_LIBS) {
+        set before [lmap x [get_libs *] {get_name $x}]
+        read_liberty $l
+        foreach x [get_libs *] { if {[get_name $x] ni $before} { lappend fallback [get_name $x] } }
+    }
+}
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
+set fb [dict create]
+foreach c [get_cells *] {
+    # (a black box, linked to no Liberty cell, has already been warned about)
+    if {[catch {get_full_name [get_lib_cells -of_objects $c]} lc]} { continue }
+    if {[lindex [split $lc /] 0] ni $fallback} { continue }
+    dict incr fb $lc
+}
+dict for {lc n} $fb {
+    set outs [lmap p [get_lib_pins -of_objects [get_lib_cells $lc]] {
+        expr {[get_property $p direction] in {output bidirect tristate} ? [get_name $p] : [continue]}}]
+    if {[llength $outs]} { puts "Error: $n instances link to the fallback Liberty cell $lc, which has output pins $outs" }
+}
+puts "FALLBACK_CELLS [llength [dict keys $fb]] [join [lmap {k v} $fb {string cat $k = $v}]]"
 if {$::env(SPEF) ne ""} {
     read_spef $::env(SPEF)
     puts "PARASITICS spef $::env(SPEF)"

@@ -8,6 +8,9 @@
 #                        enable flop's DE and the reset pin are)
 #   fault_sta_unconstrained  unconstrained.sdc (input x without a delay):
 #                        f3/D and only f3/D reported unconstrained
+#   fault_sta_fallback_output  our Liberty given only as FALLBACK_LIBS (the
+#                        corner's missing cells): acmira__buf_2, a cell with an
+#                        output, must not be timed from there (an error)
 # env: FLOW_HOME.  Prints "PASS orfs/<case> ..." / "FAIL orfs/<case>: reason".
 set -u
 cd "$(dirname "$0")/../.."
@@ -31,3 +34,8 @@ run unconstrained.sdc $W/unconstrained.txt
 got=$(field ENDPOINT_LIST $W/unconstrained.txt); unc=$(field UNCONSTRAINED_ENDPOINTS $W/unconstrained.txt)
 [ "$got" = "$want" ] && [ "$(echo $unc)" = "1 f3/D" ] && echo "PASS orfs/fault_sta_unconstrained caught: f3/D unconstrained" \
   || echo "FAIL orfs/fault_sta_unconstrained: want '1 f3/D' unconstrained, got '$unc' (endpoints '$got')"
+LIBS="$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib" FALLBACK_LIBS=lib/acmira__tt_025C_1v80.lib NETLIST=$C/endpoints.v SPEF= \
+  SDC=$C/endpoints.sdc TOP=sta_ends sta -no_init -exit scripts/orfs/sta.tcl > $W/fallback.txt 2>&1
+e=$(grep -m1 '^Error: .*fallback Liberty cell acmira__tt_025C_1v80/acmira__buf_2, which has output pins X' $W/fallback.txt)
+[ -n "$e" ] && echo "PASS orfs/fault_sta_fallback_output caught: ${e#Error: }" \
+  || echo "FAIL orfs/fault_sta_fallback_output: a fallback cell with an output not reported ($W/fallback.txt)"

@@ -238,10 +238,28 @@ pair() {
     awk -v p="${k%% *}" -v t="$(echo $k | awk '{print $2}')" -v v="$(echo $k | awk '{print $3}')" \
       '{d=($2==p?0:1000)+($3>t?$3-t:t-$3)+10*($4>v?$4-v:v-$4); print d, $1}' | sort -n | head -1 | awk '{print $2}'
 }
+# the cells a corner's hs Liberty lacks, from the hs Liberty ORFS ran with
+# (the platform's LIB_FILES), as a Liberty of those cells only
+# (scripts/orfs/lib_missing.py; only cells without an output are allowed, and
+# sta.tcl checks what links to it): the hs tt_100C Liberty has no
+# sky130_fd_sc_hs__diode_2, the antenna diode
+ORFS_HS=$(basename "$(orfs_var $CFG LIB_FILES | tr ' ' '\n' | grep -m1 '/sky130_fd_sc_hs__')" .lib); ORFS_HS=${ORFS_HS#sky130_fd_sc_hs__}
+[ -n "$ORFS_HS" ] && [ -s $HSP/lib/sky130_fd_sc_hs__$ORFS_HS.lib ] || { fail sta_netlist "no hs Liberty in ORFS's LIB_FILES"; exit 0; }
+fallback() { # fallback HS_CORNER: prints the file to read last, or nothing
+  [ "$1" = "$ORFS_HS" ] && return
+  local f=$W/libs/sky130_fd_sc_hs__${ORFS_HS}__missing_in_$1.lib
+  mkdir -p $W/libs
+  if [ ! -s $f ]; then
+    o=$(python3 scripts/orfs/lib_missing.py $HSP/lib/sky130_fd_sc_hs__$1.lib $HSP/lib/sky130_fd_sc_hs__$ORFS_HS.lib $f) \
+      || { echo "$o" > $f.error; rm -f $f; }
+    echo "$o" > $f.txt
+  fi
+  [ -s $f ] && [ "$(awk '{print $2}' $f.txt)" != 0 ] && echo $f
+}
 # the netlist STA reads: written from 6_final.odb with every instance that has
 # a Liberty cell (the antenna diodes the SPEF names included)
 sta_netlist() { # sta_netlist ODB OUT LOG
-  ODB=$1 OUT=$2 LIBS="$HSP/lib/sky130_fd_sc_hs__$(pair tt_025C_1v80).lib $ROOT/lib/acmira__tt_025C_1v80.lib" \
+  ODB=$1 OUT=$2 LIBS="$HSP/lib/sky130_fd_sc_hs__$ORFS_HS.lib $ROOT/lib/acmira__tt_025C_1v80.lib" \
     openroad -no_init -exit scripts/orfs/sta_netlist.tcl > $3 2>&1 && [ -s $2 ]
 }
 if sta_netlist $R/6_final.odb $W/$TOP.sta.v $W/sta_netlist.log; then
@@ -262,6 +280,7 @@ sta_run() {
   NW=$(grep -ciE 'warning|error' $W/$n.txt)
   NL=$(sed -n '/^LIMIT_VIOLATORS_BEGIN/,/^LIMIT_VIOLATORS_END/p' $W/$n.txt | grep -c VIOLATED)
   PAR=$(field PARASITICS $W/$n.txt | awk '{print $1}')
+  FBC=$(field FALLBACK_CELLS $W/$n.txt)
 }
 ge() { awk -v a="$1" -v b="$2" 'BEGIN{exit !(a != "" && b != "" && a+0 >= b+0)}'; }
 # the setup requirement at a corner: worst setup slack >= 0 (the SDC met), or
@@ -273,7 +292,7 @@ if [ -n "$SETUPREF" ]; then
   if [ "${ORFS_REUSE:-0}" = 1 ] && [ -d $W/ref ]; then rc=0; else orfs $SETUPREF $W/ref finish > $W/ref.log 2>&1; rc=$?; fi
   RNICK=$(orfs_var $SETUPREF DESIGN_NICKNAME); RR=$W/ref/results/sky130hs/$RNICK/base
   if [ $rc = 0 ] && [ -s $RR/6_final.odb ] && [ -s $RR/6_final.spef ] && \
-     ODB=$RR/6_final.odb OUT=$W/ref.sta.v LIBS="$HSP/lib/sky130_fd_sc_hs__$(pair tt_025C_1v80).lib" \
+     ODB=$RR/6_final.odb OUT=$W/ref.sta.v LIBS="$HSP/lib/sky130_fd_sc_hs__$ORFS_HS.lib" \
        openroad -no_init -exit scripts/orfs/sta_netlist.tcl > $W/ref_sta_netlist.log 2>&1 && [ -s $W/ref.sta.v ]; then
     o=$(python3 scripts/orfs/cells_check.py ref $RR/6_final.v "" | grep -oE 'acmira__[a-z0-9_]+=[0-9]+' | tr '\n' ' ')
     [ -z "$o" ] && pass setup_ref_flow "$(rel $SETUPREF) finished in $(echo "$(now) - $t0" | bc | cut -d. -f1) s, kit cells only" \
@@ -288,7 +307,7 @@ setup_req() { # setup_req CORNER HS: sets SREQ and SWHAT
   if [ -z "$SETUPREF" ]; then SREQ=0; SWHAT="0"; return; fi
   if [ "$SETUPREF" = none ]; then SREQ=""; SWHAT="reference flow failed"; return; fi
   local smax=$SMAX smin=$SMIN unc=$UNC ep=$EP nw=$NW nl=$NL par=$PAR
-  sta_run ref_sta_$1 "$HSP/lib/sky130_fd_sc_hs__$2.lib" $W/ref.sta.v $RR/6_final.spef $RR/6_final.sdc
+  sta_run ref_sta_$1 "$HSP/lib/sky130_fd_sc_hs__$2.lib" $W/ref.sta.v $RR/6_final.spef $RR/6_final.sdc FALLBACK_LIBS=$(fallback $2)
   SREQ=$SMAX; SWHAT="kit flow $SMAX (hs $2, $NW warnings)"
   [ "$NW" = 0 ] || SREQ=""
   echo "ref_sta_$1_hs_$2_setup_ns ${SMAX:-?}" >> $FIG; echo "ref_sta_$1_hs_$2_hold_ns ${SMIN:-?}" >> $FIG
@@ -312,8 +331,8 @@ for lib in ${LIBDIR:-lib}/acmira__*.lib; do
   c=$(basename $lib .lib); c=${c#acmira__}
   [[ "$c" =~ ^[a-z]+_n?[0-9]+C_[0-9]v[0-9]+$ ]] || continue
   ncorner=$((ncorner+1))
-  h=$(pair $c); LIBS_C="$HSP/lib/sky130_fd_sc_hs__$h.lib $lib"
-  sta_run sta_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc
+  h=$(pair $c); LIBS_C="$HSP/lib/sky130_fd_sc_hs__$h.lib $lib"; FB=$(fallback $h)
+  sta_run sta_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc FALLBACK_LIBS=$FB
   setup_req $c $h
   echo "sta_${c}_hs_${h}_setup_ns ${SMAX:-?}" >> $FIG; echo "sta_${c}_hs_${h}_hold_ns ${SMIN:-?}" >> $FIG
   v=$(sta_verdict)
@@ -326,12 +345,12 @@ for lib in ${LIBDIR:-lib}/acmira__*.lib; do
   # 0.001 ns larger than the setup margin (the hold slack) must fail setup (hold)
   s0=$SMAX h0=$SMIN
   us=$(awk -v a=$s0 -v b=$SREQ 'BEGIN{printf "%.4f", a-b+0.001}')
-  sta_run sta_fault_setup_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc UNCERTAINTY_SETUP=$us
+  sta_run sta_fault_setup_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc FALLBACK_LIBS=$FB UNCERTAINTY_SETUP=$us
   v=$(sta_verdict)
   [[ "$v" == *"setup $SMAX < $SREQ;"* ]] && pass fault_sta_setup_$c "caught: setup uncertainty $us ns, setup $SMAX < $SREQ" \
     || fail fault_sta_setup_$c "setup uncertainty $us ns not caught (setup $SMAX, verdict '$v')"
   uh=$(awk -v a=$h0 'BEGIN{printf "%.4f", a+0.001}')
-  sta_run sta_fault_hold_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc UNCERTAINTY_HOLD=$uh
+  sta_run sta_fault_hold_$c "$LIBS_C" $W/$TOP.sta.v $R/6_final.spef $R/6_final.sdc FALLBACK_LIBS=$FB UNCERTAINTY_HOLD=$uh
   v=$(sta_verdict)
   [[ "$v" == *"hold $SMIN < 0;"* ]] && pass fault_sta_hold_$c "caught: hold uncertainty $uh ns, hold $SMIN < 0" \
     || fail fault_sta_hold_$c "hold uncertainty $uh ns not caught (hold $SMIN, verdict '$v')"
@@ -339,22 +358,40 @@ done
 [ $ncorner -gt 0 ] && pass sta_corners "$ncorner corners of ours in lib/" || fail sta_corners "no lib/acmira__<corner>.lib"
 tick sta $t0
 
-# ---- antenna diodes in the SPEF: the routed result with diodes forced in
+# ---- antenna diodes in the SPEF: the routed result with diodes forced in,
+# STA at every corner on the netlist from sta_netlist.tcl (0 warnings), and
+# at the first corner on a netlist written as ORFS writes 6_final.v (warns)
 if [ $DIODE = 1 ]; then
   t0=$(now); d=$W/diode; mkdir -p $d
   ODB=$R/5_2_route.odb OUT=$d/diode.odb SPEFOUT=$d/diode.spef V=$d/orfs_style.v RCX=$HSP/rcx_patterns.rules NUM_CORES=$NUM_CORES \
-    LIBS="$HSP/lib/sky130_fd_sc_hs__$(pair tt_025C_1v80).lib $ROOT/lib/acmira__tt_025C_1v80.lib" \
+    LIBS="$HSP/lib/sky130_fd_sc_hs__$ORFS_HS.lib $ROOT/lib/acmira__tt_025C_1v80.lib" \
     openroad -no_init -exit scripts/orfs/diode_case.tcl > $d/diode_case.log 2>&1
   nd=$(sed -n 's/^DIODE_CASE diodes //p' $d/diode_case.log | awk '{print $1}')
   nspef=$(grep -cE '^\*I \S+:DIODE ' $d/diode.spef 2>/dev/null)
   if [ "${nd:-0}" -gt 0 ] && [ "${nspef:-0}" -gt 0 ] && sta_netlist $d/diode.odb $d/sta.v $d/sta_netlist.log; then
-    L2="$HSP/lib/sky130_fd_sc_hs__$(pair tt_025C_1v80).lib lib/acmira__tt_025C_1v80.lib"
-    sta_run diode/sta "$L2" $d/sta.v $d/diode.spef $R/6_final.sdc
-    w1=$NW u1=$UNC; nv=$(grep -cE '^ *sky130_fd_sc_hs__diode_2 ' $d/sta.v)
-    sta_run diode/sta_orfs_v "$L2" $d/orfs_style.v $d/diode.spef $R/6_final.sdc
+    nv=$(grep -cE '^ *sky130_fd_sc_hs__diode_2 ' $d/sta.v); bad=""; ok=""; first=""; nofb=""
+    for lib in ${LIBDIR:-lib}/acmira__*.lib; do
+      c=$(basename $lib .lib); c=${c#acmira__}
+      [[ "$c" =~ ^[a-z]+_n?[0-9]+C_[0-9]v[0-9]+$ ]] || continue
+      h=$(pair $c); [ -n "$first" ] || first="$HSP/lib/sky130_fd_sc_hs__$h.lib $lib|$(fallback $h)"
+      [ -n "$nofb" ] || [ -z "$(fallback $h)" ] || nofb="$c|$HSP/lib/sky130_fd_sc_hs__$h.lib $lib"
+      sta_run diode/sta_$c "$HSP/lib/sky130_fd_sc_hs__$h.lib $lib" $d/sta.v $d/diode.spef $R/6_final.sdc FALLBACK_LIBS=$(fallback $h)
+      fbn=$(echo "$FBC" | awk '{print $1}'); fbc=$(echo "$FBC" | cut -d' ' -f2- | sed 's#[^ ]*/##g')
+      if [ "$NW" = 0 ] && [ "$UNC" = 0 ] && [ "$PAR" = spef ]; then ok="$ok $c$([ "${fbn:-0}" -gt 0 ] && echo " ($fbc from hs $ORFS_HS)")"
+      else bad="$bad $c: warnings=$NW unconstrained=$UNC;"; fi
+    done
+    [ -z "$bad" ] && [ -n "$ok" ] && [ "$nv" = "$nd" ] \
+      && pass sta_antenna_diodes "$nd diodes ($nspef SPEF pin entries, $nv in the STA netlist): the SPEF read with 0 warnings at$ok" \
+      || fail sta_antenna_diodes "$nd diodes, $nv in the STA netlist:$bad ($(rel $d))"
+    # a corner whose hs Liberty lacks the diode, read without its missing cells
+    if [ -n "$nofb" ]; then
+      sta_run diode/sta_no_fallback "${nofb#*|}" $d/sta.v $d/diode.spef $R/6_final.sdc
+      w3=$(grep -m1 'module sky130_fd_sc_hs__diode_2 not found' $W/diode/sta_no_fallback.txt)
+      [ -n "$w3" ] && pass fault_sta_no_fallback "caught at ${nofb%%|*}: ${w3#*: }" \
+        || fail fault_sta_no_fallback "the diode read at ${nofb%%|*} without its Liberty gave no warning ($(rel $d)/sta_no_fallback.txt)"
+    fi
+    sta_run diode/sta_orfs_v "${first%|*}" $d/orfs_style.v $d/diode.spef $R/6_final.sdc FALLBACK_LIBS=${first#*|}
     w2=$(grep -c 'Warning.*not found' $W/diode/sta_orfs_v.txt)
-    [ "$w1" = 0 ] && [ "$u1" = 0 ] && [ "$nv" = "$nd" ] && pass sta_antenna_diodes "$nd diodes ($nspef SPEF pin entries, $nv in the STA netlist): the SPEF read with 0 warnings" \
-      || fail sta_antenna_diodes "$nd diodes, $nv in the STA netlist: warnings=$w1 unconstrained=$u1 ($(rel $d)/sta.txt)"
     [ "$w2" -gt 0 ] && pass fault_sta_orfs_netlist "caught: 6_final.v-style netlist (diodes removed) gives $w2 SPEF warnings" \
       || fail fault_sta_orfs_netlist "the netlist without the diodes read the SPEF without a warning ($(rel $d)/sta_orfs_v.txt)"
   else
