@@ -387,6 +387,7 @@ if [ $DIODE = 1 ]; then
     if [ -n "$nofb" ]; then
       sta_run diode/sta_no_fallback "${nofb#*|}" $d/sta.v $d/diode.spef $R/6_final.sdc
       w3=$(grep -m1 'module sky130_fd_sc_hs__diode_2 not found' $W/diode/sta_no_fallback.txt)
+      w3=${w3//$ROOT\//}
       [ -n "$w3" ] && pass fault_sta_no_fallback "caught at ${nofb%%|*}: ${w3#*: }" \
         || fail fault_sta_no_fallback "the diode read at ${nofb%%|*} without its Liberty gave no warning ($(rel $d)/sta_no_fallback.txt)"
     fi

@@ -356,9 +356,11 @@ sign-off checks it on a copy with one fill_8 replaced by dlygate4sd3_1.
 **Corners.**  The fragment gives ORFS our tt Liberty (the platform has only hs
 tt_025C/tt_100C; ORFS repairs hold at that one corner).  Our sign-off times
 every `lib/` corner; on gcd and acc8 hold is met at ss_100C too with no extra
-set-up.  A design that needs repair at ss can give ORFS both corners through
-its `CORNERS` mechanism (`CORNERS = tt ss`, `TT_LIB_FILES`, `SS_LIB_FILES`:
-scripts/read_liberty.tcl); not needed here.
+set-up.  ORFS's multi-corner mechanism (`CORNERS = tt ss` with
+`TT_LIB_FILES`/`SS_LIB_FILES`, scripts/read_liberty.tcl) does not run on this
+platform with hs tt_100C as the ss partner: the hs tt_100C Liberty has no
+`sky130_fd_sc_hs__diode_2` and ORFS stops at its first OpenROAD step
+(synth_odb, STA-1112); not needed here.
 
 `make orfs` runs `tests/cases/orfs` (acc8: 8-bit accumulator, parity, a
 constant output; 5 ns clock) through ORFS's own Makefile to `finish`.
@@ -395,7 +397,14 @@ own platform design gcd (`tests/cases/orfs/gcd/config.mk`: ORFS's
   (physical-only masters) that the SPEF names, and OpenSTA then warns and
   times those nets without the diode pins; tested on acc8 with diodes forced
   in (scripts/orfs/diode_case.tcl: 3 diodes; the 6_final.v-style netlist
-  gives 12 warnings, ours 0).
+  gives 12 warnings, ours 0).  At a corner whose hs Liberty lacks the diode
+  (hs tt_100C) STA also reads a Liberty holding only the cells missing there,
+  cut from the hs Liberty ORFS ran with (scripts/orfs/lib_missing.py; cells
+  without an output only, and sta.tcl refuses anything else linked to it);
+  without it the diode is a black box and STA warns (a damaged case).
+  Reading the whole tt_025C Liberty after tt_100C would not do: OpenSTA then
+  times every hs cell with the library read last (acc8 ss setup 2.283
+  instead of 2.371 ns).
   gcd's SDC asks for a 1.4 ns clock, which ORFS's own gcd with the kit's
   cells does not meet here either (-1.04 ns at tt): for gcd the setup
   requirement is the worst setup slack of that kit flow (ORFS's unmodified
@@ -408,7 +417,10 @@ own platform design gcd (`tests/cases/orfs/gcd/config.mk`: ORFS's
   in the netlist, the same design with the hs cells *not* banned
   (`unbanned.mk`, through ORFS synthesis: the hs buffers it picks are
   reported), a route log/report with a short, a setup and a hold clock
-  uncertainty each 0.001 ns larger than the margin at every corner;
+  uncertainty each 0.001 ns larger than the margin at every corner, the
+  diode case's netlist as ORFS writes 6_final.v and its ss corner without
+  the diode's Liberty (STA warnings), a fallback Liberty cell with an output
+  (tests/cases/orfs/sta);
 - `fragment_min_buf` (ORFS resolved acmira__buf_1 as minimum buffer and ABC
   driver) and `all_checks` (every check of the design passed).
 
