@@ -438,8 +438,8 @@ Measured (ORFS sky130hs, NUM_CORES 2, lib/ of bfac65f):
 | 6_final.gds Magic drc(full) / KLayout deck | 0 / 0 | 0 / 0 |
 | LVS (netgen) | match (481 instances, 519 nets) | match (64 instances, 84 nets) |
 | design area / utilisation (ORFS) | 4824 um2, 79 % of a 6103 um2 core (kit flow 5351 um2, 86 % of 6213 um2) | 930 um2, 28 % |
-| ORFS flow, synth to finish | 93-119 s | 61-67 s |
-| whole check in `make test` | 4.5 min (flow 93 s, kit reference flow 117 s, unbanned synthesis 7 s, sign-off and damaged copies 35 s, STA 10 s) | 2.1 min (flow 67 s, unbanned synthesis 9 s, sign-off and damaged copies 17 s, STA 10 s, diode case 10 s) |
+| ORFS flow, synth to finish | 86-119 s (4 runs) | 57-67 s (3 runs) |
+| whole check in `make test` (2 cores, shared machine) | 4.3-4.5 min: flow 86 s, kit reference flow 116 s, unbanned synthesis 6 s, sign-off and damaged copies 29 s, STA 14 s | 1.8-2.1 min: flow 57 s, unbanned synthesis 6 s, sign-off and damaged copies 15 s, STA 14 s, diode case 10 s |
 
 Notes: with the library of 305406b (inverters and buf_2 only) gcd's hold
 could not be repaired (-0.088 ns at tt: the enable flop's DE hold time was
