@@ -350,8 +350,10 @@ fragment-only run picks no hs delay cell).  Of the
 boxes) and decap_8 (licon.11, 2; ORFS does not place it on sky130hs) have
 Magic errors of their own, and the KLayout deck finds 0 on all
 (`reports/hs_magic_drc.md`, `make hs-drc-scan`).  With the banned list above
-and our dlygate_1/buf_1 in their place, gcd and acc8 are Magic-clean; the
-sign-off checks it on a copy with one fill_8 replaced by dlygate4sd3_1.
+gcd and acc8 are Magic-clean with ours in their place (buf_1 and the larger
+buffers, clkbuf_8 in the clock tree; neither needed a hold buffer, so
+dlygate_1 is not placed); the sign-off shows its Magic check catching the
+kit cell on a copy with one fill_8 replaced by dlygate4sd3_1.
 
 **Corners.**  The fragment gives ORFS our tt Liberty (the platform has only hs
 tt_025C/tt_100C; ORFS repairs hold at that one corner).  Our sign-off times
