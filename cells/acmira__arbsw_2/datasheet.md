@@ -62,7 +62,7 @@ Written by the benches named in the source column (`make figures`). The figures 
 | arbiter chain of 16 arbsw_2 + arblatch_1 (mc.py, tt_mm 25 C): ones ratio, 32 x 32 bits | 0.517 | scripts/arb/mc.py |
 | same chain: mean inter-instance HD | 0.506 | scripts/arb/mc.py |
 | same chain, nominal: IN -> stage 16 output | 1694 ps | scripts/arb/mc.py |
-| whole cycle (6 ns per response: 16 arbsw_2 + arblatch_1, edge up and down, 16 challenge-bit drivers (a random challenge: each bit toggles with probability 1/2; constant 1051.9 fJ, all toggling 1499.6 fJ)), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 1275.74 fJ | scripts/store/cycle_energy.py |
+| whole cycle (6 ns per response: 16 arbsw_2 + arblatch_1, edge up and down, 16 challenge-bit drivers (a random challenge: each bit toggles with probability 1/2; constant 1051.2 fJ, all toggling 1496.5 fJ)), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 1273.83 fJ | scripts/store/cycle_energy.py |
 
 ## Response stability over temperature, supply and corner
 

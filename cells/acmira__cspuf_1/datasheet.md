@@ -44,7 +44,7 @@ Written by the benches named in the source column (`make figures`).
 | mean inter-instance HD | 0.509 | 0.505 | scripts/store/mc.py |
 | readout time, mean | 709 ps | 1629 ps | scripts/store/mc.py |
 | invalid readouts | 0 | 0 | scripts/store/mc.py |
-| whole cycle (24 ns: EN low 4 ns, high 20 ns; bank of 32, bias branch share), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 48.29 fJ | - | scripts/store/cycle_energy.py |
+| whole cycle (24 ns: EN low 4 ns, high 20 ns; bank of 32, bias branch share), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 48.19 fJ | - | scripts/store/cycle_energy.py |
 
 The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).
 

@@ -37,5 +37,5 @@ Written by the benches named in the source column (`make figures`). The figures 
 | figure | value | source |
 |---|---|---|
 | one EN on/off cycle, VSW unloaded (energy.py, tt 25 C): the switch's own cost per readout, VPWR + EN; charging the switched domain is the load's | 76.1 fJ | scripts/arb/energy.py |
-| whole cycle (5 ns: EN high 3 ns, low 2 ns; VSW unloaded (the switched domain is the load's); discharge crowbar at the EN edges included), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt 25 C) | 124.60 fJ | scripts/store/cycle_energy.py |
+| whole cycle (5 ns: EN high 3 ns, low 2 ns; VSW unloaded (the switched domain is the load's); discharge crowbar at the EN edges included), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt 25 C) | 125.65 fJ | scripts/store/cycle_energy.py |
 

@@ -13,7 +13,7 @@ _Layout (from the built GDS): nwell light green, diff green, tap teal, poly red,
 
 | pin | direction | notes |
 |---|---|---|
-| A | input | C = 4.55 fF (tt Liberty) |
+| A | input | C = 4.56 fF (tt Liberty) |
 | Y | output | function !A; max_capacitance 0.25 pF |
 | VPWR | power | VPWR |
 | VGND | ground | VGND |
@@ -28,12 +28,12 @@ Same testbench and same extraction recipe for both columns.
 |---|---|---|
 | delay, output rise (ps) | 84.5 | 78.2 |
 | delay, output fall (ps) | 60.1 | 44.7 |
-| transition, rise 20-80 (ps) | 72.7 | 68.6 |
+| transition, rise 20-80 (ps) | 72.8 | 68.6 |
 | transition, fall 20-80 (ps) | 44.7 | 30.4 |
-| internal energy, rise (fJ) | 12.04 | 12.00 |
+| internal energy, rise (fJ) | 12.06 | 12.00 |
 | internal energy, fall (fJ) | -3.21 | -2.34 |
-| energy per operation (fJ) | 20.61 | 21.03 |
-| input capacitance (fF) | 4.30 | 4.44 |
+| energy per operation (fJ) | 20.62 | 21.03 |
+| input capacitance (fF) | 4.31 | 4.44 |
 | leakage, mean over states (nW) | 0.0071 | 0.0094 |
 | cell area (um^2) | 4.795 | 3.754 |
 
@@ -46,6 +46,6 @@ C_pin*VDD^2 left out, as in the Liberty: see char/README.md).
 
 | corner | rise (ps) | fall (ps) |
 |---|---|---|
-| tt 25 C 1.8 V | 84.4 | 60.0 |
+| tt 25 C 1.8 V | 84.5 | 60.0 |
 | ss 100 C 1.8 V | 93.0 | 74.2 |
 

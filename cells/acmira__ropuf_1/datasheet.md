@@ -60,7 +60,7 @@ Written by the benches named in the source column (`make figures`). The figures 
 | RO pairs of 5-stage ropuf_1 rings (mc.py, tt_mm 25 C): ones ratio, 32 x 8 bits | 0.555 | scripts/arb/mc.py |
 | same pairs: mean inter-instance HD | 0.508 | scripts/arb/mc.py |
 | 5-stage ring, nominal period | 520 ps | scripts/arb/mc.py |
-| whole cycle (5.01 ns: two rings of 5 enabled for the MC window (4 edges), 1 ns off; counters not included), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 1473.48 fJ | scripts/store/cycle_energy.py |
+| whole cycle (5.01 ns: two rings of 5 enabled for the MC window (4 edges), 1 ns off; counters not included), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 1473.05 fJ | scripts/store/cycle_energy.py |
 
 ## Response stability over temperature, supply and corner
 

@@ -44,8 +44,8 @@ Written by the benches named in the source column (`make figures`).
 | mean inter-instance HD | 0.496 | 0.504 | scripts/store/mc.py |
 | readout time, mean | 1088 ps | 1239 ps | scripts/store/mc.py |
 | invalid readouts | 0 | 0 | scripts/store/mc.py |
-| whole readout cycle (5 ns: EN high 3, low 2) per bit, bank of 32 on acmira__hdrtg_1: header, discharge, EN and CLR drivers (acmira__inv_1/_2), leakage over the cycle, hs inv_1 input on Y (fresh.py, tt_mm 25 C) | 40.54 fJ | - | scripts/store/fresh.py |
-| readout cycle (EN period) with the discharge: every storage node and VSW below 20 mV before the next EN (fresh.py; make figures runs 4 instances x 100 readouts of 8 bits; in this 32-bit bank the nodes are clear 0.76 ns after EN fall and Y settled 1.64 ns after EN rise, worst) | 5.0 ns | - | scripts/store/fresh.py |
+| whole readout cycle (5 ns: EN high 3, low 2) per bit, bank of 32 on acmira__hdrtg_1: header, discharge, EN and CLR drivers (acmira__inv_1/_2), leakage over the cycle, hs inv_1 input on Y (fresh.py, tt_mm 25 C) | 41.99 fJ | - | scripts/store/fresh.py |
+| readout cycle (EN period) with the discharge: every storage node and VSW below 20 mV before the next EN (fresh.py; make figures runs 4 instances x 100 readouts of 8 bits; in this 32-bit bank the nodes are clear 0.74 ns after EN fall and Y settled 1.48 ns after EN rise, worst) | 5.0 ns | - | scripts/store/fresh.py |
 | stated level every storage node and VSW are below before each EN | 20 mV | - | scripts/store/fresh.py |
 
 The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).

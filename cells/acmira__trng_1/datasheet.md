@@ -42,7 +42,7 @@ Written by the benches named in the source column (`make figures`). The figures 
 | resolution time CLK -> abs(Q-QB) > 90 % VDD, median over 48 seeds (ss_mm, 25 C) | 309.18 ps | - | scripts/store/trng.py |
 | same, maximum (ss_mm) | 636.44 ps | - | scripts/store/trng.py |
 | energy per random bit, one CLK cycle, mean (ss_mm) | 29.94 fJ | - | scripts/store/trng.py |
-| whole cycle (6 ns: CLK low 2 ns, high 4 ns), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 73.01 fJ | - | scripts/store/cycle_energy.py |
+| whole cycle (6 ns: CLK low 2 ns, high 4 ns), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C) | 78.66 fJ | - | scripts/store/cycle_energy.py |
 
 The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and energy accounting as this cell's Monte Carlo; the latch and read inverters are kit hd inv_1 extracted from the kit GDS with our recipe).
 
