@@ -63,8 +63,10 @@ REPO = os.path.normpath(os.path.join(HERE, '..', '..'))
 sys.dont_write_bytecode = True
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(REPO, 'scripts', 'store'))
+sys.path.insert(0, os.path.join(REPO, 'py'))
 import devnoise as DN  # noqa: E402
 import benchlib as B  # noqa: E402
+from acmira.sim import GaveUpAtStop  # noqa: E402
 
 TOL = 0.25
 HALF_MAX = 0.10        # a statistical check needs its 95 % interval no wider than +- this
@@ -365,12 +367,21 @@ def ktc_point(k, rd, scale, cache, tstop=None):
     tag = '%s_x%g' % (k['name'], scale)
     txt, n = DN.instrument('\n'.join(body), TEMP, nt=KTC_NT, scale=scale)
     nodes = ' '.join('v(n%d)' % j for j in range(KTC_COPIES))
-    L = header('kT/C transient %s' % k['name']) + [txt, '.option method=trap', '.control', 'set wr_singlescale',
-                                                    'tran %g %g 0 %g' % (KTC_NT, tstop, KTC_NT),
-                                                    'linearize ' + nodes, 'wrdata tran_%s.txt %s' % (tag, nodes),
-                                                    'quit', '.endc', '.end']
-    log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n')
+    def deck(stop):
+        return '\n'.join(header('kT/C transient %s' % k['name']) + [
+            txt, '.option method=trap', '.control', 'set wr_singlescale',
+            'tran %g %g 0 %g' % (KTC_NT, stop, KTC_NT),
+            'linearize ' + nodes, 'wrdata tran_%s.txt %s' % (tag, nodes), 'quit', '.endc', '.end']) + '\n'
+    try:
+        log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop))
+    except GaveUpAtStop as e:
+        # ngspice gave up on the very last step (seen once on the pfet node:
+        # "Timestep too small" at 500 ns): the same deck once more, 20 noise
+        # steps longer, read up to the planned stop as before
+        print('INFO noise/%s: %s; run again 20 steps longer' % (k['name'], e), flush=True)
+        log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop + 20 * KTC_NT))
     d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
+    d = d[d[:, 0] <= tstop * (1 + 1e-9)]
     t = d[:, 0]
     tau = c['C'] / c['G']
     m = t >= 20 * tau
