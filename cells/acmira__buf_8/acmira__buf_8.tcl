@@ -1,8 +1,8 @@
 # acmira__buf_8: X = A, stage 1 four fingers, stage 2 eight fingers:
 # acmira::cell::pbuf (gen/acmira_cell_pinv.tcl); lvt pull-downs.
 namespace eval acmira::cell {
-    pbuf acmira__buf_8 {stages {
-        {nf 4 wn 0.55 wp 0.84 ntype nfet_01v8_lvt}
-        {nf 8 wn 0.65 wp 1.07 ntype nfet_01v8_lvt}
-    }}
+    # output stage: the logic pfet finger of the tech table
+    pbuf acmira__buf_8 [list stages [list \
+        {nf 4 wn 0.55 wp 0.84 ntype nfet_01v8_lvt} \
+        [list nf 8 wn 0.65 wp [T device logic_wp] ntype nfet_01v8_lvt]]]
 }

@@ -18,12 +18,17 @@ macros = re.findall(r'^MACRO (\S+)\s*\n\s*CLASS ([^;\n]*?)\s*;[^\n]*\n.*?^\s*SIZ
 ly = db.Layout(); ly.read(kit)
 tap = ly.cell(TAP)
 names = []
+# the tap cell's width from its own LEF SIZE
+tapw = [float(w) for name, cls, w, h in macros if name == TAP]
+if len(tapw) != 1:
+    sys.exit('hs_scan_gds.py: %s has no single SIZE in %s' % (TAP, lef))
+tapw = tapw[0]
 for name, cls, w, h in macros:
     if cls != 'CORE' or name == TAP or ly.cell(name) is None:
         continue
     top = ly.create_cell('scan__' + name)
     wdb = int(round(float(w) / ly.dbu))
-    tdb = int(round(0.48 / ly.dbu))
+    tdb = int(round(tapw / ly.dbu))
     top.insert(db.CellInstArray(tap.cell_index(), db.Trans(0, 0)))
     top.insert(db.CellInstArray(ly.cell(name).cell_index(), db.Trans(tdb, 0)))
     top.insert(db.CellInstArray(tap.cell_index(), db.Trans(tdb + wdb, 0)))
