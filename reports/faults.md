@@ -13,10 +13,17 @@ undamaged control in the same context. n/a: the damage does not apply.
 | acmira__arblatch_1 | clean | caught | caught | caught | caught | caught | n/a | caught | caught | caught | caught |
 | acmira__arbsw_1 | clean | caught | caught | caught | caught | caught | caught | caught | caught | caught | caught |
 | acmira__arbsw_2 | clean | caught | caught | caught | caught | caught | caught | caught | caught | caught | caught |
+| acmira__buf_1 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
 | acmira__buf_2 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
+| acmira__buf_4 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
+| acmira__buf_8 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
+| acmira__buflp_2 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
+| acmira__clkbuf_2 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
+| acmira__clkbuf_8 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
 | acmira__cspuf_1 | clean | caught | caught | caught | caught | caught | caught | caught | caught | caught | caught |
 | acmira__decap_4 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
 | acmira__decap_8 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
+| acmira__dlygate_1 | clean | caught | caught | caught | caught | caught | caught | n/a | caught | caught | caught |
 | acmira__fill_1 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a | n/a | n/a | n/a |
 | acmira__fill_2 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a | n/a | n/a | n/a |
 | acmira__fill_4 | clean | n/a | n/a | caught | caught | n/a | n/a | n/a | n/a | n/a | n/a |
@@ -26,6 +33,8 @@ undamaged control in the same context. n/a: the damage does not apply.
 | acmira__inv_1 | clean | caught | caught | n/a | caught | caught | n/a | n/a | caught | caught | caught |
 | acmira__inv_2 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
 | acmira__inv_4 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
+| acmira__invlp_1 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
+| acmira__invlp_2 | clean | caught | caught | caught | caught | caught | n/a | n/a | caught | caught | caught |
 | acmira__ropuf_1 | clean | caught | caught | caught | caught | caught | n/a | caught | caught | caught | caught |
 | acmira__srampuf_1 | clean | caught | caught | caught | caught | caught | caught | caught | caught | caught | caught |
 | acmira__srampuf_2 | clean | caught | caught | caught | caught | caught | caught | caught | caught | caught | caught |

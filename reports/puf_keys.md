@@ -17,10 +17,10 @@ Made by `make puf-keys` (scripts/keys/puf_keys.py); machine-readable: reports/pu
 
 | cell | worst point | BER incl. invalid readouts (95 % CI, bits) | ones-ratio (95 % CI, bits) | p_e, p1 used | code | raw bits = helper bits | entropy left | key failure | area per key | energy per key |
 |---|---|---|---|---|---|---|---|---|---|---|
-| srampuf_1 | ff_125C_1.98V | 0.0645 (0.0502-0.0813, 1024) | 0.5703 (0.5393-0.6009, 1024) | 0.0813, 0.6009 | rep 5 + BCH(511,394,t=13) x 1 | 2555 | 162.9 bit | 2.53e-07 | 44923 um^2 | 103.58 pJ |
-| cspuf_1 | ss_m40C_1.62V | 0.0146 (0.0082-0.0240, 1024) | 0.4893 (0.4582-0.5204, 1024) | 0.0240, 0.5418 | rep 1 + BCH(255,115,t=21) x 2 | 510 | 171.0 bit | 6.79e-07 | 12228 um^2 | 24.63 pJ |
+| srampuf_1 | ff_125C_1.98V | 0.0645 (0.0502-0.0813, 1024) | 0.5703 (0.5393-0.6009, 1024) | 0.0813, 0.6009 | rep 5 + BCH(511,394,t=13) x 1 | 2555 | 162.9 bit | 2.53e-07 | 44923 um^2 | 107.28 pJ |
+| cspuf_1 | ss_m40C_1.62V | 0.0146 (0.0082-0.0240, 1024) | 0.4893 (0.4582-0.5204, 1024) | 0.0240, 0.5418 | rep 1 + BCH(255,115,t=21) x 2 | 510 | 171.0 bit | 6.79e-07 | 12228 um^2 | 24.58 pJ |
 | arbpuf64 | ss_m40C_1.62V | 0.0859 (0.0437-0.1486, 128) | 0.5059 (0.4840-0.5277, 2048) | 0.1486, 0.5277 | rep 9 + BCH(255,179,t=10) x 1 | 2295 | 132.1 bit | 2.01e-07 | 2455 um^2 | 9260.61 pJ |
-| ropuf_1 | ss_m40C_1.62V | 0.0391 (0.0189-0.0707, 256) | 0.5547 (0.4915-0.6166, 256) | 0.0707, 0.6166 | rep 5 + BCH(511,412,t=11) x 1 | 2555 | 152.7 bit | 1.37e-07 | 204196 um^2 | 3764.74 pJ |
+| ropuf_1 | ss_m40C_1.62V | 0.0391 (0.0189-0.0707, 256) | 0.5547 (0.4915-0.6166, 256) | 0.0707, 0.6166 | rep 5 + BCH(511,412,t=11) x 1 | 2555 | 152.7 bit | 1.37e-07 | 204196 um^2 | 3763.64 pJ |
 
 ## Per cell
 
@@ -31,7 +31,7 @@ Made by `make puf-keys` (scripts/keys/puf_keys.py); machine-readable: reports/pu
 - Bias from reports/stability.json reference bits (tt 25 C 1.80 V, noise-free): 0.5703 ones over 1024 bits (95 % CI 0.5393-0.6009).
 - Area: one acmira__srampuf_1 (5.28 x 3.33 um) a bit; switched-supply header not included. Energy: cells/acmira__srampuf_1/figures.tsv energy_cycle_per_bit: whole readout cycle (5 ns: EN high 3, low 2) per bit, bank of 32 on acmira__hdrtg_1: header, discharge, EN and CLR drivers (acmira__inv_1/_2), leakage over the cycle, hs inv_1 input on Y (fresh.py, tt_mm 25 C).
 - Code: repetition 5 (block error 4.74e-03, h_rep 0.5478 bit) + BCH(511, 394, t = 13) x 1 (block failure 2.53e-07); key failure 2.53e-07; raw bits 2555, helper data 2555 bits; entropy left after the helper-data leakage 162.9 bits (>= 128).
-- Per 128-bit key: 2555 raw bits, 44923 um^2, 103.58 pJ per reconstruction.
+- Per 128-bit key: 2555 raw bits, 44923 um^2, 107.28 pJ per reconstruction.
 
 ### cspuf_1
 
@@ -40,7 +40,7 @@ Made by `make puf-keys` (scripts/keys/puf_keys.py); machine-readable: reports/pu
 - Bias from reports/stability.json reference bits (tt 25 C 1.80 V, noise-free): 0.4893 ones over 1024 bits (95 % CI 0.4582-0.5204).
 - Area: one acmira__cspuf_1 (7.2 x 3.33 um) a bit; switched-supply header not included. Energy: cells/acmira__cspuf_1/figures.tsv energy_cycle_per_bit: whole cycle (24 ns: EN low 4 ns, high 20 ns; bank of 32, bias branch share), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C).
 - Code: repetition 1 (block error 2.40e-02, h_rep 0.8842 bit) + BCH(255, 115, t = 21) x 2 (block failure 3.39e-07); key failure 6.79e-07; raw bits 510, helper data 510 bits; entropy left after the helper-data leakage 171.0 bits (>= 128).
-- Per 128-bit key: 510 raw bits, 12228 um^2, 24.63 pJ per reconstruction.
+- Per 128-bit key: 510 raw bits, 12228 um^2, 24.58 pJ per reconstruction.
 
 ### arbpuf64
 
@@ -59,4 +59,4 @@ Made by `make puf-keys` (scripts/keys/puf_keys.py); machine-readable: reports/pu
 - Bias from reports/stability.json reference bits (tt 25 C 1.80 V, noise-free): 0.5547 ones over 256 bits (95 % CI 0.4915-0.6166).
 - Area: 10 x acmira__ropuf_1 (2.4 x 3.33 um) a bit: two rings of 5, disjoint pairs; counters not included. Energy: cells/acmira__ropuf_1/figures.tsv energy_cycle_per_bit: whole cycle (5.01 ns: two rings of 5 enabled for the MC window (4 edges), 1 ns off; counters not included), drivers acmira__inv_1/_2 (extracted) included, leakage over the cycle, hs inv_1 input on each output (cycle_energy.py, tt_mm seed 1 25 C).
 - Code: repetition 5 (block error 3.16e-03, h_rep 0.4925 bit) + BCH(511, 412, t = 11) x 1 (block failure 1.37e-07); key failure 1.37e-07; raw bits 2555, helper data 2555 bits; entropy left after the helper-data leakage 152.7 bits (>= 128).
-- Per 128-bit key: 2555 raw bits, 204196 um^2, 3764.74 pJ per reconstruction.
+- Per 128-bit key: 2555 raw bits, 204196 um^2, 3763.64 pJ per reconstruction.
