@@ -213,7 +213,7 @@ orfs: build/acmira.gds lef/acmira.lef
 # route violations, our cells used, Magic/KLayout DRC and LVS of 6_final.gds,
 # STA at every lib/ corner, damaged copies (scripts/orfs/test_orfs.sh; ~95 s);
 # the STA netlist's antenna-diode case; the unit cases of sta.tcl's endpoints
-ORFS_DEPS := build/acmira.gds build/acmira.cdl lef/acmira.lef $(wildcard lib/acmira__*.lib) $(wildcard scripts/orfs/*) \
+ORFS_DEPS := build/acmira.gds build/acmira.cdl build/lef/acmira.lef $(wildcard lib/acmira__*.lib) $(wildcard scripts/orfs/*) \
              flow/orfs/acmira.mk block/lvs.sh block/magic_signoff.tcl block/hs_extract.tcl \
              block/damage.py scripts/klayout_drc.sh scripts/kit_cell.py scripts/signoff/recipe.tcl
 build/orfs.result: $(ORFS_DEPS) $(wildcard tests/cases/orfs/*.*) $(wildcard tests/cases/orfs/sta/*)
@@ -283,7 +283,7 @@ reports/faults.md: $(FCELL_RES) scripts/faults/table.py
 # ---- level 4: blocks: P&R, STA, merged-GDS DRC/LVS, damaged copies
 # (pufbank instances the macro acmira__arbpuf64: its signed-off GDS and
 # routed Verilog come from build/macro/pnr.result)
-build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard tests/cases/block/*) $(wildcard lib/acmira__*.lib) \
+build/block.result: $(CELL_GDS) build/lef/acmira.lef $(wildcard block/*) $(wildcard tests/cases/block/*) $(wildcard lib/acmira__*.lib) \
                     build/macro/pnr.result $(wildcard macro/acmira__arbpuf64*.lib) macro/acmira__arbpuf64.lef
 	@mkdir -p build/block; echo "[block] pufbank, mixbank"
 	@$(MAKE) -C block test 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
@@ -292,7 +292,7 @@ build/block.result: $(CELL_GDS) lef/acmira.lef $(wildcard block/*) $(wildcard te
 # DRC/LVS, STA, abstract LEF (committed = regenerated), Liberty tt/ss
 # (committed = regenerated; leakage taken from the committed files, simulated
 # by `make macro-lib`), model vs ngspice offset proof (tt)
-MACRO_DEPS := $(CELL_GDS) lef/acmira.lef $(wildcard macro/*) $(wildcard block/*) $(wildcard tests/cases/macro/*) \
+MACRO_DEPS := $(CELL_GDS) build/lef/acmira.lef $(wildcard macro/*) $(wildcard block/*) $(wildcard tests/cases/macro/*) \
               tests/cases/block/faults.txt tests/cases/arb/challenges64.txt tests/cases/arb/arbpuf64_tb.v \
               scripts/arb/arbsim.py scripts/arb/mc_macro.py scripts/arb/offset_macro.py $(wildcard lib/acmira__*.lib) \
               cells/acmira__arbsw_2/acmira__arbsw_2.v
@@ -525,7 +525,7 @@ KIT_FO4_GDS := $(foreach c,$(filter $(CELLS),$(KIT_FO4_CELLS)),build/cells/$(c)/
 build/kit_fo4.result: STAGE = characterisation
 reports/kit_fo4.md: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl
 	@mkdir -p reports; tclsh scripts/views/kit_fo4.tcl -out $@ -work build/views/fo4 -jobs $(JOBS)
-build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard reports/kit_fo4.md) $(wildcard tests/cases/kit_fo4/*)
+build/kit_fo4.result: $(KIT_FO4_GDS) scripts/views/kit_fo4.tcl scripts/views/kit_pex.tcl $(wildcard tests/cases/kit_fo4/*)
 	@mkdir -p build/kit_fo4; echo "[kit_fo4] equal load beside the hs and hd cells, three corners"
 	@{ tclsh scripts/views/kit_fo4.tcl -out build/kit_fo4/kit_fo4.md -work build/kit_fo4/run -check 1 -jobs 2 > build/kit_fo4/run.log 2>&1 \
 	     || echo "FAIL kit_fo4/run: kit_fo4.tcl exited with an error ($$(grep -m1 -v '^kit_fo4:' build/kit_fo4/run.log))"; \
@@ -547,13 +547,15 @@ RESULTS += build/kit_fo4.result
 
 test:
 	@mkdir -p build/gen
-	@rm -f $(RESULTS) build/macro/pnr.result build/macro/offset.txt build/timing.log; date +%s > build/test.start
+	@rm -f $(RESULTS) build/macro/pnr.result build/macro/offset.txt build/timing.log build/tree.result; date +%s > build/test.start
+	@scripts/tree_check.sh start build/tree.start
 	@$(MAKE) -k -j$(JOBS) $(RESULTS) || true
 	@python3 scripts/faults/table.py build/faults_table.md $(FCELL_RES) | sed -n '/^| cell/,$$p'
 	@cmp -s build/faults_table.md reports/faults.md && echo "PASS views/faults_report_current" >> build/badcell.result \
 	   || echo "FAIL views/faults_report_current: reports/faults.md differs from this run (run make reports/faults.md)" >> build/badcell.result
+	@{ scripts/tree_check.sh end build/tree.start; scripts/tree_check.sh selftest; } > build/tree.result; cat build/tree.result
 	@scripts/timing_table.sh
-	@scripts/summary.sh $(RESULTS)
+	@scripts/summary.sh $(RESULTS) build/tree.result
 
 clean:
 	rm -rf build

@@ -16,10 +16,15 @@ each cell's GDS and LEF (`build/cells/<cell>/`), the merged GDS
 the longest part), Verilog (`build/verilog/`) and datasheets with layout SVGs
 (`build/datasheets/`).  It writes no tracked file, so `git status` stays clean.
 The committed copies (`lef/acmira.lef`, `lib/`, `cells/*/{*.v,datasheet.md,layout.svg}`,
-`verilog/acmira.v`, `reports/area.md`, `reports/faults.md`) are compared with
-regenerated ones in `make test`, and written only on request: `make views`,
-`make lef/acmira.lef` (copies `build/lef/acmira.lef` only when it differs),
-`make reports/area.md`, `make reports/faults.md`.
+`verilog/acmira.v`, `reports/area.md`, `reports/faults.md`, `reports/kit_fo4.md`)
+are compared with regenerated ones in `make test`, and written only on
+request: `make views`, `make lef/acmira.lef` (copies `build/lef/acmira.lef`
+only when it differs), `make reports/area.md`, `make reports/faults.md`,
+`make reports/kit_fo4.md`.  No check has one of them as a prerequisite (make
+would regenerate it first and the check would compare a file with itself),
+and `make test` ends by checking that it wrote no tracked file
+(`ci/tracked_files_unchanged`, scripts/tree_check.sh, with a self-test on a
+scratch repository).
 
 CI (`.ci/run`) first installs what the suite uses beyond the tools
 preinstalled on this kind of machine (magic, netgen, klayout, ngspice,
