@@ -445,29 +445,30 @@ own platform design gcd (`tests/cases/orfs/gcd/config.mk`: ORFS's
 - `fragment_min_buf` (ORFS resolved acmira__buf_1 as minimum buffer and ABC
   driver) and `all_checks` (every check of the design passed).
 
-Measured (ORFS sky130hs, NUM_CORES 2, lib/ of bfac65f):
+Measured (ORFS sky130hs, NUM_CORES 2, the library of issue 23 as committed):
 
 | figure | gcd (ORFS's design, 1.4 ns clock) | acc8 (5 ns clock) |
 |---|---|---|
-| our cells in 6_final.v | 223: buf_1 158 (35 input, 18 output, 105 resizer), invlp_1 42, clkbuf_8 6 (5 clock tree), buf_4 4, inv_2 3, invlp_2 3, buf_2 2, buf_8 2, inv_1 2, inv_4 1 | 24: buf_1 19, clkbuf_8 3 (clock tree), inv_4 1, tiehi_1 1 |
+| our cells in 6_final.v | 232: buf_2 113, buf_1 53, invlp_1 31, inv_1 12, buf_4 6, clkbuf_8 6 (clock tree), inv_2 4, invlp_2 3, buf_8 2, inv_4 2 | 24: buf_1 19, clkbuf_8 3 (clock tree), inv_2 1, tiehi_1 1 |
 | hs cells in 6_final.v | 258 logic cells and flops (0 inverters, buffers, delay cells) | 40 |
 | the kit flow (ORFS's gcd unmodified) | 482 instances, 223 of them hs inverters/buffers/delay cells | - |
-| tt_025C_1v80 (hs tt_025C): setup WNS / hold worst | -0.782 / +0.147 ns (kit flow -1.044 / +0.189) | +2.252 / +0.354 ns |
-| ss_100C_1v80 (hs tt_100C): setup WNS / hold worst | -0.844 / +0.136 ns (kit flow -1.070 / +0.185) | +2.371 / +0.369 ns |
+| tt_025C_1v80 (hs tt_025C): setup WNS / hold worst | -0.810 / +0.151 ns (kit flow -1.044 / +0.189) | +2.239 / +0.346 ns |
+| ss_100C_1v80 (hs tt_100C): setup WNS / hold worst | -0.937 / +0.142 ns (kit flow -1.070 / +0.185) | +2.360 / +0.361 ns |
 | hold repair by ORFS | none needed (no violation at CTS or after global route) | none needed |
 | detailed-route violations | 0 | 0 |
 | 6_final.gds Magic drc(full) / KLayout deck | 0 / 0 | 0 / 0 |
-| LVS (netgen) | match (481 instances, 519 nets) | match (64 instances, 84 nets) |
-| design area / utilisation (ORFS) | 4824 um2, 79 % of a 6103 um2 core (kit flow 5351 um2, 86 % of 6213 um2) | 930 um2, 28 % |
-| ORFS flow, synth to finish | 86-119 s (4 runs) | 57-67 s (3 runs) |
-| whole check in `make test` (2 cores, shared machine) | 4.3-4.5 min: flow 86 s, kit reference flow 116 s, unbanned synthesis 6 s, sign-off and damaged copies 29 s, STA 14 s | 1.8-2.1 min: flow 57 s, unbanned synthesis 6 s, sign-off and damaged copies 15 s, STA 14 s, diode case 10 s |
+| LVS (netgen) | match (490 devices, 528 nets) | match (64 devices, 84 nets) |
+| design area / utilisation (ORFS) | 4945 um2, 81 % (kit flow 5351 um2, 86 %) | 921 um2, 30 % |
+| ORFS flow, synth to finish | 118 s (shared 8-core machine; 86-119 s in 4 earlier runs) | 71 s |
+| whole check in `make test` (8-core machine, shared) | 5.9 min: flow 118 s, kit reference flow 149 s, unbanned synthesis 10 s, sign-off 21 s, damaged copies 31 s, STA 19 s | 2.1 min: flow 71 s, unbanned synthesis 9 s, sign-off 10 s, damaged copies 10 s, STA 14 s, diode case 12 s |
 
 Notes: with the library of 305406b (inverters and buf_2 only) gcd's hold
 could not be repaired (-0.088 ns at tt: the enable flop's DE hold time was
 0.53 ns behind a buf_2 clock tree with 0.20 ns slew); clkbuf_8 gives a sharp
 clock and no hold repair is needed.  Synthesis takes invlp_1 for most
-inverters (same area as inv_1; ABC_AREA is set for gcd); with invlp/buflp
-banned setup is -0.770 (tt) / -0.902 (ss) ns, no better.  At
+inverters with the library of bfac65f (same area as inv_1; ABC_AREA is set
+for gcd), 31 of them now; with invlp/buflp banned setup was -0.770 (tt) /
+-0.902 (ss) ns then, no better.  At
 CORE_UTILIZATION 40 acc8's router left 3 met3 shorts between an output
 route and a VSS via stack of the platform PDN (not at our cells); acc8
 stays at 20.
