@@ -405,7 +405,11 @@ build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard s
 
 # ---- the one list of target figures (reports/targets.tsv): well formed, every
 # quoted figure equal to its report, status as the bound says; damaged copies
-TARGET_SRCS := $(shell awk -F'\t' 'NR > 1 && $$8 != "-" && $$7 !~ /[*]/ {print $$7}' reports/targets.tsv 2>/dev/null | sort -u)
+# (the committed views that have a rule of their own are left out: make would
+# regenerate them first and their "committed equals regenerated" checks would
+# compare a file with itself)
+TRACKED_VIEWS := lef/acmira.lef reports/area.md reports/faults.md reports/kit_fo4.md
+TARGET_SRCS := $(filter-out $(TRACKED_VIEWS),$(shell awk -F'\t' 'NR > 1 && $$8 != "-" && $$7 !~ /[*]/ {print $$7}' reports/targets.tsv 2>/dev/null | sort -u))
 build/targets.result: reports/targets.tsv scripts/targets.py $(TARGET_SRCS)
 	@mkdir -p build; echo "[targets] reports/targets.tsv against its reports"
 	@{ python3 scripts/targets.py check; python3 scripts/targets.py selftest; } > $@ 2>&1; cat $@
