@@ -1,4 +1,4 @@
-"""Device noise for ngspice transients (issue 18 part 1).
+"""Device noise for ngspice transients (issue 18 part 1; seeded, issue 24).
 
 ngspice computes no device noise in `.tran`.  `instrument(text, ...)` rewrites a
 SPICE netlist so that every sky130 transistor instance
@@ -8,14 +8,15 @@ SPICE netlist so that every sky130 transistor instance
 gets a drain-current noise source between its drain and source whose density
 follows the device's own bias at every time point:
 
-    X<n> nzd<k> G S B sky130_fd_pr__nfet_01v8 ... (drain moved behind a sense source)
-    Vnzs<k> D nzd<k> 0                        (0 V: i(Vnzs<k>) is the drain current)
-    Vnzw<k> nzw<k> 0 dc 0 trnoise(1 NT 0 0)   (unit white noise, 2 NT V^2/Hz)
-    Vnzf<k> nzf<k> 0 dc 0 trnoise(0 NT 1 1)   (unit 1/f noise, 1/(pi f) V^2/Hz)
-    Bnz<k> D S I = sqrt(S_white/(2 NT)) V(nzw<k>) + sqrt(pi f0 S_fl(f0)) V(nzf<k>)
+    X<n> nzd<k> G S B sky130_fd_pr__nfet_01v8 ... w=W l=L   (drain moved)
+    N<k> D nzd<k> S nzm_<fit> w=W l=L m=M dev={nzid*4096+k}
 
-S_white is written in terms of the sensed drain current |Id| and |Vds| (no
-device instance parameter is reachable from a B-source in ngspice 45):
+N<k> is the compiled element scripts/noise/devnoise.va (OpenVAF -> OSDI,
+build/noise/devnoise.osdi, loaded by the deck's `pre_osdi`): a 1 mOhm sense
+branch D-nzd<k> gives the drain current Id, and a current from D to S
+injects amplitude(Id, Vds) times unit noise.  The white density is written in
+terms of |Id| and |Vds| (the fitted expressions; white_density_np below is the
+numpy twin the fit uses):
 
     vte = UT (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
     I_F = |Id| / (1 - exp(-|Vds|/vte)),  I_R = I_F - |Id|,  IC = I_F/I0
@@ -24,22 +25,25 @@ device instance parameter is reachable from a B-source in ngspice 45):
 
 With y = ce = 1 this is the shot noise of the forward and reverse channel
 currents, 2q(I_F + I_R): 2qI in saturated weak inversion and 4kT g_ds0 at
-Vds = 0 (kT/C on a node held by a conducting device).  y(IC) and ce (the share at Vds = 0) hold what
-the kit's BSIM4 channel noise (tnoimod=1: 4kT Vds/Id [(beta(gm+gmbs)+gds)^2 -
-theta^2 (gm+gmbs+gds)^2], rnoia/rnoib/tnoia/tnoib of the model cards) adds: it
-is fitted to the kit's own `.noise` by scripts/noise/devnoise_fit.py, and so is
-the flicker density S_fl(f0), a quadratic in ln|Id| and ln|Vds| (injected as 1/f; the kit's
-exponent EF is 0.84 for the nfet, so the injected flicker is exact at f0 =
-1 GHz, 1.45x the kit's at 100 MHz and 0.69x at 10 GHz).  The constants are in
-scripts/noise/devnoise_params.json with the fit's error.  Because the model
-reads the device's own current, a mismatch draw (tt_mm ...) or a corner moves
-the noise with the current; the shape y(IC) is the 25 C tt fit.
+Vds = 0.  y(IC) and ce hold what the kit's BSIM4 channel noise (tnoimod=1)
+adds: they are fitted to the kit's own `.noise` by scripts/noise/devnoise_fit.py,
+and so is the flicker density S_fl(f0), a quadratic in ln|Id| and ln|Vds|
+(injected as S_fl(f0) f0/f).  UT is kT/q at the circuit temperature.  Because
+the model reads the device's own current, a mismatch draw or a corner moves the
+noise with the current.
 
-The constants are fitted per device type and drawn width (nfet 0.42 and 0.7,
-pfet 0.55 and 1.07 um, l 0.15 um: the sizes the cells use); a device takes the
-fit of the nearest width.  Only device types, lengths and widths (within 10 %)
-present in the parameter file are accepted;
-anything else is refused naming the cell, the device and the rule.
+Unit noise is seeded and repeatable: sample n of every stream is a Gaussian
+from an integer hash of (seed, device id, stream, n), linearly interpolated
+between samples (devnoise.va).  Nothing draws from ngspice's generator, so
+the same seed gives the same samples bit for bit on every run, another seed
+other samples, and a mismatch draw is the same with and without noise.  Every
+copy of a subcircuit gets its own device ids (the parameter nzid passed down
+the hierarchy).  unit_density_np gives the unit sources' spectra:
+white 2 nt sinc^4(f nt); 1/f the octave sum, 1/(pi f) in its band.
+
+The constants are fitted per device type, drawn width and length (the sizes
+the cells use); a device must match a fitted width within W_TOL and its length
+within L_TOL, or it is refused naming the cell, the device and the rule.
 """
 import json
 import math
@@ -55,11 +59,14 @@ LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
 KB = 1.380649e-23
 Q = 1.602176634e-19
 WHITE_KEYS = ('li0', 'a', 'p0', 'p1', 'p2', 'p3', 'c0', 'c1', 'p4', 'a2')
-L_TOL = 0.005      # um: a device length must match the fitted length to this
-W_TOL = 0.10       # a device width must be within 10 % of a fitted width
-FLOOR = 1e-30      # A^2 under each amplitude's square root (1 fA rms per sample, a density of
-                   # about 1e-41 A^2/Hz): keeps the derivative finite for a device with no current
-TAU_NT = 2.0       # amplitude low-pass time constant, in trnoise sample times NT
+L_TOL = 0.005      # um: a device length must match a fitted length to this
+W_TOL = 0.005      # a device width must be within 0.5 % of a fitted width (every drawn width has its fit)
+VA = os.path.join(HERE, 'devnoise.va')
+REPO = os.path.normpath(os.path.join(HERE, '..', '..'))
+OSDI = os.path.join(REPO, 'build', 'noise', 'devnoise.osdi')
+ID_STRIDE = 4096   # device ids: nzid * ID_STRIDE + k (k < ID_STRIDE devices a subcircuit)
+FLICKER_CF = 3 ** -0.5   # 1/f octave weight: the equal-weight octave sum has 1/(pi f) (unit_density_np)
+FLICKER_FLOOR_OCT = 1    # at least this many 1/f octaves
 
 
 def ut(temp):
@@ -96,56 +103,8 @@ def flicker_f0_np(par, vds, idd):
                   + 2 * np.minimum(li - lc, 0) + np.maximum(li - lc, 0))
 
 
-def _g(x):
-    return ('%.8g' % x) if x >= 0 else '(%.8g)' % x
-
-
-def expr_lines(par, w, l, temp, k, idx, vdx, mult=1, scale=1.0, nt=10e-12, flicker=True):
-    """Element lines of the noise source of device k (drain current expression idx,
-    drain-source voltage expression vdx).  Three stages, each its own node, keep
-    every B-source expression shallow (ngspice differentiates each expression
-    symbolically; one nested expression cost 30x the transient time):
-      nzi<k> = 1e6 I_F (uA as V),  nzx<k> = x = log10(IC),
-      nza<k> = 1e6 sqrt(S_white/(2 NT)) (uA as V),  Bnz<k> = the noise current."""
-    u = ut(temp)
-    i0 = math.exp(par['li0']) * w / l
-    # clamps (10 mA, 5 V): a diverging Newton iterate must not overflow the expressions
-    idd = '(min(abs(%s)/%s,1e-2)+1e-18)' % (idx, _g(mult))
-    vd = '(min(abs(%s),5)+1e-9)' % vdx
-    vte = '(%s*(1+%s*sqrt(%s/%s)+%s*%s/%s))' % (_g(u), _g(par['a']), idd, _g(i0), _g(par['a2']), idd, _g(i0))
-    L = ['Bnzi%d nzi%d 0 V=min(1e6*%s/(1-exp(-%s/%s)),1e5)' % (k, k, idd, vd, vte),
-         'Bnzx%d nzx%d 0 V=min(max(ln(max(v(nzi%d),1e-12)*%s)/2.302585093,-4),3)' % (k, k, k, _g(1e-6 / i0))]
-    x = 'min(max(v(nzx%d),-4),3)' % k   # a Newton iterate of the node is not clamped
-    i_f = 'min(max(1e-6*v(nzi%d),1e-18),0.1)' % k
-    r = 'min(%s/%s,1)' % (idd, i_f)   # <= 1; a Newton iterate may not be
-    y = 'exp(%s+%s*(%s+%s*(%s+%s*(%s+%s*%s))))' % (_g(par['p0']), x, _g(par['p1']), x, _g(par['p2']), x, _g(par['p3']), x, _g(par['p4']))
-    ce = 'exp(%s+%s*%s)' % (_g(par['c0']), _g(par['c1']), x)
-    s = '%s*%s*(2-%s)*%s*(%s+(1-%s)*%s)' % (_g(Q), i_f, r, y, ce, ce, r)
-    kw = scale * mult / (2 * nt)
-    L.append('Bnza%d nza%d 0 V=1e6*sqrt(max(%s*%s,0)+%s)' % (k, k, _g(kw), s, _g(FLOOR)))
-    # the amplitudes reach the noise current through an RC low-pass of TAU_NT * NT:
-    # the density follows the bias with that lag, and the Newton iteration does not
-    # see the noise current change with its own effect on the sensed current
-    rc = 'Rnzl%d nza%d nzl%d 1k\nCnzl%d nzl%d 0 %s' % (k, k, k, k, k, _g(TAU_NT * nt / 1e3))
-    L += rc.split('\n')
-    cur = '1e-6*v(nzl%d)*v(nzw%d)' % (k, k)
-    if flicker:
-        kfl = scale * mult * math.pi * par['f0']
-        li = 'ln(%s)' % idd
-        lc = 'min(max(%s,%s),%s)' % (li, _g(par['li_lo']), _g(par['li_hi']))
-        lv = 'ln(max(%s,0.01))' % vd
-        # outside the fitted current range: Id^2 below (BSIM4's weak-inversion flicker), Id above
-        sf = '%s*exp(%s+%s*%s+%s*%s+%s*%s*%s+%s*%s*%s+2*min(%s-%s,0)+max(%s-%s,0))' % (
-            _g(kfl), _g(par['kf']), _g(par['af']), lc, _g(par['bf']), lv, _g(par['cf']), lc, lc,
-            _g(par['df']), lc, lv, li, lc, li, lc)
-        L.append('Bnzb%d nzb%d 0 V=1e6*sqrt(%s+%s)' % (k, k, sf, _g(FLOOR)))
-        L += ('Rnzm%d nzb%d nzm%d 1k\nCnzm%d nzm%d 0 %s' % (k, k, k, k, k, _g(TAU_NT * nt / 1e3))).split('\n')
-        cur += '+1e-6*v(nzm%d)*v(nzf%d)' % (k, k)
-    L.append('Bnz%d %%s %%s I=%s' % (k, cur))
-    return L
-
-
 DEV_RE = re.compile(r'^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$', re.I)
+FIT_KEYS = WHITE_KEYS + ('kf', 'af', 'bf', 'cf', 'df', 'li_lo', 'li_hi', 'f0')
 
 
 def _param(rest, key):
@@ -153,58 +112,169 @@ def _param(rest, key):
     return m.group(1) if m else None
 
 
-def instrument(text, temp, nt=10e-12, scale=1.0, flicker=True, params=None, cell=None, info=None):
+def osdi_path():
+    """build/noise/devnoise.osdi, compiled from devnoise.va when missing or older
+    (into a temporary file renamed in place: parallel benches may ask at once)."""
+    if not os.path.isfile(OSDI) or os.path.getmtime(OSDI) < os.path.getmtime(VA):
+        import subprocess
+        import tempfile
+        os.makedirs(os.path.dirname(OSDI), exist_ok=True)
+        fd, tmp = tempfile.mkstemp(suffix='.osdi', dir=os.path.dirname(OSDI))
+        os.close(fd)
+        p = subprocess.run(['openvaf', VA, '-o', tmp], capture_output=True, text=True)
+        if p.returncode != 0 or not os.path.getsize(tmp):
+            os.remove(tmp)
+            raise SystemExit('FAIL noise: openvaf could not compile %s: %s' % (VA, (p.stdout + p.stderr)[-500:]))
+        os.replace(tmp, OSDI)
+    return OSDI
+
+
+def model_name(model, par):
+    return 'nzm_%s_w%s_l%s' % (model.split('__')[-1], ('%g' % par['w_fit']).replace('.', 'p'),
+                               ('%g' % par['l_fit']).replace('.', 'p'))
+
+
+def noct_for(tstop, nt):
+    """1/f octaves for a transient of tstop: the slowest octave's sample time
+    nt 2^noct reaches tstop (trnoise's 1/f also spans the run)."""
+    if not tstop:
+        return 10
+    return int(min(24, max(FLICKER_FLOOR_OCT, math.ceil(math.log2(max(tstop / nt, 2))))))
+
+
+def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None, cell=None, info=None,
+               seed=1, tstop=None):
     """Return (netlist text with a noise source on every transistor, number of devices).
-    scale multiplies the injected noise power (1 = the model; the negative
-    control of the validation uses 10).  info (a list) receives one dict per
-    device: k, subckt, name, model, w, l, m."""
+
+    seed: the noise seed (an integer; reseed_lines changes it between analyses of one
+    process).  scale multiplies the injected noise power (1 = the model; the negative
+    controls of the validation use 10 and 0.5).  tstop sets the 1/f octaves.  temp is
+    not used (the element reads the circuit temperature); kept for the callers.
+    info (a list) receives one dict per device: k, subckt, name, model, w, l, m.
+    The returned text starts with the `pre_osdi` control block and ends with the
+    model cards; every subcircuit holding transistors (directly or below) gets a
+    parameter nzid, and every instance of one passes its own, so each copy has
+    its own noise streams."""
     P = params or load_params()
-    out, n, sub = [], 0, cell or '(top level)'
-    for line in text.splitlines():
+    lines = text.splitlines()
+    # subcircuits that hold transistors, directly or through their instances
+    defs, cur = {}, None
+    for line in lines:
+        s = line.strip()
+        m0 = re.match(r'^\.subckt\s+(\S+)', s, re.I)
+        if m0:
+            cur = m0.group(1).lower()
+            defs[cur] = dict(dev=False, calls=set())
+        elif re.match(r'^\.ends', s, re.I):
+            cur = None
+        elif cur and DEV_RE.match(s) and re.search(r'fet', DEV_RE.match(s).group(6), re.I):
+            defs[cur]['dev'] = True
+        elif cur and re.match(r'^X', s, re.I):
+            defs[cur]['calls'].add(_subckt_of(s))
+    noisy = {k for k, v in defs.items() if v['dev']}
+    grew = True
+    while grew:
+        grew = False
+        for k, v in defs.items():
+            if k not in noisy and v['calls'] & noisy:
+                noisy.add(k)
+                grew = True
+    out, n, sub, models = [], 0, None, {}
+    kin, xin = 0, 0     # device and instance counters of the current scope
+    for line in lines:
         s = line.strip()
         m0 = re.match(r'^\.subckt\s+(\S+)', s, re.I)
         if m0:
             sub = m0.group(1)
-        m = DEV_RE.match(s)
-        if not m or not re.search(r'fet', m.group(6), re.I):
+            kin, xin = 0, 0
+            out.append(line + (' nzid=0' if sub.lower() in noisy else ''))
+            continue
+        if re.match(r'^\.ends', s, re.I):
+            sub = None
+            kin, xin = 0, 0
             out.append(line)
             continue
-        name, d, g, src, b, model, rest = m.groups()
-        if model not in P:
-            raise SystemExit('FAIL noise: cell %s device %s: model %s has no fitted noise parameters '
-                             '(scripts/noise/devnoise_params.json; rule: only fitted device types)' % (sub, name, model))
-        try:
-            w, l = float(_param(rest, 'w')), float(_param(rest, 'l'))
-        except (TypeError, ValueError):
-            raise SystemExit('FAIL noise: cell %s device %s: no numeric w= / l= (rule: plain um values)' % (sub, name))
-        par = pick(P, model, w)
-        if abs(w / par['w_fit'] - 1) > W_TOL:
-            raise SystemExit('FAIL noise: cell %s device %s: w=%g but %s noise was fitted at w=%s '
-                             '(rule: width within %g %% of a fitted width)' % (
-                                 sub, name, w, model, '/'.join('%g' % e['params']['w_fit'] for e in P[model]), W_TOL * 100))
-        if abs(l - par['l_fit']) > L_TOL:
-            raise SystemExit('FAIL noise: cell %s device %s: l=%g but %s noise was fitted at l=%g '
-                             '(rule: length within %g um of the fit)' % (sub, name, l, model, par['l_fit'], L_TOL))
-        mult = _param(rest, 'm')
-        mult = float(mult) if mult else 1.0
-        k = n
-        n += 1
-        if info is not None:
-            info.append(dict(k=k, subckt=sub, name=name, model=model, w=w, l=l, m=mult))
-        out.append('%s nzd%d %s %s %s %s%s' % (name, k, g, src, b, model, rest))
-        out.append('Vnzs%d %s nzd%d 0' % (k, d, k))
-        out.append('Vnzw%d nzw%d 0 dc 0 trnoise(1 %s 0 0)' % (k, k, _g(nt)))
-        if flicker:
-            out.append('Vnzf%d nzf%d 0 dc 0 trnoise(0 %s 1 1)' % (k, k, _g(nt)))
-        lines = expr_lines(par, w, l, temp, k, 'i(Vnzs%d)' % k, 'v(%s,%s)' % (d, src), mult, scale, nt, flicker)
-        lines[-1] = lines[-1] % (d, src)
-        out += lines
-    return '\n'.join(out) + '\n', n
+        m = DEV_RE.match(s)
+        if m and re.search(r'fet', m.group(6), re.I):
+            name, d, g, src, b, model, rest = m.groups()
+            where = sub or cell or '(top level)'
+            if model not in P:
+                raise SystemExit('FAIL noise: cell %s device %s: model %s has no fitted noise parameters '
+                                 '(scripts/noise/devnoise_params.json; rule: only fitted device types)' % (where, name, model))
+            try:
+                w, l = float(_param(rest, 'w')), float(_param(rest, 'l'))
+            except (TypeError, ValueError):
+                raise SystemExit('FAIL noise: cell %s device %s: no numeric w= / l= (rule: plain um values)' % (where, name))
+            par = pick(P, model, w, l)
+            if abs(l - par['l_fit']) > L_TOL:
+                raise SystemExit('FAIL noise: cell %s device %s: l=%g but %s noise was fitted at l=%s '
+                                 '(rule: length within %g um of a fit)' % (
+                                     where, name, l, model, '/'.join(sorted({'%g' % e['params']['l_fit'] for e in P[model]})), L_TOL))
+            if abs(w / par['w_fit'] - 1) > W_TOL:
+                raise SystemExit('FAIL noise: cell %s device %s: w=%g l=%g but %s noise was fitted at w=%s for l=%g '
+                                 '(rule: width within %g %% of a fitted width)' % (
+                                     where, name, w, l, model,
+                                     '/'.join('%g' % e['params']['w_fit'] for e in P[model] if abs(e['params']['l_fit'] - l) <= L_TOL),
+                                     l, W_TOL * 100))
+            mult = _param(rest, 'm')
+            mult = float(mult) if mult else 1.0
+            if kin >= ID_STRIDE:
+                raise SystemExit('FAIL noise: cell %s: more than %d transistors in one subcircuit (rule: device ids)' % (where, ID_STRIDE))
+            mn = model_name(model, par)
+            models[mn] = par
+            if info is not None:
+                info.append(dict(k=n, subckt=sub or '(top level)', name=name, model=model, w=w, l=l, m=mult))
+            dev = '{nzid*%d+%d}' % (ID_STRIDE, kin) if sub else '%d' % kin
+            out.append('%s nzd%d %s %s %s %s%s' % (name, n, g, src, b, model, rest))
+            out.append('Nnz%d %s nzd%d %s %s w=%g l=%g m=%g dev=%s' % (n, d, n, src, mn, w, l, mult, dev))
+            n += 1
+            kin += 1
+            continue
+        if re.match(r'^X', s, re.I) and _subckt_of(s) in noisy:
+            xin += 1
+            nz = '{nzid*%d+%d}' % (ID_STRIDE, xin) if sub else '%d' % xin
+            out.append(line + ' nzid=%s' % nz)
+            continue
+        out.append(line)
+    head = ['.control', 'pre_osdi %s' % osdi_path(), '.endc']
+    noct = noct_for(tstop, nt)
+    cards = ['.model %s devnoise %s nt=%.6g scale=%.6g seed=%d flicker=%d noct=%d cf_oct=%.9g' % (
+        mn, ' '.join('%s=%.10g' % (k, par[k]) for k in FIT_KEYS), nt, scale, int(seed), 1 if flicker else 0,
+        noct, FLICKER_CF) for mn, par in sorted(models.items())]
+    return '\n'.join(head + out + cards) + '\n', n
 
 
-def pick(params, model, w):
-    """the fit of `model` whose width is nearest w (log distance)."""
-    return min(params[model], key=lambda e: abs(math.log(w / e['params']['w_fit'])))['params']
+def _subckt_of(line):
+    """subcircuit name of an X line (the last token that is not name=value)."""
+    toks = [t for t in line.split()[1:] if '=' not in t]
+    return toks[-1].lower() if toks else ''
+
+
+def models_of(text):
+    """names of the noise model cards in an instrumented netlist."""
+    return re.findall(r'^\.model\s+(nzm_\S+)\s+devnoise', text, re.M)
+
+
+def reseed_lines(text, seed):
+    """.control lines that give every noise model of `text` the seed (after a reset)."""
+    return ['altermod %s seed=%d' % (mn, int(seed)) for mn in models_of(text)]
+
+
+def unit_density_np(f, nt, noct=None, kind='white'):
+    """One-sided density (V^2/Hz) of the unit sources of devnoise.va at f:
+    white: linear interpolation of unit-variance samples every nt, 2 nt sinc^4(f nt);
+    flicker: FLICKER_CF^2 times the sum over octaves j = 0..noct of 2 nt 2^j sinc^4(f nt 2^j)
+    (1/(pi f) within a few % in its band)."""
+    f = np.asarray(f, float)
+    if kind == 'white':
+        return 2 * nt * np.sinc(f * nt) ** 4
+    return FLICKER_CF ** 2 * sum(2 * nt * 2 ** j * np.sinc(f * nt * 2 ** j) ** 4 for j in range(0, noct + 1))
+
+
+def pick(params, model, w, l=None):
+    """the fit of `model` whose width is nearest w (log distance), among the fits of length l."""
+    fits = [e for e in params[model] if l is None or abs(e['params']['l_fit'] - l) <= L_TOL] or params[model]
+    return min(fits, key=lambda e: abs(math.log(w / e['params']['w_fit'])))['params']
 
 
 def white_density(params, model, w, l, vds, idd, temp):

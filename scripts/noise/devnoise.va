@@ -1,0 +1,203 @@
+// Device noise for ngspice transients: one drain-current noise source per
+// transistor whose density follows the device's own bias at every time point
+// (scripts/noise/devnoise.py instruments a netlist with it; compiled with
+// OpenVAF into build/noise/devnoise.osdi and loaded by ngspice's `osdi`).
+//
+//   X<k> di G S B sky130_fd_pr__... (drain moved to di)
+//   N<k> D di S <model of the device's fit> w=W l=L m=M dev=K
+//
+// Branch (d, di) is a sense resistor of rs (0.1 Ohm): its current is the
+// transistor's drain current Id.  The noise current flows from d to s, outside
+// the sense branch, so Id is the channel current only.  White density (A^2/Hz,
+// one-sided), in terms of |Id| and |Vds| (scripts/noise/devnoise.py has the
+// same expressions in numpy, fitted to the kit's .noise by devnoise_fit.py):
+//   vte = $vt (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
+//   I_F = |Id| / (1 - exp(-|Vds|/vte)),  r = |Id|/I_F,  x = log10(I_F/I0) in [-4, 3]
+//   S_white = q I_F (2 - r) exp(p0 + p1 x + ... + p4 x^4) (ce + (1 - ce) r),  ce = exp(c0 + c1 x)
+// Flicker at f0: ln S_fl = kf + af lc + bf lv + cf lc^2 + df lc lv (+ Id^2 / Id outside
+// the fitted current range), injected as S_fl(f0) f0 / f.
+//
+// Unit noise, seeded and repeatable: a counter-based generator.  Sample k of
+// stream (seed, dev, j) is a Gaussian from a 32-bit integer hash of (seed,
+// dev, j, k) (lowbias32 mixing, Box-Muller); the waveform is the linear
+// interpolation of the samples at t = k T (as trnoise does), so
+//   white: T = nt,  one-sided density 2 nt sinc^4(f nt)  (2 nt at low f)
+//   1/f:   cf_oct times the sum over octaves j = 0..noct of stream j + 1 at T = nt 2^j
+//          (equal weights: Voss), density 1/(pi f) within 5 % from about 0.4/(nt 2^noct)
+//          to 0.03/nt, within 25 % to 0.12/nt
+//          (scripts/noise/devnoise.py unit_density_np gives the exact sum).
+// $bound_step(nt/2) keeps at least two time points a sample.  Sample 0 (t = 0)
+// is 0 in every stream: the operating point a transient starts from has no noise.
+// Nothing here draws from ngspice's random generator: a mismatch draw
+// (setseed + reset) is the same with and without noise, and a seed gives the
+// same samples on every run.  Device ids are reals (nzid 4096 + k down the
+// hierarchy) hashed as two 26-bit words.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module devnoise(d, di, s);
+  inout d, di, s;
+  electrical d, di, s;
+  electrical na, nf;     // internal: the white and 1/f amplitudes (uA as V), low-passed
+  branch (d, di) bs;
+
+  // the fit (model card, one per device type and drawn width)
+  parameter real li0 = -9;
+  parameter real a = 0;
+  parameter real a2 = 0;
+  parameter real p0 = 0;
+  parameter real p1 = 0;
+  parameter real p2 = 0;
+  parameter real p3 = 0;
+  parameter real p4 = 0;
+  parameter real c0 = 0;
+  parameter real c1 = 0;
+  parameter real kf = -200;
+  parameter real af = 0;
+  parameter real bf = 0;
+  parameter real cf = 0;
+  parameter real df = 0;
+  parameter real li_lo = -30;
+  parameter real li_hi = 0;
+  parameter real f0 = 1e9;
+  // the bench
+  parameter real nt = 10e-12 from (0:inf);     // white sample time (s)
+  parameter real scale = 1 from [0:inf);       // noise power factor (1 = the model)
+  parameter integer seed = 1;                  // noise seed of the run
+  parameter integer flicker = 1 from [0:1];
+  parameter integer noct = 10 from [1:24];     // 1/f octaves
+  parameter real cf_oct = 0.57735027;          // 1/f octave weight, sqrt(1/3) (devnoise.py)
+  parameter real rs = 0.1 from (0:inf);        // sense resistor (Ohm): 10 uV at 100 uA, below the
+                                               // extracted wiring; 1 mOhm left floating nodes without an operating point
+  // density floor (A^2/Hz) under both square roots: the shot noise of 3 pA, nothing
+  // to any node; it keeps d(amplitude)/d(Id) bounded at Id = 0 (sqrt(Id) would
+  // give the Newton iteration an infinite slope there)
+  parameter real sfloor = 1e-30 from (0:inf);
+  // the amplitudes reach the noise current through a low-pass of tau_nt sample times
+  // (the density follows the bias with that lag): the Newton iteration of a time
+  // step sees the noise current fixed, not moving with its own effect on Id (|Id|
+  // and |Vds| have a kink at 0, where the amplitude's slope is large)
+  parameter real tau_nt = 2 from (0:inf);
+  // the instance
+  (* type="instance" *) parameter real w = 1 from (0:inf);
+  (* type="instance" *) parameter real l = 0.15 from (0:inf);
+  (* type="instance" *) parameter real m = 1 from (0:inf);
+  (* type="instance" *) parameter real dev = 0 from [0:9e15];   // device id (nzid 4096 + k)
+
+  real id, vds, i0, idd, vd, vte, i_f, x, r, y, ce, sw, lic, lc, lv, sfl, uw, uf, tt, fr, amp_w, amp_f;
+
+  analog function integer mix;   // lowbias32 on a 32-bit word (shifts made logical)
+    input v;
+    integer v;
+    integer z;
+    begin
+      z = v ^ ((v >> 16) & 65535);
+      z = z * 2146121005;            // 0x7feb352d
+      z = z ^ ((z >> 15) & 131071);
+      z = z * (-2073254261);         // 0x846ca68b
+      mix = z ^ ((z >> 16) & 65535);
+    end
+  endfunction
+
+  analog function real gauss;    // sample n of stream (a, b, c): Box-Muller on two 24-bit uniforms
+    input a_, b_, c_, n_;
+    integer a_, c_, n_;
+    real b_;
+    integer h1, h2, bh, bl;
+    real u1, u2;
+    begin
+      bh = floor(b_ / 67108864.0);                 // the id in two 26-bit words
+      bl = b_ - bh * 67108864.0;
+      h1 = mix(n_ ^ mix(c_ ^ mix(bl ^ mix(bh ^ mix(a_)))));
+      h2 = mix(h1 ^ 1431655765);
+      u1 = (((h1 >> 8) & 16777215) + 0.5) / 16777216.0;
+      u2 = (((h2 >> 8) & 16777215) + 0.5) / 16777216.0;
+      gauss = sqrt(-2.0 * ln(u1)) * cos(2.0 * `M_PI * u2);
+    end
+  endfunction
+
+  analog function real unit;     // stream (a, b, c) at sample time T, linearly interpolated at t
+    input a_, b_, c_, t_, T_;
+    integer a_, c_;
+    real b_, t_, T_;
+    integer n;
+    real q, f;
+    begin
+      q = t_ / T_;
+      n = floor(q);
+      f = q - n;
+      // sample 0 is 0: no noise in the operating point at t = 0
+      unit = (n >= 1 ? gauss(a_, b_, c_, n) * (1.0 - f) : 0.0) + gauss(a_, b_, c_, n + 1) * f;
+    end
+  endfunction
+
+  analog begin
+    I(bs) <+ V(bs) / rs;
+    id = V(bs) / rs;
+    vds = V(di, s);
+    i0 = exp(li0) * w / l;
+    // clamps (10 mA, 5 V): a diverging Newton iterate must not overflow the expressions
+    idd = min(abs(id) / m, 1e-2) + 1e-18;
+    vd = min(abs(vds), 5.0) + 1e-9;
+    vte = $vt * (1.0 + a * sqrt(idd / i0) + a2 * idd / i0);
+    i_f = min(idd / (1.0 - exp(-vd / vte)), 0.1);
+    x = min(max(ln(i_f / i0) / ln(10.0), -4.0), 3.0);
+    r = min(idd / i_f, 1.0);
+    y = exp(p0 + x * (p1 + x * (p2 + x * (p3 + x * p4))));
+    ce = exp(c0 + c1 * x);
+    sw = `P_Q * i_f * (2.0 - r) * y * (ce + (1.0 - ce) * r);
+    amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * nt));
+    tt = $abstime;
+    uw = unit(seed, dev, 0, tt, nt);
+    amp_f = 0.0;
+    uf = 0.0;
+    if (flicker) begin
+      lic = ln(idd);
+      lc = min(max(lic, li_lo), li_hi);
+      lv = ln(max(vd, 0.01));
+      sfl = exp(kf + af * lc + bf * lv + cf * lc * lc + df * lc * lv
+                + 2.0 * min(lic - lc, 0.0) + max(lic - lc, 0.0));
+      amp_f = sqrt(scale * m * `M_PI * f0 * (sfl + sfloor));
+      uf = unit(seed, dev, 1, tt, nt);
+      if (noct >= 1) uf = uf + unit(seed, dev, 2, tt, nt * 2.0);
+      if (noct >= 2) uf = uf + unit(seed, dev, 3, tt, nt * 4.0);
+      if (noct >= 3) uf = uf + unit(seed, dev, 4, tt, nt * 8.0);
+      if (noct >= 4) uf = uf + unit(seed, dev, 5, tt, nt * 16.0);
+      if (noct >= 5) uf = uf + unit(seed, dev, 6, tt, nt * 32.0);
+      if (noct >= 6) uf = uf + unit(seed, dev, 7, tt, nt * 64.0);
+      if (noct >= 7) uf = uf + unit(seed, dev, 8, tt, nt * 128.0);
+      if (noct >= 8) uf = uf + unit(seed, dev, 9, tt, nt * 256.0);
+      if (noct >= 9) uf = uf + unit(seed, dev, 10, tt, nt * 512.0);
+      if (noct >= 10) uf = uf + unit(seed, dev, 11, tt, nt * 1024.0);
+      if (noct >= 11) uf = uf + unit(seed, dev, 12, tt, nt * 2048.0);
+      if (noct >= 12) uf = uf + unit(seed, dev, 13, tt, nt * 4096.0);
+      if (noct >= 13) uf = uf + unit(seed, dev, 14, tt, nt * 8192.0);
+      if (noct >= 14) uf = uf + unit(seed, dev, 15, tt, nt * 16384.0);
+      if (noct >= 15) uf = uf + unit(seed, dev, 16, tt, nt * 32768.0);
+      if (noct >= 16) uf = uf + unit(seed, dev, 17, tt, nt * 65536.0);
+      if (noct >= 17) uf = uf + unit(seed, dev, 18, tt, nt * 131072.0);
+      if (noct >= 18) uf = uf + unit(seed, dev, 19, tt, nt * 262144.0);
+      if (noct >= 19) uf = uf + unit(seed, dev, 20, tt, nt * 524288.0);
+      if (noct >= 20) uf = uf + unit(seed, dev, 21, tt, nt * 1048576.0);
+      if (noct >= 21) uf = uf + unit(seed, dev, 22, tt, nt * 2097152.0);
+      if (noct >= 22) uf = uf + unit(seed, dev, 23, tt, nt * 4194304.0);
+      if (noct >= 23) uf = uf + unit(seed, dev, 24, tt, nt * 8388608.0);
+      if (noct >= 24) uf = uf + unit(seed, dev, 25, tt, nt * 16777216.0);
+      uf = cf_oct * uf;
+    end
+    if (analysis("static")) begin
+      // the operating point (and a transient's initial one): no noise, and the
+      // amplitude nodes held at 0 apart from the circuit, so the operating point
+      // is the noise-free circuit's; the amplitudes rise within tau_nt samples
+      I(na) <+ V(na);
+      I(nf) <+ V(nf);
+    end else begin
+      I(na) <+ V(na) - 1e6 * amp_w;
+      I(nf) <+ V(nf) - 1e6 * amp_f;
+    end
+    I(na) <+ ddt(tau_nt * nt * V(na));
+    I(nf) <+ ddt(tau_nt * nt * V(nf));
+    $bound_step(nt / 2.0);
+    I(d, s) <+ 1e-6 * (V(na) * uw + V(nf) * uf);
+  end
+endmodule
