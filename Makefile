@@ -16,7 +16,7 @@ build/block.result build/macro.result build/macro/pnr.result build/macro/offset.
 build/arb.result build/store/%.result build/stability.result build/permute.result: STAGE = puf_benches
 build/entropy.result build/keys.result build/attack.result: STAGE = security
 build/targets.result: STAGE = faults
-build/noise.result: STAGE = puf_benches
+build/noise.result build/noise/coverage.result: STAGE = puf_benches
 include env.mk
 JOBS ?= $(shell nproc)
 MAKEFLAGS += --no-print-directory
@@ -505,6 +505,15 @@ build/permute.result: $(PERMUTE_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv
 	   || echo "FAIL permute/run: no results (build/permute/test.log)" > $@; cat $@
 RESULTS += build/permute.result
 RESULTS += build/noise.result
+# which cells and bench transistors the noise model has fits for (issue 24 part 2): every cell's
+# extracted netlist through devnoise.instrument; widths/lengths just past the rule refused
+build/noise/coverage.result: $(CELL_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard scripts/noise/*)
+	@mkdir -p build/noise; echo "[noise] fits for every cell and bench transistor"
+	@python3 scripts/noise/coverage.py > build/noise/coverage.log 2>&1 \
+	   || echo "FAIL noise/coverage/run: coverage.py exited with an error (build/noise/coverage.log)" >> build/noise/coverage.log; \
+	 grep -E '^(PASS|FAIL|COVERAGE) ' build/noise/coverage.log > $@ \
+	   || echo "FAIL noise/coverage/run: no results (build/noise/coverage.log)" > $@; grep -E '^(FAIL|COVERAGE) ' $@ || true
+RESULTS += build/noise/coverage.result
 # the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
 # refuse to extrapolate (unit test); every consumer run on aborted transients
 # (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
