@@ -67,6 +67,7 @@ OSDI = os.path.join(REPO, 'build', 'noise', 'devnoise.osdi')
 ID_STRIDE = 4096   # device ids: nzid * ID_STRIDE + k (k < ID_STRIDE devices a subcircuit)
 FLICKER_CF = 3 ** -0.5   # 1/f octave weight: the equal-weight octave sum has 1/(pi f) (unit_density_np)
 FLICKER_FLOOR_OCT = 1    # at least this many 1/f octaves
+TEMP_TOL = 2.0     # C: a fit without cold/hot sets serves only its own temperature to this
 
 
 def ut(temp):
@@ -80,8 +81,8 @@ def load_params(path=PARAMS):
         return json.load(f)['types']
 
 
-def white_density_np(par, vds, idd, w, l, temp):
-    """numpy twin of the B-source expressions (used by the fit): A^2/Hz."""
+def _white_one(par, vds, idd, w, l, temp):
+    """white density (A^2/Hz) of one fit (the expressions of devnoise.va lnsw)."""
     u = ut(temp)
     i0 = math.exp(par['li0']) * w / l
     vd = np.abs(vds) + 1e-9
@@ -95,12 +96,50 @@ def white_density_np(par, vds, idd, w, l, temp):
     return Q * i_f * (2 - r) * y * (ce + (1 - ce) * r)
 
 
-def flicker_f0_np(par, vds, idd):
+def _flicker_one(par, vds, idd):
     li = np.log(np.abs(idd) + 1e-18)
     lc = np.clip(li, par['li_lo'], par['li_hi'])
     lv = np.log(np.maximum(np.abs(vds), 0.01))
     return np.exp(par['kf'] + par['af'] * lc + par['bf'] * lv + par['cf'] * lc ** 2 + par['df'] * lc * lv
                   + 2 * np.minimum(li - lc, 0) + np.maximum(li - lc, 0))
+
+
+def temp_sets(par):
+    """[(temperature C, fit)] of a device's fit: the base fit (temp_fit, 25 C when not
+    stated) and, when the fit file has them, the fits at a cold and a hot temperature
+    (par['_cold'], par['_hot'] from pick())."""
+    t0 = par.get('temp_fit', 25.0)
+    c, h = par.get('_cold'), par.get('_hot')
+    if c and h:
+        return [(c['temp_fit'], c), (t0, par), (h['temp_fit'], h)]
+    return [(t0 - 65.0, par), (t0, par), (t0 + 100.0, par)]
+
+
+def lagrange(temp, sets):
+    """weights of the three fit temperatures at temp, held to their range (devnoise.va lag)."""
+    (ta, _), (tb, _), (tc, _) = sets
+    t = min(max(temp, ta), tc)
+    return [(t - tb) * (t - tc) / ((ta - tb) * (ta - tc)), (t - ta) * (t - tc) / ((tb - ta) * (tb - tc)),
+            (t - ta) * (t - tb) / ((tc - ta) * (tc - tb))]
+
+
+def white_density_np(par, vds, idd, w, l, temp):
+    """numpy twin of devnoise.va's white density (A^2/Hz): ln S interpolated in
+    temperature through the fits at three temperatures (one fit: that fit)."""
+    sets = temp_sets(par)
+    if sets[0][1] is sets[2][1]:
+        return _white_one(par, vds, idd, w, l, temp)
+    wts = lagrange(temp, sets)
+    return np.exp(sum(k * np.log(_white_one(p, vds, idd, w, l, temp)) for k, (_, p) in zip(wts, sets)))
+
+
+def flicker_f0_np(par, vds, idd, temp=None):
+    """numpy twin of the flicker density at f0 (A^2/Hz), interpolated like the white."""
+    sets = temp_sets(par)
+    if temp is None or sets[0][1] is sets[2][1]:
+        return _flicker_one(par, vds, idd)
+    wts = lagrange(temp, sets)
+    return np.exp(sum(k * np.log(_flicker_one(p, vds, idd)) for k, (_, p) in zip(wts, sets)))
 
 
 DEV_RE = re.compile(r'^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$', re.I)
@@ -148,8 +187,9 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
 
     seed: the noise seed (an integer; reseed_lines changes it between analyses of one
     process).  scale multiplies the injected noise power (1 = the model; the negative
-    controls of the validation use 10 and 0.5).  tstop sets the 1/f octaves.  temp is
-    not used (the element reads the circuit temperature); kept for the callers.
+    controls of the validation use 10 and 0.5).  tstop sets the 1/f octaves.  temp (C,
+    the bench's): refused outside the fitted temperatures of any device (the element
+    itself reads the circuit temperature); None skips that check.
     info (a list) receives one dict per device: k, subckt, name, model, w, l, m.
     The returned text starts with the `pre_osdi` control block and ends with the
     model cards; every subcircuit holding transistors (directly or below) gets a
@@ -216,6 +256,12 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
                                      where, name, w, l, model,
                                      '/'.join('%g' % e['params']['w_fit'] for e in P[model] if abs(e['params']['l_fit'] - l) <= L_TOL),
                                      l, W_TOL * 100))
+            if temp is not None:
+                sets = temp_sets(par)
+                lo, hi = (sets[0][0], sets[2][0]) if sets[0][1] is not sets[2][1] else (sets[1][0] - TEMP_TOL, sets[1][0] + TEMP_TOL)
+                if not lo - 1e-9 <= temp <= hi + 1e-9:
+                    raise SystemExit('FAIL noise: cell %s device %s: %s w=%g l=%g noise is fitted for %g..%g C, the bench '
+                                     'runs at %g C (rule: no extrapolation in temperature)' % (where, name, model, w, l, lo, hi, temp))
             mult = _param(rest, 'm')
             mult = float(mult) if mult else 1.0
             if kin >= ID_STRIDE:
@@ -239,9 +285,20 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
     head = ['.control', 'pre_osdi %s' % osdi_path(), '.endc']
     noct = noct_for(tstop, nt)
     cards = ['.model %s devnoise %s nt=%.6g scale=%.6g seed=%d flicker=%d noct=%d cf_oct=%.9g' % (
-        mn, ' '.join('%s=%.10g' % (k, par[k]) for k in FIT_KEYS), nt, scale, int(seed), 1 if flicker else 0,
+        mn, card_params(par), nt, scale, int(seed), 1 if flicker else 0,
         noct, FLICKER_CF) for mn, par in sorted(models.items())]
     return '\n'.join(head + out + cards) + '\n', n
+
+
+def card_params(par):
+    """model-card parameters of a fit: the base constants, the cold (_c) and hot (_h)
+    ones and the three temperatures (devnoise.va interpolates between them)."""
+    (tc, pc), (t0, p0), (th, ph) = temp_sets(par)
+    keys = [k for k in FIT_KEYS if k != 'f0']
+    out = ['%s=%.10g' % (k, p0[k]) for k in FIT_KEYS]
+    out += ['%s_c=%.10g' % (k, pc[k]) for k in keys] + ['%s_h=%.10g' % (k, ph[k]) for k in keys]
+    out += ['tc=%g' % tc, 't0=%g' % t0, 'th=%g' % th]
+    return ' '.join(out)
 
 
 def _subckt_of(line):
@@ -272,9 +329,15 @@ def unit_density_np(f, nt, noct=None, kind='white'):
 
 
 def pick(params, model, w, l=None):
-    """the fit of `model` whose width is nearest w (log distance), among the fits of length l."""
+    """the fit of `model` whose width is nearest w (log distance), among the fits of
+    length l: its 25 C constants, with the cold and hot fits (when the file has them)
+    under '_cold' and '_hot'."""
     fits = [e for e in params[model] if l is None or abs(e['params']['l_fit'] - l) <= L_TOL] or params[model]
-    return min(fits, key=lambda e: abs(math.log(w / e['params']['w_fit'])))['params']
+    e = min(fits, key=lambda e: abs(math.log(w / e['params']['w_fit'])))
+    par = dict(e['params'])
+    if e.get('params_cold') and e.get('params_hot'):
+        par['_cold'], par['_hot'] = e['params_cold'], e['params_hot']
+    return par
 
 
 def white_density(params, model, w, l, vds, idd, temp):

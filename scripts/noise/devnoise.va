@@ -60,6 +60,46 @@ module devnoise(d, di, s);
   parameter real li_lo = -30;
   parameter real li_hi = 0;
   parameter real f0 = 1e9;
+  // the same constants fitted at a cold and a hot temperature (suffix _c, _h): the
+  // log density is interpolated in temperature through the three fits (Lagrange,
+  // quadratic; the temperature held to [tc, th]); equal sets give one fit for all
+  parameter real tc = -40;
+  parameter real t0 = 25;
+  parameter real th = 125;
+  parameter real li0_c = -9;
+  parameter real a_c = 0;
+  parameter real a2_c = 0;
+  parameter real p0_c = 0;
+  parameter real p1_c = 0;
+  parameter real p2_c = 0;
+  parameter real p3_c = 0;
+  parameter real p4_c = 0;
+  parameter real c0_c = 0;
+  parameter real c1_c = 0;
+  parameter real kf_c = -200;
+  parameter real af_c = 0;
+  parameter real bf_c = 0;
+  parameter real cf_c = 0;
+  parameter real df_c = 0;
+  parameter real li_lo_c = -30;
+  parameter real li_hi_c = 0;
+  parameter real li0_h = -9;
+  parameter real a_h = 0;
+  parameter real a2_h = 0;
+  parameter real p0_h = 0;
+  parameter real p1_h = 0;
+  parameter real p2_h = 0;
+  parameter real p3_h = 0;
+  parameter real p4_h = 0;
+  parameter real c0_h = 0;
+  parameter real c1_h = 0;
+  parameter real kf_h = -200;
+  parameter real af_h = 0;
+  parameter real bf_h = 0;
+  parameter real cf_h = 0;
+  parameter real df_h = 0;
+  parameter real li_lo_h = -30;
+  parameter real li_hi_h = 0;
   // the bench
   parameter real nt = 10e-12 from (0:inf);     // white sample time (s)
   parameter real scale = 1 from [0:inf);       // noise power factor (1 = the model)
@@ -84,7 +124,7 @@ module devnoise(d, di, s);
   (* type="instance" *) parameter real m = 1 from (0:inf);
   (* type="instance" *) parameter real dev = 0 from [0:9e15];   // device id (nzid 4096 + k)
 
-  real id, vds, i0, idd, vd, vte, i_f, x, r, y, ce, sw, lic, lc, lv, sfl, uw, uf, tt, fr, amp_w, amp_f;
+  real id, vds, idd, vd, tk, wc, w0, wh, sw, sfl, uw, uf, tt, amp_w, amp_f;
 
   analog function integer mix;   // lowbias32 on a 32-bit word (shifts made logical)
     input v;
@@ -131,32 +171,70 @@ module devnoise(d, di, s);
     end
   endfunction
 
+
+  // ln of the white density (A^2/Hz) of one fit at |Id| idd, |Vds| vd, thermal voltage vt_
+  analog function real lnsw;
+    input idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_;
+    real idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_;
+    real i0_, vte_, if_, x_, r_, y_, ce_;
+    begin
+      i0_ = exp(li0_) * wl_;
+      vte_ = vt_ * (1.0 + a_ * sqrt(idd_ / i0_) + a2_ * idd_ / i0_);
+      if_ = min(idd_ / (1.0 - exp(-vd_ / vte_)), 0.1);
+      x_ = min(max(ln(if_ / i0_) / ln(10.0), -4.0), 3.0);
+      r_ = min(idd_ / if_, 1.0);
+      y_ = p0_ + x_ * (p1_ + x_ * (p2_ + x_ * (p3_ + x_ * p4_)));
+      ce_ = exp(c0_ + c1_ * x_);
+      lnsw = ln(`P_Q * if_ * (2.0 - r_) * max(ce_ + (1.0 - ce_) * r_, 1e-30)) + y_;
+    end
+  endfunction
+
+  // ln of the flicker density at f0 (A^2/Hz) of one fit
+  analog function real lnsfl;
+    input idd_, vd_, kf_, af_, bf_, cf_, df_, lo_, hi_;
+    real idd_, vd_, kf_, af_, bf_, cf_, df_, lo_, hi_;
+    real lic_, lc_, lv_;
+    begin
+      lic_ = ln(idd_);
+      lc_ = min(max(lic_, lo_), hi_);
+      lv_ = ln(max(vd_, 0.01));
+      lnsfl = kf_ + af_ * lc_ + bf_ * lv_ + cf_ * lc_ * lc_ + df_ * lc_ * lv_
+              + 2.0 * min(lic_ - lc_, 0.0) + max(lic_ - lc_, 0.0);
+    end
+  endfunction
+
+  // Lagrange weights of the three fit temperatures at T (C)
+  analog function real lag;
+    input T_, ta_, tb_, tc_;
+    real T_, ta_, tb_, tc_;
+    begin
+      lag = (T_ - tb_) * (T_ - tc_) / ((ta_ - tb_) * (ta_ - tc_));
+    end
+  endfunction
+
   analog begin
     I(bs) <+ V(bs) / rs;
     id = V(bs) / rs;
     vds = V(di, s);
-    i0 = exp(li0) * w / l;
     // clamps (10 mA, 5 V): a diverging Newton iterate must not overflow the expressions
     idd = min(abs(id) / m, 1e-2) + 1e-18;
     vd = min(abs(vds), 5.0) + 1e-9;
-    vte = $vt * (1.0 + a * sqrt(idd / i0) + a2 * idd / i0);
-    i_f = min(idd / (1.0 - exp(-vd / vte)), 0.1);
-    x = min(max(ln(i_f / i0) / ln(10.0), -4.0), 3.0);
-    r = min(idd / i_f, 1.0);
-    y = exp(p0 + x * (p1 + x * (p2 + x * (p3 + x * p4))));
-    ce = exp(c0 + c1 * x);
-    sw = `P_Q * i_f * (2.0 - r) * y * (ce + (1.0 - ce) * r);
+    tk = min(max($temperature - `P_CELSIUS0, tc), th);
+    wc = lag(tk, tc, t0, th);
+    w0 = lag(tk, t0, tc, th);
+    wh = lag(tk, th, tc, t0);
+    sw = exp(wc * lnsw(idd, vd, $vt, w / l, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c)
+             + w0 * lnsw(idd, vd, $vt, w / l, li0, a, a2, p0, p1, p2, p3, p4, c0, c1)
+             + wh * lnsw(idd, vd, $vt, w / l, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h));
     amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * nt));
     tt = $abstime;
     uw = unit(seed, dev, 0, tt, nt);
     amp_f = 0.0;
     uf = 0.0;
     if (flicker) begin
-      lic = ln(idd);
-      lc = min(max(lic, li_lo), li_hi);
-      lv = ln(max(vd, 0.01));
-      sfl = exp(kf + af * lc + bf * lv + cf * lc * lc + df * lc * lv
-                + 2.0 * min(lic - lc, 0.0) + max(lic - lc, 0.0));
+      sfl = exp(wc * lnsfl(idd, vd, kf_c, af_c, bf_c, cf_c, df_c, li_lo_c, li_hi_c)
+                + w0 * lnsfl(idd, vd, kf, af, bf, cf, df, li_lo, li_hi)
+                + wh * lnsfl(idd, vd, kf_h, af_h, bf_h, cf_h, df_h, li_lo_h, li_hi_h));
       amp_f = sqrt(scale * m * `M_PI * f0 * (sfl + sfloor));
       uf = unit(seed, dev, 1, tt, nt);
       if (noct >= 1) uf = uf + unit(seed, dev, 2, tt, nt * 2.0);
