@@ -1,54 +1,89 @@
 #!/usr/bin/env python3
-"""Validate the transient device-noise model (scripts/noise/devnoise.py) against
-ngspice's `.noise` of the same devices at the same bias, and against kT/C
-(issue 18 part 1).
+"""Validate the transient device-noise model (scripts/noise/devnoise.va, the
+compiled element, and scripts/noise/devnoise.py, its instrumenter and numpy
+twin) against ngspice's `.noise` of the same devices, and against kT/C
+(issue 18 part 1, issue 24 parts 1 and 3).
 
-Operating points (extracted netlists build/cells/<cell>/<cell>.pex.spice, tt,
-25 C, every source held constant):
-  inv_trip   the ring-oscillator stage acmira__ropuf_1 with EN held high (an
-             inverter of standard-Vt devices, a series nfet below it), A held
-             at the trip point (V(Y) = V(A), found by .op with A tied to Y).
-             (Until issue 23 this was acmira__inv_1; its pull-down is now an
-             nfet_01v8_lvt, a type the model has no fit for.)
-  trng_meta  acmira__trng_1 evaluating (CLK = 1.8 V), Q and QB at the
-             metastable point (held there by a noiseless 2 kOhm Q-QB resistor).
-  sram_ramp  acmira__srampuf_1 with VSW held at 0.9 V (half way up its power-up
-             ramp, the latch pair in weak inversion; VPWR = VPB = 1.8 V, CLR = 0;
-             noiseless 200 kOhm Q-QB resistor).
+Every check below is a ratio (measured / reference) that passes within 1 +- TOL
+(25 %); a statistical one also needs its 95 % t-interval no wider than
++- HALF_MAX (10 %), so that it can tell.  Every check has two negative
+controls, the same check with the injected noise power scaled by 10 and by 0.5
+(devnoise scale=10 / scale=0.5): each must FAIL by its ratio (a control that
+passes is a FAIL of the validation).
 
-1. Devices (noise/devices_<point>): the instrumented circuit's .op gives every
-   transistor's bias (vgs, vds, vbs, id) and the amplitude its noise source
-   injects (node nza<k>: white density = (1e-6 v)^2 2 NT; node nzb<k>: flicker
-   at f0).  Each transistor is then rebuilt alone at that bias (drain current
-   through a noiseless CCVS) and the kit's `.noise` spectrum at 1e7..1e10 Hz
-   split into white + f^-EF flicker + f^2 body-network parts (as the fit does).
-   PASS if the summed white density of the point and every conducting device
-   (|Id| >= 1 nA, or at least 10 % of the point's largest density) agree with
-   the kit within 25 %.
-2. Node (noise/node_inv_trip): the inverter's output Y, `.noise` density
-   against the periodogram of V(Y) from a transient with the injected sources
-   (four independent copies of the inverter in one deck; Welch, Hann window,
-   2 ns segments, band 1-10 GHz, NT 5 ps; each segment of each copy gives the
+1. unit_white, unit_flicker: the element's seeded unit sources.  The element
+   alone (Vd source -> N element d,di,s -> resistor di-s as "channel") with a
+   card of fixed, closed-form amplitude (white: every fit constant 0, so that
+   S = q Id exactly at Vds >> UT; 1/f: white off, S_fl(f0) = exp(kf) at every
+   bias).  Periodogram of its noise current i(Vd) (Welch, Hann window, linear
+   detrend, on a uniform grid: ngspice's time points are linearized first; the
+   white run takes steps of NT/10 so that this interpolation costs < 1 % in
+   the band) against the density DN.unit_density_np says:
+     white band  f in [4/segment, 0.2/NT]  (there sinc^4(f NT) >= 0.766)
+     1/f band    f in [4/segment, 0.03/NT] (the octave sum is 1/(pi f) within 5 %),
+                 mean weighted by 1/f (each octave counts the same).
+2. element_<p>: the element with the fitted cards of scripts/noise/
+   devnoise_params.json against its twin: at each point (type, width, Id, Vds,
+   temperature) the bias is read from the .op and the target is
+   white_density_np * unit_density/(2 NT) + flicker_f0_np * pi f0 *
+   unit_density(flicker); white band [0.02/NT, 0.2/NT] and 1/f band as above.
+   One point is flicker-dominated (its 1/f band mostly flicker).
+3. repeat: one noisy bench (the inverter point, one copy) run twice in two
+   ngspice processes gives byte-identical waveform files; seed 2 gives other
+   samples (at almost every time point); in one process, seed 1, seed 2 and
+   seed 1 again (reset + altermod, DN.reseed_lines) give run 3 = run 1 and
+   run 2 != run 1.
+4. devices_<point>_<cond>: the twin (white_density_np at each transistor's
+   .op bias, Id and Vds of the instrumented circuit; the element injects no
+   noise in an .op) against the kit's `.noise` of the same device alone at
+   that bias (drain current through a noiseless CCVS; the spectrum at
+   DEV_FREQ split into white + f^-EF flicker + f^2 body-network parts, as the
+   fit does).  PASS if the summed white density of the point and that of every
+   conducting device (|Id| >= 1 nA, or at least 10 % of the point's largest
+   density) agree within 25 %.  Points (extracted netlists):
+     inv_trip   acmira__ropuf_1 with EN high, A held at the trip point
+                (V(Y) = V(A), found by .op with A tied to Y).
+     trng_meta  acmira__trng_1 evaluating (CLK = 1.8 V), Q and QB at the
+                metastable point (a noiseless 2 kOhm Q-QB resistor).
+     sram_ramp  acmira__srampuf_1 with VSW at 0.9 V (half way up its power-up
+                ramp; CLR = 0; a noiseless 200 kOhm Q-QB resistor).
+     arbsw_mid  acmira__arbsw_2 with its switch mid-transition: A = 1.8 V,
+                B = 0, the select C where YT = YB (both transmission gates
+                half on, carrying current from A to B).
+     cspuf_race acmira__cspuf_1 racing: EN high, VBN from its bias diode
+                (nfet W 0.42 L 4 fed by 1 uA, as scripts/store/mc.py), Q and QB
+                at the same voltage (a noiseless 2 kOhm Q-QB resistor).
+     ktcdev_<typ>_g<gate>  the kT/C devices alone at Vds = 1 mV (the fit's
+                stand-in for Vds = 0), gate 0.9 V and at the rail.
+   Conditions: tt 25 C, tt -40 C, tt 125 C, ss 25 C, ff 25 C (kit section and
+   circuit temperature; the twin at that temperature).
+5. node_inv_trip: the inverter's output Y at the trip point, `.noise` density
+   against the periodogram of V(Y) from a transient with the element on every
+   transistor (NODE['copies'] independent copies in one deck; Welch, Hann,
+   NODE['seg'] segments, band NODE['band']; each segment of each copy gives the
    band mean of periodogram/.noise, the ratio is their mean with a 95 %
-   t-interval).  This checks the unit sources, the B-source chain and the
-   circuit together.  The extracted wiring resistors are noisy=0 in `.noise`
+   t-interval).  The extracted wiring resistors are noiseless in `.noise`
    (the model gives transistors noise, not wires).
-3. kT/C (noise/ktc_*): four copies of a 100 fF node (plus the device's own,
-   measured by .ac) held at a rail through one conducting transistor at Vds = 0
-   (gate at VDD/2; nfet to ground, pfet to VDD), transient variance (batch
-   means, 95 % interval) against kT/C of the node; the kit's `.noise`
-   integrated over the node's band is printed beside it.
-A statistical check passes when its ratio lies within 1 +- 25 % and its 95 %
-interval is no wider than +- 10 % (enough samples to tell).
-Negative controls: the device check, the node check and the kT/C check with a
-source ten times too large in power (devnoise.instrument(scale=10), amplitude x
-3.16) must FAIL by their ratio (the node and kT/C controls on shorter runs); a copy of reports/noise_model.md naming another model hash
+6. ktc_<typ>_g<gate>: a 100 fF node held at a rail through one conducting
+   transistor at Vds = 0 (gate 0.9 V, and at full drive: nfet gate 1.8 V, pfet
+   gate 0 V), KTC['copies'] copies in one transient; variance of V(node)
+   around its .op value in batches of >= 20 node time constants, 95 %
+   t-interval over the batches, against the kit's `.noise` of the node
+   (input source Vg with an ac value; onoise_spectrum^2 integrated over
+   1 kHz..10 THz by the trapezoid rule, ngspice's onoise_total printed beside).
+   Also printed: the same integral weighted by the unit source's shape
+   sinc^4(f NT) (what an ideal element of this NT gives), and var/(kT/C).
+
+make test runs the reduced set (every check kind once, the circuit points at
+tt 25 C, the x10/x0.5 controls of each); --full (make noise-report) adds the
+other element points, the pfet kT/C nodes, and every device point at the four
+other conditions.  A copy of reports/noise_model.md naming another model hash
 must be refused.
 
-make test runs the nfet kT/C node; --full (make noise-report) adds the pfet one.
 usage: validate.py [--full] [--report reports/noise_model.md] [--json F] [--cost cost.log]
 """
 import argparse
+import copy
 import json
 import math
 import os
@@ -70,29 +105,88 @@ from acmira.sim import GaveUpAtStop  # noqa: E402
 
 TOL = 0.25
 HALF_MAX = 0.10        # a statistical check needs its 95 % interval no wider than +- this
+NEG_SCALES = (10.0, 0.5)
 DEV_SHARE = 0.10       # devices checked one by one: conducting (|Id| >= ID_MIN) or at least this
 ID_MIN = 1e-9          # share of the point's largest density (off devices at fA are not: the kit's
                        # BSIM4 gives them far less than shot noise, and they do not matter to a node)
-TEMP = 25.0
 KB = DN.KB
+Q = DN.Q
 VDD = 1.8
-FREQ = np.array([1e7, 1e8, 3.16227766e8, 1e9, 3.16227766e9, 1e10])
-FIDX = (0, 2, 3, 4, 5, 6)   # in `noise ... dec 2 1e7 1e10`
-INST = {'inv_trip': 'xi', 'trng_meta': 'xt', 'sram_ramp': 'xs'}
+SEED = 1               # the noise seed of every bench here (repeat: 1 and 2)
+NFET, PFET = 'sky130_fd_pr__nfet_01v8', 'sky130_fd_pr__pfet_01v8'
+COND = {'tt25': ('tt', 25.0), 'tt-40': ('tt', -40.0), 'tt125': ('tt', 125.0), 'ss25': ('ss', 25.0),
+        'ff25': ('ff', 25.0)}
+BASE = 'tt25'
+DEV_FREQ_DEC = (4, 1e6, 1e10)     # kit .noise of the devices alone: points a decade, from, to
+# --- the circuit points
 INV_CELL = 'acmira__ropuf_1'
 INV_CONN = {'A': 'a', 'EN': 'vp', 'Y': 'y', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
-POINTS = [dict(name='inv_trip', cell=INV_CELL, node='y'),
-          dict(name='trng_meta', cell='acmira__trng_1', node='q'),
-          dict(name='sram_ramp', cell='acmira__srampuf_1', node='q')]
+POINTS = [dict(name='inv_trip', cell=INV_CELL, inst='xi'),
+          dict(name='trng_meta', cell='acmira__trng_1', inst='xt'),
+          dict(name='sram_ramp', cell='acmira__srampuf_1', inst='xs'),
+          dict(name='arbsw_mid', cell='acmira__arbsw_2', inst='xw'),
+          dict(name='cspuf_race', cell='acmira__cspuf_1', inst='xc')]
+CS_IREF, CS_DIODE_L = 1e-6, 4.0   # the cspuf bias branch of scripts/store/mc.py
+# --- unit sources (fixed-amplitude cards)
+UNIT = {'white': dict(nt=10e-12, copies=8, tstop=64e-9, seg=8e-9, step_div=10, id=100e-6, vds=1.0),
+        'flicker': dict(nt=10e-12, copies=8, tstop=800e-9, seg=100e-9, step_div=2, id=100e-6, vds=1.0,
+                        s0=1e-22)}
+# --- the element against its twin (fitted cards): (name, type, w, Id, Vds, temp, nt, copies, tstop, seg)
+ELEMENT = [dict(name='nfet_sat', typ=NFET, w=0.42, id=10e-6, vds=0.5, temp=25.0, nt=10e-12, copies=8,
+                tstop=64e-9, seg=8e-9, step_div=10),
+           dict(name='nfet_flicker', typ=NFET, w=0.42, id=100e-6, vds=1.2, temp=25.0, nt=100e-12, copies=8,
+                tstop=2.4e-6, seg=200e-9, step_div=10),
+           dict(name='pfet_lin_cold', typ=PFET, w=0.55, id=1e-6, vds=0.05, temp=-40.0, nt=10e-12, copies=8,
+                tstop=64e-9, seg=8e-9, step_div=10),
+           dict(name='nfet_hot', typ=NFET, w=0.7, id=50e-6, vds=1.0, temp=125.0, nt=10e-12, copies=8,
+                tstop=64e-9, seg=8e-9, step_div=10),
+           dict(name='pfet_weak', typ=PFET, w=1.07, id=20e-9, vds=0.3, temp=25.0, nt=10e-12, copies=8,
+                tstop=64e-9, seg=8e-9, step_div=10)]
+ELEMENT_TEST = ('nfet_sat', 'nfet_flicker')
+# --- node check and kT/C
 NODE = dict(copies=4, nt=5e-12, band=(1e9, 10e9), seg=2e-9, skip=4e-9, tstop=36e-9)
-NEG_TSTOP = dict(node=12e-9, ktc=150e-9)   # the x10 controls: shorter runs (a 10x source is far outside)
-KTC = [dict(name='ktc_nfet', typ='sky130_fd_pr__nfet_01v8', w=0.42, rail=0.0, gate=0.9),
-       dict(name='ktc_pfet', typ='sky130_fd_pr__pfet_01v8', w=0.55, rail=VDD, gate=0.9)]
+KTC = [dict(name='ktc_nfet_g0.9', typ=NFET, w=0.42, rail=0.0, gate=0.9),
+       dict(name='ktc_nfet_g1.8', typ=NFET, w=0.42, rail=0.0, gate=1.8),
+       dict(name='ktc_pfet_g0.9', typ=PFET, w=0.55, rail=VDD, gate=0.9),
+       dict(name='ktc_pfet_g0', typ=PFET, w=0.55, rail=VDD, gate=0.0)]
+KTC_TEST = ('ktc_nfet_g0.9', 'ktc_nfet_g1.8')
 KTC_C = 100e-15
-KTC_NT = 50e-12
-KTC_T = 500e-9
-KTC_COPIES = 4
-DEV_NT = 10e-12        # NT of the .op deck (the white density does not depend on it)
+KTC_NT = 10e-12
+KTC_COPIES = 8
+KTC_TAUS = 4000        # transient length per copy in node time constants (after 20 of settling)
+KTC_BATCH_TAUS = 25    # batch length in node time constants
+KTC_VDS = 1e-3         # the kT/C devices' bias for the device check (the fit's Vds = 0)
+NEG_FRACTION = 0.25    # the negative controls of the statistical checks run this share of the length
+TCRIT = {1: 12.71, 2: 4.30, 3: 3.18, 4: 2.78, 5: 2.57, 6: 2.45, 7: 2.36, 8: 2.31, 9: 2.26, 10: 2.23,
+         11: 2.20, 12: 2.18, 13: 2.16, 14: 2.14, 15: 2.13, 16: 2.12, 17: 2.11, 18: 2.10, 19: 2.09, 20: 2.09,
+         25: 2.06, 30: 2.04, 40: 2.02, 60: 2.00, 120: 1.98}
+
+
+def tcrit(dof):
+    for k in sorted(TCRIT):
+        if dof <= k:
+            return TCRIT[k]
+    return 1.96
+
+
+def interval(x):
+    """mean and 95 % t-interval of the samples x."""
+    x = np.asarray(x, float)
+    K = len(x)
+    m = float(x.mean())
+    half = tcrit(K - 1) * float(x.std(ddof=1)) / math.sqrt(K) if K > 1 else float('inf')
+    return m, m - half, m + half
+
+
+def judge(mean, lo, hi):
+    """point estimate within TOL of 1 and an interval tight enough to tell."""
+    return abs(mean - 1) <= TOL and (hi - lo) / 2 <= HALF_MAX
+
+
+def header(title, cond=BASE, lib=True):
+    sec, temp = COND[cond]
+    return ['* %s (%s)' % (title, cond)] + (['.lib %s %s' % (DN.LIB, sec)] if lib else []) + \
+        ['.option temp=%g' % temp]
 
 
 def quiet_r(text):
@@ -105,41 +199,6 @@ def quiet_r(text):
     return '\n'.join(out)
 
 
-def bench(p):
-    """(netlist body without analyses, input source for .noise)."""
-    pex = B.pex_path(p['cell'])
-    if p['name'] == 'inv_trip':
-        txt, ports = B.tb_subckt(pex, p['cell'], extra=())
-        return [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc {vtrip} ac 1', B.inst('i', p['cell'], ports, INV_CONN)], 'Va'
-    if p['name'] == 'trng_meta':
-        txt, ports = B.tb_subckt(pex, p['cell'])
-        conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
-        return [txt, 'Vp vp 0 %g' % VDD, 'Vclk clk 0 dc %g ac 1' % VDD, 'Cy y 0 2f',
-                'Rhold q qb 2k noisy=0', B.inst('t', p['cell'], ports, conn)], 'Vclk'
-    txt, ports = B.tb_subckt(pex, p['cell'])
-    conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y', 'CLR': 'clr',
-            'Q': 'q', 'QB': 'qb'}
-    return [txt, 'Vp vp 0 %g' % VDD, 'Vsw vsw 0 dc 0.9 ac 1', 'Vclr clr 0 dc 0',
-            'Rhold q qb 200k noisy=0', B.inst('s', p['cell'], ports, conn)], 'Vsw'
-
-
-def header(title):
-    return ['* %s' % title, '.lib %s tt' % DN.LIB, '.option temp=%g' % TEMP]
-
-
-def vtrip(rd):
-    pex = B.pex_path(INV_CELL)
-    txt, ports = B.tb_subckt(pex, INV_CELL, extra=())
-    conn = dict(INV_CONN, A='y')
-    L = header('inverter trip point') + [txt, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, ports, conn),
-                                         '.control', 'op', 'echo VTRIP $&v(y)', 'quit', '.endc', '.end']
-    log, _ = B.run_ngspice(rd, 'vtrip', '\n'.join(L) + '\n')
-    m = re.search(r'^VTRIP\s+(\S+)', log, re.M)
-    if not m:
-        raise SystemExit('FAIL noise/inv_trip: no trip point (%s)' % os.path.join(rd, 'vtrip.log'))
-    return float(m.group(1))
-
-
 def read_arr(path, stop):
     """wrdata columns (scale first) as one array; the scale must reach stop
     (benchlib.read_wrdata: a run that stopped short is not read)."""
@@ -147,42 +206,50 @@ def read_arr(path, stop):
     return np.column_stack([np.array(c[k]) for k in sorted(c)])
 
 
-def welch_ratio(t, v, t0, seg, band, fref, sref):
-    """per-segment band-mean of periodogram/reference -> list over segments."""
-    m = t >= t0
+def uniform(t, where):
+    dt = np.diff(t)
+    h = float(np.median(dt))
+    if np.max(np.abs(dt - h)) > 1e-6 * h:
+        raise SystemExit('FAIL %s: the waveform is not on a uniform grid (steps %.4g..%.4g s; linearize first)' % (
+            where, dt.min(), dt.max()))
+    return h
+
+
+def periodograms(t, v, t0, seg, where):
+    """(f, [one-sided periodogram of each whole segment after t0]): Hann window,
+    linear detrend, on the uniform grid of t."""
+    m = t >= t0 - 1e-18
     t, v = t[m], v[m]
-    dt = t[1] - t[0]
+    dt = uniform(t, where)
     n = int(round(seg / dt))
     K = len(v) // n
     w = np.hanning(n)
     U = (w ** 2).sum()
     f = np.fft.rfftfreq(n, dt)
-    b = (f >= band[0]) & (f <= band[1])
-    ref = np.exp(np.interp(np.log(f[b]), np.log(fref), np.log(sref)))
-    r = []
+    x = np.arange(n)
+    out = []
     for k in range(K):
         s = v[k * n:(k + 1) * n]
-        x = np.arange(n)
         s = s - np.polyval(np.polyfit(x, s, 1), x)
-        P = np.abs(np.fft.rfft(s * w)) ** 2 * 2 * dt / U
-        r.append(float(np.mean(P[b] / ref)))
-    return r
+        out.append(np.abs(np.fft.rfft(s * w)) ** 2 * 2 * dt / U)
+    return f, out
 
 
-def tcrit(dof):
-    table = {1: 12.71, 2: 4.30, 3: 3.18, 4: 2.78, 5: 2.57, 6: 2.45, 7: 2.36, 8: 2.31, 9: 2.26, 10: 2.23,
-             12: 2.18, 15: 2.13, 19: 2.09, 20: 2.09, 25: 2.06, 30: 2.04, 40: 2.02, 60: 2.00}
-    ks = sorted(table)
-    for k in ks:
-        if dof <= k:
-            return table[k]
-    return 1.96
+def band_ratios(f, Ps, target, band, log_weight=False):
+    """per segment: band mean of periodogram / target (weights 1/f: each octave the same)."""
+    b = (f >= band[0]) & (f <= band[1])
+    if b.sum() < 4:
+        raise SystemExit('FAIL noise: band %.3g-%.3g Hz holds %d periodogram bins' % (band[0], band[1], b.sum()))
+    tg = target(f[b])
+    wt = 1 / f[b] if log_weight else np.ones(b.sum())
+    wt = wt / wt.sum()
+    return [float(np.sum(wt * P[b] / tg)) for P in Ps]
 
 
 def model_hash():
     import hashlib
     h = hashlib.sha256()
-    for f in ('devnoise.py', 'devnoise_params.json', 'validate.py'):
+    for f in ('devnoise.va', 'devnoise.py', 'devnoise_params.json', 'validate.py'):
         with open(os.path.join(HERE, f), 'rb') as fh:
             h.update(fh.read())
     return h.hexdigest()[:16]
@@ -200,108 +267,384 @@ def report_current(path, want):
     return True, '%s made from the current model files (%s)' % (os.path.relpath(path, REPO), want)
 
 
+# ---------------------------------------------------------------- the element alone
+def element_text(typ, w, l, par, nt, scale, flicker, tstop, name):
+    """(pre_osdi lines, the model card renamed to `name`) as DN.instrument writes them."""
+    P = {typ: [dict(params=par)]}
+    txt, _ = DN.instrument('X0 d g s b %s w=%g l=%g' % (typ, w, l), nt=nt, scale=scale, flicker=flicker,
+                           params=P, seed=SEED, tstop=tstop)
+    head, card = [], None
+    lines = txt.splitlines()
+    k = lines.index('.endc')
+    head = lines[:k + 1]
+    cards = [x for x in lines if x.startswith('.model ')]
+    if len(cards) != 1:
+        raise SystemExit('FAIL noise: devnoise.instrument wrote %d model cards for one device' % len(cards))
+    card = re.sub(r'^\.model\s+\S+', '.model %s' % name, cards[0])
+    return head, card
 
-def judge(mean, lo, hi):
-    """point estimate within TOL of 1 and an interval tight enough to tell."""
-    return abs(mean - 1) <= TOL and (hi - lo) / 2 <= HALF_MAX
+
+def element_run(rd, tag, typ, w, par, nt, scale, flicker, temp, vd, r, copies, tstop, step):
+    """the element alone on a resistor channel, `copies` copies (device ids 0..);
+    returns (Id, Vds of the .op, t, [i(Vd) of each copy])."""
+    head, card = element_text(typ, w, 0.15, par, nt, scale, flicker, tstop, 'nzm_' + tag.replace('.', 'p'))
+    mn = card.split()[1]
+    L = ['* element alone: %s' % tag, '.option temp=%g' % temp] + head
+    for k in range(copies):
+        L += ['Vd%d d%d 0 dc %.9g' % (k, k, vd), 'N%d d%d di%d 0 %s w=%g l=0.15 m=1 dev=%d' % (k, k, k, mn, w, k),
+              'R%d di%d 0 %.9g' % (k, k, r)]
+    iv = ' '.join('i(Vd%d)' % k for k in range(copies))
+    L += [card, '.option method=trap', '.control', 'op', 'echo OPB $&i(Vd0) $&v(di0)', 'set wr_singlescale',
+          'tran %g %g 0 %g' % (step, tstop, step), 'linearize ' + iv, 'wrdata el_%s.txt %s' % (tag, iv),
+          'quit', '.endc', '.end']
+    log, dt = B.run_ngspice(rd, 'el_' + tag, '\n'.join(L) + '\n')
+    m = re.search(r'^OPB\s+(\S+)\s+(\S+)', log, re.M)
+    if not m:
+        raise SystemExit('FAIL noise/%s: no operating point (%s)' % (tag, os.path.join(rd, 'el_%s.log' % tag)))
+    d = read_arr(os.path.join(rd, 'el_%s.txt' % tag), tstop)
+    return abs(float(m.group(1))), abs(float(m.group(2))), d[:, 0], [d[:, 1 + k] for k in range(copies)], dt
 
 
-def body_of(p, rd, cache):
-    if p['name'] not in cache:
-        body, src = bench(p)
-        vt = None
-        if p['name'] == 'inv_trip':
-            vt = vtrip(rd)
-            body = [x.replace('{vtrip}', '%.6f' % vt) for x in body]
-        cache[p['name']] = dict(body=body, src=src, vtrip=vt)
-    return cache[p['name']]
+def unit_card(kind, base):
+    """a card of closed-form amplitude: white S = q Id (Vds >> UT), or 1/f S_fl(f0) = exp(kf)."""
+    par = dict(base)
+    for k in ('a', 'a2', 'p1', 'p2', 'p3', 'p4', 'c0', 'c1', 'af', 'bf', 'cf', 'df'):
+        par[k] = 0.0
+    par['p0'] = 0.0 if kind == 'white' else -60.0
+    par['li_lo'], par['li_hi'] = -60.0, 10.0
+    par['kf'] = math.log(UNIT['flicker']['s0']) if kind == 'flicker' else -200.0
+    return par
 
 
-def kit_spectra(devs, rd, tag):
-    """single-device .noise of each device at its bias -> (white A, flicker at f0, body f^2 at 10 GHz)."""
-    L = header('kit .noise of the devices of %s' % tag)
-    for j, d in enumerate(devs):
-        L += ['Vg%d g%d 0 dc %.6g ac 1' % (j, j, d['vgs']), 'Vd%d d%d 0 dc %.6g' % (j, j, d['vds']),
-              'Vb%d b%d 0 dc %.6g' % (j, j, d['vbs']), 'Vs%d dd%d d%d 0' % (j, j, j),
-              'X%d dd%d g%d 0 b%d %s w=%g l=%g' % (j, j, j, j, d['model'], d['w'], d['l']),
-              'H%d out%d 0 Vs%d 1e6' % (j, j, j)]
-    L += ['.control', 'op'] + ['echo KID %d $&i(Vs%d)' % (j, j) for j in range(len(devs))]
-    for j in range(len(devs)):
-        L += ['noise v(out%d) Vg%d dec 2 1e7 1e10' % (j, j), 'setplot previous',
-              'echo KNZ %d' % j] + ['print onoise_spectrum[%d]' % i for i in FIDX] + ['setplot previous']
-    L += ['quit', '.endc', '.end']
-    log, _ = B.run_ngspice(rd, 'kit_' + tag, '\n'.join(L) + '\n')
-    rows, cur = {}, None
-    for line in log.splitlines():
-        v = line.split()
-        if v and v[0] in ('KID', 'KNZ'):
-            cur = int(v[1])
-            rows.setdefault(cur, []).extend(float(x) for x in v[2:])
-        elif v and v[0].startswith('onoise_spectrum['):
-            rows[cur].append(float(v[2]))
-    out = []
-    for j, d in enumerate(devs):
-        r = rows.get(j, [])
-        if len(r) != 1 + len(FIDX):
-            raise SystemExit('FAIL noise/devices_%s: no kit .noise for device %s (%s)' % (
-                tag, d['name'], os.path.join(rd, 'kit_%s.log' % tag)))
-        S = (np.array(r[1:]) * 1e-6) ** 2
-        par = DN.pick(DN.load_params(), d['model'], d['w'])
-        X = np.vstack([np.ones(len(FREQ)), FREQ ** -par['ef_kit'], (FREQ / 1e10) ** 2]).T
-        c = np.linalg.lstsq(X / S[:, None], np.ones(len(FREQ)), rcond=None)[0]
-        out.append(dict(id_kit=r[0], white=c[0], flicker_f0=c[1] * par['f0'] ** -par['ef_kit'], body10=c[2]))
+def unit_check(kind, rd, scale=1.0, frac=1.0):
+    U = UNIT[kind]
+    nt, tstop = U['nt'], U['tstop'] * frac
+    tstop = max(U['seg'] * math.ceil(tstop / U['seg']), 2 * U['seg'])
+    base = DN.pick(DN.load_params(), NFET, 0.42, 0.15)
+    par = unit_card(kind, base)
+    r = U['vds'] / U['id']
+    tag = 'unit_%s_x%g' % (kind, scale)
+    idd, vds, t, ivs, secs = element_run(rd, tag, NFET, 0.42, par, nt, scale, kind == 'flicker', 25.0,
+                                         U['id'] * r + U['id'] * 0.1, r, U['copies'], tstop + U['seg'] / 2,
+                                         nt / U['step_div'])
+    noct = DN.noct_for(tstop + U['seg'] / 2, nt)
+    if kind == 'white':
+        amp2 = Q * idd     # S = q Id at Vds >> UT with every fit constant 0 (devnoise.va)
+        target = lambda f: amp2 / (2 * nt) * DN.unit_density_np(f, nt)  # noqa: E731
+        band, logw = (4 / U['seg'], 0.2 / nt), False
+    else:
+        amp2 = math.pi * base['f0'] * U['s0']
+        target = lambda f: amp2 * DN.unit_density_np(f, nt, noct, 'flicker')  # noqa: E731
+        band, logw = (4 / U['seg'], 0.03 / nt), True
+    rs = []
+    for v in ivs:
+        f, Ps = periodograms(t, v, U['seg'] / 2, U['seg'], 'noise/' + tag)
+        rs += band_ratios(f, Ps, target, band, logw)
+    m, lo, hi = interval(rs)
+    return dict(name='unit_' + kind, kind='unit', ratio=m, lo=lo, hi=hi, segments=len(rs), band=band, nt=nt,
+                noct=noct, scale=scale, tstop=tstop, secs=secs, ok=judge(m, lo, hi),
+                what='unit %s source, fixed amplitude (%s), NT %g ps, %d copies x %g ns' % (
+                    kind, 'S = q Id, Id %g uA' % (idd * 1e6) if kind == 'white' else 'S_fl(f0) = %g A^2/Hz' % U['s0'],
+                    nt * 1e12, U['copies'], tstop * 1e9))
+
+
+def element_check(e, rd, scale=1.0, frac=1.0):
+    """the element with its fitted card against the twin at (Id, Vds, temp): white and 1/f bands."""
+    P = DN.load_params()
+    par = DN.pick(P, e['typ'], e['w'], 0.15)
+    if abs(e['w'] / par['w_fit'] - 1) > DN.W_TOL:
+        raise SystemExit('FAIL noise/element_%s: no fit of %s at w=%g' % (e['name'], e['typ'], e['w']))
+    nt, seg = e['nt'], e['seg']
+    tstop = max(seg * math.ceil(e['tstop'] * frac / seg), 2 * seg) + seg / 2
+    r = e['vds'] / e['id']
+    tag = 'element_%s_x%g' % (e['name'], scale)
+    idd, vds, t, ivs, secs = element_run(rd, tag, e['typ'], e['w'], par, nt, scale, True, e['temp'],
+                                         e['id'] * (r + 0.1), r, e['copies'], tstop, nt / e['step_div'])
+    noct = DN.noct_for(tstop, nt)
+    sw = float(DN.white_density_np(par, np.array([vds]), np.array([idd]), e['w'], 0.15, e['temp'])[0])
+    sf = float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]))[0])
+    tw = lambda f: sw / (2 * nt) * DN.unit_density_np(f, nt)  # noqa: E731
+    tf = lambda f: sf * math.pi * par['f0'] * DN.unit_density_np(f, nt, noct, 'flicker')  # noqa: E731
+    target = lambda f: tw(f) + tf(f)  # noqa: E731
+    bands = dict(white=((0.02 / nt, 0.2 / nt), False), flicker=((4 / seg, 0.03 / nt), True))
+    out = dict(name='element_' + e['name'], kind='element', point=e, id=idd, vds=vds, sw=sw, sf=sf, scale=scale,
+               tstop=tstop, secs=secs, bands={})
+    for bn, (band, logw) in bands.items():
+        rs = []
+        for v in ivs:
+            f, Ps = periodograms(t, v, seg / 2, seg, 'noise/' + tag)
+            rs += band_ratios(f, Ps, target, band, logw)
+        m, lo, hi = interval(rs)
+        fb = np.geomspace(band[0], band[1], 50)
+        share = float(np.mean(tf(fb) / target(fb)))
+        out['bands'][bn] = dict(band=band, ratio=m, lo=lo, hi=hi, segments=len(rs), flicker_share=share,
+                                ok=judge(m, lo, hi))
+    out['ok'] = all(b['ok'] for b in out['bands'].values())
+    # a control is caught when the ratio of every band is off by more than TOL
+    out['ratio'] = out['bands']['white']['ratio']
+    out['ratio_fl'] = out['bands']['flicker']['ratio']
     return out
 
 
-def device_point(p, rd, scale, cache):
-    c = body_of(p, rd, cache)
-    info = []
-    txt, n = DN.instrument('\n'.join(c['body']), TEMP, nt=DEV_NT, scale=scale, info=info)
-    inst = INST[p['name']]
-    L = header('devices of %s' % p['name']) + [txt, '.control', 'op']
-    for d in info:
-        m = '@m.%s.%s.m%s' % (inst, d['name'].lower(), d['model'])
-        L.append('echo DEV %d $&v(%s.nza%d) $&v(%s.nzb%d) $&%s[vgs] $&%s[vds] $&%s[vbs] $&%s[id]' % (
-            d['k'], inst, d['k'], inst, d['k'], m, m, m, m))
+# ---------------------------------------------------------------- repeatability
+def repeat_check(rd, cache):
+    """the inverter bench (one copy) run twice, another seed, and reseeding in one process."""
+    c = body_of(POINTS[0], BASE, rd, cache)
+    nt, tstop = NODE['nt'], 3e-9
+    res = []
+
+    def deck(seed, extra=()):
+        txt, n = DN.instrument('\n'.join(c['body']), nt=nt, seed=seed, tstop=tstop)
+        return '\n'.join(header('repeat: inverter trip point, seed %d' % seed) + [
+            txt, '.option method=trap', '.control', 'set wr_singlescale', 'tran %g %g 0 %g' % (nt / 2, tstop, nt / 2),
+            'linearize v(y)', 'wrdata rep.txt v(y)'] + list(extra) + ['quit', '.endc', '.end']) + '\n', txt
+    d1, txt = deck(SEED)
+    B.run_ngspice(os.path.join(rd, 'repeat_a'), 'rep', d1)
+    B.run_ngspice(os.path.join(rd, 'repeat_b'), 'rep', d1)
+    a = open(os.path.join(rd, 'repeat_a', 'rep.txt'), 'rb').read()
+    b = open(os.path.join(rd, 'repeat_b', 'rep.txt'), 'rb').read()
+    va = read_arr(os.path.join(rd, 'repeat_a', 'rep.txt'), tstop)
+    res.append(dict(name='repeat_same_seed', ok=(a == b and len(a) > 0),
+                    what='same deck (seed %d) in two ngspice processes: %d bytes, %s' % (
+                        SEED, len(a), 'byte-identical' if a == b else 'DIFFERENT')))
+    d2, _ = deck(SEED + 1)
+    B.run_ngspice(os.path.join(rd, 'repeat_c'), 'rep', d2)
+    vc = read_arr(os.path.join(rd, 'repeat_c', 'rep.txt'), tstop)
+    m = va[:, 0] > nt
+    same_grid = va.shape == vc.shape and np.array_equal(va[:, 0], vc[:, 0])
+    diff = float(np.mean(va[m, 1] != vc[m, 1])) if same_grid else 1.0
+    noise_sd = float(np.std(va[m, 1] - vc[m, 1])) if same_grid else float('nan')
+    res.append(dict(name='repeat_other_seed', ok=diff >= 0.99,
+                    what='seed %d against seed %d: %.1f %% of the samples after the first noise sample differ '
+                         '(rms difference %.3g V)' % (SEED + 1, SEED, 100 * diff, noise_sd)))
+    # one process: seed 1, seed 2, seed 1 again (reset + altermod)
+    L = header('repeat: reseeding in one process') + [txt, '.option method=trap', '.control', 'set wr_singlescale']
+    for k, s in enumerate((SEED, SEED + 1, SEED)):
+        if k:
+            L += ['reset'] + DN.reseed_lines(txt, s)
+        L += ['tran %g %g 0 %g' % (nt / 2, tstop, nt / 2), 'linearize v(y)', 'wrdata rs%d.txt v(y)' % k]
     L += ['quit', '.endc', '.end']
-    tag = '%s_x%g' % (p['name'], scale)
+    B.run_ngspice(os.path.join(rd, 'repeat_d'), 'rep', '\n'.join(L) + '\n')
+    r = [open(os.path.join(rd, 'repeat_d', 'rs%d.txt' % k), 'rb').read() for k in range(3)]
+    ok = r[0] == r[2] and r[0] != r[1] and r[0] == a
+    res.append(dict(name='repeat_reseed', ok=ok,
+                    what='one process, seeds %d, %d, %d (reset + altermod): run 3 %s run 1, run 2 %s, run 1 %s the '
+                         'separate run' % (SEED, SEED + 1, SEED, '=' if r[0] == r[2] else '!=',
+                                           'differs' if r[0] != r[1] else 'EQUAL', '=' if r[0] == a else '!=')))
+    return res
+
+
+# ---------------------------------------------------------------- circuit points
+def vtrip(rd, cond):
+    pex = B.pex_path(INV_CELL)
+    txt, ports = B.tb_subckt(pex, INV_CELL, extra=())
+    conn = dict(INV_CONN, A='y')
+    L = header('inverter trip point', cond) + [txt, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, ports, conn),
+                                               '.control', 'op', 'echo VTRIP $&v(y)', 'quit', '.endc', '.end']
+    log, _ = B.run_ngspice(rd, 'vtrip_' + cond, '\n'.join(L) + '\n')
+    m = re.search(r'^VTRIP\s+(\S+)', log, re.M)
+    if not m:
+        raise SystemExit('FAIL noise/inv_trip: no trip point (%s)' % os.path.join(rd, 'vtrip_%s.log' % cond))
+    return float(m.group(1))
+
+
+def arbsw_c(rd, cond, txt, ports):
+    """the select voltage C at which YT = YB with A = 1.8 V, B = 0 (the switch mid-transition)."""
+    conn = {'A': 'va', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
+    L = header('arbiter switch mid-transition', cond) + [
+        txt, 'Vp vp 0 %g' % VDD, 'Va va 0 %g' % VDD, 'Vc c 0 0', B.inst('w', 'acmira__arbsw_2', ports, conn),
+        '.control', 'dc Vc 0 1.8 0.002', 'let dy = v(yt) - v(yb)', 'set wr_singlescale', 'wrdata arbsw_c_%s.txt dy' % cond,
+        'quit', '.endc', '.end']
+    B.run_ngspice(rd, 'arbsw_c_' + cond, '\n'.join(L) + '\n')
+    d = read_arr(os.path.join(rd, 'arbsw_c_%s.txt' % cond), 1.8)
+    c, y = d[:, 0], d[:, 1]
+    k = np.where(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if len(k) != 1:
+        raise SystemExit('FAIL noise/devices_arbsw_mid: YT - YB crosses 0 %d times over C 0..1.8 V (%s)' % (
+            len(k), os.path.join(rd, 'arbsw_c_%s.txt' % cond)))
+    k = k[0]
+    return float(c[k] - y[k] * (c[k + 1] - c[k]) / (y[k + 1] - y[k]))
+
+
+def cspuf_vbn(rd, cond):
+    L = header('cspuf bias diode', cond) + ['Vp vp 0 %g' % VDD, 'Iref vp vbn %g' % CS_IREF,
+                                           'XMbias vbn vbn 0 0 %s w=0.42 l=%g' % (NFET, CS_DIODE_L),
+                                           '.control', 'op', 'echo VBN $&v(vbn)', 'quit', '.endc', '.end']
+    log, _ = B.run_ngspice(rd, 'cspuf_vbn_' + cond, '\n'.join(L) + '\n')
+    m = re.search(r'^VBN\s+(\S+)', log, re.M)
+    if not m:
+        raise SystemExit('FAIL noise/devices_cspuf_race: no bias voltage (%s)' % os.path.join(rd, 'cspuf_vbn_%s.log' % cond))
+    return float(m.group(1))
+
+
+def body_of(p, cond, rd, cache):
+    """(netlist body without analyses, the bias that defines the point) of a circuit point."""
+    key = (p['name'], cond)
+    if key in cache:
+        return cache[key]
+    pex = B.pex_path(p['cell'])
+    name = p['name']
+    if name == 'inv_trip':
+        txt, ports = B.tb_subckt(pex, p['cell'], extra=())
+        vt = vtrip(rd, cond)
+        body = [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc %.6f ac 1' % vt, B.inst('i', p['cell'], ports, INV_CONN)]
+        bias = 'A = Y = %.4f V' % vt
+    elif name == 'trng_meta':
+        txt, ports = B.tb_subckt(pex, p['cell'])
+        conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
+        body = [txt, 'Vp vp 0 %g' % VDD, 'Vclk clk 0 dc %g ac 1' % VDD, 'Cy y 0 2f',
+                'Rhold q qb 2k noisy=0', B.inst('t', p['cell'], ports, conn)]
+        bias = 'CLK = 1.8 V, Q-QB held by a noiseless 2 kOhm'
+    elif name == 'sram_ramp':
+        txt, ports = B.tb_subckt(pex, p['cell'])
+        conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y', 'CLR': 'clr',
+                'Q': 'q', 'QB': 'qb'}
+        body = [txt, 'Vp vp 0 %g' % VDD, 'Vsw vsw 0 dc 0.9 ac 1', 'Vclr clr 0 dc 0',
+                'Rhold q qb 200k noisy=0', B.inst('s', p['cell'], ports, conn)]
+        bias = 'VSW = 0.9 V, CLR = 0, Q-QB held by a noiseless 200 kOhm'
+    elif name == 'arbsw_mid':
+        txt, ports = B.tb_subckt(pex, p['cell'], extra=())
+        vc = arbsw_c(rd, cond, txt, ports)
+        conn = {'A': 'va', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
+        body = [txt, 'Vp vp 0 %g' % VDD, 'Va va 0 %g' % VDD, 'Vc c 0 dc %.6f ac 1' % vc, 'Cyt yt 0 1f', 'Cyb yb 0 1f',
+                B.inst('w', p['cell'], ports, conn)]
+        bias = 'A = 1.8 V, B = 0, C = %.4f V (YT = YB)' % vc
+    elif name == 'cspuf_race':
+        txt, ports = B.tb_subckt(pex, p['cell'])
+        vbn = cspuf_vbn(rd, cond)
+        conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y', 'Q': 'q',
+                'QB': 'qb'}
+        body = [txt, 'Vp vp 0 %g' % VDD, 'Ven en 0 dc %g ac 1' % VDD, 'Vbn vbn 0 dc %.6f' % vbn, 'Cy y 0 1f',
+                'Rhold q qb 2k noisy=0', B.inst('c', p['cell'], ports, conn)]
+        bias = 'EN = 1.8 V, VBN = %.4f V (diode W 0.42 L %g, %g uA), Q-QB held by a noiseless 2 kOhm' % (
+            vbn, CS_DIODE_L, CS_IREF * 1e6)
+    else:
+        raise SystemExit('FAIL noise: unknown point %s' % name)
+    cache[key] = dict(body=body, bias=bias)
+    return cache[key]
+
+
+def kit_spectra(devs, rd, tag, cond):
+    """single-device .noise of each device at its bias -> white, flicker at f0, body f^2 at 10 GHz (A^2/Hz)."""
+    L = header('kit .noise of the devices of %s' % tag, cond)
+    for j, d in enumerate(devs):
+        L += ['Vg%d g%d 0 dc %.9g ac 1' % (j, j, d['vgs']), 'Vd%d d%d 0 dc %.9g' % (j, j, d['vds']),
+              'Vb%d b%d 0 dc %.9g' % (j, j, d['vbs']), 'Vs%d dd%d d%d 0' % (j, j, j),
+              'X%d dd%d g%d 0 b%d %s w=%g l=%g' % (j, j, j, j, d['model'], d['w'], d['l']),
+              'H%d out%d 0 Vs%d 1e6' % (j, j, j)]
+    npd, f1, f2 = DEV_FREQ_DEC
+    L += ['.control', 'op'] + ['echo KID %d $&i(Vs%d)' % (j, j) for j in range(len(devs))] + ['set wr_singlescale']
+    for j in range(len(devs)):
+        L += ['noise v(out%d) Vg%d dec %d %g %g' % (j, j, npd, f1, f2), 'setplot previous',
+              'wrdata kit_%s_%d.txt onoise_spectrum' % (tag, j), 'setplot previous']
+    L += ['quit', '.endc', '.end']
+    log, _ = B.run_ngspice(rd, 'kit_' + tag, '\n'.join(L) + '\n')
+    ids = {int(a): float(b) for a, b in re.findall(r'^KID\s+(\d+)\s+(\S+)', log, re.M)}
+    P = DN.load_params()
+    out = []
+    for j, d in enumerate(devs):
+        if j not in ids:
+            raise SystemExit('FAIL noise/devices_%s: no kit .op for device %s (%s)' % (
+                tag, d['name'], os.path.join(rd, 'kit_%s.log' % tag)))
+        a = read_arr(os.path.join(rd, 'kit_%s_%d.txt' % (tag, j)), f2)
+        f, S = a[:, 0], (a[:, 1] * 1e-6) ** 2
+        par = DN.pick(P, d['model'], d['w'], d['l'])
+        ef = par.get('ef_kit')
+        efs = [ef] if ef else list(np.arange(0.6, 1.41, 0.02))
+        best = None
+        for e in efs:
+            X = np.vstack([np.ones(len(f)), f ** -e, (f / 1e10) ** 2]).T
+            c = np.linalg.lstsq(X / S[:, None], np.ones(len(f)), rcond=None)[0]
+            res = float(np.sum((X @ c / S - 1) ** 2))
+            if best is None or res < best[0]:
+                best = (res, e, c)
+        res, e, c = best
+        out.append(dict(id_kit=ids[j], white=c[0], flicker_f0=c[1] * par['f0'] ** -e, body10=c[2], ef=e,
+                        kit_f=f, kit_S=S, fit_rms=math.sqrt(res / len(f))))
+    return out
+
+
+def device_point(p, cond, rd, cache):
+    """every transistor's .op bias in the instrumented circuit, the twin there, the kit's .noise there."""
+    c = body_of(p, cond, rd, cache) if 'body' not in p else p
+    info = []
+    txt, n = DN.instrument('\n'.join(c['body']), nt=DEV_NT, info=info, cell=p.get('cell'))
+    inst = p['inst']
+    L = header('devices of %s' % p['name'], cond) + [txt, '.control', 'op']
+    for d in info:
+        m = '@m.%s.%s.m%s' % (inst, d['name'].lower(), d['model']) if inst else '@m.%s.m%s' % (d['name'].lower(), d['model'])
+        L.append('echo DEV %d $&%s[vgs] $&%s[vds] $&%s[vbs] $&%s[id]' % (d['k'], m, m, m, m))
+    L += ['quit', '.endc', '.end']
+    tag = '%s_%s' % (p['name'], cond)
     log, _ = B.run_ngspice(rd, 'dev_' + tag, '\n'.join(L) + '\n')
     vals = {}
     for line in log.splitlines():
         v = line.split()
-        if len(v) == 8 and v[0] == 'DEV':
+        if len(v) == 6 and v[0] == 'DEV':
             vals[int(v[1])] = [float(x) for x in v[2:]]
     if len(vals) != len(info):
         raise SystemExit('FAIL noise/devices_%s: .op gave %d of %d devices (%s)' % (
-            p['name'], len(vals), len(info), os.path.join(rd, 'dev_%s.log' % tag)))
+            tag, len(vals), len(info), os.path.join(rd, 'dev_%s.log' % tag)))
+    temp = COND[cond][1]
+    P = DN.load_params()
     for d in info:
-        nza, nzb, vgs, vds, vbs, idd = vals[d['k']]
+        vgs, vds, vbs, idd = vals[d['k']]
         if 'pfet' in d['model']:      # BSIM4 reports a pfet's vgs/vds/vbs with the type sign folded in
             vgs, vds, vbs = -vgs, -vds, -vbs
-        par = DN.pick(DN.load_params(), d['model'], d['w'])
-        d.update(vgs=vgs, vds=vds, vbs=vbs, id=idd, inj_white=(1e-6 * nza) ** 2 * 2 * DEV_NT,
-                 inj_flicker_f0=(1e-6 * nzb) ** 2 / (math.pi * par['f0']))
-    kit = kit_spectra(info, rd, tag)
+        par = DN.pick(P, d['model'], d['w'], d['l'])
+        d.update(vgs=vgs, vds=vds, vbs=vbs, id=idd,
+                 twin_white=float(DN.white_density_np(par, np.array([vds]), np.array([idd]), d['w'], d['l'], temp)[0]),
+                 twin_flicker_f0=float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]))[0]), f0=par['f0'])
+    kit = kit_spectra(info, rd, tag, cond)
     for d, k in zip(info, kit):
         d.update(k)
-        d['ratio'] = d['inj_white'] / d['white']
-        # flicker compared where the kit's is resolvable (>= 2 % of its white part at f0)
-        d['fl_ratio'] = d['inj_flicker_f0'] / d['flicker_f0'] if d['flicker_f0'] > 0.02 * d['white'] else float('nan')
     top = max(d['white'] for d in info)
-    tot = sum(d['inj_white'] for d in info) / sum(d['white'] for d in info)
     for d in info:
         d['checked'] = abs(d['id']) >= ID_MIN or d['white'] >= DEV_SHARE * top
-    bad = [d for d in info if d['checked'] and abs(d['ratio'] - 1) > TOL]
-    return dict(name=p['name'], cell=p['cell'], devices=info, total=tot, bad=bad, scale=scale,
-                ok=abs(tot - 1) <= TOL and not bad, vtrip=c['vtrip'])
+        # flicker compared where the kit's is resolvable (>= 2 % of its white part at f0)
+        d['fl_ratio'] = d['twin_flicker_f0'] / d['flicker_f0'] if d['flicker_f0'] > 0.02 * d['white'] else float('nan')
+    # the twin's whole density (white + flicker) against the kit's spectrum, summed over the point, in two bands
+    f = info[0]['kit_f']
+    tw = sum(d['twin_white'] + d['twin_flicker_f0'] * d['f0'] / f for d in info)
+    ks = sum(d['kit_S'] for d in info)
+    bandr = {}
+    for lo, hi in ((1e8, 1e9), (1e9, 3.2e9)):
+        b = (f >= lo * 0.999) & (f <= hi * 1.001)
+        bandr['%g-%g' % (lo, hi)] = float(np.mean(tw[b] / ks[b]))
+    return dict(name=p['name'], cond=cond, cell=p.get('cell', '-'), bias=c.get('bias', ''), devices=info,
+                band=bandr)
 
 
-def node_point(rd, scale, cache, tstop=None):
+def judge_devices(r, scale):
+    """summed white density and every checked device within TOL (the twin's density times scale)."""
+    ch = [d for d in r['devices'] if d['checked']]
+    tot = scale * sum(d['twin_white'] for d in r['devices']) / sum(d['white'] for d in r['devices'])
+    bad = [d for d in ch if abs(scale * d['twin_white'] / d['white'] - 1) > TOL]
+    return dict(ratio=tot, bad=bad, ok=abs(tot - 1) <= TOL and not bad,
+                rmin=min(scale * d['twin_white'] / d['white'] for d in ch),
+                rmax=max(scale * d['twin_white'] / d['white'] for d in ch), nchecked=len(ch))
+
+
+def ktc_dev_point(k, cond):
+    """the kT/C device alone at its gate drive and Vds = KTC_VDS (a point of device_point)."""
+    nf = 'nfet' in k['typ']
+    vd = k['rail'] + (KTC_VDS if nf else -KTC_VDS)
+    body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g ac 1' % k['gate'], 'Vdd n 0 dc %.6g' % vd,
+            'X0 n g r %s %s w=%g l=0.15' % ('0' if nf else 'r', k['typ'], k['w'])]
+    return dict(name='ktcdev_' + k['name'][4:], body=body, inst=None, cell=None,
+                bias='%s w=%g, gate %g V, Vds %g mV' % (k['typ'].split('__')[1], k['w'], k['gate'], KTC_VDS * 1e3))
+
+
+DEV_NT = 10e-12        # NT of the .op deck (the white density does not depend on it)
+
+
+# ---------------------------------------------------------------- node and kT/C transients
+def node_point(rd, scale, cache, frac=1.0):
     """inverter output: .noise against the transient periodogram, NODE['copies'] copies."""
-    tstop = tstop or NODE['tstop']
     p = POINTS[0]
-    c = body_of(p, rd, cache)
+    c = body_of(p, BASE, rd, cache)
     nc = NODE['copies']
+    tstop = NODE['skip'] + max(2, round((NODE['tstop'] - NODE['skip']) * frac / NODE['seg'])) * NODE['seg']
     body = list(c['body'])
     ports = B.tb_subckt(B.pex_path(p['cell']), p['cell'], extra=())[1]
     assert body[-1] == B.inst('i', p['cell'], ports, INV_CONN)
@@ -314,196 +657,253 @@ def node_point(rd, scale, cache, tstop=None):
                                          'quit', '.endc', '.end']
         B.run_ngspice(rd, 'noise_inv', '\n'.join(L) + '\n')
         d = read_arr(os.path.join(rd, 'noise_inv.txt'), 1e11)
-        f, v = d[:, 0], d[:, 1]
-        cache['noise_ref'] = (f, v ** 2)
+        cache['noise_ref'] = (d[:, 0], d[:, 1] ** 2)
     fref, sref = cache['noise_ref']
-    txt, n = DN.instrument('\n'.join(body), TEMP, nt=NODE['nt'], scale=scale)
+    txt, n = DN.instrument('\n'.join(body), nt=NODE['nt'], scale=scale, seed=SEED, tstop=tstop)
     nodes = ['y'] + ['y%d' % j for j in range(1, nc)]
     tag = 'inv_x%g' % scale
     L = header('transient noise inv_trip') + [txt, '.option method=trap', '.control', 'set wr_singlescale',
-                                              'tran %g %g 0 %g' % (NODE['nt'], tstop, NODE['nt']),
+                                              'tran %g %g 0 %g' % (NODE['nt'] / 2, tstop, NODE['nt'] / 2),
                                               'linearize ' + ' '.join('v(%s)' % x for x in nodes),
                                               'wrdata tran_%s.txt %s' % (tag, ' '.join('v(%s)' % x for x in nodes)),
-                                              'rusage all', 'quit', '.endc', '.end']
+                                              'quit', '.endc', '.end']
     log, dt = B.run_ngspice(rd, 'tran_' + tag, '\n'.join(L) + '\n')
     d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
     t = d[:, 0]
+    ref = lambda f: np.exp(np.interp(np.log(f), np.log(fref), np.log(sref)))  # noqa: E731
     rs = []
     for j in range(nc):
-        rs += welch_ratio(t, d[:, 1 + j], NODE['skip'], NODE['seg'], NODE['band'], fref, sref)
-    rs = np.array(rs)
-    K = len(rs)
-    mean = float(rs.mean())
-    half = tcrit(K - 1) * rs.std(ddof=1) / math.sqrt(K)
+        f, Ps = periodograms(t, d[:, 1 + j], NODE['skip'], NODE['seg'], 'noise/node_inv_trip')
+        rs += band_ratios(f, Ps, ref, NODE['band'])
+    m, lo, hi = interval(rs)
     fmid = math.sqrt(NODE['band'][0] * NODE['band'][1])
-    smid = float(np.exp(np.interp(math.log(fmid), np.log(fref), np.log(sref))))
-    an = re.search(r'Total analysis time \(seconds\)\s*=\s*(\S+)', log)
-    return dict(name='node_inv_trip', devices=n, noise_mid=smid, inj_mid=smid * mean, fmid=fmid, ratio=mean,
-                lo=mean - half, hi=mean + half, segments=K, tran_s=dt, analysis_s=float(an.group(1)) if an else None,
-                scale=scale, ok=judge(mean, mean - half, mean + half))
+    smid = float(ref(np.array([fmid]))[0])
+    fb = np.geomspace(NODE['band'][0], NODE['band'][1], 50)
+    return dict(name='node_inv_trip', kind='node', devices=n, noise_mid=smid, inj_mid=smid * m, fmid=fmid, ratio=m,
+                lo=lo, hi=hi, segments=len(rs), tran_s=dt, scale=scale, tstop=tstop, ok=judge(m, lo, hi),
+                unit_shape=float(np.mean(DN.unit_density_np(fb, NODE['nt']) / (2 * NODE['nt']))))
 
 
-def ktc_point(k, rd, scale, cache, tstop=None):
-    tstop = tstop or KTC_T
+def ktc_point(k, rd, scale, cache, frac=1.0):
+    """variance of a 100 fF node held through one transistor at Vds = 0, against the kit's .noise."""
+    nf = 'nfet' in k['typ']
     body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g ac 1' % k['gate']]
     for j in range(KTC_COPIES):
-        body += ['X%d n%d g r %s %s w=%g l=0.15' % (j, j, '0' if 'nfet' in k['typ'] else 'r', k['typ'], k['w']),
+        body += ['X%d n%d g r %s %s w=%g l=0.15' % (j, j, '0' if nf else 'r', k['typ'], k['w']),
                  'Cn%d n%d 0 %g' % (j, j, KTC_C)]
     if k['name'] not in cache:
-        L = header('kT/C %s' % k['name']) + body + ['Iac 0 n0 dc 0 ac 1', '.control', 'op',
+        L = header('kT/C %s' % k['name']) + body + ['Iac 0 n0 dc 0 ac 1', '.control', 'op', 'echo VOP $&v(n0)',
                                                      'ac lin 1 1e6 1e6', 'let yim = imag(1/v(n0))',
                                                      'let yre = real(1/v(n0))', 'echo YIM $&yim', 'echo YRE $&yre',
-                                                     'noise v(n0) Vg dec 40 1e3 1e13',
-                                                     'echo NTOT $&onoise_total', 'quit', '.endc', '.end']
+                                                     'noise v(n0) Vg dec 40 1e3 1e13', 'echo NTOT $&onoise_total',
+                                                     'setplot previous', 'set wr_singlescale',
+                                                     'wrdata ktc_%s.txt onoise_spectrum' % k['name'],
+                                                     'quit', '.endc', '.end']
         log, _ = B.run_ngspice(rd, 'ktc_' + k['name'], '\n'.join(L) + '\n')
         try:
             yim = float(re.search(r'^YIM\s+(\S+)', log, re.M).group(1))
             yre = float(re.search(r'^YRE\s+(\S+)', log, re.M).group(1))
             ntot = float(re.search(r'^NTOT\s+(\S+)', log, re.M).group(1))
+            vop = float(re.search(r'^VOP\s+(\S+)', log, re.M).group(1))
         except (AttributeError, ValueError):
             raise SystemExit('FAIL noise/%s: no .ac/.noise result (%s)' % (k['name'], os.path.join(rd, 'ktc_%s.log' % k['name'])))
-        cache[k['name']] = dict(C=yim / (2 * math.pi * 1e6), G=yre, kit=ntot ** 2)
+        a = read_arr(os.path.join(rd, 'ktc_%s.txt' % k['name']), 1e13)
+        f, S = a[:, 0], a[:, 1] ** 2
+        kit = float(np.trapezoid(S, f))
+        kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, KTC_NT) / (2 * KTC_NT), f))
+        cache[k['name']] = dict(C=yim / (2 * math.pi * 1e6), G=yre, kit=kit, kit_nt=kit_nt, kit_total=ntot ** 2, vop=vop)
     c = cache[k['name']]
+    tau = c['C'] / c['G']
+    tstop = (20 + KTC_TAUS * frac) * tau
     tag = '%s_x%g' % (k['name'], scale)
-    txt, n = DN.instrument('\n'.join(body), TEMP, nt=KTC_NT, scale=scale)
+    txt, n = DN.instrument('\n'.join(body), nt=KTC_NT, scale=scale, seed=SEED, tstop=tstop)
     nodes = ' '.join('v(n%d)' % j for j in range(KTC_COPIES))
+
     def deck(stop):
         return '\n'.join(header('kT/C transient %s' % k['name']) + [
             txt, '.option method=trap', '.control', 'set wr_singlescale',
-            'tran %g %g 0 %g' % (KTC_NT, stop, KTC_NT),
+            'tran %g %g 0 %g' % (KTC_NT / 2, stop, KTC_NT / 2),
             'linearize ' + nodes, 'wrdata tran_%s.txt %s' % (tag, nodes), 'quit', '.endc', '.end']) + '\n'
     try:
         log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop))
     except GaveUpAtStop as e:
-        # ngspice gave up on the very last step (seen once on the pfet node:
-        # "Timestep too small" at 500 ns): the same deck once more, 20 noise
-        # steps longer, read up to the planned stop as before
+        # ngspice gave up on the very last step: the same deck once more, 20
+        # noise steps longer, read up to the planned stop as before
         print('INFO noise/%s: %s; run again 20 steps longer' % (k['name'], e), flush=True)
         log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop + 20 * KTC_NT))
     d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
     d = d[d[:, 0] <= tstop * (1 + 1e-9)]
     t = d[:, 0]
-    tau = c['C'] / c['G']
     m = t >= 20 * tau
-    nb = 10
+    Lb = int(round(KTC_BATCH_TAUS * tau / uniform(t, 'noise/' + k['name'])))
     var_b = []
     for j in range(KTC_COPIES):
-        v = d[m, 1 + j]
-        Lb = len(v) // nb
-        var_b += [np.var(v[i * Lb:(i + 1) * Lb]) for i in range(nb)]
-    var_b = np.array(var_b)
-    K = len(var_b)
-    mean = float(var_b.mean())
-    half = tcrit(K - 1) * var_b.std(ddof=1) / math.sqrt(K)
-    ktc = KB * (TEMP + 273.15) / c['C']
-    r, lo, hi = mean / ktc, (mean - half) / ktc, (mean + half) / ktc
-    return dict(name=k['name'], typ=k['typ'], gate=k['gate'], C=c['C'], G=c['G'], tau=tau, var=mean,
-                ktc=ktc, ratio=r, lo=lo, hi=hi, kit_ratio=c['kit'] / ktc, scale=scale, tran_s=dt, batches=K,
-                ok=judge(r, lo, hi))
+        v = d[m, 1 + j] - c['vop']
+        var_b += [float(np.mean(v[i * Lb:(i + 1) * Lb] ** 2)) for i in range(len(v) // Lb)]
+    mean, lo, hi = interval(var_b)
+    ktc = KB * (COND[BASE][1] + 273.15) / c['C']
+    return dict(name=k['name'], kind='ktc', typ=k['typ'], gate=k['gate'], C=c['C'], G=c['G'], tau=tau, var=mean,
+                ktc=ktc, ratio=mean / c['kit'], lo=lo / c['kit'], hi=hi / c['kit'], var_ktc=mean / ktc,
+                kit_ktc=c['kit'] / ktc, kit_nt_ktc=c['kit_nt'] / ktc, kit_total_ktc=c['kit_total'] / ktc,
+                ratio_nt=mean / c['kit_nt'], scale=scale, tran_s=dt, batches=len(var_b), tstop=tstop,
+                ok=judge(mean / c['kit'], lo / c['kit'], hi / c['kit']))
 
 
-def fmt_dev(r):
+# ---------------------------------------------------------------- output
+def fmt_unit(r):
+    return ('%s: periodogram/unit_density_np %.3f (95 %% %.3f-%.3f, %d segments) over %.3g-%.3g GHz' % (
+        r['what'], r['ratio'], r['lo'], r['hi'], r['segments'], r['band'][0] / 1e9, r['band'][1] / 1e9))
+
+
+def fmt_element(r):
+    e = r['point']
+    s = ['%s w=%g at Id %.3g A, Vds %.3g V, %g C, NT %g ps (twin white %.3g A^2/Hz, flicker at f0 %.3g A^2/Hz)' % (
+        e['typ'].split('__')[1], e['w'], r['id'], r['vds'], e['temp'], e['nt'] * 1e12, r['sw'], r['sf'])]
+    for bn, b in r['bands'].items():
+        s.append('%s band %.3g-%.3g GHz (flicker %.0f %% of the target): %.3f (95 %% %.3f-%.3f, %d segments)' % (
+            bn, b['band'][0] / 1e9, b['band'][1] / 1e9, 100 * b['flicker_share'], b['ratio'], b['lo'], b['hi'], b['segments']))
+    return '; '.join(s)
+
+
+def fmt_dev(r, j):
     ch = [d for d in r['devices'] if d['checked']]
-    worst = max(ch, key=lambda d: abs(math.log(d['ratio'])))
-    return ('%s: %d devices (%d conducting, checked), summed white density injected/kit %.3f; checked device '
-            'ratios %.3f-%.3f (worst %s %s, kit %.3g A^2/Hz)%s' % (
-                r['cell'], len(r['devices']), len(ch), r['total'], min(d['ratio'] for d in ch),
-                max(d['ratio'] for d in ch), worst['name'], worst['model'].split('__')[1], worst['white'],
-                '' if not r['bad'] else '; outside 25 %%: %s' % ', '.join('%s %.2f' % (d['name'], d['ratio']) for d in r['bad'])))
+    worst = max(ch, key=lambda d: abs(math.log(d['twin_white'] / d['white'])))
+    return ('%s at %s: %d devices (%d checked), summed white density twin/kit %.3f; checked devices %.3f-%.3f '
+            '(worst %s %s, kit %.3g A^2/Hz)%s' % (
+                r['cell'] if r['cell'] != '-' else r['name'], r['cond'], len(r['devices']), j['nchecked'], j['ratio'],
+                j['rmin'], j['rmax'], worst['name'], worst['model'].split('__')[1], worst['white'],
+                '' if not j['bad'] else '; outside 25 %%: %s' % ', '.join(
+                    '%s %.2f' % (d['name'], d['twin_white'] / d['white']) for d in j['bad'])))
 
 
 def fmt_node(r):
     return ('%s Y at the trip point: band %.2g-%.2g GHz, .noise %.3g V^2/Hz at %.2g GHz, injected/.noise '
             '%.3f (95 %% %.3f-%.3f, %d segments), transient %.0f s' % (
-                INV_CELL, NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, r['noise_mid'], r['fmid'] / 1e9, r['ratio'], r['lo'],
-                r['hi'], r['segments'], r['tran_s']))
+                INV_CELL, NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, r['noise_mid'], r['fmid'] / 1e9, r['ratio'],
+                r['lo'], r['hi'], r['segments'], r['tran_s']))
 
 
 def fmt_ktc(r):
-    return ('%s at Vds=0, gate %.2f V: C %.2f fF, var %.4g V^2 = %.3f kT/C (95 %% %.3f-%.3f, %d batches); kit '
-            '.noise integrated %.3f kT/C; transient %.0f s' % (r['typ'], r['gate'], r['C'] * 1e15, r['var'], r['ratio'],
-                                                              r['lo'], r['hi'], r['batches'], r['kit_ratio'], r['tran_s']))
+    return ('%s at Vds=0, gate %.2f V: C %.2f fF, tau %.0f ps, var %.4g V^2 = %.3f kT/C; kit .noise integrated '
+            '%.3f kT/C (x sinc^4(f NT) %.3f, ngspice onoise_total %.3f); var/kit %.3f (95 %% %.3f-%.3f, %d batches); '
+            'transient %.0f s' % (r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['var'], r['var_ktc'],
+                                  r['kit_ktc'], r['kit_nt_ktc'], r['kit_total_ktc'], r['ratio'], r['lo'], r['hi'],
+                                  r['batches'], r['tran_s']))
 
 
-def report(path, devs, node, ktcs, negs, params, cmd, secs, cost=None):
+def yes(ok):
+    return 'yes' if ok else '**no**'
+
+
+def report(path, R, params, cmd, secs, cost=None):
     P = params
     L = ['# Device-noise model for transients: validation', '',
-         'Made from model files hash `%s` (scripts/noise/devnoise.py, devnoise_params.json, validate.py; '
+         'Made from model files hash `%s` (scripts/noise/devnoise.va, devnoise.py, devnoise_params.json, validate.py; '
          'make test checks it).' % model_hash(), '',
-         'Generated by `%s` (%.0f s on this machine). Model: `scripts/noise/devnoise.py`; constants: '
-         '`scripts/noise/devnoise_params.json` from `python3 scripts/noise/devnoise_fit.py`; check: '
-         '`make build/noise.result`.' % (cmd, secs), '',
-         'Every transistor gets a drain-current noise source (B-source times a unit trnoise) whose density '
-         'follows its own sensed drain current and Vds at each time point: the shot noise of the forward and '
-         'reverse channel currents, 2q(I_F + I_R) (2qI in weak inversion, 4kT g_ds0 at Vds = 0), times factors '
-         'fitted to the kit\'s BSIM4 `.noise` (tnoimod=1), plus 1/f flicker fitted at f0. Extracted netlists, '
-         'tt, 25 C.', '',
-         '## 1. Injected white density against the kit\'s `.noise` of the same devices at the same bias', '',
-         'Bias and injected amplitude of every transistor from the `.op` of the instrumented circuit; the kit\'s '
-         'density from `.noise` of the same device alone at that bias (white part of 1e7-1e10 Hz). inv_trip: '
-         'A = Y = %.4f V; trng_meta: CLK = 1.8 V, Q-QB held by a noiseless 2 kOhm; sram_ramp: VSW = 0.9 V, '
-         'Q-QB held by a noiseless 200 kOhm.' % (devs[0]['vtrip'] or 0), '',
-         '| point | device | type, W | Vgs, Vds, Vbs (V) | Id (A) | kit white (A^2/Hz) | injected/kit | checked | '
-         'flicker at f0 injected/kit |', '|---|---|---|---|---|---|---|---|---|']
-    for r in devs:
+         'Generated by `%s` (%.0f s on this machine). Element: `scripts/noise/devnoise.va` (OpenVAF -> OSDI); '
+         'instrumenter and numpy twin: `scripts/noise/devnoise.py`; constants: `scripts/noise/devnoise_params.json` '
+         'from `python3 scripts/noise/devnoise_fit.py`; check: `make build/noise.result`; the method: the docstring '
+         'of `scripts/noise/validate.py`.' % (cmd, secs), '',
+         'Every transistor gets one compiled element: a drain-current noise source whose density follows its own '
+         'sensed drain current and Vds at each time point (the shot noise of the forward and reverse channel '
+         'currents times factors fitted to the kit\'s BSIM4 `.noise`, plus 1/f flicker fitted at f0), driven by '
+         'seeded counter-based unit noise (the same seed gives the same samples bit for bit). Every check is a '
+         'ratio that passes within 25 %%; a statistical one also needs its 95 %% interval no wider than +-%d %%. '
+         'Every check has a x10 and a x0.5 power control that must fail.' % (HALF_MAX * 100), '',
+         '## 1. Unit sources and the element against its twin', '',
+         '| check | what | band | ratio (95 % interval) | within 25 % |', '|---|---|---|---|---|']
+    for r in R['unit']:
+        L.append('| %s | %s | %.3g-%.3g GHz | %.3f (%.3f-%.3f) | %s |' % (
+            r['name'], r['what'], r['band'][0] / 1e9, r['band'][1] / 1e9, r['ratio'], r['lo'], r['hi'], yes(r['ok'])))
+    for r in R['element']:
+        e = r['point']
+        for bn, b in r['bands'].items():
+            L.append('| %s (%s band) | %s w=%g, Id %.3g A, Vds %.3g V, %g C, NT %g ps; flicker %.0f %% of the target '
+                     '| %.3g-%.3g GHz | %.3f (%.3f-%.3f) | %s |' % (
+                         r['name'], bn, e['typ'].split('__')[1], e['w'], r['id'], r['vds'], e['temp'], e['nt'] * 1e12,
+                         100 * b['flicker_share'], b['band'][0] / 1e9, b['band'][1] / 1e9, b['ratio'], b['lo'], b['hi'],
+                         yes(b['ok'])))
+    L += ['', 'Unit white: a card with every fit constant 0 gives S = q Id at Vds >> UT; target '
+          '`S unit_density_np(f, NT)/(2 NT)` = S sinc^4(f NT). Unit 1/f: white off, S_fl(f0) = exp(kf) at every bias; '
+          'target `S_fl(f0) pi f0 unit_density_np(f, NT, noct, "flicker")` (mean weighted 1/f). Element: the fitted '
+          'cards at the bias of the .op, target twin white x sinc^4(f NT) + twin flicker x the octave sum. The noise '
+          'current i(Vd) of 8 copies (device ids 0-7), linearized to a uniform grid of NT/10 (NT/2 for the unit 1/f '
+          'run), Welch with Hann window and linear detrend; the interval is a t-interval over the segments.', '',
+          '## 2. Repeatability', '', '| check | result | verdict |', '|---|---|---|']
+    for r in R['repeat']:
+        L.append('| %s | %s | %s |' % (r['name'], r['what'], 'PASS' if r['ok'] else '**FAIL**'))
+    L += ['', '## 3. Device points: the twin at the .op bias against the kit\'s `.noise` of the same device', '',
+          'Bias of every transistor from the `.op` of the instrumented circuit (the element injects nothing in an '
+          '.op); the kit\'s density from `.noise` of the same device alone at that bias, split into white + '
+          'f^-EF flicker + f^2 body parts (%d points a decade, %g-%g Hz). Summed white density and every checked '
+          'device (|Id| >= %g A or >= %d %% of the point\'s largest density) within 25 %%. The last two columns: '
+          'the twin\'s whole density (white + flicker) summed over the point against the kit\'s whole spectrum, '
+          'band means (information, not judged).' % (DEV_FREQ_DEC[0], DEV_FREQ_DEC[1], DEV_FREQ_DEC[2], ID_MIN,
+                                                      DEV_SHARE * 100), '',
+          '| point | condition | bias | summed white twin/kit | checked devices min-max | outside 25 % | within 25 % | '
+          'whole 0.1-1 GHz | whole 1-3.2 GHz |', '|---|---|---|---|---|---|---|---|---|']
+    for r, j in R['devices']:
+        L.append('| %s | %s | %s | %.3f | %.3f-%.3f | %s | %s | %.2f | %.2f |' % (
+            r['name'], r['cond'], r['bias'], j['ratio'], j['rmin'], j['rmax'],
+            ', '.join('%s %.2f' % (d['name'], d['twin_white'] / d['white']) for d in j['bad']) or 'none',
+            yes(j['ok']), r['band']['1e+08-1e+09'], r['band']['1e+09-3.2e+09']))
+    for r, j in R['devices_missing']:
+        L.append('| %s | %s | - | - | - | %s | **no** | - | - |' % (r['name'], r['cond'], r['why']))
+    L += ['', '<details><summary>every device</summary>', '',
+          '| point | condition | device | type, W | Vgs, Vds, Vbs (V) | Id (A) | kit white (A^2/Hz) | twin/kit | '
+          'checked | flicker at f0 twin/kit |', '|---|---|---|---|---|---|---|---|---|---|']
+    for r, j in R['devices']:
         for d in r['devices']:
-            L.append('| %s | %s | %s %g | %.3f, %.3f, %.3f | %.3g | %.3g | %.3g | %s | %s |' % (
-                r['name'], d['name'], d['model'].split('__')[1], d['w'], d['vgs'], d['vds'], d['vbs'], d['id'],
-                d['white'], d['ratio'], 'yes' if d['checked'] else 'no (off)',
+            L.append('| %s | %s | %s | %s %g | %.3f, %.3f, %.3f | %.3g | %.3g | %.3g | %s | %s |' % (
+                r['name'], r['cond'], d['name'], d['model'].split('__')[1], d['w'], d['vgs'], d['vds'], d['vbs'],
+                d['id'], d['white'], d['twin_white'] / d['white'], 'yes' if d['checked'] else 'no (off)',
                 '%.2f' % d['fl_ratio'] if d['fl_ratio'] == d['fl_ratio'] else '-'))
-    L += ['', '| point | summed white density injected/kit | checked devices (|Id| >= %g A or >= %d %% of the '
-          'largest) outside 25 %% | within 25 %% |' % (ID_MIN, DEV_SHARE * 100), '|---|---|---|---|']
-    for r in devs:
-        L.append('| %s | %.3f | %s | %s |' % (r['name'], r['total'], ', '.join(d['name'] for d in r['bad']) or 'none',
-                                            'yes' if r['ok'] else '**no**'))
-    L += ['', '## 2. Node density: transient periodogram against `.noise` of the circuit', '',
+    L += ['', '</details>', '']
+    nd = R['node']
+    L += ['## 4. Node density: transient periodogram against `.noise` of the circuit', '',
           '| node | band | `.noise` at band centre (V^2/Hz) | injected (V^2/Hz) | injected/.noise (95 % interval) | '
           'within 25 % |', '|---|---|---|---|---|---|',
-          '| %s Y at the trip point | %.2g-%.2g GHz | %.3g | %.3g | %.3f (%.3f-%.3f) | %s |' % (INV_CELL,
-              NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, node['noise_mid'], node['inj_mid'], node['ratio'],
-              node['lo'], node['hi'], 'yes' if node['ok'] else '**no**'), '',
-          '%d copies of the inverter in one transient (NT %g ps, %g ns), Welch with Hann window and %g ns '
-          'segments; the interval is a t-interval over the %d segments. The extracted wiring resistors are '
-          'noiseless in `.noise` (the model gives noise to transistors only).' % (
-              NODE['copies'], NODE['nt'] * 1e12, NODE['tstop'] * 1e9, NODE['seg'] * 1e9, node['segments']), '',
-          '## 3. Integrated noise against kT/C', '',
-          '| node | C (fF, from .ac) | variance (V^2) | variance / (kT/C) (95 % interval) | kit `.noise` '
-          'integrated / (kT/C) | within 25 % |', '|---|---|---|---|---|---|']
-    for r in ktcs:
-        L.append('| %s, Vds = 0, gate %.2f V | %.2f | %.4g | %.3f (%.3f-%.3f) | %.3f | %s |' % (
-            r['typ'], r['gate'], r['C'] * 1e15, r['var'], r['ratio'], r['lo'], r['hi'], r['kit_ratio'],
-            'yes' if r['ok'] else '**no**'))
-    eqs = ', '.join('%.2f (%s w=%g)' % (d['fit']['eq_kit_over_4kTg_hi'], t.split('__')[1], d['params']['w_fit'])
-                    for t, ds in sorted(P.items()) for d in ds)
-    L += ['', 'The kit\'s own thermal noise at Vds = 0 is below 4kT g_ds0 (BSIM4 tnoimod=1 with rnoib > 0): its '
-          '`.noise` integrates to the fraction of kT/C in the fifth column. At full gate drive (Vgs 1.8 V, Vds 1 mV) '
-          'the sweep of devnoise_fit gives S/(4kT Id/Vds) = %s. The model follows the kit.' % eqs, '',
-          '## Negative controls: a source ten times too large in power (amplitude x 3.16)', '',
-          '| check | ratio | verdict |', '|---|---|---|']
-    for r in negs:
-        v = r.get('total', r.get('ratio'))
-        L.append('| %s x10 power | %.3f | %s |' % (r['name'], v, 'caught (FAIL)' if not r['ok'] else '**not caught**'))
+          '| %s Y at the trip point | %.2g-%.2g GHz | %.3g | %.3g | %.3f (%.3f-%.3f) | %s |' % (
+              INV_CELL, NODE['band'][0] / 1e9, NODE['band'][1] / 1e9, nd['noise_mid'], nd['inj_mid'], nd['ratio'],
+              nd['lo'], nd['hi'], yes(nd['ok'])), '',
+          '%d copies of the inverter in one transient (NT %g ps, %g ns), Welch with Hann window and %g ns segments; '
+          'the interval is a t-interval over the %d segments. The extracted wiring resistors are noiseless in '
+          '`.noise` (the model gives noise to transistors only). The unit source\'s own shape, sinc^4(f NT), is %.3f '
+          'on average over the band (not divided out).' % (
+              NODE['copies'], NODE['nt'] * 1e12, NODE['tstop'] * 1e9, NODE['seg'] * 1e9, nd['segments'],
+              nd['unit_shape']), '',
+          '## 5. Integrated noise of a 100 fF node held at a rail (kT/C)', '',
+          '| node | C (fF) | tau (ps) | variance / (kT/C) | kit `.noise` integrated / (kT/C) | same x sinc^4(f NT) | '
+          'variance / kit (95 % interval) | within 25 % |', '|---|---|---|---|---|---|---|---|']
+    for r in R['ktc']:
+        L.append('| %s, Vds = 0, gate %.2f V | %.2f | %.0f | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
+            r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['var_ktc'], r['kit_ktc'], r['kit_nt_ktc'],
+            r['ratio'], r['lo'], r['hi'], yes(r['ok'])))
+    L += ['', '%d copies a node in one transient (NT %g ps, %d node time constants after 20 of settling), variance '
+          'around the .op value in batches of %d time constants, t-interval over the batches. The kit\'s `.noise` of '
+          'the node (input Vg with ac 1) integrated over 1 kHz-10 THz (trapezoid rule on 40 points a decade); the '
+          'column "x sinc^4(f NT)" weights it with the unit source\'s shape (what an ideal element of this NT '
+          'delivers; not judged). C from an .ac admittance at 1 MHz (the device\'s own capacitance included).' % (
+              KTC_COPIES, KTC_NT * 1e12, KTC_TAUS, KTC_BATCH_TAUS), '',
+          '## Negative controls: the same checks with the injected power x10 and x0.5', '',
+          '| check | power | ratio | verdict |', '|---|---|---|---|']
+    for r in R['negative']:
+        L.append('| %s | x%g | %s | %s |' % (r['name'], r['scale'], r['ratio_txt'],
+                                             'caught (FAIL)' if r['caught'] else '**not caught**'))
     L += ['', '## Fit of the model to the kit (devnoise_fit.py)', '',
           '| device | points | white: rms log error | model/kit 5 %-95 % | saturation (Vds >= 0.2) min-max | '
-          'Vds = 1 mV min-max | kit S/(4kT gm), Vgs >= 1.2 V, Vds >= 0.9 V | weak inversion kit S/2qI | flicker f0 | '
-          'flicker points, rms log error |',
-          '|---|---|---|---|---|---|---|---|---|---|']
+          'Vds = 1 mV min-max | flicker f0 | flicker points, rms log error |', '|---|---|---|---|---|---|---|---|']
     for typ, ds in sorted(P.items()):
         for d in ds:
-            f, p = d['fit'], d['params']
-            L.append('| %s w=%g l=%g | %d | %.3f | %.2f-%.2f | %.2f-%.2f | %.2f-%.2f | %s | %.2f | %g Hz | %d, %.2f |' % (
-                typ, p['w_fit'], p['l_fit'], f['points'], f['rms_log'], f['ratio_p5'], f['ratio_p95'],
-                f['sat_ratio_min'], f['sat_ratio_max'], f['eq_ratio_min'], f['eq_ratio_max'],
-                '%.2f' % f['strong_inv_sat_S_over_4kTgm'] if 'strong_inv_sat_S_over_4kTgm' in f else '-',
-                f['weak_inv_S_over_2qI'], p['f0'], f['flicker_points'], f['flicker_rms_log']))
-    L += ['', 'Constants: k = 1.380649e-23 J/K, q = 1.602176634e-19 C (SI exact); UT = kT/q at the bench '
-          'temperature. gamma is not one number here: the kit\'s S/(4kT gm) in strong-inversion saturation and '
-          'its S/2qI in weak inversion (2qI physics would be 1) are in the table above; the model assumes '
-          'neither, it follows the kit through y(IC) and ce(IC). The fit is at tt, 25 C; at other corners and '
-          'temperatures the model moves with the sensed current and UT, not with a refit.',
-          'Unit sources (measured with ngspice 45 here): trnoise(1 NT 0 0) has a one-sided density 2 NT V^2/Hz; '
-          'trnoise(0 NT 1 1) has 1/(pi f) V^2/Hz (S f = 0.33 over 0.1-10 GHz). The amplitudes reach the noise '
-          'current through an RC low-pass of %g NT (the density follows the bias with that lag).' % DN.TAU_NT, '']
+            f, p = d.get('fit', {}), d['params']
+            g = lambda k, fmt='%.2f': fmt % f[k] if k in f else '-'  # noqa: E731
+            L.append('| %s w=%g l=%g | %s | %s | %s-%s | %s-%s | %s-%s | %g Hz | %s, %s |' % (
+                typ, p['w_fit'], p['l_fit'], g('points', '%d'), g('rms_log', '%.3f'), g('ratio_p5'), g('ratio_p95'),
+                g('sat_ratio_min'), g('sat_ratio_max'), g('eq_ratio_min'), g('eq_ratio_max'), p['f0'],
+                g('flicker_points', '%d'), g('flicker_rms_log')))
+    L += ['', 'Constants: k = 1.380649e-23 J/K, q = 1.602176634e-19 C (SI exact); UT = kT/q at the circuit '
+          'temperature. The fit is at tt, 25 C; at other corners and temperatures the model moves with the sensed '
+          'current and UT, not with a refit: section 3 checks it there.', '']
     if cost:
         L += ['## Cost in a bench', '',
               'From `python3 scripts/noise/cost.py` (ngspice analysis time, model loading left out; '
@@ -520,64 +920,119 @@ def main():
     ap.add_argument('--json', default=None)
     ap.add_argument('--cost', default=None, help='output of cost.py to quote in the report')
     ap.add_argument('--rundir', default=os.path.join(REPO, 'build', 'noise', 'validate'))
-    ap.add_argument('--full', action='store_true', help='also the pfet kT/C node (make noise-report)')
+    ap.add_argument('--full', action='store_true', help='every point, condition and kT/C node (make noise-report)')
+    ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc)')
     a = ap.parse_args()
     t0 = time.time()
     params = DN.load_params()
+    only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc'}
     fails = 0
     cache = {}
-    devs, ktcs, negs = [], [], []
-    for p in POINTS:
-        print('[noise] %s: device biases and amplitudes, kit .noise ...' % p['name'], flush=True)
-        r = device_point(p, a.rundir, 1.0, cache)
-        devs.append(r)
-        print('%s noise/devices_%s: %s' % ('PASS' if r['ok'] else 'FAIL', p['name'], fmt_dev(r)), flush=True)
-        fails += not r['ok']
-    print('[noise] node_inv_trip: .noise and transient ...', flush=True)
-    node = node_point(a.rundir, 1.0, cache)
-    print('%s noise/node_inv_trip: %s' % ('PASS' if node['ok'] else 'FAIL', fmt_node(node)), flush=True)
-    fails += not node['ok']
-    for k in (KTC if a.full else KTC[:1]):
-        print('[noise] %s: .ac, .noise and transient ...' % k['name'], flush=True)
-        r = ktc_point(k, a.rundir, 1.0, cache)
-        ktcs.append(r)
-        print('%s noise/%s: %s' % ('PASS' if r['ok'] else 'FAIL', k['name'], fmt_ktc(r)), flush=True)
-        fails += not r['ok']
-    print('[noise] negative controls (x10 power) ...', flush=True)
-    negs = [device_point(POINTS[0], a.rundir, 10.0, cache), node_point(a.rundir, 10.0, cache, NEG_TSTOP['node']),
-            ktc_point(KTC[0], a.rundir, 10.0, cache, NEG_TSTOP['ktc'])]
-    negs[0]['name'] = 'devices_inv_trip'
-    for r in negs:
-        v = r.get('total', r.get('ratio'))
-        # caught by the ratio itself (not only by a wide interval of the shorter run)
-        caught = not r['ok'] and abs(v - 1) > TOL
-        print('%s noise/negative_control_%s_x10: ratio %.3f %s' % (
-            'PASS' if caught else 'FAIL', r['name'], v,
-            'fails the check as it must' if caught else 'passes the check: the check cannot see a 10x source'))
-        fails += not caught
+    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], negative=[])
+
+    def verdict(label, ok, text):
+        nonlocal fails
+        print('%s noise/%s: %s' % ('PASS' if ok else 'FAIL', label, text), flush=True)
+        fails += not ok
+
+    def control(label, ratios, scale, txt=None):
+        """a negative control is caught when every ratio is more than TOL off 1."""
+        caught = all(abs(v - 1) > TOL for v in ratios)
+        R['negative'].append(dict(name=label, scale=scale, caught=caught,
+                                  ratio_txt=txt or ', '.join('%.3f' % v for v in ratios)))
+        verdict('negative_control_%s_x%g' % (label, scale), caught, 'ratio %s %s' % (
+            txt or ', '.join('%.3f' % v for v in ratios),
+            'fails the check as it must' if caught else 'passes the check: the check cannot see this source'))
+
+    if 'unit' in only:
+        for kind in ('white', 'flicker'):
+            print('[noise] unit %s source ...' % kind, flush=True)
+            r = unit_check(kind, a.rundir)
+            R['unit'].append(r)
+            verdict(r['name'], r['ok'], fmt_unit(r))
+            for s in NEG_SCALES:
+                n = unit_check(kind, a.rundir, s, NEG_FRACTION)
+                control(r['name'], [n['ratio']], s)
+    if 'element' in only:
+        for e in ELEMENT:
+            if not a.full and e['name'] not in ELEMENT_TEST:
+                continue
+            print('[noise] element %s ...' % e['name'], flush=True)
+            r = element_check(e, a.rundir)
+            R['element'].append(r)
+            verdict(r['name'], r['ok'], fmt_element(r))
+            if e['name'] == ELEMENT_TEST[0] or e['name'] == 'nfet_flicker':
+                for s in NEG_SCALES:
+                    n = element_check(e, a.rundir, s, NEG_FRACTION)
+                    control(r['name'], [n['ratio'], n['ratio_fl']], s)
+    if 'repeat' in only:
+        print('[noise] repeatability ...', flush=True)
+        R['repeat'] = repeat_check(a.rundir, cache)
+        for r in R['repeat']:
+            verdict(r['name'], r['ok'], r['what'])
+    if 'devices' in only:
+        conds = list(COND) if a.full else [BASE]
+        pts = [(p, c) for c in conds for p in POINTS]
+        pts += [(ktc_dev_point(k, c), c) for c in conds for k in KTC if a.full or k['name'] in KTC_TEST]
+        for p, cond in pts:
+            print('[noise] devices %s at %s ...' % (p['name'], cond), flush=True)
+            try:
+                r = device_point(p, cond, a.rundir, cache)
+            except SystemExit as e:
+                # a point the fits do not cover (devnoise.instrument refuses it, naming the rule) fails
+                why = str(e).replace('FAIL noise: ', '')
+                R['devices_missing'].append((dict(name=p['name'], cond=cond, why=why), None))
+                verdict('devices_%s_%s' % (p['name'], cond), False, why)
+                continue
+            j = judge_devices(r, 1.0)
+            R['devices'].append((r, j))
+            verdict('devices_%s_%s' % (p['name'], cond), j['ok'], fmt_dev(r, j))
+            if cond == BASE and p['name'] == 'inv_trip':
+                for s in NEG_SCALES:
+                    n = judge_devices(r, s)
+                    control('devices_%s_%s' % (p['name'], cond), [n['ratio']], s)
+    if 'node' in only:
+        print('[noise] node_inv_trip: .noise and transient ...', flush=True)
+        R['node'] = node_point(a.rundir, 1.0, cache)
+        verdict('node_inv_trip', R['node']['ok'], fmt_node(R['node']))
+        for s in NEG_SCALES:
+            n = node_point(a.rundir, s, cache, NEG_FRACTION)
+            control('node_inv_trip', [n['ratio']], s)
+    if 'ktc' in only:
+        for k in KTC:
+            if not a.full and k['name'] not in KTC_TEST:
+                continue
+            print('[noise] %s: .ac, .noise and transient ...' % k['name'], flush=True)
+            r = ktc_point(k, a.rundir, 1.0, cache)
+            R['ktc'].append(r)
+            verdict(k['name'], r['ok'], fmt_ktc(r))
+            if k['name'] == KTC_TEST[0]:
+                for s in NEG_SCALES:
+                    n = ktc_point(k, a.rundir, s, cache, NEG_FRACTION)
+                    control(k['name'], [n['ratio']], s)
     # the committed report must come from the current model files; a copy naming
     # another hash must be refused (negative control)
     rep = os.path.join(REPO, 'reports', 'noise_model.md')
     if not a.report:
         ok, msg = report_current(rep, model_hash())
-        print('%s noise/report_current: %s' % ('PASS' if ok else 'FAIL', msg))
-        fails += not ok
+        verdict('report_current', ok, msg)
         if os.path.isfile(rep):
             bad = os.path.join(a.rundir, 'stale_report.md')
+            os.makedirs(a.rundir, exist_ok=True)
             with open(bad, 'w') as f:
                 f.write(re.sub(r'model files hash `[0-9a-f]+`', 'model files hash `0000000000000000`', open(rep).read()))
             ok2, _ = report_current(bad, model_hash())
-            print('%s noise/negative_control_stale_report: %s' % (
-                'PASS' if not ok2 else 'FAIL', 'a report naming another hash is refused' if not ok2 else 'a stale report passed'))
-            fails += ok2
+            verdict('negative_control_stale_report', not ok2,
+                    'a report naming another hash is refused' if not ok2 else 'a stale report passed')
     secs = time.time() - t0
     if a.report:
-        report(a.report, devs, node, ktcs, negs, params, 'python3 scripts/noise/validate.py%s --report %s%s' % (
-            ' --full' if a.full else '',
+        if not (a.full and a.only is None):
+            raise SystemExit('FAIL noise/report: the report is made by a --full run of every check')
+        report(a.report, R, params, 'python3 scripts/noise/validate.py --full --report %s%s' % (
             os.path.relpath(a.report, REPO), ' --cost %s' % a.cost if a.cost else ''), secs, a.cost)
     if a.json:
         with open(a.json, 'w') as f:
-            json.dump(dict(devices=devs, node=node, ktc=ktcs, negative=negs), f, indent=1, default=str)
+            json.dump(R, f, indent=1, default=str)
     print('  note: noise validation %.0f s, %d failed' % (secs, fails))
     return 0
 
