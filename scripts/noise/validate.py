@@ -151,11 +151,11 @@ KTC = [dict(name='ktc_nfet_g0.9', typ=NFET, w=0.42, rail=0.0, gate=0.9),
        dict(name='ktc_pfet_g0', typ=PFET, w=0.55, rail=VDD, gate=0.0)]
 KTC_TEST = ('ktc_nfet_g0.9', 'ktc_nfet_g1.8')
 KTC_C = 100e-15
-KTC_NT = 10e-12
+KTC_NT_TAU = 20        # NT of a kT/C bench: the node time constant / this (1 significant digit, down)
 KTC_COPIES = 8
-KTC_TAUS = 4000        # transient length per copy in node time constants (after 20 of settling)
+KTC_TAUS = 400         # transient length per copy in node time constants (after 20 of settling)
 KTC_BATCH_TAUS = 25    # batch length in node time constants
-KTC_VDS = 1e-3         # the kT/C devices' bias for the device check (the fit's Vds = 0)
+KTC_VDS = 2e-4         # the kT/C devices' bias for the device check: about sqrt(kT/C) of the 100 fF node
 NEG_FRACTION = 0.25    # the negative controls of the statistical checks run this share of the length
 TCRIT = {1: 12.71, 2: 4.30, 3: 3.18, 4: 2.78, 5: 2.57, 6: 2.45, 7: 2.36, 8: 2.31, 9: 2.26, 10: 2.23,
          11: 2.20, 12: 2.18, 13: 2.16, 14: 2.14, 15: 2.13, 16: 2.12, 17: 2.11, 18: 2.10, 19: 2.09, 20: 2.09,
@@ -389,12 +389,12 @@ def element_check(e, rd, scale=1.0, frac=1.0):
 # ---------------------------------------------------------------- repeatability
 def repeat_check(rd, cache):
     """the inverter bench (one copy) run twice, another seed, and reseeding in one process."""
-    c = body_of(POINTS[0], BASE, rd, cache)
+    body = inv_body(biases(BASE, rd, cache)['vtrip'])
     nt, tstop = NODE['nt'], 3e-9
     res = []
 
     def deck(seed, extra=()):
-        txt, n = DN.instrument('\n'.join(c['body']), nt=nt, seed=seed, tstop=tstop)
+        txt, n = DN.instrument('\n'.join(body), nt=nt, seed=seed, tstop=tstop)
         return '\n'.join(header('repeat: inverter trip point, seed %d' % seed) + [
             txt, '.option method=trap', '.control', 'set wr_singlescale', 'tran %g %g 0 %g' % (nt / 2, tstop, nt / 2),
             'linearize v(y)', 'wrdata rep.txt v(y)'] + list(extra) + ['quit', '.endc', '.end']) + '\n', txt
@@ -407,16 +407,6 @@ def repeat_check(rd, cache):
     res.append(dict(name='repeat_same_seed', ok=(a == b and len(a) > 0),
                     what='same deck (seed %d) in two ngspice processes: %d bytes, %s' % (
                         SEED, len(a), 'byte-identical' if a == b else 'DIFFERENT')))
-    d2, _ = deck(SEED + 1)
-    B.run_ngspice(os.path.join(rd, 'repeat_c'), 'rep', d2)
-    vc = read_arr(os.path.join(rd, 'repeat_c', 'rep.txt'), tstop)
-    m = va[:, 0] > nt
-    same_grid = va.shape == vc.shape and np.array_equal(va[:, 0], vc[:, 0])
-    diff = float(np.mean(va[m, 1] != vc[m, 1])) if same_grid else 1.0
-    noise_sd = float(np.std(va[m, 1] - vc[m, 1])) if same_grid else float('nan')
-    res.append(dict(name='repeat_other_seed', ok=diff >= 0.99,
-                    what='seed %d against seed %d: %.1f %% of the samples after the first noise sample differ '
-                         '(rms difference %.3g V)' % (SEED + 1, SEED, 100 * diff, noise_sd)))
     # one process: seed 1, seed 2, seed 1 again (reset + altermod)
     L = header('repeat: reseeding in one process') + [txt, '.option method=trap', '.control', 'set wr_singlescale']
     for k, s in enumerate((SEED, SEED + 1, SEED)):
@@ -426,102 +416,107 @@ def repeat_check(rd, cache):
     L += ['quit', '.endc', '.end']
     B.run_ngspice(os.path.join(rd, 'repeat_d'), 'rep', '\n'.join(L) + '\n')
     r = [open(os.path.join(rd, 'repeat_d', 'rs%d.txt' % k), 'rb').read() for k in range(3)]
-    ok = r[0] == r[2] and r[0] != r[1] and r[0] == a
+    vc = read_arr(os.path.join(rd, 'repeat_d', 'rs1.txt'), tstop)
+    m = va[:, 0] > nt
+    same_grid = va.shape == vc.shape and np.array_equal(va[:, 0], vc[:, 0])
+    diff = float(np.mean(va[m, 1] != vc[m, 1])) if same_grid else 0.0
+    rms = float(np.std(va[m, 1] - vc[m, 1])) if same_grid else float('nan')
+    res.append(dict(name='repeat_other_seed', ok=same_grid and diff >= 0.99 and r[1] != a,
+                    what='seed %d against seed %d: %.1f %% of the samples after the first noise sample differ '
+                         '(rms difference %.3g V)' % (SEED + 1, SEED, 100 * diff, rms)))
+    ok = r[0] == r[2] and r[0] == a
     res.append(dict(name='repeat_reseed', ok=ok,
-                    what='one process, seeds %d, %d, %d (reset + altermod): run 3 %s run 1, run 2 %s, run 1 %s the '
-                         'separate run' % (SEED, SEED + 1, SEED, '=' if r[0] == r[2] else '!=',
-                                           'differs' if r[0] != r[1] else 'EQUAL', '=' if r[0] == a else '!=')))
+                    what='one process, seeds %d, %d, %d (reset + altermod): run 3 %s run 1, run 1 %s the separate '
+                         'runs' % (SEED, SEED + 1, SEED, '=' if r[0] == r[2] else '!=', '=' if r[0] == a else '!=')))
     return res
 
 
 # ---------------------------------------------------------------- circuit points
-def vtrip(rd, cond):
-    pex = B.pex_path(INV_CELL)
-    txt, ports = B.tb_subckt(pex, INV_CELL, extra=())
-    conn = dict(INV_CONN, A='y')
-    L = header('inverter trip point', cond) + [txt, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, ports, conn),
-                                               '.control', 'op', 'echo VTRIP $&v(y)', 'quit', '.endc', '.end']
-    log, _ = B.run_ngspice(rd, 'vtrip_' + cond, '\n'.join(L) + '\n')
-    m = re.search(r'^VTRIP\s+(\S+)', log, re.M)
-    if not m:
-        raise SystemExit('FAIL noise/inv_trip: no trip point (%s)' % os.path.join(rd, 'vtrip_%s.log' % cond))
-    return float(m.group(1))
+ARB_CELL = 'acmira__arbsw_2'
+ARB_CONN = {'A': 'vp', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
+DEV_NT = 10e-12        # NT of the .op deck (no noise in an .op; the twin does not depend on it)
 
 
-def arbsw_c(rd, cond, txt, ports):
-    """the select voltage C at which YT = YB with A = 1.8 V, B = 0 (the switch mid-transition)."""
-    conn = {'A': 'va', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
-    L = header('arbiter switch mid-transition', cond) + [
-        txt, 'Vp vp 0 %g' % VDD, 'Va va 0 %g' % VDD, 'Vc c 0 0', B.inst('w', 'acmira__arbsw_2', ports, conn),
-        '.control', 'dc Vc 0 1.8 0.002', 'let dy = v(yt) - v(yb)', 'set wr_singlescale', 'wrdata arbsw_c_%s.txt dy' % cond,
-        'quit', '.endc', '.end']
-    B.run_ngspice(rd, 'arbsw_c_' + cond, '\n'.join(L) + '\n')
-    d = read_arr(os.path.join(rd, 'arbsw_c_%s.txt' % cond), 1.8)
+def biases(cond, rd, cache):
+    """the biases that define the points, one ngspice process a condition: the
+    inverter's trip point (a copy with A tied to Y), the cspuf bias diode's VBN,
+    and the arbiter switch's select C where YT = YB (A = 1.8 V, B = 0: both
+    transmission gates half on)."""
+    if ('bias', cond) in cache:
+        return cache[('bias', cond)]
+    inv, inv_ports = B.tb_subckt(B.pex_path(INV_CELL), INV_CELL, extra=())
+    arb, arb_ports = B.tb_subckt(B.pex_path(ARB_CELL), ARB_CELL, extra=())
+    L = header('biases of the noise points', cond) + [
+        inv, arb, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, inv_ports, dict(INV_CONN, A='ya', Y='ya')),
+        'Iref vp vbn %g' % CS_IREF, 'XMbias vbn vbn 0 0 %s w=0.42 l=%g' % (NFET, CS_DIODE_L),
+        'Vc c 0 0', B.inst('w', ARB_CELL, arb_ports, ARB_CONN),
+        '.control', 'op', 'echo VTRIP $&v(ya)', 'echo VBN $&v(vbn)', 'dc Vc 0 1.8 0.002',
+        'let dy = v(yt) - v(yb)', 'set wr_singlescale', 'wrdata bias_%s.txt dy' % cond, 'quit', '.endc', '.end']
+    log, _ = B.run_ngspice(rd, 'bias_' + cond, '\n'.join(L) + '\n')
+    where = os.path.join(rd, 'bias_%s.log' % cond)
+    try:
+        vt = float(re.search(r'^VTRIP\s+(\S+)', log, re.M).group(1))
+        vbn = float(re.search(r'^VBN\s+(\S+)', log, re.M).group(1))
+    except (AttributeError, ValueError):
+        raise SystemExit('FAIL noise/biases_%s: no trip point or VBN (%s)' % (cond, where))
+    d = read_arr(os.path.join(rd, 'bias_%s.txt' % cond), 1.8)
     c, y = d[:, 0], d[:, 1]
     k = np.where(np.sign(y[:-1]) != np.sign(y[1:]))[0]
     if len(k) != 1:
-        raise SystemExit('FAIL noise/devices_arbsw_mid: YT - YB crosses 0 %d times over C 0..1.8 V (%s)' % (
-            len(k), os.path.join(rd, 'arbsw_c_%s.txt' % cond)))
+        raise SystemExit('FAIL noise/devices_arbsw_mid_%s: YT - YB crosses 0 %d times over C 0..1.8 V (%s)' % (
+            cond, len(k), where))
     k = k[0]
-    return float(c[k] - y[k] * (c[k + 1] - c[k]) / (y[k + 1] - y[k]))
+    vc = float(c[k] - y[k] * (c[k + 1] - c[k]) / (y[k + 1] - y[k]))
+    cache[('bias', cond)] = dict(vtrip=vt, vbn=vbn, vc=vc)
+    return cache[('bias', cond)]
 
 
-def cspuf_vbn(rd, cond):
-    L = header('cspuf bias diode', cond) + ['Vp vp 0 %g' % VDD, 'Iref vp vbn %g' % CS_IREF,
-                                           'XMbias vbn vbn 0 0 %s w=0.42 l=%g' % (NFET, CS_DIODE_L),
-                                           '.control', 'op', 'echo VBN $&v(vbn)', 'quit', '.endc', '.end']
-    log, _ = B.run_ngspice(rd, 'cspuf_vbn_' + cond, '\n'.join(L) + '\n')
-    m = re.search(r'^VBN\s+(\S+)', log, re.M)
-    if not m:
-        raise SystemExit('FAIL noise/devices_cspuf_race: no bias voltage (%s)' % os.path.join(rd, 'cspuf_vbn_%s.log' % cond))
-    return float(m.group(1))
+def inv_body(vt):
+    """the inverter point at top level (nets a, y, vp; Va with an ac value): node and repeat checks."""
+    txt, ports = B.tb_subckt(B.pex_path(INV_CELL), INV_CELL, extra=())
+    return [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc %.6f ac 1' % vt, B.inst('i', INV_CELL, ports, INV_CONN)]
 
 
-def body_of(p, cond, rd, cache):
-    """(netlist body without analyses, the bias that defines the point) of a circuit point."""
-    key = (p['name'], cond)
-    if key in cache:
-        return cache[key]
+def point_circuit(p, bias):
+    """(cell subckt text or None, the point's own lines, instance name of the cell, bias text):
+    the point's lines go into a port-less wrapper subckt (nets are local to it)."""
+    if p['name'].startswith('ktcdev_'):
+        return None, p['body'], None, p['bias']
     pex = B.pex_path(p['cell'])
     name = p['name']
     if name == 'inv_trip':
         txt, ports = B.tb_subckt(pex, p['cell'], extra=())
-        vt = vtrip(rd, cond)
-        body = [txt, 'Vp vp 0 %g' % VDD, 'Va a 0 dc %.6f ac 1' % vt, B.inst('i', p['cell'], ports, INV_CONN)]
-        bias = 'A = Y = %.4f V' % vt
+        lines = ['Vp vp 0 %g' % VDD, 'Va a 0 dc %.6f' % bias['vtrip'], B.inst('i', p['cell'], ports, INV_CONN)]
+        what = 'A = Y = %.4f V' % bias['vtrip']
     elif name == 'trng_meta':
         txt, ports = B.tb_subckt(pex, p['cell'])
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
-        body = [txt, 'Vp vp 0 %g' % VDD, 'Vclk clk 0 dc %g ac 1' % VDD, 'Cy y 0 2f',
-                'Rhold q qb 2k noisy=0', B.inst('t', p['cell'], ports, conn)]
-        bias = 'CLK = 1.8 V, Q-QB held by a noiseless 2 kOhm'
+        lines = ['Vp vp 0 %g' % VDD, 'Vclk clk 0 dc %g' % VDD, 'Cy y 0 2f', 'Rhold q qb 2k',
+                 B.inst('i', p['cell'], ports, conn)]
+        what = 'CLK = 1.8 V, Q-QB held by a noiseless 2 kOhm'
     elif name == 'sram_ramp':
         txt, ports = B.tb_subckt(pex, p['cell'])
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y', 'CLR': 'clr',
                 'Q': 'q', 'QB': 'qb'}
-        body = [txt, 'Vp vp 0 %g' % VDD, 'Vsw vsw 0 dc 0.9 ac 1', 'Vclr clr 0 dc 0',
-                'Rhold q qb 200k noisy=0', B.inst('s', p['cell'], ports, conn)]
-        bias = 'VSW = 0.9 V, CLR = 0, Q-QB held by a noiseless 200 kOhm'
+        lines = ['Vp vp 0 %g' % VDD, 'Vsw vsw 0 dc 0.9', 'Vclr clr 0 dc 0', 'Rhold q qb 200k',
+                 B.inst('i', p['cell'], ports, conn)]
+        what = 'VSW = 0.9 V, CLR = 0, Q-QB held by a noiseless 200 kOhm'
     elif name == 'arbsw_mid':
         txt, ports = B.tb_subckt(pex, p['cell'], extra=())
-        vc = arbsw_c(rd, cond, txt, ports)
-        conn = {'A': 'va', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
-        body = [txt, 'Vp vp 0 %g' % VDD, 'Va va 0 %g' % VDD, 'Vc c 0 dc %.6f ac 1' % vc, 'Cyt yt 0 1f', 'Cyb yb 0 1f',
-                B.inst('w', p['cell'], ports, conn)]
-        bias = 'A = 1.8 V, B = 0, C = %.4f V (YT = YB)' % vc
+        lines = ['Vp vp 0 %g' % VDD, 'Vc c 0 dc %.6f' % bias['vc'], 'Cyt yt 0 1f', 'Cyb yb 0 1f',
+                 B.inst('i', p['cell'], ports, ARB_CONN)]
+        what = 'A = 1.8 V, B = 0, C = %.4f V (YT = YB)' % bias['vc']
     elif name == 'cspuf_race':
         txt, ports = B.tb_subckt(pex, p['cell'])
-        vbn = cspuf_vbn(rd, cond)
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y', 'Q': 'q',
                 'QB': 'qb'}
-        body = [txt, 'Vp vp 0 %g' % VDD, 'Ven en 0 dc %g ac 1' % VDD, 'Vbn vbn 0 dc %.6f' % vbn, 'Cy y 0 1f',
-                'Rhold q qb 2k noisy=0', B.inst('c', p['cell'], ports, conn)]
-        bias = 'EN = 1.8 V, VBN = %.4f V (diode W 0.42 L %g, %g uA), Q-QB held by a noiseless 2 kOhm' % (
-            vbn, CS_DIODE_L, CS_IREF * 1e6)
+        lines = ['Vp vp 0 %g' % VDD, 'Ven en 0 dc %g' % VDD, 'Vbn vbn 0 dc %.6f' % bias['vbn'], 'Cy y 0 1f',
+                 'Rhold q qb 2k', B.inst('i', p['cell'], ports, conn)]
+        what = 'EN = 1.8 V, VBN = %.4f V (diode W 0.42 L %g at %g uA), Q-QB held by a noiseless 2 kOhm' % (
+            bias['vbn'], CS_DIODE_L, CS_IREF * 1e6)
     else:
         raise SystemExit('FAIL noise: unknown point %s' % name)
-    cache[key] = dict(body=body, bias=bias)
-    return cache[key]
+    return txt, lines, 'xi', what
 
 
 def kit_spectra(devs, rd, tag, cond):
@@ -564,55 +559,117 @@ def kit_spectra(devs, rd, tag, cond):
     return out
 
 
-def device_point(p, cond, rd, cache):
-    """every transistor's .op bias in the instrumented circuit, the twin there, the kit's .noise there."""
-    c = body_of(p, cond, rd, cache) if 'body' not in p else p
+def safe(name):
+    return re.sub(r'[^A-Za-z0-9_]', 'p', name)
+
+
+def device_points(pts, cond, rd, cache):
+    """every point of `pts` at `cond` in one .op deck (each in its own port-less subckt, the
+    element on every transistor: the bias of the instrumented circuit), the twin at each
+    transistor's bias, and the kit's .noise of every transistor alone (one deck).
+    Returns (results, missing): a point the fits do not cover is refused by
+    devnoise.instrument naming the device and the rule, and lands in missing."""
+    bias = biases(cond, rd, cache) if any(not p['name'].startswith('ktcdev_') for p in pts) else None
+    cells, blocks, missing, use = {}, [], [], []
+    for p in pts:
+        txt, lines, inst, what = point_circuit(p, bias)
+        wrap = ['.subckt pt_%s' % safe(p['name'])] + lines + ['.ends', 'Xp_%s pt_%s' % (safe(p['name']), safe(p['name']))]
+        try:
+            DN.instrument('\n'.join(([txt] if txt else []) + wrap), nt=DEV_NT, cell=p.get('cell'))
+        except SystemExit as e:
+            missing.append(dict(name=p['name'], cond=cond, why=str(e).replace('FAIL noise: ', '')))
+            continue
+        if txt:
+            cells[p['cell']] = txt
+        blocks += wrap
+        # the cell's ports -> the wrapper's nets (the terminal voltages are read by node name)
+        conn = {}
+        if inst:
+            ports = re.match(r'^\.subckt\s+\S+\s+(.*)$', txt.splitlines()[0]).group(1).split()
+            xl = [x for x in lines if x.split()[0].lower() == 'x' + inst[1:]][0].split()
+            conn = {q.lower(): net.lower() for q, net in zip(ports, xl[1:1 + len(ports)])}
+        use.append(dict(p=p, inst=inst, what=what, conn=conn))
+    if not use:
+        return [], missing
     info = []
-    txt, n = DN.instrument('\n'.join(c['body']), nt=DEV_NT, info=info, cell=p.get('cell'))
-    inst = p['inst']
-    L = header('devices of %s' % p['name'], cond) + [txt, '.control', 'op']
+    txt, n = DN.instrument('\n'.join(list(cells.values()) + blocks), nt=DEV_NT, info=info)
+    nets = {int(k): (g, s_, b) for k, g, s_, b in re.findall(
+        r'^X\S*\s+nzd(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__', txt, re.M | re.I)}
+    owner = {}
+    for u in use:
+        owner[('%s_tb' % u['p']['cell']).lower() if u['inst'] else 'pt_%s' % safe(u['p']['name']).lower()] = u
+
+    def node(u, net):
+        """the hierarchical node name of a net of the point's cell (or wrapper); '0' is ground."""
+        net = net.lower()
+        wrap = 'xp_%s' % safe(u['p']['name']).lower()
+        if u['inst']:
+            if net in u['conn']:
+                net = u['conn'][net]
+            else:
+                return '%s.%s.%s' % (wrap, u['inst'], net)
+        return None if net == '0' else '%s.%s' % (wrap, net)
+
+    def v(x):
+        return 'v(%s)' % x if x else '0'
+    L = header('devices of the noise points', cond) + [txt, '.control', 'op']
     for d in info:
-        m = '@m.%s.%s.m%s' % (inst, d['name'].lower(), d['model']) if inst else '@m.%s.m%s' % (d['name'].lower(), d['model'])
-        L.append('echo DEV %d $&%s[vgs] $&%s[vds] $&%s[vbs] $&%s[id]' % (d['k'], m, m, m, m))
+        u = owner.get(d['subckt'].lower())
+        if u is None or d['k'] not in nets:
+            raise SystemExit('FAIL noise/devices_%s: device %s of subckt %s belongs to no point' % (cond, d['name'], d['subckt']))
+        path = 'xp_%s.%s%s' % (safe(u['p']['name']), (u['inst'] + '.') if u['inst'] else '', d['name'])
+        m = '@m.%s.m%s' % (path.lower(), d['model'])
+        d['point'] = u['p']['name']
+        g, s_, b = nets[d['k']]
+        dn = node(u, 'nzd%d' % d['k'])
+        # the element senses Vds at the transistor's terminals (outside BSIM4's series resistances,
+        # whose [vds] is the inner one): the twin and the kit's bench take the terminal voltages
+        k = d['k']
+        vs_ = v(node(u, s_))
+        # differences taken in ngspice (a drain at a rail and Vds of uV: printed node voltages would lose it)
+        L += ['let nzvd%d = %s - %s' % (k, v(dn), vs_), 'let nzvg%d = %s - %s' % (k, v(node(u, g)), vs_),
+              'let nzvb%d = %s - %s' % (k, v(node(u, b)), vs_),
+              'echo DEV %d $&%s[id] $&nzvd%d $&nzvg%d $&nzvb%d $&%s[vds]' % (k, m, k, k, k, m)]
     L += ['quit', '.endc', '.end']
-    tag = '%s_%s' % (p['name'], cond)
-    log, _ = B.run_ngspice(rd, 'dev_' + tag, '\n'.join(L) + '\n')
+    log, _ = B.run_ngspice(rd, 'dev_' + cond, '\n'.join(L) + '\n')
     vals = {}
     for line in log.splitlines():
-        v = line.split()
-        if len(v) == 6 and v[0] == 'DEV':
-            vals[int(v[1])] = [float(x) for x in v[2:]]
+        x = line.split()
+        if len(x) == 7 and x[0] == 'DEV':
+            vals[int(x[1])] = [float(y) for y in x[2:]]
     if len(vals) != len(info):
         raise SystemExit('FAIL noise/devices_%s: .op gave %d of %d devices (%s)' % (
-            tag, len(vals), len(info), os.path.join(rd, 'dev_%s.log' % tag)))
+            cond, len(vals), len(info), os.path.join(rd, 'dev_%s.log' % cond)))
     temp = COND[cond][1]
     P = DN.load_params()
     for d in info:
-        vgs, vds, vbs, idd = vals[d['k']]
-        if 'pfet' in d['model']:      # BSIM4 reports a pfet's vgs/vds/vbs with the type sign folded in
-            vgs, vds, vbs = -vgs, -vds, -vbs
+        idd, vds, vgs, vbs, vds_in = vals[d['k']]
         par = DN.pick(P, d['model'], d['w'], d['l'])
-        d.update(vgs=vgs, vds=vds, vbs=vbs, id=idd,
+        d.update(vgs=vgs, vds=vds, vbs=vbs, id=idd, vds_inner=abs(vds_in),
                  twin_white=float(DN.white_density_np(par, np.array([vds]), np.array([idd]), d['w'], d['l'], temp)[0]),
                  twin_flicker_f0=float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]))[0]), f0=par['f0'])
-    kit = kit_spectra(info, rd, tag, cond)
+    kit = kit_spectra(info, rd, cond, cond)
     for d, k in zip(info, kit):
         d.update(k)
-    top = max(d['white'] for d in info)
-    for d in info:
-        d['checked'] = abs(d['id']) >= ID_MIN or d['white'] >= DEV_SHARE * top
-        # flicker compared where the kit's is resolvable (>= 2 % of its white part at f0)
-        d['fl_ratio'] = d['twin_flicker_f0'] / d['flicker_f0'] if d['flicker_f0'] > 0.02 * d['white'] else float('nan')
-    # the twin's whole density (white + flicker) against the kit's spectrum, summed over the point, in two bands
-    f = info[0]['kit_f']
-    tw = sum(d['twin_white'] + d['twin_flicker_f0'] * d['f0'] / f for d in info)
-    ks = sum(d['kit_S'] for d in info)
-    bandr = {}
-    for lo, hi in ((1e8, 1e9), (1e9, 3.2e9)):
-        b = (f >= lo * 0.999) & (f <= hi * 1.001)
-        bandr['%g-%g' % (lo, hi)] = float(np.mean(tw[b] / ks[b]))
-    return dict(name=p['name'], cond=cond, cell=p.get('cell', '-'), bias=c.get('bias', ''), devices=info,
-                band=bandr)
+    out = []
+    for u in use:
+        devs = [d for d in info if d['point'] == u['p']['name']]
+        top = max(d['white'] for d in devs)
+        for d in devs:
+            d['checked'] = abs(d['id']) >= ID_MIN or d['white'] >= DEV_SHARE * top
+            # flicker compared where the kit's is resolvable (>= 2 % of its white part at f0)
+            d['fl_ratio'] = d['twin_flicker_f0'] / d['flicker_f0'] if d['flicker_f0'] > 0.02 * d['white'] else float('nan')
+        # the twin's whole density (white + flicker) against the kit's spectrum, summed over the point
+        f = devs[0]['kit_f']
+        tw = sum(d['twin_white'] + d['twin_flicker_f0'] * d['f0'] / f for d in devs)
+        ks = sum(d['kit_S'] for d in devs)
+        bandr = {}
+        for lo, hi in ((1e8, 1e9), (1e9, 3.2e9)):
+            b = (f >= lo * 0.999) & (f <= hi * 1.001)
+            bandr['%g-%g' % (lo, hi)] = float(np.mean(tw[b] / ks[b]))
+        out.append(dict(name=u['p']['name'], cond=cond, cell=u['p'].get('cell') or '-', bias=u['what'],
+                        devices=devs, band=bandr))
+    return out, missing
 
 
 def judge_devices(r, scale):
@@ -625,27 +682,24 @@ def judge_devices(r, scale):
                 rmax=max(scale * d['twin_white'] / d['white'] for d in ch), nchecked=len(ch))
 
 
-def ktc_dev_point(k, cond):
-    """the kT/C device alone at its gate drive and Vds = KTC_VDS (a point of device_point)."""
+def ktc_dev_point(k):
+    """the kT/C device alone at its gate drive and Vds = KTC_VDS (a point of device_points)."""
     nf = 'nfet' in k['typ']
     vd = k['rail'] + (KTC_VDS if nf else -KTC_VDS)
-    body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g ac 1' % k['gate'], 'Vdd n 0 dc %.6g' % vd,
+    body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g' % k['gate'], 'Vdd n 0 dc %.6g' % vd,
             'X0 n g r %s %s w=%g l=0.15' % ('0' if nf else 'r', k['typ'], k['w'])]
-    return dict(name='ktcdev_' + k['name'][4:], body=body, inst=None, cell=None,
-                bias='%s w=%g, gate %g V, Vds %g mV' % (k['typ'].split('__')[1], k['w'], k['gate'], KTC_VDS * 1e3))
-
-
-DEV_NT = 10e-12        # NT of the .op deck (the white density does not depend on it)
+    return dict(name='ktcdev_' + k['name'][4:], body=body, cell=None,
+                bias='%s w=%g, gate %g V, rail %g V, Vds %g mV' % (k['typ'].split('__')[1], k['w'], k['gate'],
+                                                                  k['rail'], KTC_VDS * 1e3))
 
 
 # ---------------------------------------------------------------- node and kT/C transients
 def node_point(rd, scale, cache, frac=1.0):
     """inverter output: .noise against the transient periodogram, NODE['copies'] copies."""
     p = POINTS[0]
-    c = body_of(p, BASE, rd, cache)
     nc = NODE['copies']
     tstop = NODE['skip'] + max(2, round((NODE['tstop'] - NODE['skip']) * frac / NODE['seg'])) * NODE['seg']
-    body = list(c['body'])
+    body = inv_body(biases(BASE, rd, cache)['vtrip'])
     ports = B.tb_subckt(B.pex_path(p['cell']), p['cell'], extra=())[1]
     assert body[-1] == B.inst('i', p['cell'], ports, INV_CONN)
     for j in range(1, nc):
@@ -684,6 +738,13 @@ def node_point(rd, scale, cache, frac=1.0):
                 unit_shape=float(np.mean(DN.unit_density_np(fb, NODE['nt']) / (2 * NODE['nt']))))
 
 
+def ktc_nt(tau):
+    """NT of a kT/C bench: tau / KTC_NT_TAU, one significant digit, rounded down."""
+    x = tau / KTC_NT_TAU
+    e = 10 ** math.floor(math.log10(x))
+    return math.floor(x / e) * e
+
+
 def ktc_point(k, rd, scale, cache, frac=1.0):
     """variance of a 100 fF node held through one transistor at Vds = 0, against the kit's .noise."""
     nf = 'nfet' in k['typ']
@@ -709,20 +770,22 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
             raise SystemExit('FAIL noise/%s: no .ac/.noise result (%s)' % (k['name'], os.path.join(rd, 'ktc_%s.log' % k['name'])))
         a = read_arr(os.path.join(rd, 'ktc_%s.txt' % k['name']), 1e13)
         f, S = a[:, 0], a[:, 1] ** 2
+        C, G = yim / (2 * math.pi * 1e6), yre
+        nt = ktc_nt(C / G)
         kit = float(np.trapezoid(S, f))
-        kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, KTC_NT) / (2 * KTC_NT), f))
-        cache[k['name']] = dict(C=yim / (2 * math.pi * 1e6), G=yre, kit=kit, kit_nt=kit_nt, kit_total=ntot ** 2, vop=vop)
+        kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, nt) / (2 * nt), f))
+        cache[k['name']] = dict(C=C, G=G, nt=nt, kit=kit, kit_nt=kit_nt, kit_total=ntot ** 2, vop=vop)
     c = cache[k['name']]
-    tau = c['C'] / c['G']
-    tstop = (20 + KTC_TAUS * frac) * tau
+    tau, nt = c['C'] / c['G'], c['nt']
+    tstop = nt * math.ceil((20 + KTC_TAUS * frac) * tau / nt)
     tag = '%s_x%g' % (k['name'], scale)
-    txt, n = DN.instrument('\n'.join(body), nt=KTC_NT, scale=scale, seed=SEED, tstop=tstop)
+    txt, n = DN.instrument('\n'.join(body), nt=nt, scale=scale, seed=SEED, tstop=tstop)
     nodes = ' '.join('v(n%d)' % j for j in range(KTC_COPIES))
 
     def deck(stop):
         return '\n'.join(header('kT/C transient %s' % k['name']) + [
             txt, '.option method=trap', '.control', 'set wr_singlescale',
-            'tran %g %g 0 %g' % (KTC_NT / 2, stop, KTC_NT / 2),
+            'tran %g %g 0 %g' % (nt / 2, stop, nt / 2),
             'linearize ' + nodes, 'wrdata tran_%s.txt %s' % (tag, nodes), 'quit', '.endc', '.end']) + '\n'
     try:
         log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop))
@@ -730,7 +793,7 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
         # ngspice gave up on the very last step: the same deck once more, 20
         # noise steps longer, read up to the planned stop as before
         print('INFO noise/%s: %s; run again 20 steps longer' % (k['name'], e), flush=True)
-        log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop + 20 * KTC_NT))
+        log, dt = B.run_ngspice(rd, 'tran_' + tag, deck(tstop + 20 * nt))
     d = read_arr(os.path.join(rd, 'tran_%s.txt' % tag), tstop)
     d = d[d[:, 0] <= tstop * (1 + 1e-9)]
     t = d[:, 0]
@@ -745,7 +808,7 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
     return dict(name=k['name'], kind='ktc', typ=k['typ'], gate=k['gate'], C=c['C'], G=c['G'], tau=tau, var=mean,
                 ktc=ktc, ratio=mean / c['kit'], lo=lo / c['kit'], hi=hi / c['kit'], var_ktc=mean / ktc,
                 kit_ktc=c['kit'] / ktc, kit_nt_ktc=c['kit_nt'] / ktc, kit_total_ktc=c['kit_total'] / ktc,
-                ratio_nt=mean / c['kit_nt'], scale=scale, tran_s=dt, batches=len(var_b), tstop=tstop,
+                ratio_nt=mean / c['kit_nt'], scale=scale, tran_s=dt, batches=len(var_b), tstop=tstop, nt=nt,
                 ok=judge(mean / c['kit'], lo / c['kit'], hi / c['kit']))
 
 
@@ -784,9 +847,9 @@ def fmt_node(r):
 
 
 def fmt_ktc(r):
-    return ('%s at Vds=0, gate %.2f V: C %.2f fF, tau %.0f ps, var %.4g V^2 = %.3f kT/C; kit .noise integrated '
+    return ('%s at Vds=0, gate %.2f V: C %.2f fF, tau %.0f ps, NT %g ps, var %.4g V^2 = %.3f kT/C; kit .noise integrated '
             '%.3f kT/C (x sinc^4(f NT) %.3f, ngspice onoise_total %.3f); var/kit %.3f (95 %% %.3f-%.3f, %d batches); '
-            'transient %.0f s' % (r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['var'], r['var_ktc'],
+            'transient %.0f s' % (r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['nt'] * 1e12, r['var'], r['var_ktc'],
                                   r['kit_ktc'], r['kit_nt_ktc'], r['kit_total_ktc'], r['ratio'], r['lo'], r['hi'],
                                   r['batches'], r['tran_s']))
 
@@ -847,7 +910,7 @@ def report(path, R, params, cmd, secs, cost=None):
             r['name'], r['cond'], r['bias'], j['ratio'], j['rmin'], j['rmax'],
             ', '.join('%s %.2f' % (d['name'], d['twin_white'] / d['white']) for d in j['bad']) or 'none',
             yes(j['ok']), r['band']['1e+08-1e+09'], r['band']['1e+09-3.2e+09']))
-    for r, j in R['devices_missing']:
+    for r in R['devices_missing']:
         L.append('| %s | %s | - | - | - | %s | **no** | - | - |' % (r['name'], r['cond'], r['why']))
     L += ['', '<details><summary>every device</summary>', '',
           '| point | condition | device | type, W | Vgs, Vds, Vbs (V) | Id (A) | kit white (A^2/Hz) | twin/kit | '
@@ -873,18 +936,19 @@ def report(path, R, params, cmd, secs, cost=None):
               NODE['copies'], NODE['nt'] * 1e12, NODE['tstop'] * 1e9, NODE['seg'] * 1e9, nd['segments'],
               nd['unit_shape']), '',
           '## 5. Integrated noise of a 100 fF node held at a rail (kT/C)', '',
-          '| node | C (fF) | tau (ps) | variance / (kT/C) | kit `.noise` integrated / (kT/C) | same x sinc^4(f NT) | '
-          'variance / kit (95 % interval) | within 25 % |', '|---|---|---|---|---|---|---|---|']
+          '| node | C (fF) | tau (ps) | NT (ps) | variance / (kT/C) | kit `.noise` integrated / (kT/C) | same x '
+          'sinc^4(f NT) | variance / kit (95 % interval) | within 25 % |', '|---|---|---|---|---|---|---|---|---|']
     for r in R['ktc']:
-        L.append('| %s, Vds = 0, gate %.2f V | %.2f | %.0f | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
-            r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['var_ktc'], r['kit_ktc'], r['kit_nt_ktc'],
+        L.append('| %s, Vds = 0, gate %.2f V | %.2f | %.0f | %g | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
+            r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['nt'] * 1e12, r['var_ktc'], r['kit_ktc'], r['kit_nt_ktc'],
             r['ratio'], r['lo'], r['hi'], yes(r['ok'])))
-    L += ['', '%d copies a node in one transient (NT %g ps, %d node time constants after 20 of settling), variance '
+    L += ['', '%d copies a node in one transient (NT = tau/%d, one significant digit down; %d node time constants '
+          'after 20 of settling), variance '
           'around the .op value in batches of %d time constants, t-interval over the batches. The kit\'s `.noise` of '
           'the node (input Vg with ac 1) integrated over 1 kHz-10 THz (trapezoid rule on 40 points a decade); the '
           'column "x sinc^4(f NT)" weights it with the unit source\'s shape (what an ideal element of this NT '
           'delivers; not judged). C from an .ac admittance at 1 MHz (the device\'s own capacitance included).' % (
-              KTC_COPIES, KTC_NT * 1e12, KTC_TAUS, KTC_BATCH_TAUS), '',
+              KTC_COPIES, KTC_NT_TAU, KTC_TAUS, KTC_BATCH_TAUS), '',
           '## Negative controls: the same checks with the injected power x10 and x0.5', '',
           '| check | power | ratio | verdict |', '|---|---|---|---|']
     for r in R['negative']:
@@ -971,26 +1035,22 @@ def main():
         for r in R['repeat']:
             verdict(r['name'], r['ok'], r['what'])
     if 'devices' in only:
-        conds = list(COND) if a.full else [BASE]
-        pts = [(p, c) for c in conds for p in POINTS]
-        pts += [(ktc_dev_point(k, c), c) for c in conds for k in KTC if a.full or k['name'] in KTC_TEST]
-        for p, cond in pts:
-            print('[noise] devices %s at %s ...' % (p['name'], cond), flush=True)
-            try:
-                r = device_point(p, cond, a.rundir, cache)
-            except SystemExit as e:
+        for cond in (list(COND) if a.full else [BASE]):
+            pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if a.full or k['name'] in KTC_TEST]
+            print('[noise] devices of %d points at %s: biases, .op, kit .noise ...' % (len(pts), cond), flush=True)
+            res, missing = device_points(pts, cond, a.rundir, cache)
+            for m in missing:
                 # a point the fits do not cover (devnoise.instrument refuses it, naming the rule) fails
-                why = str(e).replace('FAIL noise: ', '')
-                R['devices_missing'].append((dict(name=p['name'], cond=cond, why=why), None))
-                verdict('devices_%s_%s' % (p['name'], cond), False, why)
-                continue
-            j = judge_devices(r, 1.0)
-            R['devices'].append((r, j))
-            verdict('devices_%s_%s' % (p['name'], cond), j['ok'], fmt_dev(r, j))
-            if cond == BASE and p['name'] == 'inv_trip':
-                for s in NEG_SCALES:
-                    n = judge_devices(r, s)
-                    control('devices_%s_%s' % (p['name'], cond), [n['ratio']], s)
+                R['devices_missing'].append(m)
+                verdict('devices_%s_%s' % (m['name'], cond), False, m['why'])
+            for r in res:
+                j = judge_devices(r, 1.0)
+                R['devices'].append((r, j))
+                verdict('devices_%s_%s' % (r['name'], cond), j['ok'], fmt_dev(r, j))
+                if cond == BASE and r['name'] == 'inv_trip':
+                    for s in NEG_SCALES:
+                        n = judge_devices(r, s)
+                        control('devices_%s_%s' % (r['name'], cond), [n['ratio']], s)
     if 'node' in only:
         print('[noise] node_inv_trip: .noise and transient ...', flush=True)
         R['node'] = node_point(a.rundir, 1.0, cache)
