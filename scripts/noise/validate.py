@@ -37,8 +37,12 @@ passes is a FAIL of the validation).
    .op bias, Id and Vds of the instrumented circuit; the element injects no
    noise in an .op) against the kit's `.noise` of the same device alone at
    that bias (drain current through a noiseless CCVS; the spectrum at
-   DEV_FREQ split into white + f^-EF flicker + f^2 body-network parts, as the
-   fit does).  PASS if the summed white density of the point and that of every
+   DEV_FREQ_DEC split into white + f^-EF flicker + f^2 body-network parts, as
+   the fit does).  The bias is the terminal voltages of the transistor, what
+   the element senses (V(di, s)); BSIM4's own [vds] lies inside its series
+   resistances (at full drive and Vds -> 0 it is 0.8 of the terminal Vds).
+   All points of a condition share one .op deck (each in a port-less
+   wrapper subckt) and one kit deck.  PASS if the summed white density of the point and that of every
    conducting device (|Id| >= 1 nA, or at least 10 % of the point's largest
    density) agree within 25 %.  Points (extracted netlists):
      inv_trip   acmira__ropuf_1 with EN high, A held at the trip point
@@ -53,8 +57,8 @@ passes is a FAIL of the validation).
      cspuf_race acmira__cspuf_1 racing: EN high, VBN from its bias diode
                 (nfet W 0.42 L 4 fed by 1 uA, as scripts/store/mc.py), Q and QB
                 at the same voltage (a noiseless 2 kOhm Q-QB resistor).
-     ktcdev_<typ>_g<gate>  the kT/C devices alone at Vds = 1 mV (the fit's
-                stand-in for Vds = 0), gate 0.9 V and at the rail.
+     ktcdev_<typ>_g<gate>  the kT/C devices alone at Vds = 0.2 mV (about
+                sqrt(kT/C) of the 100 fF node), gate 0.9 V and at the rail.
    Conditions: tt 25 C, tt -40 C, tt 125 C, ss 25 C, ff 25 C (kit section and
    circuit temperature; the twin at that temperature).
 5. node_inv_trip: the inverter's output Y at the trip point, `.noise` density
@@ -66,9 +70,10 @@ passes is a FAIL of the validation).
    (the model gives transistors noise, not wires).
 6. ktc_<typ>_g<gate>: a 100 fF node held at a rail through one conducting
    transistor at Vds = 0 (gate 0.9 V, and at full drive: nfet gate 1.8 V, pfet
-   gate 0 V), KTC['copies'] copies in one transient; variance of V(node)
-   around its .op value in batches of >= 20 node time constants, 95 %
-   t-interval over the batches, against the kit's `.noise` of the node
+   gate 0 V), KTC_COPIES copies in one transient of KTC_TAUS node time
+   constants (NT = tau/KTC_NT_TAU); variance of V(node) around its .op value
+   in batches of KTC_BATCH_TAUS time constants, 95 % t-interval over the
+   batches, against the kit's `.noise` of the node
    (input source Vg with an ac value; onoise_spectrum^2 integrated over
    1 kHz..10 THz by the trapezoid rule, ngspice's onoise_total printed beside).
    Also printed: the same integral weighted by the unit source's shape
@@ -913,13 +918,13 @@ def report(path, R, params, cmd, secs, cost=None):
     for r in R['devices_missing']:
         L.append('| %s | %s | - | - | - | %s | **no** | - | - |' % (r['name'], r['cond'], r['why']))
     L += ['', '<details><summary>every device</summary>', '',
-          '| point | condition | device | type, W | Vgs, Vds, Vbs (V) | Id (A) | kit white (A^2/Hz) | twin/kit | '
-          'checked | flicker at f0 twin/kit |', '|---|---|---|---|---|---|---|---|---|---|']
+          '| point | condition | device | type, W | Vgs, Vds, Vbs (V, terminals) | BSIM4 inner Vds (V) | Id (A) | kit white '
+          '(A^2/Hz) | twin/kit | checked | flicker at f0 twin/kit |', '|---|---|---|---|---|---|---|---|---|---|---|']
     for r, j in R['devices']:
         for d in r['devices']:
-            L.append('| %s | %s | %s | %s %g | %.3f, %.3f, %.3f | %.3g | %.3g | %.3g | %s | %s |' % (
+            L.append('| %s | %s | %s | %s %g | %.4g, %.4g, %.4g | %.4g | %.3g | %.3g | %.3g | %s | %s |' % (
                 r['name'], r['cond'], d['name'], d['model'].split('__')[1], d['w'], d['vgs'], d['vds'], d['vbs'],
-                d['id'], d['white'], d['twin_white'] / d['white'], 'yes' if d['checked'] else 'no (off)',
+                d['vds_inner'], d['id'], d['white'], d['twin_white'] / d['white'], 'yes' if d['checked'] else 'no (off)',
                 '%.2f' % d['fl_ratio'] if d['fl_ratio'] == d['fl_ratio'] else '-'))
     L += ['', '</details>', '']
     nd = R['node']
