@@ -455,16 +455,18 @@ build/views.result: $(CELL_GDS) $(VIEWS_DEPS)
 views: $(CELL_GDS)
 	@JOBS=$(JOBS) scripts/views/update_views.sh
 
-# ---- device noise for transients (issue 18 part 1): every transistor a drain-current
-# noise source that follows its own bias (scripts/noise/devnoise.py), validated
-# against the kit's .noise at three operating points and against kT/C
-NOISE_GDS := $(foreach c,ropuf_1 trng_1 srampuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
+# ---- device noise for transients (issue 18 part 1, issue 24): every transistor one compiled
+# element (scripts/noise/devnoise.va) whose seeded noise follows its own bias, validated
+# (scripts/noise/validate.py): unit sources and element against the numpy twin, repeatability,
+# the twin against the kit's .noise at five circuit points, a node periodogram, kT/C; make test
+# runs the reduced set (tt 25 C), make noise-report the full one (corners and temperatures)
+NOISE_GDS := $(foreach c,ropuf_1 trng_1 srampuf_1 arbsw_2 cspuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
 build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/benchlib.py reports/noise_model.md
 	@mkdir -p build/noise; echo "[noise] device-noise model against .noise and kT/C"
 	@python3 scripts/noise/validate.py --rundir build/noise/test > build/noise/test.log 2>&1; \
 	 grep -q '^  note: noise validation' build/noise/test.log || echo "FAIL noise/run: validate.py did not finish (build/noise/test.log)" >> build/noise/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/noise/test.log > $@ || echo "FAIL noise/run: no results (build/noise/test.log)" > $@; cat $@
-# reports/noise_model.md: the validation (with the pfet kT/C node) and the bench cost (8 srampuf_1
+# reports/noise_model.md: the full validation (--full) and the bench cost (8 srampuf_1
 # instances, 5 ns, without/with noise); scripts/noise/devnoise_params.json: the fit (about 2 min)
 .PHONY: noise-report noise-fit
 noise-report: $(NOISE_GDS)

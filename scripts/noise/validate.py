@@ -436,6 +436,37 @@ def repeat_check(rd, cache):
     return res
 
 
+def mismatch_check(rd):
+    """a mismatch draw (tt_mm, setseed + reset) is the same with and without the noise
+    elements (they draw nothing from ngspice's generator): the inverter with A = 0 (no
+    drain current, so the sense resistors drop nothing) and every transistor's threshold
+    from the .op, at setseed 7 and 8, in a plain and an instrumented deck."""
+    txt0, ports = B.tb_subckt(B.pex_path(INV_CELL), INV_CELL, extra=())
+    body = [txt0, 'Vp vp 0 %g' % VDD, 'Va a 0 dc 0', B.inst('i', INV_CELL, ports, INV_CONN)]
+    info = []
+    ntxt, n = DN.instrument('\n'.join(body), nt=NODE['nt'], seed=SEED, info=info)
+    out = {}
+    for tag, txt in (('plain', '\n'.join(body)), ('noise', ntxt)):
+        L = ['* mismatch draw with and without noise (%s)' % tag, '.lib %s tt_mm' % DN.LIB, '.option temp=25', txt,
+             '.control']
+        for sd in (7, 8):
+            L += ['setseed %d' % sd, 'reset', 'op']
+            L += ['echo VTH %d %s $&@m.xi.%s.m%s[vth]' % (sd, d['name'], d['name'].lower(), d['model']) for d in info]
+        L += ['quit', '.endc', '.end']
+        log, _ = B.run_ngspice(rd, 'mismatch_' + tag, '\n'.join(L) + '\n')
+        out[tag] = {(int(a), b): c for a, b, c in re.findall(r'^VTH\s+(\d+)\s+(\S+)\s+(\S+)', log, re.M)}
+        if len(out[tag]) != 2 * len(info):
+            raise SystemExit('FAIL noise/repeat_mismatch: %d of %d thresholds (%s)' % (
+                len(out[tag]), 2 * len(info), os.path.join(rd, 'mismatch_%s.log' % tag)))
+    same = all(out['plain'][k] == out['noise'][k] for k in out['plain'])
+    moved = sum(out['plain'][(7, d['name'])] != out['plain'][(8, d['name'])] for d in info)
+    spread = max(abs(float(out['plain'][(7, d['name'])]) - float(out['plain'][(8, d['name'])])) for d in info)
+    return dict(name='repeat_mismatch', ok=same and moved == len(info),
+                what='tt_mm, %s with A = 0: thresholds of the %d transistors at setseed 7 and 8 %s with and without '
+                     'the noise elements; seed 8 moves %d of %d (up to %.1f mV)' % (
+                         INV_CELL, len(info), 'identical' if same else 'DIFFER', moved, len(info), 1e3 * spread))
+
+
 # ---------------------------------------------------------------- circuit points
 ARB_CELL = 'acmira__arbsw_2'
 ARB_CONN = {'A': 'vp', 'B': '0', 'C': 'c', 'YT': 'yt', 'YB': 'yb', 'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
@@ -485,7 +516,7 @@ def inv_body(vt):
 def point_circuit(p, bias):
     """(cell subckt text or None, the point's own lines, instance name of the cell, bias text):
     the point's lines go into a port-less wrapper subckt (nets are local to it)."""
-    if p['name'].startswith('ktcdev_'):
+    if 'body' in p:      # a device alone (kT/C and weak-inversion points)
         return None, p['body'], None, p['bias']
     pex = B.pex_path(p['cell'])
     name = p['name']
@@ -574,7 +605,7 @@ def device_points(pts, cond, rd, cache):
     transistor's bias, and the kit's .noise of every transistor alone (one deck).
     Returns (results, missing): a point the fits do not cover is refused by
     devnoise.instrument naming the device and the rule, and lands in missing."""
-    bias = biases(cond, rd, cache) if any(not p['name'].startswith('ktcdev_') for p in pts) else None
+    bias = biases(cond, rd, cache) if any('body' not in p for p in pts) else None
     cells, blocks, missing, use = {}, [], [], []
     for p in pts:
         txt, lines, inst, what = point_circuit(p, bias)
@@ -685,6 +716,20 @@ def judge_devices(r, scale):
     return dict(ratio=tot, bad=bad, ok=abs(tot - 1) <= TOL and not bad,
                 rmin=min(scale * d['twin_white'] / d['white'] for d in ch),
                 rmax=max(scale * d['twin_white'] / d['white'] for d in ch), nchecked=len(ch))
+
+
+# single devices in weak inversion (the issue's pfet at -40 C): gate fixed, Vds 0.9 V
+WEAK = [dict(name='weak_nfet', typ=NFET, w=0.42, rail=0.0, vgs=0.35, vds=0.9),
+        dict(name='weak_pfet', typ=PFET, w=0.55, rail=VDD, vgs=-0.4, vds=-0.9)]
+
+
+def weak_dev_point(k):
+    nf = 'nfet' in k['typ']
+    body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g' % (k['rail'] + k['vgs']),
+            'Vdd n 0 dc %g' % (k['rail'] + k['vds']),
+            'X0 n g r %s %s w=%g l=0.15' % ('0' if nf else 'r', k['typ'], k['w'])]
+    return dict(name=k['name'], body=body, cell=None,
+                bias='%s w=%g alone, Vgs %g V, Vds %g V, Vbs 0' % (k['typ'].split('__')[1], k['w'], k['vgs'], k['vds']))
 
 
 def ktc_dev_point(k):
@@ -878,6 +923,10 @@ def report(path, R, params, cmd, secs, cost=None):
          'seeded counter-based unit noise (the same seed gives the same samples bit for bit). Every check is a '
          'ratio that passes within 25 %%; a statistical one also needs its 95 %% interval no wider than +-%d %%. '
          'Every check has a x10 and a x0.5 power control that must fail.' % (HALF_MAX * 100), '',
+         'Result: %d checks (negative controls included), %d pass, %d fail%s.' % (
+             len(R['verdicts']), sum(ok for _, ok in R['verdicts']), sum(not ok for _, ok in R['verdicts']),
+             ': ' + ', '.join('`%s`' % n for n, ok in R['verdicts'] if not ok) if not all(ok for _, ok in R['verdicts'])
+             else ''), '',
          '## 1. Unit sources and the element against its twin', '',
          '| check | what | band | ratio (95 % interval) | within 25 % |', '|---|---|---|---|---|']
     for r in R['unit']:
@@ -957,8 +1006,16 @@ def report(path, R, params, cmd, secs, cost=None):
           '## Negative controls: the same checks with the injected power x10 and x0.5', '',
           '| check | power | ratio | verdict |', '|---|---|---|---|']
     for r in R['negative']:
-        L.append('| %s | x%g | %s | %s |' % (r['name'], r['scale'], r['ratio_txt'],
-                                             'caught (FAIL)' if r['caught'] else '**not caught**'))
+        if not r['name'].startswith('devices_'):
+            L.append('| %s | x%g | %s | %s |' % (r['name'], r['scale'], r['ratio_txt'],
+                                                 'caught (FAIL)' if r['caught'] else '**not caught**'))
+    for sc in NEG_SCALES:
+        dv = [r for r in R['negative'] if r['name'].startswith('devices_') and r['scale'] == sc]
+        if dv:
+            v = [float(r['ratio_txt']) for r in dv]
+            bad = [r['name'] for r in dv if not r['caught']]
+            L.append('| devices, every point and condition (%d) | x%g | %.3f-%.3f | %s |' % (
+                len(dv), sc, min(v), max(v), 'caught (FAIL) in all' if not bad else '**not caught**: ' + ', '.join(bad)))
     L += ['', '## Fit of the model to the kit (devnoise_fit.py)', '',
           '| device | points | white: rms log error | model/kit 5 %-95 % | saturation (Vds >= 0.2) min-max | '
           'Vds = 1 mV min-max | flicker f0 | flicker points, rms log error |', '|---|---|---|---|---|---|---|---|']
@@ -997,12 +1054,14 @@ def main():
     only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc'}
     fails = 0
     cache = {}
-    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], negative=[])
+    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], negative=[],
+             verdicts=[])
 
     def verdict(label, ok, text):
         nonlocal fails
         print('%s noise/%s: %s' % ('PASS' if ok else 'FAIL', label, text), flush=True)
         fails += not ok
+        R['verdicts'].append((label, bool(ok)))
 
     def control(label, ratios, scale, txt=None):
         """a negative control is caught when every ratio is more than TOL off 1."""
@@ -1030,18 +1089,18 @@ def main():
             r = element_check(e, a.rundir)
             R['element'].append(r)
             verdict(r['name'], r['ok'], fmt_element(r))
-            if e['name'] == ELEMENT_TEST[0] or e['name'] == 'nfet_flicker':
-                for s in NEG_SCALES:
-                    n = element_check(e, a.rundir, s, NEG_FRACTION)
-                    control(r['name'], [n['ratio'], n['ratio_fl']], s)
+            for s in NEG_SCALES:
+                n = element_check(e, a.rundir, s, NEG_FRACTION)
+                control(r['name'], [n['ratio'], n['ratio_fl']], s)
     if 'repeat' in only:
         print('[noise] repeatability ...', flush=True)
-        R['repeat'] = repeat_check(a.rundir, cache)
+        R['repeat'] = repeat_check(a.rundir, cache) + [mismatch_check(a.rundir)]
         for r in R['repeat']:
             verdict(r['name'], r['ok'], r['what'])
     if 'devices' in only:
         for cond in (list(COND) if a.full else [BASE]):
-            pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if a.full or k['name'] in KTC_TEST]
+            pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if a.full or k['name'] in KTC_TEST] + \
+                [weak_dev_point(k) for k in WEAK]
             print('[noise] devices of %d points at %s: biases, .op, kit .noise ...' % (len(pts), cond), flush=True)
             res, missing = device_points(pts, cond, a.rundir, cache)
             for m in missing:
@@ -1052,10 +1111,9 @@ def main():
                 j = judge_devices(r, 1.0)
                 R['devices'].append((r, j))
                 verdict('devices_%s_%s' % (r['name'], cond), j['ok'], fmt_dev(r, j))
-                if cond == BASE and r['name'] == 'inv_trip':
-                    for s in NEG_SCALES:
-                        n = judge_devices(r, s)
-                        control('devices_%s_%s' % (r['name'], cond), [n['ratio']], s)
+                for s in NEG_SCALES:
+                    n = judge_devices(r, s)
+                    control('devices_%s_%s' % (r['name'], cond), [n['ratio']], s)
     if 'node' in only:
         print('[noise] node_inv_trip: .noise and transient ...', flush=True)
         R['node'] = node_point(a.rundir, 1.0, cache)
@@ -1071,10 +1129,9 @@ def main():
             r = ktc_point(k, a.rundir, 1.0, cache)
             R['ktc'].append(r)
             verdict(k['name'], r['ok'], fmt_ktc(r))
-            if k['name'] == KTC_TEST[0]:
-                for s in NEG_SCALES:
-                    n = ktc_point(k, a.rundir, s, cache, NEG_FRACTION)
-                    control(k['name'], [n['ratio']], s)
+            for s in NEG_SCALES:
+                n = ktc_point(k, a.rundir, s, cache, NEG_FRACTION)
+                control(k['name'], [n['ratio']], s)
     # the committed report must come from the current model files; a copy naming
     # another hash must be refused (negative control)
     rep = os.path.join(REPO, 'reports', 'noise_model.md')
