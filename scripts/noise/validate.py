@@ -485,9 +485,16 @@ def biases(cond, rd, cache):
     L = header('biases of the noise points', cond) + [
         inv, arb, 'Vp vp 0 %g' % VDD, B.inst('i', INV_CELL, inv_ports, dict(INV_CONN, A='ya', Y='ya')),
         'Iref vp vbn %g' % CS_IREF, 'XMbias vbn vbn 0 0 %s w=0.42 l=%g' % (NFET, CS_DIODE_L),
-        'Vc c 0 0', B.inst('w', ARB_CELL, arb_ports, ARB_CONN),
-        '.control', 'op', 'echo VTRIP $&v(ya)', 'echo VBN $&v(vbn)', 'dc Vc 0 1.8 0.002',
-        'let dy = v(yt) - v(yb)', 'set wr_singlescale', 'wrdata bias_%s.txt dy' % cond, 'quit', '.endc', '.end']
+        'Vc c 0 0', B.inst('w', ARB_CELL, arb_ports, ARB_CONN)]
+    for j, k in enumerate(WEAK):
+        L += weak_lines(k, '_w%d' % j, k['rail'])
+    L += ['.control', 'op', 'echo VTRIP $&v(ya)', 'echo VBN $&v(vbn)', 'dc Vc 0 1.8 0.002',
+          'let dy = v(yt) - v(yb)', 'set wr_singlescale', 'wrdata bias_%s.txt dy' % cond]
+    for j, k in enumerate(WEAK):   # the gate from the rail 1 V into the channel
+        sg = 1 if 'nfet' in k['typ'] else -1
+        L += ['dc Vg_w%d %g %g %g' % (j, k['rail'], k['rail'] + sg * 1.0, sg * 0.001),
+              'let iw = abs(i(Vd_w%d))' % j, 'wrdata bias_%s_w%d.txt iw' % (cond, j)]
+    L += ['quit', '.endc', '.end']
     log, _ = B.run_ngspice(rd, 'bias_' + cond, '\n'.join(L) + '\n')
     where = os.path.join(rd, 'bias_%s.log' % cond)
     try:
@@ -504,6 +511,18 @@ def biases(cond, rd, cache):
     k = k[0]
     vc = float(c[k] - y[k] * (c[k + 1] - c[k]) / (y[k + 1] - y[k]))
     cache[('bias', cond)] = dict(vtrip=vt, vbn=vbn, vc=vc)
+    for j, k in enumerate(WEAK):
+        d = read_arr(os.path.join(rd, 'bias_%s_w%d.txt' % (cond, j)), None)
+        if len(d) != 1001:
+            raise SystemExit('FAIL noise/devices_%s_%s: the gate sweep has %d of 1001 points (%s)' % (
+                k['name'], cond, len(d), where))
+        g, li = d[:, 0], np.log(np.maximum(d[:, 1], 1e-30))
+        x = np.where((li[:-1] < math.log(WEAK_ID)) & (li[1:] >= math.log(WEAK_ID)))[0]
+        if len(x) != 1:
+            raise SystemExit('FAIL noise/devices_%s_%s: |Id| crosses %g A %d times over the gate sweep (%s)' % (
+                k['name'], cond, WEAK_ID, len(x), where))
+        x = x[0]
+        cache[('bias', cond)][k['name']] = float(g[x] + (math.log(WEAK_ID) - li[x]) * (g[x + 1] - g[x]) / (li[x + 1] - li[x]))
     return cache[('bias', cond)]
 
 
@@ -718,18 +737,26 @@ def judge_devices(r, scale):
                 rmax=max(scale * d['twin_white'] / d['white'] for d in ch), nchecked=len(ch))
 
 
-# single devices in weak inversion (the issue's pfet at -40 C): gate fixed, Vds 0.9 V
-WEAK = [dict(name='weak_nfet', typ=NFET, w=0.42, rail=0.0, vgs=0.35, vds=0.9),
-        dict(name='weak_pfet', typ=PFET, w=0.55, rail=VDD, vgs=-0.4, vds=-0.9)]
+# single devices in weak inversion (the issue's pfet at -40 C): Vds 0.9 V, Vbs 0, the gate where
+# |Id| = WEAK_ID at that condition (found in the bias deck)
+WEAK = [dict(name='weak_nfet', typ=NFET, w=0.42, rail=0.0, vds=0.9),
+        dict(name='weak_pfet', typ=PFET, w=0.55, rail=VDD, vds=-0.9)]
+WEAK_ID = 10e-9
 
 
-def weak_dev_point(k):
+def weak_lines(k, tag, vg):
+    """a weak-inversion device alone: rail, gate vg, drain rail + vds (Vd<tag> reads Id)."""
     nf = 'nfet' in k['typ']
-    body = ['Vr r 0 dc %g' % k['rail'], 'Vg g 0 dc %g' % (k['rail'] + k['vgs']),
-            'Vdd n 0 dc %g' % (k['rail'] + k['vds']),
-            'X0 n g r %s %s w=%g l=0.15' % ('0' if nf else 'r', k['typ'], k['w'])]
-    return dict(name=k['name'], body=body, cell=None,
-                bias='%s w=%g alone, Vgs %g V, Vds %g V, Vbs 0' % (k['typ'].split('__')[1], k['w'], k['vgs'], k['vds']))
+    return ['Vr%s r%s 0 dc %g' % (tag, tag, k['rail']), 'Vg%s g%s 0 dc %.6f' % (tag, tag, vg),
+            'Vd%s n%s 0 dc %g' % (tag, tag, k['rail'] + k['vds']),
+            'X0%s n%s g%s r%s %s %s w=%g l=0.15' % (tag, tag, tag, tag, '0' if nf else 'r' + tag, k['typ'], k['w'])]
+
+
+def weak_dev_point(k, bias):
+    vg = bias[k['name']]
+    return dict(name=k['name'], body=[x.replace('_wk', '') for x in weak_lines(k, '_wk', vg)], cell=None,
+                bias='%s w=%g alone, Vgs %.4f V (|Id| %g nA), Vds %g V, Vbs 0' % (
+                    k['typ'].split('__')[1], k['w'], vg - k['rail'], WEAK_ID * 1e9, k['vds']))
 
 
 def ktc_dev_point(k):
@@ -1099,8 +1126,9 @@ def main():
             verdict(r['name'], r['ok'], r['what'])
     if 'devices' in only:
         for cond in (list(COND) if a.full else [BASE]):
+            bias = biases(cond, a.rundir, cache)
             pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if a.full or k['name'] in KTC_TEST] + \
-                [weak_dev_point(k) for k in WEAK]
+                [weak_dev_point(k, bias) for k in WEAK]
             print('[noise] devices of %d points at %s: biases, .op, kit .noise ...' % (len(pts), cond), flush=True)
             res, missing = device_points(pts, cond, a.rundir, cache)
             for m in missing:
