@@ -29,10 +29,13 @@ passes is a FAIL of the validation).
    unit_density(flicker); white band [0.02/NT, 0.2/NT] and 1/f band as above.
    One point is flicker-dominated (its 1/f band mostly flicker).
 3. repeat: one noisy bench (the inverter point, one copy) run twice in two
-   ngspice processes gives byte-identical waveform files; seed 2 gives other
-   samples (at almost every time point); in one process, seed 1, seed 2 and
-   seed 1 again (reset + altermod, DN.reseed_lines) give run 3 = run 1 and
-   run 2 != run 1.
+   ngspice processes gives byte-identical waveform files; in one process,
+   seed 1, seed 2 and seed 1 again (reset + altermod, DN.reseed_lines) give
+   run 3 = run 1 = the separate runs, and seed 2 other samples (at >= 99 % of
+   the time points).  repeat_mismatch: a mismatch draw (tt_mm, setseed 7 and
+   8 + reset) gives the same thresholds with and without the noise elements
+   (the inverter with A = 0: no drain current, so the sense resistors drop
+   nothing), and seed 8 moves every one.
 4. devices_<point>_<cond>: the twin (white_density_np at each transistor's
    .op bias, Id and Vds of the instrumented circuit; the element injects no
    noise in an .op) against the kit's `.noise` of the same device alone at
@@ -59,6 +62,9 @@ passes is a FAIL of the validation).
                 at the same voltage (a noiseless 2 kOhm Q-QB resistor).
      ktcdev_<typ>_g<gate>  the kT/C devices alone at Vds = 0.2 mV (about
                 sqrt(kT/C) of the 100 fF node), gate 0.9 V and at the rail.
+     weak_nfet, weak_pfet  an nfet (w 0.42) and a pfet (w 0.55) alone in weak
+                inversion: Vds 0.9 V, Vbs 0, the gate where |Id| = 10 nA at
+                that condition (a gate sweep in the bias deck).
    Conditions: tt 25 C, tt -40 C, tt 125 C, ss 25 C, ff 25 C (kit section and
    circuit temperature; the twin at that temperature).
 5. node_inv_trip: the inverter's output Y at the trip point, `.noise` density
@@ -79,10 +85,11 @@ passes is a FAIL of the validation).
    Also printed: the same integral weighted by the unit source's shape
    sinc^4(f NT) (what an ideal element of this NT gives), and var/(kT/C).
 
-make test runs the reduced set (every check kind once, the circuit points at
-tt 25 C, the x10/x0.5 controls of each); --full (make noise-report) adds the
-other element points, the pfet kT/C nodes, and every device point at the four
-other conditions.  A copy of reports/noise_model.md naming another model hash
+make test runs the reduced set (unit sources, two element points, repeat,
+the device points at tt 25 C, the node, the nfet kT/C nodes, and the x10/x0.5
+controls of each: about 3 CPU minutes); --full (make noise-report) adds the
+other element points, the pfet kT/C nodes and their devices, and every
+device point at the four other conditions (about 8 CPU minutes).  A copy of reports/noise_model.md naming another model hash
 must be refused.
 
 usage: validate.py [--full] [--report reports/noise_model.md] [--json F] [--cost cost.log]
