@@ -216,17 +216,26 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    arithmetic (scripts/keys/puf_keys.py, reports/puf_keys.md current); the
    arbiter-macro modelling attack reduced (macro/attack.md).  About 20 s.
 
-11. `noise` — the transient device-noise model (scripts/noise/devnoise.py, issue 18
-   part 1): every transistor of a netlist gets a drain-current noise source
-   (B-source times a unit trnoise) whose density follows its own sensed drain
-   current and Vds (shot noise of the forward and reverse channel currents
-   times a factor fitted to the kit's BSIM4 `.noise`, plus 1/f flicker).
-   Checked against ngspice `.noise` of the same extracted circuits at an
-   inverter's trip point, the TRNG pair at metastability and the SRAM bit
-   early in its supply ramp (within 25 %), against kT/C on a node held by a
-   conducting device, with a ten-times-too-large source as negative control
-   (reports/noise_model.md, `make noise-report`; the fit, `make noise-fit`,
-   writes scripts/noise/devnoise_params.json).
+11. `noise` — the transient device-noise model (issue 18 part 1, issue 24): every
+   transistor of a netlist gets one compiled element (scripts/noise/devnoise.va,
+   OpenVAF/OSDI; scripts/noise/devnoise.py instruments the netlist) whose
+   drain-current noise follows its own sensed drain current and Vds (shot noise
+   of the forward and reverse channel currents times a factor fitted to the
+   kit's BSIM4 `.noise`, plus 1/f flicker), driven by seeded counter-based
+   unit noise (same seed, same samples bit for bit).  scripts/noise/validate.py
+   checks the unit sources and the element against their numpy twin
+   (periodograms), repeatability (two runs byte-identical, another seed
+   differs, a mismatch draw unchanged by the elements), the twin against the
+   kit's `.noise` at the transistors' bias in five extracted circuits (inverter
+   trip point, TRNG pair at metastability, SRAM bit early in its supply ramp,
+   arbiter switch mid-transition, cspuf pair racing), the kT/C devices and two
+   weak-inversion devices, a node periodogram against `.noise`, and kT/C of a
+   100 fF node held by an nfet or pfet at gate 0.9 V and at the rail; each
+   within 25 %, each with x10 and x0.5 power controls that must fail.  make
+   test runs the reduced set at tt 25 C (about 3 CPU minutes); `make
+   noise-report` the full one at tt 25/-40/125 C and ss/ff 25 C into
+   reports/noise_model.md (the fit, `make noise-fit`, writes
+   scripts/noise/devnoise_params.json).
 
 12. `peers` — char/reports/peers.md (`make peers`; `make peers-venv` installs
    char/peers/requirements.txt from PyPI) compares our characteriser with
