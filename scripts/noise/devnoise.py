@@ -21,7 +21,7 @@ numpy twin the fit uses):
     vte = UT (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
     I_F = |Id| / (1 - exp(-|Vds|/vte)),  I_R = I_F - |Id|,  IC = I_F/I0
     S_white = q (I_F + I_R) y(IC) (ce + (1 - ce) |Id|/I_F)
-    y(IC) = exp(p0 + p1 x + p2 x^2 + p3 x^3 + p4 x^4),  ce = exp(c0 + c1 x),  x = log10(IC) in [-4, 3]
+    y(IC) = exp(p0 + p1 x + p2 x^2 + p3 x^3 + p4 x^4),  ce = exp(c0 + c1 x + c2 x^2),  x = log10(IC) in [-4, 3]
 
 With y = ce = 1 this is the shot noise of the forward and reverse channel
 currents, 2q(I_F + I_R): 2qI in saturated weak inversion and 4kT g_ds0 at
@@ -59,6 +59,7 @@ LIB = os.path.join(PDK, 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
 KB = 1.380649e-23
 Q = 1.602176634e-19
 WHITE_KEYS = ('li0', 'a', 'p0', 'p1', 'p2', 'p3', 'c0', 'c1', 'p4', 'a2')
+CARD_KEYS = WHITE_KEYS + ('c2',)   # c2 (ce quadratic in x) is 0 in a fit without it
 L_TOL = 0.005      # um: a device length must match a fitted length to this
 W_TOL = 0.005      # a device width must be within 0.5 % of a fitted width (every drawn width has its fit)
 VA = os.path.join(HERE, 'devnoise.va')
@@ -92,7 +93,7 @@ def _white_one(par, vds, idd, w, l, temp):
     x = np.clip(np.log(i_f / i0) / math.log(10), -4, 3)
     y = np.exp(par['p0'] + x * (par['p1'] + x * (par['p2'] + x * (par['p3'] + x * par['p4']))))
     r = idd / i_f
-    ce = np.exp(par['c0'] + par['c1'] * x)
+    ce = np.exp(par['c0'] + x * (par['c1'] + x * par.get('c2', 0.0)))
     return Q * i_f * (2 - r) * y * (ce + (1 - ce) * r)
 
 
@@ -143,7 +144,7 @@ def flicker_f0_np(par, vds, idd, temp=None):
 
 
 DEV_RE = re.compile(r'^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)(.*)$', re.I)
-FIT_KEYS = WHITE_KEYS + ('kf', 'af', 'bf', 'cf', 'df', 'li_lo', 'li_hi', 'f0')
+FIT_KEYS = CARD_KEYS + ('kf', 'af', 'bf', 'cf', 'df', 'li_lo', 'li_hi', 'f0')
 
 
 def _param(rest, key):
@@ -295,8 +296,9 @@ def card_params(par):
     ones and the three temperatures (devnoise.va interpolates between them)."""
     (tc, pc), (t0, p0), (th, ph) = temp_sets(par)
     keys = [k for k in FIT_KEYS if k != 'f0']
-    out = ['%s=%.10g' % (k, p0[k]) for k in FIT_KEYS]
-    out += ['%s_c=%.10g' % (k, pc[k]) for k in keys] + ['%s_h=%.10g' % (k, ph[k]) for k in keys]
+    out = ['%s=%.10g' % (k, p0.get(k, 0.0) if k == 'c2' else p0[k]) for k in FIT_KEYS]
+    out += ['%s_c=%.10g' % (k, pc.get(k, 0.0) if k == 'c2' else pc[k]) for k in keys]
+    out += ['%s_h=%.10g' % (k, ph.get(k, 0.0) if k == 'c2' else ph[k]) for k in keys]
     out += ['tc=%g' % tc, 't0=%g' % t0, 'th=%g' % th]
     return ' '.join(out)
 

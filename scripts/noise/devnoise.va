@@ -13,7 +13,7 @@
 // same expressions in numpy, fitted to the kit's .noise by devnoise_fit.py):
 //   vte = $vt (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
 //   I_F = |Id| / (1 - exp(-|Vds|/vte)),  r = |Id|/I_F,  x = log10(I_F/I0) in [-4, 3]
-//   S_white = q I_F (2 - r) exp(p0 + p1 x + ... + p4 x^4) (ce + (1 - ce) r),  ce = exp(c0 + c1 x)
+//   S_white = q I_F (2 - r) exp(p0 + p1 x + ... + p4 x^4) (ce + (1 - ce) r),  ce = exp(c0 + c1 x + c2 x^2)
 // Flicker at f0: ln S_fl = kf + af lc + bf lv + cf lc^2 + df lc lv (+ Id^2 / Id outside
 // the fitted current range), injected as S_fl(f0) f0 / f.
 //
@@ -52,6 +52,7 @@ module devnoise(d, di, s);
   parameter real p4 = 0;
   parameter real c0 = 0;
   parameter real c1 = 0;
+  parameter real c2 = 0;
   parameter real kf = -200;
   parameter real af = 0;
   parameter real bf = 0;
@@ -76,6 +77,7 @@ module devnoise(d, di, s);
   parameter real p4_c = 0;
   parameter real c0_c = 0;
   parameter real c1_c = 0;
+  parameter real c2_c = 0;
   parameter real kf_c = -200;
   parameter real af_c = 0;
   parameter real bf_c = 0;
@@ -93,6 +95,7 @@ module devnoise(d, di, s);
   parameter real p4_h = 0;
   parameter real c0_h = 0;
   parameter real c1_h = 0;
+  parameter real c2_h = 0;
   parameter real kf_h = -200;
   parameter real af_h = 0;
   parameter real bf_h = 0;
@@ -174,8 +177,8 @@ module devnoise(d, di, s);
 
   // ln of the white density (A^2/Hz) of one fit at |Id| idd, |Vds| vd, thermal voltage vt_
   analog function real lnsw;
-    input idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_;
-    real idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_;
+    input idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
+    real idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
     real i0_, vte_, if_, x_, r_, y_, ce_;
     begin
       i0_ = exp(li0_) * wl_;
@@ -184,7 +187,7 @@ module devnoise(d, di, s);
       x_ = min(max(ln(if_ / i0_) / ln(10.0), -4.0), 3.0);
       r_ = min(idd_ / if_, 1.0);
       y_ = p0_ + x_ * (p1_ + x_ * (p2_ + x_ * (p3_ + x_ * p4_)));
-      ce_ = exp(c0_ + c1_ * x_);
+      ce_ = exp(c0_ + x_ * (c1_ + x_ * c2_));
       lnsw = ln(`P_Q * if_ * (2.0 - r_) * max(ce_ + (1.0 - ce_) * r_, 1e-30)) + y_;
     end
   endfunction
@@ -223,9 +226,9 @@ module devnoise(d, di, s);
     wc = lag(tk, tc, t0, th);
     w0 = lag(tk, t0, tc, th);
     wh = lag(tk, th, tc, t0);
-    sw = exp(wc * lnsw(idd, vd, $vt, w / l, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c)
-             + w0 * lnsw(idd, vd, $vt, w / l, li0, a, a2, p0, p1, p2, p3, p4, c0, c1)
-             + wh * lnsw(idd, vd, $vt, w / l, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h));
+    sw = exp(wc * lnsw(idd, vd, $vt, w / l, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c, c2_c)
+             + w0 * lnsw(idd, vd, $vt, w / l, li0, a, a2, p0, p1, p2, p3, p4, c0, c1, c2)
+             + wh * lnsw(idd, vd, $vt, w / l, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h, c2_h));
     amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * nt));
     tt = $abstime;
     uw = unit(seed, dev, 0, tt, nt);
