@@ -465,13 +465,23 @@ build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/bench
 	 grep -q '^  note: noise validation' build/noise/test.log || echo "FAIL noise/run: validate.py did not finish (build/noise/test.log)" >> build/noise/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/noise/test.log > $@ || echo "FAIL noise/run: no results (build/noise/test.log)" > $@; cat $@
 # reports/noise_model.md: the validation (with the pfet kT/C node) and the bench cost (8 srampuf_1
-# instances, 5 ns, without/with noise); scripts/noise/devnoise_params.json: the fit (about 2 min)
+# instances, 5 ns, without/with noise); scripts/noise/devnoise_params.json: the fit of every
+# (model, w, l) the extracted cells draw (38 devices, about 25 CPU-minutes: 6 min with JOBS=4)
 .PHONY: noise-report noise-fit
 noise-report: $(NOISE_GDS)
 	@mkdir -p build/noise; python3 scripts/noise/cost.py --n 8 > build/noise/cost.log
 	@python3 scripts/noise/validate.py --full --report reports/noise_model.md --cost build/noise/cost.log
-noise-fit:
-	@python3 scripts/noise/devnoise_fit.py
+noise-fit: $(CELL_GDS)
+	@python3 scripts/noise/devnoise_fit.py --jobs $(JOBS)
+# the fits against the extracted cells and the limits (issue 24 part 2; no ngspice): every drawn
+# (model, w, l) has its own entry, every entry within its limits; damaged copies must FAIL
+build/noisefit.result: STAGE = puf_benches
+build/noisefit.result: $(CELL_GDS) scripts/noise/devnoise_fit.py scripts/noise/devnoise_params.json scripts/noise/devnoise.py \
+                       $(wildcard tests/cases/noise/*)
+	@mkdir -p build/noise; echo "[noise] device-noise fits: every drawn device, within the limits"
+	@python3 tests/cases/noise/test_devnoise_fit.py > build/noise/fitcheck.log 2>&1 || grep -q '^FAIL ' build/noise/fitcheck.log \
+	   || echo "FAIL noisefit/run: test_devnoise_fit.py exited with an error (build/noise/fitcheck.log)" >> build/noise/fitcheck.log; \
+	 grep -E '^(PASS|FAIL) ' build/noise/fitcheck.log > $@ || echo "FAIL noisefit/run: no results (build/noise/fitcheck.log)" > $@; cat $@
 
 RESULTS := build/macro.result build/figures.result build/views.result build/stability.result build/store/offset.result build/store/trng.result build/store/fault.result build/arb.result build/block.result build/area.result $(FCELL_RES) build/badcell.result build/array.result build/lefcheck.result build/invariants.result build/bad/bad.result $(GEN_RES) $(FAULT_RES) build/sqrt.result build/sqrt_layout.result build/char.result $(CELL_RES)
 # one line a concern added since (keeps merges apart)
@@ -505,6 +515,7 @@ build/permute.result: $(PERMUTE_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv
 	   || echo "FAIL permute/run: no results (build/permute/test.log)" > $@; cat $@
 RESULTS += build/permute.result
 RESULTS += build/noise.result
+RESULTS += build/noisefit.result
 # the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
 # refuse to extrapolate (unit test); every consumer run on aborted transients
 # (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
