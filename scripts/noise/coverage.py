@@ -13,8 +13,10 @@ PASS/FAIL lines:
                                  bias diode, the kit hs inv_1 of store/fresh.py)
   noise/coverage/refuse_*        negative cases that must be refused: a width
                                  just past W_TOL on each side, a length just past
-                                 L_TOL, a model without a fit (`nokit` prefix), a
-                                 device without numeric w=
+                                 L_TOL, a model without a fit (`nokit` suffix), a
+                                 device without numeric w=, a bench temperature one
+                                 degree past the fitted range on each side
+  noise/coverage/accept_*        the limit cases just inside (and at the range's ends)
 and one line `COVERAGE <n> of <m> cells with devices` (reports/targets.tsv
 noise_fit_cells reads it from build/noise/coverage.result).
 usage: coverage.py [--cells build/cells]
@@ -77,7 +79,14 @@ def main():
         lines.append('%s noise/coverage/bench_%s: %s' % ('PASS' if ok else 'FAIL', what,
                                                          '%d transistors fitted' % info if ok else info))
     # negative cases: each must be refused, and for the rule it breaks
-    fit = PARAMS['sky130_fd_pr__nfet_01v8'][0]['params']
+    fits = [e['params'] for e in PARAMS['sky130_fd_pr__nfet_01v8']]
+    lens = sorted({f['l_fit'] for f in fits})
+    # a fitted width and length whose neighbours lie farther than the tolerances, so that
+    # the case just past one rule meets no other fit
+    fit = next(f for f in fits
+               if all(abs(m - f['l_fit']) > 3 * DN.L_TOL for m in lens if m != f['l_fit'])
+               and all(abs(g['w_fit'] / f['w_fit'] - 1) > 3 * DN.W_TOL for g in fits
+                       if g is not f and abs(g['l_fit'] - f['l_fit']) <= DN.L_TOL))
     w0, l0 = fit['w_fit'], fit['l_fit']
     step = DN.W_TOL * 1.2
     cases = {
@@ -100,6 +109,19 @@ def main():
     for name, line in inside.items():
         ok, info = try_inst(line + '\n', 'case_' + name)
         lines.append('%s noise/coverage/%s: %s' % ('PASS' if ok else 'FAIL', name, 'accepted' if ok else info))
+    # the temperature rule: the fitted range's end accepted, one degree past it refused
+    sets = DN.temp_sets(DN.pick(PARAMS, 'sky130_fd_pr__nfet_01v8', w0, l0))
+    lo, hi = (sets[0][0], sets[2][0]) if sets[0][1] is not sets[2][1] else (sets[1][0] - DN.TEMP_TOL, sets[1][0] + DN.TEMP_TOL)
+    line = 'X1 d g s b sky130_fd_pr__nfet_01v8 w=%g l=%g\n' % (w0, l0)
+    for name, t, want in (('accept_temp_hot_end', hi, True), ('accept_temp_cold_end', lo, True),
+                          ('refuse_temp_above', hi + 1, False), ('refuse_temp_below', lo - 1, False)):
+        try:
+            DN.instrument(line, t, params=PARAMS, cell='case_' + name)
+            ok, info = True, 'accepted at %g C' % t
+        except SystemExit as e:
+            ok, info = False, str(e)
+        good = ok if want else (not ok and 'extrapolation in temperature' in info)
+        lines.append('%s noise/coverage/%s: %s' % ('PASS' if good else 'FAIL', name, info))
     lines.append('COVERAGE %d of %d cells with devices (%d cells in the library)' % (n_ok, n_dev, ncells))
     print('\n'.join(lines))
     return 0

@@ -116,6 +116,7 @@ FIDX = (0, 2, 4, 6, 7, 8, 9, 10)   # indices in `noise ... dec 2 1e5 1e10`
 F_LOW = 1e5            # Hz: where a weak flicker is still resolved
 C_GM, C_ID, NCOL = 5, 6, 7   # sweep row columns: gm, channel current id; the spectrum from NCOL
 TEMP = 25.0
+TEMPS = {'cold': -40.0, 'hot': 125.0}   # the other fit temperatures (C): the ends of the stability grid
 FIT_KEYS = DN.WHITE_KEYS + ('c2',)
 FLICKER_KEYS = ('kf', 'af', 'bf', 'cf', 'df', 'li_lo', 'li_hi', 'f0')
 # the limits (issue 24 part 2) and the point sets they hold on
@@ -199,7 +200,7 @@ def sweep(typ, w, l, rundir):
     of a long pfet); the kit's channel noise and the model go with id."""
     sgn = 1 if 'nfet' in typ else -1
     dev = '@m.x1.m%s' % typ
-    L = ['* kit noise sweep %s w=%g l=%g' % (typ, w, l), '.lib %s tt' % DN.LIB, '.option temp=25',
+    L = ['* kit noise sweep %s w=%g l=%g' % (typ, w, l), '.lib %s tt' % DN.LIB, '.option temp=%g' % TEMP,
          'Vg g 0 dc 0 ac 1', 'Vd d 0 dc 0', 'Vss s 0 dc 0', 'Vs dd d 0',
          'X1 dd g s 0 %s w=%g l=%g' % (typ, w, l), 'H1 out 0 Vs 1e6', '.control',
          'op', 'showmod m.x1.m%s : ef' % typ, 'echo INST $&%s[gm]' % dev]
@@ -456,36 +457,50 @@ def verify(types, drawn, out):
     if not fails:
         passes.append('PASS noise/fit/coverage: all %d drawn devices (model, w, l) have their own fit' % len(drawn))
     for typ in sorted(types):
-        for e in types[typ]:
-            p, f = e.get('params', {}), e.get('fit', {})
-            name = dev_name(typ, p.get('w_fit', float('nan')), p.get('l_fit', float('nan')))
-            miss = [k for k in FIT_KEYS + FLICKER_KEYS + ('w_fit', 'l_fit', 'ef_kit') if k not in p]
-            miss += ['fit.' + k for k in ('sat_ratio_min', 'sat_ratio_max', 'eq_si_ratio_min', 'eq_si_ratio_max',
-                                           'flicker_points', 'flicker_vds_values') if k not in f]
-            if miss:
-                fails.append('FAIL noise/fit/%s: constants or figures missing: %s (rule: every entry complete)' % (
-                    name, ' '.join(miss)))
-                continue
-            bad = []
-            for fig, lim, what in (('sat', SAT_LIM, 'saturation (Vds >= %g V, |Id| > %g A)' % (VDS_SAT, I_SAT)),
-                                   ('eq_si', EQ_LIM, 'equilibrium strong inversion (Vds <= %g V, Vgs >= %g V)' % (
-                                       VDS_EQ, VGS_EQ))):
-                lo, hi = f[fig + '_ratio_min'], f[fig + '_ratio_max']
-                if not lo >= lim[0]:
-                    bad.append('%s model/kit min %.4f < %g' % (what, lo, lim[0]))
-                if not hi <= lim[1]:
-                    bad.append('%s model/kit max %.4f > %g' % (what, hi, lim[1]))
-            if not f['flicker_points'] >= MIN_FLICKER:
-                bad.append('flicker points %d < %d' % (f['flicker_points'], MIN_FLICKER))
-            if not f['flicker_vds_values'] >= MIN_FLICKER_V:
-                bad.append('flicker fitted at %d Vds values < %d' % (f['flicker_vds_values'], MIN_FLICKER_V))
-            for b in bad:
-                fails.append('FAIL noise/fit/%s: %s' % (name, b))
-            if not bad:
-                passes.append('PASS noise/fit/%s: saturation %.3f-%.3f, equilibrium strong inversion %.3f-%.3f, '
-                              'flicker points %d' % (name, f['sat_ratio_min'], f['sat_ratio_max'],
-                                                     f['eq_si_ratio_min'], f['eq_si_ratio_max'], f['flicker_points']))
+        for e0 in types[typ]:
+            base = dev_name(typ, e0.get('params', {}).get('w_fit', float('nan')), e0.get('params', {}).get('l_fit', float('nan')))
+            for side in ('cold', 'hot'):
+                if 'params_' + side not in e0 or 'fit_' + side not in e0:
+                    fails.append('FAIL noise/fit/%s: no %s set (rule: every device fitted at %s C as well as 25 C; '
+                                 '--temp)' % (base, side, TEMPS[side]))
+            for p, f, tag in ((e0.get('params', {}), e0.get('fit', {}), ''),
+                              (e0.get('params_cold'), e0.get('fit_cold'), ' cold'),
+                              (e0.get('params_hot'), e0.get('fit_hot'), ' hot')):
+                if p is None or f is None:
+                    continue
+                name = base + ('%s %g C' % (tag, p.get('temp_fit', float('nan'))) if tag else '')
+                verify_one(p, f, name, fails, passes)
     return passes, fails
+
+
+def verify_one(p, f, name, fails, passes):
+    """FAIL/PASS lines of one fit (params p, figures f) against the limits."""
+    miss = [k for k in FIT_KEYS + FLICKER_KEYS + ('w_fit', 'l_fit', 'ef_kit') if k not in p]
+    miss += ['fit.' + k for k in ('sat_ratio_min', 'sat_ratio_max', 'eq_si_ratio_min', 'eq_si_ratio_max',
+                                   'flicker_points', 'flicker_vds_values') if k not in f]
+    if miss:
+        fails.append('FAIL noise/fit/%s: constants or figures missing: %s (rule: every entry complete)' % (
+            name, ' '.join(miss)))
+        return
+    bad = []
+    for fig, lim, what in (('sat', SAT_LIM, 'saturation (Vds >= %g V, |Id| > %g A)' % (VDS_SAT, I_SAT)),
+                           ('eq_si', EQ_LIM, 'equilibrium strong inversion (Vds <= %g V, Vgs >= %g V)' % (
+                               VDS_EQ, VGS_EQ))):
+        lo, hi = f[fig + '_ratio_min'], f[fig + '_ratio_max']
+        if not lo >= lim[0]:
+            bad.append('%s model/kit min %.4f < %g' % (what, lo, lim[0]))
+        if not hi <= lim[1]:
+            bad.append('%s model/kit max %.4f > %g' % (what, hi, lim[1]))
+    if not f['flicker_points'] >= MIN_FLICKER:
+        bad.append('flicker points %d < %d' % (f['flicker_points'], MIN_FLICKER))
+    if not f['flicker_vds_values'] >= MIN_FLICKER_V:
+        bad.append('flicker fitted at %d Vds values < %d' % (f['flicker_vds_values'], MIN_FLICKER_V))
+    for b in bad:
+        fails.append('FAIL noise/fit/%s: %s' % (name, b))
+    if not bad:
+        passes.append('PASS noise/fit/%s: saturation %.3f-%.3f, equilibrium strong inversion %.3f-%.3f, '
+                      'flicker points %d' % (name, f['sat_ratio_min'], f['sat_ratio_max'],
+                                             f['eq_si_ratio_min'], f['eq_si_ratio_max'], f['flicker_points']))
 
 
 def _work(job):
@@ -508,7 +523,14 @@ def main():
     ap.add_argument('--only', action='append', default=[], help='model:w:l[,model:w:l]: fit these, merge into --out')
     ap.add_argument('--jobs', type=int, default=1)
     ap.add_argument('--check', action='store_true', help='fit nothing: check --out against the netlists and limits')
+    ap.add_argument('--temp', type=float, default=25.0,
+                    help='fit at this temperature (C): below 25 the result is the entry\'s cold set (params_cold, '
+                         'fit_cold), above 25 its hot set (params_hot, fit_hot); the 25 C entry must exist')
     a = ap.parse_args()
+    global TEMP
+    TEMP = a.temp
+    if TEMP != 25.0:
+        a.rundir = os.path.join(a.rundir, 't%g' % TEMP)
     t0 = time.time()
     drawn = pex_devices(a.from_pex)
     print('fit: %d drawn devices (model, w, l) in %s' % (len(drawn), os.path.relpath(a.from_pex, REPO)
@@ -551,10 +573,23 @@ def main():
             print('FAIL noise/fit: %d device(s) not fitted; %s not written' % (len(errors), os.path.relpath(a.out, REPO)))
             return 1
         types = {}
-        if a.only and os.path.isfile(a.out):
+        if (a.only or TEMP != 25.0) and os.path.isfile(a.out):
             with open(a.out) as f:
                 types = json.load(f).get('types', {})
         for (typ, w, l), entry in done.items():
+            if TEMP != 25.0:    # the cold or hot set of the 25 C entry
+                base = find_entry(types, typ, w, l)
+                if base is None:
+                    raise SystemExit('FAIL noise/fit: %s: no 25 C entry for the %g C fit (rule: fit 25 C first)' % (
+                        dev_name(typ, w, l), TEMP))
+                side = 'cold' if TEMP < 25.0 else 'hot'
+                entry['params']['temp_fit'] = TEMP
+                base['params_' + side], base['fit_' + side] = entry['params'], entry['fit']
+                continue
+            entry['params']['temp_fit'] = 25.0
+            old = find_entry(types, typ, w, l)
+            if old is not None:    # a refit at 25 C keeps the entry's cold and hot sets
+                entry.update({k: v for k, v in old.items() if k.endswith(('_cold', '_hot'))})
             types[typ] = [e for e in types.get(typ, []) if find_entry({typ: [e]}, typ, w, l) is None] + [entry]
         for typ in types:
             types[typ].sort(key=lambda e: (e['params']['l_fit'], e['params']['w_fit']))
