@@ -473,8 +473,14 @@ build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/bench
 noise-report: $(NOISE_GDS)
 	@mkdir -p build/noise; python3 scripts/noise/cost.py --n 8 > build/noise/cost.log
 	@python3 scripts/noise/validate.py --full --report reports/noise_model.md --cost build/noise/cost.log
+# at 25 C, then the cold and hot sets (each --temp fit may start from its device's 25 C fit and
+# from the fits of the same model and length at that temperature); the bench transistors by --only
+NOISE_BENCH_DEV := nfet_01v8:0.42:4,pfet_01v8:1.12:0.15,nfet_01v8_lvt:0.74:0.15
 noise-fit: $(CELL_GDS)
 	@python3 scripts/noise/devnoise_fit.py --jobs $(JOBS)
+	@python3 scripts/noise/devnoise_fit.py --only $(NOISE_BENCH_DEV) --jobs $(JOBS)
+	@for t in -40 125; do python3 scripts/noise/devnoise_fit.py --temp $$t --jobs $(JOBS) || exit 1; \
+	   python3 scripts/noise/devnoise_fit.py --temp $$t --only $(NOISE_BENCH_DEV) --jobs $(JOBS) || exit 1; done
 # the fits against the extracted cells and the limits (issue 24 part 2; no ngspice): every drawn
 # (model, w, l) has its own entry, every entry within its limits; damaged copies must FAIL
 build/noisefit.result: STAGE = puf_benches

@@ -116,7 +116,10 @@ FIDX = (0, 2, 4, 6, 7, 8, 9, 10)   # indices in `noise ... dec 2 1e5 1e10`
 F_LOW = 1e5            # Hz: where a weak flicker is still resolved
 C_GM, C_ID, NCOL = 5, 6, 7   # sweep row columns: gm, channel current id; the spectrum from NCOL
 TEMP = 25.0
-TEMPS = {'cold': -40.0, 'hot': 125.0}   # the other fit temperatures (C): the ends of the stability grid
+TEMPS = {'cold': -40.0, 'hot': 125.0}
+# further starting points of a --temp fit, (name, constants): the device's own 25 C fit and
+# the fits of the same model and length at this temperature (set in main before the workers fork)
+EXTRA_STARTS = {}   # the other fit temperatures (C): the ends of the stability grid
 FIT_KEYS = DN.WHITE_KEYS + ('c2',)
 FLICKER_KEYS = ('kf', 'af', 'bf', 'cf', 'df', 'li_lo', 'li_hi', 'f0')
 # the limits (issue 24 part 2) and the point sets they hold on
@@ -290,7 +293,7 @@ def point_sets(d, A):
     return sel, eq_si, sat
 
 
-def fit_white(d, A, w, l):
+def fit_white(d, A, w, l, starts=()):
     """(constants, start name, penalised cost) of the white model."""
     vds, I = d[:, 1], np.abs(d[:, C_ID])
     sel, eq_si, sat = point_sets(d, A)
@@ -318,7 +321,8 @@ def fit_white(d, A, w, l):
         return p, v
     p_ls, _ = run([P_START[k] for k in FIT_KEYS], 0.0)
     best = None
-    for name, p in (('least squares', p_ls), ('P_WIDE', [P_WIDE[k] for k in FIT_KEYS])):
+    for name, p in [('least squares', p_ls), ('P_WIDE', [P_WIDE[k] for k in FIT_KEYS])] + [
+            (n, [q.get(k, 0.0) for k in FIT_KEYS]) for n, q in starts]:
         p, v = run(p, PEN)
         if best is None or v < best[2]:
             best = (p, name, v)
@@ -377,7 +381,7 @@ def fit_device(typ, w, l, rundir):
         raise SystemExit('FAIL noise/fit: %s w=%g l=%g: kit S/(4kT Id/Vds) at Vds = %g V is %.3f-%.3f of its value '
                          'at %g V (rule: flat within %g %%)' % (typ, w, l, VDS[0], flat.min(), flat.max(), VDS_EQ,
                                                                  100 * FLAT_TOL))
-    par, start, pcost = fit_white(d, A, w, l)
+    par, start, pcost = fit_white(d, A, w, l, EXTRA_STARTS.get((typ, w, l), ()))
     fpar, fpoints, frms, f0, fhow, (fnv, fdec) = fit_flicker(d, c, A, ef)
     if fpar is None:
         raise SystemExit('FAIL noise/fit: %s w=%g l=%g: flicker not resolvable at %g Hz nor %g Hz (%d points at %d '
@@ -546,6 +550,17 @@ def main():
         if a.jobs < 1:
             raise SystemExit('FAIL noise/fit: --jobs %d (at least 1)' % a.jobs)
         jobs = [(typ, w, l, a.rundir) for typ, w, l in todo]
+        if TEMP != 25.0 and os.path.isfile(a.out):
+            with open(a.out) as f:
+                have = json.load(f).get('types', {})
+            side = 'params_' + ('cold' if TEMP < 25.0 else 'hot')
+            for typ, w, l in todo:
+                e = find_entry(have, typ, w, l)
+                st = [('own 25 C fit', e['params'])] if e else []
+                st += [('%s w=%g at %g C' % (typ.split('__')[-1], o['params']['w_fit'], TEMP), o[side])
+                       for o in have.get(typ, []) if side in o and abs(o['params']['l_fit'] - l) < 1e-9
+                       and abs(o['params']['w_fit'] - w) > 1e-9]
+                EXTRA_STARTS[(typ, w, l)] = st
         print('fit: %d devices, %d at a time' % (len(jobs), a.jobs), flush=True)
         if a.jobs == 1:
             results = map(_work, jobs)

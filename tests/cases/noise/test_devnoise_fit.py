@@ -7,7 +7,8 @@ extracted netlists and the limits, without ngspice (devnoise_fit.py --check):
   boundary    a copy with figures exactly at the limits (saturation 0.75 and 1.25,
               equilibrium strong inversion 0.90 and 1.10, flicker fitted on 8 points at 4
               values of Vds): PASS
-  damaged     copies just past a limit (0.7499, 1.2501, 0.8999, 1.1001, 7 points, 3 Vds
+  damaged     copies just past a limit (0.7499, 1.2501, 0.8999, 1.1001, 7 points, 3 Vds;
+              the 125 C and -40 C sets too, and a missing cold set
               values), one entry
               removed, one constant (c2) removed: each must FAIL naming the device and the
               figure; a netlist fixture with a device that has no fit (w=0.43): FAIL naming it
@@ -102,6 +103,20 @@ for name, key, val, words in (('sat_min', 'sat_ratio_min', 0.7499, ('saturation'
     entry(doc, NF, 0.42, 0.15)['fit'][key] = val
     rc, log = check(write(doc, name))
     expect_fail('damaged_' + name, rc, log, NF + ' w=0.42 l=0.15', *words)
+
+# the cold and hot sets: one just past a limit at 125 C, one set missing
+doc = copy.deepcopy(BASE)
+entry(doc, PF, 1.07, 0.15)['fit_hot']['sat_ratio_max'] = 1.2501
+rc, log = check(write(doc, 'hot_sat_max'))
+expect_fail('damaged_hot_sat_max', rc, log, PF + ' w=1.07 l=0.15 hot 125 C', 'saturation', 'max 1.2501')
+doc = copy.deepcopy(BASE)
+entry(doc, PF, 1.07, 0.15)['fit_cold']['eq_si_ratio_min'] = 0.8999
+rc, log = check(write(doc, 'cold_eq_min'))
+expect_fail('damaged_cold_eq_min', rc, log, PF + ' w=1.07 l=0.15 cold -40 C', 'equilibrium strong inversion', 'min 0.8999')
+doc = copy.deepcopy(BASE)
+del entry(doc, NF, 0.7, 0.15)['params_cold']
+rc, log = check(write(doc, 'no_cold'))
+expect_fail('damaged_no_cold', rc, log, NF + ' w=0.7 l=0.15', 'no cold set')
 
 # an entry removed: the drawn device is named with its cells
 doc = copy.deepcopy(BASE)
