@@ -60,6 +60,7 @@ KB = 1.380649e-23
 Q = 1.602176634e-19
 WHITE_KEYS = ('li0', 'a', 'p0', 'p1', 'p2', 'p3', 'c0', 'c1', 'p4', 'a2')
 CARD_KEYS = WHITE_KEYS + ('c2',)   # c2 (ce quadratic in x) is 0 in a fit without it
+GMAX_DEFAULT = 1e3  # S: no bound on |Id|/|Vds| (a fit without gmax)
 L_TOL = 0.005      # um: a device length must match a fitted length to this
 W_TOL = 0.005      # a device width must be within 0.5 % of a fitted width (every drawn width has its fit)
 VA = os.path.join(HERE, 'devnoise.va')
@@ -89,7 +90,7 @@ def _white_one(par, vds, idd, w, l, temp):
     vd = np.abs(vds) + 1e-9
     idd = np.abs(idd) + 1e-18
     vte = u * (1 + par['a'] * np.sqrt(idd / i0) + par['a2'] * idd / i0)
-    i_f = idd / (-np.expm1(-vd / vte))
+    i_f = np.minimum(idd / (-np.expm1(-vd / vte)), idd + par.get('gmax', 1e3) * vte)
     x = np.clip(np.log(i_f / i0) / math.log(10), -4, 3)
     y = np.exp(par['p0'] + x * (par['p1'] + x * (par['p2'] + x * (par['p3'] + x * par['p4']))))
     r = idd / i_f
@@ -297,6 +298,7 @@ def card_params(par):
     (tc, pc), (t0, p0), (th, ph) = temp_sets(par)
     keys = [k for k in FIT_KEYS if k != 'f0']
     out = ['%s=%.10g' % (k, p0.get(k, 0.0) if k == 'c2' else p0[k]) for k in FIT_KEYS]
+    out.append('gmax=%.6g' % p0.get('gmax', GMAX_DEFAULT))
     out += ['%s_c=%.10g' % (k, pc.get(k, 0.0) if k == 'c2' else pc[k]) for k in keys]
     out += ['%s_h=%.10g' % (k, ph.get(k, 0.0) if k == 'c2' else ph[k]) for k in keys]
     out += ['tc=%g' % tc, 't0=%g' % t0, 'th=%g' % th]

@@ -53,6 +53,8 @@ module devnoise(d, di, s);
   parameter real c0 = 0;
   parameter real c1 = 0;
   parameter real c2 = 0;
+  // the largest channel conductance at Vds -> 0 the element believes (S): devnoise_fit.py --gmax
+  parameter real gmax = 1e3 from (0:inf);
   parameter real kf = -200;
   parameter real af = 0;
   parameter real bf = 0;
@@ -177,13 +179,15 @@ module devnoise(d, di, s);
 
   // ln of the white density (A^2/Hz) of one fit at |Id| idd, |Vds| vd, thermal voltage vt_
   analog function real lnsw;
-    input idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
-    real idd_, vd_, vt_, wl_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
+    input idd_, vd_, vt_, wl_, gm_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
+    real idd_, vd_, vt_, wl_, gm_, li0_, a_, a2_, p0_, p1_, p2_, p3_, p4_, c0_, c1_, c2_;
     real i0_, vte_, if_, x_, r_, y_, ce_;
     begin
       i0_ = exp(li0_) * wl_;
       vte_ = vt_ * (1.0 + a_ * sqrt(idd_ / i0_) + a2_ * idd_ / i0_);
-      if_ = min(idd_ / (1.0 - exp(-vd_ / vte_)), 0.1);
+      // I_F at most |Id| + gmax vte: the sensed terminal current carries the device's charge
+      // currents, which near Vds = 0 would make |Id|/(1 - exp(-|Vds|/vte)) burst
+      if_ = min(min(idd_ / (1.0 - exp(-vd_ / vte_)), idd_ + gm_ * vte_), 0.1);
       x_ = min(max(ln(if_ / i0_) / ln(10.0), -4.0), 3.0);
       r_ = min(idd_ / if_, 1.0);
       y_ = p0_ + x_ * (p1_ + x_ * (p2_ + x_ * (p3_ + x_ * p4_)));
@@ -226,9 +230,9 @@ module devnoise(d, di, s);
     wc = lag(tk, tc, t0, th);
     w0 = lag(tk, t0, tc, th);
     wh = lag(tk, th, tc, t0);
-    sw = exp(wc * lnsw(idd, vd, $vt, w / l, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c, c2_c)
-             + w0 * lnsw(idd, vd, $vt, w / l, li0, a, a2, p0, p1, p2, p3, p4, c0, c1, c2)
-             + wh * lnsw(idd, vd, $vt, w / l, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h, c2_h));
+    sw = exp(wc * lnsw(idd, vd, $vt, w / l, gmax, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c, c2_c)
+             + w0 * lnsw(idd, vd, $vt, w / l, gmax, li0, a, a2, p0, p1, p2, p3, p4, c0, c1, c2)
+             + wh * lnsw(idd, vd, $vt, w / l, gmax, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h, c2_h));
     amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * nt));
     tt = $abstime;
     uw = unit(seed, dev, 0, tt, nt);

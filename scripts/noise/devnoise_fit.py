@@ -507,6 +507,41 @@ def verify_one(p, f, name, fails, passes):
                                              f['eq_si_ratio_min'], f['eq_si_ratio_max'], f['flicker_points']))
 
 
+GMAX_FACTOR = 3.0   # the ff -40 C 1.98 V channel is at most about 1.7x the tt 25 C 1.8 V one
+
+
+def write_gmax(out, rundir):
+    """gmax of every entry: GMAX_FACTOR x |Id|/Vds of the device at Vds = 1 mV, |Vgs| = 1.8 V,
+    Vsb = 0, tt 25 C (one ngspice run).  The element bounds I_F by |Id| + gmax vte: the
+    sensed terminal current carries the device's charge currents, and near Vds = 0 their
+    ratio to |Vds| is no channel conductance.  A bias of the fit (Vgs <= 1.8 V, Vds <= 1 mV)
+    never reaches the bound."""
+    with open(out) as f:
+        doc = json.load(f)
+    devs = [(typ, e) for typ in sorted(doc['types']) for e in doc['types'][typ]]
+    L = ['* gmax', '.lib %s tt' % DN.LIB, '.option temp=25']
+    for k, (typ, e) in enumerate(devs):
+        sg = 1 if 'nfet' in typ else -1
+        L += ['Vg%d g%d 0 %g' % (k, k, sg * 1.8), 'Vd%d d%d 0 %g' % (k, k, sg * 1e-3),
+              'X%d d%d g%d 0 0 %s w=%g l=%g' % (k, k, k, typ, e['params']['w_fit'], e['params']['l_fit'])]
+    L += ['.control', 'op'] + ['echo GM %d $&i(Vd%d)' % (k, k) for k in range(len(devs))] + ['quit', '.endc', '.end']
+    log = sim.run(os.path.join(rundir, 'gmax'), 'gmax', '\n'.join(L) + '\n')
+    got = {int(v[1]): abs(float(v[2])) / 1e-3 for v in (ln.split() for ln in log.splitlines()) if v[:1] == ['GM']}
+    if len(got) != len(devs):
+        raise SystemExit('FAIL noise/fit/gmax: %d of %d devices read' % (len(got), len(devs)))
+    for k, (typ, e) in enumerate(devs):
+        g = GMAX_FACTOR * got[k]
+        for key in ('params', 'params_cold', 'params_hot'):
+            if key in e:
+                e[key]['gmax'] = float('%.6g' % g)
+        print('gmax: %s: %.4g S (channel %.4g S at Vds 1 mV, |Vgs| 1.8 V)' % (
+            dev_name(typ, e['params']['w_fit'], e['params']['l_fit']), g, got[k]))
+    with open(out, 'w') as f:
+        json.dump(doc, f, indent=1, sort_keys=True)
+        f.write('\n')
+    return 0
+
+
 def _work(job):
     typ, w, l, rundir = job
     try:
@@ -527,10 +562,15 @@ def main():
     ap.add_argument('--only', action='append', default=[], help='model:w:l[,model:w:l]: fit these, merge into --out')
     ap.add_argument('--jobs', type=int, default=1)
     ap.add_argument('--check', action='store_true', help='fit nothing: check --out against the netlists and limits')
+    ap.add_argument('--gmax', action='store_true',
+                    help='fit nothing: write every entry\'s gmax (GMAX_FACTOR x its channel conductance at Vds = 1 mV, '
+                         '|Vgs| = 1.8 V, tt 25 C) into --out')
     ap.add_argument('--temp', type=float, default=25.0,
                     help='fit at this temperature (C): below 25 the result is the entry\'s cold set (params_cold, '
                          'fit_cold), above 25 its hot set (params_hot, fit_hot); the 25 C entry must exist')
     a = ap.parse_args()
+    if a.gmax:
+        return write_gmax(a.out, a.rundir)
     global TEMP
     TEMP = a.temp
     if TEMP != 25.0:
