@@ -481,6 +481,9 @@ noise-fit: $(CELL_GDS)
 	@python3 scripts/noise/devnoise_fit.py --only $(NOISE_BENCH_DEV) --jobs $(JOBS)
 	@for t in -40 125; do python3 scripts/noise/devnoise_fit.py --temp $$t --jobs $(JOBS) || exit 1; \
 	   python3 scripts/noise/devnoise_fit.py --temp $$t --only $(NOISE_BENCH_DEV) --jobs $(JOBS) || exit 1; done
+	@for c in ss ff; do python3 scripts/noise/devnoise_fit.py --corner $$c --jobs $(JOBS); \
+	   python3 scripts/noise/devnoise_fit.py --corner $$c --only $(NOISE_BENCH_DEV) --jobs $(JOBS); done
+	@python3 scripts/noise/devnoise_fit.py --gmax
 # the fits against the extracted cells and the limits (issue 24 part 2; no ngspice): every drawn
 # (model, w, l) has its own entry, every entry within its limits; damaged copies must FAIL
 build/noisefit.result: STAGE = puf_benches

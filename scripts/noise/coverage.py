@@ -49,6 +49,14 @@ def try_inst(text, cell):
         return False, str(e)
 
 
+def try_inst_corner(text, cell, corner):
+    try:
+        DN.instrument(text, 25.0, cell=cell, params=PARAMS, corner=corner)
+        return True
+    except SystemExit:
+        return False
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--cells', default=os.path.join(REPO, 'build', 'cells'))
@@ -122,6 +130,26 @@ def main():
             ok, info = False, str(e)
         good = ok if want else (not ok and 'extrapolation in temperature' in info)
         lines.append('%s noise/coverage/%s: %s' % ('PASS' if good else 'FAIL', name, info))
+    # corners: a device without an ff fit within the limits is refused at ff, and so is a
+    # model section without fits
+    unf = [(typ, e['params']['w_fit'], e['params']['l_fit']) for typ in sorted(PARAMS) for e in PARAMS[typ]
+           if e.get('ff_unfitted')]
+    if unf:
+        typ, w, l = unf[0]
+        for name, corner, want in (('refuse_ff_unfitted', 'ff', 'only fitted corners'),
+                                   ('refuse_corner_sf', 'sf', 'only fitted corners')):
+            ok, info = True, ''
+            try:
+                DN.instrument('X1 d g s b %s w=%g l=%g\n' % (typ, w, l), 25.0, params=PARAMS, corner=corner,
+                              cell='case_' + name)
+            except SystemExit as e:
+                ok, info = False, str(e)
+            good = not ok and want in info
+            lines.append('%s noise/coverage/%s: %s' % ('PASS' if good else 'FAIL', name, info or 'accepted'))
+    nff = sum(1 for p in pex if 'sky130_fd_pr__' in open(p).read()
+              and try_inst_corner(open(p).read(), os.path.basename(os.path.dirname(p)), 'ff'))
+    lines.append('COVERAGE_FF %d of %d cells with devices have noise fits at ff (%d devices without: %s)' % (
+        nff, n_dev, len(unf), ', '.join('%s w=%g l=%g' % (t.split('__')[-1], w, l) for t, w, l in unf)))
     lines.append('COVERAGE %d of %d cells with devices (%d cells in the library)' % (n_ok, n_dev, ncells))
     print('\n'.join(lines))
     return 0

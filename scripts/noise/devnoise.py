@@ -184,14 +184,16 @@ def noct_for(tstop, nt):
 
 
 def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None, cell=None, info=None,
-               seed=1, tstop=None):
+               seed=1, tstop=None, corner='tt'):
     """Return (netlist text with a noise source on every transistor, number of devices).
 
     seed: the noise seed (an integer; reseed_lines changes it between analyses of one
     process).  scale multiplies the injected noise power (1 = the model; the negative
     controls of the validation use 10 and 0.5).  tstop sets the 1/f octaves.  temp (C,
     the bench's): refused outside the fitted temperatures of any device (the element
-    itself reads the circuit temperature); None skips that check.
+    itself reads the circuit temperature); None skips that check.  corner (tt, ss, ff: the
+    bench's model section without _mm): the fits of that section at 25 C are the base set
+    (the cold and hot sets are tt's); a section without fits is refused.
     info (a list) receives one dict per device: k, subckt, name, model, w, l, m.
     The returned text starts with the `pre_osdi` control block and ends with the
     model cards; every subcircuit holding transistors (directly or below) gets a
@@ -247,7 +249,10 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
                 w, l = float(_param(rest, 'w')), float(_param(rest, 'l'))
             except (TypeError, ValueError):
                 raise SystemExit('FAIL noise: cell %s device %s: no numeric w= / l= (rule: plain um values)' % (where, name))
-            par = pick(P, model, w, l)
+            par = pick(P, model, w, l, corner)
+            if par is None:
+                raise SystemExit('FAIL noise: cell %s device %s: %s w=%g l=%g has no noise fit for the %s models '
+                                 '(rule: only fitted corners)' % (where, name, model, w, l, corner))
             if abs(l - par['l_fit']) > L_TOL:
                 raise SystemExit('FAIL noise: cell %s device %s: l=%g but %s noise was fitted at l=%s '
                                  '(rule: length within %g um of a fit)' % (
@@ -332,13 +337,17 @@ def unit_density_np(f, nt, noct=None, kind='white'):
     return FLICKER_CF ** 2 * sum(2 * nt * 2 ** j * np.sinc(f * nt * 2 ** j) ** 4 for j in range(0, noct + 1))
 
 
-def pick(params, model, w, l=None):
+def pick(params, model, w, l=None, corner='tt'):
     """the fit of `model` whose width is nearest w (log distance), among the fits of
-    length l: its 25 C constants, with the cold and hot fits (when the file has them)
-    under '_cold' and '_hot'."""
+    length l: its 25 C constants (those of the ss or ff models for corner ss/ff), with the
+    cold and hot fits (tt; when the file has them) under '_cold' and '_hot'.  A corner
+    without its own fit is refused (None)."""
     fits = [e for e in params[model] if l is None or abs(e['params']['l_fit'] - l) <= L_TOL] or params[model]
     e = min(fits, key=lambda e: abs(math.log(w / e['params']['w_fit'])))
-    par = dict(e['params'])
+    base = e['params'] if corner in (None, 'tt') else e.get('params_' + corner)
+    if base is None:
+        return None
+    par = dict(base)
     if e.get('params_cold') and e.get('params_hot'):
         par['_cold'], par['_hot'] = e['params_cold'], e['params_hot']
     return par

@@ -116,7 +116,13 @@ FIDX = (0, 2, 4, 6, 7, 8, 9, 10)   # indices in `noise ... dec 2 1e5 1e10`
 F_LOW = 1e5            # Hz: where a weak flicker is still resolved
 C_GM, C_ID, NCOL = 5, 6, 7   # sweep row columns: gm, channel current id; the spectrum from NCOL
 TEMP = 25.0
+CORNER = 'tt'      # model section of the sweep (--corner: a ss or ff set at 25 C)
 TEMPS = {'cold': -40.0, 'hot': 125.0}
+CORNERS = ('ss', 'ff')   # the model sections fitted at 25 C besides tt
+# a corner where the model form does not reach the limits for some devices (wide l=0.15 pfets at
+# ff: saturation 0.70-1.45): such an entry carries '<corner>_unfitted' (why) instead of the set,
+# and devnoise.instrument refuses the device at that corner
+CORNERS_OPTIONAL = ('ff',)
 # further starting points of a --temp fit, (name, constants): the device's own 25 C fit and
 # the fits of the same model and length at this temperature (set in main before the workers fork)
 EXTRA_STARTS = {}   # the other fit temperatures (C): the ends of the stability grid
@@ -203,7 +209,7 @@ def sweep(typ, w, l, rundir):
     of a long pfet); the kit's channel noise and the model go with id."""
     sgn = 1 if 'nfet' in typ else -1
     dev = '@m.x1.m%s' % typ
-    L = ['* kit noise sweep %s w=%g l=%g' % (typ, w, l), '.lib %s tt' % DN.LIB, '.option temp=%g' % TEMP,
+    L = ['* kit noise sweep %s w=%g l=%g' % (typ, w, l), '.lib %s %s' % (DN.LIB, CORNER), '.option temp=%g' % TEMP,
          'Vg g 0 dc 0 ac 1', 'Vd d 0 dc 0', 'Vss s 0 dc 0', 'Vs dd d 0',
          'X1 dd g s 0 %s w=%g l=%g' % (typ, w, l), 'H1 out 0 Vs 1e6', '.control',
          'op', 'showmod m.x1.m%s : ef' % typ, 'echo INST $&%s[gm]' % dev]
@@ -467,9 +473,18 @@ def verify(types, drawn, out):
                 if 'params_' + side not in e0 or 'fit_' + side not in e0:
                     fails.append('FAIL noise/fit/%s: no %s set (rule: every device fitted at %s C as well as 25 C; '
                                  '--temp)' % (base, side, TEMPS[side]))
+            for side in CORNERS:
+                if 'params_' + side in e0 and 'fit_' + side in e0:
+                    continue
+                if side in CORNERS_OPTIONAL and e0.get(side + '_unfitted'):
+                    continue    # written down as not fitted within the limits; instrument refuses the corner
+                fails.append('FAIL noise/fit/%s: no %s set (rule: every device fitted in the %s models at 25 C, '
+                             'or its %s_unfitted note; --corner)' % (base, side, side, side))
             for p, f, tag in ((e0.get('params', {}), e0.get('fit', {}), ''),
                               (e0.get('params_cold'), e0.get('fit_cold'), ' cold'),
-                              (e0.get('params_hot'), e0.get('fit_hot'), ' hot')):
+                              (e0.get('params_hot'), e0.get('fit_hot'), ' hot'),
+                              (e0.get('params_ss'), e0.get('fit_ss'), ' ss'),
+                              (e0.get('params_ff'), e0.get('fit_ff'), ' ff')):
                 if p is None or f is None:
                     continue
                 name = base + ('%s %g C' % (tag, p.get('temp_fit', float('nan'))) if tag else '')
@@ -565,16 +580,23 @@ def main():
     ap.add_argument('--gmax', action='store_true',
                     help='fit nothing: write every entry\'s gmax (GMAX_FACTOR x its channel conductance at Vds = 1 mV, '
                          '|Vgs| = 1.8 V, tt 25 C) into --out')
+    ap.add_argument('--corner', default='tt', choices=('tt', 'ss', 'ff'),
+                    help='fit in this model section at 25 C: the result is the entry\'s params_<corner>/fit_<corner> '
+                         '(the base set of a bench at that corner; its cold and hot sets stay the tt ones)')
     ap.add_argument('--temp', type=float, default=25.0,
                     help='fit at this temperature (C): below 25 the result is the entry\'s cold set (params_cold, '
                          'fit_cold), above 25 its hot set (params_hot, fit_hot); the 25 C entry must exist')
     a = ap.parse_args()
     if a.gmax:
         return write_gmax(a.out, a.rundir)
-    global TEMP
-    TEMP = a.temp
+    global TEMP, CORNER
+    TEMP, CORNER = a.temp, a.corner
+    if CORNER != 'tt' and TEMP != 25.0:
+        raise SystemExit('FAIL noise/fit: --corner %s is fitted at 25 C only (rule: corner sets at 25 C)' % CORNER)
     if TEMP != 25.0:
         a.rundir = os.path.join(a.rundir, 't%g' % TEMP)
+    if CORNER != 'tt':
+        a.rundir = os.path.join(a.rundir, CORNER)
     t0 = time.time()
     drawn = pex_devices(a.from_pex)
     print('fit: %d drawn devices (model, w, l) in %s' % (len(drawn), os.path.relpath(a.from_pex, REPO)
@@ -590,10 +612,10 @@ def main():
         if a.jobs < 1:
             raise SystemExit('FAIL noise/fit: --jobs %d (at least 1)' % a.jobs)
         jobs = [(typ, w, l, a.rundir) for typ, w, l in todo]
-        if TEMP != 25.0 and os.path.isfile(a.out):
+        if (TEMP != 25.0 or CORNER != 'tt') and os.path.isfile(a.out):
             with open(a.out) as f:
                 have = json.load(f).get('types', {})
-            side = 'params_' + ('cold' if TEMP < 25.0 else 'hot')
+            side = 'params_' + (CORNER if CORNER != 'tt' else 'cold' if TEMP < 25.0 else 'hot')
             for typ, w, l in todo:
                 e = find_entry(have, typ, w, l)
                 st = [('own 25 C fit', e['params'])] if e else []
@@ -628,23 +650,40 @@ def main():
             print('FAIL noise/fit: %d device(s) not fitted; %s not written' % (len(errors), os.path.relpath(a.out, REPO)))
             return 1
         types = {}
-        if (a.only or TEMP != 25.0) and os.path.isfile(a.out):
+        if (a.only or TEMP != 25.0 or CORNER != 'tt') and os.path.isfile(a.out):
             with open(a.out) as f:
                 types = json.load(f).get('types', {})
         for (typ, w, l), entry in done.items():
-            if TEMP != 25.0:    # the cold or hot set of the 25 C entry
+            if TEMP != 25.0 or CORNER != 'tt':    # the cold, hot or corner set of the tt 25 C entry
                 base = find_entry(types, typ, w, l)
                 if base is None:
-                    raise SystemExit('FAIL noise/fit: %s: no 25 C entry for the %g C fit (rule: fit 25 C first)' % (
-                        dev_name(typ, w, l), TEMP))
-                side = 'cold' if TEMP < 25.0 else 'hot'
+                    raise SystemExit('FAIL noise/fit: %s: no tt 25 C entry for the %s %g C fit (rule: fit tt 25 C '
+                                     'first)' % (dev_name(typ, w, l), CORNER, TEMP))
+                side = CORNER if CORNER != 'tt' else 'cold' if TEMP < 25.0 else 'hot'
+                if CORNER in CORNERS_OPTIONAL:
+                    bad = []
+                    verify_one(entry['params'], entry['fit'], 'x', bad, [])
+                    if bad:
+                        f = entry['fit']
+                        base[CORNER + '_unfitted'] = (
+                            'the %s 25 C fit reaches saturation %.3f-%.3f, equilibrium %.3f-%.3f (limits %g-%g, %g-%g): '
+                            'not kept; instrument refuses this device at %s' % (
+                                CORNER, f['sat_ratio_min'], f['sat_ratio_max'], f['eq_si_ratio_min'],
+                                f['eq_si_ratio_max'], SAT_LIM[0], SAT_LIM[1], EQ_LIM[0], EQ_LIM[1], CORNER))
+                        base.pop('params_' + CORNER, None)
+                        base.pop('fit_' + CORNER, None)
+                        continue
+                    base.pop(CORNER + '_unfitted', None)
                 entry['params']['temp_fit'] = TEMP
+                entry['params']['corner_fit'] = CORNER
+                if 'gmax' in base['params']:
+                    entry['params']['gmax'] = base['params']['gmax']
                 base['params_' + side], base['fit_' + side] = entry['params'], entry['fit']
                 continue
             entry['params']['temp_fit'] = 25.0
             old = find_entry(types, typ, w, l)
-            if old is not None:    # a refit at 25 C keeps the entry's cold and hot sets
-                entry.update({k: v for k, v in old.items() if k.endswith(('_cold', '_hot'))})
+            if old is not None:    # a refit at 25 C keeps the entry's cold, hot and corner sets
+                entry.update({k: v for k, v in old.items() if k.endswith(('_cold', '_hot', '_ss', '_ff', '_unfitted'))})
             types[typ] = [e for e in types.get(typ, []) if find_entry({typ: [e]}, typ, w, l) is None] + [entry]
         for typ in types:
             types[typ].sort(key=lambda e: (e['params']['l_fit'], e['params']['w_fit']))

@@ -374,7 +374,7 @@ def element_check(e, rd, scale=1.0, frac=1.0):
                                          e['id'] * (r + 0.1), r, e['copies'], tstop, nt / e['step_div'])
     noct = DN.noct_for(tstop, nt)
     sw = float(DN.white_density_np(par, np.array([vds]), np.array([idd]), e['w'], 0.15, e['temp'])[0])
-    sf = float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]))[0])
+    sf = float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]), e['temp'])[0])
     tw = lambda f: sw / (2 * nt) * DN.unit_density_np(f, nt)  # noqa: E731
     tf = lambda f: sf * math.pi * par['f0'] * DN.unit_density_np(f, nt, noct, 'flicker')  # noqa: E731
     target = lambda f: tw(f) + tf(f)  # noqa: E731
@@ -702,14 +702,14 @@ def device_points(pts, cond, rd, cache):
     if len(vals) != len(info):
         raise SystemExit('FAIL noise/devices_%s: .op gave %d of %d devices (%s)' % (
             cond, len(vals), len(info), os.path.join(rd, 'dev_%s.log' % cond)))
-    temp = COND[cond][1]
+    sec, temp = COND[cond]
     P = DN.load_params()
     for d in info:
         idd, vds, vgs, vbs, vds_in = vals[d['k']]
-        par = DN.pick(P, d['model'], d['w'], d['l'])
+        par = DN.pick(P, d['model'], d['w'], d['l'], sec)
         d.update(vgs=vgs, vds=vds, vbs=vbs, id=idd, vds_inner=abs(vds_in),
                  twin_white=float(DN.white_density_np(par, np.array([vds]), np.array([idd]), d['w'], d['l'], temp)[0]),
-                 twin_flicker_f0=float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]))[0]), f0=par['f0'])
+                 twin_flicker_f0=float(DN.flicker_f0_np(par, np.array([vds]), np.array([idd]), temp)[0]), f0=par['f0'])
     kit = kit_spectra(info, rd, cond, cond)
     for d, k in zip(info, kit):
         d.update(k)

@@ -118,6 +118,20 @@ del entry(doc, NF, 0.7, 0.15)['params_cold']
 rc, log = check(write(doc, 'no_cold'))
 expect_fail('damaged_no_cold', rc, log, NF + ' w=0.7 l=0.15', 'no cold set')
 
+# the corner sets: ss missing, an ff set past a limit, an ff note dropped with no set
+doc = copy.deepcopy(BASE)
+del entry(doc, NF, 0.42, 0.15)['params_ss']
+rc, log = check(write(doc, 'no_ss'))
+expect_fail('damaged_no_ss', rc, log, NF + ' w=0.42 l=0.15', 'no ss set')
+doc = copy.deepcopy(BASE)
+entry(doc, NF, 0.42, 0.15)['fit_ff']['sat_ratio_min'] = 0.7499
+rc, log = check(write(doc, 'ff_sat_min'))
+expect_fail('damaged_ff_sat_min', rc, log, NF + ' w=0.42 l=0.15 ff 25 C', 'saturation', 'min 0.7499')
+doc = copy.deepcopy(BASE)
+del entry(doc, PF, 1.07, 0.15)['ff_unfitted']
+rc, log = check(write(doc, 'ff_note_dropped'))
+expect_fail('damaged_ff_note_dropped', rc, log, PF + ' w=1.07 l=0.15', 'no ff set')
+
 # an entry removed: the drawn device is named with its cells
 doc = copy.deepcopy(BASE)
 doc['types'][NF] = [x for x in doc['types'][NF] if x is not entry(doc, NF, 0.425, 0.15)]
