@@ -637,7 +637,7 @@ def device_points(pts, cond, rd, cache):
         txt, lines, inst, what = point_circuit(p, bias)
         wrap = ['.subckt pt_%s' % safe(p['name'])] + lines + ['.ends', 'Xp_%s pt_%s' % (safe(p['name']), safe(p['name']))]
         try:
-            DN.instrument('\n'.join(([txt] if txt else []) + wrap), nt=DEV_NT, cell=p.get('cell'))
+            DN.instrument('\n'.join(([txt] if txt else []) + wrap), nt=DEV_NT, cell=p.get('cell'), corner=COND[cond][0])
         except SystemExit as e:
             missing.append(dict(name=p['name'], cond=cond, why=str(e).replace('FAIL noise: ', '')))
             continue
@@ -654,7 +654,7 @@ def device_points(pts, cond, rd, cache):
     if not use:
         return [], missing
     info = []
-    txt, n = DN.instrument('\n'.join(list(cells.values()) + blocks), nt=DEV_NT, info=info)
+    txt, n = DN.instrument('\n'.join(list(cells.values()) + blocks), nt=DEV_NT, info=info, corner=COND[cond][0])
     nets = {int(k): (g, s_, b) for k, g, s_, b in re.findall(
         r'^X\S*\s+nzd(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__', txt, re.M | re.I)}
     owner = {}
@@ -942,6 +942,28 @@ def yes(ok):
     return 'yes' if ok else '**no**'
 
 
+def targets_lines(R):
+    """the figures reports/targets.tsv reads from this report (one `- name: value` line each)."""
+    ok = dict(R['verdicts'])
+    pos = [n for n, _ in R['verdicts'] if not n.startswith('negative_control_')]
+    with_ctl = [n for n in pos if ok[n] and ok.get('negative_control_%s_x10' % n) and ok.get('negative_control_%s_x0.5' % n)]
+    full = [r for r in R.get('ktc', []) if (r['typ'].endswith('nfet_01v8') and r['gate'] >= 1.8 - 1e-9)
+            or (r['typ'].endswith('pfet_01v8') and r['gate'] <= 1e-9)]
+    pmid = [r for r in R.get('ktc', []) if r['typ'].endswith('pfet_01v8') and abs(r['gate'] - 0.9) < 1e-9]
+    circ = [j['ratio'] for r, j in R.get('devices', []) if r['cond'] == BASE and r['name'] in ('inv_trip', 'trng_meta', 'sram_ramp')]
+    L = ['## Figures for reports/targets.tsv', '']
+    L.append('- checks within 25 %% with both their x10 and x0.5 controls caught: %d of %d' % (len(with_ctl), len(pos)))
+    if full:
+        L.append('- kT/C at full gate drive, worst deviation from the kit: %.1f %%' % max(100 * abs(r['ratio'] - 1) for r in full))
+    if pmid:
+        L.append('- kT/C pfet at gate 0.90 V, 95 %% interval half-width in kT/C: %.3f' % (
+            (pmid[0]['hi'] - pmid[0]['lo']) / 2 * pmid[0]['kit_ktc']))
+    if len(circ) == 3:
+        L.append('- the three circuit points at tt 25 C, worst summed deviation from the kit: %.1f %%' % max(
+            100 * abs(x - 1) for x in circ))
+    return L + ['']
+
+
 def report(path, R, params, cmd, secs, cost=None):
     P = params
     L = ['# Device-noise model for transients: validation', '',
@@ -1062,8 +1084,11 @@ def report(path, R, params, cmd, secs, cost=None):
                 g('sat_ratio_min'), g('sat_ratio_max'), g('eq_ratio_min'), g('eq_ratio_max'), p['f0'],
                 g('flicker_points', '%d'), g('flicker_rms_log')))
     L += ['', 'Constants: k = 1.380649e-23 J/K, q = 1.602176634e-19 C (SI exact); UT = kT/q at the circuit '
-          'temperature. The fit is at tt, 25 C; at other corners and temperatures the model moves with the sensed '
+          'temperature. Each device is fitted at tt -40, 25 and 125 C (ln S interpolated in temperature between them) '
+          'and in the ss and ff models at 25 C (the base set at that corner; a device whose ff fit misses the limits '
+          'is refused at ff); between fits the model also moves with the sensed '
           'current and UT, not with a refit: section 3 checks it there.', '']
+    L += targets_lines(R)
     if cost:
         L += ['## Cost in a bench', '',
               'From `python3 scripts/noise/cost.py` (ngspice analysis time, model loading left out; '
