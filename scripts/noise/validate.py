@@ -953,6 +953,8 @@ def targets_lines(R):
     circ = [j['ratio'] for r, j in R.get('devices', []) if r['cond'] == BASE and r['name'] in ('inv_trip', 'trng_meta', 'sram_ramp')]
     L = ['## Figures for reports/targets.tsv', '']
     L.append('- checks within 25 %% with both their x10 and x0.5 controls caught: %d of %d' % (len(with_ctl), len(pos)))
+    L.append('- checks failing (outside 25 %%, or a control not caught): %d%s' % (
+        len(pos) - len(with_ctl), (' (' + ', '.join(n for n in pos if n not in with_ctl) + ')') if len(pos) > len(with_ctl) else ''))
     if full:
         L.append('- kT/C at full gate drive, worst deviation from the kit: %.1f %%' % max(100 * abs(r['ratio'] - 1) for r in full))
     if pmid:
