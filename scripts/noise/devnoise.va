@@ -185,10 +185,16 @@ module devnoise(d, di, s);
       if (noct >= 24) uf = uf + unit(seed, dev, 25, tt, nt * 16777216.0);
       uf = cf_oct * uf;
     end
-    if (analysis("static")) begin
+    if (analysis("static") || $abstime <= 0.0) begin
       // the operating point (and a transient's initial one): no noise, and the
       // amplitude nodes held at 0 apart from the circuit, so the operating point
-      // is the noise-free circuit's; the amplitudes rise within tau_nt samples
+      // is the noise-free circuit's; the amplitudes rise within tau_nt samples.
+      // analysis("static") is not true in ngspice-45's transient operating point
+      // (OSDI): there the amplitude nodes were solved with the circuit, and where
+      // a node sits at a few uV (a ring of acmira__ropuf_1 with EN low) their
+      // Newton updates did not settle: gmin and source stepping failed and the
+      // fallback took 4e6 iterations (525 s for one 5-stage ring, 0.5 s without
+      // noise).  $abstime is 0 there.
       I(na) <+ V(na);
       I(nf) <+ V(nf);
     end else begin
