@@ -16,9 +16,12 @@ build/block.result build/macro.result build/macro/pnr.result build/macro/offset.
 build/arb.result build/store/%.result build/stability.result build/permute.result: STAGE = puf_benches
 build/entropy.result build/keys.result build/attack.result: STAGE = security
 build/targets.result: STAGE = faults
-build/noise.result build/noise/coverage.result: STAGE = puf_benches
+build/noise.result build/noise/coverage.result build/noise/benches.result: STAGE = puf_benches
 include env.mk
 JOBS ?= $(shell nproc)
+# the device-noise model (issue 24): every result that runs a bench which can run
+# noisy (scripts/noise/benchnoise.py) depends on it
+NOISE_SRCS := $(filter-out %/__pycache__,$(wildcard scripts/noise/*))
 MAKEFLAGS += --no-print-directory
 
 KIT := tech/acmira.tcl gen/acmira_gen.tcl
@@ -325,7 +328,7 @@ macro-lib: $(foreach c,arbsw_2 arblatch_1 hdrtg_2,build/cells/acmira__$(c)/acmir
 
 # ---- PUF cells: arbiter/header benches and planted faults (issue 6)
 ARB_CELLS := arbsw_1 arbsw_2 arblatch_1 ropuf_1 hdrtg_1 hdrtg_2 inv_1
-build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v scripts/figures.py $(wildcard cells/*/figures.tsv)
+build/arb.result: $(foreach c,$(ARB_CELLS),build/cells/acmira__$(c)/acmira__$(c).gds) $(wildcard scripts/arb/*) $(wildcard tests/cases/arb/*) cells/acmira__arbsw_2/acmira__arbsw_2.v scripts/figures.py $(wildcard cells/*/figures.tsv) $(NOISE_SRCS)
 	@mkdir -p build/arb; echo "[arb] arbiter/header benches and planted faults"
 	@{ python3 scripts/arb/bench_arbsw.py; python3 scripts/arb/bench_hdr.py; python3 scripts/arb/energy.py; python3 scripts/arb/offset_proof.py; scripts/arb/faults.sh; } 2>&1 | grep -E '^(PASS|FAIL) ' > $@; cat $@
 
@@ -335,7 +338,7 @@ STORE_GDS := $(foreach c,$(STORE_CELLS),build/cells/$(c)/$(c).gds)
 build/store/offset.result: $(STORE_GDS) $(wildcard scripts/store/*) tests/cases/store/store_models.v
 	@mkdir -p build/store; echo "[store] offset tests (tt, ss)"
 	@python3 scripts/store/offset.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
-build/store/trng.result: build/cells/acmira__trng_1/acmira__trng_1.gds $(wildcard scripts/store/*) scripts/figures.py cells/acmira__trng_1/figures.tsv
+build/store/trng.result: build/cells/acmira__trng_1/acmira__trng_1.gds $(wildcard scripts/store/*) scripts/figures.py cells/acmira__trng_1/figures.tsv $(NOISE_SRCS)
 	@mkdir -p build/store; echo "[store] trng resolution/current"
 	@python3 scripts/store/trng.py | grep -E '^(PASS|FAIL) ' > $@; cat $@
 build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(wildcard scripts/store/*)
@@ -348,7 +351,7 @@ build/store/fault.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds $(
 # the energy figures re-measured against cells/*/figures.tsv (3 %; cspuf_1: its
 # 32-cell bank takes minutes, only in make figures)
 FRESH_GDS := $(foreach c,srampuf_1 hdrtg_1 hdrtg_2 inv_1 inv_2 cspuf_1 trng_1 arbsw_2 arblatch_1 ropuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
-build/store/fresh.result: $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard scripts/store/*) scripts/arb/mc.py scripts/figures.py $(wildcard cells/*/figures.tsv)
+build/store/fresh.result: $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard scripts/store/*) scripts/arb/mc.py scripts/figures.py $(wildcard cells/*/figures.tsv) $(NOISE_SRCS)
 	@mkdir -p build/store; echo "[store] fresh power-up (100 readouts, damaged copies), whole-cycle energies"
 	@{ python3 scripts/store/fresh.py --chips 1 --bits 4 --cycles 100; \
 	   python3 scripts/store/fresh.py --chips 1,2 --bits 32 --cycles 3 --energy --tag fresh_energy; \
@@ -395,7 +398,7 @@ STAB_GDS := $(STORE_GDS) $(foreach c,arbsw_2 arblatch_1 ropuf_1,build/cells/acmi
 .PHONY: stability
 stability: $(STAB_GDS)
 	@python3 scripts/stability/stability.py full --jobs $(JOBS)
-build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py \
+build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py $(NOISE_SRCS) \
                         $(wildcard tests/cases/stability/*) reports/stability.json $(wildcard cells/*/mc_report.md) $(wildcard cells/*/stability.tsv)
 	@mkdir -p build/stability; echo "[stability] PUF responses at -40 C/1.62 V against 25 C/1.80 V"
 	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 || grep -q '^FAIL ' build/stability/test.log \
@@ -486,7 +489,7 @@ RESULTS += build/targets.result
 # noise-free stability of the SRAM PUF bit (issue 19 part 4): acmira__srampuf_2 against its committed
 # full run (scripts/store/stability_nf.py test), its layout offset; acmira__srampuf_1 as the negative control
 build/store/stability_nf.result: build/cells/acmira__srampuf_1/acmira__srampuf_1.gds build/cells/acmira__srampuf_2/acmira__srampuf_2.gds \
-                                 scripts/store/stability_nf.py scripts/store/srampuf_study.py scripts/store/mc.py scripts/store/benchlib.py \
+                                 scripts/store/stability_nf.py scripts/store/srampuf_study.py scripts/store/mc.py scripts/store/benchlib.py $(NOISE_SRCS) \
                                  cells/acmira__srampuf_2/stability_nf.json
 	@mkdir -p build/store; echo "[store] noise-free stability of acmira__srampuf_2"
 	@python3 scripts/store/stability_nf.py test --jobs $(JOBS) | grep -E '^(PASS|FAIL) ' > $@; cat $@
@@ -497,7 +500,7 @@ RESULTS += build/store/stability_nf.result
 # shuffled, figures past the bound (about 3 CPU-minutes)
 PERMUTE_GDS := $(foreach c,srampuf_1 cspuf_1 hdrtg_1 inv_1 inv_2,build/cells/acmira__$(c)/acmira__$(c).gds)
 build/permute.result: $(PERMUTE_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard scripts/store/*) \
-                      scripts/stability/stability.py py/acmira/pexorder.py py/acmira/benchopts.py
+                      scripts/stability/stability.py py/acmira/pexorder.py py/acmira/benchopts.py $(NOISE_SRCS)
 	@mkdir -p build/permute; echo "[permute] fresh, mc and stability decks on permuted netlists"
 	@python3 scripts/store/permute_test.py --jobs 2 > build/permute/test.log 2>&1 \
 	   || echo "FAIL permute/run: permute_test.py exited with an error (build/permute/test.log)" >> build/permute/test.log; \
@@ -514,12 +517,25 @@ build/noise/coverage.result: $(CELL_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs_
 	 grep -E '^(PASS|FAIL|COVERAGE) ' build/noise/coverage.log > $@ \
 	   || echo "FAIL noise/coverage/run: no results (build/noise/coverage.log)" > $@; grep -E '^(FAIL|COVERAGE) ' $@ || true
 RESULTS += build/noise/coverage.result
+# the device-noise model in every noisy bench (issue 24 parts 1, 4): one noisy bench run twice
+# with seed 5 in separate processes (bits and waveform files byte-identical), seed 6 must differ,
+# a changed seed filed under the same name must be caught; every family's deck audited (devnoise
+# on every transistor, no other noise source, a seed a transient); damaged decks must fail
+build/noise/benches.result: $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(NOISE_SRCS) \
+                            $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py scripts/stability/stability.py \
+                            $(wildcard py/acmira/*.py)
+	@mkdir -p build/noise; echo "[noise] seeded repeat; devnoise in every noisy bench"
+	@python3 scripts/noise/bench_test.py --jobs 2 > build/noise/benches.log 2>&1 \
+	   || echo "FAIL noise/benches/run: bench_test.py exited with an error (build/noise/benches.log)" >> build/noise/benches.log; \
+	 grep -E '^(PASS|FAIL|REPEAT|FAMILIES) ' build/noise/benches.log > $@ \
+	   || echo "FAIL noise/benches/run: no results (build/noise/benches.log)" > $@; cat $@
+RESULTS += build/noise/benches.result
 # the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
 # refuse to extrapolate (unit test); every consumer run on aborted transients
 # (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
 build/abort.result: STAGE = puf_benches
 build/abort.result: $(STAB_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(wildcard py/acmira/*.py) \
-                    $(wildcard tests/cases/runner/*) $(wildcard scripts/store/*) $(wildcard scripts/arb/*) $(wildcard scripts/stability/*)
+                    $(wildcard tests/cases/runner/*) $(wildcard scripts/store/*) $(wildcard scripts/arb/*) $(wildcard scripts/stability/*) $(NOISE_SRCS)
 	@mkdir -p build/abort; echo "[runner] waveform look-ups; every bench on aborted ngspice runs"
 	@{ python3 tests/cases/runner/test_wave.py; python3 tests/cases/runner/test_sim.py; python3 tests/cases/runner/abort.py; } > build/abort/test.log 2>&1; \
 	 grep -E '^(PASS|FAIL) ' build/abort/test.log > $@ || echo "FAIL runner/run: no results (build/abort/test.log)" > $@; cat $@

@@ -22,12 +22,17 @@ one row a target figure the project states (its issues, README, datasheets):
               tsv:KEY                the `value` column of a figures.tsv row
               re:REGEX               the first group of the first match
               count:GLOB             the number of files matching GLOB (source = GLOB)
-  status    `met` or `unmet`: met only when measured is a number within bound
+  status    `met`, `unmet` or `withdrawn`: met only when measured is a number within
+            bound; withdrawn: the figure rests on a method since withdrawn (the
+            target text says why and which issue re-measures it: it must hold
+            "withdrawn:" and "re-measured by issue"); a withdrawn row is not
+            met, whatever its value, and stays in the unmet list
 check: the file is well formed (header, 9 fields, unique ids, bound, status,
 number or `-`, source present, locator form), every figure with a locator
 equals what its source gives now (a copied figure cannot go stale), and every
-status is what the bound says.  A row whose measured value is `-` is unmet.
-unmet: the rows not met, with the value read from the source now.
+status is what the bound says (withdrawn rows: only that they say why).  A row
+whose measured value is `-` is unmet.
+unmet: the rows not met (unmet and withdrawn), with the value read from the source now.
 The README says no release is tagged while this list has a row.
 """
 import glob
@@ -38,6 +43,9 @@ import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 HEADER = ["id", "target", "bound", "unit", "stated_in", "measured", "source", "locator", "status"]
+STATUSES = ("met", "unmet", "withdrawn")
+# a withdrawn row's target text must say why and who re-measures it
+WITHDRAWN_WHY = re.compile(r"withdrawn: .*re-measured by issue \d+")
 BOUND = re.compile(r"^(<=|<|>=|>) (-?[0-9.]+(?:e-?[0-9]+)?)$|^(-?[0-9.]+(?:e-?[0-9]+)?)\.\.(-?[0-9.]+(?:e-?[0-9]+)?)$")
 
 
@@ -81,8 +89,8 @@ def read_rows(path):
         ids.add(r["id"])
         if not BOUND.match(r["bound"]):
             raise Bad("%s:%d (%s): bound %r is not `<= x`, `< x`, `>= x`, `> x` or `a..b`" % (path, n, r["id"], r["bound"]))
-        if r["status"] not in ("met", "unmet"):
-            raise Bad("%s:%d (%s): status %r is not met/unmet" % (path, n, r["id"], r["status"]))
+        if r["status"] not in STATUSES:
+            raise Bad("%s:%d (%s): status %r is not met/unmet/withdrawn" % (path, n, r["id"], r["status"]))
         if r["measured"] != "-" and num(r["measured"]) is None:
             raise Bad("%s:%d (%s): measured %r is not a number or -" % (path, n, r["id"], r["measured"]))
         for k in ("target", "unit", "stated_in", "source"):
@@ -144,8 +152,9 @@ def check(path, out=print):
     except (Bad, OSError) as e:
         out("FAIL targets/well_formed: %s" % e)
         return 1
-    out("PASS targets/well_formed %s: %d rows, %d met, %d unmet" % (
-        name, len(rows), sum(r["status"] == "met" for r in rows), sum(r["status"] == "unmet" for r in rows)))
+    out("PASS targets/well_formed %s: %d rows, %d met, %d unmet, %d withdrawn" % (
+        name, len(rows), sum(r["status"] == "met" for r in rows), sum(r["status"] == "unmet" for r in rows),
+        sum(r["status"] == "withdrawn" for r in rows)))
     bad, nq = [], 0
     for r in rows:
         if r["locator"] == "-":
@@ -164,6 +173,11 @@ def check(path, out=print):
         out("PASS targets/quotes_equal_reports %d figures equal their reports" % nq)
     wrong = []
     for r in rows:
+        if r["status"] == "withdrawn":
+            if not WITHDRAWN_WHY.search(r["target"]):
+                wrong.append("%s: withdrawn, but its target does not say why and which issue re-measures it "
+                             "(\"withdrawn: ... re-measured by issue N\")" % r["id"])
+            continue
         v = num(r["measured"]) if r["measured"] != "-" else None
         st = "met" if v is not None and within(v, r["bound"]) else "unmet"
         if st != r["status"]:
@@ -190,14 +204,15 @@ def unmet(path):
             except (Bad, OSError, ValueError):
                 v = "-"
         x = num(v) if v != "-" else None
-        if x is None or not within(x, r["bound"]):
+        if r["status"] == "withdrawn" or x is None or not within(x, r["bound"]):
             todo.append((r, v))
     print("\n== targets not yet met (reports/targets.tsv: %d of %d rows; no release is tagged while this list has a row) =="
           % (len(todo), len(rows)))
     for r, v in todo:
-        print("  %-26s %s %s %s; measured %s (%s%s)" % (
-            r["id"], r["target"], r["bound"], r["unit"], "missing" if v == "-" else v,
-            r["source"] if r["source"] != "-" else "", r["stated_in"] if r["source"] == "-" else ""))
+        print("  %-26s %s%s %s %s; measured %s (%s%s)" % (
+            r["id"], "WITHDRAWN " if r["status"] == "withdrawn" else "", r["target"], r["bound"], r["unit"],
+            "missing" if v == "-" else v, r["source"] if r["source"] != "-" else "",
+            r["stated_in"] if r["source"] == "-" else ""))
 
 
 def selftest():
@@ -222,10 +237,19 @@ def selftest():
     # a row with a field missing
     f3 = lines[q["line"] - 1].split("\t")[:-1]
     cases.append(("field_missing", "well_formed", f3))
+    # a row withdrawn without saying why (and by which issue it is re-measured)
+    f4 = lines[m["line"] - 1].split("\t")
+    f4[8] = "withdrawn"
+    f4[1] = WITHDRAWN_WHY.sub("", f4[1])
+    cases.append(("withdrawn_without_why", "status_follows_bound", f4))
+    # a status that is none of met/unmet/withdrawn
+    f5 = lines[m["line"] - 1].split("\t")
+    f5[8] = "retired"
+    cases.append(("status_unknown", "well_formed", f5))
     fails = 0
     for name, want, fields in cases:
         d = list(lines)
-        line = q["line"] if name != "status_flipped" else m["line"]
+        line = m["line"] if name in ("status_flipped", "withdrawn_without_why", "status_unknown") else q["line"]
         d[line - 1] = "\t".join(fields)
         p = os.path.join(work, name + ".tsv")
         open(p, "w").write("\n".join(d))
@@ -236,6 +260,27 @@ def selftest():
             print("PASS faults/targets_%s caught: %s" % (name, hit[0][5:][:160]))
         else:
             print("FAIL faults/targets_%s: not caught by targets/%s (%s)" % (name, want, " | ".join(got)[:200]))
+            fails += 1
+    # a withdrawn row is listed as not met even when its value is within the bound
+    wd = [r for r in rows if r["status"] == "withdrawn"]
+    # one whose value is within its bound if there is one (listed all the same)
+    w = next((r for r in wd if num(r["measured"]) is not None and within(num(r["measured"]), r["bound"])),
+             wd[0] if wd else None)
+    if w is None:
+        print("FAIL faults/targets_withdrawn_listed: no withdrawn row in %s to try" % os.path.relpath(src, ROOT))
+        fails += 1
+    else:
+        import contextlib
+        import io
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            unmet(src)
+        hit = [l for l in buf.getvalue().splitlines() if l.split()[:1] == [w["id"]]]
+        if hit and "WITHDRAWN" in hit[0]:
+            print("PASS faults/targets_withdrawn_listed: %s (withdrawn, measured %s against %s) is in the unmet list"
+                  % (w["id"], w["measured"], w["bound"]))
+        else:
+            print("FAIL faults/targets_withdrawn_listed: %s (withdrawn) is not in the unmet list" % w["id"])
             fails += 1
     return fails
 
@@ -250,6 +295,8 @@ def update(path):
             continue
         v = read_value(r)
         st = "met" if num(v) is not None and within(num(v), r["bound"]) else "unmet"
+        if r["status"] == "withdrawn":   # stays withdrawn until its issue re-measures it (set by hand)
+            st = "withdrawn"
         if (v, st) != (r["measured"], r["status"]):
             f = lines[n - 1].split("\t")
             f[HEADER.index("measured")], f[HEADER.index("status")] = v, st

@@ -26,39 +26,59 @@ Reports ones-ratio, mean inter-instance Hamming distance (fraction of bits),
 unstable / non-reproducible bits (must be 0) and unresolved latch outputs.
 Operating point and options for scripts/stability (defaults = `make mc`):
 --temp C (25), --vdd V (1.8), --corner tt|ss|ff (the _mm section for the
-instances, the plain one for the nominal delay/period), --noise G (S; 0 =
-off: a trnoise current of density 4kT gamma G on every chain node T/B of
-stages 1..NST, on Q/QN, and on every ring node), --nt (trnoise sample time,
-default the 20 ps step), --reps R (every challenge R times, then challenge 0
+instances, the plain one for the nominal delay/period), --noise-seed S (0 =
+off, the decks unchanged; else the device-noise source of
+scripts/noise/devnoise.py on every transistor of the Monte-Carlo decks, the
+cells' netlists inlined; sample time benchnoise.NT['arb'] / ['ro']; the
+transient of instance seed s, evaluation j (challenge index in the run: rep r,
+challenge c at j = r * challenges + c, the last challenge-0 re-run at j = reps *
+challenges) gets the noise seed eval_seed(S, 'arb', s, j); ring instance s, rep
+r: eval_seed(S, 'ro', s, r); the repeat draw of instance 1 in another process
+gets the same, so it must still give the same bits; the nominal delay/period
+runs, tt without mismatch, stay noise-free: they only size the windows),
+--reps R (every challenge R times, then challenge 0
 once more), --challenges K (the first K challenges only), --only arb|ro,
 --tag (run folder prefix, default mc), --bits-json file (every response),
 --no-repeat (no second draw of instance 1).
 usage: mc.py [NINST] [report.md] [options]      env NPROC (default 2)
 """
-import sys, os, itertools, time, argparse, json
+import sys, os, re, itertools, time, argparse, json
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from arbsim import *
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import figures
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "noise"))
+import benchnoise as BN
 
 NST = 16
 STAGE = "acmira__arbsw_2"
 NPROC = int(os.environ.get("NPROC", "2"))
 NRING, NEDGE = 16, 4
 # operating point (set from the command line; these are the `make mc` values)
-OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise=0.0, nt=20e-12, reps=1, challenges=0, tag="mc",
+OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise_seed=0, reps=1, challenges=0, tag="mc",
                         no_repeat=False)
 
 def hdr(section, cells):
     return header(section, cells, OP.temp, OP.vdd)
 
-def noise(nodes):
-    """trnoise current sources (see scripts/store/benchlib.py noise_src)."""
-    if not OP.noise:
+def with_noise(net, bench, tstop):
+    """The deck lines NET (no analyses) as they run: unchanged without a noise seed,
+    else the header's .lib/.option lines first and the rest (the cells' netlists
+    inlined, the bench) with devnoise on every transistor."""
+    if not OP.noise_seed:
+        return net
+    lines = "\n".join(net).splitlines()
+    assert lines[0].startswith(".lib "), "the deck starts with the model library"
+    keep = [l for l in lines if re.match(r"^\.(lib|option)\b", l, re.I)]
+    rest = [l for l in lines if not re.match(r"^\.(lib|option)\b", l, re.I)]
+    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench)]
+
+def reseed(net, *keys):
+    """With noise: the reseed lines of the evaluation named by keys."""
+    if not OP.noise_seed:
         return []
-    amp = (4 * 1.380649e-23 * (OP.temp + 273.15) * (2.0 / 3.0) * OP.noise / (2 * OP.nt)) ** 0.5
-    return [f"IN_{n} 0 {n} dc 0 trnoise({amp:.4g} {OP.nt:.4g} 0 0)" for n in nodes]
+    return BN.reseed(net[-1], BN.eval_seed(OP.noise_seed, *keys))
 
 def mm(section):
     return OP.corner + "_mm" if section == "tt_mm" else (OP.corner if section == "tt" else section)
@@ -68,15 +88,15 @@ def challenges():
         ch = [l.strip() for l in f if l.strip() and not l.startswith("#")]
     return ch[:OP.challenges] if OP.challenges else ch
 
-def chain(section):
+def chain(section, tstop=None):
     net = [hdr(mm(section), [STAGE, "acmira__arblatch_1"]),
            f"VIN IN 0 PWL(0 0 0.2n 0 0.25n {OP.vdd:g})", "RA IN T0 1", "RB IN B0 1"]
     for k in range(NST):
         net.append(f"XS{k} T{k} B{k} C{k} T{k+1} B{k+1} VPWR VGND VPWR VGND {STAGE}")
         net.append(f"VC{k} C{k} 0 0")
     net.append(f"XL T{NST} B{NST} Q QN VPWR VGND VPWR VGND acmira__arblatch_1")
-    if section != "tt":
-        net += noise([f"{x}{k}" for k in range(1, NST + 1) for x in "TB"] + ["Q", "QN"])
+    if section != "tt":   # the Monte-Carlo decks; the nominal delay run stays noise-free
+        net = with_noise(net, "arb", tstop)
     return net
 
 def chain_delay():
@@ -98,16 +118,21 @@ STEP, FINE, NFINE = 20e-12, 5e-12, 6     # print step (= max step) of the MC run
 
 def arb_batch(name, jobs, ch, tstop):
     """jobs: (instance tag, seed, challenge indices, time step)."""
+    return run(name, arb_deck(jobs, ch, tstop))
+
+def arb_deck(jobs, ch, tstop):
+    net = chain("tt_mm", tstop)
     ctl = [".control"]
     for i, s, js, st in jobs:
         ctl += [f"setseed {s}", "reset"]
         for j in js:
             c = ch[j % len(ch)]
             ctl += [f"alter VC{k} dc={OP.vdd if b == '1' else 0}" for k, b in enumerate(c)]
+            ctl += reseed(net, "arb", s, j)
             ctl += [f"tran {st:.1e} {tstop:.3e}", "let qe = v(q)[length(v(q))-1]",
                     "let qne = v(qn)[length(v(qn))-1]", f"echo RES {i} {j} $&qe $&qne", "destroy all"]
     ctl += [".endc", ".end"]
-    return run(name, "\n".join(chain("tt_mm") + ctl) + "\n")
+    return "\n".join(net + ctl) + "\n"
 
 def arbiter(ninst, tstop):
     ch = challenges()
@@ -115,7 +140,7 @@ def arbiter(ninst, tstop):
     jobs = [[(i, i + 1, allj, STEP) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
     if not OP.no_repeat:
         jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
-    if not OP.noise:
+    if not OP.noise_seed:
         jobs[0].append((ninst + 1, 1, range(NFINE), FINE))  # and its first challenges at a 4x finer step
     with ThreadPoolExecutor(NPROC) as ex:
         out = list(ex.map(lambda pj: arb_batch(f"{OP.tag}_arbiter_{pj[0]}", pj[1], ch, tstop), enumerate(jobs)))
@@ -128,26 +153,29 @@ def arbiter(ninst, tstop):
     return bits, len(ch), unres
 
 def ro_batch(name, seeds, tstop):
+    return run(name, ro_deck(seeds, tstop))
+
+def ro_deck(seeds, tstop):
     net = [hdr(mm("tt_mm"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
     for r in range(NRING):
         for k in range(5):
             net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
-    net += noise([f"R{r}_{k}" for r in range(NRING) for k in range(5)])
+    net = with_noise(net, "ro", tstop)
     ctl = [".control"]
     for i, s in seeds:
-        ctl += [f"setseed {s}", "reset", f"tran {STEP:.1e} {tstop:.3e}"]
+        ctl += [f"setseed {s}", "reset"] + reseed(net, "ro", s, 0) + [f"tran {STEP:.1e} {tstop:.3e}"]
         if OP.reps > 1:   # further noisy runs of the same draw
             ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
             ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
-            for _ in range(OP.reps - 2):
-                ctl += [f"tran {STEP:.1e} {tstop:.3e}"]
+            for rep in range(1, OP.reps - 1):
+                ctl += reseed(net, "ro", s, rep) + [f"tran {STEP:.1e} {tstop:.3e}"]
                 ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
                 ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
-            ctl += [f"tran {STEP:.1e} {tstop:.3e}"]
+            ctl += reseed(net, "ro", s, OP.reps - 1) + [f"tran {STEP:.1e} {tstop:.3e}"]
         ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
         ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
     ctl += [".endc", ".end"]
-    return run(name, "\n".join(net + ctl) + "\n")
+    return "\n".join(net + ctl) + "\n"
 
 def ro_period():
     net = [hdr(mm("tt"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
@@ -191,8 +219,7 @@ def parse():
     ap.add_argument("--temp", type=float, default=25.0)
     ap.add_argument("--vdd", type=float, default=VDD)
     ap.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
-    ap.add_argument("--noise", type=float, default=0.0)
-    ap.add_argument("--nt", type=float, default=STEP)
+    ap.add_argument("--noise-seed", type=int, default=0)
     ap.add_argument("--reps", type=int, default=1)
     ap.add_argument("--challenges", type=int, default=0)
     ap.add_argument("--only", choices=["arb", "ro"], default=None)
@@ -200,14 +227,14 @@ def parse():
     ap.add_argument("--bits-json", default=None)
     ap.add_argument("--no-repeat", action="store_true")
     a = ap.parse_args()
-    for k in ("temp", "vdd", "corner", "noise", "nt", "reps", "challenges", "tag", "no_repeat"):
+    for k in ("temp", "vdd", "corner", "noise_seed", "reps", "challenges", "tag", "no_repeat"):
         setattr(OP, k, getattr(a, k))
     return a
 
 def main_stability(a):
     """--only arb|ro: responses at one operating point into --bits-json."""
-    ninst, out, t0 = a.ninst, dict(temp=OP.temp, vdd=OP.vdd, corner=OP.corner, noise=OP.noise, nt=OP.nt,
-                                   reps=OP.reps, ninst=a.ninst), time.time()
+    ninst, out, t0 = a.ninst, dict(temp=OP.temp, vdd=OP.vdd, corner=OP.corner, noise_seed=OP.noise_seed,
+                                   nt=BN.NT[a.only] if OP.noise_seed else None, reps=OP.reps, ninst=a.ninst), time.time()
     if a.only == "arb":
         tin, tt, tb, tq, td = chain_delay()
         tstop = tq + (tq - (tt + tb) / 2) + 0.5e-9

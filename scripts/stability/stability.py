@@ -3,7 +3,7 @@
 transient noise (issue 10, part 1).
 
 The responses come from the `make mc` benches themselves, run at another
-operating point through their options (--temp --vdd --corner --noise --reps):
+operating point through their options (--temp --vdd --corner --noise-seed --reps):
   srampuf_1  scripts/store/mc.py --cell srampuf      (32 chips x 32 bits)
   cspuf_1    scripts/store/mc.py --cell cspuf        (32 chips x 32 bits)
   arbiter    scripts/arb/mc.py --only arb            (32 instances x challenges)
@@ -11,8 +11,13 @@ operating point through their options (--temp --vdd --corner --noise --reps):
 same seeds (setseed k + reset) and mismatch sections (<corner>_mm) as
 `make mc`, parasitic netlists.  The reference is the noise-free evaluation at
 tt, 25 C, 1.80 V (the `make mc` deck).  At every point the responses are
-evaluated with transient noise (trnoise currents on the decision nodes,
-scripts/store/benchlib.py noise_src) REPS times.
+evaluated with device noise REPS times: the benches' --noise-seed, the
+bias-following source of scripts/noise/devnoise.py on every transistor
+(scripts/noise/benchnoise.py).  The noise is seeded: every bench run (cell,
+point) gets the noise seed job_seed(BASE, cell, point) = benchnoise.eval_seed(BASE,
+'stability', cell, point name), and the bench derives one seed per evaluation
+from it (instance, repetition, challenge), so a run repeats bit for bit.
+BASE: TEST_SEED for `test`, FULL_SEED for `full`, BOUND_SEEDS for `bounds`.
 
 Per cell and point:
   BER       mean over evaluations of the fraction of bits unequal to the reference
@@ -24,7 +29,8 @@ and over all points: the fraction of bits that flip anywhere.
 usage: stability.py full  [--jobs N]      -> reports/stability.md, reports/stability.json
        stability.py test  [--jobs N]      -> PASS/FAIL stability/... lines (make test)
        stability.py report                (re-write the reports from build/stability/full)
-       stability.py bounds                (print the test bounds derived from the full run)
+       stability.py bounds [--seeds K]    (run the test plan with K noise seeds, BOUND_SEEDS[:K];
+                                           write tests/cases/stability/bounds.txt)
 """
 import argparse
 import itertools
@@ -37,31 +43,34 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..'))
 PY = sys.executable
-# noise: g_n of the injected channel-noise current on every decision node (S)
-GN = 1e-4
+sys.path.insert(0, os.path.join(ROOT, 'scripts', 'noise'))
+import benchnoise as BN  # noqa: E402
 
-# cell -> how its bench is called; nt = trnoise sample time (bandwidth 1/(2 nt))
+# noise seeds (BASE of job_seed): the reduced test of make test, the full run,
+# and the seeds the test bounds are derived from (none of them the test's)
+TEST_SEED = 1
+FULL_SEED = 1
+BOUND_SEEDS = tuple(range(101, 111))
+
+
+def job_seed(base, cell, point):
+    """--noise-seed of the bench run of CELL at POINT (the bench derives one seed an evaluation)."""
+    return BN.eval_seed(base, 'stability', cell, pname(point))
+
+
+# cell -> how its bench is called (its noise sample time: scripts/noise/benchnoise.py NT)
 CELLS = {
     # bits read at the end of the transient: 3.5 ns = 1.5 ns after the VSW ramp
     # (make mc: 5 ns; slowest readout there 1.33 ns after the ramp start)
-    'srampuf_1': dict(cmd=['scripts/store/mc.py', '--cell', 'srampuf', '--t-stop', '3.5'], kind='store', nt=50e-12),
+    'srampuf_1': dict(cmd=['scripts/store/mc.py', '--cell', 'srampuf', '--t-stop', '3.5'], kind='store'),
     # EN rises at 0.5 ns (the DC operating point with EN=0 is the precharged
     # state), bit at EN fall 4.5 ns: a 4 ns race (make mc: 2..22 ns; slowest
     # resolve there 1.56 ns); an unresolved bit counts as invalid
     'cspuf_1': dict(cmd=['scripts/store/mc.py', '--cell', 'cspuf', '--t-en', '0.5', '--t-off', '4.5', '--t-stop', '4.6'],
-                    kind='store', nt=50e-12),
-    'arbiter': dict(cmd=['scripts/arb/mc.py', '--only', 'arb'], kind='arb', nt=50e-12),
-    'ropuf_1': dict(cmd=['scripts/arb/mc.py', '--only', 'ro'], kind='arb', nt=50e-12),
+                    kind='store'),
+    'arbiter': dict(cmd=['scripts/arb/mc.py', '--only', 'arb'], kind='arb'),
+    'ropuf_1': dict(cmd=['scripts/arb/mc.py', '--only', 'ro'], kind='arb'),
 }
-
-# cells evaluated again at the reference point with a smaller g_n: the
-# srampuf latch decides during the VSW ramp, at 1.4-1.8 V, where its g_m is
-# 24-134 uS (scripts/stability/gn_estimate.py): the BER's dependence on g_n
-SENS_GN = {'srampuf_1': (1e-5, 1e-6)}
-
-
-def sens_name(gn):
-    return 'tt_25C_1.80V_gn%guS' % (gn * 1e6)
 
 
 PUBLISHED = ('65 nm static monostable PUF (issue 10): native unstable bits 1.9-5.8 %')
@@ -72,13 +81,12 @@ def pname(p):
     return '%s_%sC_%.2fV' % (c, ('m%d' % -t) if t < 0 else '%d' % t, v)
 
 
-def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
-    """Run one bench at one point; returns (json path, seconds)."""
+def job_args(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
+    """The command line of one bench run at one point; noise: its --noise-seed (0: noise-free)."""
     c = CELLS[cell]
     corner, temp, vdd = point
-    name = os.path.basename(out)[:-5]
     tag = 'stab_%s_%s_%s_%s' % (os.path.basename(os.path.dirname(os.path.dirname(out))), cell,
-                                name if '_gn' in name else pname(point), 'n' if noise else 'q')
+                                pname(point), 'n' if noise else 'q')
     js = out
     args = [PY] + [os.path.join(ROOT, c['cmd'][0])] + c['cmd'][1:]
     if c['kind'] == 'store':
@@ -90,10 +98,17 @@ def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
     args += ['--temp', '%g' % temp, '--vdd', '%g' % vdd, '--corner', corner, '--reps', str(reps),
              '--bits-json', js]
     if noise:   # the repeat draw is checked on the noise-free reference
-        args += ['--noise', '%g' % (GN if noise is True else noise), '--nt', '%g' % c['nt'], '--no-repeat']
+        args += ['--noise-seed', str(int(noise)), '--no-repeat']
     elif mode == 'test':
         # make test: reproducibility is checked against make mc's and the full run's bits
         args += ['--no-repeat']
+    return args
+
+
+def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
+    """Run one bench at one point; noise: its --noise-seed (0: noise-free); returns (json path, seconds)."""
+    js = out
+    args = job_args(cell, point, ninst, nbits_or_ch, noise, reps, out, mode)
     env = dict(os.environ, NPROC='1')
     t0 = time.time()
     if os.path.exists(js):
@@ -192,22 +207,27 @@ def running(js):
     return bool(p.stdout.strip())
 
 
-def collect(mode, workers, cells, only=None, resume=False, name=None):
+def plan_jobs(mode, cells, base, out, refs=True):
+    """The bench runs of MODE's plan into folder OUT: (cell, point, instances, bits or
+    challenges, noise seed, reps, json, mode); refs: with the noise-free references."""
     pts, size, reps_ref = plan(mode)
-    out = os.path.join(ROOT, 'build', 'stability', name or mode)
     jobs = []
     for cell in cells:
         os.makedirs(os.path.join(out, cell), exist_ok=True)
         n, m = size[cell]
         ref = ('tt', 25, 1.80)
-        # noise-free reference (the make mc evaluation)
-        jobs.append((cell, ref, n, m, False, 1, os.path.join(out, cell, 'ref.json'), mode))
+        if refs:   # noise-free reference (the make mc evaluation)
+            jobs.append((cell, ref, n, m, 0, 1, os.path.join(out, cell, 'ref.json'), mode))
         for p in pts:
-            jobs.append((cell, p, n, m, True, reps_ref if p == ref else 1,
+            jobs.append((cell, p, n, m, job_seed(base, cell, p), reps_ref if p == ref else 1,
                          os.path.join(out, cell, pname(p) + '.json'), mode))
-        if mode == 'full':   # the noise level's share in the nominal BER: g_n scaled down
-            for gn in SENS_GN.get(cell, ()):
-                jobs.append((cell, ref, n, m, gn, 1, os.path.join(out, cell, sens_name(gn) + '.json'), mode))
+    return jobs
+
+
+def collect(mode, workers, cells, only=None, resume=False, name=None):
+    pts, size, reps_ref = plan(mode)
+    out = os.path.join(ROOT, 'build', 'stability', name or mode)
+    jobs = plan_jobs(mode, cells, TEST_SEED if mode == 'test' else FULL_SEED, out)
     # references first, then the extremes, the reference with noise, the rest
     # of the grid; within a rank the longest first
     cost = {'arbiter': 4, 'cspuf_1': 2, 'srampuf_1': 1.5, 'ropuf_1': 1}
@@ -216,8 +236,6 @@ def collect(mode, workers, cells, only=None, resume=False, name=None):
     def rank(j):
         if j[6].endswith('ref.json'):
             return 0
-        if '_gn' in j[6]:
-            return 1
         return 2 + (first.index(j[1]) if j[1] in first else len(first))
     jobs.sort(key=lambda j: (rank(j), -cost[j[0]]))
     if only:      # these points only, in this order (the reference always)
@@ -254,12 +272,6 @@ def analyse(cells, pts, out):
                     anyflip[i][b] |= f
             cd['points'][pname(p)] = m
         cd['unstable_any_point'] = sum(map(sum, anyflip)) / (len(ref) * len(ref[0]))
-        for gn in SENS_GN.get(cell, ()):
-            js = os.path.join(out, cell, sens_name(gn) + '.json')
-            if os.path.isfile(js):
-                m = metrics(ref, load(js))
-                m.pop('flip')
-                cd.setdefault('gn_sensitivity', {})['%g' % gn] = m
         data[cell] = cd
     return data
 
@@ -282,12 +294,15 @@ def summary(cd, pts):
                 invalid=sum(m['invalid'] for _, m in ms))
 
 
-def report(data, pts, size, times, gn_table):
+def report(data, pts, size, times):
     full = plan('full')
+    tpts, tsize, _ = plan('test')
     L = ['# PUF response stability (issue 10, part 1)', '',
          'Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json '
          '(per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is '
-         'build/stability.result (8 instances, 4 for the rings; tt -40 C 1.62 V against the reference; bounds in tests/cases/stability/bounds.txt).', '',
+         'build/stability.result (%s; %s against the reference; bounds in tests/cases/stability/bounds.txt).' % (
+             ', '.join('%s %d x %s' % (c, n, m or 'all') for c, (n, m) in tsize.items()),
+             ', '.join('%s %g C %.2f V' % p for p in tpts)), '',
          '## How measured', '',
          '- Benches: the `make mc` benches with their operating-point options, on the parasitic netlists '
          '(build/cells/<cell>/<cell>.pex.spice): scripts/store/mc.py (srampuf_1: bank of 32 sharing VSW, 1 ns ramp, bits '
@@ -302,14 +317,13 @@ def report(data, pts, size, times, gn_table):
          '- Arbiter: the first %d of the 32 challenges of tests/cases/arb/challenges.txt per instance (run time: '
          'the whole 32 x 32 arbiter takes about 1000 s per point).' % size['arbiter'][1],
          '- Reference: the noise-free evaluation at tt, 25 C, 1.80 V (the `make mc` evaluation).',
-         '- Transient noise: ngspice computes no device noise in a transient, so every decision node gets a '
-         'trnoise current source of white density 4 k T gamma g_n (gamma 2/3, g_n %g uS, T the point\'s '
-         'temperature), sampled every 50 ps (band 10 GHz).  On a node whose own conductance is g_n that is '
-         'gamma k T / C of voltage noise; g_n is an order-of-magnitude estimate of the devices on a node while it '
-         'decides, not extracted, and the BER and unstable figures scale with it.  Nodes: Q and QB of every '
-         'srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  '
-         'ngspice trnoise is not reproducible by seed: each evaluation sees new noise, the mismatch draw stays the same '
-         '(checked: the noise-free repeat draw is identical).' % (GN * 1e6),
+         '- Transient noise: ngspice computes no device noise in a transient; every transistor of every bench deck '
+         '(the cells\' and the bench\'s own) gets the drain-current noise source of scripts/noise/devnoise.py, whose '
+         'white and 1/f densities follow the device\'s own bias at every time point (fitted to the kit\'s `.noise`, '
+         'validated in reports/noise_model.md).  Sample time per bench: %s (scripts/noise/benchnoise.py, from the '
+         'decision node\'s bandwidth).  The noise is seeded (noise seed %d; every bench run and every evaluation its '
+         'own seed derived from it): a run repeats bit for bit, and the mismatch draw is the noise-free one.' % (
+             ', '.join('%s %g ps' % (k, v * 1e12) for k, v in sorted(BN.NT.items())), FULL_SEED),
          '- Each instance is evaluated with noise once per point (`make stability` plans %d evaluations at the '
          'reference point; the evals column gives what this run did).' % full[2],
          '- BER = mean fraction of bits unequal to the reference (intra-instance HD); unstable = fraction of bits '
@@ -347,22 +361,6 @@ def report(data, pts, size, times, gn_table):
         if missing:
             L += ['Not evaluated in the run that wrote this report (stopped for time; `make stability` plans them): '
                   + ', '.join(missing) + '.', '']
-    L += ['## The noise level', '',
-          'g_n = %g uS is the same on every decision node.  The g_m of the deciding devices at the metastable '
-          '(trip) point, tt 25 C (scripts/stability/gn_estimate.py):' % (GN * 1e6), '', gn_table, '',
-          'For the race cells (cspuf_1, arbiter, ropuf_1), which decide at the full supply, %g uS is within a '
-          'factor 0.5-3.5 of the devices\' own g_m.  The srampuf_1 latches that are not already set before the ramp '
-          '(by their leakage state) resolve late in the VSW ramp, at 1.4-1.8 V, where the latch g_m is 24-134 uS: '
-          '%g uS is at the upper end there.  How much of the nominal srampuf BER the assumed level makes: the '
-          'reference point re-evaluated with g_n scaled down:' % (GN * 1e6, GN * 1e6), '',
-          '| cell | g_n (uS) | evals | BER | unstable | inter-instance HD |', '|---|---|---|---|---|---|']
-    for cell, cd in data.items():
-        ref = cd.get('points', {}).get(pname(('tt', 25, 1.80)), {})
-        if 'ber' in ref and cell in SENS_GN:
-            L.append('| %s | %g | %d | %s | %s | %.3f |' % (cell, GN * 1e6, ref['evals'], fmt_pct(ref['ber']), fmt_pct(ref['unstable']), ref['hd']))
-        for gn, m in sorted(cd.get('gn_sensitivity', {}).items(), key=lambda x: -float(x[0])):
-            L.append('| %s | %g | %d | %s | %s | %.3f |' % (cell, float(gn) * 1e6, m['evals'], fmt_pct(m['ber']), fmt_pct(m['unstable']), m['hd']))
-    L += ['']
     L += ['## Beside the published figure', '',
           '| design | unstable bits at nominal (repeated evaluations) | unstable over all points |', '|---|---|---|',
           '| 65 nm static monostable PUF (published figure quoted in issue 10) | 1.9-5.8 % (native) | - |']
@@ -371,7 +369,7 @@ def report(data, pts, size, times, gn_table):
         if 'unstable' in m:
             L.append('| acmira %s, simulated (%d noisy evaluations, tt 25 C 1.80 V) | %s | %s |' % (
                 cell, m['evals'], fmt_pct(m['unstable']), fmt_pct(cd['unstable_any_point'])))
-    L += ['', 'Our figures are simulations (mismatch draw, model corner, injected channel-noise currents; no aging, '
+    L += ['', 'Our figures are simulations (mismatch draw, model corner, device noise; no aging, '
           'no supply noise, no package); the published one is a silicon measurement.', '',
           '## Run time', '',
           'Wall time %.0f s with up to %d parallel ngspice processes on an 8-core machine shared with other '
@@ -394,22 +392,30 @@ DS_BENCH = {'srampuf_1': 'bank of 32 bits on one header-switched VSW, one bit a 
             'arbiter': 'arbiter chain of 16 acmira__arbsw_2 + acmira__arblatch_1, the first 4 challenges of the Monte Carlo',
             'ropuf_1': 'pairs of 5-stage rings (16 rings, 8 pairs), bit = the faster ring of a pair'}
 TSV_HEAD = 'corner\ttemp_C\tvdd_V\tinstances\tbits\tevals\tber\tunstable\thd\tones\tinvalid'
+# a report whose noise was the fixed-g_n injection (its `_how` names noise_gn_S, issue 10)
+# is withdrawn (issue 24): the table says so until the stability issue re-measures it
+WITHDRAWN = ('rest on the fixed-g_n trnoise injection (100 uS on the decision nodes, unseeded); '
+             're-measured by issue 25 with the device-noise model')
 
 
-def stability_tsv(cell, cd):
+def withdrawn(how):
+    return 'noise_gn_S' in (how or {})
+
+
+def stability_tsv(cell, cd, how=None):
     """One row a point of the full plan that was evaluated; last row 'any' =
-    bits flipped at any point (ber/hd/ones columns empty)."""
+    bits flipped at any point (ber/hd/ones columns empty).  A withdrawn report
+    (see withdrawn()): a first row `withdrawn<TAB>why`."""
     pts, _, _ = plan('full')
     rows = ['# ' + DS_BENCH[cell], TSV_HEAD]
+    if withdrawn(how):
+        rows.append('withdrawn\t' + WITHDRAWN)
     for p in pts:
         m = cd['points'].get(pname(p), {})
         if 'ber' not in m:
             continue
         rows.append('%s\t%g\t%.2f\t%d\t%d\t%d\t%.4f\t%.4f\t%.3f\t%.3f\t%d' % (
             p[0], p[1], p[2], m['ninst'], cd['nbits'], m['evals'], m['ber'], m['unstable'], m['hd'], m['ones'], m['invalid']))
-    for gn, m in sorted(cd.get('gn_sensitivity', {}).items(), key=lambda x: -float(x[0])):
-        rows.append('tt, g_n %g uS\t25\t1.80\t%d\t%d\t%d\t%.4f\t%.4f\t%.3f\t%.3f\t%d' % (
-            float(gn) * 1e6, m['ninst'], cd['nbits'], m['evals'], m['ber'], m['unstable'], m['hd'], m['ones'], m['invalid']))
     rows.append('any\t\t\t%d\t%d\t\t\t%.4f\t\t\t' % (cd['ninst'], cd['nbits'], cd['unstable_any_point']))
     return '\n'.join(rows) + '\n'
 
@@ -418,7 +424,7 @@ def write_tsvs(data):
     for cell, cd in data.items():
         if cell in DS_CELL and 'points' in cd:
             with open(os.path.join(ROOT, 'cells', DS_CELL[cell], 'stability.tsv'), 'w') as f:
-                f.write(stability_tsv(cell, cd))
+                f.write(stability_tsv(cell, cd, data.get('_how')))
 
 
 def mc_bits(cell):
@@ -462,6 +468,40 @@ def check_prefix(got, want):
     return (n > 0 and not bad), '%d instances compared, %d differ %s' % (n, len(bad), bad[:4])
 
 
+def noisy_decks(out, cell, point):
+    """The decks a noisy bench run of the test wrote (the runner keeps each as
+    <deck>.orig): scripts/store/mc.py's mc.sp, scripts/arb/mc.py's Monte-Carlo
+    decks (not its noise-free nominal delay/period runs)."""
+    import glob
+    tag = 'stab_%s_%s_%s_n' % (os.path.basename(out), cell, pname(point))
+    if CELLS[cell]['kind'] == 'store':
+        return sorted(glob.glob(os.path.join(ROOT, 'build', 'store', tag, 'mc.sp.orig')))
+    kind = 'arbiter' if cell == 'arbiter' else 'ro'
+    return sorted(glob.glob(os.path.join(ROOT, 'build', 'arb', '%s_%s_[0-9]*' % (tag, kind), 'deck.sp.orig')))
+
+
+def check_devnoise(decks, seed):
+    """(ok, message): every deck has devnoise on every transistor, no other noise
+    source, and every transient its own noise seed (none repeated)."""
+    if not decks:
+        return False, 'no deck found'
+    nf, nz, seeds, bad = 0, 0, [], []
+    for d in decks:
+        a = BN.audit(open(d).read())
+        nf += a['fets']
+        nz += a['nz']
+        seeds += a['seeds']
+        if not a['fets'] or a['nz'] != a['fets'] or a['bare'] or a['other'] or a['osdi'] != 1 or None in a['seeds']:
+            bad.append('%s: %d transistors, %d devnoise, bare %s, other %s, pre_osdi %d, unseeded trans %d' % (
+                os.path.relpath(d, ROOT), a['fets'], a['nz'], a['bare'][:3], a['other'][:2], a['osdi'],
+                a['seeds'].count(None)))
+    dup = len(seeds) - len(set(seeds))
+    ok = not bad and not dup and seeds
+    return ok, ('bench noise seed %d: %d deck(s), %d transistor lines each behind a devnoise source, %d transients '
+                'with %d distinct noise seeds%s' % (seed, len(decks), nf, len(seeds), len(set(seeds)),
+                                                    ('; ' + '; '.join(bad)) if bad else ''))
+
+
 def test(workers, cells, resume=False, name=None):
     t0 = time.time()
     pts, size, out, secs, wall = collect('test', workers, cells, None, resume, name)
@@ -486,7 +526,7 @@ def test(workers, cells, resume=False, name=None):
         lines.append('%s stability/%s: %s' % ('PASS' if ok else 'FAIL', name, msg))
     for cell in cells:
         tsv = os.path.join(ROOT, 'cells', DS_CELL[cell], 'stability.tsv')
-        want = stability_tsv(cell, summ[cell]) if 'points' in summ.get(cell, {}) else None
+        want = stability_tsv(cell, summ[cell], summ.get('_how')) if 'points' in summ.get(cell, {}) else None
         got = open(tsv).read() if os.path.isfile(tsv) else None
         res('%s/datasheet_table_equals_report' % cell, want is not None and got == want,
             '%s against reports/stability.json' % os.path.relpath(tsv, ROOT))
@@ -511,6 +551,10 @@ def test(workers, cells, resume=False, name=None):
                 res('%s/%s' % (cell, pname(p)), False, 'not evaluated (see %s.log)' % js)
                 continue
             run = load(js)
+            sd = job_seed(TEST_SEED, cell, p)
+            ok, msg = check_devnoise(noisy_decks(out, cell, p), sd)
+            res('%s/%s_devnoise' % (cell, pname(p)), ok and run['raw'].get('noise_seed') == sd,
+                msg + '; the bench says noise seed %s' % run['raw'].get('noise_seed'))
             m = metrics(ref, run)
             bmax, hmar, imax = bounds[(cell, pname(p))]
             res('%s/%s_ber' % (cell, pname(p)), *check_ber(m, bmax))
@@ -535,35 +579,69 @@ def test(workers, cells, resume=False, name=None):
     return 1 if any(l.startswith('FAIL ') for l in lines) else 0
 
 
-def bounds():
-    """Bounds of the reduced test, derived from the full run (build/stability/full)
-    restricted to the test's instances and bits:
-      BER bound  = 2 x that BER + 3 bits of the test sample, rounded up to 0.005
-      HD margin  = |that HD - 0.5| + 0.05, at least 0.10, rounded up to 0.01
-      invalid    = 2 x the full run's invalid/unresolved rate x test bits + 1 (rounded up)
-    (with noise the test's own evaluation differs from the full run's)."""
+BOUNDS_TXT = os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds.txt')
+
+
+def bound_of(bers, hds, invs, nbits):
+    """The test bounds from K noise seeds' evaluations of the test plan:
+      BER bound  = 2 x the mean BER + 3 bits of the test sample, rounded up to 0.005
+      HD margin  = the largest |HD - 0.5| + 0.05, at least 0.10, rounded up to 0.01
+      invalid    = 2 x the mean invalid/unresolved count + 1, rounded up."""
     import math
-    out = os.path.join(ROOT, 'build', 'stability', 'full')
+    ber = math.ceil(round((2 * sum(bers) / len(bers) + 3.0 / nbits) / 0.005, 9)) * 0.005
+    hdm = max(0.10, math.ceil(round((max(abs(h - 0.5) for h in hds) + 0.05) / 0.01, 9)) * 0.01)
+    inv = math.ceil(round(2 * sum(invs) / len(invs), 9)) + 1
+    return ber, hdm, inv
+
+
+def bounds(workers, cells, k):
+    """Run the test plan with the first K of BOUND_SEEDS (the references once) and
+    write tests/cases/stability/bounds.txt with the derivation (bound_of)."""
+    if not 1 <= k <= len(BOUND_SEEDS):
+        raise SystemExit('stability.py bounds: --seeds %d not in 1..%d (BOUND_SEEDS)' % (k, len(BOUND_SEEDS)))
+    seeds = BOUND_SEEDS[:k]
+    if TEST_SEED in seeds:
+        raise SystemExit('stability.py bounds: the test seed %d is among the bound seeds' % TEST_SEED)
     tpts, tsize, _ = plan('test')
-    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds; derived from the',
-         '# full run restricted to the test instances/bits: BER bound 2 x BER + 3 bits, HD margin',
-         '# |HD - 0.5| + 0.05 >= 0.10; invalid/unresolved bits at most 2 x the full-run rate x test bits + 1)']
-    for cell in CELLS:
-        r = load(os.path.join(out, cell, 'ref.json'))
-        n = tsize[cell][0]
-        ref = [x[:len(x) if tsize[cell][1] == 0 or CELLS[cell]['kind'] == 'store' else tsize[cell][1]] for x in r['runs'][0][:n]]
+    base = os.path.join(ROOT, 'build', 'stability', 'bounds')
+    jobs = plan_jobs('test', cells, seeds[0], os.path.join(base, 'ref'))
+    jobs = [j for j in jobs if j[4] == 0]
+    for sd in seeds:
+        jobs += plan_jobs('test', cells, sd, os.path.join(base, 's%d' % sd), refs=False)
+    t0 = time.time()
+    res, wall = run_all(jobs, workers)
+    bad = [bench_failure(j[6]) for j in jobs if bench_failure(j[6])]
+    if bad:
+        print('\n'.join('FAIL stability/bounds_run: %s' % x for x in bad))
+        return 1
+    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds --seeds %d; %s)' % (
+             k, time.strftime('%Y-%m-%d')),
+         '# The reduced test of make test (build/stability.result) at its plan (%s; against the noise-free' % (
+             ', '.join('%s %d x %s' % (c, n, m or 'all') for c, (n, m) in tsize.items() if c in cells)),
+         '# reference at tt 25 C 1.80 V), evaluated with device noise (scripts/noise/devnoise.py on every transistor,',
+         '# benchnoise.py) under %d noise seeds BOUND_SEEDS = %s; the test itself runs noise seed TEST_SEED = %d.' % (
+             k, ' '.join(map(str, seeds)), TEST_SEED),
+         '# Bench noise seed of a run: benchnoise.eval_seed(seed, "stability", cell, point).  Bounds:',
+         '#   BER bound  = 2 x the mean BER over the seeds + 3 bits of the test sample, rounded up to 0.005',
+         '#   HD margin  = the largest |HD - 0.5| over the seeds + 0.05, at least 0.10, rounded up to 0.01',
+         '#   invalid    = 2 x the mean invalid/unresolved bits over the seeds + 1',
+         '# Each row\'s comment: per seed BER, then HD and invalid ranges.']
+    for cell in cells:
+        r = load(os.path.join(base, 'ref', cell, 'ref.json'))
+        ref = r['runs'][0]
         for p in tpts:
-            run = load(os.path.join(out, cell, pname(p) + '.json'))
-            run['runs'] = [[x[:len(ref[0])] for x in rr[:n]] for rr in run['runs']]
-            m = metrics(ref, run)
-            nbits = n * len(ref[0])
-            ber = math.ceil((2 * m['ber'] + 3.0 / nbits) / 0.005) * 0.005
-            hdm = max(0.10, math.ceil((abs(m['hd'] - 0.5) + 0.05) / 0.01) * 0.01)
-            inv = math.ceil(2 * run['invalid'] * nbits / (len(r['runs'][0]) * len(r['runs'][0][0]))) + 1
-            L.append('%s %s %.3f %.2f %d   # full run, these %d x %d bits: BER %.4f HD %.3f; invalid %d of all %d' % (
-                cell, pname(p), ber, hdm, inv, n, len(ref[0]), m['ber'], m['hd'], run['invalid'],
-                len(r['runs'][0]) * len(r['runs'][0][0])))
+            ms = [metrics(ref, load(os.path.join(base, 's%d' % sd, cell, pname(p) + '.json'))) for sd in seeds]
+            nbits = ms[0]['ninst'] * len(ref[0])
+            ber, hdm, inv = bound_of([m['ber'] for m in ms], [m['hd'] for m in ms], [m['invalid'] for m in ms], nbits)
+            L.append('%s %s %.3f %.2f %d   # %d x %d bits; BER %s (mean %.4f); HD %.3f..%.3f; invalid %d..%d' % (
+                cell, pname(p), ber, hdm, inv, ms[0]['ninst'], len(ref[0]),
+                ' '.join('%.4f' % m['ber'] for m in ms), sum(m['ber'] for m in ms) / k,
+                min(m['hd'] for m in ms), max(m['hd'] for m in ms),
+                min(m['invalid'] for m in ms), max(m['invalid'] for m in ms)))
+    with open(BOUNDS_TXT, 'w') as f:
+        f.write('\n'.join(L) + '\n')
     print('\n'.join(L))
+    print('INFO stability/bounds: %d seeds, %d bench runs, %.0f s wall (%d workers)' % (k, len(jobs), time.time() - t0, workers))
     return 0
 
 
@@ -576,10 +654,11 @@ def main():
     ap.add_argument('--resume', action='store_true', help='skip jobs done or running (full; test: re-check saved runs)')
     ap.add_argument('--name', default=None, help='test: the run folder build/stability/NAME (default test; the '
                     'benches\' run folders are named after it)')
+    ap.add_argument('--seeds', type=int, default=8, help='bounds: this many noise seeds (BOUND_SEEDS)')
     a = ap.parse_args()
     cells = a.cells.split(',')
     if a.mode == 'bounds':
-        return bounds()
+        return bounds(a.jobs, cells, a.seeds)
     if a.mode in ('full', 'report'):
         pts, size, _ = plan('full')
         out = os.path.join(ROOT, 'build', 'stability', 'full')
@@ -610,13 +689,14 @@ def main():
             if 'points' in cd:
                 cd['summary'] = summary(cd, pts)
         os.makedirs(os.path.join(ROOT, 'reports'), exist_ok=True)
-        import gn_estimate      # before the report is opened: its ngspice runs may fail
-        txt = report(data, pts, size, times, gn_estimate.table())
+        txt = report(data, pts, size, times)
         with open(os.path.join(ROOT, 'reports', 'stability.md'), 'w') as f:
             f.write(txt)
         summ = dict(data)
-        summ['_how'] = dict(reference='tt 25 C 1.80 V, noise-free', noise='trnoise current 4kT gamma g_n on decision nodes',
-                            noise_gn_S=GN, bits='ref_bits: reference responses, instance per string',
+        summ['_how'] = dict(reference='tt 25 C 1.80 V, noise-free',
+                            noise='devnoise on every transistor (scripts/noise/devnoise.py, benchnoise.py)',
+                            noise_seed=FULL_SEED, noise_nt_s=dict(BN.NT),
+                            bits='ref_bits: reference responses, instance per string',
                             published=PUBLISHED, wall_s=round(times['wall']))
         with open(os.path.join(ROOT, 'reports', 'stability.json'), 'w') as f:
             json.dump(summ, f, indent=1, sort_keys=True)

@@ -87,22 +87,3 @@ def run_ngspice(rundir, name, deck):
 
 
 guard = sim.guard
-
-
-# ---- transient noise (scripts/stability): ngspice has no device noise in a
-# transient, so the decision nodes get a white noise current each, of density
-# 4 k T gamma g_n (channel thermal noise of a conductance g_n across the node),
-# band-limited by trnoise's sample time nt to 1/(2 nt).  On a node of
-# capacitance C whose own conductance is g_n this gives gamma k T / C of voltage
-# noise (independent of g_n).  Zero g_n: no sources (the deck is unchanged).
-KB = 1.380649e-23
-GAMMA = 2.0 / 3.0
-
-
-def noise_amp(gn, temp, nt):
-    """rms amplitude (A) of the trnoise samples for density 4kT*gamma*gn, step nt."""
-    return (4 * KB * (temp + 273.15) * GAMMA * gn / (2 * nt)) ** 0.5
-
-
-def noise_src(name, node, gn, temp, nt):
-    return 'In%s 0 %s dc 0 trnoise(%.4g %.4g 0 0)' % (name, node, noise_amp(gn, temp, nt), nt)

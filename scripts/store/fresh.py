@@ -29,8 +29,16 @@ leakage over the whole window and the hs inv_1 input load.
 Damaged copies (--damage): nodis (the header's discharge nfet removed from
 its netlist), noclr (CLR tied to VGND): each must FAIL the nodes check.
 
+--noise-seed S (default 0 = no noise, the deck unchanged): the device-noise
+source of scripts/noise/devnoise.py on every transistor of the deck (bank,
+header, drivers, the kit hs inv_1 loads; sample time benchnoise.NT['fresh']);
+instance s gets the noise seeds eval_seed(S, s, 'long') for its NCYC readouts
+and eval_seed(S, s, 'single') for its single power-up.  The committed energy
+figures are noise-free: with a seed --energy only prints the energy and
+--update is refused.
+
 usage: fresh.py [--chips 1,2,3,4] [--bits 8] [--cycles 100] [--damage none|nodis|noclr]
-                [--energy] [--update] [--tag name]
+                [--energy] [--update] [--tag name] [--noise-seed S]
 """
 import argparse
 import os
@@ -43,6 +51,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 import benchlib as B  # noqa: E402
 import figures  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'noise'))
+import benchnoise as BN  # noqa: E402
 
 CELL = 'acmira__srampuf_1'
 HS_INV = 'sky130_fd_sc_hs__inv_1'
@@ -92,33 +102,40 @@ def deck(a, seeds, tstop_long):
     txt, ports = B.tb_subckt(B.pex_path(CELL), CELL, extra=('Q', 'QB'))
     hs = open(hs_pex()).read()
     per = a.ton + a.toff
-    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=25', B.BENCH_OPTIONS, txt,
-         hs[hs.index('.subckt'):], sub('acmira__inv_1'), sub('acmira__inv_2'), header_sub(a.hdr, a.damage),
-         'Vdrv vdrv 0 %g' % B.VDD, 'Vhdr vhdr 0 %g' % B.VDD, 'Vbank vbank 0 %g' % B.VDD, 'Vload vload 0 %g' % B.VDD,
-         # VIN -> enb -> EN: EN follows VIN (two inversions)
-         'Vin vin 0 PULSE(0 %g %g %g %g %g %g)' % (B.VDD, T0, TR, TR, a.ton - TR, per),
-         'Xd1 vin enb vdrv 0 vdrv 0 acmira__inv_1',
-         'Xd2 enb en vdrv 0 vdrv 0 acmira__inv_2',
-         'Xd3 en clrd vdrv 0 vdrv 0 acmira__inv_2',
-         'Vclr clrd clr 0' if a.damage != 'noclr' else 'Vclr clr 0 0',
-         'Xh en vsw vhdr 0 vhdr 0 %s' % a.hdr]
+    body = [txt, hs[hs.index('.subckt'):], sub('acmira__inv_1'), sub('acmira__inv_2'), header_sub(a.hdr, a.damage),
+            'Vdrv vdrv 0 %g' % B.VDD, 'Vhdr vhdr 0 %g' % B.VDD, 'Vbank vbank 0 %g' % B.VDD, 'Vload vload 0 %g' % B.VDD,
+            # VIN -> enb -> EN: EN follows VIN (two inversions)
+            'Vin vin 0 PULSE(0 %g %g %g %g %g %g)' % (B.VDD, T0, TR, TR, a.ton - TR, per),
+            'Xd1 vin enb vdrv 0 vdrv 0 acmira__inv_1',
+            'Xd2 enb en vdrv 0 vdrv 0 acmira__inv_2',
+            'Xd3 en clrd vdrv 0 vdrv 0 acmira__inv_2',
+            'Vclr clrd clr 0' if a.damage != 'noclr' else 'Vclr clr 0 0',
+            'Xh en vsw vhdr 0 vhdr 0 %s' % a.hdr]
     for b in range(a.bits):
         conn = {'VPWR': 'vbank', 'VGND': '0', 'VPB': 'vbank', 'VNB': '0', 'VSW': 'vsw', 'CLR': 'clr',
                 'Y': 'y%d' % b, 'Q': 'q%d' % b, 'QB': 'qb%d' % b}
-        L.append(B.inst('b%d' % b, CELL, ports, conn))
+        body.append(B.inst('b%d' % b, CELL, ports, conn))
         # hs inv_1 ports: VNB VPB VPWR VGND Y A
-        L.append('Xl%d 0 vload vload 0 yl%d y%d %s' % (b, b, b, HS_INV))
+        body.append('Xl%d 0 vload vload 0 yl%d y%d %s' % (b, b, b, HS_INV))
+    if a.noise_seed:
+        body = [BN.instrument('\n'.join(body), a.noise_seed, BN.NT['fresh'], tstop_long, 'fresh bench')]
+    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=25', B.BENCH_OPTIONS] + body
     vecs = ' '.join('v(y%d) v(q%d) v(qb%d)' % (b, b, b) for b in range(a.bits))
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     for k, s in enumerate(seeds):
-        L += ['setseed %d' % s, 'reset',
+        L += ['setseed %d' % s, 'reset'] + noise_seed_lines(a, body, s, 'long') + [
               'tran 20p %g' % tstop_long,
-              'wrdata long%d.txt v(vin) v(vsw) i(vdrv) i(vhdr) i(vbank) i(vin) %s' % (k, vecs),
+              'wrdata long%d.txt v(vin) v(vsw) i(vdrv) i(vhdr) i(vbank) i(vin) %s' % (k, vecs)] + \
+            noise_seed_lines(a, body, s, 'single') + [
               # single power-up of the same draw from the DC state (EN = 0)
               'tran 20p %g' % (T0 + a.ton + 0.1e-9),
               'wrdata single%d.txt v(vin) v(vsw) %s' % (k, vecs)]
     L += ['quit', '.endc', '.end']
     return '\n'.join(L) + '\n'
+
+
+def noise_seed_lines(a, body, s, which):
+    return BN.reseed(body[0], BN.eval_seed(a.noise_seed, s, which)) if a.noise_seed else []
 
 
 window_max = B.window_max
@@ -146,7 +163,12 @@ def main():
     ap.add_argument('--energy', action='store_true', help='check the energy per bit against figures.tsv')
     ap.add_argument('--update', action='store_true', help='write the figures to cells/<cell>/figures.tsv')
     ap.add_argument('--tag', default=None)
+    ap.add_argument('--noise-seed', type=int, default=0,
+                    help='device noise on every transistor with this seed (scripts/noise/benchnoise.py); 0 = off')
     a = ap.parse_args()
+    if a.update and a.noise_seed:
+        print('FAIL store/fresh/update: the committed figures are the noise-free ones (--update with --noise-seed %d)' % a.noise_seed)
+        return 1
     a.ton *= 1e-9
     a.toff *= 1e-9
     seeds = [int(x) for x in a.chips.split(',')]
@@ -261,6 +283,9 @@ def main():
                 ('clear_level_mv', '%.0f' % (VSTATED * 1e3), 'mV', 'stated level every storage node and VSW are below before each EN'),
             ])
             print('INFO store/%s: %.2f fJ written to cells/%s/figures.tsv' % (tag, em * 1e15, CELL))
+        elif a.noise_seed:
+            print('INFO store/%s: %.2f fJ per bit per cycle with device noise (seed %d; the committed figure is noise-free)'
+                  % (tag, em * 1e15, a.noise_seed))
         else:
             good, msg = figures.check(CELL, key, em * 1e15, TOL)
             res('energy_cycle_per_bit_current', good, msg)

@@ -114,7 +114,7 @@ def run(kind, chips, nbits, update):
     out = os.path.join(B.REPO, 'build', 'store', 'kit_' + kind)
     pex = wrapper(kind, out)
     # the operating point of make mc (mc.py's defaults): tt_mm, 25 C, no noise
-    a = types.SimpleNamespace(out=out, bits=nbits, corner='tt', temp=25.0, noise=0.0, nt=10e-12)
+    a = types.SimpleNamespace(out=out, bits=nbits, corner='tt', temp=25.0, noise_seed=0)
     seeds = list(range(1, chips + 1))
     if kind == 'srampuf':
         mc.CELL, ours, fn = 'kit_srambit', 'acmira__srampuf_1', mc.run_srampuf

@@ -31,8 +31,12 @@ TSTOP: race, latch, precharge restore) per cell, plus the bias branch
 (IREF x VDD x cycle) shared by the bank.  Same bounds.
 Operating point (scripts/stability): --temp (C, default 25), --vdd (V, default
 1.8), --corner (model section tt|ss|ff, the _mm mismatch section is used;
-default tt), --noise G (S; default 0 = no noise sources: benchlib.noise_src
-on Q and QB of every cell, density 4kT gamma G), --reps R (each chip is
+default tt), --noise-seed S (default 0 = no noise, the deck unchanged; else
+the device-noise source of scripts/noise/devnoise.py on every transistor of the
+deck, cells and bias diode, sample time benchnoise.NT; transient k, chip seed c,
+repetition r gets the noise seed eval_seed(S, c, r): the repeat draws of chips
+1 and 2 re-run their first evaluation, same mismatch and same noise, and must
+give the same bits), --reps R (each chip is
 evaluated R times, all reps of chips 1..N, then the repeat draws), --t-en,
 --t-off (cspuf: EN rise, EN fall = bit time; ns; default 2, 22), --t-stop
 (end of the transient, ns; srampuf 5, cspuf 26: the cspuf energy figure
@@ -51,6 +55,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 import benchlib as B  # noqa: E402
 import figures  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'noise'))
+import benchnoise as BN  # noqa: E402
 
 CELL = 'acmira__srampuf_1'
 T0, T1, TSTOP = 1e-9, 2e-9, 5e-9
@@ -68,15 +74,33 @@ CS_DIODE_L = 4.0
 CS_T_EN, CS_T_OFF, CS_TSTOP = 2e-9, 22e-9, 26e-9
 
 
-def noise_lines(op, nbits):
-    if not op.noise:
-        return []
-    return [B.noise_src('%s%d' % (n, b), '%s%d' % (n, b), op.noise, op.temp, op.nt)
-            for b in range(nbits) for n in ('q', 'qb')]
+def noisy(op):
+    return bool(getattr(op, 'noise_seed', 0))
 
 
-def qconn(op, b):
-    return {'Q': 'q%d' % b, 'QB': 'qb%d' % b} if op.noise else {}
+def with_noise(op, body, tstop, cell):
+    """The bench netlist lines BODY (no analyses) as they go into the deck:
+    unchanged without a noise seed, else with devnoise on every transistor."""
+    if not noisy(op):
+        return body
+    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell)]
+
+
+def tran_lines(op, text, seed, k):
+    """setseed + reset of the draw; with noise, the noise seed of transient k:
+    eval_seed(S, chip seed, repetition), the keys in op.eval_keys."""
+    L = ['setseed %d' % seed, 'reset']
+    if noisy(op):
+        chip, rep = op.eval_keys[k]
+        assert chip == seed, 'evaluation keys out of step with the seeds'
+        L += BN.reseed(text, BN.eval_seed(op.noise_seed, chip, rep))
+    return L
+
+
+def eval_keys(chips, reps, repeat):
+    """(chip seed, repetition) of every transient: all chips rep 0, all chips rep 1, ...,
+    then the repeat draws (chips 1 and 2), which repeat their repetition 0."""
+    return [(c, r) for r in range(reps) for c in chips] + [(c, 0) for c in repeat]
 
 
 def header_lines(op):
@@ -84,44 +108,44 @@ def header_lines(op):
 
 
 def deck(pex, nbits, seeds, op):
-    txt, ports = B.tb_subckt(pex, CELL, extra=('Q', 'QB') if op.noise else ())
-    L = ['* srampuf bank MC'] + header_lines(op) + [txt,
-         'Vp vp 0 %g' % B.VDD, 'Vsw vsw 0 PWL(0 0 %g 0 %g %g)' % (T0, T1, B.VDD),
-         # CLR (acmira__srampuf_1) high while VSW is off, released as the ramp starts
-         'Vclr clr 0 PWL(0 %g %g %g %g 0)' % (B.VDD, T0 - CLR_LEAD - 50e-12, B.VDD, T0 - CLR_LEAD)]
+    txt, ports = B.tb_subckt(pex, CELL, extra=())
+    body = [txt,
+            'Vp vp 0 %g' % B.VDD, 'Vsw vsw 0 PWL(0 0 %g 0 %g %g)' % (T0, T1, B.VDD),
+            # CLR (acmira__srampuf_1) high while VSW is off, released as the ramp starts
+            'Vclr clr 0 PWL(0 %g %g %g %g 0)' % (B.VDD, T0 - CLR_LEAD - 50e-12, B.VDD, T0 - CLR_LEAD)]
     for b in range(nbits):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y%d' % b, 'CLR': 'clr'}
-        conn.update(qconn(op, b))
-        L.append(B.inst('b%d' % b, CELL, ports, conn))
-        L.append('Cy%d y%d 0 1f' % (b, b))
-    L += noise_lines(op, nbits)
+        body.append(B.inst('b%d' % b, CELL, ports, conn))
+        body.append('Cy%d y%d 0 1f' % (b, b))
+    body = with_noise(op, body, TSTOP, CELL)
+    L = ['* srampuf bank MC'] + header_lines(op) + body
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
     for k, s in enumerate(seeds):
-        L += ['setseed %d' % s, 'reset', 'tran 10p %g' % TSTOP, 'wrdata run%d.txt i(vp) i(vsw) %s' % (k, ys)]
+        L += tran_lines(op, body[0], s, k) + ['tran 10p %g' % TSTOP, 'wrdata run%d.txt i(vp) i(vsw) %s' % (k, ys)]
     L += ['quit', '.endc', '.end']
     return '\n'.join(L) + '\n'
 
 
 def deck_cspuf(pex, nbits, seeds, op):
-    txt, ports = B.tb_subckt(pex, CS_CELL, extra=('Q', 'QB') if op.noise else ())
+    txt, ports = B.tb_subckt(pex, CS_CELL, extra=())
     v = B.VDD
-    L = ['* cspuf bank MC'] + header_lines(op) + [txt,
-         'Vp vp 0 %g' % v, 'Vpb vpb 0 %g' % v,
-         'Ven en 0 PWL(0 0 %g 0 %g %g %g %g %g 0)' % (CS_T_EN, CS_T_EN + 50e-12, v, CS_T_OFF, v, CS_T_OFF + 50e-12),
-         'Vb vpbias 0 %g' % v, 'Iref vpbias vbn %g' % CS_IREF,
-         'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=%g' % CS_DIODE_L]
+    body = [txt,
+            'Vp vp 0 %g' % v, 'Vpb vpb 0 %g' % v,
+            'Ven en 0 PWL(0 0 %g 0 %g %g %g %g %g 0)' % (CS_T_EN, CS_T_EN + 50e-12, v, CS_T_OFF, v, CS_T_OFF + 50e-12),
+            'Vb vpbias 0 %g' % v, 'Iref vpbias vbn %g' % CS_IREF,
+            'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=%g' % CS_DIODE_L]
     for b in range(nbits):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vpb', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y%d' % b}
-        conn.update(qconn(op, b))
-        L.append(B.inst('b%d' % b, CS_CELL, ports, conn))
-        L.append('Cy%d y%d 0 1f' % (b, b))
-    L += noise_lines(op, nbits)
+        body.append(B.inst('b%d' % b, CS_CELL, ports, conn))
+        body.append('Cy%d y%d 0 1f' % (b, b))
+    body = with_noise(op, body, CS_TSTOP, CS_CELL)
+    L = ['* cspuf bank MC'] + header_lines(op) + body
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
     for k, s in enumerate(seeds):
-        L += ['setseed %d' % s, 'reset', 'tran 20p %g' % CS_TSTOP,
-              'wrdata run%d.txt i(vp) i(vpb) i(vb) v(vbn) %s' % (k, ys)]
+        L += tran_lines(op, body[0], s, k) + ['tran 20p %g' % CS_TSTOP,
+                                                'wrdata run%d.txt i(vp) i(vpb) i(vb) v(vbn) %s' % (k, ys)]
     L += ['quit', '.endc', '.end']
     return '\n'.join(L) + '\n'
 
@@ -205,8 +229,8 @@ def main():
     ap.add_argument('--temp', type=float, default=25.0)
     ap.add_argument('--vdd', type=float, default=B.VDD)
     ap.add_argument('--corner', choices=['tt', 'ss', 'ff'], default='tt')
-    ap.add_argument('--noise', type=float, default=0.0, help='g_n (S) of the noise current on Q and QB; 0 = off')
-    ap.add_argument('--nt', type=float, default=10e-12, help='trnoise sample time (s)')
+    ap.add_argument('--noise-seed', type=int, default=0,
+                    help='device noise on every transistor with this seed (scripts/noise/benchnoise.py); 0 = off')
     ap.add_argument('--reps', type=int, default=1)
     ap.add_argument('--t-en', type=float, default=None, help='cspuf: EN rise (ns; default 2)')
     ap.add_argument('--t-off', type=float, default=None, help='cspuf: EN fall / bit time (ns; default 22)')
@@ -236,6 +260,8 @@ def main():
     pex = a.pex or B.pex_path(cell)
     chips = list(range(a.first_chip, a.first_chip + a.chips))
     seeds = chips * a.reps + ([] if a.no_repeat else [1, 2])
+    a.bench = 'srampuf' if a.cell == 'srampuf' else 'cspuf'
+    a.eval_keys = eval_keys(chips, a.reps, [] if a.no_repeat else [1, 2])
     t0 = time.time()
     r, err = (run_srampuf if a.cell == 'srampuf' else run_cspuf)(a, pex, seeds)
     if r is None:
@@ -253,7 +279,9 @@ def main():
     if a.bits_json:
         import json
         with open(a.bits_json, 'w') as f:
-            json.dump(dict(cell=cell, temp=a.temp, vdd=a.vdd, corner=a.corner, noise=a.noise, nt=a.nt,
+            json.dump(dict(cell=cell, temp=a.temp, vdd=a.vdd, corner=a.corner, noise_seed=a.noise_seed,
+                           nt=BN.NT[a.bench] if a.noise_seed else None,
+                           noise_seeds=[BN.eval_seed(a.noise_seed, *k) for k in a.eval_keys] if a.noise_seed else None,
                            reps=a.reps, chips=n, nbits=a.bits, seeds=seeds, bits=bits,
                            invalid=[list(x) for x in invalid], tvalid_max=max(tvalid), ngspice_s=dt), f)
     fails = 0

@@ -11,6 +11,12 @@ Cycle: CLK=0 0-2 ns (reset: precharged), CLK=1 2-6 ns (evaluate), CLK=0
 bit: VDD * integral of I(VPWR) over one whole cycle (2-8 ns), which holds
 the evaluate and the precharge-restore charge.
 Bounds (stated in cells/acmira__trng_1/README.md): see BOUNDS below.
+--noise-seed S (default 0 = no noise, the deck unchanged): the device-noise
+source of scripts/noise/devnoise.py on every transistor (sample time
+benchnoise.NT['trng']); the transient of seed s at corner c gets the noise
+seed eval_seed(S, c, s).  The figures of cells/acmira__trng_1/figures.tsv
+are the noise-free ones: with a seed, the figure comparison is left out and
+--update refused.
 """
 import argparse
 import os
@@ -21,6 +27,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 import benchlib as B  # noqa: E402
 import figures  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'noise'))
+import benchnoise as BN  # noqa: E402
 
 CELL = 'acmira__trng_1'
 # corner: (max resolution time s, max static reset/evaluate current A,
@@ -31,23 +39,30 @@ BOUNDS = {'tt_mm': (1.0e-9, 1e-9, 50e-15, 50e-9), 'ss_mm': (1.5e-9, 1e-9, 50e-15
 T_REL = 2.025e-9
 
 
-def deck(corner, pex, seeds, cell=CELL):
+def deck(corner, pex, seeds, cell=CELL, noise_seed=0):
     txt, ports = B.tb_subckt(pex, cell)
     conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'Q': 'q', 'QB': 'qb', 'Y': 'y', 'CLK': 'clk'}
-    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', B.BENCH_OPTIONS, txt,
-         'Vp vp 0 %g' % B.VDD,
-         'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
-         'Cy y 0 2f', B.inst('t', cell, ports, conn), '.control', 'set wr_singlescale', 'set wr_vecnames']
+    body = [txt,
+            'Vp vp 0 %g' % B.VDD,
+            'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
+            'Cy y 0 2f', B.inst('t', cell, ports, conn)]
+    if noise_seed:
+        body = [BN.instrument('\n'.join(body), noise_seed, BN.NT['trng'], 8e-9, cell)]
+    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', B.BENCH_OPTIONS] + body + [
+         '.control', 'set wr_singlescale', 'set wr_vecnames']
     for s in seeds:
-        L += ['setseed %d' % s, 'reset', 'tran 5p 8n', 'wrdata s%d.txt v(q) v(qb) v(y) i(vp)' % s]
+        L += ['setseed %d' % s, 'reset']
+        if noise_seed:
+            L += BN.reseed(body[0], BN.eval_seed(noise_seed, corner, s))
+        L += ['tran 5p 8n', 'wrdata s%d.txt v(q) v(qb) v(y) i(vp)' % s]
     L += ['quit', '.endc', '.end']
     return '\n'.join(L) + '\n'
 
 
-def measure(corner, pex, seeds, rd, cell=CELL):
+def measure(corner, pex, seeds, rd, cell=CELL, noise_seed=0):
     """One ngspice process, every seed: (resolution times, ones, reset/evaluate/
     after-bit currents, energies per bit, unresolved seeds, ngspice time)."""
-    log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds, cell))
+    log, dt = B.run_ngspice(rd, 'trng', deck(corner, pex, seeds, cell, noise_seed))
     tres, ones, ir, ie, ir2, eb, bad = [], 0, [], [], [], [], []
     for s in seeds:
         d = B.read_wrdata(os.path.join(rd, 's%d.txt' % s), stop=8e-9)
@@ -74,14 +89,20 @@ def main():
     ap.add_argument('--pex', default=None)
     ap.add_argument('--update', action='store_true',
                     help='write the figures to cells/acmira__trng_1/figures.tsv (else: compare with them, 3 %%)')
+    ap.add_argument('--noise-seed', type=int, default=0,
+                    help='device noise on every transistor with this seed (scripts/noise/benchnoise.py); 0 = off')
     a = ap.parse_args()
+    if a.update and a.noise_seed:
+        print('FAIL store/trng/update: the committed figures are the noise-free ones (--update with --noise-seed %d)' % a.noise_seed)
+        return 1
     rows = []
     pex = a.pex or B.pex_path(CELL)
     seeds = list(range(1, a.seeds + 1))
     fails = 0
     for corner in ('tt_mm', 'ss_mm'):
         try:
-            tres, ones, ir, ie, ir2, eb, bad, dt = measure(corner, pex, seeds, os.path.join(a.out, corner))
+            tres, ones, ir, ie, ir2, eb, bad, dt = measure(corner, pex, seeds, os.path.join(a.out, corner),
+                                                           noise_seed=a.noise_seed)
         except B.NgspiceError as e:
             print('FAIL store/trng/%s/run: ngspice: %s' % (corner, e))
             fails += 1
@@ -126,6 +147,8 @@ def main():
         for k, v, u, d in figs:
             if a.update:
                 rows.append((k, '%.2f' % v, u, d))
+            elif a.noise_seed:
+                print('  note: %s %.2f %s with device noise (seed %d; the committed figure is noise-free)' % (k, v, u, a.noise_seed))
             else:
                 good, msg = figures.check(CELL, k, v, 0.03)
                 print('%s store/trng/figure_%s_current: %s' % ('PASS' if good else 'FAIL', k, msg))

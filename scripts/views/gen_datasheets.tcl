@@ -124,8 +124,19 @@ proc stability_section {cell} {
     set bench [string range [lindex $lines 0] 2 end]
     set rows [lrange $lines 2 end]
     set t "## Response stability over temperature, supply and corner\n\n"
+    # a withdrawn report (stability.py writes a first row `withdrawn<TAB>why`)
+    set r0 [split [lindex $rows 0] \t]
+    set wd [expr {[lindex $r0 0] eq "withdrawn"}]
+    if {$wd} {
+        append t "**Withdrawn:** the figures below [lindex $r0 1].\n\n"
+        set rows [lrange $rows 1 end]
+    }
     append t "From `make stability` (reports/stability.md says how it is measured): the same mismatch instances as the Monte Carlo, "
-    append t "on the bench: $bench. The responses are re-evaluated with injected transient noise (channel-noise currents of g_n 100 uS on the decision nodes, unless the corner column names another g_n) at each point and compared with the noise-free tt 25 C 1.80 V responses. "
+    if {$wd} {
+        append t "on the bench: $bench. The responses are re-evaluated with injected transient noise (channel-noise currents of g_n 100 uS on the decision nodes, unless the corner column names another g_n) at each point and compared with the noise-free tt 25 C 1.80 V responses. "
+    } else {
+        append t "on the bench: $bench. The responses are re-evaluated with device noise (the seeded bias-following source of scripts/noise/devnoise.py on every transistor) at each point and compared with the noise-free tt 25 C 1.80 V responses. "
+    }
     append t "BER = mean fraction of bits unlike the reference; unstable = bits unlike it in at least one evaluation; "
     append t "HD = mean inter-instance Hamming distance. Published figure for comparison: 65 nm static monostable PUF, 1.9-5.8 % native unstable bits (silicon).\n\n"
     append t "| corner | T (C) | VDD (V) | evaluations | BER | unstable | inter-instance HD | ones |\n|---|---|---|---|---|---|---|---|\n"

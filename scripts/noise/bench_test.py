@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+"""The device-noise model in the benches (issue 24 parts 1 and 4; make test:
+build/noise/benches.result).
+
+Repeat (part 1): scripts/store/mc.py --cell srampuf, 2 chips x 8 bits,
+--noise-seed 5, run twice in separate processes (runs a, b), and once with
+--noise-seed 6 (run c):
+  repeat/same_seed_bits    a and b: the same bits
+  repeat/same_seed_waves   a and b: every written waveform file (wrdata of
+                           every transient: supply currents and every Y)
+                           byte-identical
+  repeat/other_seed_waves  a and c: every waveform file differs (the bits
+                           that differ are counted and printed)
+  faults/noise_repeat_seed_changed  a copy of run c filed as a second seed-5
+                           run (its json says seed 5): the same-seed checks
+                           must FAIL on it
+  repeat/all               all of the above hold; the line `REPEAT <n> tests`
+                           (1 or 0; reports/targets.tsv noise_seeded_repeat reads it)
+
+Families (part 4): every noisy bench, run small with --noise-seed 3, and the
+deck(s) it ran (the runner keeps each as <deck>.orig) audited by
+scripts/noise/benchnoise.py audit(): every transistor line of the deck (cells
+and bench devices) has its drain behind a devnoise element, one pre_osdi of
+devnoise.osdi, no other noise source (trnoise, trrandom, random B-sources),
+and every `tran` preceded by the reseed of every noise model, each with its
+own seed.
+  benches/store      mc.py srampuf (run a) and cspuf (1 chip x 2 bits, its bias diode)
+  benches/arb        arb/mc.py --only arb (1 instance, 1 challenge) and --only ro
+                     (1 instance of 16 rings): the Monte-Carlo decks (the noise-free
+                     nominal delay/period runs only size the windows)
+  benches/trng       trng.py, 1 seed at tt_mm and ss_mm
+  benches/fresh      fresh.py, 1 instance x 2 bits x 2 readouts (header, drivers, kit loads)
+  benches/stability  every noisy run of stability.py's test and full plans calls
+                     scripts/store/mc.py or scripts/arb/mc.py (audited above) with
+                     --noise-seed != 0, one seed a run, none repeated
+  benches/no_other_noise_source  no tracked script under scripts/ or py/ writes a
+                     trnoise/trrandom source line (git ls-files; comments that say why
+                     trnoise is not used are not source lines)
+  benches/families   every family's checks passed; the line `FAMILIES <n> of 5` counts
+                     them (reports/targets.tsv noise_model_benches reads it)
+Damaged copies, each must FAIL the audit: a deck with one devnoise element
+removed (its transistor's drain put back), one with a trnoise source added, one
+with a transient's reseed removed; and a probe script with a trnoise source line
+must be caught by the source scan.
+
+usage: bench_test.py [--jobs 2]
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+REPO = os.path.normpath(os.path.join(HERE, '..', '..'))
+sys.dont_write_bytecode = True
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(REPO, 'scripts', 'stability'))
+import benchnoise as BN  # noqa: E402
+
+PY = sys.executable
+OUT = os.path.join(REPO, 'build', 'noise', 'benches')
+REPEAT = ['scripts/store/mc.py', '--cell', 'srampuf', '--chips', '2', '--bits', '8', '--no-repeat']
+SEED_A, SEED_C, SEED_FAM = 5, 6, 3
+
+
+def store_dir(tag):
+    return os.path.join(REPO, 'build', 'store', tag)
+
+
+def arb_dir(tag):
+    return os.path.join(REPO, 'build', 'arb', tag)
+
+
+# family runs: name -> (command, decks it runs, relative to the repo)
+FAM = {
+    'store_cspuf': (['scripts/store/mc.py', '--cell', 'cspuf', '--chips', '1', '--bits', '2', '--no-repeat',
+                     '--tag', 'noise_fam_cspuf', '--noise-seed', str(SEED_FAM)],
+                    [os.path.join(store_dir('noise_fam_cspuf'), 'mc.sp')]),
+    'arb_chain': (['scripts/arb/mc.py', '1', '--only', 'arb', '--challenges', '1', '--no-repeat', '--tag', 'noise_fam',
+                   '--bits-json', os.path.join(OUT, 'fam_arb.json'), '--noise-seed', str(SEED_FAM)],
+                  [os.path.join(arb_dir('noise_fam_arbiter_0'), 'deck.sp')]),
+    'arb_ro': (['scripts/arb/mc.py', '1', '--only', 'ro', '--no-repeat', '--tag', 'noise_fam',
+                '--bits-json', os.path.join(OUT, 'fam_ro.json'), '--noise-seed', str(SEED_FAM)],
+               [os.path.join(arb_dir('noise_fam_ro_0'), 'deck.sp')]),
+    'trng': (['scripts/store/trng.py', '--seeds', '1', '--out', os.path.join(OUT, 'trng'), '--noise-seed', str(SEED_FAM)],
+             [os.path.join(OUT, 'trng', c, 'trng.sp') for c in ('tt_mm', 'ss_mm')]),
+    'fresh': (['scripts/store/fresh.py', '--chips', '1', '--bits', '2', '--cycles', '2', '--tag', 'noise_fam_fresh',
+               '--noise-seed', str(SEED_FAM)],
+              [os.path.join(store_dir('noise_fam_fresh'), 'fresh.sp')]),
+}
+FAMILIES = {'store': ['store_srampuf', 'store_cspuf'], 'arb': ['arb_chain', 'arb_ro'], 'trng': ['trng'],
+            'fresh': ['fresh'], 'stability': ['stability']}
+
+
+def run(argv, name):
+    """Run one bench (its deck folders cleared first); (exit status, output, seconds)."""
+    t0 = time.time()
+    p = subprocess.run([PY, os.path.join(REPO, argv[0])] + argv[1:], cwd=REPO, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    out = p.stdout + p.stderr
+    with open(os.path.join(OUT, name + '.txt'), 'w') as f:
+        f.write(' '.join(argv) + '\n' + out + 'exit %d\n' % p.returncode)
+    return p.returncode, out, time.time() - t0
+
+
+def repeat_argv(tag, seed):
+    return REPEAT + ['--tag', tag, '--noise-seed', str(seed), '--bits-json', os.path.join(OUT, tag + '.json')]
+
+
+def waves(tag):
+    d = store_dir(tag)
+    return sorted(f for f in os.listdir(d) if re.match(r'^run\d+\.txt$', f)) if os.path.isdir(d) else []
+
+
+def same_seed(a, b):
+    """(bits ok, bits message, waves ok, waves message): run folder/json b against a."""
+    ja, jb = (json.load(open(os.path.join(OUT, t + '.json'))) for t in (a, b))
+    wa, wb = waves(a), waves(b)
+    bits_ok = ja['bits'] == jb['bits'] and ja['noise_seed'] == jb['noise_seed']
+    nb = sum(x != y for r, s in zip(ja['bits'], jb['bits']) for x, y in zip(r, s))
+    same = [f for f in wa if f in wb and open(os.path.join(store_dir(a), f), 'rb').read() ==
+            open(os.path.join(store_dir(b), f), 'rb').read()]
+    waves_ok = bool(wa) and wa == wb and len(same) == len(wa)
+    return (bits_ok, 'noise seed %s and %s: %d of %d bits differ' % (ja['noise_seed'], jb['noise_seed'], nb,
+                                                                  sum(map(len, ja['bits']))),
+            waves_ok, '%d of %d waveform files byte-identical (%s)' % (len(same), len(wa), ', '.join(wa)))
+
+
+def audit_decks(paths, distinct=True):
+    """(ok, message) of benchnoise.audit over the decks a run wrote (<deck>.orig)."""
+    if not paths:
+        return False, 'no deck'
+    bad, nf, nt, seeds = [], 0, 0, []
+    for p in paths:
+        q = p + '.orig'
+        if not os.path.isfile(q):
+            bad.append('%s: not run' % os.path.relpath(q, REPO))
+            continue
+        a = BN.audit(open(q).read())
+        nf += a['fets']
+        nt += len(a['seeds'])
+        seeds += a['seeds']
+        why = []
+        if not a['fets']:
+            why.append('no transistor')
+        if a['nz'] != a['fets'] or a['bare']:
+            why.append('%d of %d transistors behind a devnoise source (bare: %s)' % (
+                a['fets'] - len(a['bare']), a['fets'], ' '.join(a['bare'][:4])))
+        if a['other']:
+            why.append('other noise source: %s' % a['other'][0])
+        if a['osdi'] != 1:
+            why.append('%d pre_osdi lines for devnoise.osdi' % a['osdi'])
+        if not a['seeds'] or None in a['seeds']:
+            why.append('%d of %d transients not reseeded' % (a['seeds'].count(None), len(a['seeds'])))
+        if why:
+            bad.append('%s: %s' % (os.path.relpath(q, REPO), '; '.join(why)))
+    dup = len([s for s in seeds if s is not None]) - len({s for s in seeds if s is not None})
+    if distinct and dup:
+        bad.append('%d transients repeat another\'s noise seed' % dup)
+    msg = '%d deck(s), %d transistor lines, %d transients, %d distinct noise seeds' % (
+        len(paths), nf, nt, len({s for s in seeds if s is not None}))
+    return not bad, msg + ('; ' + '; '.join(bad) if bad else '')
+
+
+SOURCE_RE = re.compile(r'''['"]\s*[VIvi]\w*(?:%\w|\{[^}]*\}|\w)*\s+\S+\s+\S+\s.*\b(trnoise|trrandom)\s*\(''')
+
+
+def scan_sources(paths):
+    """Lines of the given files that write a trnoise/trrandom source (a string
+    starting with a V/I element name and holding trnoise( / trrandom()."""
+    hits = []
+    for p in paths:
+        try:
+            txt = open(p, errors='replace').read()
+        except OSError:
+            continue
+        for n, line in enumerate(txt.splitlines(), 1):
+            if SOURCE_RE.search(line) and not line.lstrip().startswith('#'):
+                hits.append('%s:%d: %s' % (os.path.relpath(p, REPO), n, line.strip()[:100]))
+    return hits
+
+
+def stability_jobs():
+    """(ok, message): every noisy run of stability.py's plans calls an audited bench
+    with --noise-seed != 0, one seed a run."""
+    import stability as S
+    bad, seeds, n = [], [], 0
+    tmp = os.path.join(OUT, 'stability_plan')
+    for mode, base in (('test', S.TEST_SEED), ('full', S.FULL_SEED)):
+        for j in S.plan_jobs(mode, list(S.CELLS), base, tmp):
+            args = S.job_args(*j)
+            if j[4] == 0:
+                if '--noise-seed' in args:
+                    bad.append('%s %s reference has --noise-seed' % (j[0], S.pname(j[1])))
+                continue
+            n += 1
+            script = os.path.relpath(args[1], REPO)
+            k = args.index('--noise-seed') if '--noise-seed' in args else None
+            if script not in ('scripts/store/mc.py', 'scripts/arb/mc.py') or k is None or int(args[k + 1]) == 0:
+                bad.append('%s %s: %s' % (j[0], S.pname(j[1]), ' '.join(args[1:])[:120]))
+                continue
+            seeds.append((mode, int(args[k + 1])))
+    shutil.rmtree(tmp, ignore_errors=True)
+    dup = len(seeds) - len(set(seeds))
+    return (not bad and not dup and n > 0), ('%d noisy bench runs in the test and full plans, each scripts/store/mc.py '
+                                             'or scripts/arb/mc.py with its own --noise-seed (%d repeated)%s' % (
+                                                 n, dup, ('; ' + '; '.join(bad[:3])) if bad else ''))
+
+
+def damaged(deck_path, kind):
+    """A damaged copy of an instrumented deck text."""
+    txt = open(deck_path + '.orig').read()
+    L = txt.splitlines()
+    if kind == 'source_removed':
+        i = next(i for i, l in enumerate(L) if BN.NZ_RE.match(l))
+        d, k = L[i].split()[1], L[i].split()[2]          # Nnz<k> D nzd<k> S ...
+        j = next(j for j, l in enumerate(L) if BN.FET_RE.match(l) and l.split()[1] == k)
+        t = L[j].split(None, 2)
+        L[j] = '%s %s %s' % (t[0], d, t[2])
+        del L[i]
+    elif kind == 'trnoise_added':
+        i = max(i for i, l in enumerate(L) if l.strip().lower() == '.control')   # the analyses' block
+        L.insert(i, 'Inz_extra 0 vp dc 0 trnoise(1u 10p 0 0)')
+    elif kind == 'reseed_removed':
+        i = max(i for i, l in enumerate(L) if l.startswith('altermod '))
+        del L[i]
+    return '\n'.join(L) + '\n'
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--jobs', type=int, default=2)
+    a = ap.parse_args()
+    os.makedirs(OUT, exist_ok=True)
+    t0 = time.time()
+    for tag in ('noise_repeat_a', 'noise_repeat_b', 'noise_repeat_c', 'noise_repeat_damaged',
+                'noise_fam_cspuf', 'noise_fam_fresh'):
+        shutil.rmtree(store_dir(tag), ignore_errors=True)
+    for tag in ('noise_fam_arbiter_0', 'noise_fam_ro_0', 'noise_fam_chain_delay', 'noise_fam_ro_period'):
+        shutil.rmtree(arb_dir(tag), ignore_errors=True)
+    shutil.rmtree(os.path.join(OUT, 'trng'), ignore_errors=True)
+    runs = [('noise_repeat_a', repeat_argv('noise_repeat_a', SEED_A)),
+            ('noise_repeat_b', repeat_argv('noise_repeat_b', SEED_A)),
+            ('noise_repeat_c', repeat_argv('noise_repeat_c', SEED_C))] + [(k, v[0]) for k, v in FAM.items()]
+    with ThreadPoolExecutor(a.jobs) as ex:
+        got = dict(zip([r[0] for r in runs], ex.map(lambda r: run(r[1], r[0]), runs)))
+    lines = []
+
+    def res(name, ok, msg):
+        lines.append('%s noise/%s: %s' % ('PASS' if ok else 'FAIL', name, msg))
+        return ok
+
+    # ---- repeat
+    rok = []
+    fail = [t for t in ('noise_repeat_a', 'noise_repeat_b', 'noise_repeat_c')
+            if not os.path.isfile(os.path.join(OUT, t + '.json'))]
+    if fail:
+        for t in fail:
+            rok.append(res('repeat/%s_run' % t[-1], False, 'no bits written (%s)' % ' | '.join(
+                got[t][1].strip().splitlines()[-2:])))
+    else:
+        bo, bm, wo, wm = same_seed('noise_repeat_a', 'noise_repeat_b')
+        rok.append(res('repeat/same_seed_bits', bo, 'runs a and b (separate processes), ' + bm))
+        rok.append(res('repeat/same_seed_waves', wo, 'runs a and b: ' + wm))
+        co, cm, cwo, cwm = same_seed('noise_repeat_a', 'noise_repeat_c')
+        wa = waves('noise_repeat_a')
+        ndiff = sum(open(os.path.join(store_dir('noise_repeat_a'), f), 'rb').read() !=
+                    open(os.path.join(store_dir('noise_repeat_c'), f), 'rb').read() for f in wa)
+        rok.append(res('repeat/other_seed_waves', bool(wa) and ndiff == len(wa) and waves('noise_repeat_c') == wa,
+                       'runs a (seed %d) and c (seed %d): %d of %d waveform files differ; %s' % (
+                           SEED_A, SEED_C, ndiff, len(wa), cm)))
+        # damaged copy: run c filed as a second seed-5 run
+        dmg = 'noise_repeat_damaged'
+        shutil.copytree(store_dir('noise_repeat_c'), store_dir(dmg))
+        d = json.load(open(os.path.join(OUT, 'noise_repeat_c.json')))
+        d['noise_seed'] = SEED_A
+        json.dump(d, open(os.path.join(OUT, dmg + '.json'), 'w'))
+        xo, xm, yo, ym = same_seed('noise_repeat_a', dmg)
+        rok.append(res('faults/noise_repeat_seed_changed', not (xo and yo),
+                       'run c (seed %d) filed as seed %d: caught by %s (%s; %s)' % (
+                           SEED_C, SEED_A, ' and '.join(n for n, o in (('same_seed_bits', xo), ('same_seed_waves', yo))
+                                                         if not o) or 'nothing', xm, ym)))
+    nrep = 1 if rok and all(rok) else 0
+    res('repeat/all', nrep == 1, 'the same seed in two processes repeats bits and waveforms byte for byte, another '
+        'seed differs, a changed seed is caught' if nrep else '%d of %d repeat checks failed' % (rok.count(False), len(rok)))
+    # ---- families
+    fam_ok = {}
+    decks = dict((k, v[1]) for k, v in FAM.items())
+    decks['store_srampuf'] = [os.path.join(store_dir('noise_repeat_a'), 'mc.sp')]
+    for name in ['store_srampuf'] + list(FAM):
+        rc, out = got.get(name if name != 'store_srampuf' else 'noise_repeat_a')[:2]
+        runfail = [l for l in out.splitlines() if re.match(r'^FAIL \S+/run(:|\b)', l)]
+        ok, msg = audit_decks(decks[name])
+        done = not runfail and all(os.path.isfile(p + '.orig') and os.path.isfile(p[:-3] + '.log') for p in decks[name])
+        fam_ok[name] = res('benches/%s' % name, ok and done, msg + ('' if done else '; the run failed: %s' % (
+            (runfail or out.strip().splitlines()[-1:] or ['no output'])[0][:200])))
+    fam_ok['stability'] = res('benches/stability', *stability_jobs())
+    tracked = subprocess.run(['git', 'ls-files', 'scripts', 'py'], cwd=REPO, capture_output=True, text=True).stdout.split()
+    hits = scan_sources([os.path.join(REPO, p) for p in tracked])
+    src_ok = res('benches/no_other_noise_source', not hits, '%d tracked files under scripts/ and py/ scanned: %s' % (
+        len(tracked), '; '.join(hits[:3]) if hits else 'no trnoise/trrandom source line'))
+    # ---- damaged copies
+    base = decks['store_srampuf'][0]
+    if os.path.isfile(base + '.orig'):
+        for kind in ('source_removed', 'trnoise_added', 'reseed_removed'):
+            p = os.path.join(OUT, 'damaged_%s.sp' % kind)
+            open(p + '.orig', 'w').write(damaged(base, kind))
+            ok, msg = audit_decks([p])
+            res('faults/noise_deck_%s' % kind, not ok, ('caught: ' if not ok else 'NOT caught: ') + msg)
+    else:
+        res('faults/noise_deck_damaged', False, 'no deck of run a to damage')
+    probe = os.path.join(OUT, 'probe_trnoise.py')
+    open(probe, 'w').write("    return 'In%s 0 %s dc 0 trnoise(%.4g %.4g 0 0)' % (name, node, amp, nt)\n"
+                           "    return [f\"IN_{n} 0 {n} dc 0 trnoise({amp:.4g} {nt:.4g} 0 0)\" for n in nodes]\n")
+    ph = scan_sources([probe])
+    res('faults/noise_source_probe', len(ph) == 2, 'a probe script with the two old trnoise source lines: %d of 2 caught' % len(ph))
+    nfam = sum(all(fam_ok[m] for m in members) for members in FAMILIES.values()) if src_ok else 0
+    res('benches/families', nfam == len(FAMILIES), '%d of %d families use devnoise on every transistor (%s)%s' % (
+        nfam, len(FAMILIES), ', '.join(f for f, m in FAMILIES.items() if all(fam_ok[x] for x in m)),
+        '' if src_ok else '; another noise source in the scripts: none counted'))
+    # the counts reports/targets.tsv reads (noise_seeded_repeat, noise_model_benches)
+    lines.append('REPEAT %d tests (seeded repeat, other seed, changed seed caught)' % nrep)
+    lines.append('FAMILIES %d of %d bench families on devnoise' % (nfam, len(FAMILIES)))
+    lines.append('INFO noise/benches: %.0f s wall (%d jobs); run seconds %s' % (
+        time.time() - t0, a.jobs, ', '.join('%s %.0f' % (k, v[2]) for k, v in got.items())))
+    print('\n'.join(lines))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,153 @@
+"""Seeded device noise in the benches (issue 24 parts 1 and 4).
+
+One noise model everywhere: every noisy bench puts the bias-following
+drain-current source of scripts/noise/devnoise.py on every transistor of its
+deck (the cells' and the bench's own: a bias diode, a kit load inverter) and
+nothing else.  The benches:
+
+  scripts/store/mc.py   srampuf_1/_2 banks, cspuf_1 bank (and through them
+                        scripts/stability/stability.py)
+  scripts/arb/mc.py     arbiter chain (arbsw_2 x 16 + arblatch_1), ropuf_1 rings
+                        (and through it scripts/stability/stability.py)
+  scripts/store/trng.py acmira__trng_1
+  scripts/store/fresh.py the srampuf_1 bank on its header, drivers and kit loads
+
+Each takes `--noise-seed S`: 0 (the default) = no noise, and the deck is the
+noise-free one byte for byte; S != 0: the bench netlist goes through
+devnoise.instrument() and every transient of the deck gets its own seed,
+
+    eval_seed(S, k1, k2, ...) = 1 + (sha256("acmira-devnoise|S|k1|k2|...")[0:4] as a
+                                     big-endian integer) mod (2^31 - 1)
+
+set by devnoise.reseed_lines (altermod of the noise model cards) after the
+mismatch draw (`setseed <instance>` + `reset`) and before the `tran`.  The keys
+name the evaluation (what each bench uses is in its own docstring: instance
+seed, repetition, challenge, corner, transient); two evaluations of a run get
+the same noise only when they are meant to be the same evaluation (a repeat
+draw checks exactly that).  devnoise draws nothing from ngspice's generator,
+so the mismatch draws are those of the noise-free deck, and the same S gives
+the same samples on every run, bit for bit.
+
+The noise sample time NT of each bench (devnoise: white density flat to about
+0.1/NT, a time step of at most NT/2) follows from its decision node's
+bandwidth f_n = g / (2 pi C), measured by scripts/noise/cost.py --only bandwidth
+(the node self-biased at its trip point, tt 25 C, extracted netlist, g and C
+from an .ac admittance; make noise-report quotes its lines).  A first-order
+node of bandwidth f_n driven by the unit source of NT keeps the share
+F(f_n NT) of the variance a flat source gives (94 % at 0.022, 91 % at 0.035,
+90 % at 0.038, 77 % at 0.098; cost.py prints it).  The rule: f_n NT <= 0.04 at
+the bench's decision point (F >= 90 %, the noise amplitude within 5 %), and no
+finer (a smaller NT costs time steps in every transient).
+"""
+import hashlib
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import devnoise as DN  # noqa: E402
+
+# the noise sample time of each bench (s): the largest multiple of 5 ps with
+# f_n NT <= 0.04 at its decision node (f_n: scripts/noise/cost.py --only bandwidth, tt 25 C)
+NT = {
+    # latch Q/QB while VSW ramps: f_n 0.16 GHz at VSW 1.25 V (median decision of
+    # the make mc bank), 1.74 GHz at 1.54 V (its 90th percentile): 0.035
+    'srampuf': 20e-12,
+    # the same srampuf_1 latch on its header (VSW rises through the header): as srampuf
+    'fresh': 20e-12,
+    # latch Q/QB racing with EN high, the foot starved by VBN: f_n 1.1 GHz: 0.039
+    'cspuf': 35e-12,
+    # latch Q/QB evaluating at the full supply: f_n 3.38 GHz: 0.034
+    'trng': 10e-12,
+    # ring stage output with its fan-out: f_n 3.79 GHz: 0.038
+    'ro': 10e-12,
+    # stage output YT of arbsw_2 along the chain (the next stage as load): f_n 2.5 GHz:
+    # 0.038.  The arblatch_1 nodes (f_n 9.8 GHz: 0.15, 68 % of the variance) decide
+    # only races closer than the chain's own jitter; NT 4 ps there would quadruple
+    # the time steps of every arbiter transient
+    'arb': 15e-12,
+}
+
+
+def eval_seed(base, *keys):
+    """The noise seed of one evaluation: a deterministic hash of the bench's
+    --noise-seed and the keys naming the evaluation, in 1 .. 2^31 - 1."""
+    if not base:
+        raise ValueError('eval_seed: noise seed 0 means no noise')
+    h = hashlib.sha256(('acmira-devnoise|%d|' % int(base) + '|'.join(str(k) for k in keys)).encode()).digest()
+    return 1 + int.from_bytes(h[:4], 'big') % (2 ** 31 - 1)
+
+
+def inline_includes(text):
+    """The netlist with every `.include <file>` replaced by the file's text from
+    its first `.subckt` on (devnoise.instrument rewrites text, not files)."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r'^\.include\s+(\S+)\s*$', line.strip(), re.I)
+        if m:
+            t = open(m.group(1).strip('"\'')).read()
+            k = t.find('.subckt')
+            out.append(t[k:] if k >= 0 else t)
+        else:
+            out.append(line)
+    return '\n'.join(out)
+
+
+def instrument(text, base, nt, tstop, cell):
+    """The bench netlist TEXT (no analyses) with a devnoise source on every
+    transistor; the model cards carry eval_seed(base, 'card') until the first
+    reseed.  Refuses a netlist without transistors (nothing would be noisy)."""
+    txt, n = DN.instrument(inline_includes(text), nt=nt, seed=eval_seed(base, 'card'), tstop=tstop, cell=cell)
+    if n == 0:
+        raise SystemExit('FAIL noise: %s: --noise-seed %d but the deck has no transistor lines '
+                         '(rule: devnoise on every transistor)' % (cell, base))
+    return txt
+
+
+def reseed(text, seed):
+    """.control lines giving every noise model of the instrumented TEXT the seed."""
+    lines = DN.reseed_lines(text, seed)
+    if not lines:
+        raise SystemExit('FAIL noise: no devnoise model cards to reseed (rule: reseed an instrumented deck)')
+    return lines
+
+
+# ---- deck audit (make test: build/noise_repeat.result counts the families)
+FET_RE = re.compile(r'^X\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S*fet\S*', re.I)
+NZ_RE = re.compile(r'^Nnz\d+\s', re.I)
+# independent noise sources ngspice has (TRNOISE/TRRANDOM on V/I sources) and
+# the B-source route (a `random`/`gauss`-like function in an expression)
+OTHER_NOISE_RE = re.compile(r'\b(trnoise|trrandom)\s*\(|^\s*B\S*\s.*\b(sgauss|sunif|sexp|spoisson)\s*\(', re.I)
+
+
+def audit(deck):
+    """What one deck text holds: transistor lines (fets), devnoise elements (nz),
+    transistors whose drain is not behind a devnoise sense branch (bare), lines
+    of any other noise source (other), pre_osdi lines loading devnoise (osdi),
+    the noise model cards (models), and per control-block `tran` the seed every
+    model was given since the previous tran (seeds: one entry a tran, None when
+    a model was not reseeded before it)."""
+    fets, nz, other, osdi, drains = 0, 0, [], 0, {}
+    models = re.findall(r'^\.model\s+(nzm_\S+)\s+devnoise', deck, re.M)
+    seeds, pending = [], {}
+    for line in deck.splitlines():
+        s = line.strip()
+        if FET_RE.match(s):
+            fets += 1
+            drains[s.split()[0]] = s.split()[1]
+        elif NZ_RE.match(s):
+            nz += 1
+        if OTHER_NOISE_RE.search(s):
+            other.append(s[:120])
+        if re.match(r'^pre_osdi\s+\S*devnoise\.osdi\s*$', s):
+            osdi += 1
+        m = re.match(r'^altermod\s+(nzm_\S+)\s+seed=(\d+)\s*$', s)
+        if m:
+            pending[m.group(1)] = int(m.group(2))
+        if re.match(r'^tran\s', s, re.I):
+            got = {pending.get(mn) for mn in models}
+            seeds.append(got.pop() if len(got) == 1 and None not in got else None)
+            pending = {}
+    bare = sorted(k for k, d in drains.items() if not d.startswith('nzd'))
+    return dict(fets=fets, nz=nz, bare=bare, other=other, osdi=osdi, models=models, seeds=seeds)

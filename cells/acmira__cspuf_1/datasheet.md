@@ -50,6 +50,8 @@ The equivalent: scripts/store/kit_equiv.py (the same bank, seeds, supplies and e
 
 ## Response stability over temperature, supply and corner
 
+**Withdrawn:** the figures below rest on the fixed-g_n trnoise injection (100 uS on the decision nodes, unseeded); re-measured by issue 25 with the device-noise model.
+
 From `make stability` (reports/stability.md says how it is measured): the same mismatch instances as the Monte Carlo, on the bench: bank of 32 bits sharing EN and the bias, one bit an evaluation. The responses are re-evaluated with injected transient noise (channel-noise currents of g_n 100 uS on the decision nodes, unless the corner column names another g_n) at each point and compared with the noise-free tt 25 C 1.80 V responses. BER = mean fraction of bits unlike the reference; unstable = bits unlike it in at least one evaluation; HD = mean inter-instance Hamming distance. Published figure for comparison: 65 nm static monostable PUF, 1.9-5.8 % native unstable bits (silicon).
 
 | corner | T (C) | VDD (V) | evaluations | BER | unstable | inter-instance HD | ones |

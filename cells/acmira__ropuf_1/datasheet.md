@@ -64,6 +64,8 @@ Written by the benches named in the source column (`make figures`). The figures 
 
 ## Response stability over temperature, supply and corner
 
+**Withdrawn:** the figures below rest on the fixed-g_n trnoise injection (100 uS on the decision nodes, unseeded); re-measured by issue 25 with the device-noise model.
+
 From `make stability` (reports/stability.md says how it is measured): the same mismatch instances as the Monte Carlo, on the bench: pairs of 5-stage rings (16 rings, 8 pairs), bit = the faster ring of a pair. The responses are re-evaluated with injected transient noise (channel-noise currents of g_n 100 uS on the decision nodes, unless the corner column names another g_n) at each point and compared with the noise-free tt 25 C 1.80 V responses. BER = mean fraction of bits unlike the reference; unstable = bits unlike it in at least one evaluation; HD = mean inter-instance Hamming distance. Published figure for comparison: 65 nm static monostable PUF, 1.9-5.8 % native unstable bits (silicon).
 
 | corner | T (C) | VDD (V) | evaluations | BER | unstable | inter-instance HD | ones |
