@@ -393,7 +393,8 @@ build/views/kit_pex/sky130_fd_sc_hd__inv_1.pex.spice: scripts/views/kit_pex.tcl
 
 # ---- PUF response stability over temperature, supply, corner, noise (issue 10)
 # make stability: full run (long) -> reports/stability.md, reports/stability.json
-# build/stability.result: the reduced run of make test (8 instances, 2 points)
+# build/stability.result: the reduced run of make test (sizes in stability.py plan('test'); one noisy
+# point against the noise-free reference, noise seed TEST_SEED; bounds tests/cases/stability/bounds.txt)
 STAB_GDS := $(STORE_GDS) $(foreach c,arbsw_2 arblatch_1 ropuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
 .PHONY: stability
 stability: $(STAB_GDS)
@@ -467,10 +468,11 @@ build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/bench
 	@python3 scripts/noise/validate.py --rundir build/noise/test > build/noise/test.log 2>&1; \
 	 grep -q '^  note: noise validation' build/noise/test.log || echo "FAIL noise/run: validate.py did not finish (build/noise/test.log)" >> build/noise/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/noise/test.log > $@ || echo "FAIL noise/run: no results (build/noise/test.log)" > $@; cat $@
-# reports/noise_model.md: the validation (with the pfet kT/C node) and the bench cost (8 srampuf_1
-# instances, 5 ns, without/with noise); scripts/noise/devnoise_params.json: the fit (about 2 min)
+# reports/noise_model.md: the validation (with the pfet kT/C node) and the bench cost (scripts/noise/cost.py:
+# every bench family's deck without/with devnoise, and the decision-node bandwidth behind each bench's
+# noise sample time); scripts/noise/devnoise_params.json: the fit (about 2 min)
 .PHONY: noise-report noise-fit
-noise-report: $(NOISE_GDS)
+noise-report: $(NOISE_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice
 	@mkdir -p build/noise; python3 scripts/noise/cost.py --n 8 > build/noise/cost.log
 	@python3 scripts/noise/validate.py --full --report reports/noise_model.md --cost build/noise/cost.log
 noise-fit:

@@ -39,9 +39,10 @@ own seed.
   benches/families   every family's checks passed; the line `FAMILIES <n> of 5` counts
                      them (reports/targets.tsv noise_model_benches reads it)
 Damaged copies, each must FAIL the audit: a deck with one devnoise element
-removed (its transistor's drain put back), one with a trnoise source added, one
-with a transient's reseed removed; and a probe script with a trnoise source line
-must be caught by the source scan.
+removed (its transistor's drain put back), one with the trnoise source of
+tests/cases/noise/trnoise_source.sp added, one with a transient's reseed
+removed; and the source scan must catch both trnoise source lines the benches
+had before (tests/cases/noise/old_injection.py.txt).
 
 usage: bench_test.py [--jobs 2]
 """
@@ -64,6 +65,7 @@ import benchnoise as BN  # noqa: E402
 
 PY = sys.executable
 OUT = os.path.join(REPO, 'build', 'noise', 'benches')
+CASES = os.path.join(REPO, 'tests', 'cases', 'noise')
 REPEAT = ['scripts/store/mc.py', '--cell', 'srampuf', '--chips', '2', '--bits', '8', '--no-repeat']
 SEED_A, SEED_C, SEED_FAM = 5, 6, 3
 
@@ -98,10 +100,11 @@ FAMILIES = {'store': ['store_srampuf', 'store_cspuf'], 'arb': ['arb_chain', 'arb
 
 
 def run(argv, name):
-    """Run one bench (its deck folders cleared first); (exit status, output, seconds)."""
+    """Run one bench; (exit status, output, seconds).  One ngspice process a bench
+    (scripts/arb/mc.py: NPROC=1)."""
     t0 = time.time()
     p = subprocess.run([PY, os.path.join(REPO, argv[0])] + argv[1:], cwd=REPO, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+                       stdin=subprocess.DEVNULL, env=dict(os.environ, NPROC='1'))
     out = p.stdout + p.stderr
     with open(os.path.join(OUT, name + '.txt'), 'w') as f:
         f.write(' '.join(argv) + '\n' + out + 'exit %d\n' % p.returncode)
@@ -225,7 +228,7 @@ def damaged(deck_path, kind):
         del L[i]
     elif kind == 'trnoise_added':
         i = max(i for i, l in enumerate(L) if l.strip().lower() == '.control')   # the analyses' block
-        L.insert(i, 'Inz_extra 0 vp dc 0 trnoise(1u 10p 0 0)')
+        L[i:i] = open(os.path.join(CASES, 'trnoise_source.sp')).read().splitlines()
     elif kind == 'reseed_removed':
         i = max(i for i, l in enumerate(L) if l.startswith('altermod '))
         del L[i]
@@ -314,11 +317,9 @@ def main():
             res('faults/noise_deck_%s' % kind, not ok, ('caught: ' if not ok else 'NOT caught: ') + msg)
     else:
         res('faults/noise_deck_damaged', False, 'no deck of run a to damage')
-    probe = os.path.join(OUT, 'probe_trnoise.py')
-    open(probe, 'w').write("    return 'In%s 0 %s dc 0 trnoise(%.4g %.4g 0 0)' % (name, node, amp, nt)\n"
-                           "    return [f\"IN_{n} 0 {n} dc 0 trnoise({amp:.4g} {nt:.4g} 0 0)\" for n in nodes]\n")
-    ph = scan_sources([probe])
-    res('faults/noise_source_probe', len(ph) == 2, 'a probe script with the two old trnoise source lines: %d of 2 caught' % len(ph))
+    ph = scan_sources([os.path.join(CASES, 'old_injection.py.txt')])
+    res('faults/noise_source_probe', len(ph) == 2, 'tests/cases/noise/old_injection.py.txt (the two trnoise source lines '
+        'of the benches before issue 24): %d of 2 caught' % len(ph))
     nfam = sum(all(fam_ok[m] for m in members) for members in FAMILIES.values()) if src_ok else 0
     res('benches/families', nfam == len(FAMILIES), '%d of %d families use devnoise on every transistor (%s)%s' % (
         nfam, len(FAMILIES), ', '.join(f for f, m in FAMILIES.items() if all(fam_ok[x] for x in m)),

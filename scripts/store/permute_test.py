@@ -23,9 +23,10 @@ end: of orders 1..30 and 1s..30s, in that order (scripts/store/permute_scan.py),
          deck, reduced)
   stab   the noise-free evaluations of scripts/stability/stability.py's test
          point (tt, -40 C, 1.62 V): its srampuf_1 and cspuf_1 commands, 8
-         chips x 8 bits.  The noisy evaluations are left out: ngspice-45's
-         trnoise cannot be seeded (TOOLCHAIN.md), so they differ run to run
-         on any order.
+         chips x 8 bits.  The noisy evaluations are left out (written when
+         the noise was an unseeded trnoise injection; the seeded device noise
+         of issue 24 repeats on one order, scripts/noise/bench_test.py, but
+         whether a noisy bit agrees across orders is not what this test asks).
 
 Per bench, every order against the canonical one:
   complete  no "Timestep too small" / aborted simulation in the log, and

@@ -226,7 +226,16 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    early in its supply ramp (within 25 %), against kT/C on a node held by a
    conducting device, with a ten-times-too-large source as negative control
    (reports/noise_model.md, `make noise-report`; the fit, `make noise-fit`,
-   writes scripts/noise/devnoise_params.json).
+   writes scripts/noise/devnoise_params.json).  build/noise/benches.result: the
+   one noise model in every noisy bench (store/mc.py, arb/mc.py, trng.py,
+   fresh.py, stability.py through the first two; scripts/noise/bench_test.py):
+   store/mc.py run twice with noise seed 5 in separate processes gives the same
+   bits and byte-identical waveform files, seed 6 other waveforms, a changed
+   seed filed under the same name is caught; every family's deck audited
+   (devnoise on every transistor, no other noise source, a seed a transient).
+   `make noise-report` also runs scripts/noise/cost.py: each family's bench deck
+   without and with devnoise, and the decision-node bandwidth behind each
+   bench's noise sample time.
 
 12. `peers` — char/reports/peers.md (`make peers`; `make peers-venv` installs
    char/peers/requirements.txt from PyPI) compares our characteriser with
@@ -278,12 +287,17 @@ regenerated ones.
 `make attack` the arbiter-macro attack (macro/attack.md, about 6 min) from macro/arbpuf64_models.json, which
 `make arb-models` calibrates (ngspice, about 20 min on 2 cores).
 `make stability` re-evaluates the same mismatch instances at -40..125 C, 1.62..1.98 V, tt/ss/ff
-with transient noise (scripts/stability/stability.py; reports/stability.md and .json); `make test`
-runs a reduced version (8 instances, 25 C/1.80 V against -40 C/1.62 V; bounds in
-tests/cases/stability/bounds.txt) into build/stability.result.  The committed
-report holds 4 of its 16 points on the present cells and extraction (the earlier
-full run was made on the R+C extraction whose capacitance was double-counted, and
-is withdrawn); `stability.py full --resume` adds the rest.
+with device noise (scripts/stability/stability.py; reports/stability.md and .json): every bench
+takes `--noise-seed S` (scripts/noise/benchnoise.py: the seeded source of scripts/noise/devnoise.py
+on every transistor of the deck, one seed a transient derived from S; 0 = the noise-free deck), so a
+noisy run repeats bit for bit.  `make test` runs a reduced version (25 C/1.80 V against
+-40 C/1.62 V, noise seed TEST_SEED; the sizes in stability.py plan('test'); bounds in
+tests/cases/stability/bounds.txt, derived by `stability.py bounds --seeds 8` from 8 other noise
+seeds) into build/stability.result.  The committed report and the key costs built on it
+(reports/puf_keys.md) rest on the earlier fixed-g_n trnoise injection and are withdrawn
+(reports/targets.tsv status `withdrawn`, the datasheets say so) until issue 25 re-measures them;
+it holds 4 of its 16 points (the run before was made on the R+C extraction whose capacitance was
+double-counted, and is withdrawn too).
 
 ## Extraction
 
