@@ -72,7 +72,7 @@ def with_noise(net, bench, tstop):
     assert lines[0].startswith(".lib "), "the deck starts with the model library"
     keep = [l for l in lines if re.match(r"^\.(lib|option)\b", l, re.I)]
     rest = [l for l in lines if not re.match(r"^\.(lib|option)\b", l, re.I)]
-    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench)]
+    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench, OP.temp)]
 
 def reseed(net, *keys):
     """With noise: the reseed lines of the evaluation named by keys."""

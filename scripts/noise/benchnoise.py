@@ -94,11 +94,14 @@ def inline_includes(text):
     return '\n'.join(out)
 
 
-def instrument(text, base, nt, tstop, cell):
+def instrument(text, base, nt, tstop, cell, temp):
     """The bench netlist TEXT (no analyses) with a devnoise source on every
     transistor; the model cards carry eval_seed(base, 'card') until the first
-    reseed.  Refuses a netlist without transistors (nothing would be noisy)."""
-    txt, n = DN.instrument(inline_includes(text), nt=nt, seed=eval_seed(base, 'card'), tstop=tstop, cell=cell)
+    reseed.  temp: the bench's temperature (C; devnoise refuses one outside a
+    device's fitted temperatures).  Refuses a netlist without transistors
+    (nothing would be noisy)."""
+    txt, n = DN.instrument(inline_includes(text), temp=float(temp), nt=nt, seed=eval_seed(base, 'card'),
+                           tstop=tstop, cell=cell)
     if n == 0:
         raise SystemExit('FAIL noise: %s: --noise-seed %d but the deck has no transistor lines '
                          '(rule: devnoise on every transistor)' % (cell, base))

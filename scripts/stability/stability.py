@@ -53,6 +53,11 @@ FULL_SEED = 1
 BOUND_SEEDS = tuple(range(101, 111))
 
 
+# the reduced test of make test: its noisy point and (instances, bits or challenges) a cell
+TEST_POINT = ('tt', 25, 1.62)
+TEST_SIZE = {'srampuf_1': (8, 8), 'cspuf_1': (8, 4), 'arbiter': (4, 1), 'ropuf_1': (2, 0)}
+
+
 def job_seed(base, cell, point):
     """--noise-seed of the bench run of CELL at POINT (the bench derives one seed an evaluation)."""
     return BN.eval_seed(base, 'stability', cell, pname(point))
@@ -193,10 +198,16 @@ def plan(mode):
         size = {'srampuf_1': (32, 32), 'cspuf_1': (32, 32), 'arbiter': (32, 4), 'ropuf_1': (32, 0)}
         reps_ref = 3
     else:
-        # one point, the coldest and lowest supply (the worst tt point of the
-        # full run for srampuf, arbiter and ropuf): the 2-core CI budget
-        pts = [('tt', -40, 1.62)]
-        size = {'srampuf_1': (8, 32), 'cspuf_1': (8, 32), 'arbiter': (8, 4), 'ropuf_1': (4, 0)}
+        # one point: the lowest supply at tt 25 C.  It was the coldest point
+        # (-40 C 1.62 V, the worst tt point of the withdrawn full run for srampuf,
+        # arbiter and ropuf); the device-noise fits serve 25 +- 2 C until fits at a
+        # cold and a hot temperature exist (devnoise.instrument refuses a bench
+        # outside them: no extrapolation in temperature), so the noisy point is at
+        # 25 C.  Sizes: the 2-core CI budget with device noise on every transistor
+        # (about 3-14x the analysis time of the noise-free deck, scripts/noise/cost.py;
+        # before issue 24: 8 x 32, 8 x 32, 8 x 4, 4 with the cheaper fixed-g_n injection)
+        pts = [TEST_POINT]
+        size = TEST_SIZE
         reps_ref = 1
     return pts, size, reps_ref
 
@@ -445,7 +456,7 @@ def mc_bits(cell):
 def load_bounds():
     """tests/cases/stability/bounds.txt: cell point ber_max hd_margin invalid_max."""
     b = {}
-    for line in open(os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds.txt')):
+    for line in open(BOUNDS_TXT):
         v = line.split('#')[0].split()
         if v:
             b[(v[0], v[1])] = (float(v[2]), float(v[3]), int(v[4]))
@@ -556,6 +567,10 @@ def test(workers, cells, resume=False, name=None):
             res('%s/%s_devnoise' % (cell, pname(p)), ok and run['raw'].get('noise_seed') == sd,
                 msg + '; the bench says noise seed %s' % run['raw'].get('noise_seed'))
             m = metrics(ref, run)
+            if (cell, pname(p)) not in bounds:
+                res('%s/%s_bounds' % (cell, pname(p)), False, 'no bound for this point in %s (stability.py bounds)'
+                    % os.path.relpath(BOUNDS_TXT, ROOT))
+                continue
             bmax, hmar, imax = bounds[(cell, pname(p))]
             res('%s/%s_ber' % (cell, pname(p)), *check_ber(m, bmax))
             res('%s/%s_hd' % (cell, pname(p)), *check_hd(m, hmar))

@@ -83,7 +83,7 @@ def with_noise(op, body, tstop, cell):
     unchanged without a noise seed, else with devnoise on every transistor."""
     if not noisy(op):
         return body
-    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell)]
+    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell, op.temp)]
 
 
 def tran_lines(op, text, seed, k):

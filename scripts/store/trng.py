@@ -37,6 +37,7 @@ CELL = 'acmira__trng_1'
 #          latch nfet in subthreshold)
 BOUNDS = {'tt_mm': (1.0e-9, 1e-9, 50e-15, 50e-9), 'ss_mm': (1.5e-9, 1e-9, 50e-15, 50e-9)}
 T_REL = 2.025e-9
+TEMP = 25.0         # C, the bench's (its deck and its noise)
 
 
 def deck(corner, pex, seeds, cell=CELL, noise_seed=0):
@@ -47,8 +48,8 @@ def deck(corner, pex, seeds, cell=CELL, noise_seed=0):
             'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
             'Cy y 0 2f', B.inst('t', cell, ports, conn)]
     if noise_seed:
-        body = [BN.instrument('\n'.join(body), noise_seed, BN.NT['trng'], 8e-9, cell)]
-    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=25', B.BENCH_OPTIONS] + body + [
+        body = [BN.instrument('\n'.join(body), noise_seed, BN.NT['trng'], 8e-9, cell, TEMP)]
+    L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body + [
          '.control', 'set wr_singlescale', 'set wr_vecnames']
     for s in seeds:
         L += ['setseed %d' % s, 'reset']
