@@ -53,9 +53,21 @@ FULL_SEED = 1
 BOUND_SEEDS = tuple(range(101, 111))
 
 
-# the reduced test of make test: its noisy point and (instances, bits or challenges) a cell
+# the reduced test of make test: its noisy point, (instances, bits or challenges) a cell,
+# and the cells evaluated with noise there.  The arbiter is not: a noisy evaluation of its
+# 16-stage chain costs about 40 s of analysis a bit at 25 C 1.62 V (45x the noise-free
+# deck, scripts/noise/cost.py), and the 16 bits its checks need (a BER bound of 2 x mean +
+# 3 bits, the shifted-reference negative case) would take longer than the whole test did
+# before; its noise-free reference is still checked against make mc and the full run, and
+# its noisy deck is run and audited in build/noise/benches.result
 TEST_POINT = ('tt', 25, 1.62)
-TEST_SIZE = {'srampuf_1': (8, 8), 'cspuf_1': (8, 4), 'arbiter': (4, 1), 'ropuf_1': (2, 0)}
+TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (8, 8), 'arbiter': (4, 4), 'ropuf_1': (2, 0)}
+TEST_NOISY = ('srampuf_1', 'cspuf_1', 'ropuf_1')
+
+
+def noisy_points(mode, cell, pts):
+    """The points CELL is evaluated with noise at (test: only the TEST_NOISY cells)."""
+    return pts if mode != 'test' or cell in TEST_NOISY else []
 
 
 def job_seed(base, cell, point):
@@ -229,7 +241,7 @@ def plan_jobs(mode, cells, base, out, refs=True):
         ref = ('tt', 25, 1.80)
         if refs:   # noise-free reference (the make mc evaluation)
             jobs.append((cell, ref, n, m, 0, 1, os.path.join(out, cell, 'ref.json'), mode))
-        for p in pts:
+        for p in noisy_points(mode, cell, pts):
             jobs.append((cell, p, n, m, job_seed(base, cell, p), reps_ref if p == ref else 1,
                          os.path.join(out, cell, pname(p) + '.json'), mode))
     return jobs
@@ -520,7 +532,7 @@ def test(workers, cells, resume=False, name=None):
     # line a failed bench, naming its deck, and none of the checks
     failed = []
     for cell in cells:
-        for p in [('ref',)] + pts:
+        for p in [('ref',)] + noisy_points('test', cell, pts):
             js = os.path.join(out, cell, ('ref' if p == ('ref',) else pname(p)) + '.json')
             why = bench_failure(js)
             if why:
@@ -556,7 +568,11 @@ def test(workers, cells, resume=False, name=None):
         res('%s/reference_equals_full_run' % cell,
             *check_prefix(refs, dict(enumerate(summ.get(cell, {}).get('ref_bits', [])))))
         res('%s/reference_valid' % cell, r['invalid'] == 0, 'invalid/unresolved %d' % r['invalid'])
-        for p in pts:
+        if not noisy_points('test', cell, pts):
+            lines.append('INFO stability/%s: no noisy point in the reduced test (stability.py TEST_NOISY: its noisy '
+                         'evaluation is too slow for make test; the noisy deck is audited in build/noise/benches.result)'
+                         % cell)
+        for p in noisy_points('test', cell, pts):
             js = os.path.join(out, cell, pname(p) + '.json')
             if not os.path.isfile(js):
                 res('%s/%s' % (cell, pname(p)), False, 'not evaluated (see %s.log)' % js)
@@ -610,14 +626,17 @@ def bound_of(bers, hds, invs, nbits):
 
 
 def bounds(workers, cells, k):
-    """Run the test plan with the first K of BOUND_SEEDS (the references once) and
-    write tests/cases/stability/bounds.txt with the derivation (bound_of)."""
+    """Run the test plan with the first K of BOUND_SEEDS (the references once) for
+    CELLS (those of them evaluated with noise in the test) and write their rows of
+    tests/cases/stability/bounds.txt with the derivation (bound_of); the rows of
+    other cells are kept as the file has them."""
     if not 1 <= k <= len(BOUND_SEEDS):
         raise SystemExit('stability.py bounds: --seeds %d not in 1..%d (BOUND_SEEDS)' % (k, len(BOUND_SEEDS)))
     seeds = BOUND_SEEDS[:k]
     if TEST_SEED in seeds:
         raise SystemExit('stability.py bounds: the test seed %d is among the bound seeds' % TEST_SEED)
     tpts, tsize, _ = plan('test')
+    cells = [c for c in cells if noisy_points('test', c, tpts)]
     base = os.path.join(ROOT, 'build', 'stability', 'bounds')
     jobs = plan_jobs('test', cells, seeds[0], os.path.join(base, 'ref'))
     jobs = [j for j in jobs if j[4] == 0]
@@ -629,10 +648,14 @@ def bounds(workers, cells, k):
     if bad:
         print('\n'.join('FAIL stability/bounds_run: %s' % x for x in bad))
         return 1
-    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds --seeds %d; %s)' % (
-             k, time.strftime('%Y-%m-%d')),
+    keep = []
+    if os.path.isfile(BOUNDS_TXT):
+        keep = [l for l in open(BOUNDS_TXT).read().splitlines()
+                if l.split('#')[0].split() and l.split()[0] not in cells and l.split()[0] in TEST_NOISY
+                and l.split()[1] in [pname(p) for p in tpts]]
+    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds --seeds %d)' % k,
          '# The reduced test of make test (build/stability.result) at its plan (%s; against the noise-free' % (
-             ', '.join('%s %d x %s' % (c, n, m or 'all') for c, (n, m) in tsize.items() if c in cells)),
+             ', '.join('%s %d x %s' % (c, n, m or 'all') for c, (n, m) in tsize.items() if c in TEST_NOISY)),
          '# reference at tt 25 C 1.80 V), evaluated with device noise (scripts/noise/devnoise.py on every transistor,',
          '# benchnoise.py) under %d noise seeds BOUND_SEEDS = %s; the test itself runs noise seed TEST_SEED = %d.' % (
              k, ' '.join(map(str, seeds)), TEST_SEED),
@@ -640,7 +663,8 @@ def bounds(workers, cells, k):
          '#   BER bound  = 2 x the mean BER over the seeds + 3 bits of the test sample, rounded up to 0.005',
          '#   HD margin  = the largest |HD - 0.5| over the seeds + 0.05, at least 0.10, rounded up to 0.01',
          '#   invalid    = 2 x the mean invalid/unresolved bits over the seeds + 1',
-         '# Each row\'s comment: per seed BER, then HD and invalid ranges.']
+         '# Each row\'s comment: per seed BER, then HD and invalid ranges.  Rows derived in an earlier run of',
+         '# this command for other cells are kept.'] + keep
     for cell in cells:
         r = load(os.path.join(base, 'ref', cell, 'ref.json'))
         ref = r['runs'][0]
