@@ -401,7 +401,7 @@ stability: $(STAB_GDS)
 	@python3 scripts/stability/stability.py full --jobs $(JOBS)
 build/stability.result: $(STAB_GDS) $(wildcard scripts/stability/*) $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py $(NOISE_SRCS) \
                         $(wildcard tests/cases/stability/*) reports/stability.json $(wildcard cells/*/mc_report.md) $(wildcard cells/*/stability.tsv)
-	@mkdir -p build/stability; echo "[stability] PUF responses at -40 C/1.62 V against 25 C/1.80 V"
+	@mkdir -p build/stability; echo "[stability] PUF responses with device noise at 25 C/1.62 V against 25 C/1.80 V"
 	@python3 scripts/stability/stability.py test --jobs 2 > build/stability/test.log 2>&1 || grep -q '^FAIL ' build/stability/test.log \
 	   || echo "FAIL stability/run: stability.py exited with an error (build/stability/test.log)" >> build/stability/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/stability/test.log > $@ \
@@ -537,8 +537,8 @@ build/noise/coverage.result: $(CELL_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs_
 	@mkdir -p build/noise; echo "[noise] fits for every cell and bench transistor"
 	@python3 scripts/noise/coverage.py > build/noise/coverage.log 2>&1 \
 	   || echo "FAIL noise/coverage/run: coverage.py exited with an error (build/noise/coverage.log)" >> build/noise/coverage.log; \
-	 grep -E '^(PASS|FAIL|COVERAGE) ' build/noise/coverage.log > $@ \
-	   || echo "FAIL noise/coverage/run: no results (build/noise/coverage.log)" > $@; grep -E '^(FAIL|COVERAGE) ' $@ || true
+	 grep -E '^(PASS|FAIL|COVERAGE|COVERAGE_FF) ' build/noise/coverage.log > $@ \
+	   || echo "FAIL noise/coverage/run: no results (build/noise/coverage.log)" > $@; grep -E '^(FAIL|COVERAGE|COVERAGE_FF) ' $@ || true
 RESULTS += build/noise/coverage.result
 # the device-noise model in every noisy bench (issue 24 parts 1, 4): one noisy bench run twice
 # with seed 5 in separate processes (bits and waveform files byte-identical), seed 6 must differ,

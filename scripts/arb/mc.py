@@ -257,6 +257,9 @@ def main_stability(a):
 
 def main():
     A = parse()
+    if A.report and OP.noise_seed:
+        print(f"FAIL arb/mc/report: the committed Monte-Carlo figures are the noise-free ones (report with --noise-seed {OP.noise_seed})")
+        return 1
     if A.only:
         main_stability(A)
         return 0

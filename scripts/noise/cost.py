@@ -115,16 +115,21 @@ def amc_window(amc, kind):
     return _WIN[kind]
 
 
+import threading  # noqa: E402
+_LOAD = threading.Lock()
+
+
 def bench(name, folder, script):
     """A bench script loaded by its path as module NAME (scripts/store/mc.py and
     scripts/arb/mc.py share a file name); loaded once."""
-    if name not in sys.modules:
-        import importlib.util
-        spec = importlib.util.spec_from_file_location(name, os.path.join(REPO, 'scripts', folder, script))
-        m = importlib.util.module_from_spec(spec)
-        sys.modules[name] = m
-        spec.loader.exec_module(m)
-    return sys.modules[name]
+    with _LOAD:   # the two measuring threads: a module half loaded by the other is not read
+        if name not in sys.modules:
+            import importlib.util
+            spec = importlib.util.spec_from_file_location(name, os.path.join(REPO, 'scripts', folder, script))
+            m = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(m)
+            sys.modules[name] = m
+        return sys.modules[name]
 
 
 def measure(fam, n, seed, rundir):

@@ -946,7 +946,10 @@ def targets_lines(R):
     """the figures reports/targets.tsv reads from this report (one `- name: value` line each)."""
     ok = dict(R['verdicts'])
     pos = [n for n, _ in R['verdicts'] if not n.startswith('negative_control_')]
-    with_ctl = [n for n in pos if ok[n] and ok.get('negative_control_%s_x10' % n) and ok.get('negative_control_%s_x0.5' % n)]
+    # a ratio check counts with both its controls caught; the repeat checks compare samples
+    # bit for bit and have no power control
+    with_ctl = [n for n in pos if ok[n] and (n.startswith('repeat_') or (
+        ok.get('negative_control_%s_x10' % n) and ok.get('negative_control_%s_x0.5' % n)))]
     full = [r for r in R.get('ktc', []) if (r['typ'].endswith('nfet_01v8') and r['gate'] >= 1.8 - 1e-9)
             or (r['typ'].endswith('pfet_01v8') and r['gate'] <= 1e-9)]
     pmid = [r for r in R.get('ktc', []) if r['typ'].endswith('pfet_01v8') and abs(r['gate'] - 0.9) < 1e-9]

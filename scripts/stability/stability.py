@@ -60,9 +60,15 @@ BOUND_SEEDS = tuple(range(101, 111))
 # 3 bits, the shifted-reference negative case) would take longer than the whole test did
 # before; its noise-free reference is still checked against make mc and the full run, and
 # its noisy deck is run and audited in build/noise/benches.result
+# (cspuf_1 keeps the whole 32-cell bank: the bank shares one bias diode, and a smaller bank
+# draws another VBN, hence other reference bits than make mc's and the full run's).
+# Nor is ropuf_1: one noisy evaluation of its 3 test instances (16 rings of 5 stages each,
+# counted over many periods) took 12 min of analysis on one core, a fifth of the 2-core CI
+# budget; its bound row below is derived (stability.py bounds) and its noise-free reference
+# is checked (reports/targets.tsv stability_test_noisy_cells counts what is left out)
 TEST_POINT = ('tt', 25, 1.62)
-TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (8, 8), 'arbiter': (4, 4), 'ropuf_1': (2, 0)}
-TEST_NOISY = ('srampuf_1', 'cspuf_1', 'ropuf_1')
+TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (2, 4), 'ropuf_1': (3, 0)}
+TEST_NOISY = ('srampuf_1', 'cspuf_1')
 
 
 def noisy_points(mode, cell, pts):

@@ -239,6 +239,10 @@ def main():
     ap.add_argument('--no-repeat', action='store_true', help='skip the repeat draws of chips 1 and 2')
     ap.add_argument('--first-chip', type=int, default=1, help='seed of the first chip (a share of a bank run in parallel)')
     a = ap.parse_args()
+    if a.report and a.noise_seed:
+        print('FAIL store/mc/report: the committed Monte-Carlo figures are the noise-free ones '
+              '(--report with --noise-seed %d)' % a.noise_seed)
+        return 1
     global CS_T_EN, CS_T_OFF, CS_TSTOP
     B.VDD = a.vdd
     if a.t_en is not None:

@@ -299,8 +299,10 @@ regenerated ones.
 with device noise (scripts/stability/stability.py; reports/stability.md and .json): every bench
 takes `--noise-seed S` (scripts/noise/benchnoise.py: the seeded source of scripts/noise/devnoise.py
 on every transistor of the deck, one seed a transient derived from S; 0 = the noise-free deck), so a
-noisy run repeats bit for bit.  `make test` runs a reduced version (25 C/1.80 V against
--40 C/1.62 V, noise seed TEST_SEED; the sizes in stability.py plan('test'); bounds in
+noisy run repeats bit for bit.  `make test` runs a reduced version (the noise-free 25 C/1.80 V
+reference against 25 C/1.62 V with device noise for srampuf_1 and cspuf_1, noise seed TEST_SEED; the
+arbiter and ropuf_1 have their noise-free references checked but no noisy point there, for the 2-core
+CI budget; the sizes in stability.py plan('test'); bounds in
 tests/cases/stability/bounds.txt, derived by `stability.py bounds --seeds 8` from 8 other noise
 seeds) into build/stability.result.  The committed report and the key costs built on it
 (reports/puf_keys.md) rest on the earlier fixed-g_n trnoise injection and are withdrawn
