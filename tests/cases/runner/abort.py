@@ -17,7 +17,7 @@ must PASS its checks):
   trng          build/store/trng.result (make test's case, 48 seeds)
   stability     build/stability.result, stability/arbiter/* and ropuf_1/* (the
                 same benches, scripts/arb/mc.py --only arb|ro): a FAIL line for
-                each bench run (the arbiter's reference only: it has no noisy
+                each bench run (their references only: neither has a noisy
                 point in the reduced test, stability.py TEST_NOISY).  Its store
                 cells run scripts/store/mc.py, whose
                 failure line the mc case checks; left out here for the time
@@ -52,7 +52,7 @@ CASES = [
     ('trng', ['scripts/store/trng.py', '--out', os.path.join('build', 'abort', 'trng')], ['trng/tt_mm/', 'trng/ss_mm/']),
     ('stability', ['scripts/stability/stability.py', 'test', '--jobs', '2', '--name', 'test_abort',
                    '--cells', 'arbiter,ropuf_1'],
-     ['stability/arbiter/ref_run', 'stability/ropuf_1/ref_run', 'stability/ropuf_1/tt_']),
+     ['stability/arbiter/ref_run', 'stability/ropuf_1/ref_run']),
     ('mc', ['scripts/store/mc.py', '--chips', '4', '--bits', '16', '--no-repeat', '--tag', 'abort_mc'], []),
 ]
 # the undamaged control run here: mc
