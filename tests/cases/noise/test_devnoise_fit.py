@@ -105,32 +105,30 @@ for name, key, val, words in (('sat_min', 'sat_ratio_min', 0.7499, ('saturation'
     expect_fail('damaged_' + name, rc, log, NF + ' w=0.42 l=0.15', *words)
 
 # the cold and hot sets: one just past a limit at 125 C, one set missing
-doc = copy.deepcopy(BASE)
-entry(doc, PF, 1.07, 0.15)['fit_hot']['sat_ratio_max'] = 1.2501
-rc, log = check(write(doc, 'hot_sat_max'))
-expect_fail('damaged_hot_sat_max', rc, log, PF + ' w=1.07 l=0.15 hot 125 C', 'saturation', 'max 1.2501')
-doc = copy.deepcopy(BASE)
-entry(doc, PF, 1.07, 0.15)['fit_cold']['eq_si_ratio_min'] = 0.8999
-rc, log = check(write(doc, 'cold_eq_min'))
-expect_fail('damaged_cold_eq_min', rc, log, PF + ' w=1.07 l=0.15 cold -40 C', 'equilibrium strong inversion', 'min 0.8999')
-doc = copy.deepcopy(BASE)
-del entry(doc, NF, 0.7, 0.15)['params_cold']
-rc, log = check(write(doc, 'no_cold'))
-expect_fail('damaged_no_cold', rc, log, NF + ' w=0.7 l=0.15', 'no cold set')
-
-# the corner sets: ss missing, an ff set past a limit, an ff note dropped with no set
-doc = copy.deepcopy(BASE)
-del entry(doc, NF, 0.42, 0.15)['params_ss']
-rc, log = check(write(doc, 'no_ss'))
-expect_fail('damaged_no_ss', rc, log, NF + ' w=0.42 l=0.15', 'no ss set')
-doc = copy.deepcopy(BASE)
-entry(doc, NF, 0.42, 0.15)['fit_ff']['sat_ratio_min'] = 0.7499
-rc, log = check(write(doc, 'ff_sat_min'))
-expect_fail('damaged_ff_sat_min', rc, log, NF + ' w=0.42 l=0.15 ff 25 C', 'saturation', 'min 0.7499')
-doc = copy.deepcopy(BASE)
-del entry(doc, PF, 1.07, 0.15)['ff_unfitted']
-rc, log = check(write(doc, 'ff_note_dropped'))
-expect_fail('damaged_ff_note_dropped', rc, log, PF + ' w=1.07 l=0.15', 'no ff set')
+# (name, device, key path to damage, value or None = delete, words the FAIL line must hold)
+SET_CASES = (
+    ('hot_sat_max', (PF, 1.07, 0.15), ('fit_hot', 'sat_ratio_max'), 1.2501,
+     (PF + ' w=1.07 l=0.15 hot 125 C', 'saturation', 'max 1.2501')),
+    ('cold_eq_min', (PF, 1.07, 0.15), ('fit_cold', 'eq_si_ratio_min'), 0.8999,
+     (PF + ' w=1.07 l=0.15 cold -40 C', 'equilibrium strong inversion', 'min 0.8999')),
+    ('no_cold', (NF, 0.7, 0.15), ('params_cold',), None, (NF + ' w=0.7 l=0.15', 'no cold set')),
+    # the corner sets: ss missing, an ff set past a limit, an ff note dropped with no set
+    ('no_ss', (NF, 0.42, 0.15), ('params_ss',), None, (NF + ' w=0.42 l=0.15', 'no ss set')),
+    ('ff_sat_min', (NF, 0.42, 0.15), ('fit_ff', 'sat_ratio_min'), 0.7499,
+     (NF + ' w=0.42 l=0.15 ff 25 C', 'saturation', 'min 0.7499')),
+    ('ff_note_dropped', (PF, 1.07, 0.15), ('ff_unfitted',), None, (PF + ' w=1.07 l=0.15', 'no ff set')),
+)
+for name, dev, path, val, words in SET_CASES:
+    doc = copy.deepcopy(BASE)
+    e = entry(doc, *dev)
+    for k in path[:-1]:
+        e = e[k]
+    if val is None:
+        del e[path[-1]]
+    else:
+        e[path[-1]] = val
+    rc, log = check(write(doc, name))
+    expect_fail('damaged_' + name, rc, log, *words)
 
 # an entry removed: the drawn device is named with its cells
 doc = copy.deepcopy(BASE)
