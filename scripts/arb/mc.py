@@ -62,17 +62,18 @@ OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise_seed=0, reps=1, c
 def hdr(section, cells):
     return header(section, cells, OP.temp, OP.vdd)
 
-def with_noise(net, bench, tstop):
+def with_noise(net, bench, tstop, release=None):
     """The deck lines NET (no analyses) as they run: unchanged without a noise seed,
     else the header's .lib/.option lines first and the rest (the cells' netlists
-    inlined, the bench) with devnoise on every transistor."""
+    inlined, the bench) with devnoise on every transistor (release: when the bench's
+    enable switch opens, benchnoise.window)."""
     if not OP.noise_seed:
         return net
     lines = "\n".join(net).splitlines()
     assert lines[0].startswith(".lib "), "the deck starts with the model library"
     keep = [l for l in lines if re.match(r"^\.(lib|option)\b", l, re.I)]
     rest = [l for l in lines if not re.match(r"^\.(lib|option)\b", l, re.I)]
-    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench, OP.temp)]
+    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, bench, tstop, bench, OP.temp, release=release)]
 
 def reseed(net, *keys):
     """With noise: the reseed lines of the evaluation named by keys."""
@@ -160,7 +161,8 @@ def ro_deck(seeds, tstop):
     for r in range(NRING):
         for k in range(5):
             net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
-    net = with_noise(net, "ro", tstop)
+    # EN rises (the enable pfet of stage 0 opens) from 0.1 to 0.12 ns
+    net = with_noise(net, "ro", tstop, release=(0.1e-9, 0.12e-9))
     ctl = [".control"]
     for i, s in seeds:
         ctl += [f"setseed {s}", "reset"] + reseed(net, "ro", s, 0) + [f"tran {STEP:.1e} {tstop:.3e}"]

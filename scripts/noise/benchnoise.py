@@ -70,6 +70,47 @@ NT = {
 }
 
 
+# The nodes a bench holds through a switch and then releases (a clear or precharge
+# device opening, the ring's enable): while held, such a node's bandwidth is that of
+# the conducting switch, far above the decision node's (scripts/noise/validate.py,
+# bench nodes: the node held at the rail and at mid-rail gate, its f_n and the kit's
+# variance), and the kT/C it keeps at the release seeds the decision.  The white
+# sample time there is NT_HELD, the largest multiple of 2.5 ps with f_n NT <= 0.04
+# at the held node with the gate at the rail, in a window from HOLD_PRE before the
+# switch starts to open to HOLD_POST after it has opened (HOLD_PRE: at least six time
+# constants of the slowest held node, so that it reaches the fine sample time's
+# variance before the release).
+NT_HELD = {
+    # Q held by its clear nfet (CLR at the rail, VSW 0): f_n 14.6 GHz
+    'srampuf': 2.5e-12,
+    'fresh': 2.5e-12,
+    # Q held by its precharge pfet (EN 0): f_n 4.84 GHz
+    'cspuf': 7.5e-12,
+    # Q held by its precharge pfet (CLK 0): f_n 5.09 GHz
+    'trng': 7.5e-12,
+    # stage 0 output held high by its enable pfet (EN 0), stage 1 as load
+    'ro': 2.5e-12,
+}
+HOLD_PRE = 0.2e-9
+HOLD_POST = 0.1e-9
+
+
+def window(fam, release):
+    """(ntf, tf0, tf1, tfp) of bench FAM whose switch opens from release[0] to release[1] (s),
+    again every release[2] s when given (a bench of several readouts), or None when the
+    bench holds no node through a switch (NT_HELD has no entry)."""
+    if release is None:
+        if fam in NT_HELD:
+            raise SystemExit('FAIL noise: bench %s holds a node through a switch (NT_HELD) but gave no '
+                             'release time (rule: the fine window around every release)' % fam)
+        return None
+    if fam not in NT_HELD:
+        raise SystemExit('FAIL noise: bench %s gave a release time but has no held-node sample time '
+                         '(benchnoise.NT_HELD)' % fam)
+    t0 = max(0.0, release[0] - HOLD_PRE)
+    return (NT_HELD[fam], t0, release[1] + HOLD_POST, release[2] if len(release) > 2 else 0.0)
+
+
 def eval_seed(base, *keys):
     """The noise seed of one evaluation: a deterministic hash of the bench's
     --noise-seed and the keys naming the evaluation, in 1 .. 2^31 - 1."""
@@ -94,14 +135,18 @@ def inline_includes(text):
     return '\n'.join(out)
 
 
-def instrument(text, base, nt, tstop, cell, temp):
+def instrument(text, base, fam, tstop, cell, temp, release=None):
     """The bench netlist TEXT (no analyses) with a devnoise source on every
     transistor; the model cards carry eval_seed(base, 'card') until the first
-    reseed.  temp: the bench's temperature (C; devnoise refuses one outside a
-    device's fitted temperatures).  Refuses a netlist without transistors
-    (nothing would be noisy)."""
-    txt, n = DN.instrument(inline_includes(text), temp=float(temp), nt=nt, seed=eval_seed(base, 'card'),
-                           tstop=tstop, cell=cell)
+    reseed.  fam: the bench's key in NT (its sample time) and NT_HELD; release:
+    (start, end[, period]) of the time its switch opens (s), for a bench in NT_HELD.
+    temp: the bench's temperature (C; devnoise refuses one outside a device's
+    fitted temperatures).  Refuses a netlist without transistors (nothing would
+    be noisy)."""
+    if fam not in NT:
+        raise SystemExit('FAIL noise: %s: no sample time for bench %r (benchnoise.NT)' % (cell, fam))
+    txt, n = DN.instrument(inline_includes(text), temp=float(temp), nt=NT[fam], seed=eval_seed(base, 'card'),
+                           tstop=tstop, cell=cell, fine=window(fam, release))
     if n == 0:
         raise SystemExit('FAIL noise: %s: --noise-seed %d but the deck has no transistor lines '
                          '(rule: devnoise on every transistor)' % (cell, base))

@@ -184,11 +184,13 @@ def noct_for(tstop, nt):
 
 
 def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None, cell=None, info=None,
-               seed=1, tstop=None, corner='tt'):
+               seed=1, tstop=None, corner='tt', fine=None):
     """Return (netlist text with a noise source on every transistor, number of devices).
 
     seed: the noise seed (an integer; reseed_lines changes it between analyses of one
-    process).  scale multiplies the injected noise power (1 = the model; the negative
+    process).  fine: None, or (ntf, tf0, tf1, tfp): the white sample time ntf from tf0 to tf1 (s),
+    repeated every tfp (0: once), the windows where a bench's node held through a switch is
+    released (benchnoise.py).  scale multiplies the injected noise power (1 = the model; the negative
     controls of the validation use 10 and 0.5).  tstop sets the 1/f octaves.  temp (C,
     the bench's): refused outside the fitted temperatures of any device (the element
     itself reads the circuit temperature); None skips that check.  corner (tt, ss, ff: the
@@ -291,9 +293,16 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
         out.append(line)
     head = ['.control', 'pre_osdi %s' % osdi_path(), '.endc']
     noct = noct_for(tstop, nt)
-    cards = ['.model %s devnoise %s nt=%.6g scale=%.6g seed=%d flicker=%d noct=%d cf_oct=%.9g' % (
+    if fine is not None:
+        ntf, tf0, tf1, tfp = fine
+        if not (0 < ntf <= nt and 0 <= tf0 < tf1 and (tfp == 0 or tfp > tf1 - tf0)):
+            raise SystemExit('FAIL noise: %s: fine window (ntf %g s, %g..%g s, every %g s) is not a finer sample time '
+                             'over a time span (rule: 0 < ntf <= nt, tf0 < tf1, a period longer than the window)' % (
+                                 cell or '(deck)', ntf, tf0, tf1, tfp))
+    win = ' ntf=%.6g tf0=%.6g tf1=%.6g tfp=%.6g' % fine if fine is not None else ''
+    cards = ['.model %s devnoise %s nt=%.6g scale=%.6g seed=%d flicker=%d noct=%d cf_oct=%.9g%s' % (
         mn, card_params(par), nt, scale, int(seed), 1 if flicker else 0,
-        noct, FLICKER_CF) for mn, par in sorted(models.items())]
+        noct, FLICKER_CF, win) for mn, par in sorted(models.items())]
     return '\n'.join(head + out + cards) + '\n', n
 
 

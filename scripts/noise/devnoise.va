@@ -7,10 +7,21 @@
 //   N<k> D di S <model of the device's fit> w=W l=L m=M dev=K
 //
 // Branch (d, di) is a sense resistor of rs (0.1 Ohm): its current is the
-// transistor's drain current Id.  The noise current flows from d to s, outside
-// the sense branch, so Id is the channel current only.  White density (A^2/Hz,
-// one-sided), in terms of |Id| and |Vds| (scripts/noise/devnoise.py has the
-// same expressions in numpy, fitted to the kit's .noise by devnoise_fit.py):
+// transistor's drain terminal current Id.  The noise current flows from d to s,
+// outside the sense branch, so the noise itself is not sensed; the charge currents
+// of the device's own capacitances are (issue 39).  The density reads the bias
+// through a correlation estimate, not the instantaneous |Id| and |Vds|:
+//   P = LP[Id Vds],  Q = LP[Vds^2]   (first-order low-pass of tau_e sample times)
+//   |Vds|_e = sqrt(Q),  |Id|_e = max(P, 0) / sqrt(Q)
+// At a steady bias these are |Id| and |Vds|.  Near Vds = 0 (a node held through a
+// conducting device) the instantaneous |Id|/|Vds| carried the charge current
+// C dVds/dt over a Vds that crosses 0, and the density burst (kT/C of 100 fF held
+// by a pfet at gate 0.9 V: 1.40x the kit at NT 10 ps, 1.12x at 50 ps); in P/Q
+// the charge current enters as C LP[Vds dVds/dt] = (C/2) d/dt Q, the derivative
+// of a bounded quantity, so its mean is 0 and P/Q is the channel conductance.
+// White density (A^2/Hz, one-sided), in terms of |Id| and |Vds| (scripts/noise/
+// devnoise.py has the same expressions in numpy, fitted to the kit's .noise by
+// devnoise_fit.py):
 //   vte = $vt (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
 //   I_F = |Id| / (1 - exp(-|Vds|/vte)),  r = |Id|/I_F,  x = log10(I_F/I0) in [-4, 3]
 //   S_white = q I_F (2 - r) exp(p0 + p1 x + ... + p4 x^4) (ce + (1 - ce) r),  ce = exp(c0 + c1 x + c2 x^2)
@@ -21,12 +32,16 @@
 // stream (seed, dev, j) is a Gaussian from a 32-bit integer hash of (seed,
 // dev, j, k) (lowbias32 mixing, Box-Muller); the waveform is the linear
 // interpolation of the samples at t = k T (as trnoise does), so
-//   white: T = nt,  one-sided density 2 nt sinc^4(f nt)  (2 nt at low f)
+//   white: T = nt,  one-sided density 2 nt sinc^4(f nt)  (2 nt at low f);
+//          inside the fine window [tf0, tf1) (repeated every tfp) T = ntf (streams of their own): a bench
+//          whose node is held through a switch and then released (a clear or
+//          precharge device) resolves that node's bandwidth there only
+//          (scripts/noise/benchnoise.py NT: each bench's windows)
 //   1/f:   cf_oct times the sum over octaves j = 0..noct of stream j + 1 at T = nt 2^j
 //          (equal weights: Voss), density 1/(pi f) within 5 % from about 0.4/(nt 2^noct)
 //          to 0.03/nt, within 25 % to 0.12/nt
 //          (scripts/noise/devnoise.py unit_density_np gives the exact sum).
-// $bound_step(nt/2) keeps at least two time points a sample.  Sample 0 (t = 0)
+// $bound_step(T/2) keeps at least two time points a sample.  Sample 0 (t = 0)
 // is 0 in every stream: the operating point a transient starts from has no noise.
 // Nothing here draws from ngspice's random generator: a mismatch draw
 // (setseed + reset) is the same with and without noise, and a seed gives the
@@ -38,6 +53,7 @@
 module devnoise(d, di, s);
   inout d, di, s;
   electrical d, di, s;
+  electrical npv, nvv;   // internal: the low-passed Id Vds (pW as V) and Vds^2 (nV^2 as V)
   electrical na, nf;     // internal: the white and 1/f amplitudes (uA as V), low-passed
   branch (d, di) bs;
 
@@ -118,18 +134,31 @@ module devnoise(d, di, s);
   // to any node; it keeps d(amplitude)/d(Id) bounded at Id = 0 (sqrt(Id) would
   // give the Newton iteration an infinite slope there)
   parameter real sfloor = 1e-30 from (0:inf);
-  // the amplitudes reach the noise current through a low-pass of tau_nt sample times
-  // (the density follows the bias with that lag): the Newton iteration of a time
-  // step sees the noise current fixed, not moving with its own effect on Id (|Id|
-  // and |Vds| have a kink at 0, where the amplitude's slope is large)
+  // the bias estimate P/Q is low-passed over tau_e sample times, and the amplitudes
+  // reach the noise current through a second low-pass of tau_nt sample times (the
+  // sample time: the fine one where the bench has a window): the density follows
+  // the bias with their summed lag, and the Newton iteration of a time step sees
+  // the noise current through the low-passes, not moving with its own effect on Id.
+  // Shorter windows leave the charge current's share in P/Q too often negative,
+  // and P clamped at 0 biases the density up (kT/C of 100 fF held by a pfet at gate
+  // 0.9 V, NT 10 ps: 1.92x the kit at tau_e = tau_nt = 0.25, 1.22x at 1, 1.15x at 2).
+  parameter real tau_e = 2 from (0:inf);
   parameter real tau_nt = 2 from (0:inf);
+  parameter real vfl = 1e-6 from (0:inf);
+  // the fine window: sample time ntf from tf0 to tf1 (s), repeated every tfp (s; 0:
+  // once); ntf = 0 (default): none
+  parameter real ntf = 0 from [0:inf);
+  parameter real tf0 = 0 from [0:inf);
+  parameter real tf1 = 0 from [0:inf);
+  parameter real tfp = 0 from [0:inf);
   // the instance
   (* type="instance" *) parameter real w = 1 from (0:inf);
   (* type="instance" *) parameter real l = 0.15 from (0:inf);
   (* type="instance" *) parameter real m = 1 from (0:inf);
   (* type="instance" *) parameter real dev = 0 from [0:9e15];   // device id (nzid 4096 + k)
 
-  real id, vds, idd, vd, tk, wc, w0, wh, sw, sfl, uw, uf, tt, amp_w, amp_f;
+  real id, vds, pve, vve, vde, ide, idd, vd, tk, wc, w0, wh, sw, sfl, uw, uf, tt, amp_w, amp_f, ts, gl, tw;
+  integer fine;
 
   analog function integer mix;   // lowbias32 on a 32-bit word (shifts made logical)
     input v;
@@ -223,9 +252,39 @@ module devnoise(d, di, s);
     I(bs) <+ V(bs) / rs;
     id = V(bs) / rs;
     vds = V(di, s);
-    // clamps (10 mA, 5 V): a diverging Newton iterate must not overflow the expressions
-    idd = min(abs(id) / m, 1e-2) + 1e-18;
-    vd = min(abs(vds), 5.0) + 1e-9;
+    tt = $abstime;
+    tw = tt - tf0;
+    if (tfp > 0.0 && tw > 0.0) tw = tw - floor(tw / tfp) * tfp;
+    fine = (ntf > 0.0 && tt >= tf0 && tw < tf1 - tf0) ? 1 : 0;
+    ts = fine ? ntf : nt;
+    // the low-passes' time constants follow the sample time through their
+    // conductance, not their capacitance (nt, constant): a capacitance that changed at
+    // a window's edge would move the states; gl = nt / ts
+    gl = nt / ts;
+    // the bias estimate: P = LP[Id Vds] (W, as pW), Q = LP[Vds^2] (V^2, as 1e-9 V^2);
+    // clamps (50 mW, 25 V^2): a diverging Newton iterate must not overflow them
+    if (analysis("static") || $abstime <= 0.0) begin
+      // the operating point: P and Q held at 0 apart from the circuit (as the
+      // amplitudes were before them: in ngspice-45's transient operating point
+      // analysis("static") is not true, and where a node sits at a few uV, a ring of
+      // acmira__ropuf_1 with EN low, Newton updates of nodes solved with the circuit
+      // did not settle); they rise within tau_e sample times
+      I(npv) <+ gl * V(npv);
+      I(nvv) <+ gl * V(nvv);
+    end else begin
+      I(npv) <+ gl * (V(npv) - 1e12 * min(max(id * vds, -5e-2), 5e-2));
+      I(nvv) <+ gl * (V(nvv) - 1e9 * min(vds * vds, 25.0));
+    end
+    I(npv) <+ ddt(tau_e * nt * V(npv));
+    I(nvv) <+ ddt(tau_e * nt * V(nvv));
+    // vfl (1 uV) under the square root: d|Id|_e/dP stays bounded where P and Q are 0
+    pve = V(npv) * 1e-12;
+    vve = max(V(nvv) * 1e-9, 0.0);
+    vde = sqrt(vve + vfl * vfl);
+    ide = max(pve, 0.0) / vde;
+    // clamps (10 mA, 5 V)
+    idd = min(ide / m, 1e-2) + 1e-18;
+    vd = min(vde, 5.0) + 1e-9;
     tk = min(max($temperature - `P_CELSIUS0, tc), th);
     wc = lag(tk, tc, t0, th);
     w0 = lag(tk, t0, tc, th);
@@ -233,9 +292,8 @@ module devnoise(d, di, s);
     sw = exp(wc * lnsw(idd, vd, $vt, w / l, gmax, li0_c, a_c, a2_c, p0_c, p1_c, p2_c, p3_c, p4_c, c0_c, c1_c, c2_c)
              + w0 * lnsw(idd, vd, $vt, w / l, gmax, li0, a, a2, p0, p1, p2, p3, p4, c0, c1, c2)
              + wh * lnsw(idd, vd, $vt, w / l, gmax, li0_h, a_h, a2_h, p0_h, p1_h, p2_h, p3_h, p4_h, c0_h, c1_h, c2_h));
-    amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * nt));
-    tt = $abstime;
-    uw = unit(seed, dev, 0, tt, nt);
+    amp_w = sqrt(scale * m * (max(sw, 0.0) + sfloor) / (2.0 * ts));
+    uw = fine ? unit(seed, dev, 26, tt, ntf) : unit(seed, dev, 0, tt, nt);
     amp_f = 0.0;
     uf = 0.0;
     if (flicker) begin
@@ -271,24 +329,16 @@ module devnoise(d, di, s);
       uf = cf_oct * uf;
     end
     if (analysis("static") || $abstime <= 0.0) begin
-      // the operating point (and a transient's initial one): no noise, and the
-      // amplitude nodes held at 0 apart from the circuit, so the operating point
-      // is the noise-free circuit's; the amplitudes rise within tau_nt samples.
-      // analysis("static") is not true in ngspice-45's transient operating point
-      // (OSDI): there the amplitude nodes were solved with the circuit, and where
-      // a node sits at a few uV (a ring of acmira__ropuf_1 with EN low) their
-      // Newton updates did not settle: gmin and source stepping failed and the
-      // fallback took 4e6 iterations (525 s for one 5-stage ring, 0.5 s without
-      // noise).  $abstime is 0 there.
-      I(na) <+ V(na);
-      I(nf) <+ V(nf);
+      // the operating point: no noise, the amplitude nodes held at 0 (see P and Q)
+      I(na) <+ gl * V(na);
+      I(nf) <+ gl * V(nf);
     end else begin
-      I(na) <+ V(na) - 1e6 * amp_w;
-      I(nf) <+ V(nf) - 1e6 * amp_f;
+      I(na) <+ gl * (V(na) - 1e6 * amp_w);
+      I(nf) <+ gl * (V(nf) - 1e6 * amp_f);
     end
     I(na) <+ ddt(tau_nt * nt * V(na));
     I(nf) <+ ddt(tau_nt * nt * V(nf));
-    $bound_step(nt / 2.0);
+    $bound_step(ts / 2.0);
     I(d, s) <+ 1e-6 * (V(na) * uw + V(nf) * uf);
   end
 endmodule

@@ -112,6 +112,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(REPO, 'scripts', 'store'))
 sys.path.insert(0, os.path.join(REPO, 'py'))
 import devnoise as DN  # noqa: E402
+import benchnoise as BN  # noqa: E402
 import benchlib as B  # noqa: E402
 from acmira.sim import GaveUpAtStop  # noqa: E402
 
@@ -896,6 +897,198 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
                 ok=judge(mean / c['kit'], lo / c['kit'], hi / c['kit']))
 
 
+# --- 7. the benches' own nodes at the benches' own sample times (issue 39)
+# A node of a bench's cell (the extracted netlist), BENCH_COPIES copies in one deck:
+#   held      the node held at a rail through the bench's own switch (clear nfet,
+#             precharge pfet, enable pfet, transmission gate), its gate at the rail
+#             (fully on) and at mid-rail (0.9 V), the rest of the cell as in the bench
+#             while it holds; sample time: the bench's held-node one (benchnoise.NT_HELD,
+#             the fine window around the release), NT where the bench has none
+#   decision  the node a bench's decision is taken on, biased at its trip point
+#             (a latch with Q tied to QB, a stage with its input held at its trip
+#             point); sample time: the bench's NT
+# Each: .op and .ac (C and G of the node: tau, f_n), the kit's `.noise` of the node
+# integrated over BENCH_BAND (the whole spectrum of the node: the physical variance),
+# and a transient with devnoise on every transistor: variance of the node around its
+# .op value in batches of KTC_BATCH_TAUS time constants; var/kit within 25 %, 95 %
+# interval within +-10 %, x10/x0.5 controls.  Printed beside: the kit's variance weighted
+# by the unit source's shape (what an ideal element of that sample time gives) and f_n NT.
+BENCH_COPIES = 8
+BENCH_BAND = (1e3, 1e13)
+BENCH_TAUS = 400          # transient length per copy in node time constants (after 20 of settling)
+_PW = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
+_CS_BIAS = ['Vb vbp 0 1.8', 'Iref vbp vbn 1u', 'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4']
+
+
+def _held(fam, cell, gate, node, conn, lines, what, extra=('Q', 'QB')):
+    return dict(name='%s_%s_g%g' % (fam, node.lower().strip('_').replace('#', ''), gate), fam=fam, kind='held', cell=cell,
+                gate=gate, conn=conn, lines=lines, node=node, what=what, extra=extra)
+
+
+BENCH_NODES = []
+for _g in (1.8, 0.9):
+    BENCH_NODES.append(_held('srampuf', 'acmira__srampuf_1', _g, '_q', dict(VSW='0', Y='_y', CLR='g', Q='_q', QB='_qb'),
+                             ['Cy_ _y 0 1f'], 'Q held by its clear nfet (CLR = gate, VSW 0)'))
+for _g in (0.0, 0.9):
+    BENCH_NODES.append(_held('cspuf', 'acmira__cspuf_1', _g, '_q', dict(EN='g', VBN='vbn', Y='_y', Q='_q', QB='_qb'),
+                             ['Cy_ _y 0 1f'], 'Q held by its precharge pfet (EN = gate), VBN from the bias diode'))
+    BENCH_NODES.append(_held('trng', 'acmira__trng_1', _g, '_q', dict(CLK='g', Y='_y', Q='_q', QB='_qb'),
+                             ['Cy_ _y 0 2f'], 'Q held by its precharge pfet (CLK = gate)'))
+    BENCH_NODES.append(_held('ro', 'acmira__ropuf_1', _g, '_y', dict(A='vp', EN='g', Y='_y'),
+                             ['Xn_ _y vp _y2 vp 0 vp 0 acmira__ropuf_1_tb'],
+                             'stage 0 output held high by its enable pfet (EN = gate, A high), stage 1 as load', extra=()))
+for _g in (0.0, 0.9):
+    BENCH_NODES.append(_held('arb', 'acmira__arbsw_2', _g, '_mt', dict(A='0', B='vp', C='g', YT='_yt', YB='_yb', **{'a_225_119#': '_mt'}),
+                             ['Cyt_ _yt 0 1f', 'Cyb_ _yb 0 1f'],
+                             'MT (the mux node driving YT) held at A = 0 through its transmission gate (C = gate, CB from '
+                             'the cell\'s own inverter)', extra=('a_225_119#',)))
+BENCH_NODES += [
+    dict(name='srampuf_q_decision', fam='srampuf', kind='decision', cell='acmira__srampuf_1', gate=None, extra=('Q', 'QB'),
+         conn=dict(VSW='vsw', Y='_y', CLR='0', Q='_q', QB='_qb'), lines=['Vt_ _q _qb 0', 'Cy_ _y 0 1f'], node='_q',
+         what='Q tied to QB at VSW 1.25 V (the median decision of the make mc bank)', shared=['Vsw vsw 0 1.25']),
+    dict(name='cspuf_q_decision', fam='cspuf', kind='decision', cell='acmira__cspuf_1', gate=None, extra=('Q', 'QB'),
+         conn=dict(EN='vp', VBN='vbn', Y='_y', Q='_q', QB='_qb'), lines=['Vt_ _q _qb 0', 'Cy_ _y 0 1f'], node='_q',
+         what='Q tied to QB racing (EN high, VBN from the bias diode)'),
+    dict(name='trng_q_decision', fam='trng', kind='decision', cell='acmira__trng_1', gate=None, extra=('Q', 'QB'),
+         conn=dict(CLK='vp', Y='_y', Q='_q', QB='_qb'), lines=['Vt_ _q _qb 0', 'Cy_ _y 0 2f'], node='_q',
+         what='Q tied to QB evaluating (CLK high)'),
+    dict(name='ro_y_decision', fam='ro', kind='decision', cell='acmira__ropuf_1', gate=None, extra=(),
+         conn=dict(A='_y', EN='vp', Y='_y'), lines=['Xn_ _y vp _y2 vp 0 vp 0 acmira__ropuf_1_tb'], node='_y',
+         what='a stage with A tied to Y (its trip point), the next stage as load'),
+    dict(name='arb_yt_decision', fam='arb', kind='decision', cell='acmira__arbsw_2', gate=None, extra=(),
+         conn=dict(A='va', B='0', C='0', YT='_yt', YB='_yb'), lines=['Cyb_ _yb 0 1f', 'Xn_ _yt 0 0 _nyt _nyb vp 0 vp 0 acmira__arbsw_2_tb'],
+         node='_yt', what='YT of a stage with A held at its trip point (straight path), the next stage as load',
+         trip=True),
+    dict(name='arb_latch_decision', fam='arb', kind='decision', cell='acmira__arblatch_1', gate=None, extra=(),
+         conn=dict(A='vp', B='vp', Q='_q', QN='_q'), lines=[], node='_q',
+         what='arblatch_1 with Q tied to QN, both inputs high'),
+]
+BENCH_TEST = ('srampuf_q_g1.8', 'cspuf_q_g0', 'trng_q_g0', 'ro_y_g0', 'arb_mt_g0', 'srampuf_q_decision',
+              'cspuf_q_decision', 'trng_q_decision', 'ro_y_decision', 'arb_yt_decision')
+
+
+def _copy(text, j):
+    """the per-copy names of a spec line or net: a token starting with '_' (or a name ending
+    in '_') gets the copy number."""
+    out = []
+    for tok in text.split(' '):
+        if tok.startswith('_'):
+            tok = tok[1:] + str(j)
+        elif tok.endswith('_') and not tok.startswith('acmira'):
+            tok = tok + str(j)
+        out.append(tok)
+    return ' '.join(out)
+
+
+def bench_nt(spec):
+    """the sample time of the check: the bench's held-node one for a held node (NT where the
+    bench has none), the bench's NT for a decision node."""
+    if spec['kind'] == 'held' and spec['fam'] in BN.NT_HELD:
+        return BN.NT_HELD[spec['fam']]
+    return BN.NT[spec['fam']]
+
+
+def bench_body(spec, rd, cache, copies):
+    txt, ports = B.tb_subckt(B.pex_path(spec['cell']), spec['cell'], extra=spec['extra'])
+    body = [txt, 'Vp vp 0 %g' % VDD] + list(spec.get('shared', []))
+    if spec['cell'] == 'acmira__cspuf_1':
+        body += _CS_BIAS
+    if spec['gate'] is not None:
+        body.append('Vg g 0 dc %g' % spec['gate'])
+    if spec['cell'] != 'acmira__ropuf_1' and any('acmira__ropuf_1_tb' in l for l in spec['lines']):
+        body.append(B.tb_subckt(B.pex_path('acmira__ropuf_1'), 'acmira__ropuf_1', extra=())[0])
+    if spec.get('trip'):
+        if 'trip_' + spec['name'] not in cache:
+            # A at the trip point of the stage with A tied to YT (the straight path)
+            L = header('trip %s' % spec['name']) + [B.BENCH_OPTIONS, txt, 'Vp vp 0 %g' % VDD,
+                                                     B.inst('s', spec['cell'], ports, dict(_PW, A='q', B='0', C='0', YT='q', YB='yb')),
+                                                     '.control', 'op', 'echo RES $&v(q)', 'quit', '.endc', '.end']
+            log, _ = B.run_ngspice(rd, 'trip_' + safe(spec['name']), '\n'.join(L) + '\n')
+            m = re.search(r'^RES\s+(\S+)', log, re.M)
+            if not m:
+                raise SystemExit('FAIL noise/%s: no trip point (%s)' % (spec['name'], rd))
+            cache['trip_' + spec['name']] = float(m.group(1))
+        body.append('Va va 0 dc %.6f' % cache['trip_' + spec['name']])
+    for j in range(copies):
+        conn = dict(_PW, **{k: _copy(v, j) for k, v in spec['conn'].items()})
+        body.append(B.inst('c%d' % j, spec['cell'], ports, conn))
+        body += [_copy(l, j) for l in spec['lines']]
+    return body
+
+
+def bench_point(spec, rd, scale, cache, frac=1.0):
+    """variance of a bench's node (held or decision) at the bench's sample time against the
+    kit's .noise of the node integrated over BENCH_BAND."""
+    name, nt = spec['name'], bench_nt(spec)
+    node0 = _copy(spec['node'], 0)
+    if name not in cache:
+        body = bench_body(spec, rd, cache, BENCH_COPIES)
+        # the wiring resistors noiseless (the model gives transistors noise, not wires); the .noise
+        # input a source driving nothing (the output noise does not depend on it)
+        L = header('bench node %s' % name) + [B.BENCH_OPTIONS, quiet_r('\n'.join(body)), 'Vnz nz 0 dc 0 ac 1', 'Rnz nz 0 1k',
+                                               'Iac 0 %s dc 0 ac 1' % node0, '.control', 'op'] + [
+            'echo VOP%d $&v(%s)' % (j, _copy(spec['node'], j)) for j in range(BENCH_COPIES)] + [
+            'ac lin 1 1e6 1e6', 'let yim = imag(1/v(%s))' % node0, 'let yre = real(1/v(%s))' % node0,
+            'echo YIM $&yim', 'echo YRE $&yre',
+            'noise v(%s) Vnz dec 40 %g %g' % (node0, BENCH_BAND[0], BENCH_BAND[1]), 'echo NTOT $&onoise_total',
+            'setplot previous', 'set wr_singlescale', 'wrdata bn_%s.txt onoise_spectrum' % safe(name),
+            'quit', '.endc', '.end']
+        log, _ = B.run_ngspice(rd, 'bn_' + safe(name), '\n'.join(L) + '\n')
+        try:
+            yim = float(re.search(r'^YIM\s+(\S+)', log, re.M).group(1))
+            yre = float(re.search(r'^YRE\s+(\S+)', log, re.M).group(1))
+            vop = [float(re.search(r'^VOP%d\s+(\S+)' % j, log, re.M).group(1)) for j in range(BENCH_COPIES)]
+        except (AttributeError, ValueError):
+            raise SystemExit('FAIL noise/%s: no .op/.ac/.noise result (%s)' % (name, os.path.join(rd, 'bn_%s.log' % safe(name))))
+        a = read_arr(os.path.join(rd, 'bn_%s.txt' % safe(name)), BENCH_BAND[1])
+        f, S = a[:, 0], a[:, 1] ** 2
+        C, G = yim / (2 * math.pi * 1e6), yre
+        if not (C > 0 and G > 0):
+            raise SystemExit('FAIL noise/%s: the node has no positive C and G (C %.3g F, G %.3g S): not a held or '
+                             'self-biased node' % (name, C, G))
+        # the band the bench resolves: up to the Nyquist frequency of its white samples, 1/(2 NT)
+        # (the kit's spectrum of a cell-sized node keeps a tail to 10 THz, the thermal noise of the
+        # body and gate resistance networks through the junction and overlap capacitances, which
+        # no bench resolves and the model does not inject: printed beside, not judged)
+        fb = 1 / (2 * nt)
+        mb = f <= fb
+        fe, Se = np.append(f[mb], fb), np.append(S[mb], np.exp(np.interp(np.log(fb), np.log(f), np.log(S))))
+        kit = float(np.trapezoid(Se, fe))
+        kit_all = float(np.trapezoid(S, f))
+        kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, nt) / (2 * nt), f))
+        cache[name] = dict(C=C, G=G, kit=kit, kit_all=kit_all, kit_nt=kit_nt, vop=vop, band=fb)
+    c = cache[name]
+    tau = c['C'] / c['G']
+    tstop = nt * math.ceil((20 + BENCH_TAUS * frac) * tau / nt)
+    tag = '%s_x%g' % (safe(name), scale)
+    body = bench_body(spec, rd, cache, BENCH_COPIES)
+    txt, n = DN.instrument('\n'.join(body), nt=nt, scale=scale, seed=SEED, tstop=tstop, cell=spec['cell'])
+    nodes = ' '.join('v(%s)' % _copy(spec['node'], j) for j in range(BENCH_COPIES))
+    L = header('bench node transient %s' % name) + [B.BENCH_OPTIONS, txt, '.option method=trap', '.control',
+                                                     'set wr_singlescale', 'tran %g %g 0 %g' % (nt / 2, tstop, nt / 2),
+                                                     'linearize ' + nodes, 'wrdata btr_%s.txt %s' % (tag, nodes),
+                                                     'quit', '.endc', '.end']
+    log, dt = B.run_ngspice(rd, 'btr_' + tag, '\n'.join(L) + '\n')
+    d = read_arr(os.path.join(rd, 'btr_%s.txt' % tag), tstop)
+    d = d[d[:, 0] <= tstop * (1 + 1e-9)]
+    t = d[:, 0]
+    m = t >= 20 * tau
+    Lb = int(round(KTC_BATCH_TAUS * tau / uniform(t, 'noise/' + name)))
+    var_b = []
+    for j in range(BENCH_COPIES):
+        v = d[m, 1 + j] - c['vop'][j]
+        var_b += [float(np.mean(v[i * Lb:(i + 1) * Lb] ** 2)) for i in range(len(v) // Lb)]
+    mean, lo, hi = interval(var_b)
+    ktc = KB * (COND[BASE][1] + 273.15) / c['C']
+    fn = c['G'] / (2 * math.pi * c['C'])
+    return dict(name=name, kind='bench', fam=spec['fam'], node_kind=spec['kind'], cell=spec['cell'], what=spec['what'],
+                gate=spec['gate'], C=c['C'], G=c['G'], tau=tau, fn=fn, nt=nt, fn_nt=fn * nt, var=mean, ktc=ktc,
+                ratio=mean / c['kit'], lo=lo / c['kit'], hi=hi / c['kit'], var_ktc=mean / ktc, kit_ktc=c['kit'] / ktc,
+                kit_nt_ktc=c['kit_nt'] / ktc, kit_all_ktc=c['kit_all'] / ktc, band=c['band'], scale=scale, tran_s=dt,
+                batches=len(var_b), tstop=tstop,
+                ok=judge(mean / c['kit'], lo / c['kit'], hi / c['kit']))
+
+
 # ---------------------------------------------------------------- output
 def fmt_unit(r):
     return ('%s: periodogram/unit_density_np %.3f (95 %% %.3f-%.3f, %d segments) over %.3g-%.3g GHz' % (
@@ -936,6 +1129,16 @@ def fmt_ktc(r):
             'transient %.0f s' % (r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['nt'] * 1e12, r['var'], r['var_ktc'],
                                   r['kit_ktc'], r['kit_nt_ktc'], r['kit_total_ktc'], r['ratio'], r['lo'], r['hi'],
                                   r['batches'], r['tran_s']))
+
+
+def fmt_bench(r):
+    return ('%s %s node, %s: C %.2f fF, G %.3g uS, tau %.1f ps, f_n %.2f GHz; NT %g ps (f_n NT %.3f); var %.4g V^2 = '
+            '%.3f kT/C; kit .noise to 1/(2 NT) = %.0f GHz %.3f kT/C (to 10 THz %.3f, x sinc^4(f NT) %.3f); var/kit %.3f '
+            '(95 %% %.3f-%.3f, %d batches); transient %.0f s' % (
+                r['cell'], r['node_kind'], r['what'] + ('' if r['gate'] is None else ', gate %.2f V' % r['gate']),
+                r['C'] * 1e15, r['G'] * 1e6, r['tau'] * 1e12, r['fn'] / 1e9, r['nt'] * 1e12, r['fn_nt'],
+                r['var'], r['var_ktc'], r['band'] / 1e9, r['kit_ktc'], r['kit_all_ktc'], r['kit_nt_ktc'], r['ratio'], r['lo'],
+                r['hi'], r['batches'], r['tran_s']))
 
 
 def yes(ok):
@@ -1064,6 +1267,31 @@ def report(path, R, params, cmd, secs, cost=None):
           'column "x sinc^4(f NT)" weights it with the unit source\'s shape (what an ideal element of this NT '
           'delivers; not judged). C from an .ac admittance at 1 MHz (the device\'s own capacitance included).' % (
               KTC_COPIES, KTC_NT_TAU, KTC_TAUS, KTC_BATCH_TAUS), '',
+          '## 6. The benches\' own nodes at their own sample times', '',
+          'Every noisy bench (scripts/noise/benchnoise.py) holds its sample time NT, and a finer one NT_HELD in a window '
+          'around each release of a node held through a switch. The checks that justify them: each bench\'s switch-held '
+          'node (its clear, precharge or enable device, or the arbiter\'s transmission gate), gate at the rail and at '
+          'mid-rail, at NT_HELD (NT where the bench has no window), and its decision node at its trip point, at NT; '
+          'variance of the node (%d copies, %d node time constants after 20 of settling, batches of %d) against the kit\'s '
+          '`.noise` of the same node integrated over the band the bench resolves, from %g Hz to the Nyquist frequency '
+          'of its samples, 1/(2 NT) (wiring resistors noiseless). The kit\'s spectrum of a cell-sized node keeps a tail to '
+          '10 THz (the thermal noise of the body and gate resistance networks through the junction and overlap '
+          'capacitances), which no bench resolves and the model does not inject: its integral to 10 THz is printed '
+          'beside, not judged. f_n = G/(2 pi C) from an .ac at 1 MHz; "x sinc^4" is the kit\'s variance weighted by the '
+          'unit source\'s shape (what an ideal element of that NT gives; not judged).' % (
+              BENCH_COPIES, BENCH_TAUS, KTC_BATCH_TAUS, BENCH_BAND[0]), '',
+          '| bench | node | gate (V) | C (fF) | tau (ps) | f_n (GHz) | NT (ps) | f_n NT | variance / (kT/C) | kit to 1/(2 NT) '
+          '/ (kT/C) | kit to 10 THz / (kT/C) | kit x sinc^4 / (kT/C) | variance / kit (95 % interval) | within 25 % |',
+          '|---|---|---|---|---|---|---|---|---|---|---|---|---|---|']
+    for r in R.get('bench', []):
+        L.append('| %s | %s %s: %s | %s | %.2f | %.1f | %.2f | %g | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
+            r['fam'], r['cell'], r['node_kind'], r['what'], '-' if r['gate'] is None else '%.2f' % r['gate'],
+            r['C'] * 1e15, r['tau'] * 1e12, r['fn'] / 1e9, r['nt'] * 1e12, r['fn_nt'], r['var_ktc'], r['kit_ktc'],
+            r['kit_all_ktc'], r['kit_nt_ktc'], r['ratio'], r['lo'], r['hi'], yes(r['ok'])))
+    L += ['', 'Sample times of the benches (benchnoise.py): ' + ', '.join(
+              '%s NT %g ps%s' % (k, v * 1e12, ', NT_HELD %g ps' % (BN.NT_HELD[k] * 1e12) if k in BN.NT_HELD else '')
+              for k, v in sorted(BN.NT.items())) + '; the window opens %g ns before a release starts and closes %g ns '
+          'after it ends.' % (BN.HOLD_PRE * 1e9, BN.HOLD_POST * 1e9), '',
           '## Negative controls: the same checks with the injected power x10 and x0.5', '',
           '| check | power | ratio | verdict |', '|---|---|---|---|']
     for r in R['negative']:
@@ -1111,14 +1339,16 @@ def main():
     ap.add_argument('--cost', default=None, help='output of cost.py to quote in the report')
     ap.add_argument('--rundir', default=os.path.join(REPO, 'build', 'noise', 'validate'))
     ap.add_argument('--full', action='store_true', help='every point, condition and kT/C node (make noise-report)')
-    ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc)')
+    ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc,bench)')
+    ap.add_argument('--names', default=None, help='bench: comma list of bench-node names (BENCH_NODES) to run')
     a = ap.parse_args()
     t0 = time.time()
     params = DN.load_params()
-    only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc'}
+    only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc', 'bench'}
+    names = set(a.names.split(',')) if a.names else None
     fails = 0
     cache = {}
-    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], negative=[],
+    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], bench=[], negative=[],
              verdicts=[])
 
     def verdict(label, ok, text):
@@ -1197,6 +1427,17 @@ def main():
             for s in NEG_SCALES:
                 n = ktc_point(k, a.rundir, s, cache, NEG_FRACTION)
                 control(k['name'], [n['ratio']], s)
+    if 'bench' in only:
+        for spec in BENCH_NODES:
+            if (names and spec['name'] not in names) or (not names and not a.full and spec['name'] not in BENCH_TEST):
+                continue
+            print('[noise] bench node %s: .ac, .noise and transient ...' % spec['name'], flush=True)
+            r = bench_point(spec, a.rundir, 1.0, cache)
+            R['bench'].append(r)
+            verdict('bench_' + spec['name'], r['ok'], fmt_bench(r))
+            for sc in NEG_SCALES:
+                n = bench_point(spec, a.rundir, sc, cache, NEG_FRACTION)
+                control('bench_' + spec['name'], [n['ratio']], sc)
     # the committed report must come from the current model files; a copy naming
     # another hash must be refused (negative control)
     rep = os.path.join(REPO, 'reports', 'noise_model.md')

@@ -119,7 +119,9 @@ def deck(a, seeds, tstop_long):
         # hs inv_1 ports: VNB VPB VPWR VGND Y A
         body.append('Xl%d 0 vload vload 0 yl%d y%d %s' % (b, b, b, HS_INV))
     if a.noise_seed:
-        body = [BN.instrument('\n'.join(body), a.noise_seed, BN.NT['fresh'], tstop_long, 'fresh bench', TEMP)]
+        # every readout: VIN rises at T0 + k per, CLR (three inverters on) falls within 0.15 ns after its edge
+        body = [BN.instrument('\n'.join(body), a.noise_seed, 'fresh', tstop_long, 'fresh bench', TEMP,
+                              release=(T0, T0 + TR + 0.15e-9, per))]
     L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body
     vecs = ' '.join('v(y%d) v(q%d) v(qb%d)' % (b, b, b) for b in range(a.bits))
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']

@@ -78,12 +78,13 @@ def noisy(op):
     return bool(getattr(op, 'noise_seed', 0))
 
 
-def with_noise(op, body, tstop, cell):
+def with_noise(op, body, tstop, cell, release):
     """The bench netlist lines BODY (no analyses) as they go into the deck:
-    unchanged without a noise seed, else with devnoise on every transistor."""
+    unchanged without a noise seed, else with devnoise on every transistor
+    (release: when the bench's clear or precharge switch opens, benchnoise.window)."""
     if not noisy(op):
         return body
-    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell, op.temp)]
+    return [BN.instrument('\n'.join(body), op.noise_seed, op.bench, tstop, cell, op.temp, release=release)]
 
 
 def tran_lines(op, text, seed, k):
@@ -117,7 +118,8 @@ def deck(pex, nbits, seeds, op):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0', 'VSW': 'vsw', 'Y': 'y%d' % b, 'CLR': 'clr'}
         body.append(B.inst('b%d' % b, CELL, ports, conn))
         body.append('Cy%d y%d 0 1f' % (b, b))
-    body = with_noise(op, body, TSTOP, CELL)
+    # CLR falls (the clear nfets open) over the 50 ps before T0 - CLR_LEAD
+    body = with_noise(op, body, TSTOP, CELL, (T0 - CLR_LEAD - 50e-12, T0 - CLR_LEAD))
     L = ['* srampuf bank MC'] + header_lines(op) + body
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
@@ -139,7 +141,8 @@ def deck_cspuf(pex, nbits, seeds, op):
         conn = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vpb', 'VNB': '0', 'EN': 'en', 'VBN': 'vbn', 'Y': 'y%d' % b}
         body.append(B.inst('b%d' % b, CS_CELL, ports, conn))
         body.append('Cy%d y%d 0 1f' % (b, b))
-    body = with_noise(op, body, CS_TSTOP, CS_CELL)
+    # EN rises (the precharge pfets open) over the 50 ps after CS_T_EN
+    body = with_noise(op, body, CS_TSTOP, CS_CELL, (CS_T_EN, CS_T_EN + 50e-12))
     L = ['* cspuf bank MC'] + header_lines(op) + body
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     ys = ' '.join('v(y%d)' % b for b in range(nbits))
