@@ -65,14 +65,16 @@ def hdr(section, cells):
 def with_noise(net, bench, tstop):
     """The deck lines NET (no analyses) as they run: unchanged without a noise seed,
     else the header's .lib/.option lines first and the rest (the cells' netlists
-    inlined, the bench) with devnoise on every transistor."""
+    inlined, the bench) with devnoise on every transistor, the cards those of the
+    model section the header's .lib line loads."""
     if not OP.noise_seed:
         return net
     lines = "\n".join(net).splitlines()
     assert lines[0].startswith(".lib "), "the deck starts with the model library"
     keep = [l for l in lines if re.match(r"^\.(lib|option)\b", l, re.I)]
     rest = [l for l in lines if not re.match(r"^\.(lib|option)\b", l, re.I)]
-    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench, OP.temp)]
+    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, BN.NT[bench], tstop, bench, OP.temp,
+                                 BN.section_of(keep))]
 
 def reseed(net, *keys):
     """With noise: the reseed lines of the evaluation named by keys."""

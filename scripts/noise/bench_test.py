@@ -38,11 +38,37 @@ own seed.
                      trnoise is not used are not source lines)
   benches/families   every family's checks passed; the line `FAMILIES <n> of 5` counts
                      them (reports/targets.tsv noise_model_benches reads it)
+The audit also reads the deck's model section (its .lib line) and checks that
+every noise model card carries the fit of that corner (benchnoise.card_check).
+
+Corners (issue 39 part 2): every bench passes the model section it loads to
+benchnoise.instrument, whose cards then carry that corner's fits.
+  corner/ring_ff         scripts/arb/mc.py 1 --only ro --no-repeat --corner ff
+                         --noise-seed 3 (the ring bench, smallest size, at ff): while
+                         devnoise_params.json has no ff fit for a transistor of
+                         acmira__ropuf_1, the run must exit non-zero with the refusal
+                         `FAIL noise: cell acmira__ropuf_1 device X<k>: <model> w= l= has
+                         no noise fit for the ff models (rule: only fitted corners)`
+                         naming one of those devices, and write no bits; once every one
+                         has its ff fit, it must run (exit 0, bits written) and its deck
+                         carry the ff fits (card_check on ff_mm)
+  corner/cards_tt_ss     the TRNG family decks (tt_mm, ss_mm): a device's card differs
+                         between them, and in each equals that corner's fit
+  corner/section_sf      benchnoise.instrument refuses the sections sf and fs_mm (no
+                         fits: rule only fitted corners) and takes ss_mm (the control)
+  corner/inprocess       the same ring-at-ff verdict and the TRNG ss_mm card check on
+                         decks built in this process with scripts/noise/benchnoise.py
+                         (the control of the damaged copy below)
 Damaged copies, each must FAIL the audit: a deck with one devnoise element
 removed (its transistor's drain put back), one with the trnoise source of
 tests/cases/noise/trnoise_source.sp added, one with a transient's reseed
-removed; and the source scan must catch both trnoise source lines the benches
-had before (tests/cases/noise/old_injection.py.txt).
+removed, one whose .lib line loads ss_mm while its cards are tt's; and the
+source scan must catch both trnoise source lines the benches had before
+(tests/cases/noise/old_injection.py.txt).  faults/noise_corner_not_passed:
+tests/cases/noise/corner_not_passed.patch applied to a copy of
+scripts/noise/benchnoise.py (instrument no longer passes the corner), the ring
+bench's and the TRNG bench's decks built with that copy: the ring-at-ff verdict
+or the ss_mm card check must fail.
 
 usage: bench_test.py [--jobs 2]
 """
@@ -62,6 +88,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(REPO, 'scripts', 'stability'))
 import benchnoise as BN  # noqa: E402
+import devnoise as DN  # noqa: E402
 
 PY = sys.executable
 OUT = os.path.join(REPO, 'build', 'noise', 'benches')
@@ -95,6 +122,13 @@ FAM = {
                '--noise-seed', str(SEED_FAM)],
               [os.path.join(store_dir('noise_fam_fresh'), 'fresh.sp')]),
 }
+# the ring bench at ff (corner/ring_ff)
+RING_CELL = 'acmira__ropuf_1'
+RING_FF = ['scripts/arb/mc.py', '1', '--only', 'ro', '--no-repeat', '--corner', 'ff', '--tag', 'noise_corner',
+           '--bits-json', os.path.join(OUT, 'corner_ro_ff.json'), '--noise-seed', str(SEED_FAM)]
+RING_FF_DECK = os.path.join(arb_dir('noise_corner_ro_0'), 'deck.sp')
+REFUSAL_RE = re.compile(r'^FAIL noise: cell (\S+) device (\S+): (\S+) w=(\S+) l=(\S+) has no noise fit for the '
+                        r'(\S+) models \(rule: only fitted corners\)', re.M)
 FAMILIES = {'store': ['store_srampuf', 'store_cspuf'], 'arb': ['arb_chain', 'arb_ro'], 'trng': ['trng'],
             'fresh': ['fresh'], 'stability': ['stability']}
 
@@ -160,6 +194,9 @@ def audit_decks(paths, distinct=True):
             why.append('%d pre_osdi lines for devnoise.osdi' % a['osdi'])
         if not a['seeds'] or None in a['seeds']:
             why.append('%d of %d transients not reseeded' % (a['seeds'].count(None), len(a['seeds'])))
+        if a['cards']:
+            why.append('model section %s: %d card(s) not its corner\'s fit: %s' % (a['section'], len(a['cards']),
+                                                                                a['cards'][0]))
         if why:
             bad.append('%s: %s' % (os.path.relpath(q, REPO), '; '.join(why)))
     dup = len([s for s in seeds if s is not None]) - len({s for s in seeds if s is not None})
@@ -232,7 +269,100 @@ def damaged(deck_path, kind):
     elif kind == 'reseed_removed':
         i = max(i for i, l in enumerate(L) if l.startswith('altermod '))
         del L[i]
+    elif kind == 'section_changed':      # the tt_mm deck loading ss_mm, its cards still tt's
+        i = next(i for i, l in enumerate(L) if re.match(r'^\.lib\s+\S+\s+tt_mm\s*$', l))
+        L[i] = re.sub(r'tt_mm\s*$', 'ss_mm', L[i])
     return '\n'.join(L) + '\n'
+
+
+def ff_unfitted(cell):
+    """The transistors of CELL's extracted netlist without an ff fit in devnoise_params.json:
+    {(device, model, w, l)}."""
+    P = DN.load_params()
+    out = set()
+    for line in open(os.path.join(REPO, 'build', 'cells', cell, cell + '.pex.spice')).read().splitlines():
+        m = DN.DEV_RE.match(line.strip())
+        if m and re.search(r'fet', m.group(6), re.I):
+            w, l = float(DN._param(m.group(7), 'w')), float(DN._param(m.group(7), 'l'))
+            if m.group(6) not in P or DN.pick(P, m.group(6), w, l, 'ff') is None:
+                out.add((m.group(1), m.group(6), w, l))
+    return out
+
+
+def ring_ff_verdict(unfit, refusal, deck):
+    """(ok, message) of the ring bench at ff: with unfitted devices (UNFIT) the refusal
+    text must name one of them, the ff models and the rule, and no deck may exist; without,
+    there must be a deck whose cards carry the ff fits."""
+    if unfit:
+        hits = [m for m in REFUSAL_RE.finditer(refusal or '') if m.group(1) == RING_CELL and m.group(6) == 'ff'
+                and any(m.group(2) == d and m.group(3) == t and abs(float(m.group(4)) - w) < 1e-9
+                        and abs(float(m.group(5)) - l) < 1e-9 for d, t, w, l in unfit)]
+        if hits and deck is None:
+            return True, 'refused as devnoise_params.json says (%d transistors of %s without an ff fit): %s' % (
+                len(unfit), RING_CELL, hits[0].group(0))
+        return False, '%d transistors of %s have no ff fit (%s), yet %s' % (
+            len(unfit), RING_CELL, ', '.join(sorted('%s %s w=%g' % (d, t.split('__')[-1], w) for d, t, w, l in unfit))[:120],
+            'a deck was made (no refusal)' if deck is not None else 'no refusal naming one of them: %s' % (
+                (refusal or 'no output').strip().splitlines() or ['no output'])[-1][:200])
+    if deck is None:
+        return False, 'every transistor of %s has an ff fit, yet no deck: %s' % (RING_CELL, (refusal or '')[-200:])
+    sec, bad = BN.card_check(deck)
+    ok = sec is not None and BN.corner_of(sec, 'deck') == 'ff' and not bad and bool(BN.card_values(deck))
+    return ok, 'every transistor of %s has an ff fit: deck loads %s, %d noise cards, %s' % (
+        RING_CELL, sec, len(BN.card_values(deck)), '; '.join(bad[:2]) if bad else 'every card the ff fit')
+
+
+def load_module(name, path, bn=None):
+    """A bench script loaded by its path as module NAME; bn: the benchnoise module it uses."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, path)
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    if bn is not None:
+        m.BN = bn
+    return m
+
+
+def inprocess_corner(bn, tag):
+    """With the benchnoise module BN: (ring verdict, ss card verdict) on decks built in this
+    process (the ring bench at ff, the TRNG bench at ss_mm)."""
+    amc = load_module('bt_arb_mc_' + tag, os.path.join(REPO, 'scripts', 'arb', 'mc.py'), bn)
+    amc.OP.corner, amc.OP.noise_seed, amc.OP.tag = 'ff', SEED_FAM, 'noise_corner_' + tag
+    try:
+        deck, refusal = amc.ro_deck([(0, 1000)], 2e-9), None
+    except SystemExit as e:
+        deck, refusal = None, str(e)
+    ring = ring_ff_verdict(ff_unfitted(RING_CELL), refusal, deck)
+    trng = load_module('bt_trng_' + tag, os.path.join(REPO, 'scripts', 'store', 'trng.py'), bn)
+    try:
+        d = trng.deck('ss_mm', os.path.join(REPO, 'build', 'cells', trng.CELL, trng.CELL + '.pex.spice'), [1],
+                      noise_seed=SEED_FAM)
+        sec, bad = BN.card_check(d)
+        ss = (sec == 'ss_mm' and not bad, 'TRNG deck loads %s, %d noise cards: %s' % (
+            sec, len(BN.card_values(d)), '; '.join(bad[:2]) if bad else 'every card the ss fit'))
+    except SystemExit as e:
+        ss = (False, 'TRNG deck at ss_mm refused: %s' % e)
+    return ring, ss
+
+
+def cards_tt_ss(tt_deck, ss_deck):
+    """(ok, message): a card in both decks differs between them and in each equals its corner's fit."""
+    P = DN.load_params()
+    vt, vs = BN.card_values(tt_deck), BN.card_values(ss_deck)
+    names = {DN.model_name(t, e['params']): (t, e['params']) for t in P for e in P[t]}
+    for mn in sorted(set(vt) & set(vs)):
+        typ, p0 = names[mn]
+        want = {c: dict((k, float(v)) for k, v in re.findall(r'(\w+)=(\S+)', DN.card_params(
+            DN.pick(P, typ, p0['w_fit'], p0['l_fit'], c)))) for c in ('tt', 'ss')}
+        if want['tt']['li0'] == want['ss']['li0']:
+            continue
+        got = {'tt': vt[mn], 'ss': vs[mn]}
+        eq = all(abs(got[c][k] - v) <= 1e-9 * max(1.0, abs(v)) for c in want for k, v in want[c].items())
+        return (eq and vt[mn]['li0'] != vs[mn]['li0'],
+                'card %s: li0 %.6g in the tt_mm deck (tt fit %.6g), %.6g in the ss_mm deck (ss fit %.6g); %s' % (
+                    mn, vt[mn]['li0'], want['tt']['li0'], vs[mn]['li0'], want['ss']['li0'],
+                    'every constant its corner\'s fit' if eq else 'a constant not its corner\'s fit'))
+    return False, 'no card in both decks whose tt and ss fits differ (%d and %d cards)' % (len(vt), len(vs))
 
 
 def main():
@@ -244,12 +374,16 @@ def main():
     for tag in ('noise_repeat_a', 'noise_repeat_b', 'noise_repeat_c', 'noise_repeat_damaged',
                 'noise_fam_cspuf', 'noise_fam_fresh'):
         shutil.rmtree(store_dir(tag), ignore_errors=True)
-    for tag in ('noise_fam_arbiter_0', 'noise_fam_ro_0', 'noise_fam_chain_delay', 'noise_fam_ro_period'):
+    for tag in ('noise_fam_arbiter_0', 'noise_fam_ro_0', 'noise_fam_chain_delay', 'noise_fam_ro_period',
+                'noise_corner_ro_0', 'noise_corner_ro_period'):
         shutil.rmtree(arb_dir(tag), ignore_errors=True)
     shutil.rmtree(os.path.join(OUT, 'trng'), ignore_errors=True)
     runs = [('noise_repeat_a', repeat_argv('noise_repeat_a', SEED_A)),
             ('noise_repeat_b', repeat_argv('noise_repeat_b', SEED_A)),
-            ('noise_repeat_c', repeat_argv('noise_repeat_c', SEED_C))] + [(k, v[0]) for k, v in FAM.items()]
+            ('noise_repeat_c', repeat_argv('noise_repeat_c', SEED_C))] + [(k, v[0]) for k, v in FAM.items()] + \
+        [('ring_ff', RING_FF)]
+    if os.path.exists(RING_FF[RING_FF.index('--bits-json') + 1]):
+        os.remove(RING_FF[RING_FF.index('--bits-json') + 1])
     with ThreadPoolExecutor(a.jobs) as ex:
         got = dict(zip([r[0] for r in runs], ex.map(lambda r: run(r[1], r[0]), runs)))
     lines = []
@@ -307,10 +441,50 @@ def main():
     hits = scan_sources([os.path.join(REPO, p) for p in tracked])
     src_ok = res('benches/no_other_noise_source', not hits, '%d tracked files under scripts/ and py/ scanned: %s' % (
         len(tracked), '; '.join(hits[:3]) if hits else 'no trnoise/trrandom source line'))
+    # ---- corners
+    rc, out = got['ring_ff'][:2]
+    js = RING_FF[RING_FF.index('--bits-json') + 1]
+    deck = open(RING_FF_DECK + '.orig').read() if rc == 0 and os.path.isfile(js) and \
+        os.path.isfile(RING_FF_DECK + '.orig') else None
+    ok, msg = ring_ff_verdict(ff_unfitted(RING_CELL), out, deck)
+    res('corner/ring_ff', ok, '%s (exit %d): %s' % (' '.join(RING_FF[:8]), rc, msg))
+    tdeck = [p + '.orig' for p in FAM['trng'][1]]
+    if all(os.path.isfile(p) for p in tdeck):
+        res('corner/cards_tt_ss', *cards_tt_ss(open(tdeck[0]).read(), open(tdeck[1]).read()))
+    else:
+        res('corner/cards_tt_ss', False, 'the TRNG family decks were not run (%s)' % ', '.join(
+            os.path.relpath(p, REPO) for p in tdeck if not os.path.isfile(p)))
+    sec = []
+    for section, want in (('sf', False), ('fs_mm', False), ('ss_mm', True)):
+        try:
+            BN.instrument('X1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n', SEED_FAM, 10e-12, 1e-9, 'case_' + section,
+                          25.0, section)
+            got_ok, why = True, 'accepted'
+        except SystemExit as e:
+            got_ok, why = False, str(e)
+        sec.append((got_ok == want and (want or 'only fitted corners' in why), '%s: %s' % (section, why)))
+    res('corner/section_sf', all(o for o, _ in sec), '; '.join(m for _, m in sec))
+    (rok_, rmsg), (sok, smsg) = inprocess_corner(BN, 'clean')
+    res('corner/inprocess', rok_ and sok, 'scripts/noise/benchnoise.py: ring at ff: %s; %s' % (rmsg, smsg))
+    # the damaged copy: benchnoise.py with the corner not passed
+    ddir = os.path.join(OUT, 'damaged_benchnoise')
+    shutil.rmtree(ddir, ignore_errors=True)
+    os.makedirs(ddir)
+    shutil.copy(os.path.join(HERE, 'benchnoise.py'), ddir)
+    p = subprocess.run(['patch', '-p0', '--no-backup-if-mismatch', os.path.join(ddir, 'benchnoise.py')],
+                       stdin=open(os.path.join(CASES, 'corner_not_passed.patch')), capture_output=True, text=True)
+    if p.returncode != 0:
+        res('faults/noise_corner_not_passed', False, 'tests/cases/noise/corner_not_passed.patch does not apply: %s' % (
+            (p.stdout + p.stderr).strip()[-200:]))
+    else:
+        bad_bn = load_module('benchnoise_corner_not_passed', os.path.join(ddir, 'benchnoise.py'))
+        (rok_, rmsg), (sok, smsg) = inprocess_corner(bad_bn, 'damaged')
+        res('faults/noise_corner_not_passed', not (rok_ and sok), '%s: ring at ff: %s; %s' % (
+            'caught' if not (rok_ and sok) else 'NOT caught', rmsg, smsg))
     # ---- damaged copies
     base = decks['store_srampuf'][0]
     if os.path.isfile(base + '.orig'):
-        for kind in ('source_removed', 'trnoise_added', 'reseed_removed'):
+        for kind in ('source_removed', 'trnoise_added', 'reseed_removed', 'section_changed'):
             p = os.path.join(OUT, 'damaged_%s.sp' % kind)
             open(p + '.orig', 'w').write(damaged(base, kind))
             ok, msg = audit_decks([p])

@@ -28,6 +28,14 @@ draw checks exactly that).  devnoise draws nothing from ngspice's generator,
 so the mismatch draws are those of the noise-free deck, and the same S gives
 the same samples on every run, bit for bit.
 
+Corners: each bench passes instrument() the model section its deck loads
+(tt_mm, ss_mm, ff_mm, ...); the noise cards then carry that corner's fits
+(devnoise_params.json: params, params_ss, params_ff), a transistor without a
+fit there is refused naming the cell, the device and the rule, and so is a
+section without fits (sf, fs): the bench's run FAILs with that line and a
+non-zero exit.  audit() checks every card of a deck against the corner of its
+.lib line (card_check).
+
 The noise sample time NT of each bench (devnoise: white density flat to about
 0.1/NT, a time step of at most NT/2) follows from its decision node's
 bandwidth f_n = g / (2 pi C), measured by scripts/noise/cost.py --only bandwidth
@@ -94,14 +102,42 @@ def inline_includes(text):
     return '\n'.join(out)
 
 
-def instrument(text, base, nt, tstop, cell, temp):
+# the model sections with noise fits: tt (devnoise_params.json "params"), ss and ff
+# ("params_ss", "params_ff"; 25 C, the cold and hot sets are tt's).  sf, fs and any
+# other section have none: a bench loading one is refused
+CORNERS = ('tt', 'ss', 'ff')
+
+
+def corner_of(section, cell):
+    """The noise corner of the model section a bench loads (tt, tt_mm -> tt; ss, ss_mm
+    -> ss; ff, ff_mm -> ff); any other section is refused naming the rule."""
+    c = re.sub(r'_mm$', '', str(section).strip().lower())
+    if c not in CORNERS:
+        raise SystemExit('FAIL noise: %s: the bench loads model section %s, which has no noise fits (fits for %s; '
+                         'rule: only fitted corners)' % (cell, section, ', '.join(CORNERS)))
+    return c
+
+
+def section_of(lines):
+    """The model section of a deck's `.lib <file> <section>` line (one only)."""
+    secs = [l.split()[-1] for l in lines if re.match(r'^\.lib\s+\S+\s+\S+\s*$', l.strip(), re.I)]
+    if len(secs) != 1:
+        raise SystemExit('FAIL noise: %d .lib lines in the deck, one expected (rule: the bench names its model '
+                         'section)' % len(secs))
+    return secs[0]
+
+
+def instrument(text, base, nt, tstop, cell, temp, corner):
     """The bench netlist TEXT (no analyses) with a devnoise source on every
     transistor; the model cards carry eval_seed(base, 'card') until the first
     reseed.  temp: the bench's temperature (C; devnoise refuses one outside a
-    device's fitted temperatures).  Refuses a netlist without transistors
-    (nothing would be noisy)."""
+    device's fitted temperatures).  corner: the model section the bench loads
+    (tt, ss, ff, with or without _mm): the cards carry that corner's fits, a
+    device without one there is refused (devnoise), and so is a section without
+    fits (sf, fs, ...).  Refuses a netlist without transistors (nothing would be
+    noisy)."""
     txt, n = DN.instrument(inline_includes(text), temp=float(temp), nt=nt, seed=eval_seed(base, 'card'),
-                           tstop=tstop, cell=cell)
+                           tstop=tstop, cell=cell, corner=corner_of(corner, cell))
     if n == 0:
         raise SystemExit('FAIL noise: %s: --noise-seed %d but the deck has no transistor lines '
                          '(rule: devnoise on every transistor)' % (cell, base))
@@ -130,7 +166,8 @@ def audit(deck):
     of any other noise source (other), pre_osdi lines loading devnoise (osdi),
     the noise model cards (models), and per control-block `tran` the seed every
     model was given since the previous tran (seeds: one entry a tran, None when
-    a model was not reseeded before it)."""
+    a model was not reseeded before it), the deck's model section and the
+    cards that do not carry its corner's fit (card_check)."""
     fets, nz, other, osdi, drains = 0, 0, [], 0, {}
     models = re.findall(r'^\.model\s+(nzm_\S+)\s+devnoise', deck, re.M)
     seeds, pending = [], {}
@@ -153,4 +190,44 @@ def audit(deck):
             seeds.append(got.pop() if len(got) == 1 and None not in got else None)
             pending = {}
     bare = sorted(k for k, d in drains.items() if not d.startswith('nzd'))
-    return dict(fets=fets, nz=nz, bare=bare, other=other, osdi=osdi, models=models, seeds=seeds)
+    section, cards = card_check(deck) if models else (None, [])
+    return dict(fets=fets, nz=nz, bare=bare, other=other, osdi=osdi, models=models, seeds=seeds,
+                section=section, cards=cards)
+
+
+def card_values(deck):
+    """{noise model name: {card parameter: value}} of an instrumented deck."""
+    out = {}
+    for m in re.finditer(r'^\.model\s+(nzm_\S+)\s+devnoise\s+(.*)$', deck, re.M):
+        out[m.group(1)] = dict((k.lower(), float(v)) for k, v in re.findall(r'(\w+)=(\S+)', m.group(2)))
+    return out
+
+
+def card_check(deck, params=None):
+    """(model section, problems): every noise model card of DECK against the fit of its
+    device at the corner of the model section the deck loads (its .lib line): the card's
+    constants must be devnoise.card_params of that corner's fit (a card of another corner,
+    or of none, is a problem naming the card)."""
+    P = params or DN.load_params()
+    try:
+        section = section_of(deck.splitlines())
+        corner = corner_of(section, 'deck')
+    except SystemExit as e:
+        return None, [str(e)]
+    names = {DN.model_name(typ, e['params']): (typ, e['params']) for typ in P for e in P[typ]}
+    bad = []
+    for m in re.finditer(r'^\.model\s+(nzm_\S+)\s+devnoise\s+(.*)$', deck, re.M):
+        mn, rest = m.group(1), m.group(2)
+        if mn not in names:
+            bad.append('card %s: no fitted device of that name' % mn)
+            continue
+        typ, p0 = names[mn]
+        par = DN.pick(P, typ, p0['w_fit'], p0['l_fit'], corner)
+        if par is None:
+            bad.append('card %s: no %s fit, yet in a %s deck' % (mn, corner, section))
+        elif not (rest + ' ').startswith(DN.card_params(par) + ' '):
+            other = [c for c in CORNERS if c != corner and DN.pick(P, typ, p0['w_fit'], p0['l_fit'], c)
+                     and (rest + ' ').startswith(DN.card_params(DN.pick(P, typ, p0['w_fit'], p0['l_fit'], c)) + ' ')]
+            bad.append('card %s in a %s deck carries %s' % (mn, section, ('the %s fit' % other[0]) if other
+                                                             else 'constants of no fit'))
+    return section, bad

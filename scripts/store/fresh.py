@@ -64,6 +64,7 @@ T0 = 1e-9            # first EN rise
 TR = 50e-12          # VIN edges
 TOL = 0.03
 TEMP = 25.0          # C, the bench's (its deck and its noise)
+SECTION = 'tt_mm'    # the model section of its deck (and of its noise cards)
 
 
 def hs_pex():
@@ -119,8 +120,9 @@ def deck(a, seeds, tstop_long):
         # hs inv_1 ports: VNB VPB VPWR VGND Y A
         body.append('Xl%d 0 vload vload 0 yl%d y%d %s' % (b, b, b, HS_INV))
     if a.noise_seed:
-        body = [BN.instrument('\n'.join(body), a.noise_seed, BN.NT['fresh'], tstop_long, 'fresh bench', TEMP)]
-    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body
+        body = [BN.instrument('\n'.join(body), a.noise_seed, BN.NT['fresh'], tstop_long, 'fresh bench', TEMP,
+                                SECTION)]
+    L = ['* srampuf fresh power-up bench', '.lib %s %s' % (B.LIB, SECTION), '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body
     vecs = ' '.join('v(y%d) v(q%d) v(qb%d)' % (b, b, b) for b in range(a.bits))
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     for k, s in enumerate(seeds):

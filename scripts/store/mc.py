@@ -80,10 +80,11 @@ def noisy(op):
 
 def with_noise(op, body, tstop, cell):
     """The bench netlist lines BODY (no analyses) as they go into the deck:
-    unchanged without a noise seed, else with devnoise on every transistor."""
+    unchanged without a noise seed, else with devnoise on every transistor, the
+    cards those of the model section the deck loads (section(op))."""
     if not noisy(op):
         return body
-    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell, op.temp)]
+    return [BN.instrument('\n'.join(body), op.noise_seed, BN.NT[op.bench], tstop, cell, op.temp, section(op))]
 
 
 def tran_lines(op, text, seed, k):
@@ -103,8 +104,13 @@ def eval_keys(chips, reps, repeat):
     return [(c, r) for r in range(reps) for c in chips] + [(c, 0) for c in repeat]
 
 
+def section(op):
+    """The model section of the deck: the corner's mismatch section."""
+    return '%s_mm' % op.corner
+
+
 def header_lines(op):
-    return ['.lib %s %s_mm' % (B.LIB, op.corner), '.option temp=%g rshunt=1e12' % op.temp, B.BENCH_OPTIONS]
+    return ['.lib %s %s' % (B.LIB, section(op)), '.option temp=%g rshunt=1e12' % op.temp, B.BENCH_OPTIONS]
 
 
 def deck(pex, nbits, seeds, op):

@@ -48,7 +48,7 @@ def deck(corner, pex, seeds, cell=CELL, noise_seed=0):
             'Vclk clk 0 PWL(0 0 2n 0 2.05n {v} 6n {v} 6.05n 0)'.replace('{v}', '%g' % B.VDD),
             'Cy y 0 2f', B.inst('t', cell, ports, conn)]
     if noise_seed:
-        body = [BN.instrument('\n'.join(body), noise_seed, BN.NT['trng'], 8e-9, cell, TEMP)]
+        body = [BN.instrument('\n'.join(body), noise_seed, BN.NT['trng'], 8e-9, cell, TEMP, corner)]
     L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body + [
          '.control', 'set wr_singlescale', 'set wr_vecnames']
     for s in seeds:
