@@ -543,10 +543,13 @@ RESULTS += build/noise/coverage.result
 # the device-noise model in every noisy bench (issue 24 parts 1, 4): one noisy bench run twice
 # with seed 5 in separate processes (bits and waveform files byte-identical), seed 6 must differ,
 # a changed seed filed under the same name must be caught; every family's deck audited (devnoise
-# on every transistor, no other noise source, a seed a transient); damaged decks must fail
+# on every transistor, no other noise source, a seed a transient, every card its .lib corner's fit);
+# damaged decks must fail.  Corners (issue 39): the ring bench at ff refused naming device and rule
+# (or run with the ff fits once fitted), the tt/ss TRNG decks carry their own cards, sf refused; a
+# damaged copy of benchnoise.py that does not pass the corner (tests/cases/noise/corner_not_passed.patch) caught
 build/noise/benches.result: $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice $(NOISE_SRCS) \
                             $(wildcard scripts/store/*) scripts/arb/mc.py scripts/arb/arbsim.py scripts/stability/stability.py \
-                            $(wildcard py/acmira/*.py)
+                            $(wildcard py/acmira/*.py) $(wildcard tests/cases/noise/*)
 	@mkdir -p build/noise; echo "[noise] seeded repeat; devnoise in every noisy bench"
 	@python3 scripts/noise/bench_test.py --jobs 2 > build/noise/benches.log 2>&1 \
 	   || echo "FAIL noise/benches/run: bench_test.py exited with an error (build/noise/benches.log)" >> build/noise/benches.log; \
