@@ -493,6 +493,7 @@ noise-fit: $(CELL_GDS)
 # (model, w, l) has its own entry, every entry within its limits; damaged copies must FAIL
 build/noisefit.result: STAGE = puf_benches
 build/noisefit.result: $(CELL_GDS) scripts/noise/devnoise_fit.py scripts/noise/devnoise_params.json scripts/noise/devnoise.py \
+                       scripts/noise/devnoise.va scripts/noise/validate.py \
                        $(wildcard tests/cases/noise/*)
 	@mkdir -p build/noise; echo "[noise] device-noise fits: every drawn device, within the limits"
 	@python3 tests/cases/noise/test_devnoise_fit.py > build/noise/fitcheck.log 2>&1 || grep -q '^FAIL ' build/noise/fitcheck.log \

@@ -22,6 +22,12 @@ numpy twin the fit uses):
     I_F = |Id| / (1 - exp(-|Vds|/vte)),  I_R = I_F - |Id|,  IC = I_F/I0
     S_white = q (I_F + I_R) y(IC) (ce + (1 - ce) |Id|/I_F)
     y(IC) = exp(p0 + p1 x + p2 x^2 + p3 x^3 + p4 x^4),  ce = exp(c0 + c1 x + c2 x^2),  x = log10(IC) in [-4, 3]
+    times (1 + |Vds|/VQ)^(q0 + q1 x), VQ = 0.1 V: the saturation Vds term (issue 39)
+
+q0 and q1 are 0 in every fit that meets the limits without them (devnoise_fit.py
+fits them only where the form without them does not: pfet_01v8 w=0.84 and
+pfet_01v8_hvt w=1.1 l=0.16 at ff); they belong to the 25 C fit of the card and
+act at every temperature (devnoise.va's lnsw reads them from the card).
 
 With y = ce = 1 this is the shot noise of the forward and reverse channel
 currents, 2q(I_F + I_R): 2qI in saturated weak inversion and 4kT g_ds0 at
@@ -70,6 +76,8 @@ ID_STRIDE = 4096   # device ids: nzid * ID_STRIDE + k (k < ID_STRIDE devices a s
 FLICKER_CF = 3 ** -0.5   # 1/f octave weight: the equal-weight octave sum has 1/(pi f) (unit_density_np)
 FLICKER_FLOOR_OCT = 1    # at least this many 1/f octaves
 TEMP_TOL = 2.0     # C: a fit without cold/hot sets serves only its own temperature to this
+VQ = 0.1           # V: the Vds scale of the saturation term (q0, q1; devnoise.va lnsw's 0.1)
+Q_KEYS = ('q0', 'q1')   # the saturation Vds term's constants (0 when a fit has none)
 
 
 def ut(temp):
@@ -83,8 +91,9 @@ def load_params(path=PARAMS):
         return json.load(f)['types']
 
 
-def _white_one(par, vds, idd, w, l, temp):
-    """white density (A^2/Hz) of one fit (the expressions of devnoise.va lnsw)."""
+def _white_one(par, vds, idd, w, l, temp, q=(0.0, 0.0)):
+    """white density (A^2/Hz) of one fit (the expressions of devnoise.va lnsw); q: the
+    card's saturation Vds term (q0, q1), the 25 C fit's at every temperature."""
     u = ut(temp)
     i0 = math.exp(par['li0']) * w / l
     vd = np.abs(vds) + 1e-9
@@ -95,7 +104,7 @@ def _white_one(par, vds, idd, w, l, temp):
     y = np.exp(par['p0'] + x * (par['p1'] + x * (par['p2'] + x * (par['p3'] + x * par['p4']))))
     r = idd / i_f
     ce = np.exp(par['c0'] + x * (par['c1'] + x * par.get('c2', 0.0)))
-    return Q * i_f * (2 - r) * y * (ce + (1 - ce) * r)
+    return Q * i_f * (2 - r) * y * (ce + (1 - ce) * r) * np.exp((q[0] + q[1] * x) * np.log1p(vd / VQ))
 
 
 def _flicker_one(par, vds, idd):
@@ -129,10 +138,11 @@ def white_density_np(par, vds, idd, w, l, temp):
     """numpy twin of devnoise.va's white density (A^2/Hz): ln S interpolated in
     temperature through the fits at three temperatures (one fit: that fit)."""
     sets = temp_sets(par)
+    q = tuple(par.get(k, 0.0) for k in Q_KEYS)
     if sets[0][1] is sets[2][1]:
-        return _white_one(par, vds, idd, w, l, temp)
+        return _white_one(par, vds, idd, w, l, temp, q)
     wts = lagrange(temp, sets)
-    return np.exp(sum(k * np.log(_white_one(p, vds, idd, w, l, temp)) for k, (_, p) in zip(wts, sets)))
+    return np.exp(sum(k * np.log(_white_one(p, vds, idd, w, l, temp, q)) for k, (_, p) in zip(wts, sets)))
 
 
 def flicker_f0_np(par, vds, idd, temp=None):
@@ -304,6 +314,7 @@ def card_params(par):
     keys = [k for k in FIT_KEYS if k != 'f0']
     out = ['%s=%.10g' % (k, p0.get(k, 0.0) if k == 'c2' else p0[k]) for k in FIT_KEYS]
     out.append('gmax=%.6g' % p0.get('gmax', GMAX_DEFAULT))
+    out += ['%s=%.10g' % (k, p0.get(k, 0.0)) for k in Q_KEYS]
     out += ['%s_c=%.10g' % (k, pc.get(k, 0.0) if k == 'c2' else pc[k]) for k in keys]
     out += ['%s_h=%.10g' % (k, ph.get(k, 0.0) if k == 'c2' else ph[k]) for k in keys]
     out += ['tc=%g' % tc, 't0=%g' % t0, 'th=%g' % th]

@@ -14,6 +14,9 @@
 //   vte = $vt (1 + a sqrt(|Id|/I0) + a2 |Id|/I0),  I0 = exp(li0) W/L
 //   I_F = |Id| / (1 - exp(-|Vds|/vte)),  r = |Id|/I_F,  x = log10(I_F/I0) in [-4, 3]
 //   S_white = q I_F (2 - r) exp(p0 + p1 x + ... + p4 x^4) (ce + (1 - ce) r),  ce = exp(c0 + c1 x + c2 x^2)
+//             x (1 + |Vds|/0.1 V)^(q0 + q1 x)
+//   (q0, q1: the Vds term of the 25 C fit of a corner whose kit density the rest of the form
+//   does not follow, 0 elsewhere; lnsw reads them from the card, so at every temperature)
 // Flicker at f0: ln S_fl = kf + af lc + bf lv + cf lc^2 + df lc lv (+ Id^2 / Id outside
 // the fitted current range), injected as S_fl(f0) f0 / f.
 //
@@ -53,6 +56,10 @@ module devnoise(d, di, s);
   parameter real c0 = 0;
   parameter real c1 = 0;
   parameter real c2 = 0;
+  // the saturation Vds term (devnoise_fit.py fits it only where the form without it misses the
+  // limits; 0 = none): ln S gains (q0 + q1 x) ln(1 + |Vds|/0.1 V), the same at every temperature
+  parameter real q0 = 0;
+  parameter real q1 = 0;
   // the largest channel conductance at Vds -> 0 the element believes (S): devnoise_fit.py --gmax
   parameter real gmax = 1e3 from (0:inf);
   parameter real kf = -200;
@@ -192,7 +199,8 @@ module devnoise(d, di, s);
       r_ = min(idd_ / if_, 1.0);
       y_ = p0_ + x_ * (p1_ + x_ * (p2_ + x_ * (p3_ + x_ * p4_)));
       ce_ = exp(c0_ + x_ * (c1_ + x_ * c2_));
-      lnsw = ln(`P_Q * if_ * (2.0 - r_) * max(ce_ + (1.0 - ce_) * r_, 1e-30)) + y_;
+      lnsw = ln(`P_Q * if_ * (2.0 - r_) * max(ce_ + (1.0 - ce_) * r_, 1e-30)) + y_
+             + (q0 + q1 * x_) * ln(1.0 + vd_ / 0.1);
     end
   endfunction
 

@@ -62,6 +62,17 @@ result and from the fixed start P_WIDE (constants a development run of this
 fit found for pfet_01v8 w=1.07 l=0.15: the large-vte region in which the
 wider pfets meet the saturation limit); the lower penalised cost wins.  No random draw: same sweep, same constants.
 
+The saturation Vds term (issue 39): where that fit misses the limits, the fit is
+run again with two more constants, S_white times (1 + |Vds|/0.1 V)^(q0 + q1 x)
+(devnoise.va lnsw, devnoise._white_one), from the first fit with q0 = q1 = 0 and
+from the same starts; it is kept when its penalised cost is lower (the entry's
+fit.vds_term records both figures).  Every other fit has no q0/q1 (0).  Each fit
+also records vsb_spread: the largest ratio of the kit's white density between
+two body biases at the same |Id| and |Vds| on the saturation points (log-log
+interpolation along each Vsb's Vgs sweep).  The model sees |Id| and |Vds| only:
+where vsb_spread exceeds 1.25/0.75, no density of |Id| and |Vds| meets the
+saturation limit, and the <corner>_unfitted note says so.
+
 Flicker at f0 (1 GHz for EF < 1, else 10 MHz), fitted on the points where it
 is at least 2 % of the white part at f0, if they are at least 8 at 4 or more
 values of V (else, as in the long and the hvt devices, on the points where it
@@ -147,12 +158,19 @@ ROUNDS, ITERS = 6, 2500
 P_START = dict(li0=float(np.log(1e-6)), a=0.5, p0=0.5, p1=0.0, p2=0.0, p3=0.0, c0=0.0, c1=0.0, p4=0.0, a2=0.0, c2=0.0)
 P_WIDE = dict(li0=-8.9961, a=5.0869, p0=0.2776, p1=4.0469, p2=3.6629, p3=1.0635, c0=4.4948, c1=2.9489,
               p4=0.0984, a2=1.4213, c2=0.496)
-STEP = dict(li0=1, a=0.3, p0=0.3, p1=0.1, p2=0.05, p3=0.02, c0=0.2, c1=0.1, p4=0.005, a2=0.1, c2=0.02)
+STEP = dict(li0=1, a=0.3, p0=0.3, p1=0.1, p2=0.05, p3=0.02, c0=0.2, c1=0.1, p4=0.005, a2=0.1, c2=0.02,
+            q0=0.05, q1=0.02)
+# the saturation Vds term (issue 39): S_white times (1 + |Vds|/VQ)^(q0 + q1 x).  Fitted only
+# when the form without it misses the limits (then from that fit with q0 = q1 = 0 and from the
+# starts); kept when its penalised cost is lower.  0 in every other fit
+Q_KEYS = DN.Q_KEYS
+for _k in Q_KEYS:
+    P_START[_k] = P_WIDE[_k] = 0.0
 
 
 def white_density_np(par, vds, idd, w, l, temp):
-    """The white model with ce = exp(c0 + c1 x + c2 x^2) (devnoise.white_density_np
-    with c2; to be ported there and to the Verilog-A): A^2/Hz."""
+    """The white model with ce = exp(c0 + c1 x + c2 x^2) and the saturation Vds term
+    (q0, q1; 0 when par has none) (devnoise._white_one, devnoise.va lnsw): A^2/Hz."""
     u = DN.ut(temp)
     i0 = np.exp(par['li0']) * w / l
     vd = np.abs(vds) + 1e-9
@@ -164,7 +182,8 @@ def white_density_np(par, vds, idd, w, l, temp):
         y = np.exp(par['p0'] + x * (par['p1'] + x * (par['p2'] + x * (par['p3'] + x * par['p4']))))
         r = idd / i_f
         ce = np.exp(par['c0'] + x * (par['c1'] + x * par['c2']))
-        return DN.Q * i_f * (2 - r) * y * (ce + (1 - ce) * r)
+        q = (par.get('q0', 0.0) + par.get('q1', 0.0) * x) * np.log1p(vd / DN.VQ)
+        return DN.Q * i_f * (2 - r) * y * (ce + (1 - ce) * r) * np.exp(q)
 
 
 PEX_GLOB = os.path.join('build', 'cells', '*', '*.pex.spice')   # relative to the repository
@@ -299,8 +318,9 @@ def point_sets(d, A):
     return sel, eq_si, sat
 
 
-def fit_white(d, A, w, l, starts=()):
-    """(constants, start name, penalised cost) of the white model."""
+def fit_white(d, A, w, l, starts=(), keys=FIT_KEYS):
+    """(constants, start name, penalised cost) of the white model; keys: the constants
+    fitted (the others 0)."""
     vds, I = d[:, 1], np.abs(d[:, C_ID])
     sel, eq_si, sat = point_sets(d, A)
     v_, i_, a_ = vds[sel], I[sel], A[sel]
@@ -309,7 +329,7 @@ def fit_white(d, A, w, l, starts=()):
     lo_sat, hi_sat = np.log(SAT_LIM[0]) + M_SAT, np.log(SAT_LIM[1]) - M_SAT
 
     def cost(p, pen):
-        S = white_density_np(dict(zip(FIT_KEYS, p)), v_, i_, w, l, TEMP)
+        S = white_density_np(dict(zip(keys, p)), v_, i_, w, l, TEMP)
         if not np.all(np.isfinite(S)) or np.any(S <= 0):
             return 1e9
         e = np.log(S / a_)
@@ -323,16 +343,58 @@ def fit_white(d, A, w, l, starts=()):
     def run(p, pen):
         v = None
         for _ in range(ROUNDS):
-            p, v = nelder_mead(lambda q: cost(q, pen), p, [STEP[k] for k in FIT_KEYS], ITERS)
+            p, v = nelder_mead(lambda q: cost(q, pen), p, [STEP[k] for k in keys], ITERS)
         return p, v
-    p_ls, _ = run([P_START[k] for k in FIT_KEYS], 0.0)
+    p_ls, _ = run([P_START[k] for k in keys], 0.0)
     best = None
-    for name, p in [('least squares', p_ls), ('P_WIDE', [P_WIDE[k] for k in FIT_KEYS])] + [
-            (n, [q.get(k, 0.0) for k in FIT_KEYS]) for n, q in starts]:
+    for name, p in [('least squares', p_ls), ('P_WIDE', [P_WIDE[k] for k in keys])] + [
+            (n, [q.get(k, 0.0) for k in keys]) for n, q in starts]:
         p, v = run(p, PEN)
         if best is None or v < best[2]:
             best = (p, name, v)
-    return {k: float(x) for k, x in zip(FIT_KEYS, best[0])}, best[1], float(best[2])
+    return {k: float(x) for k, x in zip(keys, best[0])}, best[1], float(best[2])
+
+
+def limit_ranges(par, d, A, w, l):
+    """(saturation min, max, equilibrium strong inversion min, max) of model/kit."""
+    _, eq_si, sat = point_sets(d, A)
+    r = white_density_np(par, d[:, 1], np.abs(d[:, C_ID]), w, l, TEMP) / A
+    return float(r[sat].min()), float(r[sat].max()), float(r[eq_si].min()), float(r[eq_si].max())
+
+
+def within(rng):
+    return SAT_LIM[0] <= rng[0] and rng[1] <= SAT_LIM[1] and EQ_LIM[0] <= rng[2] and rng[3] <= EQ_LIM[1]
+
+
+def same_bias_spread(d, A):
+    """(ratio, Vds, |Id|): the largest ratio of the kit's white density between two body
+    biases (Vsb) at the same |Id| and |Vds| on the saturation points (log-log interpolation
+    in |Id| along each Vsb's Vgs sweep, 40 points over the common range).  The model sees
+    only |Id| and |Vds|: where this exceeds SAT_LIM[1] / SAT_LIM[0], no white density of
+    |Id| and |Vds| meets the saturation limit."""
+    vgs, vds, vsb, I = d[:, 0], d[:, 1], d[:, 2], np.abs(d[:, C_ID])
+    best = (1.0, float('nan'), float('nan'))
+    for v in VDS:
+        if v < VDS_SAT:
+            continue
+        cur = []
+        for sb in VSB:
+            k = np.where((vds == v) & (vsb == sb) & (vgs <= VGS[-1] + 1e-9) & (I > I_SAT) & (A > 0))[0]
+            k = k[np.argsort(I[k])]
+            if len(k) >= 2:
+                cur.append((np.log(I[k]), np.log(A[k])))
+        if len(cur) < 2:
+            continue
+        lo, hi = max(c[0].min() for c in cur), min(c[0].max() for c in cur)
+        if not hi > lo:
+            continue
+        g = np.linspace(lo, hi, 40)
+        vals = np.array([np.interp(g, *c) for c in cur])
+        s = np.exp(vals.max(0) - vals.min(0))
+        j = int(s.argmax())
+        if s[j] > best[0]:
+            best = (float(s[j]), v, float(np.exp(g[j])))
+    return best
 
 
 def flicker_span(vds, I, fsel):
@@ -388,6 +450,18 @@ def fit_device(typ, w, l, rundir):
                          'at %g V (rule: flat within %g %%)' % (typ, w, l, VDS[0], flat.min(), flat.max(), VDS_EQ,
                                                                  100 * FLAT_TOL))
     par, start, pcost = fit_white(d, A, w, l, EXTRA_STARTS.get((typ, w, l), ()))
+    rng0 = limit_ranges(par, d, A, w, l)
+    qnote = None
+    if not within(rng0):
+        # the saturation Vds term, only where the form without it misses the limits
+        pq, sq, cq = fit_white(d, A, w, l, [('the fit without the Vds term', par)] + list(
+            EXTRA_STARTS.get((typ, w, l), ())), FIT_KEYS + Q_KEYS)
+        rq = limit_ranges(pq, d, A, w, l)
+        qnote = ('without the Vds term: saturation %.3f-%.3f, equilibrium %.3f-%.3f (penalised cost %.4g); with it: '
+                 '%.3f-%.3f, %.3f-%.3f (%.4g)%s' % (rng0 + (pcost,) + rq + (cq, '' if cq < pcost else '; not kept')))
+        if cq < pcost:
+            par, start, pcost = pq, sq + ' (with the Vds term)', cq
+    spread = same_bias_spread(d, A)
     fpar, fpoints, frms, f0, fhow, (fnv, fdec) = fit_flicker(d, c, A, ef)
     if fpar is None:
         raise SystemExit('FAIL noise/fit: %s w=%g l=%g: flicker not resolvable at %g Hz nor %g Hz (%d points at %d '
@@ -425,7 +499,8 @@ def fit_device(typ, w, l, rundir):
                  over_points=int(over.sum()), over_ratio_min=float(r[over].min()), over_ratio_max=float(r[over].max()),
                  over_id_max=float(I[over].max() / I[sel].max()),
                  x_fit_min=float(np.clip(xs, -4, 3).min()), x_fit_max=float(np.clip(xs, -4, 3).max()),
-                 start=start, cost=pcost)
+                 start=start, cost=pcost, vds_term=qnote, q0=par.get('q0', 0.0), q1=par.get('q1', 0.0),
+                 vsb_spread=spread[0], vsb_spread_vds=spread[1], vsb_spread_id=spread[2])
     return dict(params=par, fit=stats), time.time() - t0
 
 
@@ -665,11 +740,17 @@ def main():
                     verify_one(entry['params'], entry['fit'], 'x', bad, [])
                     if bad:
                         f = entry['fit']
+                        why = ''
+                        if f['vsb_spread'] > SAT_LIM[1] / SAT_LIM[0]:
+                            why = (' (the kit\'s white density at the same |Id| and |Vds| differs %.3fx between body '
+                                   'biases, at Vds %g V, |Id| %.3g A, more than the %.3fx the saturation limit spans: '
+                                   'no density of |Id| and |Vds| alone meets it)' % (
+                                       f['vsb_spread'], f['vsb_spread_vds'], f['vsb_spread_id'], SAT_LIM[1] / SAT_LIM[0]))
                         base[CORNER + '_unfitted'] = (
-                            'the %s 25 C fit reaches saturation %.3f-%.3f, equilibrium %.3f-%.3f (limits %g-%g, %g-%g): '
+                            'the %s 25 C fit reaches saturation %.3f-%.3f, equilibrium %.3f-%.3f (limits %g-%g, %g-%g)%s: '
                             'not kept; instrument refuses this device at %s' % (
                                 CORNER, f['sat_ratio_min'], f['sat_ratio_max'], f['eq_si_ratio_min'],
-                                f['eq_si_ratio_max'], SAT_LIM[0], SAT_LIM[1], EQ_LIM[0], EQ_LIM[1], CORNER))
+                                f['eq_si_ratio_max'], SAT_LIM[0], SAT_LIM[1], EQ_LIM[0], EQ_LIM[1], why, CORNER))
                         base.pop('params_' + CORNER, None)
                         base.pop('fit_' + CORNER, None)
                         continue

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The device-noise fits (scripts/noise/devnoise_fit.py, issue 24 part 2) against the
-extracted netlists and the limits, without ngspice (devnoise_fit.py --check):
+extracted netlists and the limits, without ngspice (devnoise_fit.py --check), and the
+compiled element's saturation Vds term against the twin (two short ngspice runs):
 
   committed   scripts/noise/devnoise_params.json against build/cells/*/*.pex.spice: every
               drawn (model, w, l) has its own entry, every entry within the limits: PASS
@@ -14,7 +15,11 @@ extracted netlists and the limits, without ngspice (devnoise_fit.py --check):
               figure; a netlist fixture with a device that has no fit (w=0.43): FAIL naming it
               and its cell; one with m=2: FAIL; a glob that matches nothing: FAIL
   twin        devnoise_fit.white_density_np with c2 = 0 equals devnoise.white_density_np
-              (the lead's form), and with c2 != 0 equals the formula written out here
+              (the lead's form), and with c2 != 0 equals the formula written out here; with
+              the saturation Vds term (q0, q1 != 0) both equal the written-out factor, and
+              q0 = q1 = 0 is the fit without the keys
+  element     devnoise.va with q0, q1 != 0 against the twin (noise current ratio within 1 %);
+              a copy without the term (tests/cases/noise/vds_term_dropped.patch) must miss it
 
 Prints PASS/FAIL noisefit/... lines; exit 1 on any FAIL."""
 import copy
@@ -175,6 +180,81 @@ for typ, w, l in ((NF, 0.42, 0.15), (PF, 1.07, 0.15), ('sky130_fd_pr__pfet_01v8_
     a = F.white_density_np(par, vds, idd, w, l, 25.0)
     res('twin_c2_%s_w%g' % (typ.split('__')[1], w), np.allclose(a, ref, rtol=1e-6, atol=0) and par['c2'] != 0,
         'c2 = %.4g: written-out formula agrees to %.1e' % (par['c2'], float(np.max(np.abs(a / np.array(ref) - 1)))))
+    # the saturation Vds term (issue 39): devnoise_fit, devnoise and the written-out factor
+    # (1 + |Vds|/0.1 V)^(q0 + q1 x) agree; with q0 = q1 = 0 (and without the keys) nothing changes
+    pq = dict(par, q0=0.25, q1=-0.07)
+    a, b = F.white_density_np(pq, vds, idd, w, l, 25.0), DN.white_density_np(pq, vds, idd, w, l, 25.0)
+    fac = []
+    for v, i in zip(vds, idd):
+        i0 = math.exp(par['li0']) * w / l
+        vte = ut * (1 + par['a'] * math.sqrt(i / i0) + par['a2'] * i / i0)
+        x = min(max(math.log10(i / (1 - math.exp(-(v + 1e-9) / vte)) / i0), -4), 3)
+        fac.append((1 + (v + 1e-9) / 0.1) ** (0.25 - 0.07 * x))
+    want = np.array(ref) * np.array(fac)
+    z = dict(par, q0=0.0, q1=0.0)
+    res('twin_vds_term_%s_w%g' % (typ.split('__')[1], w),
+        np.allclose(a, b, rtol=1e-12, atol=0) and np.allclose(a, want, rtol=1e-6, atol=0)
+        and np.allclose(DN.white_density_np(z, vds, idd, w, l, 25.0), DN.white_density_np(par, vds, idd, w, l, 25.0),
+                        rtol=1e-14, atol=0) and 'q0' not in par,
+        'q0 = 0.25, q1 = -0.07: devnoise_fit and devnoise agree to %.1e, the written-out factor to %.1e; '
+        'q = 0 as without the keys' % (float(np.max(np.abs(a / b - 1))), float(np.max(np.abs(a / want - 1)))))
+
+
+# the compiled element (scripts/noise/devnoise.va) applies the saturation Vds term as the twin
+# does: one pfet_01v8 w=1.07 card without and with q0 = 0.3, q1 = -0.08 on a 9 kOhm channel
+# (|Id| 0.1 mA, |Vds| 0.9 V), the same seed, flicker off: the ratio of the two noise currents'
+# standard deviations must be the twin's sqrt(S ratio) within 1 %.  A copy of devnoise.va with
+# the term dropped (tests/cases/noise/vds_term_dropped.patch) must miss it.
+def vds_term_ratio(osdi, tag):
+    """(element std ratio, twin sqrt(S ratio)) with the element compiled in OSDI."""
+    import validate as V
+    import benchlib as B
+    P = DN.load_params()
+    base = dict(DN.pick(P, PF, 1.07, 0.15))
+    base.pop('_cold', None)
+    base.pop('_hot', None)
+    rd = os.path.join(REPO, 'build', 'noise', 'fitcheck', tag)
+    std, bias = {}, {}
+    for name, q in (('q_off', (0.0, 0.0)), ('q_on', (0.3, -0.08))):
+        par = dict(base, q0=q[0], q1=q[1])
+        head, card = V.element_text(PF, 1.07, 0.15, par, 10e-12, 1.0, False, 20e-9, 'nzm_vq_' + name)
+        head = [('pre_osdi %s' % osdi) if ln.startswith('pre_osdi ') else ln for ln in head]
+        deck = ['* the Vds term: %s' % name, '.option temp=25'] + head + [
+            'Vd0 d0 0 dc %.9g' % (1e-4 * 9000.1), 'N0 d0 di0 0 %s w=1.07 l=0.15 m=1 dev=0' % card.split()[1],
+            'R0 di0 0 9000', card, '.option method=trap', '.control', 'op', 'echo OPB $&i(Vd0) $&v(di0)',
+            'set wr_singlescale', 'tran 2p 20n 0 2p', 'linearize i(Vd0)', 'wrdata %s.txt i(Vd0)' % name,
+            'quit', '.endc', '.end']
+        log, _ = B.run_ngspice(rd, name, '\n'.join(deck) + '\n')
+        m = re.search(r'^OPB\s+(\S+)\s+(\S+)', log, re.M)
+        d = V.read_arr(os.path.join(rd, name + '.txt'), 20e-9)
+        i = d[:, 1][d[:, 0] > 2e-9]
+        std[name], bias[name] = float(np.std(i - i.mean())), (abs(float(m.group(1))), abs(float(m.group(2))))
+    s = {n: float(DN.white_density_np(dict(base, q0=q[0], q1=q[1]), np.array([bias[n][1]]), np.array([bias[n][0]]),
+                                      1.07, 0.15, 25.0)[0]) for n, q in (('q_off', (0, 0)), ('q_on', (0.3, -0.08)))}
+    return std['q_on'] / std['q_off'], math.sqrt(s['q_on'] / s['q_off'])
+
+
+import re  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, 'scripts', 'store'))
+try:
+    got, want = vds_term_ratio(DN.osdi_path(), 'vds_term')
+    res('element_vds_term', abs(got / want - 1) <= 0.01 and abs(want - 1) > 0.1,
+        'scripts/noise/devnoise.va: noise current ratio with/without q %.5f, twin %.5f (within 1 %%)' % (got, want))
+    dva = os.path.join(TMP, 'devnoise.va')
+    shutil.copy(os.path.join(REPO, 'scripts', 'noise', 'devnoise.va'), dva)
+    pp = subprocess.run(['patch', '-p0', '--no-backup-if-mismatch', dva], capture_output=True, text=True,
+                        stdin=open(os.path.join(HERE, 'vds_term_dropped.patch')))
+    po = subprocess.run(['openvaf', dva, '-o', os.path.join(TMP, 'devnoise_bug.osdi')], capture_output=True, text=True)
+    if pp.returncode or po.returncode:
+        res('damaged_element_vds_term', False, 'the damaged copy was not made (patch exit %d, openvaf exit %d)' % (
+            pp.returncode, po.returncode))
+    else:
+        got, want = vds_term_ratio(os.path.join(TMP, 'devnoise_bug.osdi'), 'vds_term_damaged')
+        res('damaged_element_vds_term', abs(got / want - 1) > 0.01,
+            '%s: devnoise.va without the Vds term: ratio %.5f, twin %.5f' % (
+                'caught' if abs(got / want - 1) > 0.01 else 'NOT caught', got, want))
+except Exception as e:   # a run that cannot be made is a FAIL, never a skip
+    res('element_vds_term', False, 'the element runs failed: %s: %s' % (type(e).__name__, e))
 
 shutil.rmtree(TMP)
 print('noisefit: %d failed' % FAILS)
