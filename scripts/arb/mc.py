@@ -29,7 +29,9 @@ Operating point and options for scripts/stability (defaults = `make mc`):
 instances, the plain one for the nominal delay/period), --noise-seed S (0 =
 off, the decks unchanged; else the device-noise source of
 scripts/noise/devnoise.py on every transistor of the Monte-Carlo decks, the
-cells' netlists inlined; sample time benchnoise.NT['arb'] / ['ro']; the
+cells' netlists inlined, the noise cards those of the loaded corner: a transistor
+without a noise fit there ends the run with `FAIL noise: cell ... device ...
+(rule: ...)` and exit 1; sample time benchnoise.NT['arb'] / ['ro']; the
 transient of instance seed s, evaluation j (challenge index in the run: rep r,
 challenge c at j = r * challenges + c, the last challenge-0 re-run at j = reps *
 challenges) gets the noise seed eval_seed(S, 'arb', s, j); ring instance s, rep

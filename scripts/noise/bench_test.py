@@ -447,7 +447,8 @@ def main():
     deck = open(RING_FF_DECK + '.orig').read() if rc == 0 and os.path.isfile(js) and \
         os.path.isfile(RING_FF_DECK + '.orig') else None
     ok, msg = ring_ff_verdict(ff_unfitted(RING_CELL), out, deck)
-    res('corner/ring_ff', ok, '%s (exit %d): %s' % (' '.join(x for x in RING_FF if not x.startswith(OUT)), rc, msg))
+    res('corner/ring_ff', ok, '%s (exit %d): %s' % (' '.join(os.path.relpath(x, REPO) if x.startswith(OUT) else x
+                                                             for x in RING_FF), rc, msg))
     tdeck = [p + '.orig' for p in FAM['trng'][1]]
     if all(os.path.isfile(p) for p in tdeck):
         res('corner/cards_tt_ss', *cards_tt_ss(open(tdeck[0]).read(), open(tdeck[1]).read()))

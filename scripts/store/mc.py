@@ -33,7 +33,9 @@ Operating point (scripts/stability): --temp (C, default 25), --vdd (V, default
 1.8), --corner (model section tt|ss|ff, the _mm mismatch section is used;
 default tt), --noise-seed S (default 0 = no noise, the deck unchanged; else
 the device-noise source of scripts/noise/devnoise.py on every transistor of the
-deck, cells and bias diode, sample time benchnoise.NT; transient k, chip seed c,
+deck, cells and bias diode, the noise cards those of the corner (a transistor
+without a noise fit there: `FAIL noise: cell ... device ... (rule: ...)`, exit 1),
+sample time benchnoise.NT; transient k, chip seed c,
 repetition r gets the noise seed eval_seed(S, c, r): the repeat draws of chips
 1 and 2 re-run their first evaluation, same mismatch and same noise, and must
 give the same bits), --reps R (each chip is
