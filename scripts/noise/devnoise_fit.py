@@ -770,7 +770,8 @@ def main():
             types[typ].sort(key=lambda e: (e['params']['l_fit'], e['params']['w_fit']))
         res = {'_how': 'python3 scripts/noise/devnoise_fit.py (kit combined models, section tt, 25 C, .noise '
                        'of each drawn device; see the docstring)',
-               '_white_form': 'ce = exp(c0 + c1 x + c2 x^2) (devnoise_fit.white_density_np)',
+               '_white_form': 'ce = exp(c0 + c1 x + c2 x^2), times (1 + |Vds|/0.1 V)^(q0 + q1 x) where an entry '
+                              'has q0, q1 (devnoise_fit.white_density_np)',
                '_unit_flicker': 'trnoise(0 NT 1 1) has a one-sided density 1/(pi f) V^2/Hz (measured: '
                                 'S*f = 0.33 at 0.1-10 GHz, NT 10 ps); trnoise(1 NT 0 0) has 2 NT V^2/Hz',
                'types': types}
