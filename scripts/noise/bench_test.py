@@ -52,6 +52,10 @@ benchnoise.instrument, whose cards then carry that corner's fits.
                          naming one of those devices, and write no bits; once every one
                          has its ff fit, it must run (exit 0, bits written) and its deck
                          carry the ff fits (card_check on ff_mm)
+  corner/store_ff        scripts/store/mc.py --cell srampuf, 2 chips x 2 bits, --corner ff
+                         --noise-seed 3 (srampuf_1 has every ff fit): the run writes its bits
+                         (no run or noise FAIL; its statistics of 4 bits are not judged here)
+                         and its deck loads ff_mm with every card the ff fit
   corner/cards_tt_ss     the TRNG family decks (tt_mm, ss_mm): a device's card differs
                          between them, and in each equals that corner's fit
   corner/section_sf      benchnoise.instrument refuses the sections sf and fs_mm (no
@@ -127,6 +131,11 @@ RING_CELL = 'acmira__ropuf_1'
 RING_FF = ['scripts/arb/mc.py', '1', '--only', 'ro', '--no-repeat', '--corner', 'ff', '--tag', 'noise_corner',
            '--bits-json', os.path.join(OUT, 'corner_ro_ff.json'), '--noise-seed', str(SEED_FAM)]
 RING_FF_DECK = os.path.join(arb_dir('noise_corner_ro_0'), 'deck.sp')
+# a bench whose cells have every ff fit, run at ff (corner/store_ff)
+STORE_FF = ['scripts/store/mc.py', '--cell', 'srampuf', '--chips', '2', '--bits', '2', '--no-repeat', '--corner', 'ff',
+            '--tag', 'noise_corner_srampuf_ff', '--bits-json', os.path.join(OUT, 'corner_srampuf_ff.json'),
+            '--noise-seed', str(SEED_FAM)]
+STORE_FF_DECK = os.path.join(store_dir('noise_corner_srampuf_ff'), 'mc.sp')
 REFUSAL_RE = re.compile(r'^FAIL noise: cell (\S+) device (\S+): (\S+) w=(\S+) l=(\S+) has no noise fit for the '
                         r'(\S+) models \(rule: only fitted corners\)', re.M)
 FAMILIES = {'store': ['store_srampuf', 'store_cspuf'], 'arb': ['arb_chain', 'arb_ro'], 'trng': ['trng'],
@@ -372,7 +381,7 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     t0 = time.time()
     for tag in ('noise_repeat_a', 'noise_repeat_b', 'noise_repeat_c', 'noise_repeat_damaged',
-                'noise_fam_cspuf', 'noise_fam_fresh'):
+                'noise_fam_cspuf', 'noise_fam_fresh', 'noise_corner_srampuf_ff'):
         shutil.rmtree(store_dir(tag), ignore_errors=True)
     for tag in ('noise_fam_arbiter_0', 'noise_fam_ro_0', 'noise_fam_chain_delay', 'noise_fam_ro_period',
                 'noise_corner_ro_0', 'noise_corner_ro_period'):
@@ -381,9 +390,10 @@ def main():
     runs = [('noise_repeat_a', repeat_argv('noise_repeat_a', SEED_A)),
             ('noise_repeat_b', repeat_argv('noise_repeat_b', SEED_A)),
             ('noise_repeat_c', repeat_argv('noise_repeat_c', SEED_C))] + [(k, v[0]) for k, v in FAM.items()] + \
-        [('ring_ff', RING_FF)]
-    if os.path.exists(RING_FF[RING_FF.index('--bits-json') + 1]):
-        os.remove(RING_FF[RING_FF.index('--bits-json') + 1])
+        [('ring_ff', RING_FF), ('store_ff', STORE_FF)]
+    for argv in (RING_FF, STORE_FF):
+        if os.path.exists(argv[argv.index('--bits-json') + 1]):
+            os.remove(argv[argv.index('--bits-json') + 1])
     with ThreadPoolExecutor(a.jobs) as ex:
         got = dict(zip([r[0] for r in runs], ex.map(lambda r: run(r[1], r[0]), runs)))
     lines = []
@@ -449,6 +459,15 @@ def main():
     ok, msg = ring_ff_verdict(ff_unfitted(RING_CELL), out, deck)
     res('corner/ring_ff', ok, '%s (exit %d): %s' % (' '.join(os.path.relpath(x, REPO) if x.startswith(OUT) else x
                                                              for x in RING_FF), rc, msg))
+    rc, out = got['store_ff'][:2]
+    ok, msg = audit_decks([STORE_FF_DECK])
+    sec = BN.audit(open(STORE_FF_DECK + '.orig').read())['section'] if os.path.isfile(STORE_FF_DECK + '.orig') else None
+    runfail = [l for l in out.splitlines() if re.match(r'^FAIL (\S+/run\b|noise:)', l) or l.startswith('Traceback')]
+    js = STORE_FF[STORE_FF.index('--bits-json') + 1]
+    res('corner/store_ff', os.path.isfile(js) and not runfail and ok and sec == 'ff_mm',
+        '%s (exit %d, bits %s): deck loads %s; %s%s' % (
+            ' '.join(os.path.relpath(x, REPO) if x.startswith(OUT) else x for x in STORE_FF), rc,
+            'written' if os.path.isfile(js) else 'not written', sec, msg, ('; ' + runfail[0][:200]) if runfail else ''))
     tdeck = [p + '.orig' for p in FAM['trng'][1]]
     if all(os.path.isfile(p) for p in tdeck):
         res('corner/cards_tt_ss', *cards_tt_ss(open(tdeck[0]).read(), open(tdeck[1]).read()))
