@@ -29,7 +29,9 @@ Operating point and options for scripts/stability (defaults = `make mc`):
 instances, the plain one for the nominal delay/period), --noise-seed S (0 =
 off, the decks unchanged; else the device-noise source of
 scripts/noise/devnoise.py on every transistor of the Monte-Carlo decks, the
-cells' netlists inlined; sample time benchnoise.NT['arb'] / ['ro']; the
+cells' netlists inlined, the noise cards those of the loaded corner: a transistor
+without a noise fit there ends the run with `FAIL noise: cell ... device ...
+(rule: ...)` and exit 1; sample time benchnoise.NT['arb'] / ['ro']; the
 transient of instance seed s, evaluation j (challenge index in the run: rep r,
 challenge c at j = r * challenges + c, the last challenge-0 re-run at j = reps *
 challenges) gets the noise seed eval_seed(S, 'arb', s, j); ring instance s, rep
@@ -65,15 +67,17 @@ def hdr(section, cells):
 def with_noise(net, bench, tstop, release=None):
     """The deck lines NET (no analyses) as they run: unchanged without a noise seed,
     else the header's .lib/.option lines first and the rest (the cells' netlists
-    inlined, the bench) with devnoise on every transistor (release: when the bench's
-    enable switch opens, benchnoise.window)."""
+    inlined, the bench) with devnoise on every transistor, the cards those of the
+    model section the header's .lib line loads (release: when the bench's enable
+    switch opens, benchnoise.window)."""
     if not OP.noise_seed:
         return net
     lines = "\n".join(net).splitlines()
     assert lines[0].startswith(".lib "), "the deck starts with the model library"
     keep = [l for l in lines if re.match(r"^\.(lib|option)\b", l, re.I)]
     rest = [l for l in lines if not re.match(r"^\.(lib|option)\b", l, re.I)]
-    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, bench, tstop, bench, OP.temp, release=release)]
+    return keep + [BN.instrument("\n".join(rest), OP.noise_seed, bench, tstop, bench, OP.temp,
+                                 BN.section_of(keep), release=release)]
 
 def reseed(net, *keys):
     """With noise: the reseed lines of the evaluation named by keys."""

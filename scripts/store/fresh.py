@@ -64,6 +64,7 @@ T0 = 1e-9            # first EN rise
 TR = 50e-12          # VIN edges
 TOL = 0.03
 TEMP = 25.0          # C, the bench's (its deck and its noise)
+SECTION = 'tt_mm'    # the model section of its deck (and of its noise cards)
 
 
 def hs_pex():
@@ -121,8 +122,8 @@ def deck(a, seeds, tstop_long):
     if a.noise_seed:
         # every readout: VIN rises at T0 + k per, CLR (three inverters on) falls within 0.15 ns after its edge
         body = [BN.instrument('\n'.join(body), a.noise_seed, 'fresh', tstop_long, 'fresh bench', TEMP,
-                              release=(T0, T0 + TR + 0.15e-9, per))]
-    L = ['* srampuf fresh power-up bench', '.lib %s tt_mm' % B.LIB, '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body
+                              SECTION, release=(T0, T0 + TR + 0.15e-9, per))]
+    L = ['* srampuf fresh power-up bench', '.lib %s %s' % (B.LIB, SECTION), '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body
     vecs = ' '.join('v(y%d) v(q%d) v(qb%d)' % (b, b, b) for b in range(a.bits))
     L += ['.control', 'set wr_singlescale', 'set wr_vecnames']
     for k, s in enumerate(seeds):

@@ -33,7 +33,9 @@ Operating point (scripts/stability): --temp (C, default 25), --vdd (V, default
 1.8), --corner (model section tt|ss|ff, the _mm mismatch section is used;
 default tt), --noise-seed S (default 0 = no noise, the deck unchanged; else
 the device-noise source of scripts/noise/devnoise.py on every transistor of the
-deck, cells and bias diode, sample time benchnoise.NT; transient k, chip seed c,
+deck, cells and bias diode, the noise cards those of the corner (a transistor
+without a noise fit there: `FAIL noise: cell ... device ... (rule: ...)`, exit 1),
+sample time benchnoise.NT; transient k, chip seed c,
 repetition r gets the noise seed eval_seed(S, c, r): the repeat draws of chips
 1 and 2 re-run their first evaluation, same mismatch and same noise, and must
 give the same bits), --reps R (each chip is
@@ -80,11 +82,13 @@ def noisy(op):
 
 def with_noise(op, body, tstop, cell, release):
     """The bench netlist lines BODY (no analyses) as they go into the deck:
-    unchanged without a noise seed, else with devnoise on every transistor
-    (release: when the bench's clear or precharge switch opens, benchnoise.window)."""
+    unchanged without a noise seed, else with devnoise on every transistor, the
+    cards those of the model section the deck loads (section(op)); release: when
+    the bench's clear or precharge switch opens (benchnoise.window)."""
     if not noisy(op):
         return body
-    return [BN.instrument('\n'.join(body), op.noise_seed, op.bench, tstop, cell, op.temp, release=release)]
+    return [BN.instrument('\n'.join(body), op.noise_seed, op.bench, tstop, cell, op.temp, section(op),
+                          release=release)]
 
 
 def tran_lines(op, text, seed, k):
@@ -104,8 +108,13 @@ def eval_keys(chips, reps, repeat):
     return [(c, r) for r in range(reps) for c in chips] + [(c, 0) for c in repeat]
 
 
+def section(op):
+    """The model section of the deck: the corner's mismatch section."""
+    return '%s_mm' % op.corner
+
+
 def header_lines(op):
-    return ['.lib %s %s_mm' % (B.LIB, op.corner), '.option temp=%g rshunt=1e12' % op.temp, B.BENCH_OPTIONS]
+    return ['.lib %s %s' % (B.LIB, section(op)), '.option temp=%g rshunt=1e12' % op.temp, B.BENCH_OPTIONS]
 
 
 def deck(pex, nbits, seeds, op):

@@ -49,7 +49,7 @@ def deck(corner, pex, seeds, cell=CELL, noise_seed=0):
             'Cy y 0 2f', B.inst('t', cell, ports, conn)]
     if noise_seed:
         # CLK rises (the precharge pfets open) from 2 to 2.05 ns
-        body = [BN.instrument('\n'.join(body), noise_seed, 'trng', 8e-9, cell, TEMP, release=(2e-9, 2.05e-9))]
+        body = [BN.instrument('\n'.join(body), noise_seed, 'trng', 8e-9, cell, TEMP, corner, release=(2e-9, 2.05e-9))]
     L = ['* trng bench %s' % corner, '.lib %s %s' % (B.LIB, corner), '.option temp=%g' % TEMP, B.BENCH_OPTIONS] + body + [
          '.control', 'set wr_singlescale', 'set wr_vecnames']
     for s in seeds:
