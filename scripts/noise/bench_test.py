@@ -24,6 +24,8 @@ and bench devices) has its drain behind a devnoise element, one pre_osdi of
 devnoise.osdi, no other noise source (trnoise, trrandom, random B-sources),
 and every `tran` preceded by the reseed of every noise model, each with its
 own seed.
+  (each family's cards also carry the fine window of its held node where the bench
+  has one, benchnoise.NT_HELD, and none where it has none)
   benches/store      mc.py srampuf (run a) and cspuf (1 chip x 2 bits, its bias diode)
   benches/arb        arb/mc.py --only arb (1 instance, 1 challenge) and --only ro
                      (1 instance of 16 rings): the Monte-Carlo decks (the noise-free
@@ -64,7 +66,8 @@ benchnoise.instrument, whose cards then carry that corner's fits.
                          decks built in this process with scripts/noise/benchnoise.py
                          (the control of the damaged copy below)
 Damaged copies, each must FAIL the audit: a deck with one devnoise element
-removed (its transistor's drain put back), one with the trnoise source of
+removed (its transistor's drain put back), one card without the fine window of
+the held node (benchnoise.NT_HELD), one with the trnoise source of
 tests/cases/noise/trnoise_source.sp added, one with a transient's reseed
 removed, one whose .lib line loads ss_mm while its cards are tt's; and the
 source scan must catch both trnoise source lines the benches had before
@@ -177,8 +180,30 @@ def same_seed(a, b):
             waves_ok, '%d of %d waveform files byte-identical (%s)' % (len(same), len(wa), ', '.join(wa)))
 
 
-def audit_decks(paths, distinct=True):
-    """(ok, message) of benchnoise.audit over the decks a run wrote (<deck>.orig)."""
+# the bench key (benchnoise.NT, NT_HELD) of each family run
+FAM_KEY = {'store_srampuf': 'srampuf', 'store_cspuf': 'cspuf', 'arb_chain': 'arb', 'arb_ro': 'ro', 'trng': 'trng',
+           'fresh': 'fresh'}
+
+
+def window_problem(a, key):
+    """'' when every card of an audited deck carries the fine window its bench must have
+    (benchnoise.NT_HELD: the held-node sample time in a window; none for a bench without a
+    held node), else what is wrong."""
+    if key is None:
+        return ''
+    want = BN.NT_HELD.get(key)
+    if want is None:
+        return '' if a['windows'] <= {None} else 'a fine window in a bench without a held node: %s' % sorted(
+            a['windows'], key=str)[0]
+    if None in a['windows'] or not a['windows']:
+        return 'a card without the fine window of the held node (ntf %g ps)' % (want * 1e12)
+    bad = [w for w in a['windows'] if abs(w[0] - want) > 1e-18 or not w[1] < w[2]]
+    return 'fine window %s, not ntf %g ps over a time span' % (bad[0], want * 1e12) if bad else ''
+
+
+def audit_decks(paths, distinct=True, key=None):
+    """(ok, message) of benchnoise.audit over the decks a run wrote (<deck>.orig); key: the
+    bench's key, whose fine window (benchnoise.NT_HELD) every card must carry."""
     if not paths:
         return False, 'no deck'
     bad, nf, nt, seeds = [], 0, 0, []
@@ -206,6 +231,9 @@ def audit_decks(paths, distinct=True):
         if a['cards']:
             why.append('model section %s: %d card(s) not its corner\'s fit: %s' % (a['section'], len(a['cards']),
                                                                                 a['cards'][0]))
+        wp = window_problem(a, key)
+        if wp:
+            why.append(wp)
         if why:
             bad.append('%s: %s' % (os.path.relpath(q, REPO), '; '.join(why)))
     dup = len([s for s in seeds if s is not None]) - len({s for s in seeds if s is not None})
@@ -281,6 +309,9 @@ def damaged(deck_path, kind):
     elif kind == 'section_changed':      # the tt_mm deck loading ss_mm, its cards still tt's
         i = next(i for i, l in enumerate(L) if re.match(r'^\.lib\s+\S+\s+tt_mm\s*$', l))
         L[i] = re.sub(r'tt_mm\s*$', 'ss_mm', L[i])
+    elif kind == 'window_removed':       # one card without the held node's fine window
+        i = next(i for i, l in enumerate(L) if re.match(r'^\.model\s+nzm_\S+\s+devnoise\s.*\sntf=', l))
+        L[i] = re.sub(r'\s(ntf|tf0|tf1|tfp)=\S+', '', L[i])
     return '\n'.join(L) + '\n'
 
 
@@ -442,7 +473,7 @@ def main():
     for name in ['store_srampuf'] + list(FAM):
         rc, out = got.get(name if name != 'store_srampuf' else 'noise_repeat_a')[:2]
         runfail = [l for l in out.splitlines() if re.match(r'^FAIL \S+/run(:|\b)', l)]
-        ok, msg = audit_decks(decks[name])
+        ok, msg = audit_decks(decks[name], key=FAM_KEY[name])
         done = not runfail and all(os.path.isfile(p + '.orig') and os.path.isfile(p[:-3] + '.log') for p in decks[name])
         fam_ok[name] = res('benches/%s' % name, ok and done, msg + ('' if done else '; the run failed: %s' % (
             (runfail or out.strip().splitlines()[-1:] or ['no output'])[0][:200])))
@@ -504,10 +535,10 @@ def main():
     # ---- damaged copies
     base = decks['store_srampuf'][0]
     if os.path.isfile(base + '.orig'):
-        for kind in ('source_removed', 'trnoise_added', 'reseed_removed', 'section_changed'):
+        for kind in ('source_removed', 'trnoise_added', 'reseed_removed', 'section_changed', 'window_removed'):
             p = os.path.join(OUT, 'damaged_%s.sp' % kind)
             open(p + '.orig', 'w').write(damaged(base, kind))
-            ok, msg = audit_decks([p])
+            ok, msg = audit_decks([p], key='srampuf')
             res('faults/noise_deck_%s' % kind, not ok, ('caught: ' if not ok else 'NOT caught: ') + msg)
     else:
         res('faults/noise_deck_damaged', False, 'no deck of run a to damage')

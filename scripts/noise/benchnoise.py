@@ -46,6 +46,17 @@ F(f_n NT) of the variance a flat source gives (94 % at 0.022, 91 % at 0.035,
 90 % at 0.038, 77 % at 0.098; cost.py prints it).  The rule: f_n NT <= 0.04 at
 the bench's decision point (F >= 90 %, the noise amplitude within 5 %), and no
 finer (a smaller NT costs time steps in every transient).
+
+The same rule at the nodes a bench holds through a switch (issue 39): a node
+held through a conducting clear, precharge or enable device has that device's
+bandwidth (4.8-14.6 GHz on the cells' own nodes, scripts/noise/validate.py
+section 6), and what it keeps when the switch opens seeds the decision.  So the
+benches that release such a node run NT_HELD (f_n NT <= 0.04 there) in a window
+around each release (window(): from HOLD_PRE before the switch starts to open
+to HOLD_POST after), NT elsewhere; the element switches its white sample time
+in the window (devnoise.va ntf, tf0, tf1, tfp).  validate.py checks each held
+node at NT_HELD and each decision node at NT against the kit's .noise, and the
+release itself (section 8).
 """
 import hashlib
 import os
@@ -212,7 +223,8 @@ def audit(deck):
     the noise model cards (models), and per control-block `tran` the seed every
     model was given since the previous tran (seeds: one entry a tran, None when
     a model was not reseeded before it), the deck's model section and the
-    cards that do not carry its corner's fit (card_check)."""
+    cards that do not carry its corner's fit (card_check), and the fine windows
+    of the cards (windows: a set of (ntf, tf0, tf1, tfp), None for a card without)."""
     fets, nz, other, osdi, drains = 0, 0, [], 0, {}
     models = re.findall(r'^\.model\s+(nzm_\S+)\s+devnoise', deck, re.M)
     seeds, pending = [], {}
@@ -236,8 +248,13 @@ def audit(deck):
             pending = {}
     bare = sorted(k for k, d in drains.items() if not d.startswith('nzd'))
     section, cards = card_check(deck) if models else (None, [])
+    # the fine windows of the cards: (ntf, tf0, tf1, tfp) of each card, None without one
+    windows = set()
+    for card in re.findall(r'^\.model\s+nzm_\S+\s+devnoise\s.*$', deck, re.M):
+        w = [re.search(r'\s%s=(\S+)' % k, card) for k in ('ntf', 'tf0', 'tf1', 'tfp')]
+        windows.add(tuple(float(x.group(1)) for x in w) if all(w) else None)
     return dict(fets=fets, nz=nz, bare=bare, other=other, osdi=osdi, models=models, seeds=seeds,
-                section=section, cards=cards)
+                section=section, cards=cards, windows=windows)
 
 
 def card_values(deck):

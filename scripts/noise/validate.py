@@ -102,6 +102,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -1046,20 +1047,24 @@ def bench_point(spec, rd, scale, cache, frac=1.0):
         if not (C > 0 and G > 0):
             raise SystemExit('FAIL noise/%s: the node has no positive C and G (C %.3g F, G %.3g S): not a held or '
                              'self-biased node' % (name, C, G))
-        # the band the bench resolves: up to the Nyquist frequency of its white samples, 1/(2 NT)
-        # (the kit's spectrum of a cell-sized node keeps a tail to 10 THz, the thermal noise of the
-        # body and gate resistance networks through the junction and overlap capacitances, which
-        # no bench resolves and the model does not inject: printed beside, not judged)
-        fb = 1 / (2 * nt)
-        mb = f <= fb
-        fe, Se = np.append(f[mb], fb), np.append(S[mb], np.exp(np.interp(np.log(fb), np.log(f), np.log(S))))
-        kit = float(np.trapezoid(Se, fe))
-        kit_all = float(np.trapezoid(S, f))
-        kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, nt) / (2 * nt), f))
-        cache[name] = dict(C=C, G=G, kit=kit, kit_all=kit_all, kit_nt=kit_nt, vop=vop, band=fb)
+        cache[name] = dict(C=C, G=G, f=f, S=S, vop=vop)
     c = cache[name]
     tau = c['C'] / c['G']
     tstop = nt * math.ceil((20 + BENCH_TAUS * frac) * tau / nt)
+    if 'kit' not in c:
+        # the band the bench resolves: from 1/T (T the transient's length: the element's 1/f octaves
+        # reach it, and nothing slower is in a run) to the Nyquist frequency of its white samples,
+        # 1/(2 NT).  The kit's spectrum of a cell-sized node keeps a tail to 10 THz (the thermal noise
+        # of the body and gate resistance networks through the junction and overlap capacitances),
+        # which no bench resolves and the model does not inject, and a decision node's flicker runs
+        # on below 1/T: the kit's integral over 1 kHz-10 THz is printed beside, not judged
+        f, S = c['f'], c['S']
+        fa, fb = 1 / tstop, 1 / (2 * nt)
+        mb = (f > fa) & (f < fb)
+        edge = lambda x: float(np.exp(np.interp(np.log(x), np.log(f), np.log(S))))  # noqa: E731
+        fe, Se = np.concatenate([[fa], f[mb], [fb]]), np.concatenate([[edge(fa)], S[mb], [edge(fb)]])
+        c.update(kit=float(np.trapezoid(Se, fe)), kit_all=float(np.trapezoid(S, f)), band=(fa, fb),
+                 kit_nt=float(np.trapezoid(S * DN.unit_density_np(f, nt) / (2 * nt), f)))
     tag = '%s_x%g' % (safe(name), scale)
     body = bench_body(spec, rd, cache, BENCH_COPIES)
     txt, n = DN.instrument('\n'.join(body), nt=nt, scale=scale, seed=SEED, tstop=tstop, cell=spec['cell'])
@@ -1087,6 +1092,90 @@ def bench_point(spec, rd, scale, cache, frac=1.0):
                 kit_nt_ktc=c['kit_nt'] / ktc, kit_all_ktc=c['kit_all'] / ktc, band=c['band'], scale=scale, tran_s=dt,
                 batches=len(var_b), tstop=tstop,
                 ok=judge(mean / c['kit'], lo / c['kit'], hi / c['kit']))
+
+
+# --- 8. the release: what a held node keeps when its switch opens (issue 39)
+# acmira__srampuf_1's Q held by its clear nfet (VSW 0, as the srampuf and fresh benches
+# hold it), CLR falling in 50 ps as in the bench, Q floating, CLR rising again: RELEASE
+# periods in one transient of BENCH_COPIES copies, the sample times the bench's (NT, and
+# NT_HELD in a window from HOLD_PRE before each release to HOLD_POST after it).  Sampled:
+# V(Q) at the end of each float (held: at the end of each hold), around its mean over the
+# periods (the clear's charge injection is the same every time).  The switch opening
+# conserves the node's charge: the sampled variance is the held one times C_on/C_off (C of
+# Q with CLR high and low, .ac).  Judged: sampled / (held C_on/C_off) within 25 %, 95 %
+# interval (over batches of RELEASE_BATCH periods a copy) within +-10 %, x10/x0.5 controls
+# on the sampled variance against the held one of the unscaled run.  The held variance itself
+# is checked against the kit in section 6 (srampuf_q_g1.8).
+RELEASE = dict(name='release_srampuf_q', fam='srampuf', cell='acmira__srampuf_1', hold=400e-12, edge=50e-12,
+               float=100e-12, periods=100, batch=25)
+
+
+def release_point(rd, scale, cache, held_ref=None, frac=1.0):
+    R_ = RELEASE
+    name = R_['name']
+    cell = R_['cell']
+    per = R_['hold'] + 2 * R_['edge'] + R_['float']
+    nper = max(2 * R_['batch'], int(round(R_['periods'] * frac)))
+    txt, ports = B.tb_subckt(B.pex_path(cell), cell, extra=('Q', 'QB'))
+    def body(clr):
+        b = [txt, 'Vp vp 0 %g' % VDD, clr]
+        for j in range(BENCH_COPIES):
+            b.append(B.inst('c%d' % j, cell, ports, dict(_PW, VSW='0', Y='y%d' % j, CLR='clr', Q='q%d' % j, QB='qb%d' % j)))
+            b.append('Cy%d y%d 0 1f' % (j, j))
+        return b
+    if 'c_' + name not in cache:
+        cs = []
+        for v in (VDD, 0.0):
+            L = header('release C %g' % v) + [B.BENCH_OPTIONS] + body('Vclr clr 0 %g' % v) + [
+                'Iac 0 q0 dc 0 ac 1', '.control', 'op', 'ac lin 1 1e6 1e6', 'let yim = imag(1/v(q0))', 'echo YIM $&yim',
+                'quit', '.endc', '.end']
+            log, _ = B.run_ngspice(rd, 'relc_%g' % v, '\n'.join(L) + '\n')
+            m = re.search(r'^YIM\s+(\S+)', log, re.M)
+            if not m:
+                raise SystemExit('FAIL noise/%s: no .ac result (%s)' % (name, rd))
+            cs.append(float(m.group(1)) / (2 * math.pi * 1e6))
+        cache['c_' + name] = cs
+    c_on, c_off = cache['c_' + name]
+    clr = 'Vclr clr 0 PULSE(%g 0 %g %g %g %g %g)' % (VDD, R_['hold'], R_['edge'], R_['edge'], R_['float'], per)
+    tstop = nper * per
+    fine = BN.window(R_['fam'], (R_['hold'], R_['hold'] + R_['edge'], per))
+    nt = BN.NT[R_['fam']]
+    txtn, n = DN.instrument('\n'.join(body(clr)), nt=nt, scale=scale, seed=SEED, tstop=tstop, cell=cell, fine=fine)
+    nodes = ' '.join('v(q%d)' % j for j in range(BENCH_COPIES))
+    tag = '%s_x%g' % (name, scale)
+    L = header('release %s' % name) + [B.BENCH_OPTIONS, txtn, '.option method=trap', '.control', 'set wr_singlescale',
+                                       'tran %g %g' % (fine[0] / 2, tstop), 'wrdata rel_%s.txt %s' % (tag, nodes),
+                                       'quit', '.endc', '.end']
+    log, dt = B.run_ngspice(rd, 'rel_' + tag, '\n'.join(L) + '\n')
+    d = read_arr(os.path.join(rd, 'rel_%s.txt' % tag), tstop)
+    t = d[:, 0]
+    th = np.array([k * per + R_['hold'] - 2e-12 for k in range(nper)])
+    # the end of the float: just before CLR starts to rise again (the PULSE's rise at hold + edge + float)
+    ts = np.array([k * per + R_['hold'] + R_['edge'] + R_['float'] - 2e-12 for k in range(nper)])
+    S = np.array([[np.interp(x, t, d[:, 1 + j]) for x in ts[1:]] for j in range(BENCH_COPIES)])
+    H = np.array([[np.interp(x, t, d[:, 1 + j]) for x in th[1:]] for j in range(BENCH_COPIES)])
+    S -= S.mean(axis=1, keepdims=True)
+    H -= H.mean(axis=1, keepdims=True)
+    nb = S.shape[1] // R_['batch']
+    vs = [float(np.mean(S[j, i * R_['batch']:(i + 1) * R_['batch']] ** 2)) for j in range(BENCH_COPIES) for i in range(nb)]
+    vh = [float(np.mean(H[j, i * R_['batch']:(i + 1) * R_['batch']] ** 2)) for j in range(BENCH_COPIES) for i in range(nb)]
+    held = float(np.mean(vh)) if held_ref is None else held_ref
+    ref = held * c_on / c_off
+    mean, lo, hi = interval([v / ref for v in vs])
+    ktc = KB * (COND[BASE][1] + 273.15) / c_off
+    return dict(name=name, kind='release', cell=cell, C_on=c_on, C_off=c_off, held=held, sampled=float(np.mean(vs)),
+                ratio=mean, lo=lo, hi=hi, sampled_ktc=float(np.mean(vs)) / ktc, batches=len(vs), nt=nt, ntf=fine[0], scale=scale, tran_s=dt,
+                shift=float(np.mean([np.interp(x, t, d[:, 1]) for x in ts[1:]]) - np.mean([np.interp(x, t, d[:, 1]) for x in th[1:]])),
+                ok=judge(mean, lo, hi))
+
+
+def fmt_release(r):
+    return ('%s: Q held by its clear nfet, CLR falling in %g ps, floating %g ps (NT %g ps, NT_HELD %g ps in the window): '
+            'held variance %.3g V^2, sampled %.3g V^2 (%.3f kT/C_off), C_on %.2f fF, C_off %.2f fF, mean shift at the '
+            'release %.1f mV; sampled / (held C_on/C_off) %.3f (95 %% %.3f-%.3f, %d batches); transient %.0f s' % (
+                r['cell'], RELEASE['edge'] * 1e12, RELEASE['float'] * 1e12, r['nt'] * 1e12, r['ntf'] * 1e12, r['held'],
+                r['sampled'], r['sampled_ktc'], r['C_on'] * 1e15, r['C_off'] * 1e15, r['shift'] * 1e3, r['ratio'], r['lo'],
+                r['hi'], r['batches'], r['tran_s']))
 
 
 # ---------------------------------------------------------------- output
@@ -1133,11 +1222,11 @@ def fmt_ktc(r):
 
 def fmt_bench(r):
     return ('%s %s node, %s: C %.2f fF, G %.3g uS, tau %.1f ps, f_n %.2f GHz; NT %g ps (f_n NT %.3f); var %.4g V^2 = '
-            '%.3f kT/C; kit .noise to 1/(2 NT) = %.0f GHz %.3f kT/C (to 10 THz %.3f, x sinc^4(f NT) %.3f); var/kit %.3f '
-            '(95 %% %.3f-%.3f, %d batches); transient %.0f s' % (
+            '%.3f kT/C; kit .noise %.3g MHz-%.0f GHz (1/T to 1/(2 NT)) %.3f kT/C (1 kHz-10 THz %.3f, x sinc^4(f NT) %.3f); '
+            'var/kit %.3f (95 %% %.3f-%.3f, %d batches); transient %.0f s' % (
                 r['cell'], r['node_kind'], r['what'] + ('' if r['gate'] is None else ', gate %.2f V' % r['gate']),
                 r['C'] * 1e15, r['G'] * 1e6, r['tau'] * 1e12, r['fn'] / 1e9, r['nt'] * 1e12, r['fn_nt'],
-                r['var'], r['var_ktc'], r['band'] / 1e9, r['kit_ktc'], r['kit_all_ktc'], r['kit_nt_ktc'], r['ratio'], r['lo'],
+                r['var'], r['var_ktc'], r['band'][0] / 1e6, r['band'][1] / 1e9, r['kit_ktc'], r['kit_all_ktc'], r['kit_nt_ktc'], r['ratio'], r['lo'],
                 r['hi'], r['batches'], r['tran_s']))
 
 
@@ -1169,6 +1258,13 @@ def targets_lines(R):
     if len(circ) == 3:
         L.append('- the three circuit points at tt 25 C, worst summed deviation from the kit: %.1f %%' % max(
             100 * abs(x - 1) for x in circ))
+    bn = ['bench_' + r['name'] for r in R.get('bench', [])]
+    if bn:
+        bad = [n for n in bn if n not in with_ctl]
+        L.append('- bench-node checks (section 6) failing: %d of %d%s' % (len(bad), len(bn), (' (' + ', '.join(bad) + ')')
+                                                                          if bad else ''))
+    for r in R.get('release', []):
+        L.append('- release of %s Q, sampled / (held C_on/C_off): %.3f' % (r['cell'], r['ratio']))
     return L + ['']
 
 
@@ -1273,15 +1369,16 @@ def report(path, R, params, cmd, secs, cost=None):
           'node (its clear, precharge or enable device, or the arbiter\'s transmission gate), gate at the rail and at '
           'mid-rail, at NT_HELD (NT where the bench has no window), and its decision node at its trip point, at NT; '
           'variance of the node (%d copies, %d node time constants after 20 of settling, batches of %d) against the kit\'s '
-          '`.noise` of the same node integrated over the band the bench resolves, from %g Hz to the Nyquist frequency '
-          'of its samples, 1/(2 NT) (wiring resistors noiseless). The kit\'s spectrum of a cell-sized node keeps a tail to '
-          '10 THz (the thermal noise of the body and gate resistance networks through the junction and overlap '
-          'capacitances), which no bench resolves and the model does not inject: its integral to 10 THz is printed '
-          'beside, not judged. f_n = G/(2 pi C) from an .ac at 1 MHz; "x sinc^4" is the kit\'s variance weighted by the '
+          '`.noise` of the same node integrated over the band a run resolves, from 1/T (T the transient\'s length; the '
+          'element\'s 1/f octaves reach it, nothing slower is in a run) to the Nyquist frequency of its samples, 1/(2 NT) '
+          '(wiring resistors noiseless). The kit\'s spectrum of a cell-sized node keeps a tail to 10 THz (the thermal '
+          'noise of the body and gate resistance networks through the junction and overlap capacitances), which no '
+          'bench resolves and the model does not inject, and a decision node\'s flicker runs on below 1/T: the '
+          'integral over %g Hz-10 THz is printed beside, not judged. f_n = G/(2 pi C) from an .ac at 1 MHz; "x sinc^4" is the kit\'s variance weighted by the '
           'unit source\'s shape (what an ideal element of that NT gives; not judged).' % (
               BENCH_COPIES, BENCH_TAUS, KTC_BATCH_TAUS, BENCH_BAND[0]), '',
-          '| bench | node | gate (V) | C (fF) | tau (ps) | f_n (GHz) | NT (ps) | f_n NT | variance / (kT/C) | kit to 1/(2 NT) '
-          '/ (kT/C) | kit to 10 THz / (kT/C) | kit x sinc^4 / (kT/C) | variance / kit (95 % interval) | within 25 % |',
+          '| bench | node | gate (V) | C (fF) | tau (ps) | f_n (GHz) | NT (ps) | f_n NT | variance / (kT/C) | kit 1/T-1/(2 NT) '
+          '/ (kT/C) | kit 1 kHz-10 THz / (kT/C) | kit x sinc^4 / (kT/C) | variance / kit (95 % interval) | within 25 % |',
           '|---|---|---|---|---|---|---|---|---|---|---|---|---|---|']
     for r in R.get('bench', []):
         L.append('| %s | %s %s: %s | %s | %.2f | %.1f | %.2f | %g | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
@@ -1292,6 +1389,22 @@ def report(path, R, params, cmd, secs, cost=None):
               '%s NT %g ps%s' % (k, v * 1e12, ', NT_HELD %g ps' % (BN.NT_HELD[k] * 1e12) if k in BN.NT_HELD else '')
               for k, v in sorted(BN.NT.items())) + '; the window opens %g ns before a release starts and closes %g ns '
           'after it ends.' % (BN.HOLD_PRE * 1e9, BN.HOLD_POST * 1e9), '',
+          '## 7. The release of a held node', '',
+          '| check | held variance (V^2) | sampled (V^2) | C_on / C_off (fF) | sampled / (held C_on/C_off) (95 % interval) | '
+          'within 25 % |', '|---|---|---|---|---|---|']
+    for r in R.get('release', []):
+        L.append('| %s | %.3g | %.3g | %.2f / %.2f | %.3f (%.3f-%.3f) | %s |' % (
+            r['name'], r['held'], r['sampled'], r['C_on'] * 1e15, r['C_off'] * 1e15, r['ratio'], r['lo'], r['hi'],
+            yes(r['ok'])))
+    L += ['', '%s: %d copies of acmira__srampuf_1 with VSW 0, CLR high %g ps, falling in %g ps as in the srampuf bench, '
+          'low %g ps (Q floats), rising again; %d periods, the sample times of the srampuf bench (NT, and NT_HELD in the '
+          'window around each release). Held: V(Q) just before CLR falls; sampled: just before it rises again; each '
+          'around its mean over the periods (the clear\'s charge injection is the same every time). The opening '
+          'conserves the node\'s charge, so the sampled variance should be the held one times C_on/C_off (C of Q with '
+          'CLR high and low, .ac at 1 MHz); the interval is a t-interval over batches of %d periods a copy; the held '
+          'variance itself is checked against the kit in section 6.' % (
+              RELEASE['name'], BENCH_COPIES, RELEASE['hold'] * 1e12, RELEASE['edge'] * 1e12, RELEASE['float'] * 1e12,
+              RELEASE['periods'], RELEASE['batch']), '',
           '## Negative controls: the same checks with the injected power x10 and x0.5', '',
           '| check | power | ratio | verdict |', '|---|---|---|---|']
     for r in R['negative']:
@@ -1339,16 +1452,18 @@ def main():
     ap.add_argument('--cost', default=None, help='output of cost.py to quote in the report')
     ap.add_argument('--rundir', default=os.path.join(REPO, 'build', 'noise', 'validate'))
     ap.add_argument('--full', action='store_true', help='every point, condition and kT/C node (make noise-report)')
-    ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc,bench)')
+    ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc,bench,release)')
+    ap.add_argument('--jobs', type=int, default=2, help='bench nodes run this many at a time (one ngspice each)')
     ap.add_argument('--names', default=None, help='bench: comma list of bench-node names (BENCH_NODES) to run')
     a = ap.parse_args()
     t0 = time.time()
     params = DN.load_params()
-    only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc', 'bench'}
+    only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc', 'bench', 'release'}
     names = set(a.names.split(',')) if a.names else None
     fails = 0
     cache = {}
-    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], bench=[], negative=[],
+    R = dict(unit=[], element=[], repeat=[], devices=[], devices_missing=[], node=None, ktc=[], bench=[], release=[],
+             negative=[],
              verdicts=[])
 
     def verdict(label, ok, text):
@@ -1428,16 +1543,27 @@ def main():
                 n = ktc_point(k, a.rundir, s, cache, NEG_FRACTION)
                 control(k['name'], [n['ratio']], s)
     if 'bench' in only:
-        for spec in BENCH_NODES:
-            if (names and spec['name'] not in names) or (not names and not a.full and spec['name'] not in BENCH_TEST):
-                continue
-            print('[noise] bench node %s: .ac, .noise and transient ...' % spec['name'], flush=True)
-            r = bench_point(spec, a.rundir, 1.0, cache)
+        specs = [sp for sp in BENCH_NODES if (sp['name'] in names if names else (a.full or sp['name'] in BENCH_TEST))]
+        print('[noise] bench nodes (%d, %d at a time): .ac, .noise and transients ...' % (len(specs), a.jobs), flush=True)
+
+        def bench_job(sp):
+            r = bench_point(sp, a.rundir, 1.0, cache)
+            return r, [bench_point(sp, a.rundir, sc, cache, NEG_FRACTION) for sc in NEG_SCALES]
+        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+            done = list(ex.map(bench_job, specs))
+        for sp, (r, negs) in zip(specs, done):
             R['bench'].append(r)
-            verdict('bench_' + spec['name'], r['ok'], fmt_bench(r))
-            for sc in NEG_SCALES:
-                n = bench_point(spec, a.rundir, sc, cache, NEG_FRACTION)
-                control('bench_' + spec['name'], [n['ratio']], sc)
+            verdict('bench_' + sp['name'], r['ok'], fmt_bench(r))
+            for sc, n in zip(NEG_SCALES, negs):
+                control('bench_' + sp['name'], [n['ratio']], sc)
+    if 'release' in only:
+        print('[noise] %s: periodic release, transient ...' % RELEASE['name'], flush=True)
+        r = release_point(a.rundir, 1.0, cache)
+        R['release'] = [r]
+        verdict(RELEASE['name'], r['ok'], fmt_release(r))
+        for sc in NEG_SCALES:
+            n = release_point(a.rundir, sc, cache, held_ref=r['held'], frac=NEG_FRACTION)
+            control(RELEASE['name'], [n['ratio']], sc)
     # the committed report must come from the current model files; a copy naming
     # another hash must be refused (negative control)
     rep = os.path.join(REPO, 'reports', 'noise_model.md')

@@ -219,10 +219,19 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
 11. `noise` — the transient device-noise model (issue 18 part 1, issue 24): every
    transistor of a netlist gets one compiled element (scripts/noise/devnoise.va,
    OpenVAF/OSDI; scripts/noise/devnoise.py instruments the netlist) whose
-   drain-current noise follows its own sensed drain current and Vds (shot noise
+   drain-current noise follows its own drain current and Vds (shot noise
    of the forward and reverse channel currents times a factor fitted to the
    kit's BSIM4 `.noise`, plus 1/f flicker), driven by seeded counter-based
-   unit noise (same seed, same samples bit for bit).  scripts/noise/validate.py
+   unit noise (same seed, same samples bit for bit).  The element reads the
+   bias through low-passed correlations, Id Vds and Vds^2 (issue 39): the
+   drain's own charge current, which the instantaneous |Id|/|Vds| of a node
+   held at Vds = 0 mistook for conduction, averages out there.  Each bench has
+   a white sample time NT from its decision node's bandwidth and, where it holds
+   a node through a switch and releases it (srampuf's clear, the precharge of
+   cspuf and trng, the ring's enable), a finer NT_HELD in a window around each
+   release (scripts/noise/benchnoise.py); every bench passes its model section
+   (tt, ss, ff; a device without a fit at that corner fails the bench naming
+   device and rule).  scripts/noise/validate.py
    checks the unit sources and the element against their numpy twin
    (periodograms), repeatability (two runs byte-identical, another seed
    differs, a mismatch draw unchanged by the elements), the twin against the
@@ -231,6 +240,11 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    arbiter switch mid-transition, cspuf pair racing), the kT/C devices and two
    weak-inversion devices, a node periodogram against `.noise`, and kT/C of a
    100 fF node held by an nfet or pfet at gate 0.9 V and at the rail; each
+   bench's own nodes at its own sample time (the switch-held node, gate at the
+   rail and at mid-rail, at NT_HELD; the decision node at NT) against the kit's
+   `.noise` integrated to the band the bench resolves, 1/(2 NT); the release of
+   srampuf_1's Q (what the node keeps when its clear opens, against the held
+   variance carried by charge); each
    within 25 %, each with x10 and x0.5 power controls that must fail.  make
    test runs the reduced set at tt 25 C (about 3 CPU minutes); `make
    noise-report` the full one at tt 25/-40/125 C and ss/ff 25 C into
