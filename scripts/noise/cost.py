@@ -1,20 +1,29 @@
 #!/usr/bin/env python3
 """Cost of the device-noise model in every bench family, and the noise sample
-time of each (issue 24 part 5; make noise-report quotes the COST lines in
-reports/noise_model.md).
+time of each (issue 24 part 5, re-measured for issue 39; make noise-report
+quotes this output in reports/noise_model.md through read_log()).
 
 cost: each family's own bench deck (the functions the benches run, small
-sizes, one transient each unless said), built twice: without noise
-(--noise-seed 0, the deck as the bench runs it) and with devnoise on every
-transistor (--noise-seed 1); each in its own ngspice process, at most two at
-once.  `rusage all` after every transient: ngspice's analysis time (model
-loading left out; summed over the deck), timepoints and iterations (summed).
-  srampuf   scripts/store/mc.py deck: 1 chip, a bank of N srampuf_1, 5 ns (make mc)
-  cspuf     scripts/store/mc.py deck_cspuf: 1 chip, a bank of N cspuf_1 and the bias diode, 26 ns (make mc)
+sizes), built twice: without noise (--noise-seed 0, the deck as the bench runs
+it) and with devnoise on every transistor (--noise-seed 1).  RUNS rounds (3 by
+default); in each round every family's two decks run, each in its own ngspice
+process, one process at a time (one ngspice thread a run: the runner's
+.spiceinit).  Per run:
+  analysis  ngspice's own "Transient analysis time" (`rusage trantime` right
+            before and after every transient of the deck; the counters add up
+            over a circuit's transients and `reset` zeroes them, so each
+            transient counts after minus before), summed over the deck
+  cpu       user + sys CPU of the whole ngspice process (model loading and
+            netlist parsing included): the RUSAGE_CHILDREN difference around
+            the run
+  timepoints, iterations (the same counters), wall time
+The decks (N bits, CHIPS mismatch draws where the bench takes several):
+  srampuf   scripts/store/mc.py deck: CHIPS chips (setseed 1..CHIPS + reset), a bank of N srampuf_1, 5 ns (make mc)
+  cspuf     scripts/store/mc.py deck_cspuf: CHIPS chips, a bank of N cspuf_1 and the bias diode, 26 ns (make mc)
   arbiter   scripts/arb/mc.py arb_deck: 1 instance of the 16-stage arbsw_2 chain + arblatch_1,
             1 challenge, the window of make mc (from the nominal chain delay)
   ropuf     scripts/arb/mc.py ro_deck: 1 instance (16 rings of 5 ropuf_1), the window of make mc
-  trng      scripts/store/trng.py deck: 1 seed, tt_mm, 8 ns
+  trng      scripts/store/trng.py deck: seeds 1..CHIPS, tt_mm, 8 ns each
   fresh     scripts/store/fresh.py deck: 1 instance, N bits on hdrtg_1, drivers, kit hs inv_1
             loads, 3 readouts (two transients: the readouts and the single power-up)
 bandwidth: the decision node of each family self-biased at its trip point
@@ -29,17 +38,27 @@ first-order node's variance that the unit source of the bench's NT gives
             short-circuit transconductance A -> YT (YT held at the trip point), C from
             YT's admittance with A held (tying A to YT closes a loop through the TG
             whose admittance has no single pole); arblatch_1: Q tied to QN, both inputs high
-Prints `COST <family>: ...` lines (the format reports/noise_model.md quotes)
-and `COST nt <family>: ...` lines.
-usage: cost.py [--n 8] [--only cost|bandwidth] [--rundir build/noise/cost]
+Output (the cost log; every line one of these, read back by read_log()):
+  COST nt <family>: ...          a decision node's bandwidth
+  COSTHEAD runs R, chips C, bits N; ...
+  COSTDECK <family>: <deck>; <n> transistors, <n> with devnoise (nt <x> ps)
+  COSTRUN <family> none|noise run <k>: analysis <s> s, cpu <s> s, wall <s> s, timepoints <n>, iterations <n>, transients <n>
+read_log() refuses a log with a line of another form, a family, deck line or
+run missing, fewer than RUNS_MIN runs, or runs of one deck that disagree in
+their timepoints, iterations or transients (validate.py's report step fails).
+usage: cost.py [--n 8] [--chips 4] [--runs 3] [--only cost|bandwidth] [--rundir build/noise/cost]
+       cost.py --read LOG     (the report lines of a cost log, or FAIL)
 """
 import argparse
+import contextlib
 import math
 import os
 import re
+import resource
+import statistics
+import subprocess
 import sys
 import types
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -53,30 +72,70 @@ import benchnoise as BN  # noqa: E402
 import benchlib as B  # noqa: E402
 
 FAMILIES = ('srampuf', 'cspuf', 'arbiter', 'ropuf', 'trng', 'fresh')
+RUNS_MIN = 3
 NT_OF = {'srampuf': 'srampuf', 'cspuf': 'cspuf', 'arbiter': 'arb', 'ropuf': 'ro', 'trng': 'trng', 'fresh': 'fresh'}
 
 
+class CostError(RuntimeError):
+    """A cost run or a cost log that cannot be read; the report step fails on it."""
+
+
+MARK = 'ACMIRA_COST'
+RUSAGE = 'rusage trantime traniter tranpoints'
+STAT = (('tran', r'Transient analysis time\s*=\s*(\S+)', float),
+        ('iters', r'Transient iterations\s*=\s*(\d+)', int),
+        ('points', r'Transient timepoints\s*=\s*(\d+)', int))
+
+
 def with_rusage(deck):
-    """`rusage all` after every control-block tran."""
-    out, ctl = [], False
+    """ngspice's own counters (`rusage trantime traniter tranpoints`) right
+    before and right after every control-block tran, each behind a marker line:
+    ngspice sums them over the transients of a circuit and `reset` zeroes
+    them, so each transient's share is its after minus its before."""
+    out, ctl, k = [], False, 0
     for line in deck.split('\n'):
-        out.append(line)
         s = line.strip().lower()
         ctl = True if s.startswith('.control') else (False if s.startswith('.endc') else ctl)
         if ctl and s.startswith('tran '):
-            out.append('rusage all')
-    return '\n'.join(out)
+            out += ['echo %s before %d' % (MARK, k), RUSAGE, line, 'echo %s after %d' % (MARK, k), RUSAGE]
+            k += 1
+        else:
+            out.append(line)
+    return '\n'.join(out), k
 
 
-def decks(fam, n, seed, rundir):
+def tran_stats(log, ntran, where):
+    """(analysis s, iterations, timepoints) summed over the ntran transients of
+    a run of a with_rusage deck; a marker or counter missing raises CostError."""
+    marks = list(re.finditer(r'^%s (before|after) (\d+)\s*$' % MARK, log, re.M))
+    want = [(w, str(k)) for k in range(ntran) for w in ('before', 'after')]
+    if [(m.group(1), m.group(2)) for m in marks] != want:
+        raise CostError('%s: the rusage markers are not the %d before/after pairs of its transients' % (where, ntran))
+    val = []
+    for i, m in enumerate(marks):
+        seg = log[m.end():marks[i + 1].start() if i + 1 < len(marks) else len(log)]
+        v = {}
+        for key, pat, conv in STAT:
+            f = re.search(pat, seg)
+            if not f:
+                raise CostError('%s: no "%s" after marker %s %s' % (where, pat.split('\\')[0], m.group(1), m.group(2)))
+            v[key] = conv(f.group(1))
+        val.append(v)
+    tot = {key: sum(val[2 * k + 1][key] - val[2 * k][key] for k in range(ntran)) for key, _, _ in STAT}
+    return tot['tran'], tot['iters'], tot['points']
+
+
+def decks(fam, n, chips, seed, rundir):
     """(deck text, what) of one family without (seed 0) or with noise."""
+    cs = list(range(1, chips + 1))
     if fam in ('srampuf', 'cspuf'):
         mc = bench('mc_store', 'store', 'mc.py')
-        op = types.SimpleNamespace(corner='tt', temp=25.0, noise_seed=seed, bench=fam, eval_keys=[(1, 0)])
+        op = types.SimpleNamespace(corner='tt', temp=25.0, noise_seed=seed, bench=fam, eval_keys=mc.eval_keys(cs, 1, []))
         if fam == 'srampuf':
-            return mc.deck(B.pex_path(mc.CELL), n, [1], op), '1 chip, bank of %d srampuf_1, %g ns' % (n, mc.TSTOP * 1e9)
-        return mc.deck_cspuf(B.pex_path(mc.CS_CELL), n, [1], op), \
-            '1 chip, bank of %d cspuf_1 + bias diode, %g ns' % (n, mc.CS_TSTOP * 1e9)
+            return mc.deck(B.pex_path(mc.CELL), n, cs, op), '%d chips, a bank of %d srampuf_1 each, %g ns' % (
+                chips, n, mc.TSTOP * 1e9)
+        return mc.deck_cspuf(B.pex_path(mc.CS_CELL), n, cs, op), \
+            '%d chips, a bank of %d cspuf_1 + bias diode each, %g ns' % (chips, n, mc.CS_TSTOP * 1e9)
     if fam in ('arbiter', 'ropuf'):
         amc = bench('mc_arb', 'arb', 'mc.py')
         amc.OP.noise_seed, amc.OP.tag = seed, 'cost'
@@ -88,7 +147,7 @@ def decks(fam, n, seed, rundir):
         return amc.ro_deck([(0, 1000)], tstop), '1 instance, %d rings of 5 ropuf_1, %.2f ns' % (amc.NRING, tstop * 1e9)
     if fam == 'trng':
         trng = bench('trng', 'store', 'trng.py')
-        return trng.deck('tt_mm', B.pex_path(trng.CELL), [1], noise_seed=seed), '1 seed, tt_mm, 8 ns'
+        return trng.deck('tt_mm', B.pex_path(trng.CELL), cs, noise_seed=seed), '%d seeds, tt_mm, 8 ns each' % chips
     fresh = bench('fresh', 'store', 'fresh.py')
     a = types.SimpleNamespace(bits=n, ton=fresh.T_ON, toff=fresh.T_OFF, hdr='acmira__hdrtg_1', damage='none',
                               noise_seed=seed)
@@ -132,34 +191,169 @@ def bench(name, folder, script):
         return sys.modules[name]
 
 
-def measure(fam, n, seed, rundir):
-    d, what = decks(fam, n, seed, rundir)
-    nfet = BN.audit(d)
-    log, wall = B.run_ngspice(os.path.join(rundir, fam), 'noise' if seed else 'none', with_rusage(d))
-    an = re.findall(r'Total analysis time \(seconds\)\s*=\s*(\S+)', log)
-    pts = [int(x) for x in re.findall(r'Transient timepoints\s*=\s*(\d+)', log)]
-    its = [int(x) for x in re.findall(r'Transient iterations\s*=\s*(\d+)', log)]
-    return dict(what=what, analysis=float(an[-1]) if an else float('nan'), points=sum(pts), iters=sum(its),
-                trans=len(pts), wall=wall, fets=nfet['fets'], nz=nfet['nz'])
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
-def cost(n, rundir):
-    # the nominal windows first (noise-free runs of their own), then every deck
+def measure(fam, seed, run, deck, rundir):
+    """One ngspice process of a family's deck: ngspice's transient analysis time,
+    the whole process's CPU time (user + sys, model loading and netlist parsing
+    included; the RUSAGE_CHILDREN difference around the run, exact because the
+    runs are made one at a time from this thread and nothing else is started
+    meanwhile), wall time, timepoints and iterations."""
+    text, ntran = with_rusage(deck)
+    name = '%s_run%d' % ('noise' if seed else 'none', run)
+    c0 = cpu_children()
+    log, wall = B.run_ngspice(os.path.join(rundir, fam), name, text)
+    cpu = cpu_children() - c0
+    tran, iters, points = tran_stats(log, ntran, 'cost %s %s' % (fam, name))
+    return dict(tran=tran, cpu=cpu, wall=wall, iters=iters, points=points, trans=ntran)
+
+
+RUN_FMT = ('COSTRUN {fam} {noise} run {run}: analysis {tran:.3f} s, cpu {cpu:.3f} s, wall {wall:.1f} s, '
+           'timepoints {points}, iterations {iters}, transients {trans}')
+RUN_RE = re.compile(r'^COSTRUN (\S+) (none|noise) run (\d+): analysis (\S+) s, cpu (\S+) s, wall (\S+) s, '
+                    r'timepoints (\d+), iterations (\d+), transients (\d+)$')
+DECK_FMT = 'COSTDECK {fam}: {what}; {fets} transistors, {nz} with devnoise (nt {nt:g} ps)'
+DECK_RE = re.compile(r'^COSTDECK (\S+): (.+); (\d+) transistors, (\d+) with devnoise \(nt (\S+) ps\)$')
+NT_RE = re.compile(r'^COST nt (\S+): (.+)$')
+HEAD_RE = re.compile(r'^COSTHEAD runs (\d+), chips (\d+), bits (\d+); (.+)$')
+
+
+def cost(n, chips, runs, rundir):
+    """The deck of every family without and with the model, then RUNS rounds of
+    every family's two decks, one ngspice process at a time (the runs of one
+    round close in time, so a change of the machine's load falls on both)."""
     amc = bench('mc_arb', 'arb', 'mc.py')
     amc.OP.tag = 'cost'
-    amc_window(amc, 'arb')
-    amc_window(amc, 'ro')
-    jobs = [(f, s) for f in FAMILIES for s in (0, 1)]
-    with ThreadPoolExecutor(2) as ex:      # at most two ngspice processes at once
-        res = dict(zip(jobs, ex.map(lambda j: measure(j[0], n, j[1], rundir), jobs)))
-    L = []
+    with contextlib.redirect_stdout(sys.stderr):   # the benches' own output: not in the cost log
+        amc_window(amc, 'arb')
+        amc_window(amc, 'ro')
+        dk = {(f, s): decks(f, n, chips, s, rundir) for f in FAMILIES for s in (0, 1)}
+    L = ['COSTHEAD runs %d, chips %d, bits %d; commit %s, ngspice %s, one thread a run (.spiceinit num_threads=1), '
+         'one ngspice process at a time, on %d cores (load average %.1f at the start)' % (
+             runs, chips, n, commit(), ngspice_version(), os.cpu_count(), os.getloadavg()[0])]
     for f in FAMILIES:
-        a, b = res[(f, 0)], res[(f, 1)]
-        L.append('COST %s: %s; %d transistors, %d with devnoise (nt %g ps); analysis %.2f s without noise, %.2f s with '
-                 '(%.1fx); timepoints %d / %d, iterations %d / %d (%d transient%s); wall %.0f / %.0f s' % (
-                     f, a['what'], b['fets'], b['nz'], BN.NT[NT_OF[f]] * 1e12, a['analysis'], b['analysis'],
-                     b['analysis'] / a['analysis'], a['points'], b['points'], a['iters'], b['iters'], a['trans'],
-                     '' if a['trans'] == 1 else 's', a['wall'], b['wall']))
+        au = BN.audit(dk[(f, 1)][0])
+        L.append(DECK_FMT.format(fam=f, what=dk[(f, 0)][1], fets=au['fets'], nz=au['nz'], nt=BN.NT[NT_OF[f]] * 1e12))
+    for r in range(1, runs + 1):
+        for f in FAMILIES:
+            for s in (0, 1):
+                with contextlib.redirect_stdout(sys.stderr):
+                    m = measure(f, s, r, dk[(f, s)][0], rundir)
+                L.append(RUN_FMT.format(fam=f, noise='noise' if s else 'none', run=r, **m))
+                print(L[-1], file=sys.stderr, flush=True)
+    return L
+
+
+def commit():
+    """The commit the run was made from (a label in the log; nothing is chosen by it), and
+    whether the scripts the decks come from had changes not committed."""
+    g = lambda *a: subprocess.run(['git', '-C', REPO] + list(a), capture_output=True, text=True)  # noqa: E731
+    h = g('rev-parse', '--short=12', 'HEAD')
+    if h.returncode:
+        raise CostError('git rev-parse: %s' % h.stderr.strip())
+    dirty = g('status', '--porcelain', '--', 'scripts', 'py').stdout.strip()
+    return h.stdout.strip() + (' with uncommitted changes in scripts/ or py/' if dirty else '')
+
+
+def ngspice_version():
+    p = subprocess.run(['ngspice', '-v'], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    m = re.search(r'ngspice-(\S+)', p.stdout + p.stderr)
+    if not m:
+        raise CostError('ngspice -v: no version line')
+    return m.group(1)
+
+
+# ---- the cost log (cost.py's output) read back: validate.py's report quotes it
+def spread(v):
+    return min(v), statistics.median(v), max(v)
+
+
+def read_log(text, runs_min=RUNS_MIN):
+    """The cost log as report lines (markdown).  Raises CostError unless every
+    line is one of cost.py's forms and every family has its deck line, its
+    decision-node rows (all but fresh) and runs 1..R (R >= runs_min) both
+    without and with the model, the same R for all, with one transient count
+    and one count of timepoints and iterations a deck across its runs (the same
+    deck run again)."""
+    head, dk, nt, runs = None, {}, [], {}
+    for i, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = HEAD_RE.match(line)
+        if m and head is None:
+            head = m
+            continue
+        m = DECK_RE.match(line)
+        if m and m.group(1) in FAMILIES and m.group(1) not in dk:
+            dk[m.group(1)] = m
+            continue
+        m = NT_RE.match(line)
+        if m and m.group(1) in FAMILIES:
+            nt.append(m)
+            continue
+        m = RUN_RE.match(line)
+        if m and m.group(1) in FAMILIES:
+            key = (m.group(1), m.group(2), int(m.group(3)))
+            if key in runs:
+                raise CostError('cost log line %d: run %d of %s %s given twice' % (i, key[2], key[0], key[1]))
+            try:
+                runs[key] = dict(tran=float(m.group(4)), cpu=float(m.group(5)), wall=float(m.group(6)),
+                                 points=int(m.group(7)), iters=int(m.group(8)), trans=int(m.group(9)))
+            except ValueError:
+                raise CostError('cost log line %d: not a number in %r' % (i, line[:100]))
+            continue
+        raise CostError('cost log line %d is none of cost.py\'s lines: %r' % (i, line[:100]))
+    if head is None:
+        raise CostError('cost log: no COSTHEAD line')
+    R = int(head.group(1))
+    if R < runs_min:
+        raise CostError('cost log: %d runs a deck, fewer than %d' % (R, runs_min))
+    for f in FAMILIES:
+        if f not in dk:
+            raise CostError('cost log: no COSTDECK line for %s' % f)
+        if f != 'fresh' and not any(m.group(1) == f for m in nt):
+            raise CostError('cost log: no decision-node (COST nt) line for %s' % f)
+        for s in ('none', 'noise'):
+            for r in range(1, R + 1):
+                if (f, s, r) not in runs:
+                    raise CostError('cost log: run %d of %s %s missing (COSTHEAD says %d runs)' % (r, f, s, R))
+            rs = [runs[(f, s, r)] for r in range(1, R + 1)]
+            for key in ('points', 'iters', 'trans'):
+                if len({x[key] for x in rs}) != 1:
+                    raise CostError('cost log: %s %s: %s differ between runs of the same deck (%s)' % (
+                        f, s, key, ', '.join(str(x[key]) for x in rs)))
+            for x in rs:
+                if not (x['tran'] > 0 and x['cpu'] > 0):
+                    raise CostError('cost log: %s %s: an analysis or CPU time not above 0' % (f, s))
+    extra = sorted(k for k in runs if k[2] > R)
+    if extra:
+        raise CostError('cost log: run %d of %s %s beyond the %d of COSTHEAD' % (extra[0][2], extra[0][0], extra[0][1], R))
+    fmt = lambda v: '%.2f (%.2f-%.2f)' % (v[1], v[0], v[2])  # noqa: E731
+    rat = lambda v: '%.1fx (%.1f-%.1f)' % (v[1], v[0], v[2])  # noqa: E731
+    L = ['%d runs a deck without and with the model, %d chips (mismatch draws) of %d bits in the srampuf, cspuf '
+         'and trng decks; %s.  Each cell: median (min-max) over the runs; a ratio is run k with the model over run k '
+         'without, median (min-max) over k.  Analysis: ngspice\'s own "Transient analysis time" (rusage, summed over '
+         'the deck\'s transients); process CPU: user + sys of the whole ngspice process (model loading and netlist '
+         'parsing included).' % (R, int(head.group(2)), int(head.group(3)), head.group(4)), '',
+         '| family | deck | transistors (with devnoise) | nt | analysis without (s) | analysis with (s) | analysis ratio '
+         '| CPU without (s) | CPU with (s) | CPU ratio | timepoints | iterations |',
+         '|---|---|---|---|---|---|---|---|---|---|---|---|']
+    for f in FAMILIES:
+        a = [runs[(f, 'none', r)] for r in range(1, R + 1)]
+        b = [runs[(f, 'noise', r)] for r in range(1, R + 1)]
+        d = dk[f]
+        L.append('| %s | %s | %s (%s) | %s ps | %s | %s | %s | %s | %s | %s | %d / %d | %d / %d |' % (
+            f, d.group(2), d.group(3), d.group(4), d.group(5),
+            fmt(spread([x['tran'] for x in a])), fmt(spread([x['tran'] for x in b])),
+            rat(spread([y['tran'] / x['tran'] for x, y in zip(a, b)])),
+            fmt(spread([x['cpu'] for x in a])), fmt(spread([x['cpu'] for x in b])),
+            rat(spread([y['cpu'] / x['cpu'] for x, y in zip(a, b)])),
+            a[0]['points'], b[0]['points'], a[0]['iters'], b[0]['iters']))
+    L += ['', 'Decision-node bandwidth behind each bench\'s noise sample time nt:', '']
+    L += ['- %s: %s' % (m.group(1), m.group(2)) for m in nt]
     return L
 
 
@@ -245,14 +439,27 @@ def bandwidth(rundir):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--n', type=int, default=8, help='bank size (bits) of the store and fresh decks')
+    ap.add_argument('--chips', type=int, default=4, help='mismatch draws (chips, seeds) of the srampuf, cspuf and trng decks')
+    ap.add_argument('--runs', type=int, default=RUNS_MIN, help='runs of every deck (at least %d)' % RUNS_MIN)
     ap.add_argument('--only', choices=['cost', 'bandwidth'], default=None)
     ap.add_argument('--rundir', default=os.path.join(REPO, 'build', 'noise', 'cost'))
+    ap.add_argument('--read', default=None, help='print the report lines of this cost log (or FAIL) and stop')
     a = ap.parse_args()
-    L = []
-    if a.only != 'cost':
-        L += bandwidth(a.rundir)
-    if a.only != 'bandwidth':
-        L += cost(a.n, a.rundir)
+    try:
+        if a.read:
+            print('\n'.join(read_log(open(a.read).read())))
+            return 0
+        if a.runs < RUNS_MIN and a.only != 'bandwidth':
+            raise CostError('--runs %d: at least %d runs a deck' % (a.runs, RUNS_MIN))
+        L = []
+        if a.only != 'cost':
+            with contextlib.redirect_stdout(sys.stderr):
+                L += bandwidth(a.rundir)
+        if a.only != 'bandwidth':
+            L += cost(a.n, a.chips, a.runs, a.rundir)
+    except (CostError, OSError) as e:
+        print('FAIL noise/cost: %s' % e, flush=True)
+        return 1
     print('\n'.join(L))
     return 0
 

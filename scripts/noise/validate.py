@@ -969,6 +969,16 @@ def targets_lines(R):
     return L + ['']
 
 
+def cost_lines(path):
+    """The report lines of cost.py's log (scripts/noise/cost.py read_log); a
+    log that is missing, short or garbled ends the run with FAIL noise/report."""
+    import cost as COST
+    try:
+        return COST.read_log(open(path).read())
+    except (COST.CostError, OSError) as e:
+        raise SystemExit('FAIL noise/report: cost log %s: %s' % (path, e))
+
+
 def report(path, R, params, cmd, secs, cost=None):
     P = params
     L = ['# Device-noise model for transients: validation', '',
@@ -1096,10 +1106,9 @@ def report(path, R, params, cmd, secs, cost=None):
     L += targets_lines(R)
     if cost:
         L += ['## Cost in a bench', '',
-              'From `python3 scripts/noise/cost.py` (ngspice analysis time, model loading left out; '
-              'measured on the shared 8-core machine under load, so the ratios matter more than the seconds):', '']
-        L += ['- ' + line[5:] for line in open(cost).read().splitlines() if line.startswith('COST ')]
-        L.append('')
+              'From `python3 scripts/noise/cost.py --n 8` (make noise-report; the commit it ran on is named below); '
+              'measured on an 8-core machine shared with other jobs, so the ratios matter more than the seconds.', '']
+        L += cost_lines(cost) + ['']
     with open(path, 'w') as f:
         f.write('\n'.join(L))
 
@@ -1113,6 +1122,8 @@ def main():
     ap.add_argument('--full', action='store_true', help='every point, condition and kT/C node (make noise-report)')
     ap.add_argument('--only', default=None, help='comma list of check kinds (unit,element,repeat,devices,node,ktc)')
     a = ap.parse_args()
+    if a.cost:
+        cost_lines(a.cost)   # a cost log the report cannot quote fails before the checks run
     t0 = time.time()
     params = DN.load_params()
     only = set(a.only.split(',')) if a.only else {'unit', 'element', 'repeat', 'devices', 'node', 'ktc'}
