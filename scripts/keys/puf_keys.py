@@ -295,16 +295,33 @@ def fmt_ci(ci):
     return f"{ci[0]:.4f}-{ci[1]:.4f}"
 
 
+# reports/stability.json made with the earlier fixed-g_n trnoise injection (its `_how` names
+# noise_gn_S; scripts/stability/stability.py withdrawn()) is withdrawn, and so is every key
+# figure drawn from it: the report says so in its first lines
+WITHDRAWN = ("**Withdrawn:** every figure of this report is withdrawn until the stability grid issue (issue 25) "
+             "re-measures reports/stability.json on the device-noise model.  The BER and ones-ratio behind them come "
+             "from reports/stability.json, which was made with the earlier fixed-g_n trnoise injection (a current source "
+             "of one assumed conductance on each decision node, unseeded), gone from every bench since.")
+
+
+def stability_withdrawn():
+    how = json.load(open(os.path.join(ROOT, "reports", "stability.json"))).get("_how") or {}
+    return "noise_gn_S" in how
+
+
 def write(recs, outdir, cmd):
     os.makedirs(outdir, exist_ok=True)
+    wd = stability_withdrawn()
     doc = {"_how": f"made by `{cmd}` (scripts/keys/puf_keys.py docstring): key {KEY_BITS} bits, failure < {FAIL_MAX:g}, "
                    "code-offset fuzzy extractor with repetition (inner) + BCH (outer); p_e = upper 95 % bound of the worst grid "
                    "point's BER, p1 = likelier-value probability at the far end of the 95 % interval of the ones-ratio",
            "cells": recs}
+    if wd:
+        doc["_withdrawn"] = WITHDRAWN.replace("**Withdrawn:** ", "")
     with open(os.path.join(outdir, "puf_keys.json"), "w") as f:
         json.dump(doc, f, indent=1, default=float)
         f.write("\n")
-    L = ["# Cost of a 128-bit key from each PUF cell (issue 19 part 5)", "",
+    L = ["# Cost of a 128-bit key from each PUF cell (issue 19 part 5)", ""] + ([WITHDRAWN, ""] if wd else []) + [
          f"Made by `{cmd}` (scripts/keys/puf_keys.py); machine-readable: reports/puf_keys.json.  "
          "Inputs: reports/stability.json, macro/mc_report.md, lef/acmira.lef, macro/acmira__arbpuf64.lef, cells/<cell>/figures.tsv.", "",
          "## Method", "",

@@ -324,9 +324,32 @@ def summary(cd, pts):
 
 
 def report(data, pts, size, times):
+    """reports/stability.md.  data: per cell, as analyse() gives or as reports/stability.json
+    holds it; with a `_how` that names the fixed-g_n injection (withdrawn()) the report opens
+    with the withdrawn note and tells that injection in the past tense."""
+    # the first lines of a withdrawn reports/stability.md, and its one (past-tense) account of the injection
+    wd_note = ('**Withdrawn:** every figure of this report is withdrawn until the stability grid issue (issue 25) '
+                      're-measures it on the device-noise model.  The figures were made with the earlier fixed-g_n trnoise '
+                      'injection (a current source of one assumed conductance on each decision node, unseeded; see How '
+                      'measured), which is gone from every bench.')
+    wd_how = ('- Transient noise (the withdrawn method, used for these figures and gone from every bench since): '
+                     'ngspice computes no device noise in a transient, so every decision node got a trnoise current source '
+                     'of white density 4 k T gamma g_n (gamma 2/3, g_n %g uS, T the point\'s temperature), sampled every '
+                     '50 ps (band 10 GHz).  On a node whose own conductance is g_n that is gamma k T / C of voltage noise; '
+                     'g_n was an order-of-magnitude estimate of the devices on a node while it decides, not extracted, and '
+                     'the BER and unstable figures scale with it.  Nodes: Q and QB of every srampuf/cspuf cell; T and B '
+                     'after every arbiter stage and the latch outputs Q/QN; every ring node.  ngspice trnoise is not '
+                     'reproducible by seed: each evaluation saw new noise, the mismatch draw stayed the same (checked: the '
+                     'noise-free repeat draw is identical).')
+    how = data.get('_how')
+    wd = withdrawn(how)
+    data = {k: v for k, v in data.items() if not k.startswith('_')}
     full = plan('full')
     tpts, tsize, _ = plan('test')
-    L = ['# PUF response stability (issue 10, part 1)', '',
+    L = ['# PUF response stability (issue 10, part 1)', '']
+    if wd:
+        L += [wd_note, '']
+    L += [
          'Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json '
          '(per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is '
          'build/stability.result (%s; %s against the reference; bounds in tests/cases/stability/bounds.txt).' % (
@@ -346,6 +369,7 @@ def report(data, pts, size, times):
          '- Arbiter: the first %d of the 32 challenges of tests/cases/arb/challenges.txt per instance (run time: '
          'the whole 32 x 32 arbiter takes about 1000 s per point).' % size['arbiter'][1],
          '- Reference: the noise-free evaluation at tt, 25 C, 1.80 V (the `make mc` evaluation).',
+         (wd_how % (1e6 * how['noise_gn_S'])) if wd else
          '- Transient noise: ngspice computes no device noise in a transient; every transistor of every bench deck '
          '(the cells\' and the bench\'s own) gets the drain-current noise source of scripts/noise/devnoise.py, whose '
          'white and 1/f densities follow the device\'s own bias at every time point (fitted to the kit\'s `.noise`, '

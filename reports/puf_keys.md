@@ -1,5 +1,7 @@
 # Cost of a 128-bit key from each PUF cell (issue 19 part 5)
 
+**Withdrawn:** every figure of this report is withdrawn until the stability grid issue (issue 25) re-measures reports/stability.json on the device-noise model.  The BER and ones-ratio behind them come from reports/stability.json, which was made with the earlier fixed-g_n trnoise injection (a current source of one assumed conductance on each decision node, unseeded), gone from every bench since.
+
 Made by `make puf-keys` (scripts/keys/puf_keys.py); machine-readable: reports/puf_keys.json.  Inputs: reports/stability.json, macro/mc_report.md, lef/acmira.lef, macro/acmira__arbpuf64.lef, cells/<cell>/figures.tsv.
 
 ## Method

@@ -1,5 +1,7 @@
 # PUF response stability (issue 10, part 1)
 
+**Withdrawn:** every figure of this report is withdrawn until the stability grid issue (issue 25) re-measures it on the device-noise model.  The figures were made with the earlier fixed-g_n trnoise injection (a current source of one assumed conductance on each decision node, unseeded; see How measured), which is gone from every bench.
+
 Made by `make stability` (scripts/stability/stability.py full); machine-readable: reports/stability.json (per cell: every point, and a `summary` for the datasheet).  The reduced version in `make test` is build/stability.result (8 instances, 4 for the rings; tt -40 C 1.62 V against the reference; bounds in tests/cases/stability/bounds.txt).
 
 ## How measured
@@ -8,7 +10,7 @@ Made by `make stability` (scripts/stability/stability.py full); machine-readable
 - Instances: the same mismatch draws as `make mc` (setseed 1..32 + reset; rings 1000..1031), section <corner>_mm of libs.tech/combined/sky130.lib.spice (tt_mm, ss_mm and ff_mm all exist there; ss/ff are run at the slow and fast extremes).
 - Arbiter: the first 4 of the 32 challenges of tests/cases/arb/challenges.txt per instance (run time: the whole 32 x 32 arbiter takes about 1000 s per point).
 - Reference: the noise-free evaluation at tt, 25 C, 1.80 V (the `make mc` evaluation).
-- Transient noise: ngspice computes no device noise in a transient, so every decision node gets a trnoise current source of white density 4 k T gamma g_n (gamma 2/3, g_n 100 uS, T the point's temperature), sampled every 50 ps (band 10 GHz).  On a node whose own conductance is g_n that is gamma k T / C of voltage noise; g_n is an order-of-magnitude estimate of the devices on a node while it decides, not extracted, and the BER and unstable figures scale with it.  Nodes: Q and QB of every srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  ngspice trnoise is not reproducible by seed: each evaluation sees new noise, the mismatch draw stays the same (checked: the noise-free repeat draw is identical).
+- Transient noise (the withdrawn method, used for these figures and gone from every bench since): ngspice computes no device noise in a transient, so every decision node got a trnoise current source of white density 4 k T gamma g_n (gamma 2/3, g_n 100 uS, T the point's temperature), sampled every 50 ps (band 10 GHz).  On a node whose own conductance is g_n that is gamma k T / C of voltage noise; g_n was an order-of-magnitude estimate of the devices on a node while it decides, not extracted, and the BER and unstable figures scale with it.  Nodes: Q and QB of every srampuf/cspuf cell; T and B after every arbiter stage and the latch outputs Q/QN; every ring node.  ngspice trnoise is not reproducible by seed: each evaluation saw new noise, the mismatch draw stayed the same (checked: the noise-free repeat draw is identical).
 - Each instance is evaluated with noise once per point (`make stability` plans 3 evaluations at the reference point; the evals column gives what this run did).
 - BER = mean fraction of bits unequal to the reference (intra-instance HD); unstable = fraction of bits unequal to the reference in at least one evaluation at that point; HD = mean inter-instance fractional Hamming distance at that point (first evaluation); "any point" = bits that flipped at any point or evaluation.
 - trng_1 is not evaluated: it is a random-bit source whose output is meant to change at every clock, not a PUF.
@@ -75,7 +77,7 @@ Not evaluated in the run that wrote this report (stopped for time; `make stabili
 
 ## The noise level
 
-g_n = 100 uS is the same on every decision node.  The g_m of the deciding devices at the metastable (trip) point, tt 25 C (scripts/stability/gn_estimate.py):
+The withdrawn injection put g_n = 100 uS on every decision node.  The g_m of the deciding devices at the metastable (trip) point, tt 25 C (scripts/stability/gn_estimate.py):
 
 | cell | deciding inverter (W n/p, um) | supply (V) | trip point (V) | g_m,n + g_m,p (uS) |
 |---|---|---|---|---|
