@@ -554,6 +554,17 @@ build/noise/benches.result: $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs_
 	   || echo "FAIL noise/benches/run: no results (build/noise/benches.log)" > $@; cat $@
 RESULTS += build/noise/benches.result
 RESULTS += build/noisefit.result
+# the cost log that make noise-report quotes (scripts/noise/cost.py read_log, no ngspice): the
+# complete case (3 runs a deck, the least accepted) reads; a run, a family, a decision-node row
+# missing, 2 runs, a garbled or foreign line must make validate.py's report step FAIL
+build/noise/costlog.result: STAGE = puf_benches
+build/noise/costlog.result: scripts/noise/cost.py scripts/noise/validate.py tests/cases/noise/test_cost_log.py \
+                            tests/cases/noise/cost_complete.txt
+	@mkdir -p build/noise; echo "[noise] the bench cost log: complete case read, damaged copies FAIL the report step"
+	@python3 tests/cases/noise/test_cost_log.py > build/noise/costlog.log 2>&1 || grep -q '^FAIL ' build/noise/costlog.log \
+	   || echo "FAIL noise/costlog/run: test_cost_log.py exited with an error (build/noise/costlog.log)" >> build/noise/costlog.log; \
+	 grep -E '^(PASS|FAIL) ' build/noise/costlog.log > $@ || echo "FAIL noise/costlog/run: no results (build/noise/costlog.log)" > $@; cat $@
+RESULTS += build/noise/costlog.result
 # the one ngspice runner (py/acmira/sim.py) and its data (py/acmira/wave.py): look-ups that
 # refuse to extrapolate (unit test); every consumer run on aborted transients
 # (ACMIRA_NGSPICE_DAMAGE=abort) must FAIL naming the deck, with no PASS and a non-zero exit
