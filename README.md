@@ -243,8 +243,12 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    seed filed under the same name is caught; every family's deck audited
    (devnoise on every transistor, no other noise source, a seed a transient).
    `make noise-report` also runs scripts/noise/cost.py: each family's bench deck
-   without and with devnoise, and the decision-node bandwidth behind each
-   bench's noise sample time.
+   without and with devnoise, 3 runs each, one ngspice process at a time
+   (ngspice's transient analysis time and the whole process's CPU time, the
+   with/without ratio and its spread), and the decision-node bandwidth behind
+   each bench's noise sample time.  build/noise/costlog.result: the report
+   step reads that log (cost.read_log) and FAILs on a family, deck or run
+   missing, fewer than 3 runs, or a line it cannot read.
 
 12. `peers` — char/reports/peers.md (`make peers`; `make peers-venv` installs
    char/peers/requirements.txt from PyPI) compares our characteriser with
