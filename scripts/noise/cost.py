@@ -19,7 +19,8 @@ process, one process at a time (one ngspice thread a run: the runner's
   timepoints, iterations (the same counters), wall time
 The decks (N bits, CHIPS mismatch draws where the bench takes several):
   srampuf   scripts/store/mc.py deck: CHIPS chips (setseed 1..CHIPS + reset), a bank of N srampuf_1, 5 ns (make mc)
-  cspuf     scripts/store/mc.py deck_cspuf: CHIPS chips, a bank of N cspuf_1 and the bias diode, 26 ns (make mc)
+  cspuf     scripts/store/mc.py deck_cspuf: 1 chip, a bank of N cspuf_1 and the bias diode, 26 ns (make mc;
+            with chips 1..4 in one deck ngspice gave up at a transient's stop time, see decks())
   arbiter   scripts/arb/mc.py arb_deck: 1 instance of the 16-stage arbsw_2 chain + arblatch_1,
             1 challenge, the window of make mc (from the nominal chain delay)
   ropuf     scripts/arb/mc.py ro_deck: 1 instance (16 rings of 5 ropuf_1), the window of make mc
@@ -134,8 +135,11 @@ def decks(fam, n, chips, seed, rundir):
         if fam == 'srampuf':
             return mc.deck(B.pex_path(mc.CELL), n, cs, op), '%d chips, a bank of %d srampuf_1 each, %g ns' % (
                 chips, n, mc.TSTOP * 1e9)
-        return mc.deck_cspuf(B.pex_path(mc.CS_CELL), n, cs, op), \
-            '%d chips, a bank of %d cspuf_1 + bias diode each, %g ns' % (chips, n, mc.CS_TSTOP * 1e9)
+        # one chip: chips 1..4 of an 8-bit bank in one deck made ngspice give up at the stop time of a
+        # transient (trouble with vpb#branch; the runner refuses that run), chip 1 alone does not
+        op.eval_keys = mc.eval_keys([1], 1, [])
+        return mc.deck_cspuf(B.pex_path(mc.CS_CELL), n, [1], op), \
+            '1 chip, a bank of %d cspuf_1 + bias diode, %g ns' % (n, mc.CS_TSTOP * 1e9)
     if fam in ('arbiter', 'ropuf'):
         amc = bench('mc_arb', 'arb', 'mc.py')
         amc.OP.noise_seed, amc.OP.tag = seed, 'cost'
@@ -333,11 +337,11 @@ def read_log(text, runs_min=RUNS_MIN):
         raise CostError('cost log: run %d of %s %s beyond the %d of COSTHEAD' % (extra[0][2], extra[0][0], extra[0][1], R))
     fmt = lambda v: '%.2f (%.2f-%.2f)' % (v[1], v[0], v[2])  # noqa: E731
     rat = lambda v: '%.1fx (%.1f-%.1f)' % (v[1], v[0], v[2])  # noqa: E731
-    L = ['%d runs a deck without and with the model, %d chips (mismatch draws) of %d bits in the srampuf, cspuf '
-         'and trng decks; %s.  Each cell: median (min-max) over the runs; a ratio is run k with the model over run k '
+    L = ['%d runs a deck without and with the model; %d chips (mismatch draws) of %d bits in the srampuf deck, %d '
+         'seeds in the trng deck; %s.  Each cell: median (min-max) over the runs; a ratio is run k with the model over run k '
          'without, median (min-max) over k.  Analysis: ngspice\'s own "Transient analysis time" (rusage, summed over '
          'the deck\'s transients); process CPU: user + sys of the whole ngspice process (model loading and netlist '
-         'parsing included).' % (R, int(head.group(2)), int(head.group(3)), head.group(4)), '',
+         'parsing included).' % (R, int(head.group(2)), int(head.group(3)), int(head.group(2)), head.group(4)), '',
          '| family | deck | transistors (with devnoise) | nt | analysis without (s) | analysis with (s) | analysis ratio '
          '| CPU without (s) | CPU with (s) | CPU ratio | timepoints | iterations |',
          '|---|---|---|---|---|---|---|---|---|---|---|---|']
@@ -439,7 +443,7 @@ def bandwidth(rundir):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--n', type=int, default=8, help='bank size (bits) of the store and fresh decks')
-    ap.add_argument('--chips', type=int, default=4, help='mismatch draws (chips, seeds) of the srampuf, cspuf and trng decks')
+    ap.add_argument('--chips', type=int, default=4, help='mismatch draws (chips, seeds) of the srampuf and trng decks')
     ap.add_argument('--runs', type=int, default=RUNS_MIN, help='runs of every deck (at least %d)' % RUNS_MIN)
     ap.add_argument('--only', choices=['cost', 'bandwidth'], default=None)
     ap.add_argument('--rundir', default=os.path.join(REPO, 'build', 'noise', 'cost'))
