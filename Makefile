@@ -471,8 +471,9 @@ build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/bench
 	 grep -q '^  note: noise validation' build/noise/test.log || echo "FAIL noise/run: validate.py did not finish (build/noise/test.log)" >> build/noise/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/noise/test.log > $@ || echo "FAIL noise/run: no results (build/noise/test.log)" > $@; cat $@
 # reports/noise_model.md: the full validation (--full) and the bench cost (scripts/noise/cost.py:
-# every bench family's deck without/with devnoise, and the decision-node bandwidth behind each bench's
-# noise sample time); scripts/noise/devnoise_params.json: the fit of every (model, w, l) the extracted
+# every bench family's deck without/with devnoise, 3 runs each, one ngspice process at a time, and the
+# decision-node bandwidth behind each bench's noise sample time; validate.py FAILs on a cost log that
+# misses a family or a run); scripts/noise/devnoise_params.json: the fit of every (model, w, l) the extracted
 # cells draw (38 devices, about 25 CPU-minutes: 6 min with JOBS=4)
 .PHONY: noise-report noise-fit
 noise-report: $(NOISE_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice
