@@ -229,6 +229,7 @@ def cost(n, chips, runs, rundir):
     """The deck of every family without and with the model, then RUNS rounds of
     every family's two decks, one ngspice process at a time (the runs of one
     round close in time, so a change of the machine's load falls on both)."""
+    made = commit()   # before anything is built or run
     amc = bench('mc_arb', 'arb', 'mc.py')
     amc.OP.tag = 'cost'
     with contextlib.redirect_stdout(sys.stderr):   # the benches' own output: not in the cost log
@@ -237,7 +238,7 @@ def cost(n, chips, runs, rundir):
         dk = {(f, s): decks(f, n, chips, s, rundir) for f in FAMILIES for s in (0, 1)}
     L = ['COSTHEAD runs %d, chips %d, bits %d; commit %s, ngspice %s, one thread a run (.spiceinit num_threads=1), '
          'one ngspice process at a time, on %d cores (load average %.1f at the start)' % (
-             runs, chips, n, commit(), ngspice_version(), os.cpu_count(), os.getloadavg()[0])]
+             runs, chips, n, made, ngspice_version(), os.cpu_count(), os.getloadavg()[0])]
     for f in FAMILIES:
         au = BN.audit(dk[(f, 1)][0])
         L.append(DECK_FMT.format(fam=f, what=dk[(f, 0)][1], fets=au['fets'], nz=au['nz'], nt=BN.NT[NT_OF[f]] * 1e12))
