@@ -20,7 +20,7 @@ process, one process at a time (one ngspice thread a run: the runner's
 The decks (N bits, CHIPS mismatch draws where the bench takes several):
   srampuf   scripts/store/mc.py deck: CHIPS chips (setseed 1..CHIPS + reset), a bank of N srampuf_1, 5 ns (make mc)
   cspuf     scripts/store/mc.py deck_cspuf: 1 chip, a bank of N cspuf_1 and the bias diode, 26 ns (make mc;
-            with chips 1..4 in one deck ngspice gave up at a transient's stop time, see decks())
+            chip 2 of an 8-bit bank makes ngspice give up at its stop time, see decks())
   arbiter   scripts/arb/mc.py arb_deck: 1 instance of the 16-stage arbsw_2 chain + arblatch_1,
             1 challenge, the window of make mc (from the nominal chain delay)
   ropuf     scripts/arb/mc.py ro_deck: 1 instance (16 rings of 5 ropuf_1), the window of make mc
@@ -135,8 +135,9 @@ def decks(fam, n, chips, seed, rundir):
         if fam == 'srampuf':
             return mc.deck(B.pex_path(mc.CELL), n, cs, op), '%d chips, a bank of %d srampuf_1 each, %g ns' % (
                 chips, n, mc.TSTOP * 1e9)
-        # one chip: chips 1..4 of an 8-bit bank in one deck made ngspice give up at the stop time of a
-        # transient (trouble with vpb#branch; the runner refuses that run), chip 1 alone does not
+        # one chip: chip 2 of an 8-bit bank (tt_mm 25 C, noise-free, alone or with chips 1..4 in one deck)
+        # makes ngspice give up at the stop time of its transient (trouble with vpb#branch; the runner
+        # refuses the run); chips 1, 3 and 4 alone run.  The cost keeps chip 1, as before
         op.eval_keys = mc.eval_keys([1], 1, [])
         return mc.deck_cspuf(B.pex_path(mc.CS_CELL), n, [1], op), \
             '1 chip, a bank of %d cspuf_1 + bias diode, %g ns' % (n, mc.CS_TSTOP * 1e9)
