@@ -295,10 +295,12 @@ def damaged(deck_path, kind):
     L = txt.splitlines()
     if kind == 'source_removed':
         i = next(i for i, l in enumerate(L) if BN.NZ_RE.match(l))
-        d, k = L[i].split()[1], L[i].split()[2]          # Nnz<k> D nzd<k> S ...
+        d, k, sn, ks = L[i].split()[1:5]                 # Nnz<k> D nzd<k> S nzs<k> ...
         j = next(j for j, l in enumerate(L) if BN.FET_RE.match(l) and l.split()[1] == k)
-        t = L[j].split(None, 2)
-        L[j] = '%s %s %s' % (t[0], d, t[2])
+        t = L[j].split()
+        t[1] = d
+        t[3] = sn if t[3] == ks else t[3]
+        L[j] = ' '.join(t)
         del L[i]
     elif kind == 'trnoise_added':
         i = max(i for i, l in enumerate(L) if l.strip().lower() == '.control')   # the analyses' block

@@ -218,7 +218,7 @@ OTHER_NOISE_RE = re.compile(r'\b(trnoise|trrandom)\s*\(|^\s*B\S*\s.*\b(sgauss|su
 
 def audit(deck):
     """What one deck text holds: transistor lines (fets), devnoise elements (nz),
-    transistors whose drain is not behind a devnoise sense branch (bare), lines
+    transistors whose drain or source is not behind a devnoise sense branch (bare), lines
     of any other noise source (other), pre_osdi lines loading devnoise (osdi),
     the noise model cards (models), and per control-block `tran` the seed every
     model was given since the previous tran (seeds: one entry a tran, None when
@@ -232,7 +232,7 @@ def audit(deck):
         s = line.strip()
         if FET_RE.match(s):
             fets += 1
-            drains[s.split()[0]] = s.split()[1]
+            drains[s.split()[0]] = (s.split()[1], s.split()[3])
         elif NZ_RE.match(s):
             nz += 1
         if OTHER_NOISE_RE.search(s):
@@ -246,7 +246,7 @@ def audit(deck):
             got = {pending.get(mn) for mn in models}
             seeds.append(got.pop() if len(got) == 1 and None not in got else None)
             pending = {}
-    bare = sorted(k for k, d in drains.items() if not d.startswith('nzd'))
+    bare = sorted(k for k, (d, src) in drains.items() if not (d.startswith('nzd') and src.startswith('nzs')))
     section, cards = card_check(deck) if models else (None, [])
     # the fine windows of the cards: (ntf, tf0, tf1, tfp) of each card, None without one
     windows = set()

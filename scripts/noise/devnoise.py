@@ -8,13 +8,14 @@ SPICE netlist so that every sky130 transistor instance
 gets a drain-current noise source between its drain and source whose density
 follows the device's own bias at every time point:
 
-    X<n> nzd<k> G S B sky130_fd_pr__nfet_01v8 ... w=W l=L   (drain moved)
-    N<k> D nzd<k> S nzm_<fit> w=W l=L m=M dev={nzid*4096+k}
+    X<n> nzd<k> G nzs<k> B sky130_fd_pr__nfet_01v8 ... w=W l=L   (drain and source moved)
+    N<k> D nzd<k> S nzs<k> nzm_<fit> w=W l=L m=M dev={nzid*4096+k}
 
 N<k> is the compiled element scripts/noise/devnoise.va (OpenVAF -> OSDI,
-build/noise/devnoise.osdi, loaded by the deck's `pre_osdi`): a 1 mOhm sense
-branch D-nzd<k> gives the drain current Id, and a current from D to S
-injects amplitude(Id, Vds) times unit noise.  The white density is written in
+build/noise/devnoise.osdi, loaded by the deck's `pre_osdi`): sense branches
+D-nzd<k> and S-nzs<k> give the drain and source terminal currents (their half
+difference is the channel current, the charge of a moving gate cancelling), and
+a current from D to S injects amplitude(Id, Vds) times unit noise.  The white density is written in
 terms of |Id| and |Vds| (the fitted expressions; white_density_np below is the
 numpy twin the fit uses):
 
@@ -290,8 +291,8 @@ def instrument(text, temp=None, nt=10e-12, scale=1.0, flicker=True, params=None,
             if info is not None:
                 info.append(dict(k=n, subckt=sub or '(top level)', name=name, model=model, w=w, l=l, m=mult))
             dev = '{nzid*%d+%d}' % (ID_STRIDE, kin) if sub else '%d' % kin
-            out.append('%s nzd%d %s %s %s %s%s' % (name, n, g, src, b, model, rest))
-            out.append('Nnz%d %s nzd%d %s %s w=%g l=%g m=%g dev=%s' % (n, d, n, src, mn, w, l, mult, dev))
+            out.append('%s nzd%d %s nzs%d %s %s%s' % (name, n, g, n, b, model, rest))
+            out.append('Nnz%d %s nzd%d %s nzs%d %s w=%g l=%g m=%g dev=%s' % (n, d, n, src, n, mn, w, l, mult, dev))
             n += 1
             kin += 1
             continue

@@ -3,13 +3,16 @@
 // (scripts/noise/devnoise.py instruments a netlist with it; compiled with
 // OpenVAF into build/noise/devnoise.osdi and loaded by ngspice's `osdi`).
 //
-//   X<k> di G S B sky130_fd_pr__... (drain moved to di)
-//   N<k> D di S <model of the device's fit> w=W l=L m=M dev=K
+//   X<k> di G si B sky130_fd_pr__... (drain moved to di, source to si)
+//   N<k> D di S si <model of the device's fit> w=W l=L m=M dev=K
 //
-// Branch (d, di) is a sense resistor of rs (0.1 Ohm): its current is the
-// transistor's drain terminal current Id.  The noise current flows from d to s,
-// outside the sense branch, so the noise itself is not sensed; the charge currents
-// of the device's own capacitances are (issue 39).  The density reads the bias
+// Branches (d, di) and (s, si) are sense resistors of rs (0.1 Ohm): Id is half the
+// difference of the transistor's drain and source terminal currents, the channel
+// current plus half the difference of the two terminals' charge currents (the
+// charge a moving gate pushes into drain and source alike cancels: a clear or
+// precharge switch opening).  The noise current flows from d to s, outside the
+// sense branches, so the noise itself is not sensed; the charge current of a
+// moving drain is (issue 39).  The density reads the bias
 // through a correlation estimate, not the instantaneous |Id| and |Vds|:
 //   P = LP[Id Vds],  Q = LP[Vds^2]   (first-order low-pass of tau_e sample times)
 //   |Vds|_e = sqrt(Q),  |Id|_e = max(P, 0) / sqrt(Q)
@@ -53,12 +56,13 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module devnoise(d, di, s);
-  inout d, di, s;
-  electrical d, di, s;
+module devnoise(d, di, s, si);
+  inout d, di, s, si;
+  electrical d, di, s, si;
   electrical npv, nvv;   // internal: the low-passed Id Vds (pW as V) and Vds^2 (nV^2 as V)
   electrical na, nf;     // internal: the white and 1/f amplitudes (uA as V), low-passed
   branch (d, di) bs;
+  branch (s, si) bss;
 
   // the fit (model card, one per device type and drawn width)
   parameter real li0 = -9;
@@ -258,8 +262,11 @@ module devnoise(d, di, s);
 
   analog begin
     I(bs) <+ V(bs) / rs;
-    id = V(bs) / rs;
-    vds = V(di, s);
+    I(bss) <+ V(bss) / rs;
+    // the channel current: half the difference of the drain and source terminal currents (the
+    // charge a moving gate pushes into both terminals alike cancels; the transistor's source is si)
+    id = 0.5 * (V(bs) - V(bss)) / rs;
+    vds = V(di, si);
     tt = $abstime;
     tw = tt - tf0;
     if (tfp > 0.0 && tw > 0.0) tw = tw - floor(tw / tfp) * tfp;

@@ -305,8 +305,8 @@ def element_run(rd, tag, typ, w, par, nt, scale, flicker, temp, vd, r, copies, t
     mn = card.split()[1]
     L = ['* element alone: %s' % tag, '.option temp=%g' % temp] + head
     for k in range(copies):
-        L += ['Vd%d d%d 0 dc %.9g' % (k, k, vd), 'N%d d%d di%d 0 %s w=%g l=0.15 m=1 dev=%d' % (k, k, k, mn, w, k),
-              'R%d di%d 0 %.9g' % (k, k, r)]
+        L += ['Vd%d d%d 0 dc %.9g' % (k, k, vd), 'N%d d%d di%d 0 si%d %s w=%g l=0.15 m=1 dev=%d' % (k, k, k, k, mn, w, k),
+              'R%d di%d si%d %.9g' % (k, k, k, r)]
     iv = ' '.join('i(Vd%d)' % k for k in range(copies))
     L += [card, '.option method=trap', '.control', 'op', 'echo OPB $&i(Vd0) $&v(di0)', 'set wr_singlescale',
           'tran %g %g 0 %g' % (step, tstop, step), 'linearize ' + iv, 'wrdata el_%s.txt %s' % (tag, iv),
