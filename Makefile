@@ -478,7 +478,7 @@ build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/bench
 .PHONY: noise-report noise-fit
 noise-report: $(NOISE_GDS) $(FRESH_GDS) build/views/kit_pex_hs/sky130_fd_sc_hs__inv_1.pex.spice
 	@mkdir -p build/noise; python3 scripts/noise/cost.py --n 8 > build/noise/cost.log
-	@python3 scripts/noise/validate.py --full --report reports/noise_model.md --cost build/noise/cost.log
+	@python3 scripts/noise/validate.py --full --jobs $(JOBS) --report reports/noise_model.md --cost build/noise/cost.log
 # at 25 C, then the cold and hot sets (each --temp fit may start from its device's 25 C fit and
 # from the fits of the same model and length at that temperature); the bench transistors by --only
 NOISE_BENCH_DEV := nfet_01v8:0.42:4,pfet_01v8:1.12:0.15,nfet_01v8_lvt:0.74:0.15

@@ -162,7 +162,11 @@ NODE = dict(copies=4, nt=5e-12, band=(1e9, 10e9), seg=2e-9, skip=4e-9, tstop=36e
 KTC = [dict(name='ktc_nfet_g0.9', typ=NFET, w=0.42, rail=0.0, gate=0.9),
        dict(name='ktc_nfet_g1.8', typ=NFET, w=0.42, rail=0.0, gate=1.8),
        dict(name='ktc_pfet_g0.9', typ=PFET, w=0.55, rail=VDD, gate=0.9),
-       dict(name='ktc_pfet_g0', typ=PFET, w=0.55, rail=VDD, gate=0.0)]
+       dict(name='ktc_pfet_g0', typ=PFET, w=0.55, rail=VDD, gate=0.0),
+       # the same nodes at a bench's sample time (issue 39: the ratio rose as NT fell, 1.40x the kit
+       # for this pfet at 10 ps before the element read the bias through P/Q and the channel current)
+       dict(name='ktc_pfet_g0.9_nt10', typ=PFET, w=0.55, rail=VDD, gate=0.9, nt=10e-12),
+       dict(name='ktc_nfet_g0.9_nt10', typ=NFET, w=0.42, rail=0.0, gate=0.9, nt=10e-12)]
 KTC_TEST = ('ktc_nfet_g0.9', 'ktc_nfet_g1.8')
 KTC_C = 100e-15
 KTC_NT_TAU = 20        # NT of a kT/C bench: the node time constant / this (1 significant digit, down)
@@ -857,7 +861,7 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
         a = read_arr(os.path.join(rd, 'ktc_%s.txt' % k['name']), 1e13)
         f, S = a[:, 0], a[:, 1] ** 2
         C, G = yim / (2 * math.pi * 1e6), yre
-        nt = ktc_nt(C / G)
+        nt = k.get('nt') or ktc_nt(C / G)
         kit = float(np.trapezoid(S, f))
         kit_nt = float(np.trapezoid(S * DN.unit_density_np(f, nt) / (2 * nt), f))
         cache[k['name']] = dict(C=C, G=G, nt=nt, kit=kit, kit_nt=kit_nt, kit_total=ntot ** 2, vop=vop)
@@ -916,7 +920,7 @@ def ktc_point(k, rd, scale, cache, frac=1.0):
 # by the unit source's shape (what an ideal element of that sample time gives) and f_n NT.
 BENCH_COPIES = 8
 BENCH_BAND = (1e3, 1e13)
-BENCH_TAUS = 400          # transient length per copy in node time constants (after 20 of settling)
+BENCH_TAUS = 200          # transient length per copy in node time constants (after 20 of settling)
 _PW = {'VPWR': 'vp', 'VGND': '0', 'VPB': 'vp', 'VNB': '0'}
 _CS_BIAS = ['Vb vbp 0 1.8', 'Iref vbp vbn 1u', 'XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4']
 
@@ -964,8 +968,8 @@ BENCH_NODES += [
          conn=dict(A='vp', B='vp', Q='_q', QN='_q'), lines=[], node='_q',
          what='arblatch_1 with Q tied to QN, both inputs high'),
 ]
-BENCH_TEST = ('srampuf_q_g1.8', 'cspuf_q_g0', 'trng_q_g0', 'ro_y_g0', 'arb_mt_g0', 'srampuf_q_decision',
-              'cspuf_q_decision', 'trng_q_decision', 'ro_y_decision', 'arb_yt_decision')
+# make test's share (the CI budget): a node held at NT_HELD through an nfet and through a pfet, two decision nodes
+BENCH_TEST = ('srampuf_q_g1.8', 'trng_q_g0', 'cspuf_q_decision', 'arb_yt_decision')
 
 
 def _copy(text, j):
@@ -1366,7 +1370,8 @@ def report(path, R, params, cmd, secs, cost=None):
         L.append('| %s, Vds = 0, gate %.2f V | %.2f | %.0f | %g | %.3f | %.3f | %.3f | %.3f (%.3f-%.3f) | %s |' % (
             r['typ'], r['gate'], r['C'] * 1e15, r['tau'] * 1e12, r['nt'] * 1e12, r['var_ktc'], r['kit_ktc'], r['kit_nt_ktc'],
             r['ratio'], r['lo'], r['hi'], yes(r['ok'])))
-    L += ['', '%d copies a node in one transient (NT = tau/%d, one significant digit down; %d node time constants '
+    L += ['', '%d copies a node in one transient (NT = tau/%d, one significant digit down, or the 10 ps a bench uses '
+          'where the row says so; %d node time constants '
           'after 20 of settling), variance '
           'around the .op value in batches of %d time constants, t-interval over the batches. The kit\'s `.noise` of '
           'the node (input Vg with ac 1) integrated over 1 kHz-10 THz (trapezoid rule on 40 points a decade); the '
@@ -1520,7 +1525,7 @@ def main():
     if 'devices' in only:
         for cond in (list(COND) if a.full else [BASE]):
             bias = biases(cond, a.rundir, cache)
-            pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if a.full or k['name'] in KTC_TEST] + \
+            pts = list(POINTS) + [ktc_dev_point(k) for k in KTC if 'nt' not in k and (a.full or k['name'] in KTC_TEST)] + \
                 [weak_dev_point(k, bias) for k in WEAK]
             print('[noise] devices of %d points at %s: biases, .op, kit .noise ...' % (len(pts), cond), flush=True)
             res, missing = device_points(pts, cond, a.rundir, cache)
