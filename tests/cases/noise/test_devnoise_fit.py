@@ -220,8 +220,8 @@ def vds_term_ratio(osdi, tag):
         head, card = V.element_text(PF, 1.07, 0.15, par, 10e-12, 1.0, False, 20e-9, 'nzm_vq_' + name)
         head = [('pre_osdi %s' % osdi) if ln.startswith('pre_osdi ') else ln for ln in head]
         deck = ['* the Vds term: %s' % name, '.option temp=25'] + head + [
-            'Vd0 d0 0 dc %.9g' % (1e-4 * 9000.1), 'N0 d0 di0 0 %s w=1.07 l=0.15 m=1 dev=0' % card.split()[1],
-            'R0 di0 0 9000', card, '.option method=trap', '.control', 'op', 'echo OPB $&i(Vd0) $&v(di0)',
+            'Vd0 d0 0 dc %.9g' % (1e-4 * 9000.1), 'N0 d0 di0 0 si0 %s w=1.07 l=0.15 m=1 dev=0' % card.split()[1],
+            'R0 di0 si0 9000', card, '.option method=trap', '.control', 'op', 'echo OPB $&i(Vd0) $&v(di0)',
             'set wr_singlescale', 'tran 2p 20n 0 2p', 'linearize i(Vd0)', 'wrdata %s.txt i(Vd0)' % name,
             'quit', '.endc', '.end']
         log, _ = B.run_ngspice(rd, name, '\n'.join(deck) + '\n')

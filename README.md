@@ -223,9 +223,11 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    of the forward and reverse channel currents times a factor fitted to the
    kit's BSIM4 `.noise`, plus 1/f flicker), driven by seeded counter-based
    unit noise (same seed, same samples bit for bit).  The element reads the
-   bias through low-passed correlations, Id Vds and Vds^2 (issue 39): the
-   drain's own charge current, which the instantaneous |Id|/|Vds| of a node
-   held at Vds = 0 mistook for conduction, averages out there.  Each bench has
+   bias through low-passed correlations, Id Vds and Vds^2, with Id half the
+   difference of the drain and source terminal currents (issue 39): the
+   device's own charge current, which the instantaneous |Id|/|Vds| of a node
+   held at Vds = 0 mistook for conduction, averages out there, and the charge a
+   moving gate pushes into both terminals cancels.  Each bench has
    a white sample time NT from its decision node's bandwidth and, where it holds
    a node through a switch and releases it (srampuf's clear, the precharge of
    cspuf and trng, the ring's enable), a finer NT_HELD in a window around each
