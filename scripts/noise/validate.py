@@ -85,14 +85,21 @@ passes is a FAIL of the validation).
    Also printed: the same integral weighted by the unit source's shape
    sinc^4(f NT) (what an ideal element of this NT gives), and var/(kT/C).
 
-make test runs the reduced set (unit sources, two element points, repeat,
-the device points at tt 25 C, the node, the nfet kT/C nodes, and the x10/x0.5
-controls of each: about 3 CPU minutes); --full (make noise-report) adds the
-other element points, the pfet kT/C nodes and their devices, and every
-device point at the four other conditions (about 8 CPU minutes).  A copy of reports/noise_model.md naming another model hash
-must be refused.
+7. bench_<node> (issue 39): each bench's switch-held node (gate at the rail and at
+   mid-rail) at the bench's held-node sample time and its decision node at its NT,
+   variance against the kit's .noise over the band a run resolves (BENCH_NODES).
+8. release_srampuf_q (issue 39): what srampuf_1's Q keeps when its clear opens, against
+   the held variance carried by charge (RELEASE).
 
-usage: validate.py [--full] [--report reports/noise_model.md] [--json F] [--cost cost.log]
+make test runs the reduced set (unit sources, two element points, repeat,
+the device points at tt 25 C, the node, the nfet kT/C nodes, the bench nodes of
+BENCH_TEST, and the x10/x0.5 controls of each); --full (make noise-report) adds the
+other element points, the pfet kT/C nodes (also at 10 ps) and their devices, every
+device point at the four other conditions, every bench node and the release.  A copy
+of reports/noise_model.md naming another model hash must be refused.
+
+usage: validate.py [--full] [--jobs N] [--report reports/noise_model.md] [--json F] [--cost cost.log]
+                   [--only kinds] [--names bench nodes]
 """
 import argparse
 import copy
@@ -1572,7 +1579,8 @@ def main():
             verdict('bench_' + sp['name'], r['ok'], fmt_bench(r))
             for sc, n in zip(NEG_SCALES, negs):
                 control('bench_' + sp['name'], [n['ratio']], sc)
-    if 'release' in only:
+    if 'release' in only and (a.full or a.only):
+        # the full set only (make noise-report): one run is about 10 CPU minutes
         print('[noise] %s: periodic release, transient ...' % RELEASE['name'], flush=True)
         r = release_point(a.rundir, 1.0, cache)
         R['release'] = [r]
