@@ -37,7 +37,9 @@ r: eval_seed(S, 'ro', s, r); the repeat draw of instance 1 in another process
 gets the same, so it must still give the same bits; the nominal delay/period
 runs, tt without mismatch, stay noise-free: they only size the windows),
 --reps R (every challenge R times, then challenge 0
-once more), --challenges K (the first K challenges only), --only arb|ro,
+once more; not with --only arb), --challenges K (the first K challenges only),
+--pairs P (rings: the first P pairs only, rings 0 .. 2P-1: their devices are
+instantiated first, so their mismatch draws are those of the full bench), --only arb|ro,
 --tag (run folder prefix, default mc), --bits-json file (every response),
 --no-repeat (no second draw of instance 1).
 usage: mc.py [NINST] [report.md] [options]      env NPROC (default 2)
@@ -57,7 +59,11 @@ NPROC = int(os.environ.get("NPROC", "2"))
 NRING, NEDGE = 16, 4
 # operating point (set from the command line; these are the `make mc` values)
 OP = argparse.Namespace(temp=25.0, vdd=VDD, corner="tt", noise_seed=0, reps=1, challenges=0, tag="mc",
-                        no_repeat=False)
+                        no_repeat=False, pairs=0)
+
+def nring():
+    """Rings per instance: all NRING, or the first 2 x --pairs."""
+    return 2 * OP.pairs if OP.pairs else NRING
 
 def hdr(section, cells):
     return header(section, cells, OP.temp, OP.vdd)
@@ -134,9 +140,11 @@ def arb_deck(jobs, ch, tstop):
     ctl += [".endc", ".end"]
     return "\n".join(net + ctl) + "\n"
 
-def arbiter(ninst, tstop):
+def arbiter(ninst, tstop, rerun=True):
+    """rerun: challenge 0 once more at the end of every instance (make mc's unstable-bit
+    check; --only arb leaves it out: scripts/stability reads the reps only)."""
     ch = challenges()
-    allj = list(range(len(ch) * OP.reps + 1))      # every challenge (reps times), then challenge 0 again
+    allj = list(range(len(ch) * OP.reps + (1 if rerun else 0)))   # every challenge (reps times), then challenge 0 again
     jobs = [[(i, i + 1, allj, STEP) for i in range(ninst) if i % NPROC == p] for p in range(NPROC)]
     if not OP.no_repeat:
         jobs[-1].append((ninst, 1, allj, STEP))             # instance 1 (seed 1) again, in another process
@@ -157,7 +165,7 @@ def ro_batch(name, seeds, tstop):
 
 def ro_deck(seeds, tstop):
     net = [hdr(mm("tt_mm"), ["acmira__ropuf_1"]), f"VEN EN 0 PWL(0 0 0.1n 0 0.12n {OP.vdd:g})"]
-    for r in range(NRING):
+    for r in range(nring()):
         for k in range(5):
             net.append(f"XR{r}_{k} R{r}_{k} {'EN' if k == 0 else 'VPWR'} R{r}_{(k+1)%5} VPWR VGND VPWR VGND acmira__ropuf_1")
     net = with_noise(net, "ro", tstop)
@@ -165,15 +173,15 @@ def ro_deck(seeds, tstop):
     for i, s in seeds:
         ctl += [f"setseed {s}", "reset"] + reseed(net, "ro", s, 0) + [f"tran {STEP:.1e} {tstop:.3e}"]
         if OP.reps > 1:   # further noisy runs of the same draw
-            ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
-            ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+            ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(nring())]
+            ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(nring())), "destroy all"]
             for rep in range(1, OP.reps - 1):
                 ctl += reseed(net, "ro", s, rep) + [f"tran {STEP:.1e} {tstop:.3e}"]
-                ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
-                ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+                ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(nring())]
+                ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(nring())), "destroy all"]
             ctl += reseed(net, "ro", s, OP.reps - 1) + [f"tran {STEP:.1e} {tstop:.3e}"]
-        ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(NRING)]
-        ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(NRING)), "destroy all"]
+        ctl += [f"meas tran e{r} when v(r{r}_0)={OP.vdd / 2:g} rise={NEDGE}" for r in range(nring())]
+        ctl += [f"echo RES {i} " + " ".join(f"$&e{r}" for r in range(nring())), "destroy all"]
     ctl += [".endc", ".end"]
     return "\n".join(net + ctl) + "\n"
 
@@ -197,13 +205,13 @@ def ring(ninst, tstop):
     for res, _ in out:
         for r in res:
             e = list(map(float, r[1:]))
-            b = {p: 1 if e[2 * p] < e[2 * p + 1] else 0 for p in range(NRING // 2)}
+            b = {p: 1 if e[2 * p] < e[2 * p + 1] else 0 for p in range(nring() // 2)}
             bits.setdefault(int(r[0]), []).append(b)
     # every run of an instance (OP.reps) in order; bits[i] = first run
     runs = {i: v for i, v in bits.items()}
     bits = {i: v[0] for i, v in runs.items()}
     ring.runs = runs
-    return bits, NRING // 2
+    return bits, nring() // 2
 
 def stats(bits, nbit, ninst):
     rows = [[bits[i][j] for j in range(nbit)] for i in range(ninst)]
@@ -222,12 +230,13 @@ def parse():
     ap.add_argument("--noise-seed", type=int, default=0)
     ap.add_argument("--reps", type=int, default=1)
     ap.add_argument("--challenges", type=int, default=0)
+    ap.add_argument("--pairs", type=int, default=0)
     ap.add_argument("--only", choices=["arb", "ro"], default=None)
     ap.add_argument("--tag", default="mc")
     ap.add_argument("--bits-json", default=None)
     ap.add_argument("--no-repeat", action="store_true")
     a = ap.parse_args()
-    for k in ("temp", "vdd", "corner", "noise_seed", "reps", "challenges", "tag", "no_repeat"):
+    for k in ("temp", "vdd", "corner", "noise_seed", "reps", "challenges", "tag", "no_repeat", "pairs"):
         setattr(OP, k, getattr(a, k))
     return a
 
@@ -238,7 +247,7 @@ def main_stability(a):
     if a.only == "arb":
         tin, tt, tb, tq, td = chain_delay()
         tstop = tq + (tq - (tt + tb) / 2) + 0.5e-9
-        bits, nch, unres = arbiter(ninst, tstop)
+        bits, nch, unres = arbiter(ninst, tstop, rerun=False)
         # runs[r][i] = instance i's responses in rep r; repeat = instance ninst (seed 1, other process)
         out.update(kind="arb", nbits=nch, tstop=tstop, unresolved=unres,
                    runs=[[[bits[i][r * nch + j] for j in range(nch)] for i in range(ninst)] for r in range(OP.reps)],
@@ -283,7 +292,7 @@ def main():
          f"ones-ratio {ones:.3f}; mean inter-instance Hamming distance {hd:.3f}",
          f"repeated instance 1 (other process) differs in {rep:.3f} of bits; unstable bits (challenge 0 re-run last) {unstable}; unresolved latch outputs {unres}",
          f"time step {STEP*1e12:.0f} ps; instance 1's first {NFINE} challenges re-run at {FINE*1e12:.0f} ps differ in {fine} bits; arbiter runtime {ta:.0f} s",
-         f"ring oscillators: {NRING} rings of 5 x acmira__ropuf_1 per instance, {npair} disjoint pairs; nominal period {per*1e12:.0f} ps; bit = ring 2p reaches its {NEDGE}th rising edge first; window {rtstop*1e9:.2f} ns",
+         f"ring oscillators: {nring()} rings of 5 x acmira__ropuf_1 per instance, {npair} disjoint pairs; nominal period {per*1e12:.0f} ps; bit = ring 2p reaches its {NEDGE}th rising edge first; window {rtstop*1e9:.2f} ns",
          f"RO ones-ratio {rones:.3f}; mean inter-instance Hamming distance {rhd:.3f}; repeated instance differs in {rrep:.3f}; runtime {tr:.0f} s"]
     print("\n".join("INFO arb/mc " + l for l in L))
     ok = lambda c: "PASS" if c else "FAIL"

@@ -29,13 +29,27 @@ and over all points: the fraction of bits that flip anywhere.
 usage: stability.py full  [--jobs N]      -> reports/stability.md, reports/stability.json
        stability.py test  [--jobs N]      -> PASS/FAIL stability/... lines (make test)
        stability.py report                (re-write the reports from build/stability/full)
-       stability.py bounds [--seeds K]    (run the test plan with K noise seeds, BOUND_SEEDS[:K];
-                                           write tests/cases/stability/bounds.txt)
+       stability.py bounds [--seeds K] [--jobs N]
+                                          (run the test plan with K noise seeds, BOUND_SEEDS[:K];
+                                           print every seed's flips per cell; write
+                                           tests/cases/stability/bounds.txt and its damaged copy's
+                                           patch bounds_flip_off_by_one.patch; refused on a tree with
+                                           uncommitted changes: each row names its commit)
+       stability.py bounds-patch          (re-write that patch from bounds.txt, e.g. after
+                                           REPEAT_SEEDS changed)
+
+The bounds repeat: `test` also re-runs the noisy points of bound seeds REPEAT_SEEDS
+(run folders build/stability/<name>_r<seed>) and each cell's flips (bits unequal to
+the noise-free reference) must equal the count bounds.txt lists for that seed, exactly;
+a copy of bounds.txt with bounds_flip_off_by_one.patch applied must fail that check.
+Each noisy cell's BER gate is also checked at its limit (the reference with the most
+flips the bound allows: PASS; one more: FAIL).
 """
 import argparse
 import itertools
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -53,22 +67,25 @@ FULL_SEED = 1
 BOUND_SEEDS = tuple(range(101, 111))
 
 
-# the reduced test of make test: its noisy point, (instances, bits or challenges) a cell,
-# and the cells evaluated with noise there.  The arbiter is not: a noisy evaluation of its
-# 16-stage chain costs about 40 s of analysis a bit at 25 C 1.62 V (45x the noise-free
-# deck, scripts/noise/cost.py), and the 16 bits its checks need (a BER bound of 2 x mean +
-# 3 bits, the shifted-reference negative case) would take longer than the whole test did
-# before; its noise-free reference is still checked against make mc and the full run, and
-# its noisy deck is run and audited in build/noise/benches.result
-# (cspuf_1 keeps the whole 32-cell bank: the bank shares one bias diode, and a smaller bank
-# draws another VBN, hence other reference bits than make mc's and the full run's).
-# Nor is ropuf_1: one noisy evaluation of its 3 test instances (16 rings of 5 stages each,
-# counted over many periods) took 12 min of analysis on one core, a fifth of the 2-core CI
-# budget; its bound row below is derived (stability.py bounds) and its noise-free reference
-# is checked (reports/targets.tsv stability_test_noisy_cells counts what is left out)
+# the reduced test of make test: its noisy point, (instances, bits) a cell (bits: the
+# store benches' bank width, the arbiter's challenges, ropuf_1's ring pairs; 0 = all), and
+# the cells evaluated with noise there (all four).  Bench CPU of a noisy run at this point
+# (whole process, os.wait4; the current model; stability.py bounds prints each run's):
+#   srampuf_1  8 x 16  about 100 s     cspuf_1  2 x 32  about 190 s (the whole 32-cell bank:
+#     it shares one bias diode, and a smaller bank draws another VBN, hence other
+#     reference bits than make mc's and the full run's)
+#   arbiter    1 x 4   about 240 s (60 s a challenge: the 16-stage chain with devnoise on
+#     every transistor; 4 bits are the fewest at which the BER bound, 2 x mean + 3 bits,
+#     lets the gate fail; one instance: no inter-instance HD)
+#   ropuf_1    2 x 4   about 60 s (the first 4 of the 8 ring pairs: scripts/arb/mc.py
+#     --pairs, 8 rings instead of 16; their mismatch draws are the full bench's)
 TEST_POINT = ('tt', 25, 1.62)
-TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (2, 4), 'ropuf_1': (3, 0)}
-TEST_NOISY = ('srampuf_1', 'cspuf_1')
+TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 4), 'ropuf_1': (2, 4)}
+TEST_NOISY = ('srampuf_1', 'cspuf_1', 'arbiter', 'ropuf_1')
+# the bound seeds the reduced test re-runs: every noisy cell's flips must equal those
+# bounds.txt lists for them, exactly (the two of BOUND_SEEDS whose runs took the least
+# bench CPU in the bounds run that wrote bounds.txt)
+REPEAT_SEEDS = (101, 102)
 
 
 def noisy_points(mode, cell, pts):
@@ -118,6 +135,8 @@ def job_args(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
         args += [str(ninst), '--tag', tag]
         if cell == 'arbiter' and nbits_or_ch:
             args += ['--challenges', str(nbits_or_ch)]
+        if cell == 'ropuf_1' and nbits_or_ch:   # the first ring pairs only
+            args += ['--pairs', str(nbits_or_ch)]
     args += ['--temp', '%g' % temp, '--vdd', '%g' % vdd, '--corner', corner, '--reps', str(reps),
              '--bits-json', js]
     if noise:   # the repeat draw is checked on the noise-free reference
@@ -129,20 +148,31 @@ def job_args(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
 
 
 def job(cell, point, ninst, nbits_or_ch, noise, reps, out, mode):
-    """Run one bench at one point; noise: its --noise-seed (0: noise-free); returns (json path, seconds)."""
+    """Run one bench at one point; noise: its --noise-seed (0: noise-free); returns
+    (json path, wall seconds, CPU seconds).  CPU: user + system of the bench process
+    and every process it waited for (its ngspice runs), from os.wait4; also the
+    last line of <json>.log."""
     js = out
     args = job_args(cell, point, ninst, nbits_or_ch, noise, reps, out, mode)
     env = dict(os.environ, NPROC='1')
     t0 = time.time()
     if os.path.exists(js):
         os.remove(js)
-    p = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, env=env)
-    with open(js + '.log', 'w') as f:
-        f.write(' '.join(args) + '\n' + p.stdout + p.stderr + '%s %d\n' % (EXIT_TAG, p.returncode))
-    return js, time.time() - t0
+    log = js + '.log'
+    with open(log, 'w') as f:
+        f.write(' '.join(args) + '\n')
+        f.flush()
+        p = subprocess.Popen(args, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                             text=True, env=env)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        cpu = ru.ru_utime + ru.ru_stime
+        f.write('%s %d\n%s %.1f\n' % (EXIT_TAG, p.returncode, CPU_TAG, cpu))
+    return js, time.time() - t0, cpu
 
 
 EXIT_TAG = 'stability.py: bench exit'
+CPU_TAG = 'stability.py: bench CPU s'
 
 
 def bench_failure(js):
@@ -197,9 +227,13 @@ def metrics(ref, run):
     flip = [[any(R[k][i][b] != ref[i][b] for k in range(len(R))) for b in range(nb)] for i in range(n)]
     unstable = sum(map(sum, flip)) / (n * nb)
     pairs = list(itertools.combinations(range(n), 2))
-    ihd = sum(hd(R[0][x], R[0][y]) for x, y in pairs) / len(pairs)
+    ihd = sum(hd(R[0][x], R[0][y]) for x, y in pairs) / len(pairs) if pairs else None   # None: one instance
     ones = sum(map(sum, R[0])) / (n * nb)
-    return dict(ber=ber, unstable=unstable, hd=ihd, ones=ones, invalid=run['invalid'], evals=len(R), ninst=n, flip=flip)
+    # flips: bits unequal to the reference, summed over the evaluations (an integer: what
+    # the bounds' repeat check compares exactly); nbits: the bits evaluated
+    flips = sum(x != y for k in range(len(R)) for i in range(n) for x, y in zip(R[k][i], ref[i]))
+    return dict(ber=ber, unstable=unstable, hd=ihd, ones=ones, invalid=run['invalid'], evals=len(R), ninst=n, flip=flip,
+                flips=flips, nbits=len(R) * n * nb)
 
 
 def run_all(jobs, workers):
@@ -253,10 +287,18 @@ def plan_jobs(mode, cells, base, out, refs=True):
     return jobs
 
 
+def repeat_out(out, seed):
+    """The run folder of the test's re-run of bound seed SEED (beside the test's own)."""
+    return '%s_r%d' % (out, seed)
+
+
 def collect(mode, workers, cells, only=None, resume=False, name=None):
     pts, size, reps_ref = plan(mode)
     out = os.path.join(ROOT, 'build', 'stability', name or mode)
     jobs = plan_jobs(mode, cells, TEST_SEED if mode == 'test' else FULL_SEED, out)
+    if mode == 'test':    # the bound seeds re-run (their flips against bounds.txt's)
+        for sd in REPEAT_SEEDS:
+            jobs += plan_jobs(mode, cells, sd, repeat_out(out, sd), refs=False)
     # references first, then the extremes, the reference with noise, the rest
     # of the grid; within a rank the longest first
     cost = {'arbiter': 4, 'cspuf_1': 2, 'srampuf_1': 1.5, 'ropuf_1': 1}
@@ -274,7 +316,8 @@ def collect(mode, workers, cells, only=None, resume=False, name=None):
         jobs = [j for j in jobs if not os.path.isfile(j[6]) and not os.path.isfile(j[6][:-5] + '.part0.json')
                 and not running(j[6])]
     res, wall = run_all(jobs, workers)
-    return pts, size, out, dict((j[6], s) for j, (_, s) in zip(jobs, res)), wall
+    collect.cpu = dict((j[6], c) for j, (_, _, c) in zip(jobs, res))
+    return pts, size, out, dict((j[6], s) for j, (_, s, _) in zip(jobs, res)), wall
 
 
 def analyse(cells, pts, out):
@@ -477,8 +520,27 @@ def load_bounds():
     for line in open(BOUNDS_TXT):
         v = line.split('#')[0].split()
         if v:
-            b[(v[0], v[1])] = (float(v[2]), float(v[3]), int(v[4]))
+            b[(v[0], v[1])] = (float(v[2]), None if v[3] == '-' else float(v[3]), int(v[4]))
     return b
+
+
+def ber_gate_cases(nbits, bound):
+    """[(name, flipped bits, must pass)]: the most flips the BER bound allows and one
+    more; (name, None, False) when one more than allowed is more than the sample has."""
+    k = max(n for n in range(nbits + 1) if n / nbits <= bound)
+    return [('just_inside', k, True), ('just_past', k + 1 if k < nbits else None, False)]
+
+
+def synthetic_run(ref, k):
+    """A load() dict: the reference bits with the first k bits (instance after instance) flipped."""
+    bits, left = [], k
+    for row in ref:
+        r = list(row)
+        for b in range(len(r)):
+            if left:
+                r[b], left = 1 - r[b], left - 1
+        bits.append(r)
+    return dict(runs=[bits], repeat=None, invalid=0)
 
 
 def check_ber(m, bound):
@@ -543,6 +605,11 @@ def test(workers, cells, resume=False, name=None):
             why = bench_failure(js)
             if why:
                 failed.append('FAIL stability/%s/%s_run: %s' % (cell, os.path.basename(js)[:-5], why))
+        for sd in REPEAT_SEEDS:
+            for p in noisy_points('test', cell, pts):
+                why = bench_failure(os.path.join(repeat_out(out, sd), cell, pname(p) + '.json'))
+                if why:
+                    failed.append('FAIL stability/%s/%s_seed%d_run: %s' % (cell, pname(p), sd, why))
     if failed:
         print('\n'.join(failed))
         return 1
@@ -553,6 +620,7 @@ def test(workers, cells, resume=False, name=None):
 
     def res(name, ok, msg):
         lines.append('%s stability/%s: %s' % ('PASS' if ok else 'FAIL', name, msg))
+    gated = set()     # cells whose noisy point was evaluated with a BER gate that can fail
     for cell in cells:
         tsv = os.path.join(ROOT, 'cells', DS_CELL[cell], 'stability.tsv')
         want = stability_tsv(cell, summ[cell], summ.get('_how')) if 'points' in summ.get(cell, {}) else None
@@ -595,23 +663,53 @@ def test(workers, cells, resume=False, name=None):
                 continue
             bmax, hmar, imax = bounds[(cell, pname(p))]
             res('%s/%s_ber' % (cell, pname(p)), *check_ber(m, bmax))
-            res('%s/%s_hd' % (cell, pname(p)), *check_hd(m, hmar))
+            if hmar is None and m['hd'] is None:
+                lines.append('INFO stability/%s/%s_hd: one instance, no inter-instance HD' % (cell, pname(p)))
+            elif hmar is None or m['hd'] is None:
+                res('%s/%s_hd' % (cell, pname(p)), False, 'bounds.txt HD margin %s, the run\'s HD %s (one instance '
+                    'on one side only: the test plan and the bounds differ)' % (hmar, m['hd']))
+            else:
+                res('%s/%s_hd' % (cell, pname(p)), *check_hd(m, hmar))
+            # the BER gate at its limit: the reference with k bits flipped, k the most the
+            # bound allows (must PASS) and one more (must FAIL)
+            gated.add(cell)
+            for name, k, want in ber_gate_cases(m['nbits'], bmax):
+                if k is None:
+                    gated.discard(cell)
+                    res('%s/%s_ber_gate_%s' % (cell, pname(p), name), False, 'the BER bound %.3f lets every one of the '
+                        '%d bits flip: the gate cannot fail at this sample' % (bmax, m['nbits']))
+                    continue
+                ok, msg = check_ber(metrics(ref, synthetic_run(ref[:m['ninst']], k)), bmax)
+                res('%s/%s_ber_gate_%s' % (cell, pname(p), name), ok == want,
+                    '%d of %d bits flipped: %s (must %s)' % (k, m['nbits'], msg, 'pass' if want else 'fail'))
             res('%s/%s_valid' % (cell, pname(p)), m['invalid'] <= imax,
                 '%d invalid/unresolved bits (bound %d)' % (m['invalid'], imax))
             if p == pts[0]:
                 # negative: the same check against a wrong reference (instance i
                 # against instance i+1's reference) must fail
-                wrong = ref[1:] + ref[:1]
+                # (one instance: its reference with every bit inverted)
+                wrong = ref[1:] + ref[:1] if len(ref) > 1 else [[1 - x for x in ref[0]]]
                 ok, msg = check_ber(metrics(wrong, run), bmax)
-                res('%s/negative_wrong_reference_caught' % cell, not ok, 'shifted reference: ' + msg)
+                res('%s/negative_wrong_reference_caught' % cell, not ok,
+                    ('shifted reference: ' if len(ref) > 1 else 'inverted reference: ') + msg)
                 bad = list(refs)
                 bad[0] = ('1' if bad[0][0] == '0' else '0') + bad[0][1:]
                 ok, msg = check_prefix(bad, mc_bits(cell))
                 res('%s/negative_flipped_bit_caught' % cell, not ok, 'one reference bit flipped: ' + msg)
-    import resource
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append('INFO stability/test: %.0f s wall (%d workers), %.0f s CPU in the simulators' % (
-        time.time() - t0, workers, ru.ru_utime + ru.ru_stime))
+    lines += repeat_checks(cells, pts, out)
+    # reports/targets.tsv stability_test_noisy_cells reads this line
+    res('noisy_cells', len(gated) == len(CELLS), '%d of %d PUF cells with a noisy point in this test whose BER gate '
+        'can fail (%s)' % (len(gated), len(CELLS), ', '.join(c for c in CELLS if c in gated) or 'none'))
+    cpu = getattr(collect, 'cpu', {})
+    for cell in cells:
+        mine = dict((j, c) for j, c in cpu.items() if os.sep + cell + os.sep in j)
+        own = sum(c for j, c in mine.items() if j.startswith(out + os.sep))
+        lines.append('INFO stability/%s: bench CPU %.0f s in the test\'s runs (reference and noisy point), %.0f s in the '
+                     'bound seeds\' re-runs (%s)' % (cell, own, sum(mine.values()) - own,
+                                                     ' '.join(map(str, REPEAT_SEEDS))))
+    lines.append('INFO stability/test: %.0f s wall (%d workers), %.0f s CPU in the bench runs (benches and their '
+                 'ngspice runs; %d runs%s)' % (time.time() - t0, workers, sum(cpu.values()), len(cpu),
+                                               ', resumed: runs kept are not counted' if resume else ''))
     print('\n'.join(lines))
     return 1 if any(l.startswith('FAIL ') for l in lines) else 0
 
@@ -619,28 +717,168 @@ def test(workers, cells, resume=False, name=None):
 BOUNDS_TXT = os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds.txt')
 
 
+def repeat_flips(cells, pts, out):
+    """{(cell, point): {seed: (flips, bits)}} of the test's re-runs of REPEAT_SEEDS."""
+    got = {}
+    for cell in cells:
+        ref = load(os.path.join(out, cell, 'ref.json'))['runs'][0]
+        for p in noisy_points('test', cell, pts):
+            for sd in REPEAT_SEEDS:
+                m = metrics(ref, load(os.path.join(repeat_out(out, sd), cell, pname(p) + '.json')))
+                got.setdefault((cell, pname(p)), {})[sd] = (m['flips'], m['nbits'])
+    return got
+
+
+def compare_flips(got, listed):
+    """[(cell, point, seed, ok, message)]: every re-run against the listed flips."""
+    res = []
+    for (cell, pn), by in sorted(got.items()):
+        for sd, (n, nb) in sorted(by.items()):
+            want = listed.get((cell, pn), {}).get(sd)
+            res.append((cell, pn, sd, want == n, 'bound seed %d: %d flips of %d bits, the bounds list %s' % (
+                sd, n, nb, 'none for this seed' if want is None else want)))
+    return res
+
+
+def repeat_checks(cells, pts, out):
+    """The bounds repeat: the re-runs of REPEAT_SEEDS must give bounds.txt's flips exactly
+    (one PASS/FAIL line a cell and seed), and the damaged copy of bounds.txt (the patch
+    bounds_flip_off_by_one.patch applied to a copy) must be caught."""
+    lines = []
+    got = repeat_flips(cells, pts, out)
+    listed, commit = load_flips()
+    for cell, pn, sd, ok, msg in compare_flips(got, listed):
+        lines.append('%s stability/%s/%s_repeat_seed%d: %s (%s, derived at commit %s)' % (
+            'PASS' if ok else 'FAIL', cell, pn, sd, msg, os.path.relpath(BOUNDS_TXT, ROOT),
+            commit.get((cell, pn), 'not named')))
+    # negative: the damaged copy
+    d = os.path.join(out, 'bounds_damaged')
+    os.makedirs(os.path.join(d, 'tests', 'cases', 'stability'), exist_ok=True)
+    cp = os.path.join(d, 'tests', 'cases', 'stability', 'bounds.txt')
+    with open(cp, 'w') as f:
+        f.write(open(BOUNDS_TXT).read())
+    p = subprocess.run(['patch', '-p1', '--no-backup-if-mismatch', '-i', BOUNDS_PATCH], cwd=d, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    name = 'stability/negative_bounds_flip_off_by_one_caught'
+    if p.returncode:
+        lines.append('FAIL %s: %s did not apply to a copy of bounds.txt (%s)' % (
+            name, os.path.relpath(BOUNDS_PATCH, ROOT), (p.stdout + p.stderr).strip()[:200]))
+        return lines
+    bad_listed, _ = load_flips(cp)
+    if bad_listed == listed:
+        lines.append('FAIL %s: the patched copy lists the same flips (the patch changed no count)' % name)
+        return lines
+    changed = [(c, pn, sd) for (c, pn), by in bad_listed.items() for sd, v in by.items()
+               if listed.get((c, pn), {}).get(sd) != v]
+    caught = [(c, pn, sd, msg) for c, pn, sd, ok, msg in compare_flips(got, bad_listed)
+              if not ok and (c, pn, sd) in changed]
+    lines.append('%s %s: %s' % ('PASS' if caught else 'FAIL', name, (
+        'the copy with %s seed %d\'s count changed: %s' % (changed[0][0], changed[0][2], caught[0][3])) if caught else
+        'the copy with %s changed gives no repeat mismatch' % (changed,)))
+    return lines
+
+
 def bound_of(bers, hds, invs, nbits):
     """The test bounds from K noise seeds' evaluations of the test plan:
       BER bound  = 2 x the mean BER + 3 bits of the test sample, rounded up to 0.005
       HD margin  = the largest |HD - 0.5| + 0.05, at least 0.10, rounded up to 0.01
-      invalid    = 2 x the mean invalid/unresolved count + 1, rounded up."""
+      invalid    = 2 x the mean invalid/unresolved count + 1, rounded up.
+    HD margin None: no HD (a sample of one instance)."""
     import math
     ber = math.ceil(round((2 * sum(bers) / len(bers) + 3.0 / nbits) / 0.005, 9)) * 0.005
-    hdm = max(0.10, math.ceil(round((max(abs(h - 0.5) for h in hds) + 0.05) / 0.01, 9)) * 0.01)
+    hdm = max(0.10, math.ceil(round((max(abs(h - 0.5) for h in hds) + 0.05) / 0.01, 9)) * 0.01) if hds else None
     inv = math.ceil(round(2 * sum(invs) / len(invs), 9)) + 1
     return ber, hdm, inv
 
 
+# the damaged copy of bounds.txt the reduced test must catch: one listed flip count off by
+# one (written by `bounds` beside bounds.txt, applied by the test to a copy with patch(1))
+BOUNDS_PATCH = os.path.join(ROOT, 'tests', 'cases', 'stability', 'bounds_flip_off_by_one.patch')
+# files `bounds` itself writes: the only tracked files that may differ from HEAD when it runs
+BOUNDS_OUTPUTS = ('tests/cases/stability/bounds.txt', 'tests/cases/stability/bounds_flip_off_by_one.patch')
+FLIPS_RE = re.compile(r'flips by seed ((?:\d+:\d+ ?)+)')
+COMMIT_RE = re.compile(r'derived at commit (\w+)')
+
+
+def source_state():
+    """(commit, [tracked files that differ from it, bounds' own outputs left out])."""
+    head = subprocess.run(['git', 'rev-parse', 'HEAD'], cwd=ROOT, capture_output=True, text=True)
+    st = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no'], cwd=ROOT, capture_output=True,
+                        text=True)
+    if head.returncode or st.returncode:
+        raise SystemExit('FAIL stability/bounds: git cannot say the commit (%s)' % (head.stderr + st.stderr).strip())
+    dirty = [l[3:] for l in st.stdout.splitlines() if l[3:] not in BOUNDS_OUTPUTS]
+    return head.stdout.strip(), dirty
+
+
+def load_flips(path=None):
+    """{(cell, point): {bound seed: flips}} and {(cell, point): commit} from the rows'
+    comments of bounds.txt (or the file at path); a row without them is left out."""
+    flips, commit = {}, {}
+    for line in open(path or BOUNDS_TXT):
+        v = line.split('#')[0].split()
+        if not v or '#' not in line:
+            continue
+        m = FLIPS_RE.search(line)
+        if m:
+            flips[(v[0], v[1])] = dict((int(a), int(b)) for a, b in (x.split(':') for x in m.group(1).split()))
+        c = COMMIT_RE.search(line.split('#', 1)[1])
+        if c:
+            commit[(v[0], v[1])] = c.group(1)
+    return flips, commit
+
+
+def damaged_bounds(text):
+    """bounds.txt TEXT with the first row's listed flip count of REPEAT_SEEDS[0] one higher
+    (the damaged copy the test must catch), or None when no row lists that seed."""
+    L = text.splitlines(True)
+    for i, line in enumerate(L):
+        m = FLIPS_RE.search(line)
+        if line.split('#')[0].split() and m:
+            pairs = m.group(1).split()
+            for k, x in enumerate(pairs):
+                if int(x.split(':')[0]) == REPEAT_SEEDS[0]:
+                    pairs[k] = '%d:%d' % (REPEAT_SEEDS[0], int(x.split(':')[1]) + 1)
+                    L[i] = line[:m.start(1)] + ' '.join(pairs) + line[m.end(1):]
+                    return ''.join(L)
+    return None
+
+
+def write_patch(text):
+    """tests/cases/stability/bounds_flip_off_by_one.patch: bounds.txt TEXT -> damaged_bounds(TEXT)."""
+    import difflib
+    bad = damaged_bounds(text)
+    if bad is None:
+        raise SystemExit('FAIL stability/bounds: no row lists bound seed %d (REPEAT_SEEDS)' % REPEAT_SEEDS[0])
+    diff = difflib.unified_diff(text.splitlines(True), bad.splitlines(True), 'a/tests/cases/stability/bounds.txt',
+                                'b/tests/cases/stability/bounds.txt', n=1)
+    with open(BOUNDS_PATCH, 'w') as f:
+        f.write('DELIBERATE TEST BUG: a damaged copy of tests/cases/stability/bounds.txt, bound seed %d\'s\n'
+                'listed flip count one higher in the first row that lists it.  stability.py test applies it to a\n'
+                'copy (patch -p1) and the repeat check must FAIL on that copy.  Written by stability.py bounds\n'
+                'together with bounds.txt.\n' % REPEAT_SEEDS[0])
+        f.writelines(diff)
+
+
 def bounds(workers, cells, k):
     """Run the test plan with the first K of BOUND_SEEDS (the references once) for
-    CELLS (those of them evaluated with noise in the test) and write their rows of
-    tests/cases/stability/bounds.txt with the derivation (bound_of); the rows of
-    other cells are kept as the file has them."""
+    CELLS (those of them evaluated with noise in the test), print every seed's flips
+    per cell, and write their rows of tests/cases/stability/bounds.txt with the
+    derivation (bound_of), the flips by seed and the commit; the rows of other
+    cells are kept as the file has them (each names its own commit).  Refused when
+    a tracked file differs from the commit (the rows must come from one)."""
     if not 1 <= k <= len(BOUND_SEEDS):
         raise SystemExit('stability.py bounds: --seeds %d not in 1..%d (BOUND_SEEDS)' % (k, len(BOUND_SEEDS)))
     seeds = BOUND_SEEDS[:k]
     if TEST_SEED in seeds:
         raise SystemExit('stability.py bounds: the test seed %d is among the bound seeds' % TEST_SEED)
+    if not set(REPEAT_SEEDS) <= set(seeds):
+        raise SystemExit('stability.py bounds: --seeds %d leaves out the seeds the test re-runs (REPEAT_SEEDS %s)'
+                         % (k, ' '.join(map(str, REPEAT_SEEDS))))
+    commit, dirty = source_state()
+    if dirty:
+        raise SystemExit('FAIL stability/bounds: tracked files differ from commit %s (%s): commit them first, '
+                         'the rows name the commit they come from' % (commit[:12], ', '.join(dirty[:5])))
     tpts, tsize, _ = plan('test')
     cells = [c for c in cells if noisy_points('test', c, tpts)]
     base = os.path.join(ROOT, 'build', 'stability', 'bounds')
@@ -650,6 +888,7 @@ def bounds(workers, cells, k):
         jobs += plan_jobs('test', cells, sd, os.path.join(base, 's%d' % sd), refs=False)
     t0 = time.time()
     res, wall = run_all(jobs, workers)
+    cpu = dict((j[6], c) for j, (_, _, c) in zip(jobs, res))
     bad = [bench_failure(j[6]) for j in jobs if bench_failure(j[6])]
     if bad:
         print('\n'.join('FAIL stability/bounds_run: %s' % x for x in bad))
@@ -659,7 +898,9 @@ def bounds(workers, cells, k):
         keep = [l for l in open(BOUNDS_TXT).read().splitlines()
                 if l.split('#')[0].split() and l.split()[0] not in cells and l.split()[0] in TEST_NOISY
                 and l.split()[1] in [pname(p) for p in tpts]]
-    L = ['# cell point ber_max hd_margin invalid_max   (scripts/stability/stability.py bounds --seeds %d)' % k,
+    cmd = 'python3 scripts/stability/stability.py bounds --seeds %d --jobs %d%s' % (
+        k, workers, '' if set(cells) == set(TEST_NOISY) else ' --cells ' + ','.join(cells))
+    L = ['# cell point ber_max hd_margin invalid_max   (%s)' % cmd,
          '# The reduced test of make test (build/stability.result) at its plan (%s; against the noise-free' % (
              ', '.join('%s %d x %s' % (c, n, m or 'all') for c, (n, m) in tsize.items() if c in TEST_NOISY)),
          '# reference at tt 25 C 1.80 V), evaluated with device noise (scripts/noise/devnoise.py on every transistor,',
@@ -669,30 +910,50 @@ def bounds(workers, cells, k):
          '#   BER bound  = 2 x the mean BER over the seeds + 3 bits of the test sample, rounded up to 0.005',
          '#   HD margin  = the largest |HD - 0.5| over the seeds + 0.05, at least 0.10, rounded up to 0.01',
          '#   invalid    = 2 x the mean invalid/unresolved bits over the seeds + 1',
-         '# Each row\'s comment: per seed BER, then HD and invalid ranges.  Rows derived in an earlier run of',
-         '# this command for other cells are kept.'] + keep
+         '# Each row\'s comment: its sample, the flips by seed (bits unequal to the reference, seed:count),',
+         '# the mean BER, the HD and invalid ranges, the bench CPU seconds by seed, and the commit the row was',
+         '# derived at (a clean tree).  The test re-runs bound seeds %s (REPEAT_SEEDS) and must get these flips' % (
+             ' and '.join(map(str, REPEAT_SEEDS))),
+         '# exactly.  Rows of cells not in the run that wrote this header are kept as they were.'] + keep
+    out = []
     for cell in cells:
         r = load(os.path.join(base, 'ref', cell, 'ref.json'))
         ref = r['runs'][0]
         for p in tpts:
-            ms = [metrics(ref, load(os.path.join(base, 's%d' % sd, cell, pname(p) + '.json'))) for sd in seeds]
-            nbits = ms[0]['ninst'] * len(ref[0])
-            ber, hdm, inv = bound_of([m['ber'] for m in ms], [m['hd'] for m in ms], [m['invalid'] for m in ms], nbits)
-            L.append('%s %s %.3f %.2f %d   # %d x %d bits; BER %s (mean %.4f); HD %.3f..%.3f; invalid %d..%d' % (
-                cell, pname(p), ber, hdm, inv, ms[0]['ninst'], len(ref[0]),
-                ' '.join('%.4f' % m['ber'] for m in ms), sum(m['ber'] for m in ms) / k,
-                min(m['hd'] for m in ms), max(m['hd'] for m in ms),
-                min(m['invalid'] for m in ms), max(m['invalid'] for m in ms)))
+            js = [os.path.join(base, 's%d' % sd, cell, pname(p) + '.json') for sd in seeds]
+            ms = [metrics(ref, load(j)) for j in js]
+            for sd, m, j in zip(seeds, ms, js):
+                out.append('SEED %d %s %s: %d flips of %d bits (BER %.4f, HD %s, invalid %d); bench %.0f CPU-s' % (
+                    sd, cell, pname(p), m['flips'], m['nbits'], m['ber'], '%.3f' % m['hd'] if m['hd'] is not None
+                    else '-', m['invalid'], cpu[j]))
+            nbits = ms[0]['nbits']
+            hds = [m['hd'] for m in ms if m['hd'] is not None]
+            ber, hdm, inv = bound_of([m['ber'] for m in ms], hds, [m['invalid'] for m in ms], nbits)
+            L.append('%s %s %.3f %s %d   # %d x %d bits; flips by seed %s; BER mean %.4f; HD %s; invalid %d..%d; '
+                     'bench CPU-s by seed %s; derived at commit %s' % (
+                         cell, pname(p), ber, '%.2f' % hdm if hdm is not None else '-', inv, ms[0]['ninst'], len(ref[0]),
+                         ' '.join('%d:%d' % (sd, m['flips']) for sd, m in zip(seeds, ms)),
+                         sum(m['ber'] for m in ms) / k,
+                         '%.3f..%.3f' % (min(hds), max(hds)) if hds else '- (one instance)',
+                         min(m['invalid'] for m in ms), max(m['invalid'] for m in ms),
+                         ' '.join('%d:%.0f' % (sd, cpu[j]) for sd, j in zip(seeds, js)), commit[:12]))
+    text = '\n'.join(L) + '\n'
     with open(BOUNDS_TXT, 'w') as f:
-        f.write('\n'.join(L) + '\n')
-    print('\n'.join(L))
-    print('INFO stability/bounds: %d seeds, %d bench runs, %.0f s wall (%d workers)' % (k, len(jobs), time.time() - t0, workers))
+        f.write(text)
+    write_patch(text)
+    tot = sum(cpu.values())
+    print('\n'.join(out + L))
+    print('INFO stability/bounds: %d seeds, %d bench runs, %.0f s wall (%d workers), %.0f CPU-s (benches and their '
+          'ngspice runs); per seed (cells summed): %s' % (
+              k, len(jobs), time.time() - t0, workers, tot,
+              ' '.join('%d:%.0f' % (sd, sum(c for j, c in cpu.items() if os.sep + 's%d' % sd + os.sep in j))
+                       for sd in seeds)))
     return 0
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('mode', choices=['full', 'test', 'report', 'bounds'])
+    ap.add_argument('mode', choices=['full', 'test', 'report', 'bounds', 'bounds-patch'])
     ap.add_argument('--jobs', type=int, default=int(os.environ.get('JOBS', '2')))
     ap.add_argument('--cells', default=','.join(CELLS))
     ap.add_argument('--points', default=None, help='full: only these points (names as in the json), in this order')
@@ -704,6 +965,11 @@ def main():
     cells = a.cells.split(',')
     if a.mode == 'bounds':
         return bounds(a.jobs, cells, a.seeds)
+    if a.mode == 'bounds-patch':
+        write_patch(open(BOUNDS_TXT).read())
+        print('INFO stability/bounds-patch: wrote %s (bound seed %d)' % (os.path.relpath(BOUNDS_PATCH, ROOT),
+                                                                       REPEAT_SEEDS[0]))
+        return 0
     if a.mode in ('full', 'report'):
         pts, size, _ = plan('full')
         out = os.path.join(ROOT, 'build', 'stability', 'full')
