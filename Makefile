@@ -394,7 +394,8 @@ build/views/kit_pex/sky130_fd_sc_hd__inv_1.pex.spice: scripts/views/kit_pex.tcl
 # ---- PUF response stability over temperature, supply, corner, noise (issue 10)
 # make stability: full run (long) -> reports/stability.md, reports/stability.json
 # build/stability.result: the reduced run of make test (sizes in stability.py plan('test'); one noisy
-# point against the noise-free reference, noise seed TEST_SEED; bounds tests/cases/stability/bounds.txt)
+# point against the noise-free reference, noise seed TEST_SEED; bounds tests/cases/stability/bounds.txt,
+# whose listed flips of bound seeds REPEAT_SEEDS are re-run and must repeat exactly)
 STAB_GDS := $(STORE_GDS) $(foreach c,arbsw_2 arblatch_1 ropuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
 .PHONY: stability
 stability: $(STAB_GDS)

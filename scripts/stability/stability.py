@@ -860,6 +860,38 @@ def write_patch(text):
         f.writelines(diff)
 
 
+def time_points(out, cell, point):
+    """Accepted time points of the noisy decks a bench run of the plan wrote into run
+    folder OUT (ngspice's "No. of Data Rows", summed; the noise-free window-sizing runs
+    of scripts/arb/mc.py left out): a cost of the run that does not depend on the
+    machine's load, as its CPU seconds do.  None when a log has none."""
+    import glob
+    tag = 'stab_%s_%s_%s_n' % (os.path.basename(out), cell, pname(point))
+    if CELLS[cell]['kind'] == 'store':
+        logs = glob.glob(os.path.join(ROOT, 'build', 'store', tag, 'mc.log'))
+    else:
+        logs = glob.glob(os.path.join(ROOT, 'build', 'arb', '%s_%s_[0-9]*' % (
+            tag, 'arbiter' if cell == 'arbiter' else 'ro'), 'deck.log'))
+    rows = [int(m) for f in logs for m in re.findall(r'No\. of Data Rows : (\d+)', open(f).read())]
+    return sum(rows) if logs and rows else None
+
+
+def seed_costs(base, cells, seeds, pts, cpu):
+    """{seed: estimated bench CPU s}: every cell's mean CPU over the seeds, scaled by
+    the seed's time points against the cell's mean (a load-free ranking of the seeds)."""
+    est = dict((sd, 0.0) for sd in seeds)
+    for cell in cells:
+        for p in pts:
+            tp = dict((sd, time_points(os.path.join(base, 's%d' % sd), cell, p)) for sd in seeds)
+            if None in tp.values():
+                return None
+            c = [cpu[os.path.join(base, 's%d' % sd, cell, pname(p) + '.json')] for sd in seeds]
+            mc, mt = sum(c) / len(c), sum(tp.values()) / len(tp)
+            for sd in seeds:
+                est[sd] += mc * tp[sd] / mt
+    return est
+
+
 def bounds(workers, cells, k):
     """Run the test plan with the first K of BOUND_SEEDS (the references once) for
     CELLS (those of them evaluated with noise in the test), print every seed's flips
@@ -942,13 +974,22 @@ def bounds(workers, cells, k):
         f.write(text)
     write_patch(text)
     tot = sum(cpu.values())
+    est = seed_costs(base, cells, seeds, tpts, cpu)
+    if est is None:
+        out.append('FAIL stability/bounds_cost: a noisy run left no time-point count in its deck log')
+    else:
+        cheap = sorted(seeds, key=lambda sd: (est[sd], sd))[:2]
+        out.append('INFO stability/bounds_cost: bench CPU by seed estimated from the time points (load-free): %s; '
+                   'the two cheapest %s (REPEAT_SEEDS %s)' % (' '.join('%d:%.0f' % (sd, est[sd]) for sd in seeds),
+                                                            ' '.join(map(str, sorted(cheap))),
+                                                            ' '.join(map(str, REPEAT_SEEDS))))
     print('\n'.join(out + L))
     print('INFO stability/bounds: %d seeds, %d bench runs, %.0f s wall (%d workers), %.0f CPU-s (benches and their '
           'ngspice runs); per seed (cells summed): %s' % (
               k, len(jobs), time.time() - t0, workers, tot,
               ' '.join('%d:%.0f' % (sd, sum(c for j, c in cpu.items() if os.sep + 's%d' % sd + os.sep in j))
                        for sd in seeds)))
-    return 0
+    return 1 if est is None else 0
 
 
 def main():

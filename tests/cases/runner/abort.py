@@ -17,8 +17,8 @@ must PASS its checks):
   trng          build/store/trng.result (make test's case, 48 seeds)
   stability     build/stability.result, stability/arbiter/* and ropuf_1/* (the
                 same benches, scripts/arb/mc.py --only arb|ro): a FAIL line for
-                each bench run (their references only: neither has a noisy
-                point in the reduced test, stability.py TEST_NOISY).  Its store
+                each bench run (their references and their noisy points; the
+                re-runs of the bound seeds fail the same way).  Its store
                 cells run scripts/store/mc.py, whose
                 failure line the mc case checks; left out here for the time
                 (their damaged runs take about 3 CPU minutes)
@@ -52,7 +52,8 @@ CASES = [
     ('trng', ['scripts/store/trng.py', '--out', os.path.join('build', 'abort', 'trng')], ['trng/tt_mm/', 'trng/ss_mm/']),
     ('stability', ['scripts/stability/stability.py', 'test', '--jobs', '2', '--name', 'test_abort',
                    '--cells', 'arbiter,ropuf_1'],
-     ['stability/arbiter/ref_run', 'stability/ropuf_1/ref_run']),
+     ['stability/arbiter/ref_run', 'stability/ropuf_1/ref_run', 'stability/arbiter/tt_25C_1.62V_run',
+      'stability/ropuf_1/tt_25C_1.62V_run']),
     ('mc', ['scripts/store/mc.py', '--chips', '4', '--bits', '16', '--no-repeat', '--tag', 'abort_mc'], []),
 ]
 # the undamaged control run here: mc

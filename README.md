@@ -300,11 +300,12 @@ with device noise (scripts/stability/stability.py; reports/stability.md and .jso
 takes `--noise-seed S` (scripts/noise/benchnoise.py: the seeded source of scripts/noise/devnoise.py
 on every transistor of the deck, one seed a transient derived from S; 0 = the noise-free deck), so a
 noisy run repeats bit for bit.  `make test` runs a reduced version (the noise-free 25 C/1.80 V
-reference against 25 C/1.62 V with device noise for srampuf_1 and cspuf_1, noise seed TEST_SEED; the
-arbiter and ropuf_1 have their noise-free references checked but no noisy point there, for the 2-core
-CI budget; the sizes in stability.py plan('test'); bounds in
-tests/cases/stability/bounds.txt, derived by `stability.py bounds --seeds 8` from 8 other noise
-seeds) into build/stability.result.  The committed report and the key costs built on it
+reference against 25 C/1.62 V with device noise for all four PUF cells, noise seed TEST_SEED; the
+sizes and their bench CPU in stability.py TEST_SIZE; bounds in tests/cases/stability/bounds.txt, derived
+by `python3 scripts/stability/stability.py bounds --seeds 8 --jobs 2` from 8 other noise seeds on a
+committed tree, which prints every seed's flips per cell and writes them into each row with the commit;
+the test re-runs two of those seeds, REPEAT_SEEDS, and must get the listed flips exactly) into
+build/stability.result.  The committed report and the key costs built on it
 (reports/puf_keys.md) rest on the earlier fixed-g_n trnoise injection and are withdrawn
 (reports/targets.tsv status `withdrawn`, the datasheets say so) until issue 25 re-measures them;
 it holds 4 of its 16 points (the run before was made on the R+C extraction whose capacitance was
