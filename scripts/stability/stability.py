@@ -83,9 +83,10 @@ TEST_POINT = ('tt', 25, 1.62)
 TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 4), 'ropuf_1': (2, 4)}
 TEST_NOISY = ('srampuf_1', 'cspuf_1', 'arbiter', 'ropuf_1')
 # the bound seeds the reduced test re-runs: every noisy cell's flips must equal those
-# bounds.txt lists for them, exactly (the two of BOUND_SEEDS whose runs took the least
-# bench CPU in the bounds run that wrote bounds.txt)
-REPEAT_SEEDS = (101, 102)
+# bounds.txt lists for them, exactly.  The two cheapest of the bounds run that wrote
+# bounds.txt by its load-free cost (bounds prints it: time points x the cell's mean CPU):
+# 108 653, 101 655, 107 656 ... 102 680 CPU-s a seed (all four cells; within 4 %)
+REPEAT_SEEDS = (101, 108)
 
 
 def noisy_points(mode, cell, pts):
