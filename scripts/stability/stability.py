@@ -77,10 +77,15 @@ BOUND_SEEDS = tuple(range(101, 111))
 #   arbiter    1 x 4   about 240 s (60 s a challenge: the 16-stage chain with devnoise on
 #     every transistor; 4 bits are the fewest at which the BER bound, 2 x mean + 3 bits,
 #     lets the gate fail; one instance: no inter-instance HD)
-#   ropuf_1    2 x 4   about 60 s (the first 4 of the 8 ring pairs: scripts/arb/mc.py
-#     --pairs, 8 rings instead of 16; their mismatch draws are the full bench's)
+#   ropuf_1    2 x 8   about 110 s (2 x 4 ring pairs, scripts/arb/mc.py --pairs 4, cost
+#     about 60 s but the shifted-reference case was not caught: the first 4 pairs of the two
+#     instances differ in 1 bit; all 8 pairs differ in 4)
+# The arbiter's 4 bits catch no wrong reference when the test's own noisy run flips one of
+# them (noise seed TEST_SEED: 1 of 4; the inverted reference then differs in 3 of 4, inside
+# the bound 0.815): a listed miss (stability/arbiter/negative_wrong_reference_caught), and
+# stability/noisy_cells does not count the arbiter.  8 bits would cost about 480 s a run.
 TEST_POINT = ('tt', 25, 1.62)
-TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 4), 'ropuf_1': (2, 4)}
+TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 4), 'ropuf_1': (2, 8)}
 TEST_NOISY = ('srampuf_1', 'cspuf_1', 'arbiter', 'ropuf_1')
 # the bound seeds the reduced test re-runs: every noisy cell's flips must equal those
 # bounds.txt lists for them, exactly.  The two cheapest of the bounds run that wrote
@@ -621,7 +626,7 @@ def test(workers, cells, resume=False, name=None):
 
     def res(name, ok, msg):
         lines.append('%s stability/%s: %s' % ('PASS' if ok else 'FAIL', name, msg))
-    gated = set()     # cells whose noisy point was evaluated with a BER gate that can fail
+    gated = set()     # cells whose noisy point was evaluated with a BER gate that can fail and catches a wrong reference
     for cell in cells:
         tsv = os.path.join(ROOT, 'cells', DS_CELL[cell], 'stability.tsv')
         want = stability_tsv(cell, summ[cell], summ.get('_how')) if 'points' in summ.get(cell, {}) else None
@@ -693,6 +698,8 @@ def test(workers, cells, resume=False, name=None):
                 ok, msg = check_ber(metrics(wrong, run), bmax)
                 res('%s/negative_wrong_reference_caught' % cell, not ok,
                     ('shifted reference: ' if len(ref) > 1 else 'inverted reference: ') + msg)
+                if ok:    # a gate that passes a wrong reference does not count as a noisy point
+                    gated.discard(cell)
                 bad = list(refs)
                 bad[0] = ('1' if bad[0][0] == '0' else '0') + bad[0][1:]
                 ok, msg = check_prefix(bad, mc_bits(cell))
@@ -700,7 +707,8 @@ def test(workers, cells, resume=False, name=None):
     lines += repeat_checks(cells, pts, out)
     # reports/targets.tsv stability_test_noisy_cells reads this line
     res('noisy_cells', len(gated) == len(CELLS), '%d of %d PUF cells with a noisy point in this test whose BER gate '
-        'can fail (%s)' % (len(gated), len(CELLS), ', '.join(c for c in CELLS if c in gated) or 'none'))
+        'can fail and fails on a wrong reference (%s)' % (len(gated), len(CELLS),
+                                                           ', '.join(c for c in CELLS if c in gated) or 'none'))
     cpu = getattr(collect, 'cpu', {})
     for cell in cells:
         mine = dict((j, c) for j, c in cpu.items() if os.sep + cell + os.sep in j)
