@@ -77,9 +77,10 @@ BOUND_SEEDS = tuple(range(101, 111))
 #   arbiter    1 x 4   about 240 s (60 s a challenge: the 16-stage chain with devnoise on
 #     every transistor; 4 bits are the fewest at which the BER bound, 2 x mean + 3 bits,
 #     lets the gate fail; one instance: no inter-instance HD)
-#   ropuf_1    2 x 8   about 110 s (2 x 4 ring pairs, scripts/arb/mc.py --pairs 4, cost
-#     about 60 s but the shifted-reference case was not caught: the first 4 pairs of the two
-#     instances differ in 1 bit; all 8 pairs differ in 4)
+#   ropuf_1    2 x 8   about 200 s (174-220 in the bounds run at e848ff0, machine load 6-10;
+#     2 x 4 ring pairs, scripts/arb/mc.py --pairs 4, cost about 60-90 s but its shifted-
+#     reference case was not caught: the first 4 pairs of the two instances differ in 1 bit,
+#     all 8 pairs in 3)
 # The arbiter's 4 bits catch no wrong reference when the test's own noisy run flips one of
 # them (noise seed TEST_SEED: 1 of 4; the inverted reference then differs in 3 of 4, inside
 # the bound 0.815): a listed miss (stability/arbiter/negative_wrong_reference_caught), and
