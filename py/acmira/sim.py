@@ -37,6 +37,7 @@ when ngspice ends.
 import os
 import re
 import subprocess
+import threading
 import sys
 
 SPICEINIT = 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n'
@@ -228,8 +229,12 @@ def run_file(rundir, deckfile):
         f.write(deck)
     with open(path, 'w') as f:
         f.write(text)
-    with open(os.path.join(rundir, '.spiceinit'), 'w') as f:
+    # written whole and renamed in place: a worker starting ngspice in the same folder never
+    # reads a half-written .spiceinit
+    tmp = os.path.join(rundir, '.spiceinit.%d.%d' % (os.getpid(), threading.get_ident()))
+    with open(tmp, 'w') as f:
         f.write(SPICEINIT)
+    os.replace(tmp, os.path.join(rundir, '.spiceinit'))
     # stdout, then stderr (one pipe each: an error message never lands inside
     # a line of results; check_log reads the abort lines in their own order)
     p = subprocess.run(['ngspice', '-b', deckfile], cwd=rundir, capture_output=True,

@@ -1269,7 +1269,7 @@ def targets_lines(R):
     if len(circ) == 3:
         L.append('- the three circuit points at tt 25 C, worst summed deviation from the kit: %.1f %%' % max(
             100 * abs(x - 1) for x in circ))
-    bn = ['bench_' + r['name'] for r in R.get('bench', [])]
+    bn = [n for n in pos if n.startswith('bench_')]
     if bn:
         bad = [n for n in bn if n not in with_ctl]
         L.append('- bench-node checks (section 6) failing: %d of %d%s' % (len(bad), len(bn), (' (' + ', '.join(bad) + ')')
@@ -1570,11 +1570,19 @@ def main():
         print('[noise] bench nodes (%d, %d at a time): .ac, .noise and transients ...' % (len(specs), a.jobs), flush=True)
 
         def bench_job(sp):
-            r = bench_point(sp, a.rundir, 1.0, cache)
-            return r, [bench_point(sp, a.rundir, sc, cache, NEG_FRACTION) for sc in NEG_SCALES]
+            # one run folder a worker; a check that cannot run is a FAIL line naming why, not a crash
+            rd = os.path.join(a.rundir, 'bench', safe(sp['name']))
+            try:
+                r = bench_point(sp, rd, 1.0, cache)
+                return r, [bench_point(sp, rd, sc, cache, NEG_FRACTION) for sc in NEG_SCALES], None
+            except (SystemExit, Exception) as e:   # noqa: B902
+                return None, None, '%s: %s' % (type(e).__name__, e)
         with ThreadPoolExecutor(max_workers=a.jobs) as ex:
             done = list(ex.map(bench_job, specs))
-        for sp, (r, negs) in zip(specs, done):
+        for sp, (r, negs, err) in zip(specs, done):
+            if err:
+                verdict('bench_' + sp['name'], False, 'the check did not run: %s' % err[:400])
+                continue
             R['bench'].append(r)
             verdict('bench_' + sp['name'], r['ok'], fmt_bench(r))
             for sc, n in zip(NEG_SCALES, negs):
