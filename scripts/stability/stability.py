@@ -81,12 +81,12 @@ BOUND_SEEDS = tuple(range(101, 111))
 #     2 x 4 ring pairs, scripts/arb/mc.py --pairs 4, cost about 60-90 s but its shifted-
 #     reference case was not caught: the first 4 pairs of the two instances differ in 1 bit,
 #     all 8 pairs in 3)
-# The arbiter's 4 bits catch no wrong reference when the test's own noisy run flips one of
-# them (noise seed TEST_SEED: 1 of 4; the inverted reference then differs in 3 of 4, inside
-# the bound 0.815): a listed miss (stability/arbiter/negative_wrong_reference_caught), and
-# stability/noisy_cells does not count the arbiter.  8 bits would cost about 480 s a run.
+# The arbiter at 1 x 4 caught no wrong reference when the test's own noisy run flipped one of
+# its bits (noise seed TEST_SEED: 1 of 4; the inverted reference then differed in 3 of 4, inside
+# the bound 0.940 of the issue-39 element's bounds): the arbiter runs 1 x 8 challenges
+# (about 2x the 1 x 4 run's CPU), where the bound, 2 x mean + 3 bits, leaves an inverted reference outside.
 TEST_POINT = ('tt', 25, 1.62)
-TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 4), 'ropuf_1': (2, 8)}
+TEST_SIZE = {'srampuf_1': (8, 16), 'cspuf_1': (2, 32), 'arbiter': (1, 8), 'ropuf_1': (2, 8)}
 TEST_NOISY = ('srampuf_1', 'cspuf_1', 'arbiter', 'ropuf_1')
 # the bound seeds the reduced test re-runs: every noisy cell's flips must equal those
 # bounds.txt lists for them, exactly.  The two cheapest of the bounds run that wrote
@@ -639,7 +639,7 @@ def test(workers, cells, resume=False, name=None):
             why = bench_failure(js)
             if why:
                 failed.append('FAIL stability/%s/%s_run: %s' % (cell, os.path.basename(js)[:-5], why))
-        for sd in REPEAT_SEEDS:
+        for sd in (REPEAT_SEEDS if cell in REPEAT_CELLS else ()):
             for p in noisy_points('test', cell, pts):
                 why = bench_failure(os.path.join(repeat_out(out, sd), cell, pname(p) + '.json'))
                 if why:
@@ -981,8 +981,8 @@ def bounds(workers, cells, k):
          '#   invalid    = 2 x the mean invalid/unresolved bits over the seeds + 1',
          '# Each row\'s comment: its sample, the flips by seed (bits unequal to the reference, seed:count),',
          '# the mean BER, the HD and invalid ranges, the bench CPU seconds by seed, and the commit the row was',
-         '# derived at (a clean tree).  The test re-runs bound seeds %s (REPEAT_SEEDS) and must get these flips' % (
-             ' and '.join(map(str, REPEAT_SEEDS))),
+         '# derived at (a clean tree).  The test re-runs bound seeds %s (REPEAT_SEEDS) for %s (REPEAT_CELLS) and must get these flips' % (
+             ' and '.join(map(str, REPEAT_SEEDS)), ' and '.join(REPEAT_CELLS)),
          '# exactly.  Rows of cells not in the run that wrote this header are kept as they were.'] + keep
     out = []
     for cell in cells:
