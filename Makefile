@@ -464,11 +464,16 @@ views: $(CELL_GDS)
 # element (scripts/noise/devnoise.va) whose seeded noise follows its own bias, validated
 # (scripts/noise/validate.py): unit sources and element against the numpy twin, repeatability,
 # the twin against the kit's .noise at five circuit points, a node periodogram, kT/C; make test
-# runs the reduced set (tt 25 C), make noise-report the full one (corners and temperatures)
+# runs the reduced set (tt 25 C), make noise-report the full one (corners and temperatures).
+# The bench nodes of make test (issue 39; --names, the CI budget): srampuf_1's Q held by its clear
+# nfet at NT_HELD, cspuf_1's Q held by its precharge pfet at NT_HELD, trng_1's decision node at NT;
+# the arbiter's decision node (a 0.8 ns node: a 171 ns transient, about 40 CPU minutes) and the
+# others run in make noise-report
+BENCH_NODES_TEST := srampuf_q_g1.8,cspuf_q_g0,trng_q_decision
 NOISE_GDS := $(foreach c,ropuf_1 trng_1 srampuf_1 arbsw_2 cspuf_1,build/cells/acmira__$(c)/acmira__$(c).gds)
 build/noise.result: $(NOISE_GDS) $(wildcard scripts/noise/*) scripts/store/benchlib.py reports/noise_model.md
 	@mkdir -p build/noise; echo "[noise] device-noise model against .noise and kT/C"
-	@python3 scripts/noise/validate.py --rundir build/noise/test > build/noise/test.log 2>&1; \
+	@python3 scripts/noise/validate.py --rundir build/noise/test --names $(BENCH_NODES_TEST) > build/noise/test.log 2>&1; \
 	 grep -q '^  note: noise validation' build/noise/test.log || echo "FAIL noise/run: validate.py did not finish (build/noise/test.log)" >> build/noise/test.log; \
 	 grep -E '^(PASS|FAIL) ' build/noise/test.log > $@ || echo "FAIL noise/run: no results (build/noise/test.log)" > $@; cat $@
 # reports/noise_model.md: the full validation (--full) and the bench cost (scripts/noise/cost.py:

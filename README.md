@@ -248,7 +248,8 @@ energy and swapped input states must fail).  Measured: worst ours/hs delay
    srampuf_1's Q (what the node keeps when its clear opens, against the held
    variance carried by charge); each
    within 25 %, each with x10 and x0.5 power controls that must fail.  make
-   test runs the reduced set at tt 25 C (about 3 CPU minutes); `make
+   test runs the reduced set at tt 25 C with three bench nodes (Makefile
+   BENCH_NODES_TEST: srampuf_1's and cspuf_1's held Q, trng_1's decision node); `make
    noise-report` the full one at tt 25/-40/125 C and ss/ff 25 C into
    reports/noise_model.md (the fit, `make noise-fit`, writes
    scripts/noise/devnoise_params.json).  build/noise/benches.result: the
