@@ -1,5 +1,5 @@
 * acmira_sqrt -- subthreshold square-root translinear loop, SKY130 1.8 V
-* Reference (behaviour only): 000_7083c0e55e5bb615.txt (shared reference set)
+* Reference (behaviour only): "A new CMOS current-mode controllable-gain square rooting circuit using MOSFET in subthreshold" (Al-Suhaibani, Al-Absi, 2015), section 2 (Proposed circuit)
 * This CDL is the LVS reference for the later layout. W/L in um (total W over nf fingers).
 *
 * Pins (pin order is the port order of the layout):

@@ -1,7 +1,7 @@
 # acmira_sqrt: design notes
 
 What the block does: it computes Iout = sqrt(I1·I2·I3/I5) with a six-transistor translinear loop
-in weak inversion (behavioural reference: the paper `000_7083c0e55e5bb615.txt` of the shared reference set).
+in weak inversion (behavioural reference: the paper "A new CMOS current-mode controllable-gain square rooting circuit using MOSFET in subthreshold" (Al-Suhaibani, Al-Absi, 2015), section 2 (Proposed circuit)).
 The netlist, the bulk wiring, the cascodes and the error analysis below are our own.
 The LVS reference is `sqrt_loop.cdl`.
 

@@ -2,7 +2,7 @@
 
 `acmira_sqrt` computes Iout = sqrt(I1·I2·I3/I5). It is a translinear loop of six nfet_01v8 devices in
 weak inversion (W/L 15/0.5, nf = 4), each with bulk tied to its source, plus two cascodes that balance the drain voltages.
-M7 copies I4 and a PFET mirror (1.5/6) drives IOUT. The reference paper is `000_7083c0e55e5bb615.txt` (shared reference set).
+M7 copies I4 and a PFET mirror (1.5/6) drives IOUT. The reference paper is "A new CMOS current-mode controllable-gain square rooting circuit using MOSFET in subthreshold" (Al-Suhaibani, Al-Absi, 2015), section 2 (Proposed circuit).
 Design rationale, device and well list, and the derivation of the error bound are in `DESIGN.md`. The LVS reference is `sqrt_loop.cdl`.
 
 - Pin order: `VDD GND I1 I2 I3 I5 IOUT`.
